@@ -1,0 +1,72 @@
+* hohmdll loop bench: mdll_core at N = 14, 700 MHz, aligned start
+*------------------------------------------------------------------------------
+* loop.sp   closed transistor loop from an aligned start
+*------------------------------------------------------------------------------
+
+.include spice/dline.spice
+.include spice/mdll_core.spice
+
+* codes and presets for tt
+.param band2=0 band1=1 band0=1
+.param vctrl_lock=0.975
+.param vctrl_start={vctrl_lock + 0.010}
+
+* timing
+.param tref=20n
+.param tring={tref/14}
+.param tfirst=30n
+.param tearly=200p
+.param tstop={tfirst + 60*tref + 2n}
+
+* supply
+vdd vdd 0 {vdd}
+
+* reference through 100 ohm and 1 pF, 0.5 ns edges; the restart edge comes
+* tearly before the regular grid, which starts the loop with that phase error
+vrefa refa 0 pulse(0 {vdd} {tfirst - 0.25n} 0.5n 0.5n {tref/2 - 0.5n} {tref})
+vrefb refsrc refa pulse(0 {vdd} {tfirst - tref - tearly - 0.25n} 0.5n 0.5n {tref/2 - 0.5n} 1)
+rref refsrc refin 100
+cref refin 0 1p
+
+* sequencer levels as the aligned start sets them
+vcore  core  0 {vdd}
+vring  ring  0 pwl(0 0 5n 0 5.1n {vdd})
+vcnt   cnt   0 pwl(0 0 5n 0 5.1n {vdd})
+vpdrst pdrst 0 pwl(0 0 15n 0 15.1n {vdd})
+vhi    hi    0 {vdd}
+vlo    lo    0 0
+vb2    b2    0 {band2*vdd}
+vb1    b1    0 {band1*vdd}
+vb0    b0    0 {band0*vdd}
+
+rcore  core  en_i     100
+rring  ring  ringen_i 100
+rcnt   cnt   cntrst_i 100
+rpdrst pdrst pdrst_i  100
+rb2    b2    b2_i     100
+rb1    b1    b1_i     100
+rb0    b0    b0_i     100
+
+* N = 14
+xdut refin en_i ringen_i cntrst_i pdrst_i hi hi hi hi lo b2_i b1_i b0_i
++ lo lo hi lo lo hi refd wrap early late vctrl clkout vdd 0 mdll_core
+
+* clock tree and logic loads
+cclk  clkout 0 0.5p
+crefd refd   0 20f
+cwrap wrap   0 10f
+
+.ic v(vctrl)={vctrl_start}
+.tran 7p {tstop} 0 {tring/200}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(xdut.ref) v(xdut.fb) v(clkout) i(vdd) v(vctrl)
+run
+wrdata loop.dat v(xdut.ref) v(xdut.fb) v(clkout) i(vdd)
+wrdata vctrl.dat v(vctrl)
+.endc
+.end

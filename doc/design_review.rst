@@ -1,0 +1,140 @@
+.. --------------------------------------------------------------------------
+.. design_review.rst   failing cases found in the plan, and their cover
+.. --------------------------------------------------------------------------
+
+=====================
+hohmdll design review
+=====================
+
+1. Scope
+========
+
+The plan of hohmdll was read before any design work, and each fault that could be shown with a
+concrete failing case was fixed in the plan. Cases R1 to R9 come from the first reading of the
+plan, and cases S1 to S6 from a second reading of the plan and the specification, in which nothing
+was simulated. The table gives the case, its severity, the fix and what covers it now. "Not covered
+yet" means that no test or run of the project exercises the case today.
+
+2. Findings
+===========
+
+The findings and their cover are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A divide-by-N clocked on one tap edge holds SEL for a whole ring period, so the injected
+       edge comes back to FB while the mux still passes REF and the injected cycle stretches by
+       about 357 ps at 700 MHz.
+     - blocks lock
+     - SEL is the terminal count gated by the opposite tap phase, about T_ring/2 wide and centred
+       on the Nth FB rising edge.
+     - selcnt bench (``make selcnt-bench``, doc/selcnt_bench.txt) at 350 and 700 MHz at tt; the
+       deterministic_jitter row of the loop bench at tt. Not covered at ss_hot and ff_cold yet.
+   * - R2
+     - The frequency loop admits a 3.1 % error at its exit, 625 ps at the first window, outside
+       the gated detector's capture range, and an unpaired edge leaves DN on for a whole
+       reference period.
+     - blocks lock
+     - Aligned start (ring parked, select counter reset, restart by a REF edge), exit at zero
+       error over a 128-cycle gate, detector cleared when SEL falls.
+     - pd bench (``make pd-bench``, doc/pd_bench.txt) with REF outside the window; the loop bench
+       starts from an aligned start with 200 ps of error. The frequency loop's exit and cold_lock
+       are not covered yet (logic and model not built).
+   * - R3
+     - INJEN reached only the detector, so the mux injected during the search and the frequency
+       loop, and the pump was off during the frequency loop.
+     - blocks cold lock
+     - selcnt's INJEN holds SEL low; the pump is on from the frequency loop onward.
+     - selcnt bench (SEL stays low with INJEN low). The logic's pump enable per state is not
+       covered yet (logic not built).
+   * - R4
+     - A WRAP pulse one ring period wide is caught by a 20 ns sampling clock about 7 % of the time.
+     - blocks cold lock
+     - WRAP clocks a Gray-coded counter in the logic instead of being sampled (see also S6).
+     - Not covered yet (logic and flow not built).
+   * - R5
+     - From the preset point a band reaches only part of its span, so the frequency loop can stall
+       at a window edge while the next band would lock.
+     - blocks lock
+     - The band steps by one when the count error stops shrinking at a window edge; SEARCH_FAIL
+       only when band 0 is too fast or band 7 too slow.
+     - Not covered yet (logic not built).
+   * - R6
+     - Bias start-up after standby spends up to 25 of the 40 relock cycles.
+     - misses relock margin
+     - The bias stays on in standby and the ring is parked by the mux's EN; relock is counted
+       from the wake request.
+     - Not covered yet (standby and model not built). The dline has separate enables for the
+       mux and the bias.
+   * - R7
+     - A write of N while locked reaches selcnt mid-count and leaves no path back to lock.
+     - blocks lock
+     - A write of N, enable or band override returns to RESET; N reaches selcnt only while its
+       RSTN is low.
+     - selcnt takes N only while RSTN is low (selcnt bench). The logic's path is not covered yet.
+   * - R8
+     - A pump current set by a resistor and a MIM capacitor spreads about 2:1 over corners, so the
+       loop gain leaves its window at ss_hot.
+     - misses bandwidth
+     - Pump current from a switched-capacitor reference clocked by REFD.
+     - cp bench (benches/blocks/cp_gain.sp) at tt. The bandwidth and peaking rows are not covered
+       yet (model not built).
+   * - R9
+     - A band plan set at tt cannot cover the corners, because the source cancels threshold but
+       not mobility.
+     - misses range
+     - Range designed at ff_cold (bottom) and extracted ss_hot (top), band span of at least 1.45
+       and a base leg of 2.5 to 3 units.
+     - dl_tune deck at tt (benches/blocks/dl_tune.sp). The range rows are not covered yet (dl
+       bench of signoff not built).
+   * - S1
+     - EARLY and LATE defined as "still high 100 ps after the reset" are either never set or set
+       every cycle, so lock detection cannot work.
+     - blocks lock detection
+     - EARLY or LATE is set when UP or DN has been high alone for about 100 ps before its
+       partner rises, and is held until the next window opens.
+     - pd bench at 0, 100 and 300 ps of error. The logic's use of the flags is not covered yet.
+   * - S2
+     - N written from 7 to 14 in standby gives a false lock at half the frequency, because the
+       band and VCTRL still give 350 MHz and SEL opens on every second REF edge.
+     - blocks lock
+     - A write of N restarts from RESET in every active state, and the next wake goes to RESET
+       when N was written in standby.
+     - Not covered yet (logic not built); the case is on the pending list.
+   * - S3
+     - The aligned start is not timed by the REF edge: a counter reset to zero holds SEL low and
+       the ring restarts from FB as soon as EN rises.
+     - blocks lock
+     - selcnt resets to its terminal count, so SEL follows the gating tap and is high while the
+       ring is parked; EN and the counter are released while REF is low, and the detector is
+       held in reset until the restart edge has passed.
+     - selcnt bench (first window after reset frames the Nth edge); the loop bench starts this
+       way. The logic's release on REFD's falling edge is not covered yet.
+   * - S4
+     - The logic cannot see VCTRL, so the frequency loop can settle outside the pump's
+       compliance.
+     - blocks lock at ff_cold
+     - Two comparator outputs that show VCTRL below 0.45 V or above 1.25 V; the band steps when
+       one is set.
+     - Not covered yet (comparators and logic not built); the case is on the pending list.
+   * - S5
+     - The model-agreement row passes with the loop gain wrong by three times, because the
+       injected edge moves CLKOUT by the whole step in both.
+     - misses bandwidth unseen
+     - Compare the change of N·T_ring per reference cycle after the step, normalised to its
+       peak.
+     - Not covered yet (model and agree bench not built); the case is on the pending list.
+   * - S6
+     - WRAP toggling once a count gives one rising edge every 2N ring periods, so a counter
+       clocked by it counts at half rate.
+     - blocks cold lock
+     - WRAP is one pulse, with one rising edge, every N ring periods.
+     - selcnt bench (WRAP period).

@@ -1,0 +1,198 @@
+#------------------------------------------------------------------------------
+# loop.py   lock error, output jitter and power of the loop bench
+#------------------------------------------------------------------------------
+"""Figures of the closed-loop bench, from the columns that its deck writes.
+
+The deck writes time, the detector's REF and FB (at the mux pins), CLKOUT and
+the supply current with wrdata.  Phase error at the detector is the time of
+the FB rising edge framed by each REF rising edge, minus that REF edge, so a
+positive error is a slow ring.  Jitter is the time interval error of CLKOUT's
+rising edges against an ideal clock at N times the reference, over the same
+last cycles.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+COLUMNS = ("time", "ref", "fb", "clkout", "ivdd")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Waveform file
+
+def read_waveforms(path):
+    """Columns of a wrdata file with vector names, keyed as COLUMNS."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if len(header) != len(COLUMNS):
+            raise MeasureError(
+                f"{path}: expected {len(COLUMNS)} columns "
+                f"({' '.join(COLUMNS)}), header has {len(header)}")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable line: {error}") from None
+    if data.shape[0] < 3 or data.shape[1] != len(COLUMNS):
+        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value that is not a number")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+
+
+# Edges
+
+def rising_edges(time, signal, threshold):
+    """Times at which signal crosses threshold upwards, interpolated."""
+    above = signal >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+# Figures
+
+def phase_errors(ref_edges, fb_edges, window):
+    """Signed FB-minus-REF error of each REF edge with an FB edge within window."""
+    errors = []
+    for edge in ref_edges:
+        if fb_edges.size == 0:
+            raise MeasureError("FB has no rising edge")
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        error = nearest - edge
+        if abs(error) > window:
+            raise MeasureError(
+                f"no FB edge within {window * 1e12:.0f} ps of the REF edge at "
+                f"{edge * 1e9:.3f} ns")
+        errors.append(error)
+    return np.array(errors)
+
+
+def worst(values):
+    """Largest magnitude of a non-empty sequence."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no value to take the worst of")
+    return float(np.max(np.abs(values)))
+
+
+def tie_peak_to_peak(edges, period):
+    """Peak-to-peak time interval error of edges against an ideal clock."""
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} CLKOUT edges, too few for a TIE")
+    count = np.round((edges - edges[0]) / period)
+    if np.any(np.diff(count) != 1):
+        raise MeasureError("CLKOUT misses or adds an edge against N times the reference")
+    tie = edges - edges[0] - count * period
+    return float(np.max(tie) - np.min(tie))
+
+
+def average_power(time, current, vdd, start, stop):
+    """Mean supply power from start to stop; current into the source is negative."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("too few points in the power window")
+    energy = np.trapezoid(-current[inside] * vdd, time[inside])
+    return float(energy / (time[inside][-1] - time[inside][0]))
+
+
+def loop_figures(waves, vdd, ratio, fref, cycles):
+    """lock_err_ps, dj_pp_ps and power_mw over the last cycles reference cycles."""
+    time = waves["time"]
+    threshold = vdd / 2
+    tref = 1 / fref
+    tring = tref / ratio
+
+    ref_edges = rising_edges(time, waves["ref"], threshold)
+    fb_edges = rising_edges(time, waves["fb"], threshold)
+    clk_edges = rising_edges(time, waves["clkout"], threshold)
+
+    # the last REF edges that still have a whole ring period after them
+    usable = ref_edges[ref_edges <= time[-1] - tring]
+    if usable.size < cycles + 1:
+        raise MeasureError(f"{usable.size} REF edges, fewer than {cycles + 1}")
+    window_refs = usable[-cycles:]
+    start, stop = usable[-cycles - 1], usable[-1]
+
+    errors = phase_errors(window_refs, fb_edges, tring / 2)
+    in_window = clk_edges[(clk_edges > start) & (clk_edges <= stop)]
+    return {
+        "lock_err_ps": worst(errors) * 1e12,
+        "dj_pp_ps": tie_peak_to_peak(in_window, tring) * 1e12,
+        "power_mw": average_power(time, waves["ivdd"], vdd, start, stop) * 1e3,
+    }, errors
+
+
+def cycle_errors(waves, vdd, ratio, fref):
+    """Signed phase error of every REF edge that has an FB edge near it."""
+    time = waves["time"]
+    ref_edges = rising_edges(time, waves["ref"], vdd / 2)
+    fb_edges = rising_edges(time, waves["fb"], vdd / 2)
+    tring = 1 / fref / ratio
+    rows = []
+    for edge in ref_edges[ref_edges <= time[-1] - tring]:
+        if fb_edges.size == 0:
+            break
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        if abs(nearest - edge) <= tring / 2:
+            rows.append((edge, nearest - edge))
+    return rows
+
+
+# Command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--data", help="wrdata file (default $SIGNOFF_DIR/loop.dat)")
+    parser.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD)")
+    parser.add_argument("--ratio", type=int, default=14, help="multiplication N")
+    parser.add_argument("--fref", type=float, default=50e6, help="reference in Hz")
+    parser.add_argument("--cycles", type=int, default=10, help="reference cycles judged")
+    parser.add_argument("--errors", help="CSV of every cycle's phase error, written if given")
+    args = parser.parse_args(argv)
+
+    try:
+        data = args.data or os.path.join(_environment("SIGNOFF_DIR"), "loop.dat")
+        vdd = args.vdd if args.vdd is not None else float(_environment("SIGNOFF_VDD"))
+        if not (0.5 < vdd < 3.0):
+            raise MeasureError(f"supply {vdd} V out of range")
+        waves = read_waveforms(data)
+        figures, _ = loop_figures(waves, vdd, args.ratio, args.fref, args.cycles)
+        if args.errors:
+            with open(args.errors, "w") as handle:
+                handle.write("ref_edge_ns,error_ps\n")
+                for edge, error in cycle_errors(waves, vdd, args.ratio, args.fref):
+                    handle.write(f"{edge * 1e9:.4f},{error * 1e12:.3f}\n")
+    except (MeasureError, ValueError) as error:
+        print(f"measure.loop: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"measure.loop: {name} is not a number", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+if __name__ == "__main__":
+    sys.exit(main())

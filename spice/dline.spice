@@ -1,0 +1,45 @@
+*------------------------------------------------------------------------------
+* dline.spice   injection ring, five starved stages and bias
+*------------------------------------------------------------------------------
+* EN parks the ring through the mux, in standby and at the aligned start,
+* while the bias stays on. BEN low is a disable and stops all bias current.
+
+.subckt dline REF SEL EN BEN B2 B1 B0 VCTRL FB TAP TAPB CKO VDD VSS
+
+* bias and mux
+xbias  BEN B2 B1 B0 VCTRL vbn vbp VDD VSS dl_bias
+xmux   FB REF SEL EN ring0 VDD VSS dl_mux
+
+* ring
+xs1    ring0 TAPB  vbn vbp VDD VSS dl_stage
+xs2    TAPB  TAP   vbn vbp VDD VSS dl_stage
+xs3    TAP   ring3 vbn vbp VDD VSS dl_stage
+xs4    ring3 CKO   vbn vbp VDD VSS dl_stage
+xs5    CKO   FB    vbn vbp VDD VSS dl_stage
+
+* dummy tap on ring3, same size as the tap inverters of selcnt and outbuf
+XMdp   dummy3 ring3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
+XMdn   dummy3 ring3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
++      ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+
+* wire loads
+Cwire_ring0   ring0  VSS 3f
+Cwire_tapb    TAPB   VSS 3f
+Cwire_tap     TAP    VSS 3f
+Cwire_ring3   ring3  VSS 3f
+Cwire_cko     CKO    VSS 3f
+Cwire_fb      FB     VSS 3f
+Cwire_dummy3  dummy3 VSS 2f
+Cwire_vbp     vbp    VSS 10f
+Cwire_vbn     vbn    VSS 10f
+Cwire_ref     REF    VSS 3f
+Cwire_sel     SEL    VSS 3f
+Cwire_en      EN     VSS 3f
+Cwire_ben     BEN    VSS 2f
+Cwire_b2      B2     VSS 2f
+Cwire_b1      B1     VSS 2f
+Cwire_b0      B0     VSS 2f
+Cwire_vctrl   VCTRL  VSS 4f
+
+.ends dline

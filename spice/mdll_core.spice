@@ -1,0 +1,33 @@
+*------------------------------------------------------------------------------
+* mdll_core.spice   every hohmdll block with its wire loads
+*------------------------------------------------------------------------------
+
+.subckt mdll_core REFIN EN RINGEN CNTRSTN PDRSTN INJEN N3 N2 N1 N0 B2 B1 B0
++ ACQUP ACQDN PUMPEN PRESET HOLD OUTEN REFD WRAP EARLY LATE VCTRL CLKOUT VDD VSS
+
+* reference and ring
+xrefrx  REFIN EN REF REFD VDD VSS refrx
+xdline  REF SEL RINGEN EN B2 B1 B0 VCTRL FB TAP TAPB CKO VDD VSS dline
+xselcnt TAP TAPB N3 N2 N1 N0 CNTRSTN INJEN SEL WRAP VDD VSS selcnt
+
+* detector, pump and filter
+xpd     REF FB SEL INJEN ACQUP ACQDN PDRSTN UP UPB DN DNB EARLY LATE VDD VSS pd
+xcp     UP UPB DN DNB PUMPEN REFD VCTRL VDD VSS cp
+xlf     VCTRL PRESET HOLD VDD VSS lf
+
+* output
+xoutbuf CKO OUTEN CLKOUT VDD VSS outbuf
+
+* wire loads, 0.1 fF/um of expected route
+Cwire_ref    REF    VSS 6f
+Cwire_refd   REFD   VSS 8f
+Cwire_sel    SEL    VSS 6f
+Cwire_up     UP     VSS 4f
+Cwire_upb    UPB    VSS 4f
+Cwire_dn     DN     VSS 4f
+Cwire_dnb    DNB    VSS 4f
+Cwire_vctrl  VCTRL  VSS 8f
+Cwire_wrap   WRAP   VSS 10f
+Cwire_early  EARLY  VSS 5f
+Cwire_late   LATE   VSS 5f
+.ends mdll_core

@@ -1,0 +1,176 @@
+#------------------------------------------------------------------------------
+# test_loop_measure.py   known answers for the loop bench figures
+#------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from measure import loop
+
+VDD = 1.8
+FREF = 50e6
+RATIO = 14
+TREF = 1 / FREF
+TRING = TREF / RATIO
+EDGE = 50e-12
+
+
+def square(time, rises, width):
+    """Trapezoid clock with 50 ps edges rising at rises, high for width."""
+    level = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise) / EDGE + 0.5, 0, 1)
+        down = np.clip((time - rise - width) / EDGE + 0.5, 0, 1)
+        level = np.maximum(level, up - down)
+    return level * VDD
+
+
+def waves(fb_offsets=None, clk_tie=None, current=-1e-3, cycles=14):
+    """A locked loop: REF every 20 ns, FB every ring period, CLKOUT likewise."""
+    time = np.arange(0, cycles * TREF, 2e-12)
+    ref_rises = np.arange(1, cycles) * TREF
+    ring_rises = np.arange(1, cycles * RATIO - 2) * TRING
+    fb_rises = ring_rises.copy()
+    if fb_offsets is not None:
+        for cycle, offset in fb_offsets.items():
+            fb_rises[cycle * RATIO - 1] += offset
+    clk_rises = ring_rises + 100e-12
+    if clk_tie is not None:
+        clk_rises = clk_rises + clk_tie(clk_rises)
+    return {
+        "time": time,
+        "ref": square(time, ref_rises, TREF / 2),
+        "fb": square(time, fb_rises, TRING / 2),
+        "clkout": square(time, clk_rises, TRING / 2),
+        "ivdd": np.full_like(time, current),
+    }
+
+
+def figures(data):
+    return loop.loop_figures(data, VDD, RATIO, FREF, 10)[0]
+
+
+def test_locked_loop_is_clean():
+    result = figures(waves())
+    assert result["lock_err_ps"] == pytest.approx(0, abs=0.5)
+    assert result["dj_pp_ps"] == pytest.approx(0, abs=0.5)
+
+
+def test_phase_error_sign_and_size():
+    data = waves(fb_offsets={10: 40e-12})
+    result, errors = loop.loop_figures(data, VDD, RATIO, FREF, 10)
+    assert result["lock_err_ps"] == pytest.approx(40, abs=0.5)
+    assert max(errors) == pytest.approx(40e-12, abs=0.5e-12)
+
+
+def test_worst_error_in_both_orders():
+    first = figures(waves(fb_offsets={6: 10e-12, 9: -40e-12}))
+    second = figures(waves(fb_offsets={6: -40e-12, 9: 10e-12}))
+    assert first["lock_err_ps"] == pytest.approx(40, abs=0.5)
+    assert second["lock_err_ps"] == pytest.approx(40, abs=0.5)
+    assert loop.worst([3.0, -7.0]) == loop.worst([-7.0, 3.0]) == 7.0
+
+
+def test_error_outside_the_judged_cycles_is_ignored():
+    result = figures(waves(fb_offsets={2: 90e-12}))
+    assert result["lock_err_ps"] == pytest.approx(0, abs=0.5)
+
+
+def test_tie_of_a_sinusoid():
+    amplitude = 12e-12
+    data = waves(clk_tie=lambda t: amplitude * np.sin(2 * np.pi * 5e6 * t))
+    result = figures(data)
+    assert result["dj_pp_ps"] == pytest.approx(2 * amplitude * 1e12, rel=0.05)
+
+
+def test_tie_takes_rising_edges_only():
+    data = waves()
+    time = data["time"]
+    falls = np.arange(1, 14 * RATIO - 2) * TRING + TRING / 2 + 100e-12
+    wobble = 30e-12 * np.sin(np.arange(falls.size))
+    rises = np.arange(1, 14 * RATIO - 2) * TRING + 100e-12
+    level = np.zeros_like(time)
+    for rise, fall in zip(rises, falls + wobble):
+        up = np.clip((time - rise) / EDGE + 0.5, 0, 1)
+        down = np.clip((time - fall) / EDGE + 0.5, 0, 1)
+        level = np.maximum(level, up - down)
+    data["clkout"] = level * VDD
+    assert figures(data)["dj_pp_ps"] == pytest.approx(0, abs=0.5)
+
+
+def test_missing_clock_edge_fails():
+    data = waves()
+    time = data["time"]
+    gap = (time > 11 * TREF) & (time < 11 * TREF + 2 * TRING)
+    data["clkout"][gap] = 0
+    with pytest.raises(loop.MeasureError):
+        figures(data)
+
+
+def test_power_of_a_known_current():
+    result = figures(waves(current=-2.5e-3))
+    assert result["power_mw"] == pytest.approx(2.5e-3 * VDD * 1e3, rel=1e-3)
+
+
+def test_power_sign():
+    result = figures(waves(current=+1e-3))
+    assert result["power_mw"] == pytest.approx(-1.8, rel=1e-3)
+
+
+def test_too_short_a_run_fails():
+    with pytest.raises(loop.MeasureError):
+        figures(waves(cycles=8))
+
+
+def test_ring_far_from_ref_fails():
+    data = waves()
+    data["fb"] = np.zeros_like(data["fb"])
+    with pytest.raises(loop.MeasureError):
+        figures(data)
+
+
+def write(path, data):
+    with open(path, "w") as handle:
+        handle.write(" ".join(loop.COLUMNS) + "\n")
+        for row in zip(*(data[name] for name in loop.COLUMNS)):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def test_file_round_trip(tmp_path):
+    data = waves(fb_offsets={12: -20e-12}, current=-3e-3)
+    path = tmp_path / "loop.dat"
+    write(path, data)
+    assert loop.main(["--data", str(path), "--vdd", "1.8"]) == 0
+
+
+def test_missing_file_fails(tmp_path):
+    assert loop.main(["--data", str(tmp_path / "none.dat"), "--vdd", "1.8"]) == 1
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert loop.main(["--vdd", "1.8"]) == 1
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "loop.dat"
+    write(path, waves())
+    lines = path.read_text().splitlines()
+    lines[500] = "0.1 0.2 garbage 0.3 0.4"
+    path.write_text("\n".join(lines) + "\n")
+    assert loop.main(["--data", str(path), "--vdd", "1.8"]) == 1
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "loop.dat"
+    path.write_text("time ref fb clkout\n0 0 0 0\n1e-9 0 0 0\n2e-9 0 0 0\n")
+    assert loop.main(["--data", str(path), "--vdd", "1.8"]) == 1
+
+
+def test_not_a_number_fails(tmp_path):
+    path = tmp_path / "loop.dat"
+    write(path, waves())
+    lines = path.read_text().splitlines()
+    lines[700] = "nan nan nan nan nan"
+    path.write_text("\n".join(lines) + "\n")
+    assert loop.main(["--data", str(path), "--vdd", "1.8"]) == 1

@@ -1,0 +1,9 @@
+# dl_mux: REF path faster than FB path
+
+With both NAND3 gates sized alike, the mux skew transient (now the last circuit of
+benches/blocks/dl_tune.sp) gave REF to OUT 7.3 ps faster than FB to
+OUT on the rising edge, against the 5 ps allowed. The REF side drives the upper NMOS of the
+output NAND2, so when REF rises the stack node stays discharged, while the FB side must also
+charge that node through the upper device. The SEL NMOS of the REF gate (MA5) was halved to
+4 um, which slows the falling edge of na by the same amount. The rising skew is now -0.02 ps
+in benches/blocks/dl_tune.sp, with equal input edges on REF and FB and equal input loads.
