@@ -12,27 +12,30 @@
 .param vctrl_start={vctrl_lock + 0.010}
 
 * timing
+* The reference runs for two cycles with the ring parked, its third edge
+* restarts the ring, and the windows follow from the fourth edge on.
 .param tref=20n
 .param tring={tref/14}
-.param tfirst=30n
+.param trestart=50n
 .param tearly=200p
-.param tstop={tfirst + 60*tref + 2n}
+.param tstop={trestart + 60*tref + 2n}
 
 * supply
 vdd vdd 0 {vdd}
 
 * reference through 100 ohm and 1 pF, 0.5 ns edges; the restart edge comes
 * tearly before the regular grid, which starts the loop with that phase error
-vrefa refa 0 pulse(0 {vdd} {tfirst - 0.25n} 0.5n 0.5n {tref/2 - 0.5n} {tref})
-vrefb refsrc refa pulse(0 {vdd} {tfirst - tref - tearly - 0.25n} 0.5n 0.5n {tref/2 - 0.5n} 1)
-rref refsrc refin 100
-cref refin 0 1p
+vrefa refa   0    pulse(0 {vdd} {trestart - 2*tref - 0.25n} 0.5n 0.5n {tref/2 - 0.5n} {tref} 2)
+vrefb refb   refa pulse(0 {vdd} {trestart - tearly - 0.25n} 0.5n 0.5n {tref/2 - 0.5n} {tref} 1)
+vrefc refsrc refb pulse(0 {vdd} {trestart + tref - 0.25n} 0.5n 0.5n {tref/2 - 0.5n} {tref})
+rref  refsrc refin 100
+cref  refin  0     1p
 
 * sequencer levels as the aligned start sets them
 vcore  core  0 {vdd}
-vring  ring  0 pwl(0 0 5n 0 5.1n {vdd})
-vcnt   cnt   0 pwl(0 0 5n 0 5.1n {vdd})
-vpdrst pdrst 0 pwl(0 0 15n 0 15.1n {vdd})
+vring  ring  0 pwl(0 0 {trestart - tref/2} 0 {trestart - tref/2 + 0.1n} {vdd})
+vcnt   cnt   0 pwl(0 0 {trestart - tref/2} 0 {trestart - tref/2 + 0.1n} {vdd})
+vpdrst pdrst 0 pwl(0 0 {trestart + 5n} 0 {trestart + 5.1n} {vdd})
 vhi    hi    0 {vdd}
 vlo    lo    0 0
 vb2    b2    0 {band2*vdd}
@@ -57,6 +60,7 @@ crefd refd   0 20f
 cwrap wrap   0 10f
 
 .ic v(vctrl)={vctrl_start}
+.ic v(xdut.xcp.vg)=0.681 v(xdut.xcp.vgf)=0.681 v(xdut.xcp.vn)=0.749 v(xdut.xcp.vx)=1.207
 .tran 7p {tstop} 0 {tring/200}
 
 .control
