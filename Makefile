@@ -77,11 +77,18 @@ cp-bench: doc/benches/cp_gain.txt
 io-bench: doc/benches/io.txt
 dl-tune: doc/benches/dl_tune.txt
 
-doc/benches/%.txt: benches/blocks/%.sp $(NETLISTS) build/sim/tt.spice
+doc/benches/selcnt_sel.txt: build/netlist/selcnt.spice
+doc/benches/pd_window.txt: build/netlist/pd.spice
+doc/benches/cp_gain.txt: build/netlist/cp.spice build/netlist/lf.spice
+doc/benches/io.txt: build/netlist/refrx.spice build/netlist/outbuf.spice
+doc/benches/dl_tune.txt: build/netlist/dl_bias.spice build/netlist/dl_stage.spice \
+    build/netlist/dl_mux.spice spice/dline.spice
+
+doc/benches/%.txt: benches/blocks/%.sp build/sim/tt.spice
 	@mkdir -p build/blocks doc/benches
 	ngspice -b $< > build/blocks/$*.log 2>&1 || { tail -20 build/blocks/$*.log; exit 1; }
 	{ echo "# $< at tt (1.8 V, 27 C) on the schematic netlists, written by make $@"; \
-	  grep -E '^[a-z][a-z0-9_]* *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)?' build/blocks/$*.log; \
+	  grep -E '^[a-z][a-z0-9_]* *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)? *$$' build/blocks/$*.log; \
 	} > $@
 	@test $$(wc -l < $@) -gt 1 || { echo "$<: no figure printed"; exit 1; }
 

@@ -40,7 +40,7 @@ xref  ref  vdl 0 dl_tap_load
 .control
 set num_threads=1
 setplot const
-let fest = 250e6
+let fest = 100e6
 foreach b 0 1 2 3 4 5 6 7
   let bb = $b
   alter eb0 gain = bb - 2*floor(bb/2)

@@ -3,9 +3,9 @@ cp_gain: pump gain, UP/DN matching, enable, preset and hold with the loop filter
 * cp_gain.sp   charge pump and loop filter block testbench
 *------------------------------------------------------------------------------
 
-.include /work/main/build/sim/tt.spice
-.include /work/main/build/netlist/cp.spice
-.include /work/main/build/netlist/lf.spice
+.include build/sim/tt.spice
+.include build/netlist/cp.spice
+.include build/netlist/lf.spice
 
 .param vstart    = 0.9
 .param en_level  = 1.8

@@ -3,9 +3,9 @@ hohmdll io testbench
 * io.sp   reference receiver and output buffer testbench
 *------------------------------------------------------------------------------
 
-.include /work/main/build/sim/tt.spice
-.include /work/main/build/netlist/refrx.spice
-.include /work/main/build/netlist/outbuf.spice
+.include build/sim/tt.spice
+.include build/netlist/refrx.spice
+.include build/netlist/outbuf.spice
 
 .param vsupply = 1.8
 .param tref    = 20n
