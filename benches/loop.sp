@@ -61,6 +61,7 @@ cwrap wrap   0 10f
 
 .ic v(vctrl)={vctrl_start}
 .ic v(xdut.xcp.vg)=0.681 v(xdut.xcp.vgf)=0.681 v(xdut.xcp.vn)=0.749 v(xdut.xcp.vx)=1.207
+.options abstol=1e-10 vntol=1e-5
 .tran 7p {tstop} 0 {tring/200}
 
 .control

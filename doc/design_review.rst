@@ -93,8 +93,8 @@ The findings and their cover are listed below.
      - misses range
      - Range designed at ff_cold (bottom) and extracted ss_hot (top), band span of at least 1.45
        and a base leg of 2.5 to 3 units.
-     - dl_tune deck at tt (benches/blocks/dl_tune.sp). The range rows are not covered yet (dl
-       bench of signoff not built).
+     - range_low, range_high and band_overlap rows of the dl bench (benches/dl.sp) at tt, ss_hot
+       and ff_cold on the schematic; the extracted top band and the crossings are not covered yet.
    * - S1
      - EARLY and LATE defined as "still high 100 ps after the reset" are either never set or set
        every cycle, so lock detection cannot work.
