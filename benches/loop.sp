@@ -51,7 +51,7 @@ rb1    b1    b1_i     100
 rb0    b0    b0_i     100
 
 * N = 14
-xdut refin en_i ringen_i cntrst_i pdrst_i hi hi hi hi lo b2_i b1_i b0_i
+xdut refin en_i ringen_i cntrst_i pdrst_i hi hi hi lo lo b2_i b1_i b0_i
 + lo lo hi lo lo hi refd wrap early late vctrl clkout vdd 0 mdll_core
 
 * clock tree and logic loads
