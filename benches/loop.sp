@@ -31,10 +31,11 @@ vrefc refsrc refb pulse(0 {vdd} {trestart + tref - 0.25n} 0.5n 0.5n {tref/2 - 0.
 rref  refsrc refin 100
 cref  refin  0     1p
 
-* sequencer levels as the aligned start sets them
+* sequencer levels as the aligned start sets them; the ring and the counter
+* are released 1 ns after the falling REF edge, as REFD releases them
 vcore  core  0 {vdd}
-vring  ring  0 pwl(0 0 {trestart - tref/2} 0 {trestart - tref/2 + 0.1n} {vdd})
-vcnt   cnt   0 pwl(0 0 {trestart - tref/2} 0 {trestart - tref/2 + 0.1n} {vdd})
+vring  ring  0 pwl(0 0 {trestart - tref/2 + 1n} 0 {trestart - tref/2 + 1.1n} {vdd})
+vcnt   cnt   0 pwl(0 0 {trestart - tref/2 + 1n} 0 {trestart - tref/2 + 1.1n} {vdd})
 vpdrst pdrst 0 pwl(0 0 {trestart + 5n} 0 {trestart + 5.1n} {vdd})
 vhi    hi    0 {vdd}
 vlo    lo    0 0

@@ -8,29 +8,36 @@
 
 * bias and mux
 xbias  BEN B2 B1 B0 VCTRL vbn vbp VDD VSS dl_bias
-xmux   FB REF SEL EN ring0 VDD VSS dl_mux
+xmux   FB REF SEL EN TAPB VDD VSS dl_mux
 
 * ring
-xs1    ring0 TAPB  vbn vbp VDD VSS dl_stage
-xs2    TAPB  TAP   vbn vbp VDD VSS dl_stage
+* TAPB is the mux output itself: its sharp low phase, delayed by selcnt's
+* gate, centres the select window on the framed FB edge.
+xs1    TAPB  CKO   vbn vbp VDD VSS dl_stage
+xs2    CKO   TAP   vbn vbp VDD VSS dl_stage
 xs3    TAP   ring3 vbn vbp VDD VSS dl_stage
-xs4    ring3 CKO   vbn vbp VDD VSS dl_stage
-xs5    CKO   FB    vbn vbp VDD VSS dl_stage
+xs4    ring3 ring4 vbn vbp VDD VSS dl_stage
+xs5    ring4 FB    vbn vbp VDD VSS dl_stage
 
-* dummy tap on ring3, same size as the tap inverters of selcnt and outbuf
-XMdp   dummy3 ring3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
+* dummy taps on ring3 and ring4, same size as the tap inverters of selcnt and outbuf
+XMdp3  dummy3 ring3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
 +      ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
-XMdn   dummy3 ring3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
+XMdn3  dummy3 ring3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
++      ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+XMdp4  dummy4 ring4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
+XMdn4  dummy4 ring4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 
 * wire loads
-Cwire_ring0   ring0  VSS 3f
 Cwire_tapb    TAPB   VSS 3f
 Cwire_tap     TAP    VSS 3f
 Cwire_ring3   ring3  VSS 3f
+Cwire_ring4   ring4  VSS 3f
 Cwire_cko     CKO    VSS 3f
 Cwire_fb      FB     VSS 3f
 Cwire_dummy3  dummy3 VSS 2f
+Cwire_dummy4  dummy4 VSS 2f
 Cwire_vbp     vbp    VSS 10f
 Cwire_vbn     vbn    VSS 10f
 Cwire_ref     REF    VSS 3f

@@ -54,13 +54,13 @@ C {lab_pin.sym} 420 -710 0 0 {name=l21 lab=cnb}
 C {lab_pin.sym} 380 -680 0 0 {name=l22 lab=CKN}
 C {lab_pin.sym} 420 -650 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 420 -680 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -800 0 0 {name=MCN2P W=1 L=0.15 model=pfet_01v8}
-T {one gate load} 640 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -800 0 0 {name=MCN2P W=2 L=0.15 model=pfet_01v8}
+T {drives the window gate} 640 -860 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -830 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 580 -800 0 0 {name=l26 lab=cnb}
 C {lab_pin.sym} 620 -770 0 0 {name=l27 lab=cn}
 C {lab_pin.sym} 620 -800 0 0 {name=l28 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -680 0 0 {name=MCN2N W=0.5 L=0.15 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -680 0 0 {name=MCN2N W=1 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 620 -710 0 0 {name=l29 lab=cn}
 C {lab_pin.sym} 580 -680 0 0 {name=l30 lab=cnb}
 C {lab_pin.sym} 620 -650 0 0 {name=l31 lab=VSS}
@@ -502,55 +502,57 @@ C {lab_pin.sym} 3220 370 0 0 {name=l365 lab=d0b}
 C {lab_pin.sym} 3180 400 0 0 {name=l366 lab=fb}
 C {lab_pin.sym} 3220 430 0 0 {name=l367 lab=VSS}
 C {lab_pin.sym} 3220 400 0 0 {name=l368 lab=VSS}
-T {window: terminal count and CKN, with INJEN} 3400 20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3400 100 0 0 {name=MS1P W=1 L=0.15 model=pfet_01v8}
+T {window: low phase of CKN gated by terminal count and INJEN} 3400 20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 100 0 0 {name=MZ1P W=1 L=0.15 model=pfet_01v8}
+T {enable, static within the window} 3440 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3420 70 0 0 {name=l369 lab=VDD}
 C {lab_pin.sym} 3380 100 0 0 {name=l370 lab=tc}
-C {lab_pin.sym} 3420 130 0 0 {name=l371 lab=selb}
+C {lab_pin.sym} 3420 130 0 0 {name=l371 lab=z}
 C {lab_pin.sym} 3420 100 0 0 {name=l372 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 100 0 0 {name=MS2P W=1 L=0.15 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 100 0 0 {name=MZ2P W=1 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 3620 70 0 0 {name=l373 lab=VDD}
-C {lab_pin.sym} 3580 100 0 0 {name=l374 lab=cn}
-C {lab_pin.sym} 3620 130 0 0 {name=l375 lab=selb}
+C {lab_pin.sym} 3580 100 0 0 {name=l374 lab=INJEN}
+C {lab_pin.sym} 3620 130 0 0 {name=l375 lab=z}
 C {lab_pin.sym} 3620 100 0 0 {name=l376 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 100 0 0 {name=MS3P W=1 L=0.15 model=pfet_01v8}
-C {lab_pin.sym} 3820 70 0 0 {name=l377 lab=VDD}
-C {lab_pin.sym} 3780 100 0 0 {name=l378 lab=INJEN}
-C {lab_pin.sym} 3820 130 0 0 {name=l379 lab=selb}
-C {lab_pin.sym} 3820 100 0 0 {name=l380 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 250 0 0 {name=MS1N W=1.5 L=0.15 model=nfet_01v8}
-T {stack of 3, fast fall of SEL} 3440 210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3420 220 0 0 {name=l381 lab=selb}
-C {lab_pin.sym} 3380 250 0 0 {name=l382 lab=tc}
-C {lab_pin.sym} 3420 280 0 0 {name=l383 lab=s1}
-C {lab_pin.sym} 3420 250 0 0 {name=l384 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 400 0 0 {name=MS2N W=1.5 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 3420 370 0 0 {name=l385 lab=s1}
-C {lab_pin.sym} 3380 400 0 0 {name=l386 lab=cn}
-C {lab_pin.sym} 3420 430 0 0 {name=l387 lab=s2}
-C {lab_pin.sym} 3420 400 0 0 {name=l388 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 550 0 0 {name=MS3N W=1.5 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 3420 520 0 0 {name=l389 lab=s2}
-C {lab_pin.sym} 3380 550 0 0 {name=l390 lab=INJEN}
-C {lab_pin.sym} 3420 580 0 0 {name=l391 lab=VSS}
-C {lab_pin.sym} 3420 550 0 0 {name=l392 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 100 0 0 {name=MSOP W=3 L=0.15 model=pfet_01v8}
-T {SEL into mux and detector, 15 fF} 4040 60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4020 70 0 0 {name=l393 lab=VDD}
-C {lab_pin.sym} 3980 100 0 0 {name=l394 lab=selb}
-C {lab_pin.sym} 4020 130 0 0 {name=l395 lab=SEL}
-C {lab_pin.sym} 4020 100 0 0 {name=l396 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 250 0 0 {name=MSON W=1.5 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 4020 220 0 0 {name=l397 lab=SEL}
-C {lab_pin.sym} 3980 250 0 0 {name=l398 lab=selb}
-C {lab_pin.sym} 4020 280 0 0 {name=l399 lab=VSS}
-C {lab_pin.sym} 4020 250 0 0 {name=l400 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 250 0 0 {name=MZ1N W=1 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 3420 220 0 0 {name=l377 lab=z}
+C {lab_pin.sym} 3380 250 0 0 {name=l378 lab=tc}
+C {lab_pin.sym} 3420 280 0 0 {name=l379 lab=zs}
+C {lab_pin.sym} 3420 250 0 0 {name=l380 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 400 0 0 {name=MZ2N W=1 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 3420 370 0 0 {name=l381 lab=zs}
+C {lab_pin.sym} 3380 400 0 0 {name=l382 lab=INJEN}
+C {lab_pin.sym} 3420 430 0 0 {name=l383 lab=VSS}
+C {lab_pin.sym} 3420 400 0 0 {name=l384 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 100 0 0 {name=MSAP W=4 L=0.15 model=pfet_01v8}
+T {series pair into 15 fF} 3840 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3820 70 0 0 {name=l385 lab=VDD}
+C {lab_pin.sym} 3780 100 0 0 {name=l386 lab=z}
+C {lab_pin.sym} 3820 130 0 0 {name=l387 lab=sp}
+C {lab_pin.sym} 3820 100 0 0 {name=l388 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 250 0 0 {name=MSBP W=4 L=0.15 model=pfet_01v8}
+T {window edge next to the output} 3840 210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3820 220 0 0 {name=l389 lab=sp}
+C {lab_pin.sym} 3780 250 0 0 {name=l390 lab=cn}
+C {lab_pin.sym} 3820 280 0 0 {name=l391 lab=SEL}
+C {lab_pin.sym} 3820 250 0 0 {name=l392 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 250 0 0 {name=MSCN W=1.5 L=0.15 model=nfet_01v8}
+T {fast fall of SEL} 4040 210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4020 220 0 0 {name=l393 lab=SEL}
+C {lab_pin.sym} 3980 250 0 0 {name=l394 lab=cn}
+C {lab_pin.sym} 4020 280 0 0 {name=l395 lab=VSS}
+C {lab_pin.sym} 4020 250 0 0 {name=l396 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 400 0 0 {name=MSDN W=1.5 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 4020 370 0 0 {name=l397 lab=SEL}
+C {lab_pin.sym} 3980 400 0 0 {name=l398 lab=z}
+C {lab_pin.sym} 4020 430 0 0 {name=l399 lab=VSS}
+C {lab_pin.sym} 4020 400 0 0 {name=l400 lab=VSS}
 T {wire loads} 0 860 0 0 0.25 0.25 {}
 C {capa.sym} 0 940 0 0 {name=Cwire_ck value=10f}
 C {lab_pin.sym} 0 910 0 0 {name=l401 lab=ck}
 C {lab_pin.sym} 0 970 0 0 {name=l402 lab=VSS}
-C {capa.sym} 100 940 0 0 {name=Cwire_cn value=3f}
-C {lab_pin.sym} 100 910 0 0 {name=l403 lab=cn}
+C {capa.sym} 100 940 0 0 {name=Cwire_cnb value=3f}
+C {lab_pin.sym} 100 910 0 0 {name=l403 lab=cnb}
 C {lab_pin.sym} 100 970 0 0 {name=l404 lab=VSS}
 C {capa.sym} 200 940 0 0 {name=Cwire_tc value=4f}
 C {lab_pin.sym} 200 910 0 0 {name=l405 lab=tc}
@@ -573,8 +575,8 @@ C {lab_pin.sym} 700 970 0 0 {name=l416 lab=VSS}
 C {capa.sym} 800 940 0 0 {name=Cwire_fb value=2f}
 C {lab_pin.sym} 800 910 0 0 {name=l417 lab=fb}
 C {lab_pin.sym} 800 970 0 0 {name=l418 lab=VSS}
-C {capa.sym} 900 940 0 0 {name=Cwire_selb value=2f}
-C {lab_pin.sym} 900 910 0 0 {name=l419 lab=selb}
+C {capa.sym} 900 940 0 0 {name=Cwire_z value=2f}
+C {lab_pin.sym} 900 910 0 0 {name=l419 lab=z}
 C {lab_pin.sym} 900 970 0 0 {name=l420 lab=VSS}
 C {capa.sym} 1000 940 0 0 {name=Cwire_sel value=3f}
 C {lab_pin.sym} 1000 910 0 0 {name=l421 lab=SEL}
