@@ -36,8 +36,9 @@ The findings and their cover are listed below.
      - blocks lock
      - SEL is the terminal count gated by the opposite tap phase, about T_ring/2 wide and centred
        on the Nth FB rising edge.
-     - selcnt bench (``make selcnt-bench``, doc/selcnt_bench.txt) at 350 and 700 MHz at tt; the
-       deterministic_jitter row of the loop bench at tt. Not covered at ss_hot and ff_cold yet.
+     - selcnt bench (``make selcnt-bench``, doc/benches/selcnt_sel.txt) at 350 and 700 MHz at
+       tt, and the deterministic_jitter row of the loop bench. The window falls 240 ps after the
+       framed edge in the bench and about 500 ps after it in the loop, so it is not centred yet.
    * - R2
      - The frequency loop admits a 3.1 % error at its exit, 625 ps at the first window, outside
        the gated detector's capture range, and an unpaired edge leaves DN on for a whole
@@ -45,8 +46,8 @@ The findings and their cover are listed below.
      - blocks lock
      - Aligned start (ring parked, select counter reset, restart by a REF edge), exit at zero
        error over a 128-cycle gate, detector cleared when SEL falls.
-     - pd bench (``make pd-bench``, doc/pd_bench.txt) with REF outside the window; the loop bench
-       starts from an aligned start with 200 ps of error. The frequency loop's exit and cold_lock
+     - pd bench (``make pd-bench``, doc/benches/pd_window.txt) with REF outside the window; the
+       loop bench starts from an aligned start with 200 ps of error. The frequency loop's exit and cold_lock
        are not covered yet (logic and model not built).
    * - R3
      - INJEN reached only the detector, so the mux injected during the search and the frequency
@@ -79,14 +80,15 @@ The findings and their cover are listed below.
      - blocks lock
      - A write of N, enable or band override returns to RESET; N reaches selcnt only while its
        RSTN is low.
-     - selcnt takes N only while RSTN is low (selcnt bench). The logic's path is not covered yet.
+     - Not covered yet. selcnt reloads its start code at every terminal count, so the code must
+       change only while RSTN is low, which the logic must ensure; the logic is not built.
    * - R8
      - A pump current set by a resistor and a MIM capacitor spreads about 2:1 over corners, so the
        loop gain leaves its window at ss_hot.
      - misses bandwidth
      - Pump current from a switched-capacitor reference clocked by REFD.
-     - cp bench (benches/blocks/cp_gain.sp) at tt. The bandwidth and peaking rows are not covered
-       yet (model not built).
+     - cp bench (``make cp-bench``, doc/benches/cp_gain.txt) at tt. The bandwidth and peaking rows
+       are not covered yet (model not built).
    * - R9
      - A band plan set at tt cannot cover the corners, because the source cancels threshold but
        not mobility.
@@ -101,7 +103,8 @@ The findings and their cover are listed below.
      - blocks lock detection
      - EARLY or LATE is set when UP or DN has been high alone for about 100 ps before its
        partner rises, and is held until the next window opens.
-     - pd bench at 0, 100 and 300 ps of error. The logic's use of the flags is not covered yet.
+     - pd bench at 0, 100 and 300 ps of error (the flags set at about 70 ps). The logic's use of
+       the flags is not covered yet.
    * - S2
      - N written from 7 to 14 in standby gives a false lock at half the frequency, because the
        band and VCTRL still give 350 MHz and SEL opens on every second REF edge.
@@ -116,8 +119,9 @@ The findings and their cover are listed below.
      - selcnt resets to its terminal count, so SEL follows the gating tap and is high while the
        ring is parked; EN and the counter are released while REF is low, and the detector is
        held in reset until the restart edge has passed.
-     - selcnt bench (first window after reset frames the Nth edge); the loop bench starts this
-       way. The logic's release on REFD's falling edge is not covered yet.
+     - selcnt bench (the first window after reset frames FB edge N); the loop bench starts this
+       way, releasing the ring 1 ns after the falling REF edge. The logic's release on REFD's
+       falling edge is not covered yet.
    * - S4
      - The logic cannot see VCTRL, so the frequency loop can settle outside the pump's
        compliance.
@@ -137,4 +141,4 @@ The findings and their cover are listed below.
        clocked by it counts at half rate.
      - blocks cold lock
      - WRAP is one pulse, with one rising edge, every N ring periods.
-     - selcnt bench (WRAP period).
+     - selcnt bench (WRAP period of 20.0 ns at N = 14).

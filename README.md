@@ -32,7 +32,36 @@ The signal flow is shown below. REF and FB are taken for the detector at the mux
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below were measured on the schematic netlists with junction areas and estimated wire
+loads. No block is drawn yet, so no figure is extracted, and no figure comes from a model, which is
+not built yet. Each names the run that made it; `signoff run` is `signoff run signoff/hohmdll.toml`.
+
+| figure | tt | ss_hot | ff_cold | limit | run |
+|---|---|---|---|---|---|
+| lock error, last 10 of 60 cycles (ps) | LOCK_TT | LOCK_SS | LOCK_FF | at most 25 | signoff run, loop bench |
+| CLKOUT TIE in lock, noiseless (ps p-p) | DJ_TT | DJ_SS | DJ_FF | at most 30 | signoff run, loop bench |
+| supply power in lock, 0.5 pF load (mW) | PWR_TT | not judged | not judged | at most 12 | signoff run, loop bench |
+| lowest band edge (MHz) | 266.2 | 221.6 | 309.3 | at most 350 | signoff run, dl bench |
+| highest band edge (MHz) | 1147 | 962.2 | 1418 | at least 700 | signoff run, dl bench |
+| least adjacent band overlap (%) | 37.25 | 39.18 | 30.05 | at least 10 | signoff run, dl bench |
+
+The block benches give the figures below at tt only; each is kept in doc/benches/ by the make
+target named.
+
+| figure | value | target of the plan | make target |
+|---|---|---|---|
+| ring gain Kn in band 4 at 0.9 V | 0.60 /V | 0.45 /V | dl-tune |
+| pump current up and down at 0.9 V | 176.2 and 176.6 uA | 190 uA | cp-bench |
+| pump mismatch over 0.5 to 1.2 V | +1.2 to -1.2 % | at most 3 % | cp-bench |
+| detector width difference at +100 and -100 ps | 106.7 and -104.3 ps | the error, within 10 ps | pd-bench |
+| DN pulse with REF outside the window | 300.7 ps | at most 357 ps | pd-bench |
+| select window against the framed FB edge, 700 MHz | -424 to +240 ps | -357 to +357 ps | selcnt-bench |
+| REF edges, 20-80 % | 44.6 and 36.1 ps | at most 60 ps | io-bench |
+| CLKOUT edges into 0.5 pF, 20-80 % | 122.9 and 118.5 ps | at most 150 ps | io-bench |
+
+The loop bench takes about 20 minutes a corner on this machine, against a goal of 10 minutes
+(doc/failures/loop-bench-runtime.md). Every open item, each with its reason, is in
+signoff/pending.
 
 ## 3. Getting started
 
@@ -63,7 +92,7 @@ Its control inputs come from the logic, which is not built yet, so the benches d
 | CNTRSTN | in | select-counter reset, active low; holds the terminal count and takes N |
 | PDRSTN | in | detector reset, active low |
 | INJEN | in | injection enable; low keeps SEL low and gives the detector's ACQ pulses |
-| N3 N2 N1 N0 | in | multiplication factor, 7 to 14 in binary |
+| N3 N2 N1 N0 | in | start code of the select counter for N (table below) |
 | B2 B1 B0 | in | band code |
 | ACQUP ACQDN | in | frequency-loop pulse requests, used while INJEN is low |
 | PUMPEN | in | pump enable; low steers the pump current away from VCTRL |
@@ -77,8 +106,16 @@ Its control inputs come from the logic, which is not built yet, so the benches d
 | CLKOUT | out | output clock into the 0.5 pF clock tree |
 | VDD VSS | supply | 1.8 V and ground |
 
-The leaf cells keep the ports of the plan, and dline has one port more than the plan lists: BEN,
-the bias enable, follows EN, so that EN alone parks the ring while the bias stays on.
+The leaf cells keep the ports of the plan, with three differences. dline has one port more, BEN,
+the bias enable, so that EN alone parks the ring while the bias stays on. TAPB is the mux output
+and CKO is s1, because the select window is taken from the mux output's low phase, which is sharp
+and is low while the ring is parked. selcnt's N3 to N0 carry the start code of a four-bit shift
+register with feedback from its two top bits, which counts from that code to its terminal count
+1111; the logic writes the code for N from the table below, and changes it only while RSTN is low.
+
+| N | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
+|---|---|---|---|---|---|---|---|---|
+| N3 N2 N1 N0 | 0110 | 0011 | 1001 | 0100 | 0010 | 0001 | 1000 | 1100 |
 
 ## 5. Files
 
