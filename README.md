@@ -38,9 +38,9 @@ not built yet. Each names the run that made it; `signoff run` is `signoff run si
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
-| lock error, last 10 of 60 cycles (ps) | LOCK_TT | LOCK_SS | LOCK_FF | at most 25 | signoff run, loop bench |
-| CLKOUT TIE in lock, noiseless (ps p-p) | DJ_TT | DJ_SS | DJ_FF | at most 30 | signoff run, loop bench |
-| supply power in lock, 0.5 pF load (mW) | PWR_TT | not judged | not judged | at most 12 | signoff run, loop bench |
+| lock error, last 10 of 60 cycles (ps) | 152 (missed) | no lock | no lock | at most 25 | signoff sim loop, and signoff run |
+| CLKOUT TIE in lock, noiseless (ps p-p) | 110.9 (missed) | no lock | no lock | at most 30 | signoff sim loop, and signoff run |
+| supply power in lock, 0.5 pF load (mW) | 3.413 | not judged | not judged | at most 12 | signoff sim loop, and signoff run |
 | lowest band edge (MHz) | 266.2 | 221.6 | 309.3 | at most 350 | signoff run, dl bench |
 | highest band edge (MHz) | 1147 | 962.2 | 1418 | at least 700 | signoff run, dl bench |
 | least adjacent band overlap (%) | 37.25 | 39.18 | 30.05 | at least 10 | signoff run, dl bench |
@@ -59,7 +59,12 @@ target named.
 | REF edges, 20-80 % | 44.6 and 36.1 ps | at most 60 ps | io-bench |
 | CLKOUT edges into 0.5 pF, 20-80 % | 122.9 and 118.5 ps | at most 150 ps | io-bench |
 
-The loop bench takes about 20 minutes a corner on this machine, against a goal of 10 minutes
+The transistor loop at tt settles within 30 reference cycles from the aligned start with 200 ps of
+phase error (doc/lock_transient.png, made from the `signoff sim signoff/hohmdll.toml loop --corner
+tt` run by measure/plot_lock.py), but it settles with FB 152 ps ahead of REF at the mux pins, so
+the lock and jitter rows are missed at tt. At ss_hot and ff_cold the bench still uses the presets
+of tt, and the ring does not come within the capture range. The loop bench takes 19 to 30 minutes
+a corner on this machine, against a goal of 10 minutes
 (doc/failures/loop-bench-runtime.md). Every open item, each with its reason, is in
 signoff/pending.
 
