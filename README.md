@@ -38,8 +38,8 @@ not built yet. Each names the run that made it; `signoff run` is `signoff run si
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
-| lock error, last 10 of 60 cycles (ps) | 152 (missed) | no lock | no lock | at most 25 | signoff sim loop, and signoff run |
-| CLKOUT TIE in lock, noiseless (ps p-p) | 110.9 (missed) | no lock | no lock | at most 30 | signoff sim loop, and signoff run |
+| lock error, last 10 of 60 cycles (ps) | 152 (missed) | no lock | 95.9 (missed) | at most 25 | signoff sim loop, and signoff run |
+| CLKOUT TIE in lock, noiseless (ps p-p) | 110.9 (missed) | no lock | 69.2 (missed) | at most 30 | signoff sim loop, and signoff run |
 | supply power in lock, 0.5 pF load (mW) | 3.413 | not judged | not judged | at most 12 | signoff sim loop, and signoff run |
 | lowest band edge (MHz) | 266.2 | 221.6 | 309.3 | at most 350 | signoff run, dl bench |
 | highest band edge (MHz) | 1147 | 962.2 | 1418 | at least 700 | signoff run, dl bench |
@@ -62,8 +62,9 @@ target named.
 The transistor loop at tt settles within 30 reference cycles from the aligned start with 200 ps of
 phase error (doc/lock_transient.png, made from the `signoff sim signoff/hohmdll.toml loop --corner
 tt` run by measure/plot_lock.py), but it settles with FB 152 ps ahead of REF at the mux pins, so
-the lock and jitter rows are missed at tt. At ss_hot and ff_cold the bench still uses the presets
-of tt, and the ring does not come within the capture range. The loop bench takes 19 to 30 minutes
+the lock and jitter rows are missed at tt. The bench still uses the presets of tt at the other
+corners: at ff_cold the loop settles 95.9 ps off, and at ss_hot the ring does not come within the
+capture range. The loop bench takes 19 to 30 minutes
 a corner on this machine, against a goal of 10 minutes
 (doc/failures/loop-bench-runtime.md). Every open item, each with its reason, is in
 signoff/pending.
