@@ -5,7 +5,6 @@
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-KITLIB   := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
 PYTHON   ?= python3
 
 CELLS    := refrx dl_bias dl_stage dl_mux pd cp lf selcnt outbuf
@@ -27,14 +26,26 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 # Kit models for plain ngspice runs
-# The corner's section of the kit library is written out as direct includes,
-# because a .lib call costs about 7 s a run.
-build/sim/%.spice: $(KITLIB)
+# The same continuous models, corner and passive files as the sign-off runs,
+# because the .lib sections of sky130.lib.spice put the loop 1.3 % of
+# frequency away from them. Block benches run at tt only.
+COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined
+
+build/sim/tt.spice:
 	@mkdir -p build/sim
-	sed -n '/^\.lib $*$$/,/^\.endl $*$$/p' $< \
-	    | grep -v '^\.lib\|^\.endl' \
-	    | sed 's#^\.include #.include $(dir $<)#' > $@
-	@grep -q parameters_fet $@ || { echo "no corner $* in $<"; rm -f $@; exit 1; }
+	{ echo "* kit models at tt, written by make $@"; \
+	  echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1"; \
+	  echo ".param process_mc_factor=1 mismatch_factor=1"; \
+	  for file in continuous/parameters_fet_tt continuous/parameters_res_nom \
+	      continuous/parameters_cap_nom continuous/models_global \
+	      continuous/models_fet continuous/models_bjt continuous/models_diodes \
+	      continuous/models_resistors continuous/models_capacitors corners/tt \
+	      corners/tt/specialized_cells rescap/res_typical__cap_typical \
+	      rescap/res_typical__cap_typical__lin; do \
+	    test -f $(COMBINED)/$$file.spice || { echo "no $(COMBINED)/$$file.spice" >&2; exit 1; }; \
+	    echo ".include $(COMBINED)/$$file.spice"; \
+	  done; \
+	} > $@.tmp && mv $@.tmp $@
 
 clean:
 	rm -rf build
@@ -60,29 +71,34 @@ loop-run: build/sim/tt.spice $(SWAP:%=build/netlist/%.spice)
 	  done; \
 	  sed -e '1d' -e 's#^\.include spice/#.include $(CURDIR)/spice/#' benches/loop.sp; \
 	} > $(LOOP)/run.sp
+	cp .spiceinit $(LOOP)/.spiceinit
 	cd $(LOOP) && ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	$(PYTHON) -m measure.loop --data $(LOOP)/loop.dat --vdd 1.8 \
 	    --errors $(LOOP)/errors.csv | tee $(LOOP)/figures.txt
 
 # Block benches
 # Each deck runs at tt on the schematic netlists, and its figures are kept in
-# doc/benches/ with the deck's name.
-BLOCK_BENCHES := selcnt_sel pd_window cp_gain io dl_tune
+# doc/benches/ with the deck's name. The decks run from the project's root, so
+# ngspice reads .spiceinit there and simulates as the sign-off runs do.
+BLOCK_BENCHES := selcnt_sel pd_window cp_gain pdcp_charge io dl_tune
 
-.PHONY: block-benches selcnt-bench pd-bench cp-bench io-bench dl-tune
+.PHONY: block-benches selcnt-bench pd-bench cp-bench pdcp-charge io-bench dl-tune
 block-benches: $(BLOCK_BENCHES:%=doc/benches/%.txt)
 selcnt-bench: doc/benches/selcnt_sel.txt
 pd-bench: doc/benches/pd_window.txt
 cp-bench: doc/benches/cp_gain.txt
+pdcp-charge: doc/benches/pdcp_charge.txt
 io-bench: doc/benches/io.txt
 dl-tune: doc/benches/dl_tune.txt
 
 doc/benches/selcnt_sel.txt: build/netlist/selcnt.spice
-doc/benches/pd_window.txt: build/netlist/pd.spice
+doc/benches/pd_window.txt: build/netlist/pd.spice build/netlist/cp.spice
 doc/benches/cp_gain.txt: build/netlist/cp.spice build/netlist/lf.spice
+doc/benches/pdcp_charge.txt: build/netlist/pd.spice build/netlist/cp.spice build/netlist/lf.spice \
+    build/netlist/dl_stage.spice build/netlist/dl_bias.spice build/netlist/dl_mux.spice
 doc/benches/io.txt: build/netlist/refrx.spice build/netlist/outbuf.spice
 doc/benches/dl_tune.txt: build/netlist/dl_bias.spice build/netlist/dl_stage.spice \
-    build/netlist/dl_mux.spice spice/dline.spice
+    build/netlist/dl_mux.spice build/netlist/refrx.spice spice/dline.spice
 
 doc/benches/%.txt: benches/blocks/%.sp build/sim/tt.spice
 	@mkdir -p build/blocks doc/benches
@@ -104,11 +120,14 @@ signoff: netlist
 
 # Lock transient at tt
 # The loop bench runs through signoff at tt, and its waveforms give the plot.
+# signoff sim exits 1 when a row is missed, so its status is kept, the plot is
+# written whatever the verdict, and the target then exits with that status.
 LOCKRUN := build/signoff/hohmdll.sim.loop/spec/loop/tt
 
 .PHONY: lock-plot
 lock-plot: netlist
-	signoff sim signoff/hohmdll.toml loop --corner tt
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	signoff sim signoff/hohmdll.toml loop --corner tt; verdict=$$?; \
 	$(PYTHON) -m measure.plot_lock $(LOCKRUN) doc/lock_transient.png \
-	    --title "loop bench at tt, schematic (signoff sim loop --corner tt)"
+	    --title "loop bench at tt, schematic (signoff sim loop --corner tt)" || exit 1; \
+	exit $$verdict

@@ -26,12 +26,12 @@ eb1   b1    0 vdd 0 0
 eb0   b0    0 vdd 0 0
 vctrl vctrl 0 0.45
 
-xdl   ref sel en vdd b2 b1 b0 vctrl fb tap tapb cko vdd 0 dline
+xdl   ref sel en vdd b2 b1 b0 vctrl refm fb tap tapb cko vdd 0 dline
 xtap  tap  vdl 0 dl_tap_load
 xtapb tapb vdl 0 dl_tap_load
 xcko  cko  vdl 0 dl_tap_load
 xfb   fb   vdl 0 dl_tap_load
-xref  ref  vdl 0 dl_tap_load
+xrefm refm vdl 0 dl_tap_load
 
 .options method=trap
 

@@ -8,7 +8,7 @@
 
 * codes and presets for tt
 .param band2=0 band1=1 band0=1
-.param vctrl_lock=0.975
+.param vctrl_lock=1.068
 .param vctrl_start={vctrl_lock + 0.010}
 
 * timing
@@ -70,9 +70,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(xdut.ref) v(xdut.fb) v(clkout) i(vdd) v(vctrl)
+save v(xdut.refm) v(xdut.fb) v(clkout) i(vdd) v(vctrl)
 run
-wrdata loop.dat v(xdut.ref) v(xdut.fb) v(clkout) i(vdd)
+wrdata loop.dat v(xdut.refm) v(xdut.fb) v(clkout) i(vdd)
 wrdata vctrl.dat v(vctrl)
 .endc
 .end

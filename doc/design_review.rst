@@ -12,8 +12,10 @@ hohmdll design review
 The plan of hohmdll was read before any design work, and each fault that could be shown with a
 concrete failing case was fixed in the plan. Cases R1 to R9 come from the first reading of the
 plan, and cases S1 to S6 from a second reading of the plan and the specification, in which nothing
-was simulated. The table gives the case, its severity, the fix and what covers it now. "Not covered
-yet" means that no test or run of the project exercises the case today.
+was simulated. Cases F1 to F8 come from a reading of the first transistor loop's netlists and of
+its loop bench waveforms at tt, when the loop settled with FB 152 ps ahead of REF. The table gives
+the case, its severity, the fix and what covers it now. "Not covered yet" means that no test or
+run of the project exercises the case today.
 
 2. Findings
 ===========
@@ -142,3 +144,63 @@ The findings and their cover are listed below.
      - blocks cold lock
      - WRAP is one pulse, with one rising edge, every N ring periods.
      - selcnt bench (WRAP period of 20.0 ns at N = 14).
+   * - F1
+     - The pump's steering pairs had a moment in each crossing with neither switch on, so CUP
+       charged to 1.48 V and released that charge into VCTRL, and CDN fell to 0.47 V while DN
+       was on. The loop settled with DN 88 ps wider than UP.
+     - blocks lock
+     - Each steering gate has its own inverter inside cp, strong on the edge that turns its
+       switch on, so both switches of a pair conduct through the crossing. The DN switches are
+       LVT. UP and UPB (DN and DNB) come from equal paths in pd.
+     - pdcp_charge bench (``make pdcp-charge``): zero of net charge within 7 ps at VCTRL 0.5,
+       0.9 and 1.2 V. The charges of 200 ps UP and DN pulses differ by 16 to 21 %, against the
+       2 % asked, so the balance is not covered yet (doc/failures/pd-edge-shape-balance.md).
+       The static_phase_error row (16 mismatch samples) is not built yet.
+   * - F2
+     - The detector compared a 46 ps REF edge with a 170 ps FB edge, about 60 ps of the offset.
+     - blocks lock
+     - REF reaches the mux and the detector as REFM, through two replicas of the starved stage
+       on the ring's filtered bias.
+     - Loop bench: ref_rise_ps and fb_rise_ps (20 to 80 %) at every corner. lock_typical row.
+   * - F3
+     - The mux passed a sharp REF 30 ps faster than the starved FB, so the injected cycle was
+       short even at zero offset.
+     - misses deterministic jitter
+     - The same REFM shaping as F2.
+     - dl_tune mux skew circuit with the loop's real edges (``make dl-tune``, mux_skew_ps), and
+       the deterministic_jitter row.
+   * - F4
+     - The ring's bias read the pump side of the hold switch, which moved 24 mV within each
+       comparison.
+     - adds ripple
+     - lf has ports ICP and VCTRL. The hold switch isolates the pump alone, and dl_bias reads
+       the capacitor node.
+     - Loop bench: vctrl_ripple_mv at every corner (no limit of its own; the target is 3 mV).
+   * - F5
+     - The select window came too late at ss_hot, because SEL drives about 70 fF in the loop
+       and the selcnt bench drove it with 40 ps tap edges.
+     - blocks lock at ss_hot
+     - Not fixed yet. The window path must be timed for the real taps and load at every corner.
+     - Not covered yet. The selcnt bench still runs at tt with ideal taps, and the lock row is
+       open at ss_hot.
+   * - F6
+     - One acquisition pulse moves the ring by about 1.1 to 1.3 %, as much as the frequency
+       loop's zero bin.
+     - blocks cold lock
+     - Not fixed yet. Acquisition pulses must each move the ring by at most 0.5 %.
+     - Not covered yet (logic and frequency loop not built).
+   * - F7
+     - Block benches used the kit's .lib sections while sign-off uses the continuous models, 1.3 %
+       of frequency apart in the same loop.
+     - misleads design
+     - ``make build/sim/tt.spice`` writes the continuous models, corner and passive files that
+       the sign-off runs include, and every block bench includes it.
+     - Every bench record in doc/benches/ names its make target; the loop presets come from
+       runs with these models.
+   * - F8
+     - ``make lock-plot`` stopped before the plot when a row was missed, and a pending row
+       overstated the loop bench's run time.
+     - misleads users
+     - The plot is written whatever the verdict, and the target then exits with it. The run time
+       is stated as measured.
+     - ``make lock-plot`` on a fresh clone; the run time in doc/failures/loop-bench-runtime.md.

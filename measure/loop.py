@@ -4,11 +4,13 @@
 """Figures of the closed-loop bench, from the columns that its deck writes.
 
 The deck writes time, the detector's REF and FB (at the mux pins), CLKOUT and
-the supply current with wrdata.  Phase error at the detector is the time of
-the FB rising edge framed by each REF rising edge, minus that REF edge, so a
-positive error is a slow ring.  Jitter is the time interval error of CLKOUT's
-rising edges against an ideal clock at N times the reference, over the same
-last cycles.
+the supply current with wrdata, and VCTRL in a file of its own.  Phase error
+at the detector is the time of the FB rising edge framed by each REF rising
+edge, minus that REF edge, so a positive error is a slow ring.  Jitter is the
+time interval error of CLKOUT's rising edges against an ideal clock at N times
+the reference, over the same last cycles.  The edge times are the mean 20-80 %
+rise of REF and of the framed FB edges, and the ripple is VCTRL's peak to peak,
+over the same cycles.
 """
 
 import argparse
@@ -19,6 +21,7 @@ import sys
 import numpy as np
 
 COLUMNS = ("time", "ref", "fb", "clkout", "ivdd")
+VCTRL_COLUMNS = ("time", "vctrl")
 
 
 class MeasureError(Exception):
@@ -27,28 +30,28 @@ class MeasureError(Exception):
 
 # Waveform file
 
-def read_waveforms(path):
-    """Columns of a wrdata file with vector names, keyed as COLUMNS."""
+def read_waveforms(path, columns=COLUMNS):
+    """Columns of a wrdata file with vector names, keyed as columns."""
     if not os.path.isfile(path):
         raise MeasureError(f"no waveform file {path}")
     with open(path) as handle:
         header = handle.readline().split()
-        if len(header) != len(COLUMNS):
+        if len(header) != len(columns):
             raise MeasureError(
-                f"{path}: expected {len(COLUMNS)} columns "
-                f"({' '.join(COLUMNS)}), header has {len(header)}")
+                f"{path}: expected {len(columns)} columns "
+                f"({' '.join(columns)}), header has {len(header)}")
         try:
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise MeasureError(f"{path}: unreadable line: {error}") from None
-    if data.shape[0] < 3 or data.shape[1] != len(COLUMNS):
+    if data.shape[0] < 3 or data.shape[1] != len(columns):
         raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: value that is not a number")
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    return {name: data[:, index] for index, name in enumerate(columns)}
 
 
 # Edges
@@ -80,6 +83,27 @@ def phase_errors(ref_edges, fb_edges, window):
     return np.array(errors)
 
 
+def rise_time(time, signal, edge, vdd, span):
+    """20-80 % rise time of the rising edge whose mid-supply crossing is at edge."""
+    low = rising_edges(time, signal, 0.2 * vdd)
+    high = rising_edges(time, signal, 0.8 * vdd)
+    before = low[(low <= edge) & (low >= edge - span)]
+    after = high[(high >= edge) & (high <= edge + span)]
+    if before.size == 0 or after.size == 0:
+        raise MeasureError(
+            f"no 20 % or 80 % crossing within {span * 1e12:.0f} ps of the edge at "
+            f"{edge * 1e9:.3f} ns")
+    return float(after[0] - before[-1])
+
+
+def peak_to_peak(time, signal, start, stop):
+    """Peak-to-peak of signal from start to stop."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("too few points in the ripple window")
+    return float(np.max(signal[inside]) - np.min(signal[inside]))
+
+
 def worst(values):
     """Largest magnitude of a non-empty sequence."""
     values = np.asarray(values, dtype=float)
@@ -108,30 +132,38 @@ def average_power(time, current, vdd, start, stop):
     return float(energy / (time[inside][-1] - time[inside][0]))
 
 
-def loop_figures(waves, vdd, ratio, fref, cycles):
-    """lock_err_ps, dj_pp_ps and power_mw over the last cycles reference cycles."""
-    time = waves["time"]
-    threshold = vdd / 2
-    tref = 1 / fref
-    tring = tref / ratio
-
-    ref_edges = rising_edges(time, waves["ref"], threshold)
-    fb_edges = rising_edges(time, waves["fb"], threshold)
-    clk_edges = rising_edges(time, waves["clkout"], threshold)
-
-    # the last REF edges that still have a whole ring period after them
-    usable = ref_edges[ref_edges <= time[-1] - tring]
+def judged_edges(waves, vdd, ratio, fref, cycles):
+    """The last cycles REF edges that still have a whole ring period after them."""
+    tring = 1 / fref / ratio
+    ref_edges = rising_edges(waves["time"], waves["ref"], vdd / 2)
+    usable = ref_edges[ref_edges <= waves["time"][-1] - tring]
     if usable.size < cycles + 1:
         raise MeasureError(f"{usable.size} REF edges, fewer than {cycles + 1}")
-    window_refs = usable[-cycles:]
-    start, stop = usable[-cycles - 1], usable[-1]
+    return usable[-cycles - 1:]
+
+
+def loop_figures(waves, vdd, ratio, fref, cycles):
+    """Lock error, jitter, power and edge times over the last cycles reference cycles."""
+    time = waves["time"]
+    tring = 1 / fref / ratio
+
+    edges = judged_edges(waves, vdd, ratio, fref, cycles)
+    window_refs = edges[1:]
+    start, stop = edges[0], edges[-1]
+    fb_edges = rising_edges(time, waves["fb"], vdd / 2)
+    clk_edges = rising_edges(time, waves["clkout"], vdd / 2)
 
     errors = phase_errors(window_refs, fb_edges, tring / 2)
     in_window = clk_edges[(clk_edges > start) & (clk_edges <= stop)]
+    ref_rise = [rise_time(time, waves["ref"], edge, vdd, tring / 2) for edge in window_refs]
+    fb_rise = [rise_time(time, waves["fb"], edge, vdd, tring / 2)
+               for edge in window_refs + errors]
     return {
         "lock_err_ps": worst(errors) * 1e12,
         "dj_pp_ps": tie_peak_to_peak(in_window, tring) * 1e12,
         "power_mw": average_power(time, waves["ivdd"], vdd, start, stop) * 1e3,
+        "ref_rise_ps": float(np.mean(ref_rise)) * 1e12,
+        "fb_rise_ps": float(np.mean(fb_rise)) * 1e12,
     }, errors
 
 
@@ -156,6 +188,7 @@ def cycle_errors(waves, vdd, ratio, fref):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--data", help="wrdata file (default $SIGNOFF_DIR/loop.dat)")
+    parser.add_argument("--vctrl", help="wrdata file of VCTRL (default vctrl.dat beside --data)")
     parser.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD)")
     parser.add_argument("--ratio", type=int, default=14, help="multiplication N")
     parser.add_argument("--fref", type=float, default=50e6, help="reference in Hz")
@@ -170,6 +203,11 @@ def main(argv=None):
             raise MeasureError(f"supply {vdd} V out of range")
         waves = read_waveforms(data)
         figures, _ = loop_figures(waves, vdd, args.ratio, args.fref, args.cycles)
+        vctrl = read_waveforms(
+            args.vctrl or os.path.join(os.path.dirname(data), "vctrl.dat"), VCTRL_COLUMNS)
+        edges = judged_edges(waves, vdd, args.ratio, args.fref, args.cycles)
+        figures["vctrl_ripple_mv"] = peak_to_peak(
+            vctrl["time"], vctrl["vctrl"], edges[0], edges[-1]) * 1e3
         if args.errors:
             with open(args.errors, "w") as handle:
                 handle.write("ref_edge_ns,error_ps\n")

@@ -4,11 +4,23 @@
 * EN parks the ring through the mux, in standby and at the aligned start,
 * while the bias stays on. BEN low is a disable and stops all bias current.
 
-.subckt dline REF SEL EN BEN B2 B1 B0 VCTRL FB TAP TAPB CKO VDD VSS
+.subckt dline REF SEL EN BEN B2 B1 B0 VCTRL REFM FB TAP TAPB CKO VDD VSS
 
 * bias and mux
 xbias  BEN B2 B1 B0 VCTRL vbn vbp VDD VSS dl_bias
-xmux   FB REF SEL EN TAPB VDD VSS dl_mux
+xmux   FB REFM SEL EN TAPB VDD VSS dl_mux
+
+* REF shaping
+* REFM gets the edge that stages 4 and 5 give FB, so the mux and the detector
+* compare like edges (a sharp REF passed the mux 30 ps early).
+* The replica's bias is RC filtered, because its switching at every REF edge
+* otherwise kicks vbn and vbp and moves the ring's next edges by up to 14 ps.
+XRbn   vbn          vbn_replica  VSS sky130_fd_pr__res_high_po W=0.35 L=20 mult=1 m=1
+XRbp   vbp          vbp_replica  VSS sky130_fd_pr__res_high_po W=0.35 L=20 mult=1 m=1
+XCbn   vbn_replica  VSS          sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+XCbp   vbp_replica  VDD          sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+xr1    REF          refb         vbn_replica vbp_replica VDD VSS dl_stage
+xr2    refb         REFM         vbn_replica vbp_replica VDD VSS dl_stage
 
 * ring
 * TAPB is the mux output itself: its sharp low phase, delayed by selcnt's
@@ -30,23 +42,27 @@ XMdn4  dummy4 ring4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 
 * wire loads
-Cwire_tapb    TAPB   VSS 3f
-Cwire_tap     TAP    VSS 3f
-Cwire_ring3   ring3  VSS 3f
-Cwire_ring4   ring4  VSS 3f
-Cwire_cko     CKO    VSS 3f
-Cwire_fb      FB     VSS 3f
-Cwire_dummy3  dummy3 VSS 2f
-Cwire_dummy4  dummy4 VSS 2f
-Cwire_vbp     vbp    VSS 10f
-Cwire_vbn     vbn    VSS 10f
-Cwire_ref     REF    VSS 3f
-Cwire_sel     SEL    VSS 3f
-Cwire_en      EN     VSS 3f
-Cwire_ben     BEN    VSS 2f
-Cwire_b2      B2     VSS 2f
-Cwire_b1      B1     VSS 2f
-Cwire_b0      B0     VSS 2f
-Cwire_vctrl   VCTRL  VSS 4f
+Cwire_tapb        TAPB        VSS 3f
+Cwire_tap         TAP         VSS 3f
+Cwire_ring3       ring3       VSS 3f
+Cwire_ring4       ring4       VSS 3f
+Cwire_cko         CKO         VSS 3f
+Cwire_fb          FB          VSS 3f
+Cwire_refm        REFM        VSS 3f
+Cwire_refb        refb        VSS 2f
+Cwire_dummy3      dummy3      VSS 2f
+Cwire_dummy4      dummy4      VSS 2f
+Cwire_vbp         vbp         VSS 10f
+Cwire_vbn         vbn         VSS 10f
+Cwire_vbn_replica vbn_replica VSS 2f
+Cwire_vbp_replica vbp_replica VSS 2f
+Cwire_ref         REF         VSS 3f
+Cwire_sel         SEL         VSS 3f
+Cwire_en          EN          VSS 3f
+Cwire_ben         BEN         VSS 2f
+Cwire_b2          B2          VSS 2f
+Cwire_b1          B1          VSS 2f
+Cwire_b0          B0          VSS 2f
+Cwire_vctrl       VCTRL       VSS 4f
 
 .ends dline

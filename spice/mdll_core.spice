@@ -7,25 +7,31 @@
 
 * reference and ring
 xrefrx  REFIN EN REF REFD VDD VSS refrx
-xdline  REF SEL RINGEN EN B2 B1 B0 VCTRL FB TAP TAPB CKO VDD VSS dline
+xdline  REF SEL RINGEN EN B2 B1 B0 VCTRL REFM FB TAP TAPB CKO VDD VSS dline
 xselcnt TAP TAPB N3 N2 N1 N0 CNTRSTN INJEN SEL WRAP VDD VSS selcnt
 
 * detector, pump and filter
-xpd     REF FB SEL INJEN ACQUP ACQDN PDRSTN UP UPB DN DNB EARLY LATE VDD VSS pd
-xcp     UP UPB DN DNB PUMPEN REFD VCTRL VDD VSS cp
-xlf     VCTRL PRESET HOLD VDD VSS lf
+* The detector takes REFM and FB at the mux pins, with like edges.
+xpd     REFM FB SEL INJEN ACQUP ACQDN PDRSTN UP UPB DN DNB EARLY LATE VDD VSS pd
+* The hold switch isolates the pump alone, so the ring's bias reads the
+* capacitor node and sees none of the pump's pulses.
+xcp     UP UPB DN DNB PUMPEN REFD ICP VDD VSS cp
+xlf     ICP VCTRL PRESET HOLD VDD VSS lf
 
 * output
 xoutbuf CKO OUTEN CLKOUT VDD VSS outbuf
 
 * wire loads, 0.1 fF/um of expected route
 Cwire_ref    REF    VSS 6f
+Cwire_refm   REFM   VSS 6f
+Cwire_fb     FB     VSS 6f
 Cwire_refd   REFD   VSS 8f
 Cwire_sel    SEL    VSS 6f
 Cwire_up     UP     VSS 4f
 Cwire_upb    UPB    VSS 4f
 Cwire_dn     DN     VSS 4f
 Cwire_dnb    DNB    VSS 4f
+Cwire_icp    ICP    VSS 4f
 Cwire_vctrl  VCTRL  VSS 8f
 Cwire_wrap   WRAP   VSS 10f
 Cwire_early  EARLY  VSS 5f

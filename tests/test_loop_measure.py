@@ -15,17 +15,18 @@ TRING = TREF / RATIO
 EDGE = 50e-12
 
 
-def square(time, rises, width):
-    """Trapezoid clock with 50 ps edges rising at rises, high for width."""
+def square(time, rises, width, edge=EDGE):
+    """Trapezoid clock with linear edges rising at rises, high for width."""
     level = np.zeros_like(time)
     for rise in rises:
-        up = np.clip((time - rise) / EDGE + 0.5, 0, 1)
-        down = np.clip((time - rise - width) / EDGE + 0.5, 0, 1)
+        up = np.clip((time - rise) / edge + 0.5, 0, 1)
+        down = np.clip((time - rise - width) / edge + 0.5, 0, 1)
         level = np.maximum(level, up - down)
     return level * VDD
 
 
-def waves(fb_offsets=None, clk_tie=None, current=-1e-3, cycles=14):
+def waves(fb_offsets=None, clk_tie=None, current=-1e-3, cycles=14, ref_edge=EDGE,
+          fb_edge=EDGE):
     """A locked loop: REF every 20 ns, FB every ring period, CLKOUT likewise."""
     time = np.arange(0, cycles * TREF, 2e-12)
     ref_rises = np.arange(1, cycles) * TREF
@@ -39,8 +40,8 @@ def waves(fb_offsets=None, clk_tie=None, current=-1e-3, cycles=14):
         clk_rises = clk_rises + clk_tie(clk_rises)
     return {
         "time": time,
-        "ref": square(time, ref_rises, TREF / 2),
-        "fb": square(time, fb_rises, TRING / 2),
+        "ref": square(time, ref_rises, TREF / 2, ref_edge),
+        "fb": square(time, fb_rises, TRING / 2, fb_edge),
         "clkout": square(time, clk_rises, TRING / 2),
         "ivdd": np.full_like(time, current),
     }
@@ -129,6 +130,37 @@ def test_ring_far_from_ref_fails():
         figures(data)
 
 
+def test_edge_times_of_known_ramps():
+    # a linear 0 to VDD ramp of length T spends 0.6 T between 20 and 80 %
+    result = figures(waves(ref_edge=200e-12, fb_edge=100e-12))
+    assert result["ref_rise_ps"] == pytest.approx(120, abs=1)
+    assert result["fb_rise_ps"] == pytest.approx(60, abs=1)
+
+
+def test_edge_time_of_the_framed_fb_edge():
+    data = waves(fb_edge=100e-12)
+    time = data["time"]
+    framed = np.arange(1, 14) * TREF
+    others = np.setdiff1d(np.round(np.arange(1, 14 * RATIO - 2) * TRING, 15), np.round(framed, 15))
+    data["fb"] = np.maximum(square(time, framed, TRING / 2, 100e-12),
+                            square(time, others, TRING / 2, 300e-12))
+    assert figures(data)["fb_rise_ps"] == pytest.approx(60, abs=1)
+
+
+def test_edge_without_a_full_swing_fails():
+    data = waves()
+    data["ref"] = np.minimum(data["ref"], 0.7 * VDD)
+    with pytest.raises(loop.MeasureError):
+        figures(data)
+
+
+def test_ripple_over_the_judged_cycles():
+    time = np.arange(0, 14 * TREF, 10e-12)
+    vctrl = 1.0 + 1e-3 * np.sin(2 * np.pi * FREF * time)
+    vctrl[time < 2 * TREF] += 0.05
+    assert loop.peak_to_peak(time, vctrl, 3 * TREF, 13 * TREF) == pytest.approx(2e-3, rel=0.01)
+
+
 def write(path, data):
     with open(path, "w") as handle:
         handle.write(" ".join(loop.COLUMNS) + "\n")
@@ -136,11 +168,29 @@ def write(path, data):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def test_file_round_trip(tmp_path):
+def write_vctrl(path, time, ripple):
+    with open(path, "w") as handle:
+        handle.write("time vctrl\n")
+        for moment in time[::50]:
+            value = 1.0 + ripple / 2 * np.sin(2 * np.pi * FREF * moment)
+            handle.write(f"{moment:.12e} {value:.12e}\n")
+
+
+def test_file_round_trip(tmp_path, capsys):
     data = waves(fb_offsets={12: -20e-12}, current=-3e-3)
     path = tmp_path / "loop.dat"
     write(path, data)
+    write_vctrl(tmp_path / "vctrl.dat", data["time"], 2e-3)
     assert loop.main(["--data", str(path), "--vdd", "1.8"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["lock_err_ps"]) == pytest.approx(20, abs=0.5)
+    assert float(printed["vctrl_ripple_mv"]) == pytest.approx(2, rel=0.05)
+
+
+def test_missing_vctrl_file_fails(tmp_path):
+    path = tmp_path / "loop.dat"
+    write(path, waves())
+    assert loop.main(["--data", str(path), "--vdd", "1.8"]) == 1
 
 
 def test_missing_file_fails(tmp_path):

@@ -13,7 +13,7 @@ C {ipin.sym} -400 -880 0 0 {name=p3 lab=DN}
 C {ipin.sym} -400 -840 0 0 {name=p4 lab=DNB}
 C {ipin.sym} -400 -800 0 0 {name=p5 lab=EN}
 C {ipin.sym} -400 -760 0 0 {name=p6 lab=REFD}
-C {iopin.sym} -400 -720 0 0 {name=p7 lab=VCTRL}
+C {iopin.sym} -400 -720 0 0 {name=p7 lab=ICP}
 C {iopin.sym} -400 -680 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -400 -640 0 0 {name=p9 lab=VSS}
 
@@ -186,13 +186,13 @@ C {lab_pin.sym} 520 300 0 0 {name=l105 lab=VDD}
 T {EN low, UP current to VSS} 540 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 750 300 0 0 {name=MSUV W=10 L=0.15 nf=2 model=pfet_01v8}
 C {lab_pin.sym} 770 270 0 0 {name=l106 lab=CUP}
-C {lab_pin.sym} 730 300 0 0 {name=l107 lab=UPB}
-C {lab_pin.sym} 770 330 0 0 {name=l108 lab=VCTRL}
+C {lab_pin.sym} 730 300 0 0 {name=l107 lab=GUV}
+C {lab_pin.sym} 770 330 0 0 {name=l108 lab=ICP}
 C {lab_pin.sym} 770 300 0 0 {name=l109 lab=VDD}
 T {min L, steers UP} 790 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MSUD W=10 L=0.15 nf=2 model=pfet_01v8}
 C {lab_pin.sym} 1020 270 0 0 {name=l110 lab=CUP}
-C {lab_pin.sym} 980 300 0 0 {name=l111 lab=UP}
+C {lab_pin.sym} 980 300 0 0 {name=l111 lab=GUD}
 C {lab_pin.sym} 1020 330 0 0 {name=l112 lab=DUMP}
 C {lab_pin.sym} 1020 300 0 0 {name=l113 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1250 300 0 0 {name=MDN W=40 L=0.5 nf=4 model=nfet_01v8}
@@ -213,28 +213,28 @@ C {lab_pin.sym} 1730 300 0 0 {name=l123 lab=EN}
 C {lab_pin.sym} 1770 330 0 0 {name=l124 lab=SDN}
 C {lab_pin.sym} 1770 300 0 0 {name=l125 lab=VDD}
 T {EN low, DN current from VDD} 1790 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MSDV W=4 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 2020 270 0 0 {name=l126 lab=VCTRL}
-C {lab_pin.sym} 1980 300 0 0 {name=l127 lab=DN}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=MSDV W=4 L=0.15 model=nfet_01v8_lvt}
+C {lab_pin.sym} 2020 270 0 0 {name=l126 lab=ICP}
+C {lab_pin.sym} 1980 300 0 0 {name=l127 lab=GDV}
 C {lab_pin.sym} 2020 330 0 0 {name=l128 lab=CDN}
 C {lab_pin.sym} 2020 300 0 0 {name=l129 lab=VSS}
-T {min L, steers DN} 2040 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2250 300 0 0 {name=MSDD W=4 L=0.15 model=nfet_01v8}
+T {lvt, in triode with CDN near ICP} 2040 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2250 300 0 0 {name=MSDD W=4 L=0.15 model=nfet_01v8_lvt}
 C {lab_pin.sym} 2270 270 0 0 {name=l130 lab=DUMP}
-C {lab_pin.sym} 2230 300 0 0 {name=l131 lab=DNB}
+C {lab_pin.sym} 2230 300 0 0 {name=l131 lab=GDD}
 C {lab_pin.sym} 2270 330 0 0 {name=l132 lab=CDN}
 C {lab_pin.sym} 2270 300 0 0 {name=l133 lab=VSS}
 
-T {----- replica buffer, DUMP follows VCTRL -----} -100 440 0 0 0.25 0.25 {}
+T {----- replica buffer, DUMP follows ICP -----} -100 440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MB1 W=10 L=0.5 model=nfet_01v8}
 C {lab_pin.sym} 20 570 0 0 {name=l134 lab=BNMIR}
 C {lab_pin.sym} -20 600 0 0 {name=l135 lab=DUMP}
 C {lab_pin.sym} 20 630 0 0 {name=l136 lab=BNTAIL}
 C {lab_pin.sym} 20 600 0 0 {name=l137 lab=VSS}
-T {NMOS half, VCTRL above 0.8 V} 40 540 0 0 0.2 0.2 {}
+T {NMOS half, ICP above 0.8 V} 40 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 600 0 0 {name=MB2 W=10 L=0.5 model=nfet_01v8}
 C {lab_pin.sym} 270 570 0 0 {name=l138 lab=BOUT}
-C {lab_pin.sym} 230 600 0 0 {name=l139 lab=VCTRL}
+C {lab_pin.sym} 230 600 0 0 {name=l139 lab=ICP}
 C {lab_pin.sym} 270 630 0 0 {name=l140 lab=BNTAIL}
 C {lab_pin.sym} 270 600 0 0 {name=l141 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=MBT W=2 L=0.5 model=nfet_01v8}
@@ -259,10 +259,10 @@ C {lab_pin.sym} 1270 570 0 0 {name=l154 lab=BPTAIL}
 C {lab_pin.sym} 1230 600 0 0 {name=l155 lab=DUMP}
 C {lab_pin.sym} 1270 630 0 0 {name=l156 lab=BPMIR}
 C {lab_pin.sym} 1270 600 0 0 {name=l157 lab=VDD}
-T {lvt, PMOS half for low VCTRL} 1290 540 0 0 0.2 0.2 {}
+T {lvt, PMOS half for low ICP} 1290 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=MC2 W=10 L=0.5 model=pfet_01v8_lvt}
 C {lab_pin.sym} 1520 570 0 0 {name=l158 lab=BPTAIL}
-C {lab_pin.sym} 1480 600 0 0 {name=l159 lab=VCTRL}
+C {lab_pin.sym} 1480 600 0 0 {name=l159 lab=ICP}
 C {lab_pin.sym} 1520 630 0 0 {name=l160 lab=BOUT}
 C {lab_pin.sym} 1520 600 0 0 {name=l161 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1750 600 0 0 {name=MCT W=6 L=0.5 model=pfet_01v8}
@@ -386,6 +386,70 @@ C {lab_pin.sym} 1050 1430 0 0 {name=l236 lab=VSS}
 C {capa.sym} 1200 1400 0 0 {name=Cwire_bz value=2f}
 C {lab_pin.sym} 1200 1370 0 0 {name=l237 lab=BZ}
 C {lab_pin.sym} 1200 1430 0 0 {name=l238 lab=VSS}
-C {capa.sym} 1350 1400 0 0 {name=Cwire_vctrl value=5f}
-C {lab_pin.sym} 1350 1370 0 0 {name=l239 lab=VCTRL}
+C {capa.sym} 1350 1400 0 0 {name=Cwire_icp value=5f}
+C {lab_pin.sym} 1350 1370 0 0 {name=l239 lab=ICP}
 C {lab_pin.sym} 1350 1430 0 0 {name=l240 lab=VSS}
+
+T {----- switch drivers -----} -100 1540 0 0 0.25 0.25 {}
+T {Each switch gate has its own inverter, strong on the edge that turns the switch on.} -100 1570 0 0 0.2 0.2 {}
+T {Both switches of a pair then conduct through the crossing, so CUP and CDN hold their level.} -100 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1700 0 0 {name=MUVP W=0.84 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 20 1670 0 0 {name=l301 lab=VDD}
+C {lab_pin.sym} -20 1700 0 0 {name=l302 lab=UP}
+C {lab_pin.sym} 20 1730 0 0 {name=l303 lab=GUV}
+C {lab_pin.sym} 20 1700 0 0 {name=l304 lab=VDD}
+T {weak, GUV rises late} 40 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 1700 0 0 {name=MUVN W=2 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 270 1670 0 0 {name=l305 lab=GUV}
+C {lab_pin.sym} 230 1700 0 0 {name=l306 lab=UP}
+C {lab_pin.sym} 270 1730 0 0 {name=l307 lab=VSS}
+C {lab_pin.sym} 270 1700 0 0 {name=l308 lab=VSS}
+T {strong, GUV falls early} 290 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1700 0 0 {name=MUDP W=0.84 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 520 1670 0 0 {name=l309 lab=VDD}
+C {lab_pin.sym} 480 1700 0 0 {name=l310 lab=UPB}
+C {lab_pin.sym} 520 1730 0 0 {name=l311 lab=GUD}
+C {lab_pin.sym} 520 1700 0 0 {name=l312 lab=VDD}
+T {same as MUVP} 540 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 750 1700 0 0 {name=MUDN W=2 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 770 1670 0 0 {name=l313 lab=GUD}
+C {lab_pin.sym} 730 1700 0 0 {name=l314 lab=UPB}
+C {lab_pin.sym} 770 1730 0 0 {name=l315 lab=VSS}
+C {lab_pin.sym} 770 1700 0 0 {name=l316 lab=VSS}
+T {same as MUVN} 790 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1700 0 0 {name=MDVP W=2.4 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 1020 1670 0 0 {name=l317 lab=VDD}
+C {lab_pin.sym} 980 1700 0 0 {name=l318 lab=DNB}
+C {lab_pin.sym} 1020 1730 0 0 {name=l319 lab=GDV}
+C {lab_pin.sym} 1020 1700 0 0 {name=l320 lab=VDD}
+T {strong, GDV rises early} 1040 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 1700 0 0 {name=MDVN W=0.42 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 1270 1670 0 0 {name=l321 lab=GDV}
+C {lab_pin.sym} 1230 1700 0 0 {name=l322 lab=DNB}
+C {lab_pin.sym} 1270 1730 0 0 {name=l323 lab=VSS}
+C {lab_pin.sym} 1270 1700 0 0 {name=l324 lab=VSS}
+T {weak, GDV falls late} 1290 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1700 0 0 {name=MDDP W=2.4 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 1520 1670 0 0 {name=l325 lab=VDD}
+C {lab_pin.sym} 1480 1700 0 0 {name=l326 lab=DN}
+C {lab_pin.sym} 1520 1730 0 0 {name=l327 lab=GDD}
+C {lab_pin.sym} 1520 1700 0 0 {name=l328 lab=VDD}
+T {same as MDVP} 1540 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1750 1700 0 0 {name=MDDN W=0.42 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 1770 1670 0 0 {name=l329 lab=GDD}
+C {lab_pin.sym} 1730 1700 0 0 {name=l330 lab=DN}
+C {lab_pin.sym} 1770 1730 0 0 {name=l331 lab=VSS}
+C {lab_pin.sym} 1770 1700 0 0 {name=l332 lab=VSS}
+T {same as MDVN} 1790 1640 0 0 0.2 0.2 {}
+C {capa.sym} 0 1900 0 0 {name=Cwire_guv value=2f}
+C {lab_pin.sym} 0 1870 0 0 {name=l333 lab=GUV}
+C {lab_pin.sym} 0 1930 0 0 {name=l334 lab=VSS}
+C {capa.sym} 150 1900 0 0 {name=Cwire_gud value=2f}
+C {lab_pin.sym} 150 1870 0 0 {name=l335 lab=GUD}
+C {lab_pin.sym} 150 1930 0 0 {name=l336 lab=VSS}
+C {capa.sym} 300 1900 0 0 {name=Cwire_gdv value=2f}
+C {lab_pin.sym} 300 1870 0 0 {name=l337 lab=GDV}
+C {lab_pin.sym} 300 1930 0 0 {name=l338 lab=VSS}
+C {capa.sym} 450 1900 0 0 {name=Cwire_gdd value=2f}
+C {lab_pin.sym} 450 1870 0 0 {name=l339 lab=GDD}
+C {lab_pin.sym} 450 1930 0 0 {name=l340 lab=VSS}

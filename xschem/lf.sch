@@ -7,6 +7,7 @@ E {}
 T {---------------------------------------} -600 -520 0 0 0.3 0.3 {}
 T {lf.sch   loop filter capacitor with preset and hold} -600 -500 0 0 0.3 0.3 {}
 T {---------------------------------------} -600 -480 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -440 0 0 {name=p0 lab=ICP}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VCTRL}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=PRESET}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=HOLD}
@@ -15,19 +16,19 @@ C {iopin.sym} -400 -240 0 0 {name=p5 lab=VSS}
 
 T {----- main capacitor and hold switch -----} -100 -160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CMAIN W=70.56 L=70.56 MF=1 model=cap_mim_m3_1}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=CAP}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VCTRL}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=VSS}
 T {10 pF, sets G with Icp} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=MHN W=12 L=0.15 nf=2 model=nfet_01v8}
-C {lab_pin.sym} 270 -30 0 0 {name=l3 lab=CAP}
+C {lab_pin.sym} 270 -30 0 0 {name=l3 lab=VCTRL}
 C {lab_pin.sym} 230 0 0 0 {name=l4 lab=HOLDB}
-C {lab_pin.sym} 270 30 0 0 {name=l5 lab=VCTRL}
+C {lab_pin.sym} 270 30 0 0 {name=l5 lab=ICP}
 C {lab_pin.sym} 270 0 0 0 {name=l6 lab=VSS}
-T {CAP on shared drain, low leakage} 290 -60 0 0 0.2 0.2 {}
+T {VCTRL on shared drain, low leakage} 290 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MHP W=120 L=0.35 nf=8 model=pfet_01v8_lvt}
-C {lab_pin.sym} 520 -30 0 0 {name=l7 lab=VCTRL}
+C {lab_pin.sym} 520 -30 0 0 {name=l7 lab=ICP}
 C {lab_pin.sym} 480 0 0 0 {name=l8 lab=HOLD}
-C {lab_pin.sym} 520 30 0 0 {name=l9 lab=CAP}
+C {lab_pin.sym} 520 30 0 0 {name=l9 lab=VCTRL}
 C {lab_pin.sym} 520 0 0 0 {name=l10 lab=VDD}
 T {lvt, switch 60 to 120 ohm} 540 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 750 0 0 0 {name=MIP W=1 L=0.15 model=pfet_01v8}
@@ -66,17 +67,17 @@ C {lab_pin.sym} 770 330 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 770 300 0 0 {name=l32 lab=VSS}
 T {no divider current without PRESET} 790 240 0 0 0.2 0.2 {}
 
-T {----- hold buffer, VCTRL follows CAP -----} -100 440 0 0 0.25 0.25 {}
+T {----- hold buffer, ICP follows VCTRL -----} -100 440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MB1 W=4 L=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 20 570 0 0 {name=l33 lab=BTAIL}
-C {lab_pin.sym} -20 600 0 0 {name=l34 lab=CAP}
+C {lab_pin.sym} -20 600 0 0 {name=l34 lab=VCTRL}
 C {lab_pin.sym} 20 630 0 0 {name=l35 lab=BMIR}
 C {lab_pin.sym} 20 600 0 0 {name=l36 lab=VDD}
 T {lvt, input up to 1.25 V} 40 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 600 0 0 {name=MB2 W=4 L=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 270 570 0 0 {name=l37 lab=BTAIL}
-C {lab_pin.sym} 230 600 0 0 {name=l38 lab=VCTRL}
-C {lab_pin.sym} 270 630 0 0 {name=l39 lab=VCTRL}
+C {lab_pin.sym} 230 600 0 0 {name=l38 lab=ICP}
+C {lab_pin.sym} 270 630 0 0 {name=l39 lab=ICP}
 C {lab_pin.sym} 270 600 0 0 {name=l40 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=MBL1 W=1 L=1 model=nfet_01v8}
 C {lab_pin.sym} 520 570 0 0 {name=l41 lab=BMIR}
@@ -85,7 +86,7 @@ C {lab_pin.sym} 520 630 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 520 600 0 0 {name=l44 lab=VSS}
 T {mirror load} 540 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 600 0 0 {name=MBL2 W=1 L=1 model=nfet_01v8}
-C {lab_pin.sym} 770 570 0 0 {name=l45 lab=VCTRL}
+C {lab_pin.sym} 770 570 0 0 {name=l45 lab=ICP}
 C {lab_pin.sym} 730 600 0 0 {name=l46 lab=BMIR}
 C {lab_pin.sym} 770 630 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 770 600 0 0 {name=l48 lab=VSS}
@@ -107,8 +108,8 @@ C {lab_pin.sym} 1480 600 0 0 {name=l59 lab=VSS}
 T {returns to HOLDB, no current unless HOLD} 1540 540 0 0 0.2 0.2 {}
 
 T {----- estimated wire loads -----} -100 740 0 0 0.25 0.25 {}
-C {capa.sym} 0 900 0 0 {name=Cwire_cap value=20f}
-C {lab_pin.sym} 0 870 0 0 {name=l60 lab=CAP}
+C {capa.sym} 0 900 0 0 {name=Cwire_vctrl value=20f}
+C {lab_pin.sym} 0 870 0 0 {name=l60 lab=VCTRL}
 C {lab_pin.sym} 0 930 0 0 {name=l61 lab=VSS}
 C {capa.sym} 150 900 0 0 {name=Cwire_holdb value=3f}
 C {lab_pin.sym} 150 870 0 0 {name=l62 lab=HOLDB}
@@ -128,6 +129,6 @@ C {lab_pin.sym} 750 930 0 0 {name=l71 lab=VSS}
 C {capa.sym} 900 900 0 0 {name=Cwire_bbias value=2f}
 C {lab_pin.sym} 900 870 0 0 {name=l72 lab=BBIAS}
 C {lab_pin.sym} 900 930 0 0 {name=l73 lab=VSS}
-C {capa.sym} 1050 900 0 0 {name=Cwire_vctrl value=5f}
-C {lab_pin.sym} 1050 870 0 0 {name=l74 lab=VCTRL}
+C {capa.sym} 1050 900 0 0 {name=Cwire_icp value=5f}
+C {lab_pin.sym} 1050 870 0 0 {name=l74 lab=ICP}
 C {lab_pin.sym} 1050 930 0 0 {name=l75 lab=VSS}

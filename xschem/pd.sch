@@ -23,18 +23,18 @@ C {opin.sym} -1400 -820 0 0 {name=p12 lab=EARLY}
 C {opin.sym} -1400 -780 0 0 {name=p13 lab=LATE}
 C {iopin.sym} -1400 -700 0 0 {name=p14 lab=VDD}
 C {iopin.sym} -1400 -660 0 0 {name=p15 lab=VSS}
-T {REF and FB each see 0.42 um PMOS and 0.84 um NMOS.} -1400 -560 0 0 0.2 0.2 {}
+T {REF and FB each see 1.5 um PMOS and 0.84 um NMOS.} -1400 -560 0 0 0.2 0.2 {}
 T {RSTN supplies the arming and reset-request pull-ups,} -1400 -530 0 0 0.2 0.2 {}
 T {so RSTN low clears the detector and keeps it clear.} -1400 -510 0 0 0.2 0.2 {}
 T {ACQUP and ACQDN must be low while INJEN is high.} -1400 -480 0 0 0.2 0.2 {}
 
 T {up cell} -20 -1330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -1200 0 0 {name=M1 W=0.42 L=0.15 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1200 0 0 {name=M1 W=1.5 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 20 -1230 0 0 {name=l1 lab=RSTN}
 C {lab_pin.sym} -20 -1200 0 0 {name=l2 lab=REF}
 C {lab_pin.sym} 20 -1170 0 0 {name=l3 lab=arm_up}
 C {lab_pin.sym} 20 -1200 0 0 {name=l4 lab=VDD}
-T {input, half of the REF load} 60 -1220 0 0 0.2 0.2 {}
+T {input, re-arms within 250 ps of REF low} 60 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -1000 0 0 {name=M2 W=1.5 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 20 -1030 0 0 {name=l5 lab=arm_up}
 C {lab_pin.sym} -20 -1000 0 0 {name=l6 lab=disarm}
@@ -97,12 +97,12 @@ C {lab_pin.sym} 20 800 0 0 {name=l44 lab=VDD}
 T {direct reset, short minimum width} 60 780 0 0 0.2 0.2 {}
 
 T {dn cell} 580 -1330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -1200 0 0 {name=M12 W=0.42 L=0.15 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -1200 0 0 {name=M12 W=1.5 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 620 -1230 0 0 {name=l45 lab=RSTN}
 C {lab_pin.sym} 580 -1200 0 0 {name=l46 lab=FB}
 C {lab_pin.sym} 620 -1170 0 0 {name=l47 lab=arm_dn}
 C {lab_pin.sym} 620 -1200 0 0 {name=l48 lab=VDD}
-T {input, same as M1} 660 -1220 0 0 0.2 0.2 {}
+T {input, same as M1; FB is low only T_ring/2} 660 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -1000 0 0 {name=M13 W=1.5 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 620 -1030 0 0 {name=l49 lab=arm_dn}
 C {lab_pin.sym} 580 -1000 0 0 {name=l50 lab=disarm}
@@ -171,53 +171,53 @@ C {lab_pin.sym} 620 1000 0 0 {name=l92 lab=VDD}
 T {same as M11} 660 980 0 0 0.2 0.2 {}
 
 T {UP and UPB} 1180 -1330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -1200 0 0 {name=M24 W=1.5 L=0.15 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -1200 0 0 {name=M24 W=2 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 1220 -1230 0 0 {name=l93 lab=VDD}
-C {lab_pin.sym} 1180 -1200 0 0 {name=l94 lab=set_up_n}
+C {lab_pin.sym} 1180 -1200 0 0 {name=l94 lab=up_mid}
 C {lab_pin.sym} 1220 -1170 0 0 {name=l95 lab=UP}
 C {lab_pin.sym} 1220 -1200 0 0 {name=l96 lab=VDD}
-T {rise matched to two-stage UPB} 1260 -1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -1000 0 0 {name=M25 W=1.1 L=0.15 model=nfet_01v8}
+T {UP output, same as M28} 1260 -1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -1000 0 0 {name=M25 W=1 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 1220 -1030 0 0 {name=l97 lab=UP}
-C {lab_pin.sym} 1180 -1000 0 0 {name=l98 lab=set_up_n}
+C {lab_pin.sym} 1180 -1000 0 0 {name=l98 lab=up_mid}
 C {lab_pin.sym} 1220 -970 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 1220 -1000 0 0 {name=l100 lab=VSS}
-T {fall matched to two-stage UPB} 1260 -1020 0 0 0.2 0.2 {}
+T {UP output, same as M29} 1260 -1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -800 0 0 {name=M26 W=3.2 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 1220 -830 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 1180 -800 0 0 {name=l102 lab=set_up_n}
 C {lab_pin.sym} 1220 -770 0 0 {name=l103 lab=up_inner}
 C {lab_pin.sym} 1220 -800 0 0 {name=l104 lab=VDD}
-T {drives M28, M29 and reset request} 1260 -820 0 0 0.2 0.2 {}
+T {drives M57, M59, M60 and reset request} 1260 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -600 0 0 {name=M27 W=4 L=0.15 model=nfet_01v8_lvt}
 C {lab_pin.sym} 1220 -630 0 0 {name=l105 lab=up_inner}
 C {lab_pin.sym} 1180 -600 0 0 {name=l106 lab=set_up_n}
 C {lab_pin.sym} 1220 -570 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 1220 -600 0 0 {name=l108 lab=VSS}
 T {LVT, UPB rise on time with UP fall} 1260 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=M28 W=6.5 L=0.15 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=M28 W=2 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 1220 -430 0 0 {name=l109 lab=VDD}
-C {lab_pin.sym} 1180 -400 0 0 {name=l110 lab=up_inner}
+C {lab_pin.sym} 1180 -400 0 0 {name=l110 lab=up_tg}
 C {lab_pin.sym} 1220 -370 0 0 {name=l111 lab=UPB}
 C {lab_pin.sym} 1220 -400 0 0 {name=l112 lab=VDD}
-T {drives 15 fF pump input} 1260 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=M29 W=4.5 L=0.15 model=nfet_01v8}
+T {pump driver input and wire, 10 fF} 1260 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=M29 W=1 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 1220 -230 0 0 {name=l113 lab=UPB}
-C {lab_pin.sym} 1180 -200 0 0 {name=l114 lab=up_inner}
+C {lab_pin.sym} 1180 -200 0 0 {name=l114 lab=up_tg}
 C {lab_pin.sym} 1220 -170 0 0 {name=l115 lab=VSS}
 C {lab_pin.sym} 1220 -200 0 0 {name=l116 lab=VSS}
-T {drives 15 fF pump input} 1260 -220 0 0 0.2 0.2 {}
+T {same as M25} 1260 -220 0 0 0.2 0.2 {}
 
 T {DN and DNB} 1780 -1330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -1200 0 0 {name=M30 W=1.5 L=0.15 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -1200 0 0 {name=M30 W=2 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 1820 -1230 0 0 {name=l117 lab=VDD}
-C {lab_pin.sym} 1780 -1200 0 0 {name=l118 lab=set_dn_n}
+C {lab_pin.sym} 1780 -1200 0 0 {name=l118 lab=dn_mid}
 C {lab_pin.sym} 1820 -1170 0 0 {name=l119 lab=DN}
 C {lab_pin.sym} 1820 -1200 0 0 {name=l120 lab=VDD}
 T {same as M24} 1860 -1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -1000 0 0 {name=M31 W=1.1 L=0.15 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -1000 0 0 {name=M31 W=1 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 1820 -1030 0 0 {name=l121 lab=DN}
-C {lab_pin.sym} 1780 -1000 0 0 {name=l122 lab=set_dn_n}
+C {lab_pin.sym} 1780 -1000 0 0 {name=l122 lab=dn_mid}
 C {lab_pin.sym} 1820 -970 0 0 {name=l123 lab=VSS}
 C {lab_pin.sym} 1820 -1000 0 0 {name=l124 lab=VSS}
 T {same as M25} 1860 -1020 0 0 0.2 0.2 {}
@@ -233,15 +233,15 @@ C {lab_pin.sym} 1780 -600 0 0 {name=l130 lab=set_dn_n}
 C {lab_pin.sym} 1820 -570 0 0 {name=l131 lab=VSS}
 C {lab_pin.sym} 1820 -600 0 0 {name=l132 lab=VSS}
 T {same as M27} 1860 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=M34 W=6.5 L=0.15 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=M34 W=2 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 1820 -430 0 0 {name=l133 lab=VDD}
-C {lab_pin.sym} 1780 -400 0 0 {name=l134 lab=dn_inner}
+C {lab_pin.sym} 1780 -400 0 0 {name=l134 lab=dn_tg}
 C {lab_pin.sym} 1820 -370 0 0 {name=l135 lab=DNB}
 C {lab_pin.sym} 1820 -400 0 0 {name=l136 lab=VDD}
 T {same as M28} 1860 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=M35 W=4.5 L=0.15 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=M35 W=1 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 1820 -230 0 0 {name=l137 lab=DNB}
-C {lab_pin.sym} 1780 -200 0 0 {name=l138 lab=dn_inner}
+C {lab_pin.sym} 1780 -200 0 0 {name=l138 lab=dn_tg}
 C {lab_pin.sym} 1820 -170 0 0 {name=l139 lab=VSS}
 C {lab_pin.sym} 1820 -200 0 0 {name=l140 lab=VSS}
 T {same as M29} 1860 -220 0 0 0.2 0.2 {}
@@ -311,10 +311,10 @@ C {lab_pin.sym} 3020 -1000 0 0 {name=l180 lab=VSS}
 T {UP high alone discharges early_n} 3060 -1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -800 0 0 {name=M46 W=1.5 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 3020 -830 0 0 {name=l181 lab=early_mid}
-C {lab_pin.sym} 2980 -800 0 0 {name=l182 lab=DNB}
+C {lab_pin.sym} 2980 -800 0 0 {name=l182 lab=dn_mid}
 C {lab_pin.sym} 3020 -770 0 0 {name=l183 lab=VSS}
 C {lab_pin.sym} 3020 -800 0 0 {name=l184 lab=VSS}
-T {stops when DN rises} 3060 -820 0 0 0.2 0.2 {}
+T {stops when DN is set, one stage after dn_inner} 3060 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 -600 0 0 {name=M47 W=4 L=0.15 model=nfet_01v8_lvt}
 C {lab_pin.sym} 3020 -630 0 0 {name=l185 lab=EARLY}
 C {lab_pin.sym} 2980 -600 0 0 {name=l186 lab=flag_clear}
@@ -349,7 +349,7 @@ C {lab_pin.sym} 3620 -1000 0 0 {name=l204 lab=VSS}
 T {same as M45} 3660 -1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 -800 0 0 {name=M52 W=1.5 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 3620 -830 0 0 {name=l205 lab=late_mid}
-C {lab_pin.sym} 3580 -800 0 0 {name=l206 lab=UPB}
+C {lab_pin.sym} 3580 -800 0 0 {name=l206 lab=up_mid}
 C {lab_pin.sym} 3620 -770 0 0 {name=l207 lab=VSS}
 C {lab_pin.sym} 3620 -800 0 0 {name=l208 lab=VSS}
 T {same as M46} 3660 -820 0 0 0.2 0.2 {}
@@ -416,10 +416,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 400 0 0 {name=C5 model=cap_mim_m3_1 W=1.6
 C {lab_pin.sym} 4200 370 0 0 {name=l245 lab=late_n}
 C {lab_pin.sym} 4200 430 0 0 {name=l246 lab=VSS}
 T {same as C4} 4240 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 600 0 0 {name=C6 model=cap_mim_m3_1 W=1.15 L=1.15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 600 0 0 {name=C6 model=cap_mim_m3_1 W=1.87 L=1.87 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4200 570 0 0 {name=l247 lab=set_dn_n}
 C {lab_pin.sym} 4200 630 0 0 {name=l248 lab=VSS}
-T {slows the DN set to match the UP cell} 4240 580 0 0 0.2 0.2 {}
+T {slows the DN set to match the UP cell, ring-shaped edges} 4240 580 0 0 0.2 0.2 {}
 T {(FB drains the DN stack outside the window)} 4240 600 0 0 0.2 0.2 {}
 
 T {wire loads} 4780 -1330 0 0 0.25 0.25 {}
@@ -516,3 +516,63 @@ C {lab_pin.sym} 5400 780 0 0 {name=l310 lab=VSS}
 C {capa.sym} 5400 900 0 0 {name=Cwire_late_mid value=2f}
 C {lab_pin.sym} 5400 870 0 0 {name=l311 lab=late_mid}
 C {lab_pin.sym} 5400 930 0 0 {name=l312 lab=VSS}
+
+T {complementary output split} 1180 1330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1400 0 0 {name=M57 W=2.1 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 1220 1370 0 0 {name=l401 lab=VDD}
+C {lab_pin.sym} 1180 1400 0 0 {name=l402 lab=up_inner}
+C {lab_pin.sym} 1220 1430 0 0 {name=l403 lab=up_mid}
+C {lab_pin.sym} 1220 1400 0 0 {name=l404 lab=VDD}
+T {first of two stages to UP, also LATE flag M52} 1260 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=M58 W=0.75 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 1220 1570 0 0 {name=l405 lab=up_mid}
+C {lab_pin.sym} 1180 1600 0 0 {name=l406 lab=up_inner}
+C {lab_pin.sym} 1220 1630 0 0 {name=l407 lab=VSS}
+C {lab_pin.sym} 1220 1600 0 0 {name=l408 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=M59 W=0.42 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 1220 1770 0 0 {name=l409 lab=up_tg}
+C {lab_pin.sym} 1180 1800 0 0 {name=l410 lab=VDD}
+C {lab_pin.sym} 1220 1830 0 0 {name=l411 lab=up_inner}
+C {lab_pin.sym} 1220 1800 0 0 {name=l412 lab=VSS}
+T {pass gate, delay of M57 and M58} 1260 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2000 0 0 {name=M60 W=0.7 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 1220 1970 0 0 {name=l413 lab=up_inner}
+C {lab_pin.sym} 1180 2000 0 0 {name=l414 lab=VSS}
+C {lab_pin.sym} 1220 2030 0 0 {name=l415 lab=up_tg}
+C {lab_pin.sym} 1220 2000 0 0 {name=l416 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1400 0 0 {name=M61 W=2.1 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 1820 1370 0 0 {name=l417 lab=VDD}
+C {lab_pin.sym} 1780 1400 0 0 {name=l418 lab=dn_inner}
+C {lab_pin.sym} 1820 1430 0 0 {name=l419 lab=dn_mid}
+C {lab_pin.sym} 1820 1400 0 0 {name=l420 lab=VDD}
+T {same as M57} 1860 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1600 0 0 {name=M62 W=0.75 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 1820 1570 0 0 {name=l421 lab=dn_mid}
+C {lab_pin.sym} 1780 1600 0 0 {name=l422 lab=dn_inner}
+C {lab_pin.sym} 1820 1630 0 0 {name=l423 lab=VSS}
+C {lab_pin.sym} 1820 1600 0 0 {name=l424 lab=VSS}
+T {same as M58} 1860 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1800 0 0 {name=M63 W=0.42 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 1820 1770 0 0 {name=l425 lab=dn_tg}
+C {lab_pin.sym} 1780 1800 0 0 {name=l426 lab=VDD}
+C {lab_pin.sym} 1820 1830 0 0 {name=l427 lab=dn_inner}
+C {lab_pin.sym} 1820 1800 0 0 {name=l428 lab=VSS}
+T {same as M59} 1860 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2000 0 0 {name=M64 W=0.7 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 1820 1970 0 0 {name=l429 lab=dn_inner}
+C {lab_pin.sym} 1780 2000 0 0 {name=l430 lab=VSS}
+C {lab_pin.sym} 1820 2030 0 0 {name=l431 lab=dn_tg}
+C {lab_pin.sym} 1820 2000 0 0 {name=l432 lab=VDD}
+T {same as M60} 1860 1980 0 0 0.2 0.2 {}
+C {capa.sym} 4800 1300 0 0 {name=Cwire_up_mid value=2f}
+C {lab_pin.sym} 4800 1270 0 0 {name=l433 lab=up_mid}
+C {lab_pin.sym} 4800 1330 0 0 {name=l434 lab=VSS}
+C {capa.sym} 4950 1300 0 0 {name=Cwire_up_tg value=2f}
+C {lab_pin.sym} 4950 1270 0 0 {name=l435 lab=up_tg}
+C {lab_pin.sym} 4950 1330 0 0 {name=l436 lab=VSS}
+C {capa.sym} 5100 1300 0 0 {name=Cwire_dn_mid value=2f}
+C {lab_pin.sym} 5100 1270 0 0 {name=l437 lab=dn_mid}
+C {lab_pin.sym} 5100 1330 0 0 {name=l438 lab=VSS}
+C {capa.sym} 5250 1300 0 0 {name=Cwire_dn_tg value=2f}
+C {lab_pin.sym} 5250 1270 0 0 {name=l439 lab=dn_tg}
+C {lab_pin.sym} 5250 1330 0 0 {name=l440 lab=VSS}

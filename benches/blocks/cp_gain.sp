@@ -7,6 +7,8 @@ cp_gain: pump gain, UP/DN matching, enable, preset and hold with the loop filter
 .include build/netlist/cp.spice
 .include build/netlist/lf.spice
 
+.temp 27
+
 .param vstart    = 0.9
 .param en_level  = 1.8
 .param preset_on = 0
@@ -50,17 +52,17 @@ Vhold   hold    0       PWL(0 0 1.4u 0 1.401u {1.8*hold_on} 2.4u {1.8*hold_on} 2
 *------------------------------------------------------------------------------
 * Blocks and loads
 *------------------------------------------------------------------------------
-Xcp     up upb dn dnb en refd vctrl vddcp 0 cp
-Xlf     vctrl preset hold vddlf 0 lf
+Xcp     up upb dn dnb en refd icp vddcp 0 cp
+Xlf     icp vctrl preset hold vddlf 0 lf
 
 * dl_bias VCTRL gates and the route, estimated
 Cbias   vctrl   0       0.2p
 
-* Holds VCTRL in the ripple run only, 1 Tohm in the others
+* Holds ICP in the ripple run only, 1 Tohm in the others
 Vforce  force   0       0.9
-Rforce  force   vctrl   {rforce}
+Rforce  force   icp     {rforce}
 
-.ic v(vctrl)={vstart} v(xlf.cap)={vstart}
+.ic v(icp)={vstart} v(vctrl)={vstart}
 
 .control
 set num_threads=1
@@ -148,9 +150,9 @@ if time[length(time)-1] < 2.899u
 end
 meas tran vpre find v(vctrl) at=1.2u > /dev/null
 echo vctrl_preset_v = $&vpre
-meas tran cap_before find v(xlf.cap) at=1.35u > /dev/null
-meas tran vhold avg v(vctrl) from=2.2u to=2.35u > /dev/null
-meas tran caphold avg v(xlf.cap) from=2.2u to=2.35u > /dev/null
+meas tran cap_before find v(vctrl) at=1.35u > /dev/null
+meas tran vhold avg v(icp) from=2.2u to=2.35u > /dev/null
+meas tran caphold avg v(vctrl) from=2.2u to=2.35u > /dev/null
 meas tran vafter find v(vctrl) at=2.85u > /dev/null
 let hold_offset = 1e3*(vhold - caphold)
 let hold_cycle = 1e3*(vafter - cap_before)
@@ -164,7 +166,7 @@ echo idd_lf_hold_ua = $&idd_lf_hold
 echo idd_lf_idle_na = $&idd_lf_idle
 
 *------------------------------------------------------------------------------
-* UP held on into VCTRL forced at 0.9 V: DC current and reference ripple
+* UP held on into ICP forced at 0.9 V: DC current and reference ripple
 *------------------------------------------------------------------------------
 alterparam vstart=0.9
 alterparam en_level=1.8

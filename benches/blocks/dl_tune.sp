@@ -37,12 +37,12 @@ Vb1    b1    0 0
 Vb0    b0    0 0
 Vctrl  vctrl 0 dc 0.9 ac 1
 
-Xdl    ref sel en vdd b2 b1 b0 vctrl fb tap tapb cko vdd 0 dline
+Xdl    ref sel en vdd b2 b1 b0 vctrl refm fb tap tapb cko vdd 0 dline
 Xtap   tap  vdl 0 tap_load
 Xtapb  tapb vdl 0 tap_load
 Xcko   cko  vdl 0 tap_load
 Xpdfb  fb   vdl 0 tap_load
-Xpdref ref  vdl 0 tap_load
+Xpdref refm vdl 0 tap_load
 
 .options method=trap
 
@@ -208,15 +208,28 @@ echo start_settled_period_ps = $&psettled
 echo start_period_err_pct = $&perr
 
 * Ring parked by SEL high and REF low. REF rises at 2 ns and must pass,
-* then SEL falls a quarter period later, while REF and FB are high. OUT
-* has to stay high for half a period, with no glitch at the hand-back.
-let tq = 2.06e-9 + 0.25/ftarget
-let tqa = tq - 0.1e-9
-let tqb = tq + 0.3e-9
+* then SEL falls a quarter period after REFM, while REFM and FB are high.
+* OUT has to stay high for half a period, with no glitch at the hand-back.
+* A first run with SEL held high gives the delay of the REF shaping.
 alterparam ten=0.2n
 alterparam tref=2n
-alterparam tsel=$&tq
 alterparam sel0=1.8
+alterparam sel1=1.8
+reset
+alter vb0 dc = 1.8*(bbest - 2*floor(bbest/2))
+alter vb1 dc = 1.8*(floor(bbest/2) - 2*floor(bbest/4))
+alter vb2 dc = 1.8*floor(bbest/4)
+alter vctrl dc = vbest
+set dstr = "0"
+tran $&tmax 4n 0 $&tmax
+meas tran dshape trig v(ref) val=0.9 rise=1 targ v(refm) val=0.9 rise=1
+set dstr = "$&dshape"
+setplot const
+let dshape = $dstr
+let tq = 2.06e-9 + dshape + 0.25/ftarget
+let tqa = tq - 0.1e-9
+let tqb = tq + 0.3e-9
+alterparam tsel=$&tq
 alterparam sel1=0
 reset
 alter vb0 dc = 1.8*(bbest - 2*floor(bbest/2))
@@ -229,9 +242,9 @@ set r3str = "0"
 set r4str = "0"
 set r5str = "0"
 tran $&tmax 20n 0 $&tmax
-meas tran dref trig v(ref) val=0.9 rise=1 targ v(xdl.ring0) val=0.9 rise=1
-meas tran thigh trig v(xdl.ring0) val=0.9 rise=1 targ v(xdl.ring0) val=0.9 fall=1
-meas tran omin min v(xdl.ring0) from=$&tqa to=$&tqb
+meas tran dref trig v(ref) val=0.9 rise=1 targ v(tapb) val=0.9 rise=1
+meas tran thigh trig v(tapb) val=0.9 rise=1 targ v(tapb) val=0.9 fall=1
+meas tran omin min v(tapb) from=$&tqa to=$&tqb
 meas tran q1 when v(fb)=0.9 rise=1 td=2n
 meas tran q2 when v(fb)=0.9 rise=2 td=2n
 meas tran q10 when v(fb)=0.9 rise=10 td=2n
@@ -300,47 +313,145 @@ let cin7 = $cstr
 echo cin_vctrl_b7_ff = $&cin7
 
 *------------------------------------------------------------------------------
-* mux skew, REF->OUT minus FB->OUT
+* mux skew with the loop's edges, REF->OUT minus FB->OUT
 *------------------------------------------------------------------------------
-* A second circuit: two muxes, one with SEL high passing REF and one with SEL
-* low passing FB, each loading a stage input. Both inputs get the same edge.
+* A second circuit at the 700 MHz point holds three delay lines. The first has
+* SEL high and takes REF from refrx (driven through 100 ohm and 1 pF), the
+* second has SEL low and runs free, and each mux input carries a detector
+* input. The third runs free but takes REF, so its FB edges against the
+* second's show how far REF pulls the ring.
 circbyline dl_tune mux skew
 circbyline .include build/sim/tt.spice
 circbyline .include build/netlist/dl_stage.spice
 circbyline .include build/netlist/dl_mux.spice
-circbyline Vdd vdd 0 1.8
-circbyline Vin vin 0 pulse(0 1.8 1n 80p 80p 1n 2n)
-circbyline Rref vin ref 100
-circbyline Rfb vin fb 100
-circbyline Xref 0 ref vdd vdd outr vdd 0 dl_mux
-circbyline Xfb fb 0 0 vdd outf vdd 0 dl_mux
-circbyline Xlr outr sr vdd 0 vdd 0 dl_stage
-circbyline Xlf outf sf vdd 0 vdd 0 dl_stage
-circbyline Cwr outr 0 3f
-circbyline Cwf outf 0 3f
+circbyline .include build/netlist/dl_bias.spice
+circbyline .include build/netlist/refrx.spice
+circbyline .include spice/dline.spice
+circbyline .temp 27
+circbyline .subckt pd_load IN VDD VSS
+circbyline XMn VSS IN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
+circbyline XMp VDD IN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+circbyline Cwire_in IN VSS 4f
+circbyline .ends pd_load
+circbyline .subckt tap_load IN VDD VSS
+circbyline XMp out IN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
+circbyline XMn out IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+circbyline Cload out VSS 2f
+circbyline .ends tap_load
+circbyline Vdd    vdd    0 1.8
+circbyline Vload  vdl    0 1.8
+circbyline Vhi    hi     0 1.8
+circbyline Vlo    lo     0 0
+circbyline Ven    en     0 pwl(0 0 0.2n 0 0.25n 1.8)
+circbyline Vb2    b2     0 0
+circbyline Vb1    b1     0 0
+circbyline Vb0    b0     0 0
+circbyline Vctrl  vctrl  0 0.9
+circbyline Vrefin refsrc 0 pulse(0 1.8 8n 0.5n 0.5n 9.5n 20n)
+circbyline Rpad   refsrc refin 100
+circbyline Cpad   refin  0 1p
+circbyline Xrx    refin hi ref refd vdd 0 refrx
+circbyline Crefd  refd   0 20f
+circbyline Xref   ref hi hi hi b2 b1 b0 vctrl refm fb_idle taps taps_b ckos vdd 0 dline
+circbyline Xfb    lo lo en hi b2 b1 b0 vctrl refm_idle fb tapf tapf_b ckof vdd 0 dline
+circbyline Xl1    refm      vdl 0 pd_load
+circbyline Xl2    fb_idle   vdl 0 pd_load
+circbyline Xl3    refm_idle vdl 0 pd_load
+circbyline Xl4    fb        vdl 0 pd_load
+circbyline Xl5    taps      vdl 0 tap_load
+circbyline Xl6    taps_b    vdl 0 tap_load
+circbyline Xl7    ckos      vdl 0 tap_load
+circbyline Xl8    tapf      vdl 0 tap_load
+circbyline Xl9    tapf_b    vdl 0 tap_load
+circbyline Xl10   ckof      vdl 0 tap_load
+circbyline Rpad2  refsrc refin2 100
+circbyline Cpad2  refin2 0 1p
+circbyline Xrx2   refin2 hi ref2 refd2 vdd 0 refrx
+circbyline Crefd2 refd2  0 20f
+circbyline Xcouple ref2 lo en hi b2 b1 b0 vctrl refm2 fb2 tapc tapc_b ckoc vdd 0 dline
+circbyline Xl11   refm2     vdl 0 pd_load
+circbyline Xl12   fb2       vdl 0 pd_load
+circbyline Xl13   tapc      vdl 0 tap_load
+circbyline Xl14   tapc_b    vdl 0 tap_load
+circbyline Xl15   ckoc      vdl 0 tap_load
 circbyline .options method=trap
 circbyline .end
+alter vb0 dc = 1.8*(bbest - 2*floor(bbest/2))
+alter vb1 dc = 1.8*(floor(bbest/2) - 2*floor(bbest/4))
+alter vb2 dc = 1.8*floor(bbest/4)
+alter vctrl dc = vbest
 set s1str = "0"
 set s2str = "0"
 set s3str = "0"
-tran 1p 3.5n
-meas tran mref_rise trig v(ref) val=0.9 rise=1 targ v(outr) val=0.9 rise=1
-meas tran mfb_rise trig v(fb) val=0.9 rise=1 targ v(outf) val=0.9 rise=1
-meas tran mref_fall trig v(ref) val=0.9 fall=1 targ v(outr) val=0.9 fall=1
-meas tran mfb_fall trig v(fb) val=0.9 fall=1 targ v(outf) val=0.9 fall=1
-let skew = 1e12*(mref_rise - mfb_rise)
-let skewf = 1e12*(mref_fall - mfb_fall)
-let drp = 1e12*mref_rise
+set s4str = "0"
+set s5str = "0"
+set s6str = "0"
+set s7str = "0"
+set s8str = "0"
+tran 0.5p 22n 0 0.5p
+
+* REF path, from the REF edge at 8 ns
+meas tran dshape trig v(ref) val=0.9 rise=1 targ v(refm) val=0.9 rise=1
+meas tran rr20 when v(refm)=0.36 rise=1
+meas tran rr80 when v(refm)=1.44 rise=1
+meas tran dref_r trig v(refm) val=0.9 rise=1 targ v(taps_b) val=0.9 rise=1
+meas tran dref_f trig v(refm) val=0.9 fall=1 targ v(taps_b) val=0.9 fall=1
+
+* FB path, from a low phase of FB after 8 ns
+meas tran tlow when v(fb)=0.9 fall=1 td=8n
+meas tran fr20 when v(fb)=0.36 rise=1 td=$&tlow
+meas tran fr80 when v(fb)=1.44 rise=1 td=$&tlow
+meas tran fp1 when v(fb)=0.9 rise=1 td=$&tlow
+meas tran fp2 when v(fb)=0.9 rise=2 td=$&tlow
+meas tran dfb_r trig v(fb) val=0.9 rise=1 td=$&tlow targ v(tapf_b) val=0.9 rise=1 td=$&tlow
+meas tran dfb_f trig v(fb) val=0.9 fall=1 td=$&fr80 targ v(tapf_b) val=0.9 fall=1 td=$&fr80
+
+* REF coupling into the ring, over the nine FB edges after the REF edge
+let kmax = 0
+foreach k 1 2 3 4 5 6 7 8 9
+  meas tran kref when v(fb2)=0.9 rise=$k td=8n
+  meas tran kfree when v(fb)=0.9 rise=$k td=8n
+  let kshift = abs(kref - kfree)
+  if kshift > kmax
+    let kmax = kshift
+  end
+end
+
+let skew = 1e12*(dref_r - dfb_r)
+let skewf = 1e12*(dref_f - dfb_f)
+let drp = 1e12*dref_r
+let redge = 1e12*(rr80 - rr20)
+let fedge = 1e12*(fr80 - fr20)
+let dsh = 1e12*dshape
+let fring = 1e-6/(fp2 - fp1)
+let coupling = 1e12*kmax
 set s1str = "$&skew"
 set s2str = "$&skewf"
 set s3str = "$&drp"
+set s4str = "$&redge"
+set s5str = "$&fedge"
+set s6str = "$&dsh"
+set s7str = "$&fring"
+set s8str = "$&coupling"
 setplot const
 let skew = $s1str
 let skewf = $s2str
 let drp = $s3str
+let redge = $s4str
+let fedge = $s5str
+let dsh = $s6str
+let fring = $s7str
+let coupling = $s8str
+let eratio = redge/fedge
+echo skew_ring_mhz = $&fring
+echo ref_to_refm_ps = $&dsh
+echo ref_edge_ps = $&redge
+echo fb_edge_ps = $&fedge
+echo edge_ratio = $&eratio
 echo mux_delay_ps = $&drp
 echo mux_skew_ps = $&skew
 echo mux_skew_fall_ps = $&skewf
+echo ref_coupling_ps = $&coupling
 .endc
 
 .end

@@ -3,8 +3,9 @@ pd_window: detector widths, window clearing, flags and acquisition pulses
 * pd_window.sp   window, flag and acquisition bench of pd
 *------------------------------------------------------------------------------
 
-.include /work/main/build/sim/tt.spice
-.include /work/main/build/netlist/pd.spice
+.include build/sim/tt.spice
+.include build/netlist/pd.spice
+.include build/netlist/cp.spice
 
 .param tring = 1.43n
 .param tfb   = 0.5n
@@ -45,10 +46,15 @@ XPD REF FB SEL INJEN ACQUP ACQDN RSTN UP UPB DN DNB EARLY LATE VDD VSS pd
 *------------------------------------------------------------------------------
 * Loads
 *------------------------------------------------------------------------------
-CUP     UP     0  15f
-CUPB    UPB    0  15f
-CDN     DN     0  15f
-CDNB    DNB    0  15f
+* The pump's switch drivers load UP, UPB, DN and DNB as in the loop. Its
+* current reference is not clocked, which leaves the gate loads unchanged.
+XCP     UP UPB DN DNB VDDCP VSS ICP VDDCP VSS cp
+VDDCP   VDDCP  0  1.8
+VICP    ICP    0  0.9
+CUP     UP     0  4f
+CUPB    UPB    0  4f
+CDN     DN     0  4f
+CDNB    DNB    0  4f
 CEARLY  EARLY  0  15f
 CLATE   LATE   0  15f
 

@@ -14,17 +14,17 @@ the loop gain depends on a capacitor ratio, the supply and the ring's gain.
 
 ## 1. Block diagram
 
-The signal flow is shown below. REF and FB are taken for the detector at the mux pins.
+The signal flow is shown below. REFM and FB are taken for the detector at the mux pins.
 
 ```
- REFIN -[refrx]- REF -----------------+-------------------> dl_mux.REF
-                 REFD -> logic, cp    v
-       SEL --------------------->  [pd] <----------------- FB (at dl_mux.FB)
-                                     | UP UPB DN DNB         EARLY LATE -> logic
-                          REFD -> [cp] -- VCTRL --[lf]  cap_mim_m3_1, preset, hold
- BAND[2:0] -> [dl_bias] <------------+
+ REFIN -[refrx]- REF -[replica x2]- REFM ---+-------------> dl_mux.REF
+                 REFD -> logic, cp         v
+       SEL --------------------------> [pd] <------------ FB (at dl_mux.FB)
+                                         | UP UPB DN DNB    EARLY LATE -> logic
+                          REFD -> [cp] -- ICP --[lf] hold switch, cap_mim_m3_1, preset
+ BAND[2:0] -> [dl_bias] <---------------- VCTRL (capacitor node)
                  | VBN VBP
-   +-> [dl_mux] -> [dl_stage] x5 -> FB -+      dline = mux, five stages, bias
+   +-> [dl_mux] -> [dl_stage] x5 -> FB -+      dline = replicas, mux, five stages, bias
    +------------------------------------+
         TAP, TAPB -> [selcnt] TSPC divide by N -> SEL, WRAP -> logic
         CKO -> [outbuf] -> CLKOUT, 0.5 pF clock tree
@@ -38,36 +38,44 @@ not built yet. Each names the run that made it; `signoff run` is `signoff run si
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
-| lock error, last 10 of 60 cycles (ps) | 152 (missed) | no lock | 95.9 (missed) | at most 25 | signoff sim loop, and signoff run |
-| CLKOUT TIE in lock, noiseless (ps p-p) | 110.9 (missed) | no lock | 69.2 (missed) | at most 30 | signoff sim loop, and signoff run |
-| supply power in lock, 0.5 pF load (mW) | 3.413 | not judged | not judged | at most 12 | signoff sim loop, and signoff run |
-| lowest band edge (MHz) | 266.2 | 221.6 | 309.3 | at most 350 | signoff run, dl bench |
-| highest band edge (MHz) | 1147 | 962.2 | 1418 | at least 700 | signoff run, dl bench |
-| least adjacent band overlap (%) | 37.25 | 39.18 | 30.05 | at least 10 | signoff run, dl bench |
+| lock error, last 10 of 60 cycles (ps) | 5.796 | no lock (missed) | 4.716 | at most 25 | signoff sim loop; ff_cold from a plain ngspice run of the same deck |
+| CLKOUT TIE in lock, noiseless (ps p-p) | 3.779 | no lock (missed) | 3.117 | at most 30 | as above |
+| supply power in lock, 0.5 pF load (mW) | 3.483 | not judged | not judged | at most 12 | signoff sim loop |
+| REF and FB edges at the detector, 20-80 % (ps) | 263.7 and 230.4 | no lock | 298.4 and 266.0 | none | as above |
+| VCTRL ripple at the ring's bias in lock (mV p-p) | 0.337 | no lock | 0.079 | none (target 3) | as above |
+| lowest band edge (MHz) | 261.2 | 223.4 | 308.8 | at most 350 | signoff sim dl |
+| highest band edge (MHz) | 1143 | 958.6 | 1413 | at least 700 | signoff sim dl |
+| least adjacent band overlap (%) | 33.62 | 39.67 | 28.63 | at least 10 | signoff sim dl |
+
+The loop bench starts mdll_core at N = 14 the way the aligned start does, with the ring parked and
+restarted by a REF edge through the mux 200 ps early, and with VCTRL 10 mV above its lock value.
+At tt it comes within 25 ps in four reference cycles and settles with FB 5.8 ps ahead of REF at
+the detector
+(doc/lock_transient.png, made from the `signoff sim signoff/hohmdll.toml loop --corner tt` run by
+measure/plot_lock.py). The deck presets band 3 and VCTRL 1.078 V, the lock point of tt, at every
+corner. At ff_cold the loop still captures and locks from that point, and at ss_hot the ring is too
+slow there to come within the capture range, so the lock and jitter rows are open at ss_hot. One
+loop run took 7 min 56 s to 8 min 58 s at each corner here with three corners side by side on
+8 cores (doc/failures/loop-bench-runtime.md). Every open item, each with its reason, is in
+signoff/pending.
 
 The block benches give the figures below at tt only; each is kept in doc/benches/ by the make
 target named.
 
 | figure | value | target of the plan | make target |
 |---|---|---|---|
-| ring gain Kn in band 4 at 0.9 V | 0.60 /V | 0.45 /V | dl-tune |
-| pump current up and down at 0.9 V | 176.2 and 176.6 uA | 190 uA | cp-bench |
-| pump mismatch over 0.5 to 1.2 V | +1.2 to -1.2 % | at most 3 % | cp-bench |
-| detector width difference at +100 and -100 ps | 106.7 and -104.3 ps | the error, within 10 ps | pd-bench |
-| DN pulse with REF outside the window | 300.7 ps | at most 357 ps | pd-bench |
-| select window against the framed FB edge, 700 MHz | -424 to +240 ps | -357 to +357 ps | selcnt-bench |
-| REF edges, 20-80 % | 44.6 and 36.1 ps | at most 60 ps | io-bench |
-| CLKOUT edges into 0.5 pF, 20-80 % | 122.9 and 118.5 ps | at most 150 ps | io-bench |
-
-The transistor loop at tt settles within 30 reference cycles from the aligned start with 200 ps of
-phase error (doc/lock_transient.png, made from the `signoff sim signoff/hohmdll.toml loop --corner
-tt` run by measure/plot_lock.py), but it settles with FB 152 ps ahead of REF at the mux pins, so
-the lock and jitter rows are missed at tt. The bench still uses the presets of tt at the other
-corners: at ff_cold the loop settles 95.9 ps off, and at ss_hot the ring does not come within the
-capture range. The loop bench takes 19 to 30 minutes
-a corner on this machine, against a goal of 10 minutes
-(doc/failures/loop-bench-runtime.md). Every open item, each with its reason, is in
-signoff/pending.
+| ring gain Kn in band 4 at 0.9 V | 0.615 /V | 0.45 /V | dl-tune |
+| mux skew, REFM against FB with the loop's edges | +0.78 ps | at most 5 ps | dl-tune |
+| REFM and FB edges at the mux, 20-80 % | 259.3 and 272.6 ps | within 15 % | dl-tune |
+| pump current up and down at 0.9 V | 176.4 and 176.5 uA | 190 uA | cp-bench |
+| pump mismatch over 0.5 to 1.2 V | +1.6 to -1.6 % | at most 3 % | cp-bench |
+| zero of net charge, detector and pump, at 0.5, 0.9 and 1.2 V | -0.2, -4.9 and -7.4 ps | at most 15 ps | pdcp-charge |
+| charge of a 200 ps UP against a 200 ps DN comparison | 16.7 to 21.8 % apart (missed) | within 2 % | pdcp-charge |
+| UP and UPB, DN and DNB crossing skew | at most 5.4 and 6.7 ps (missed) | at most 5 ps | pd-bench |
+| DN pulse with REF outside the window | 263.3 ps | at most 357 ps | pd-bench |
+| select window against the framed FB edge, 700 MHz | -424 to +240 ps (not centred) | -357 to +357 ps | selcnt-bench |
+| REF edges at the receiver, 20-80 % | 44.6 and 36.1 ps | at most 60 ps | io-bench |
+| CLKOUT edges into 0.5 pF, 20-80 % | 124.6 and 118.8 ps | at most 150 ps | io-bench |
 
 ## 3. Getting started
 
@@ -103,7 +111,7 @@ Its control inputs come from the logic, which is not built yet, so the benches d
 | ACQUP ACQDN | in | frequency-loop pulse requests, used while INJEN is low |
 | PUMPEN | in | pump enable; low steers the pump current away from VCTRL |
 | PRESET | in | ties VCTRL to the mid-supply divider |
-| HOLD | in | isolates the loop capacitor and drives VCTRL from its buffer |
+| HOLD | in | isolates the pump from the loop capacitor and drives the pump side to VCTRL |
 | OUTEN | in | output enable, retimed on the clock's low phase |
 | REFD | out | buffered reference for the logic |
 | WRAP | out | one pulse every N ring periods, for the frequency count |
@@ -112,10 +120,11 @@ Its control inputs come from the logic, which is not built yet, so the benches d
 | CLKOUT | out | output clock into the 0.5 pF clock tree |
 | VDD VSS | supply | 1.8 V and ground |
 
-The leaf cells keep the ports of the plan, with three differences. dline has one port more, BEN,
-the bias enable, so that EN alone parks the ring while the bias stays on. TAPB is the mux output
-and CKO is s1, because the select window is taken from the mux output's low phase, which is sharp
-and is low while the ring is parked. selcnt's N3 to N0 carry the start code of a four-bit shift
+The leaf cells keep the ports of the plan, with three differences. dline has two ports more. BEN
+is the bias enable, so that EN alone parks the ring while the bias stays on. REFM is REF after two
+replicas of the starved stage, and it feeds both the mux and the detector, so that each compares
+two edges of the same shape. TAPB is the mux output and CKO is s1, because the select window is
+taken from the mux output's low phase, which is sharp and is low while the ring is parked. selcnt's N3 to N0 carry the start code of a four-bit shift
 register with feedback from its two top bits, which counts from that code to its terminal count
 1111; the logic writes the code for N from the table below, and changes it only while RSTN is low.
 
