@@ -38,14 +38,14 @@ not built yet. Each names the run that made it; `signoff run` is `signoff run si
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
-| lock error, last 10 of 60 cycles (ps) | 5.796 | no lock (missed) | 4.716 | at most 25 | signoff sim loop; ff_cold from a plain ngspice run of the same deck |
-| CLKOUT TIE in lock, noiseless (ps p-p) | 3.779 | no lock (missed) | 3.117 | at most 30 | as above |
-| supply power in lock, 0.5 pF load (mW) | 3.483 | not judged | not judged | at most 12 | signoff sim loop |
-| REF and FB edges at the detector, 20-80 % (ps) | 263.7 and 230.4 | no lock | 298.4 and 266.0 | none | as above |
-| VCTRL ripple at the ring's bias in lock (mV p-p) | 0.337 | no lock | 0.079 | none (target 3) | as above |
-| lowest band edge (MHz) | 261.2 | 223.4 | 308.8 | at most 350 | signoff sim dl |
-| highest band edge (MHz) | 1143 | 958.6 | 1413 | at least 700 | signoff sim dl |
-| least adjacent band overlap (%) | 33.62 | 39.67 | 28.63 | at least 10 | signoff sim dl |
+| lock error, last 10 of 60 cycles (ps) | 5.796 | no lock (missed) | 4.716 | at most 25 | signoff run, loop bench |
+| CLKOUT TIE in lock, noiseless (ps p-p) | 3.779 | no lock (missed) | 3.117 | at most 30 | signoff run, loop bench |
+| supply power in lock, 0.5 pF load (mW) | 3.483 | not judged | not judged | at most 12 | signoff run, loop bench |
+| REF and FB edges at the detector, 20-80 % (ps) | 263.7 and 230.4 | no lock | 298.4 and 266.0 | none | signoff run, loop bench |
+| VCTRL ripple at the ring's bias in lock (mV p-p) | 0.337 | no lock | 0.079 | none (target 3) | signoff run, loop bench |
+| lowest band edge (MHz) | 261.2 | 223.4 | 308.8 | at most 350 | signoff run, dl bench |
+| highest band edge (MHz) | 1143 | 958.6 | 1413 | at least 700 | signoff run, dl bench |
+| least adjacent band overlap (%) | 33.62 | 39.67 | 28.63 | at least 10 | signoff run, dl bench |
 
 The loop bench starts mdll_core at N = 14 the way the aligned start does, with the ring parked and
 restarted by a REF edge through the mux 200 ps early, and with VCTRL 10 mV above its lock value.
@@ -54,9 +54,9 @@ the detector
 (doc/lock_transient.png, made from the `signoff sim signoff/hohmdll.toml loop --corner tt` run by
 measure/plot_lock.py). The deck presets band 3 and VCTRL 1.078 V, the lock point of tt, at every
 corner. At ff_cold the loop still captures and locks from that point, and at ss_hot the ring is too
-slow there to come within the capture range, so the lock and jitter rows are open at ss_hot. One
-loop run took 7 min 56 s to 8 min 58 s at each corner here with three corners side by side on
-8 cores (doc/failures/loop-bench-runtime.md). Every open item, each with its reason, is in
+slow there to come within the capture range, so the lock and jitter rows are open at ss_hot. In
+.ci/run, with the three corners side by side on 8 cores, one loop run took 9 min 11 s to 10 min
+15 s, so the ff_cold run is just over the goal of 10 minutes (doc/failures/loop-bench-runtime.md). Every open item, each with its reason, is in
 signoff/pending.
 
 The block benches give the figures below at tt only; each is kept in doc/benches/ by the make

@@ -8,4 +8,8 @@ iterations by 8 % and not the time. `abstol=1e-10` with `vntol=1e-5` cut the ite
 the time by 12 %, and the deck keeps it. Measured again with the repaired loop, with three corners
 side by side on 8 cores, with at most one block bench beside them, one run took 7 min 56 s at tt, 7 min 50 s at ss_hot and
 8 min 58 s at ff_cold (plain ngspice runs of the same deck), and `make lock-plot` took 8 min 44 s
-at tt. The goal is met while the machine is not shared with other work.
+at tt. In a clean-clone .ci/run, where signoff runs the loop and delay-line benches at the three
+corners side by side, the loop took 9 min 29 s at tt, 9 min 11 s at ss_hot and 10 min 15 s at
+ff_cold, so the goal is missed at ff_cold by 15 s. The time points are fixed by the bench's 200
+steps a ring cycle over 60 reference cycles, so a shorter run needs fewer devices or a cheaper
+device evaluation.
