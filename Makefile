@@ -100,12 +100,19 @@ doc/benches/io.txt: build/netlist/refrx.spice build/netlist/outbuf.spice
 doc/benches/dl_tune.txt: build/netlist/dl_bias.spice build/netlist/dl_stage.spice \
     build/netlist/dl_mux.spice build/netlist/refrx.spice spice/dline.spice
 
+# A bench with a REDUCE_<name> command also has its log reduced by it, and a
+# failure of that command fails the record.
+REDUCE_pdcp_charge := $(PYTHON) -m measure.pdcp
+doc/benches/pdcp_charge.txt: measure/pdcp.py
+
 doc/benches/%.txt: benches/blocks/%.sp build/sim/tt.spice
 	@mkdir -p build/blocks doc/benches
 	ngspice -b $< > build/blocks/$*.log 2>&1 || { tail -20 build/blocks/$*.log; exit 1; }
 	{ echo "# $< at tt (1.8 V, 27 C) on the schematic netlists, written by make $@"; \
 	  grep -E '^[a-z][a-z0-9_]* *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)? *$$' build/blocks/$*.log; \
-	} > $@
+	  $(if $(REDUCE_$*),$(REDUCE_$*) build/blocks/$*.log;) \
+	} > $@.tmp || { rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
 	@test $$(wc -l < $@) -gt 1 || { echo "$<: no figure printed"; exit 1; }
 
 # Tests

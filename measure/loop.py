@@ -142,8 +142,8 @@ def judged_edges(waves, vdd, ratio, fref, cycles):
     return usable[-cycles - 1:]
 
 
-def loop_figures(waves, vdd, ratio, fref, cycles):
-    """Lock error, jitter, power and edge times over the last cycles reference cycles."""
+def loop_figures(waves, vdd, ratio, fref, cycles, vctrl=None):
+    """Lock error, jitter, power, edge times and VCTRL ripple over the last cycles."""
     time = waves["time"]
     tring = 1 / fref / ratio
 
@@ -158,13 +158,17 @@ def loop_figures(waves, vdd, ratio, fref, cycles):
     ref_rise = [rise_time(time, waves["ref"], edge, vdd, tring / 2) for edge in window_refs]
     fb_rise = [rise_time(time, waves["fb"], edge, vdd, tring / 2)
                for edge in window_refs + errors]
-    return {
+    figures = {
         "lock_err_ps": worst(errors) * 1e12,
         "dj_pp_ps": tie_peak_to_peak(in_window, tring) * 1e12,
         "power_mw": average_power(time, waves["ivdd"], vdd, start, stop) * 1e3,
         "ref_rise_ps": float(np.mean(ref_rise)) * 1e12,
         "fb_rise_ps": float(np.mean(fb_rise)) * 1e12,
-    }, errors
+    }
+    if vctrl is not None:
+        figures["vctrl_ripple_mv"] = peak_to_peak(
+            vctrl["time"], vctrl["vctrl"], start, stop) * 1e3
+    return figures, errors
 
 
 def cycle_errors(waves, vdd, ratio, fref):
@@ -202,12 +206,9 @@ def main(argv=None):
         if not (0.5 < vdd < 3.0):
             raise MeasureError(f"supply {vdd} V out of range")
         waves = read_waveforms(data)
-        figures, _ = loop_figures(waves, vdd, args.ratio, args.fref, args.cycles)
         vctrl = read_waveforms(
             args.vctrl or os.path.join(os.path.dirname(data), "vctrl.dat"), VCTRL_COLUMNS)
-        edges = judged_edges(waves, vdd, args.ratio, args.fref, args.cycles)
-        figures["vctrl_ripple_mv"] = peak_to_peak(
-            vctrl["time"], vctrl["vctrl"], edges[0], edges[-1]) * 1e3
+        figures, _ = loop_figures(waves, vdd, args.ratio, args.fref, args.cycles, vctrl)
         if args.errors:
             with open(args.errors, "w") as handle:
                 handle.write("ref_edge_ns,error_ps\n")

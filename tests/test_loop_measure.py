@@ -161,6 +161,23 @@ def test_ripple_over_the_judged_cycles():
     assert loop.peak_to_peak(time, vctrl, 3 * TREF, 13 * TREF) == pytest.approx(2e-3, rel=0.01)
 
 
+def test_ripple_takes_both_extremes_in_either_order():
+    time = np.arange(6) * 1e-9
+    rising = np.array([1.0, 1.001, 1.003, 1.002, 1.0, 1.0])
+    falling = 2.003 - rising
+    assert loop.peak_to_peak(time, rising, 0, 5e-9) == pytest.approx(3e-3)
+    assert loop.peak_to_peak(time, falling, 0, 5e-9) == pytest.approx(3e-3)
+
+
+def test_ripple_is_taken_over_the_judged_cycles():
+    data = waves()
+    time = data["time"]
+    vctrl = {"time": time, "vctrl": 1.0 + np.where(time < 3 * TREF, 0.05, 0.0)}
+    vctrl["vctrl"] = vctrl["vctrl"] + 0.5e-3 * np.sin(2 * np.pi * FREF * time)
+    result = loop.loop_figures(data, VDD, RATIO, FREF, 10, vctrl)[0]
+    assert result["vctrl_ripple_mv"] == pytest.approx(1.0, rel=0.02)
+
+
 def write(path, data):
     with open(path, "w") as handle:
         handle.write(" ".join(loop.COLUMNS) + "\n")
@@ -190,6 +207,17 @@ def test_file_round_trip(tmp_path, capsys):
 def test_missing_vctrl_file_fails(tmp_path):
     path = tmp_path / "loop.dat"
     write(path, waves())
+    assert loop.main(["--data", str(path), "--vdd", "1.8"]) == 1
+
+
+def test_garbled_vctrl_file_fails(tmp_path):
+    data = waves()
+    path = tmp_path / "loop.dat"
+    write(path, data)
+    write_vctrl(tmp_path / "vctrl.dat", data["time"], 2e-3)
+    lines = (tmp_path / "vctrl.dat").read_text().splitlines()
+    lines[40] = "1e-9 volts"
+    (tmp_path / "vctrl.dat").write_text("\n".join(lines) + "\n")
     assert loop.main(["--data", str(path), "--vdd", "1.8"]) == 1
 
 

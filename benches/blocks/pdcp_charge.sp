@@ -137,7 +137,6 @@ let nsweep = 13
 let nslots = nwarm + 2*nrep + nsweep*nrep
 let tfine  = 300.25n
 let tstop  = tfine + nslots*tref
-set failed = 0
 
 set tags = ( v0p50 v0p90 v1p20 )
 set vals = ( 0.5 0.9 1.2 )
@@ -178,7 +177,8 @@ while run <= 3
     quit 1
   end
 
-* charge and pin skew of every slot
+* charge and pin skew of every slot, reduced by measure/pdcp.py
+  echo pdcp_run $tag warm $&nwarm repeat $&nrep sweep $&nsweep
   let q = vector(nslots)
   let d = vector(nslots)
   let k = 0
@@ -213,64 +213,8 @@ while run <= 3
     echo fb_rise_2080_ps = $&_fb_rise
   end
 
-* 200 ps comparisons
-  let qup = 0
-  let qdn = 0
-  let k = 0
-  while k < nrep
-    let qup = qup + q[nwarm + k]
-    let qdn = qdn + q[nwarm + nrep + k]
-    let k = k + 1
-  end
-  let qup = 1e15*qup/nrep
-  let qdn = 1e15*qdn/nrep
-  let balance = 100*(qup + qdn)/((qup - qdn)/2)
-  echo q_up200_fc_$tag = $&qup
-  echo q_dn200_fc_$tag = $&qdn
-  echo balance_pct_$tag = $&balance
-
-* sweep, zero crossing by linear interpolation
-  let qs = vector(nsweep)
-  let ds = vector(nsweep)
-  let p = 0
-  while p < nsweep
-    let qs[p] = 0
-    let ds[p] = 0
-    let k = 0
-    while k < nrep
-      let qs[p] = qs[p] + q[nwarm + 2*nrep + p*nrep + k]/nrep
-      let ds[p] = ds[p] + d[nwarm + 2*nrep + p*nrep + k]/nrep
-      let k = k + 1
-    end
-    let p = p + 1
-  end
-  let found = 0
-  let p = 0
-  while p < nsweep - 1
-    if found = 0
-      if qs[p]*qs[p+1] <= 0
-        if qs[p] ne qs[p+1]
-          let zero = ds[p] - qs[p]*(ds[p+1] - ds[p])/(qs[p+1] - qs[p])
-          let zero = 1e12*zero
-          let found = 1
-        end
-      end
-    end
-    let p = p + 1
-  end
-  if found = 1
-    echo zero_offset_ps_$tag = $&zero
-  else
-    echo pdcp_charge: no zero crossing at $tag
-    set failed = 1
-  end
-  let count = nrep
-  echo comparisons_per_point_$tag = $&count
   let run = run + 1
 end
 
-if $failed = 1
-  quit 1
-end
 .endc
 .end
