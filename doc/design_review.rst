@@ -39,8 +39,9 @@ The findings and their cover are listed below.
      - SEL is the terminal count gated by the opposite tap phase, about T_ring/2 wide and centred
        on the Nth FB rising edge.
      - selcnt bench (``make selcnt-bench``, doc/benches/selcnt_sel.txt) at 350 and 700 MHz at
-       tt, and the deterministic_jitter row of the loop bench. The window falls 240 ps after the
-       framed edge in the bench and about 500 ps after it in the loop, so it is not centred yet.
+       tt, and the deterministic_jitter row of the loop bench. In the bench the window opens 424 ps
+       before the framed edge and closes 240 ps after it, so it is not centred yet. No committed
+       bench measures the window inside the loop.
    * - R2
      - The frequency loop admits a 3.1 % error at its exit, 625 ps at the first window, outside
        the gated detector's capture range, and an unpaired edge leaves DN on for a whole
@@ -190,11 +191,14 @@ The findings and their cover are listed below.
      - Not fixed yet. Acquisition pulses must each move the ring by at most 0.5 %.
      - Not covered yet (logic and frequency loop not built).
    * - F7
-     - Block benches used the kit's .lib sections while sign-off uses the continuous models, 1.3 %
-       of frequency apart in the same loop.
+     - Block benches ran plain ngspice through the kit's .lib section, and the same loop settled
+       1.3 % of frequency apart from the sign-off run. The .lib section names the same model
+       files; the difference lies in ngspice's settings (ngbehavior=hsa in the sign-off runs).
      - misleads design
      - ``make build/sim/tt.spice`` writes the continuous models, corner and passive files that
-       the sign-off runs include, and every block bench includes it.
+       the sign-off runs include, every block bench includes it, and a .spiceinit in the
+       project's root gives plain ngspice runs the sign-off runs' settings
+       (doc/failures/bench-ngspice-settings.md).
      - Every bench record in doc/benches/ names its make target; the loop presets come from
        runs with these models.
    * - F8

@@ -8,3 +8,5 @@ driven by ideal complementary 50 ps edges at 0.5, 0.9 and 1.2 V. The DN switches
 nfet_01v8_lvt, which stay in triode with CDN about 0.1 V below ICP, and their drivers pull up with
 2.4 um PMOS against a 0.42 um NMOS, which raised the crossing to 1.55 V and kept CDN within 0.73
 to 0.82 V.
+
+Every figure here comes from the schematic netlists at tt.

@@ -7,3 +7,5 @@ loop filter's VCTRL steps with UP and DN pulses in alternate cycles, then gave a
 pull-down, first 0.42/0.45 um for a late fall: with 0.42/0.15 um the 0.5 V figure moved by about
 2 %. MND is back at 10.05 um and the pull-down at 0.42/0.15 um, which gives +1.6, 0.0 and -1.5 % at
 0.5, 0.9 and 1.2 V. Trims are taken from cp_gain, whose drive and load are the loop's.
+
+Every figure here comes from the schematic netlists at tt.

@@ -12,3 +12,5 @@ switch on and weak on the other, so the PMOS gates cross near 0.2 V and the NMOS
 and both devices of a pair conduct through the crossing. CUP now moves between 1.15 and 1.22 V
 and CDN between 0.74 and 0.82 V in the same run, and the detector sees only the 2.8 um inverter
 inputs instead of the switch gates.
+
+Every figure here comes from the schematic netlists at tt.

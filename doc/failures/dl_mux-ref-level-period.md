@@ -10,3 +10,5 @@ benches/blocks/dl_tune.sp), which is about 3 ps p-p of TIE (estimate) against th
 for coupling. The same drift, 6.5 ps, was there with REF straight into the mux, so it does not
 come from the REF shaping. No fix is in place yet. A firmer hold on na while SEL is low would
 remove it.
+
+Every figure here comes from the schematic netlists at tt.

@@ -11,3 +11,5 @@ in benches/blocks/dl_tune.sp, with equal input edges on REF and FB and equal inp
 That circuit drove both inputs with one ideal edge, so it could not show the 30 ps that a sharp REF
 gains over a starved FB. It was later replaced by a skew circuit with the loop's own edges, REF
 from the receiver through dline's shaping and FB from stage 5 (dline-replica-input-edge.md).
+
+Every figure here comes from the schematic netlists at tt.

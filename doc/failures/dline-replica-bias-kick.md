@@ -9,3 +9,5 @@ replica now takes its bias through 20 kohm of res_high_po (0.35 x 20 um) onto 0.
 cap_mim_m3_1 (20 x 20 um) on each line. The edge after a REF edge now moves by 0.35 ps, and REFM
 keeps its edge (253 ps, 20-80 %). A 0.2 pF capacitor was too small, because the replica's own
 kick then sped REFM up to 233 ps, 12 % faster than FB.
+
+Every figure here comes from the schematic netlists at tt.

@@ -9,3 +9,5 @@ keeps part of that difference in its shape although the 20-80 % times agree. A s
 stage now takes the place of the inverter, so the last replica stage is driven as stage 5 is.
 The skew is +1.1 ps at the 700 MHz point, +2.1 ps in band 0 at 0.45 V and +0.5 ps in band 7 at
 1.25 V, with REFM rising in 253 ps against 266 ps for FB.
+
+Every figure here comes from the schematic netlists at tt.

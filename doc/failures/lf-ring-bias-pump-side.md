@@ -7,3 +7,5 @@ saved), so the ring's speed was modulated during the very cycle that the detecto
 has the ports ICP and VCTRL. The pump drives ICP, the hold switch joins ICP to the capacitor node
 VCTRL, and dl_bias, the preset divider and the hold buffer's input read VCTRL. In HOLD the buffer
 drives ICP to VCTRL, so the switch sees no voltage across it.
+
+Every figure here comes from the schematic netlists at tt.

@@ -13,3 +13,5 @@ corners side by side, the loop took 9 min 29 s at tt, 9 min 11 s at ss_hot and 1
 ff_cold, so the goal is missed at ff_cold by 15 s. The time points are fixed by the bench's 200
 steps a ring cycle over 60 reference cycles, so a shorter run needs fewer devices or a cheaper
 device evaluation.
+
+Every run time here is of the schematic loop deck.

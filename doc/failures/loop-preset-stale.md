@@ -9,3 +9,5 @@ comes from a free-running mdll_core with VCTRL forced, which put 700 MHz at 1.04
 the settled VCTRL of the loop itself, 1.068 V once the detector's inputs grew. The deck starts at
 1.078 V. Each change to the loads on the ring moves this point, so it is taken again from the loop
 after each such change.
+
+Every figure here comes from the schematic netlists at tt.

@@ -10,3 +10,5 @@ The REF shaping of dline (review F2, F3) and the ring's bias moved to the capaci
 the offset to 98.7 ps. The pump's steering drivers and the detector's matched outputs (F1) took it
 to 49.3 ps. The detector's faster re-arming of its FB side (pd-arm-recharge.md) took it to 5.8 ps,
 which `signoff sim signoff/hohmdll.toml loop --corner tt` now gives.
+
+Every figure here comes from the schematic netlists at tt.

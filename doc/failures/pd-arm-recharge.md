@@ -9,3 +9,5 @@ the framed FB edge and its stack was still moving. arm_up had been high for the 
 low. The pdcp_charge bench drives both inputs at the reference rate, so it could not show this.
 M1 and M12 are now 1.5 um. arm_dn then settles about 240 ps after FB falls, set_dn_n and set_up_n
 fall 1 ps apart, and the same cut of the loop settles at 6.5 ps.
+
+Every figure here comes from the schematic netlists at tt.

@@ -9,3 +9,5 @@ DN at zero error, so that figure is no longer the design point. When UP has alre
 200 ps the lagging DN still sets about 16 ps sooner than at zero error, which leaves the 200 ps
 charges of pdcp_charge about 20 % apart. A second dl_bias for the REF stage changed this by only
 1.5 %, so the cause lies in the detector and is not yet found.
+
+Every figure here comes from the schematic netlists at tt.

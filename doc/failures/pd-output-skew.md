@@ -8,3 +8,5 @@ overlap inside cp. UP and UPB (DN and DNB) now both come two stages after up_inn
 path through an inverter and the other through an always-on pass gate (M57 to M64), with equal
 output inverters. pd_window now gives 5.2 and 1.7 ps for UP against UPB and 0.2 and 6.6 ps for DN
 against DNB, and the pdcp run about 5 ps.
+
+Every figure here comes from the schematic netlists at tt.
