@@ -59,8 +59,8 @@ slow there to come within the capture range, so the lock and jitter rows are ope
 15 s, so the ff_cold run is just over the goal of 10 minutes (doc/failures/loop-bench-runtime.md). Every open item, each with its reason, is in
 signoff/pending.
 
-The block benches give the figures below at tt only; each is kept in doc/benches/ by the make
-target named.
+The block benches give the figures below at tt only, on the schematic netlists. Each is kept in
+doc/benches/ by the make target named.
 
 | figure | value | target of the plan | make target |
 |---|---|---|---|
