@@ -55,8 +55,8 @@ the detector
 measure/plot_lock.py). The deck presets band 3 and VCTRL 1.078 V, the lock point of tt, at every
 corner. At ff_cold the loop still captures and locks from that point, and at ss_hot the ring is too
 slow there to come within the capture range, so the lock and jitter rows are open at ss_hot. In
-.ci/run, with the three corners side by side on 8 cores, one loop run took 9 min 11 s to 10 min
-21 s over two runs, so tt and ff_cold can go over the goal of 10 minutes
+.ci/run, with the three corners side by side on 8 cores, one loop run took 9 min 11 s to 11 min
+17 s over three runs, so every corner can go over the goal of 10 minutes
 (doc/failures/loop-bench-runtime.md). Every open item, each with its reason, is in signoff/pending.
 
 The block benches give the figures below at tt only, on the schematic netlists. Each is kept in

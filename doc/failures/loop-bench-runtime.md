@@ -10,8 +10,9 @@ side by side on 8 cores, with at most one block bench beside them, one run took 
 8 min 58 s at ff_cold (plain ngspice runs of the same deck), and `make lock-plot` took 8 min 44 s
 at tt. In a clean-clone .ci/run, where signoff runs the loop and delay-line benches at the three
 corners side by side, the loop took 9 min 29 s at tt, 9 min 11 s at ss_hot and 10 min 15 s at
-ff_cold, and a second such run 10 min 14 s, 9 min 24 s and 10 min 21 s, so the goal is missed by
-up to 21 s at tt and ff_cold. The time points are fixed by the bench's 200
+ff_cold, a second such run 10 min 14 s, 9 min 24 s and 10 min 21 s, and a third (taken from the
+times of the run folder's deck and its waveform file) 10 min 55 s, 10 min 30 s and 11 min 17 s, so
+the goal is missed by up to 77 s, at every corner in the third run. The time points are fixed by the bench's 200
 steps a ring cycle over 60 reference cycles, so a shorter run needs fewer devices or a cheaper
 device evaluation.
 
