@@ -28,23 +28,43 @@ build/netlist/%.spice: xschem/%.sch
 # Kit models for plain ngspice runs
 # The same continuous models, corner and passive files as the sign-off runs,
 # because the .lib sections of sky130.lib.spice put the loop 1.3 % of
-# frequency away from them. Block benches run at tt only.
+# frequency away from them. Each header also sets the corner's temperature
+# and the parameter vdd, so a deck that feeds its supplies from {vdd} runs at
+# any corner by the header it includes.
 COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined
 
-build/sim/tt.spice:
+# corner       process  vdd   temp  res      cap
+CORNER_tt        := tt  1.8   27    typical  typical
+CORNER_ss_hot    := ss  1.71  125   high     high
+CORNER_ff_cold   := ff  1.89  -40   low      low
+CORNER_ss_cold   := ss  1.71  -40   typical  typical
+CORNER_ff_hot    := ff  1.71  125   typical  typical
+CORNER_ss_lowrc  := ss  1.71  125   low      low
+CORNER_ff_highrc := ff  1.89  -40   high     high
+
+CORNERS   := tt ss_hot ff_cold
+CROSSINGS := ss_cold ff_hot ss_lowrc ff_highrc
+
+build/sim/%.spice:
+	@test -n "$(CORNER_$*)" || { echo "no corner $*" >&2; exit 1; }
 	@mkdir -p build/sim
-	{ echo "* kit models at tt, written by make $@"; \
+	set -- $(CORNER_$*); \
+	case $$4 in typical) rpar=nom;; *) rpar=$$4;; esac; \
+	case $$5 in typical) cpar=nom;; *) cpar=$$5;; esac; \
+	files="continuous/parameters_fet_$$1 continuous/parameters_res_$$rpar \
+	    continuous/parameters_cap_$$cpar continuous/models_global \
+	    continuous/models_fet continuous/models_bjt continuous/models_diodes \
+	    continuous/models_resistors continuous/models_capacitors corners/$$1"; \
+	test $$1 = tt && files="$$files corners/tt/specialized_cells"; \
+	files="$$files rescap/res_$$4__cap_$$5 rescap/res_$$4__cap_$$5__lin"; \
+	{ echo "* kit models at $* ($$1, $$2 V, $$3 C, res $$4, cap $$5), written by make $@"; \
 	  echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1"; \
 	  echo ".param process_mc_factor=1 mismatch_factor=1"; \
-	  for file in continuous/parameters_fet_tt continuous/parameters_res_nom \
-	      continuous/parameters_cap_nom continuous/models_global \
-	      continuous/models_fet continuous/models_bjt continuous/models_diodes \
-	      continuous/models_resistors continuous/models_capacitors corners/tt \
-	      corners/tt/specialized_cells rescap/res_typical__cap_typical \
-	      rescap/res_typical__cap_typical__lin; do \
+	  for file in $$files; do \
 	    test -f $(COMBINED)/$$file.spice || { echo "no $(COMBINED)/$$file.spice" >&2; exit 1; }; \
 	    echo ".include $(COMBINED)/$$file.spice"; \
 	  done; \
+	  echo ".param vdd=$$2"; echo ".temp $$3"; \
 	} > $@.tmp && mv $@.tmp $@
 
 clean:
@@ -114,6 +134,29 @@ doc/benches/%.txt: benches/blocks/%.sp build/sim/tt.spice
 	} > $@.tmp || { rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@
 	@test $$(wc -l < $@) -gt 1 || { echo "$<: no figure printed"; exit 1; }
+
+# Block benches at a corner
+# A deck that takes its supplies from {vdd} and sets no temperature of its own
+# runs at any corner of the table above: make doc/benches/NAME.CORNER.txt
+# swaps the tt header for that corner's and keeps the figures there.
+define corner_bench
+doc/benches/%.$(1).txt: benches/blocks/%.sp build/sim/$(1).spice $$(NETLISTS) spice/dline.spice
+	@mkdir -p build/blocks/$(1) doc/benches
+	@grep -q '^\.include build/sim/tt\.spice' $$< || { echo "$$<: no tt header to swap"; exit 1; }
+	sed 's#build/sim/tt\.spice#build/sim/$(1).spice#' $$< > build/blocks/$(1)/$$*.sp
+	ngspice -b build/blocks/$(1)/$$*.sp > build/blocks/$(1)/$$*.log 2>&1 || \
+	    { tail -20 build/blocks/$(1)/$$*.log; exit 1; }
+	{ echo "# $$< at $(1) ($$(word 1,$$(CORNER_$(1))), $$(word 2,$$(CORNER_$(1))) V, $$(word 3,$$(CORNER_$(1))) C, res and cap $$(word 4,$$(CORNER_$(1)))) on the schematic netlists, written by make $$@"; \
+	  grep -E '^[a-z][a-z0-9_]* *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)? *$$$$' build/blocks/$(1)/$$*.log; \
+	  $$(if $$(REDUCE_$$*),$$(REDUCE_$$*) build/blocks/$(1)/$$*.log;) \
+	} > $$@.tmp || { rm -f $$@.tmp; exit 1; }
+	@mv $$@.tmp $$@
+	@test $$$$(wc -l < $$@) -gt 1 || { echo "$$<: no figure printed"; exit 1; }
+endef
+$(foreach corner,$(CORNERS) $(CROSSINGS),$(eval $(call corner_bench,$(corner))))
+
+# Own make files of the logic and the model
+include $(wildcard mk/*.mk)
 
 # Tests
 .PHONY: test unit signoff
