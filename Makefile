@@ -155,6 +155,39 @@ doc/benches/%.$(1).txt: benches/blocks/%.sp build/sim/$(1).spice $$(NETLISTS) sp
 endef
 $(foreach corner,$(CORNERS) $(CROSSINGS),$(eval $(call corner_bench,$(corner))))
 
+# Delay-line bench at a corner
+# benches/dl.sp is a sign-off deck, which takes its models and cells from
+# signoff. Here the corner header and the leaf netlists are put in front of it.
+DL_CELLS := dl_bias dl_stage dl_mux
+
+doc/benches/dl.%.txt: benches/dl.sp build/sim/%.spice $(DL_CELLS:%=build/netlist/%.spice) \
+    spice/dline.spice measure/dl.py
+	@mkdir -p build/blocks/$* doc/benches
+	{ sed -n 1p $<; echo ".include $(CURDIR)/build/sim/$*.spice"; \
+	  for cell in $(DL_CELLS); do echo ".include $(CURDIR)/build/netlist/$$cell.spice"; done; \
+	  sed -e 1d -e 's#^\.include spice/#.include $(CURDIR)/spice/#' $<; } > build/blocks/$*/dl.sp
+	cd build/blocks/$* && cp $(CURDIR)/.spiceinit . && ngspice -b dl.sp > dl.log 2>&1 || \
+	    { tail -20 dl.log; exit 1; }
+	{ echo "# $< at $* ($(word 1,$(CORNER_$*)), $(word 2,$(CORNER_$*)) V, $(word 3,$(CORNER_$*)) C, res and cap $(word 4,$(CORNER_$*))) on the schematic netlists, written by make $@"; \
+	  $(PYTHON) -m measure.dl --log build/blocks/$*/dl.log; } > $@.tmp || { rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+# Crossings
+# Each block's shortest bench once at every crossing, outside CI. A bench
+# that fails leaves no record and its failure is printed at the end, so
+# every result, failures too, reaches doc/crossings.rst.
+CROSSING_BENCHES := io dl selcnt_window pd_window acq_step cp_gain vwin
+
+.PHONY: crossings
+crossings: netlist
+	@failed=""; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    $(MAKE) --no-print-directory doc/benches/$$bench.$$corner.txt || failed="$$failed $$bench.$$corner"; \
+	  done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossing runs that failed:$$failed"; exit 1; fi
+
 # Own make files of the logic and the model
 include $(wildcard mk/*.mk)
 
@@ -168,16 +201,18 @@ unit:
 signoff: netlist
 	signoff run signoff/hohmdll.toml
 
-# Lock transient at tt
-# The loop bench runs through signoff at tt, and its waveforms give the plot.
-# signoff sim exits 1 when a row is missed, so its status is kept, the plot is
-# written whatever the verdict, and the target then exits with that status.
-LOCKRUN := build/signoff/hohmdll.sim.loop/spec/loop/tt
+# Lock transient at every corner
+# The loop bench runs through signoff at the three corners, and its waveforms
+# give the plot. signoff sim exits 1 when a row is missed, so its status is
+# kept, the plot is written whatever the verdict, and the target then exits
+# with that status.
+LOCKRUN := build/signoff/hohmdll.sim.loop/spec/loop
 
 .PHONY: lock-plot
 lock-plot: netlist
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
-	signoff sim signoff/hohmdll.toml loop --corner tt; verdict=$$?; \
-	$(PYTHON) -m measure.plot_lock $(LOCKRUN) doc/lock_transient.png \
-	    --title "loop bench at tt, schematic (signoff sim loop --corner tt)" || exit 1; \
+	signoff sim signoff/hohmdll.toml loop; verdict=$$?; \
+	$(PYTHON) -m measure.plot_lock doc/lock_transient.png \
+	    $(foreach corner,$(CORNERS),--run $(corner) $(word 2,$(CORNER_$(corner))) $(LOCKRUN)/$(corner)) \
+	    --title "loop bench, schematic (signoff sim loop)" || exit 1; \
 	exit $$verdict

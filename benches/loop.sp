@@ -18,7 +18,12 @@
 .param tring={tref/14}
 .param trestart=50n
 .param tearly=200p
-.param tstop={trestart + 60*tref + 2n}
+.param cycles=60
+.param tstop={trestart + cycles*tref + 2n}
+
+* reference phase step, none unless a run sets it: from edge step_cycle on,
+* REF comes step_shift late
+.param step_cycle=1000 step_shift=0
 
 * supply
 vdd vdd 0 {vdd}
@@ -27,7 +32,8 @@ vdd vdd 0 {vdd}
 * tearly before the regular grid, which starts the loop with that phase error
 vrefa refa   0    pulse(0 {vdd} {trestart - 2*tref - 0.25n} 0.5n 0.5n {tref/2 - 0.5n} {tref} 2)
 vrefb refb   refa pulse(0 {vdd} {trestart - tearly - 0.25n} 0.5n 0.5n {tref/2 - 0.5n} {tref} 1)
-vrefc refsrc refb pulse(0 {vdd} {trestart + tref - 0.25n} 0.5n 0.5n {tref/2 - 0.5n} {tref})
+vrefc refc   refb pulse(0 {vdd} {trestart + tref - 0.25n} 0.5n 0.5n {tref/2 - 0.5n} {tref} {step_cycle - 1})
+vrefd refsrc refc pulse(0 {vdd} {trestart + step_cycle*tref + step_shift - 0.25n} 0.5n 0.5n {tref/2 - 0.5n} {tref})
 rref  refsrc refin 100
 cref  refin  0     1p
 

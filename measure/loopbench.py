@@ -1,0 +1,326 @@
+#------------------------------------------------------------------------------
+# loopbench.py   corner presets and the closed transistor loop
+#------------------------------------------------------------------------------
+"""Loop bench: find the corner's band and lock VCTRL, then run the loop.
+
+A short delay-line run at the corner measures the free-running ring of every
+band at the preset point (VCTRL at half the supply).  The band is the one the
+band search would leave, the highest band still at or below N times the
+reference there, and stepped by one where its VCTRL for the target lies
+outside the window.  Two more runs in that band find the VCTRL for the target
+by interpolation in log frequency.  The transistor loop deck,
+benches/loop.sp, then runs with that band, VCTRL 10 mV above the found point
+and 200 ps of phase error, through the corner's $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, and measure.loop takes its figures.
+"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+from measure import loop
+
+BANDS = 8
+WINDOW = (0.45, 1.25)
+RATIO = 14
+FREF = 50e6
+START_OFFSET = 0.010
+FREQUENCY_LINE = re.compile(r"^ring_f_b(\d)_v(\d+)_hz\s*=\s*(\S+)\s*$")
+ROOT = os.getcwd()
+
+
+class BenchError(Exception):
+    pass
+
+
+# Band choice
+
+def choose_band(preset_hz, target_hz):
+    """Highest band whose preset-point frequency is at or below the target."""
+    if len(preset_hz) != BANDS:
+        raise BenchError(f"{len(preset_hz)} band frequencies, not {BANDS}")
+    for value in preset_hz:
+        if not (value > 0 and math.isfinite(value)):
+            raise BenchError(f"band frequency {value} is not a frequency")
+    chosen = 0
+    for band, value in enumerate(preset_hz):
+        if value <= target_hz:
+            chosen = band
+    return chosen
+
+
+def vctrl_for(points, target_hz):
+    """VCTRL for the target from (vctrl, frequency) points, linear in log f.
+
+    The two points nearest the target in log frequency set the line, so a
+    point far down the curve does not bend the estimate.
+    """
+    usable = [(v, f) for v, f in points if f > 0 and math.isfinite(f)]
+    if len(usable) < 2:
+        raise BenchError("fewer than two ring frequencies to interpolate")
+    usable.sort(key=lambda point: abs(math.log(point[1] / target_hz)))
+    (v1, f1), (v2, f2) = usable[0], usable[1]
+    if f1 == f2 or v1 == v2:
+        raise BenchError("two equal points, no slope")
+    slope = (math.log(f2) - math.log(f1)) / (v2 - v1)
+    if slope <= 0:
+        raise BenchError(f"frequency falls with VCTRL ({slope:.3g} /V)")
+    return v1 + math.log(target_hz / f1) / slope
+
+
+# Ring frequency deck
+
+LINE_DECK = """* free-running delay line at the corner, tap loads only
+.include {header}
+.include {netlist}
+.include {root}/spice/dline.spice
+
+.subckt ring_tap_load IN VDD VSS
+XMp out IN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436
++ pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
+XMn out IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218
++ pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+Cwire_out out VSS 2f
+.ends ring_tap_load
+
+vdd   vdd   0 {{vdd}}
+vref  ref   0 0
+vsel  sel   0 0
+ven   ens   0 pwl(0 0 0.2n 0 0.25n {{vdd}})
+ren   ens   en 100
+eb2   b2    0 vdd 0 0
+eb1   b1    0 vdd 0 0
+eb0   b0    0 vdd 0 0
+vctrl vctrl 0 0.9
+
+xdut  ref sel en vdd b2 b1 b0 vctrl refm fb tap tapb cko vdd 0 dline
+xtap  tap  vdd 0 ring_tap_load
+xtapb tapb vdd 0 ring_tap_load
+xcko  cko  vdd 0 ring_tap_load
+xfb   fb   vdd 0 ring_tap_load
+xrefm refm vdd 0 ring_tap_load
+
+.options method=trap
+
+.control
+set num_threads=1
+{points}
+.endc
+.end
+"""
+
+RING_DECK = """* free-running ring of mdll_core at the corner
+.include {header}
+.include {netlist}
+.include {root}/spice/dline.spice
+.include {root}/spice/mdll_core.spice
+
+vdd   vdd    0 {{vdd}}
+vref  refsrc 0 pulse(0 {{vdd}} 5n 0.5n 0.5n 9.5n 20n)
+rref  refsrc refin 100
+cref  refin  0     1p
+ven   ens    0 pwl(0 0 0.2n 0 0.25n {{vdd}})
+ren   ens    en 100
+vhi   hi     0 {{vdd}}
+vlo   lo     0 0
+eb2   b2     0 vdd 0 0
+eb1   b1     0 vdd 0 0
+eb0   b0     0 vdd 0 0
+vctrl vctrl  0 0.9
+
+* N = 14, injection, pump and detector off, VCTRL held by the source
+xdut refin hi en hi lo lo hi hi lo lo b2 b1 b0
++ lo lo lo lo lo hi refd wrap early late vctrl clkout vdd 0 mdll_core
+cclk  clkout 0 0.5p
+crefd refd   0 20f
+cwrap wrap   0 10f
+
+.options method=trap
+
+.control
+set num_threads=1
+{points}
+.endc
+.end
+"""
+
+RING_POINT = """alter eb0 gain = {b0}
+alter eb1 gain = {b1}
+alter eb2 gain = {b2}
+alter vctrl dc = {vctrl:.4f}
+tran {step:.4g} {stop:.4g} 0 {step:.4g}
+meas tran t1 when v({node})={threshold:.4f} rise=1 td=10n
+meas tran t2 when v({node})={threshold:.4f} rise=11 td=10n
+let ring_f = 10/(t2 - t1)
+echo ring_f_b{band}_v{index}_hz = $&ring_f
+destroy all
+"""
+
+
+def ring_deck(points, vdd, low_hz, high_hz, core):
+    """Deck measuring each (band, vctrl) point over 10 periods after 8 ns.
+
+    The run is long enough for a ring at low_hz and its step fine enough for
+    one at high_hz.  With core, the ring is mdll_core's own, with every load of
+    the loop; without, the delay line alone, which is faster to simulate and
+    serves to choose the band.
+    """
+    step = 1 / (50 * high_hz)
+    stop = 8e-9 + 11 / low_hz
+    text = "".join(
+        RING_POINT.format(b0=band & 1, b1=(band >> 1) & 1, b2=(band >> 2) & 1, vctrl=vctrl,
+                          step=step, stop=stop, threshold=vdd / 2, band=band, index=index,
+                          node="xdut.fb" if core else "fb")
+        for index, (band, vctrl) in enumerate(points))
+    template = RING_DECK if core else LINE_DECK
+    return template.format(header=_environment("SIGNOFF_HEADER"),
+                           netlist=_environment("SIGNOFF_NETLIST"), root=ROOT, points=text)
+
+
+def read_frequencies(text, points):
+    """Ring frequency of each (band, vctrl) point, in the deck's order."""
+    found = {}
+    for line in text.splitlines():
+        match = FREQUENCY_LINE.match(line.strip())
+        if match:
+            found[int(match.group(2))] = (int(match.group(1)), float(match.group(3)))
+    values = []
+    for index, (band, _) in enumerate(points):
+        if index not in found or found[index][0] != band:
+            raise BenchError(f"no ring frequency for point {index} (band {band})")
+        value = found[index][1]
+        if not (value > 0 and math.isfinite(value)):
+            raise BenchError(f"ring frequency of point {index} is {value}")
+        values.append(value)
+    return values
+
+
+def run_ngspice(workdir, name, deck):
+    """Run a deck in the folder with the project's ngspice settings."""
+    shutil.copyfile(os.path.join(ROOT, ".spiceinit"), os.path.join(workdir, ".spiceinit"))
+    path = os.path.join(workdir, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    log = os.path.join(workdir, f"{name}.log")
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir,
+                                stdout=handle, stderr=subprocess.STDOUT).returncode
+    with open(log) as handle:
+        text = handle.read()
+    if status != 0:
+        raise BenchError(f"ngspice failed on {path} (exit {status}), see {log}")
+    return text
+
+
+def measure_points(workdir, name, points, vdd, low_hz, high_hz, core=True):
+    text = run_ngspice(workdir, name, ring_deck(points, vdd, low_hz, high_hz, core))
+    return read_frequencies(text, points)
+
+
+def find_presets(workdir, ratio=RATIO, fref=FREF):
+    """Band and free-running VCTRL for N times the reference at this corner."""
+    vdd = float(_environment("SIGNOFF_VDD"))
+    target = ratio * fref
+    preset = vdd / 2
+
+    # band from the delay line alone
+    scan = [(band, preset) for band in range(BANDS)]
+    line_hz = measure_points(workdir, "line_bands", scan, vdd, target / 3, target * 2,
+                             core=False)
+    band = choose_band(line_hz, target)
+
+    # VCTRL from mdll_core's own ring, stepping the band if the window ends
+    curve = []
+    for _ in range(2):
+        start = measure_points(workdir, f"ring_band{band}", [(band, preset)], vdd,
+                               target / 1.5, target * 1.5)[0]
+        guess = preset + math.log(target / start) / 0.6
+        probe = min(max(guess, WINDOW[0]), WINDOW[1])
+        value = measure_points(workdir, f"ring_band{band}_probe", [(band, probe)], vdd,
+                               target / 1.5, target * 1.5)[0]
+        curve = [(preset, start), (probe, value)]
+        vctrl = vctrl_for(curve, target)
+        if vctrl > WINDOW[1] and band < BANDS - 1:
+            band += 1
+        elif vctrl < WINDOW[0] and band > 0:
+            band -= 1
+        else:
+            break
+
+    check = measure_points(workdir, f"ring_band{band}_final", [(band, vctrl)], vdd,
+                           target / 1.5, target * 1.5)
+    vctrl = vctrl_for(curve + [(vctrl, check[0])], target)
+    if not WINDOW[0] <= vctrl <= WINDOW[1]:
+        raise BenchError(f"band {band} needs VCTRL {vctrl:.3f} V, outside the window")
+    return band, vctrl
+
+
+# Loop deck
+
+def loop_deck(band, vctrl_lock, step_ps, step_cycle, cycles):
+    """benches/loop.sp with the corner's presets, cell paths and optional step."""
+    with open(os.path.join(ROOT, "benches", "loop.sp")) as handle:
+        text = handle.read()
+    replacements = [
+        (r"^\.param band2=\S+ band1=\S+ band0=\S+$",
+         f".param band2={(band >> 2) & 1} band1={(band >> 1) & 1} band0={band & 1}"),
+        (r"^\.param vctrl_lock=\S+$", f".param vctrl_lock={vctrl_lock:.4f}"),
+        (r"^\.param step_cycle=\S+ step_shift=\S+$",
+         f".param step_cycle={step_cycle} step_shift={step_ps * 1e-12:.4g}"),
+        (r"^\.param cycles=\S+$", f".param cycles={cycles}"),
+        (r"^\.include spice/dline\.spice$", f".include {ROOT}/spice/dline.spice"),
+        (r"^\.include spice/mdll_core\.spice$", f".include {ROOT}/spice/mdll_core.spice"),
+    ]
+    for pattern, line in replacements:
+        text, count = re.subn(pattern, line, text, count=1, flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError(f"benches/loop.sp has no line matching {pattern}")
+    head = (f"* loop run at {_environment('SIGNOFF_CORNER')}, band {band}, "
+            f"VCTRL lock {vctrl_lock:.4f} V\n"
+            f".include {_environment('SIGNOFF_HEADER')}\n"
+            f".include {_environment('SIGNOFF_NETLIST')}\n")
+    return head + text.split("\n", 1)[1]
+
+
+def run_loop(workdir, band, vctrl_lock, step_ps=0.0, step_cycle=1000, cycles=60):
+    """Run the transistor loop; the folder then holds loop.dat and vctrl.dat."""
+    run_ngspice(workdir, "loop", loop_deck(band, vctrl_lock, step_ps, step_cycle, cycles))
+    for name in ("loop.dat", "vctrl.dat"):
+        if not os.path.isfile(os.path.join(workdir, name)):
+            raise BenchError(f"the loop run wrote no {name}")
+    return workdir
+
+
+# Command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--workdir", help="run folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    try:
+        workdir = args.workdir or _environment("SIGNOFF_DIR")
+        band, vctrl = find_presets(workdir)
+        print(f"preset_band = {band}")
+        print(f"preset_vctrl_v = {vctrl:.4f}")
+        sys.stdout.flush()
+        run_loop(workdir, band, vctrl)
+    except BenchError as error:
+        print(f"measure.loopbench: {error}", file=sys.stderr)
+        return 1
+    return loop.main(["--data", os.path.join(workdir, "loop.dat")])
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+if __name__ == "__main__":
+    sys.exit(main())

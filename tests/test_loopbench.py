@@ -1,0 +1,123 @@
+#------------------------------------------------------------------------------
+# test_loopbench.py   preset search and deck writing of the loop bench
+#------------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from measure import loopbench as lb
+
+TARGET = 700e6
+
+
+# Band choice
+
+def test_band_is_highest_at_or_below_target():
+    bands = [330e6, 460e6, 577e6, 670e6, 767e6, 838e6, 906e6, 963e6]
+    assert lb.choose_band(bands, TARGET) == 3
+
+
+def test_band_order_of_equal_neighbours():
+    # the rule picks by value, so band 4 at exactly the target wins over 3
+    bands = [330e6, 460e6, 577e6, 690e6, 700e6, 838e6, 906e6, 963e6]
+    assert lb.choose_band(bands, TARGET) == 4
+
+
+def test_band_zero_when_every_band_is_fast():
+    assert lb.choose_band([800e6 + 10e6 * band for band in range(8)], TARGET) == 0
+
+
+def test_band_seven_when_every_band_is_slow():
+    assert lb.choose_band([300e6 + 10e6 * band for band in range(8)], TARGET) == 7
+
+
+@pytest.mark.parametrize("bands", [[700e6] * 7, [700e6] * 7 + [float("nan")],
+                                   [700e6] * 7 + [0.0]])
+def test_band_refuses_short_or_garbled_scan(bands):
+    with pytest.raises(lb.BenchError):
+        lb.choose_band(bands, TARGET)
+
+
+# VCTRL interpolation
+
+def exponential(vctrl, kn=0.6, f0=628e6, v0=0.9):
+    return f0 * math.exp(kn * (vctrl - v0))
+
+
+def test_vctrl_exact_on_exponential_curve():
+    points = [(0.9, exponential(0.9)), (1.1, exponential(1.1))]
+    expected = 0.9 + math.log(TARGET / 628e6) / 0.6
+    assert lb.vctrl_for(points, TARGET) == pytest.approx(expected, abs=1e-9)
+
+
+def test_vctrl_takes_the_two_nearest_points_in_either_order():
+    near = [(1.05, exponential(1.05)), (1.10, exponential(1.10))]
+    far = [(0.45, 1e6)]
+    expected = 0.9 + math.log(TARGET / 628e6) / 0.6
+    assert lb.vctrl_for(far + near, TARGET) == pytest.approx(expected, abs=1e-9)
+    assert lb.vctrl_for(near[::-1] + far, TARGET) == pytest.approx(expected, abs=1e-9)
+
+
+def test_vctrl_refuses_falling_curve():
+    with pytest.raises(lb.BenchError):
+        lb.vctrl_for([(0.9, 700e6), (1.1, 650e6)], TARGET)
+
+
+def test_vctrl_refuses_one_point():
+    with pytest.raises(lb.BenchError):
+        lb.vctrl_for([(0.9, 700e6), (1.0, float("nan"))], TARGET)
+
+
+# Log reading
+
+def test_frequencies_read_in_deck_order():
+    log = "\n".join([
+        "ring_f_b1_v1_hz = 4.6E+08",
+        "noise line",
+        "ring_f_b0_v0_hz = 3.3E+08",
+    ])
+    assert lb.read_frequencies(log, [(0, 0.9), (1, 0.9)]) == [3.3e8, 4.6e8]
+
+
+@pytest.mark.parametrize("log", [
+    "ring_f_b0_v0_hz = 3.3E+08",
+    "ring_f_b0_v0_hz = 3.3E+08\nring_f_b1_v1_hz =",
+    "ring_f_b0_v0_hz = 3.3E+08\nring_f_b2_v1_hz = 4.6E+08",
+    "ring_f_b0_v0_hz = 3.3E+08\nring_f_b1_v1_hz = -4.6E+08",
+])
+def test_frequencies_refuse_missing_or_garbled_point(log):
+    with pytest.raises(lb.BenchError):
+        lb.read_frequencies(log, [(0, 0.9), (1, 0.9)])
+
+
+# Loop deck
+
+@pytest.fixture
+def corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+
+
+def test_loop_deck_carries_presets_and_step(corner):
+    deck = lb.loop_deck(5, 0.9876, 200.0, 35, 60)
+    assert ".param band2=1 band1=0 band0=1" in deck
+    assert ".param vctrl_lock=0.9876" in deck
+    assert ".param step_cycle=35 step_shift=2e-10" in deck
+    assert ".include /run/header.spice" in deck
+    assert f".include {lb.ROOT}/spice/mdll_core.spice" in deck
+
+
+def test_loop_deck_refuses_a_template_without_its_lines(corner, tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "loop.sp").write_text("* title\n.param vctrl_lock=1.0\n")
+    monkeypatch.setattr(lb, "ROOT", str(tmp_path))
+    with pytest.raises(lb.BenchError):
+        lb.loop_deck(3, 1.0, 0.0, 1000, 60)
+
+
+def test_presets_need_the_corner(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(lb.BenchError):
+        lb.find_presets(str(tmp_path))
