@@ -1,0 +1,556 @@
+//------------------------------------------------------------------------------
+// mdll_sequencer.sv   start-up, calibration, lock and standby sequencer
+//------------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module mdll_sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+
+    // configuration from the register block
+    input  logic       config_load,
+    input  logic       cfg_enable,
+    input  logic [3:0] cfg_n,
+    input  logic       cfg_standby,
+    input  logic       cfg_force_search,
+    input  logic [5:0] cfg_lock_count,
+    input  logic [3:0] cfg_loss_count,
+    input  logic       cfg_override,
+    input  logic [2:0] cfg_band,
+
+    // synchronised core inputs
+    input  logic [9:0] wrap_count,
+    input  logic       early,
+    input  logic       late,
+    input  logic       vlo,
+    input  logic       vhi,
+
+    // core controls
+    output logic       en,
+    output logic       ringen,
+    output logic       cntrstn,
+    output logic       pdrstn,
+    output logic       injen,
+    output logic [3:0] n_code,
+    output logic [2:0] band_code,
+    output logic       acqup,
+    output logic       acqdn,
+    output logic       pumpen,
+    output logic       preset,
+    output logic       hold,
+    output logic       outen,
+    output logic       lock,
+
+    // status
+    output logic [3:0] state,
+    output logic [2:0] band,
+    output logic       search_fail
+);
+
+    //--------------------------------------------------------------------------
+    // Constants
+    //--------------------------------------------------------------------------
+    localparam logic [3:0] S_RESET       = 4'd0;
+    localparam logic [3:0] S_BIAS        = 4'd1;
+    localparam logic [3:0] S_SEARCH      = 4'd2;
+    localparam logic [3:0] S_FLL         = 4'd3;
+    localparam logic [3:0] S_ALIGN       = 4'd4;
+    localparam logic [3:0] S_INJECT      = 4'd5;
+    localparam logic [3:0] S_LOCKED      = 4'd6;
+    localparam logic [3:0] S_STANDBY     = 4'd7;
+    localparam logic [3:0] S_WAKE        = 4'd8;
+    localparam logic [3:0] S_SEARCH_FAIL = 4'd9;
+
+    localparam logic [1:0] P_SETTLE = 2'd0;
+    localparam logic [1:0] P_COUNT  = 2'd1;
+    localparam logic [1:0] P_PULSE  = 2'd2;
+
+    // cycles of REFD at 50 MHz
+    localparam int BIAS_CYCLES    = 50;
+    localparam int SETTLE_CYCLES  = 8;
+    localparam int SEARCH_CYCLES  = 32;
+    localparam int GATE_CYCLES    = 128;
+    localparam int PULSE_SETTLE   = 4;
+    localparam int INJECT_CYCLES  = 64;
+    localparam int WAKE_CYCLES    = 64;
+    localparam int PARK_CYCLES    = 4;
+    localparam int FLAG_BLANKING  = 3;
+    localparam int PULSE_MAX      = 60;
+
+    //--------------------------------------------------------------------------
+    // Applied configuration
+    //--------------------------------------------------------------------------
+    logic       enable_q;
+    logic [3:0] n_q;
+    logic       standby_q;
+    logic [5:0] lock_count_q;
+    logic [3:0] loss_count_q;
+    logic       override_q;
+    logic [2:0] override_band_q;
+
+    logic n_written;
+    logic restart;
+    logic force_search;
+
+    assign n_written    = config_load && (cfg_n != n_q);
+    assign restart      = config_load && (cfg_enable != enable_q || cfg_override != override_q
+                                          || cfg_band != override_band_q);
+    assign force_search = config_load && cfg_force_search;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            enable_q        <= 1'b0;
+            n_q             <= 4'd14;
+            standby_q       <= 1'b0;
+            lock_count_q    <= 6'd16;
+            loss_count_q    <= 4'd4;
+            override_q      <= 1'b0;
+            override_band_q <= 3'd0;
+        end else if (config_load) begin
+            enable_q        <= cfg_enable;
+            n_q             <= cfg_n;
+            standby_q       <= cfg_standby;
+            lock_count_q    <= cfg_lock_count;
+            loss_count_q    <= cfg_loss_count;
+            override_q      <= cfg_override;
+            override_band_q <= cfg_band;
+        end
+    end
+
+    //--------------------------------------------------------------------------
+    // Measurements
+    //--------------------------------------------------------------------------
+    logic              flag;
+    logic [9:0]        count;
+    logic signed [10:0] count_error;
+    logic [9:0]        error_magnitude;
+    logic [9:0]        previous_magnitude;
+    logic [3:0]        flags_in_window;
+    logic [11:0]       pulse_request;
+
+    logic [7:0] timer;
+    logic [1:0] phase;
+    logic [9:0] count_start;
+    logic [1:0] bit_index;
+    logic signed [10:0] previous_error;
+    logic       have_previous;
+    logic [6:0] pulse_count;
+    logic       pulse_down;
+    logic       preset_q;
+    logic [5:0] clean_count;
+    logic [7:0] flag_history;
+    logic       waking;
+    logic [6:0] wake_timer;
+    logic       n_pending;
+
+    assign flag               = early | late;
+    assign count              = wrap_count - count_start;
+    assign count_error        = $signed({1'b0, count}) - 11'sd128;
+    assign error_magnitude    = count_error[10] ? 10'(-count_error) : count_error[9:0];
+    assign previous_magnitude = previous_error[10] ? 10'(-previous_error) : previous_error[9:0];
+    assign pulse_request      = (12'(error_magnitude) * 12'd3 + 12'd2) >> 2;
+
+    always_comb begin
+        flags_in_window = '0;
+        for (int i = 0; i < 8; i++)
+            flags_in_window = flags_in_window + 4'(flag_history[i]);
+    end
+
+    // FLL decision at the end of a gate
+    logic vhi_step;
+    logic vlo_step;
+    logic window_reset;
+    logic stalled;
+    logic step_up;
+    logic step_needed;
+    logic step_blocked;
+
+    assign vhi_step     = vhi && (count_error[10] || count_error == 0);
+    assign vlo_step     = vlo && !count_error[10];
+    assign window_reset = (vhi && !vhi_step) || (vlo && !vlo_step);
+    assign stalled      = have_previous && count_error != 0
+                          && count_error[10] == previous_error[10]
+                          && error_magnitude >= previous_magnitude
+                          && error_magnitude >= 10'd2;
+    assign step_up      = vhi_step || (!vlo_step && stalled && count_error[10]);
+    assign step_needed  = vhi_step || vlo_step || (!window_reset && stalled);
+    assign step_blocked = override_q || (step_up ? band == 3'd7 : band == 3'd0);
+
+    // One acquisition pulse moves the ring by more than one count, so an error
+    // of one count that changes sign is as close as the FLL can come.
+    logic dithering;
+
+    assign dithering = have_previous && error_magnitude == 10'd1 && previous_magnitude == 10'd1
+                       && count_error[10] != previous_error[10];
+
+    logic early_step_up;
+    logic early_step_down;
+
+    assign early_step_up   = have_previous && vhi && previous_error[10];
+    assign early_step_down = have_previous && vlo && !previous_error[10];
+
+    //--------------------------------------------------------------------------
+    // State machine
+    //--------------------------------------------------------------------------
+    task automatic start_search();
+        state     <= S_SEARCH;
+        phase     <= P_SETTLE;
+        timer     <= '0;
+        bit_index <= 2'd2;
+        band      <= 3'b100;
+    endtask
+
+    task automatic start_fll(input logic with_preset);
+        state         <= S_FLL;
+        phase         <= P_SETTLE;
+        timer         <= '0;
+        preset_q      <= with_preset;
+        have_previous <= 1'b0;
+        pulse_count   <= '0;
+    endtask
+
+    task automatic start_align();
+        state <= S_ALIGN;
+        timer <= '0;
+    endtask
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state          <= S_RESET;
+            timer          <= '0;
+            phase          <= P_SETTLE;
+            count_start    <= '0;
+            bit_index      <= 2'd2;
+            band           <= 3'd0;
+            previous_error <= '0;
+            have_previous  <= 1'b0;
+            pulse_count    <= '0;
+            pulse_down     <= 1'b0;
+            preset_q       <= 1'b0;
+            clean_count    <= '0;
+            flag_history   <= '0;
+            waking         <= 1'b0;
+            wake_timer     <= '0;
+            n_pending      <= 1'b0;
+        end else begin
+            timer <= timer + 1'b1;
+            if (waking && wake_timer != 7'h7f)
+                wake_timer <= wake_timer + 1'b1;
+
+            if (!enable_q || (restart && state != S_RESET)) begin
+                state     <= S_RESET;
+                timer     <= '0;
+                waking    <= 1'b0;
+                n_pending <= 1'b0;
+            end else if (n_written && state == S_STANDBY) begin
+                n_pending <= 1'b1;
+            end else if (n_written && state != S_RESET) begin
+                state  <= S_RESET;
+                timer  <= '0;
+                waking <= 1'b0;
+            end else if (force_search && state != S_RESET) begin
+                waking <= 1'b0;
+                start_search();
+            end else begin
+                case (state)
+
+                    S_RESET: begin
+                        band <= 3'd0;
+                        if (timer >= 8'd2) begin
+                            state <= S_BIAS;
+                            timer <= '0;
+                            band  <= 3'b100;
+                        end
+                    end
+
+                    S_BIAS: begin
+                        if (timer == 8'(BIAS_CYCLES - 1))
+                            start_search();
+                    end
+
+                    // SAR band search at the preset point
+                    S_SEARCH: begin
+                        if (override_q) begin
+                            band <= override_band_q;
+                            start_fll(1'b1);
+                        end else if (phase == P_SETTLE) begin
+                            if (timer == 8'(SETTLE_CYCLES - 1)) begin
+                                phase       <= P_COUNT;
+                                timer       <= '0;
+                                count_start <= wrap_count;
+                            end
+                        end else if (timer == 8'(SEARCH_CYCLES - 1)) begin
+                            if (count > 10'(SEARCH_CYCLES))
+                                band[bit_index] <= 1'b0;
+                            if (bit_index == 2'd0) begin
+                                start_fll(1'b1);
+                            end else begin
+                                bit_index            <= bit_index - 1'b1;
+                                band[bit_index - 1'b1] <= 1'b1;
+                                phase                <= P_SETTLE;
+                                timer                <= '0;
+                            end
+                        end
+                    end
+
+                    // frequency loop
+                    S_FLL: begin
+                        if (pulse_count != 0)
+                            pulse_count <= pulse_count - 1'b1;
+
+                        case (phase)
+                            P_SETTLE: begin
+                                if (timer == 8'(SETTLE_CYCLES - 1)) begin
+                                    phase       <= P_COUNT;
+                                    timer       <= '0;
+                                    preset_q    <= 1'b0;
+                                    count_start <= wrap_count;
+                                end
+                            end
+
+                            P_COUNT: begin
+                                if (timer == 8'(GATE_CYCLES - 1)) begin
+                                    if (step_needed) begin
+                                        if (step_blocked) begin
+                                            state <= S_SEARCH_FAIL;
+                                        end else begin
+                                            band <= step_up ? band + 1'b1 : band - 1'b1;
+                                            start_fll(1'b1);
+                                        end
+                                    end else if (window_reset) begin
+                                        start_fll(1'b1);
+                                    end else if (count_error == 0 || dithering) begin
+                                        start_align();
+                                    end else begin
+                                        phase          <= P_PULSE;
+                                        timer          <= '0;
+                                        previous_error <= count_error;
+                                        have_previous  <= 1'b1;
+                                        pulse_down     <= !count_error[10];
+                                        pulse_count    <= (pulse_request > 12'(PULSE_MAX))
+                                                          ? 7'(PULSE_MAX) : 7'(pulse_request);
+                                    end
+                                end
+                            end
+
+                            default: begin
+                                if (pulse_count != 0) begin
+                                    timer <= '0;
+                                end else if (timer == 8'(PULSE_SETTLE - 1)) begin
+                                    phase       <= P_COUNT;
+                                    timer       <= '0;
+                                    count_start <= wrap_count;
+                                end
+                            end
+                        endcase
+
+                        // A window flag that agrees with the last error steps the
+                        // band at once, without waiting for the gate to end.
+                        if (phase != P_SETTLE && (early_step_up || early_step_down)) begin
+                            if (override_q || (early_step_up ? band == 3'd7 : band == 3'd0)) begin
+                                state <= S_SEARCH_FAIL;
+                            end else begin
+                                band <= early_step_up ? band + 1'b1 : band - 1'b1;
+                                start_fll(1'b1);
+                            end
+                        end
+                    end
+
+                    // aligned start, released on the falling edges below
+                    S_ALIGN: begin
+                        if (timer == 8'(PARK_CYCLES + 1)) begin
+                            state        <= S_INJECT;
+                            timer        <= '0;
+                            clean_count  <= '0;
+                        end
+                    end
+
+                    S_INJECT: begin
+                        if (timer >= 8'(FLAG_BLANKING)) begin
+                            if (flag)
+                                clean_count <= '0;
+                            else
+                                clean_count <= clean_count + 1'b1;
+                        end
+
+                        if (timer >= 8'(FLAG_BLANKING) && !flag
+                            && clean_count + 1'b1 >= lock_count_q) begin
+                            state        <= S_LOCKED;
+                            flag_history <= '0;
+                            waking       <= 1'b0;
+                        end else if (waking && wake_timer >= 7'(WAKE_CYCLES - 1)) begin
+                            waking <= 1'b0;
+                            start_search();
+                        end else if (timer == 8'(INJECT_CYCLES - 1)) begin
+                            start_fll(1'b0);
+                        end
+                    end
+
+                    S_LOCKED: begin
+                        flag_history <= {flag_history[6:0], flag};
+                        if (flags_in_window + 4'(flag) >= loss_count_q)
+                            start_fll(1'b0);
+                        else if (standby_q)
+                            state <= S_STANDBY;
+                    end
+
+                    S_STANDBY: begin
+                        if (!standby_q) begin
+                            if (n_pending) begin
+                                state     <= S_RESET;
+                                timer     <= '0;
+                                n_pending <= 1'b0;
+                            end else begin
+                                state      <= S_WAKE;
+                                timer      <= '0;
+                                waking     <= 1'b1;
+                                wake_timer <= '0;
+                            end
+                        end
+                    end
+
+                    S_WAKE: begin
+                        if (timer == 8'd1)
+                            start_align();
+                    end
+
+                    S_SEARCH_FAIL: ;
+
+                    default: begin
+                        state <= S_RESET;
+                        timer <= '0;
+                    end
+                endcase
+            end
+        end
+    end
+
+    //--------------------------------------------------------------------------
+    // Output decode
+    //--------------------------------------------------------------------------
+    logic en_d, ringen_d, cntrstn_d, pdrstn_d, injen_d, acqup_d, acqdn_d;
+    logic pumpen_d, preset_d, hold_d, outen_d, lock_d;
+
+    always_comb begin
+        en_d      = enable_q;
+        ringen_d  = 1'b0;
+        cntrstn_d = 1'b0;
+        pdrstn_d  = 1'b0;
+        injen_d   = 1'b0;
+        acqup_d   = 1'b0;
+        acqdn_d   = 1'b0;
+        pumpen_d  = 1'b0;
+        preset_d  = 1'b0;
+        hold_d    = 1'b0;
+        outen_d   = 1'b0;
+        lock_d    = 1'b0;
+
+        case (state)
+            S_BIAS, S_SEARCH, S_SEARCH_FAIL: begin
+                ringen_d  = 1'b1;
+                cntrstn_d = 1'b1;
+                preset_d  = 1'b1;
+            end
+
+            S_FLL: begin
+                ringen_d  = 1'b1;
+                cntrstn_d = 1'b1;
+                pumpen_d  = 1'b1;
+                preset_d  = preset_q;
+                acqup_d   = phase == P_PULSE && pulse_count != 0 && !pulse_down;
+                acqdn_d   = phase == P_PULSE && pulse_count != 0 && pulse_down;
+            end
+
+            S_ALIGN: begin
+                injen_d   = 1'b1;
+                pumpen_d  = 1'b1;
+                ringen_d  = timer >= 8'(PARK_CYCLES);
+                cntrstn_d = timer >= 8'(PARK_CYCLES);
+                pdrstn_d  = timer >= 8'(PARK_CYCLES + 1);
+            end
+
+            S_INJECT, S_LOCKED: begin
+                ringen_d  = 1'b1;
+                cntrstn_d = 1'b1;
+                pdrstn_d  = 1'b1;
+                injen_d   = 1'b1;
+                pumpen_d  = 1'b1;
+                outen_d   = state == S_LOCKED;
+                lock_d    = state == S_LOCKED;
+            end
+
+            S_STANDBY: begin
+                injen_d = 1'b1;
+                hold_d  = 1'b1;
+            end
+
+            S_WAKE: begin
+                injen_d  = 1'b1;
+                pumpen_d = 1'b1;
+            end
+
+            default: ;
+        endcase
+    end
+
+    // Ring, counter and detector releases change on the falling edge of REFD,
+    // so the next rising edge of REF restarts the ring through the mux.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ringen  <= 1'b0;
+            cntrstn <= 1'b0;
+            pdrstn  <= 1'b0;
+        end else begin
+            ringen  <= ringen_d;
+            cntrstn <= cntrstn_d;
+            pdrstn  <= pdrstn_d;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en        <= 1'b0;
+            injen     <= 1'b0;
+            acqup     <= 1'b0;
+            acqdn     <= 1'b0;
+            pumpen    <= 1'b0;
+            preset    <= 1'b0;
+            hold      <= 1'b0;
+            outen     <= 1'b0;
+            lock      <= 1'b0;
+            band_code <= 3'd0;
+        end else begin
+            en        <= en_d;
+            injen     <= injen_d;
+            acqup     <= acqup_d;
+            acqdn     <= acqdn_d;
+            pumpen    <= pumpen_d;
+            preset    <= preset_d;
+            hold      <= hold_d;
+            outen     <= outen_d;
+            lock      <= lock_d;
+            band_code <= band;
+        end
+    end
+
+    // Start code of the select counter, changed only while its reset is held
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            n_code <= 4'b1100;
+        end else if (state == S_RESET && !cntrstn) begin
+            case (n_q)
+                4'd7:    n_code <= 4'b0110;
+                4'd8:    n_code <= 4'b0011;
+                4'd9:    n_code <= 4'b1001;
+                4'd10:   n_code <= 4'b0100;
+                4'd11:   n_code <= 4'b0010;
+                4'd12:   n_code <= 4'b0001;
+                4'd13:   n_code <= 4'b1000;
+                default: n_code <= 4'b1100;
+            endcase
+        end
+    end
+
+    assign search_fail = state == S_SEARCH_FAIL;
+
+endmodule

@@ -1,0 +1,174 @@
+#------------------------------------------------------------------------------
+# test_plant.py   per-edge plant of the logic bench
+#------------------------------------------------------------------------------
+import copy
+import json
+from pathlib import Path
+
+import pytest
+
+from model.plant import N_CODES, Controls, Plant, PlantError, check_params, load_params
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Band b runs at (300 + 100 b) MHz at 0.9 V and its frequency rises 1 MHz per 10 mV.
+GRID = [0.45, 0.9, 1.25]
+SYNTHETIC = {
+    "source": "synthetic test set",
+    "corner": "tt",
+    "f_ref_hz": 50e6,
+    "vctrl_v": GRID,
+    "band_f_hz": [[(300e6 + 100e6 * b) + (v - 0.9) * 100e6 for v in GRID] for b in range(8)],
+    "icp_up_a": 200e-6,
+    "icp_dn_a": 100e-6,
+    "c_f": 10e-12,
+    "leak_a": 10e-12,
+    "acq_dv_up_v": 0.004,
+    "acq_dv_dn_v": 0.006,
+    "pd_offset_s": 0.0,
+    "flag_s": 100e-12,
+    "preset_v": 0.9,
+    "vlo_v": 0.45,
+    "vhi_v": 1.25,
+}
+
+
+def running(n=14, band=0, **levels):
+    controls = dict(en=1, ringen=1, cntrstn=1, n_code=N_CODES[n], band=band)
+    controls.update(levels)
+    return Controls(**controls)
+
+
+def aligned_plant(n, band, vctrl):
+    plant = Plant(SYNTHETIC)
+    plant.vctrl = vctrl
+    plant.edge(running(n, band, injen=1, pumpen=1))
+    return plant
+
+
+#------------------------------------------------------------------------------
+# Parameter files
+#------------------------------------------------------------------------------
+def test_recorded_sets_load():
+    corners = {load_params(path)["corner"] for path in (ROOT / "tests" / "cases").glob("plant_*.json")}
+    assert corners == {"tt", "ss_hot", "ff_cold"}
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p.pop("c_f"),
+    lambda p: p.update(c_f="10p"),
+    lambda p: p.update(c_f=-1e-12),
+    lambda p: p.update(vctrl_v=[0.45, 1.25, 0.9]),
+    lambda p: p["band_f_hz"].pop(),
+    lambda p: p["band_f_hz"][3].pop(),
+    lambda p: p["band_f_hz"][2].reverse(),
+    lambda p: p.update(source=""),
+    lambda p: p.update(preset_v=1.3),
+])
+def test_garbled_parameters_fail(change):
+    params = copy.deepcopy(SYNTHETIC)
+    change(params)
+    with pytest.raises(PlantError):
+        check_params(params)
+
+
+def test_missing_or_broken_file_fails(tmp_path):
+    with pytest.raises(PlantError):
+        load_params(tmp_path / "absent.json")
+    broken = tmp_path / "broken.json"
+    broken.write_text(json.dumps(SYNTHETIC)[:-20])
+    with pytest.raises(PlantError):
+        load_params(broken)
+
+
+#------------------------------------------------------------------------------
+# Free-running ring and frequency loop
+#------------------------------------------------------------------------------
+def test_frequency_known_answer():
+    plant = Plant(SYNTHETIC)
+    assert plant.frequency(2, 0.9) == pytest.approx(500e6)
+    assert plant.frequency(2, 1.0) == pytest.approx(510e6)
+    # held beyond the grid
+    assert plant.frequency(0, 1.5) == pytest.approx(plant.frequency(0, 1.25))
+
+
+def test_wrap_count_follows_the_ring():
+    plant = Plant(SYNTHETIC)
+    wraps = sum(len(plant.edge(running(7, 1)).wrap_times_s) for _ in range(100))
+    # 400 MHz / 7 against 50 MHz over 100 cycles
+    assert wraps == pytest.approx(400 / 350 * 100, abs=1)
+
+
+def test_acquisition_pulses_step_vctrl_by_sign():
+    plant = Plant(SYNTHETIC)
+    plant.edge(running(acqup=1, pumpen=1))
+    assert plant.vctrl == pytest.approx(0.904)
+    plant.edge(running(acqdn=1, pumpen=1))
+    assert plant.vctrl == pytest.approx(0.898)
+    plant.edge(running(acqdn=1, pumpen=0))
+    assert plant.vctrl == pytest.approx(0.898)
+
+
+def test_preset_and_hold():
+    plant = Plant(SYNTHETIC)
+    plant.vctrl = 1.1
+    plant.edge(running(preset=1))
+    assert plant.vctrl == pytest.approx(0.9)
+    for _ in range(50000):
+        plant.edge(Controls(en=1, hold=1, n_code=N_CODES[14]))
+    # 10 pA on 10 pF for 1 ms
+    assert plant.vctrl == pytest.approx(0.9 - 1e-3)
+
+
+#------------------------------------------------------------------------------
+# Injection
+#------------------------------------------------------------------------------
+def test_slow_ring_charges_up_and_flags_early():
+    # band 4 at 0.9 V is 700 MHz; 10 mV lower is 699 MHz
+    plant = aligned_plant(14, 4, 0.89)
+    result = plant.edge(running(14, 4, injen=1, pumpen=1, pdrstn=1))
+    error = 14 / 699e6 - 20e-9
+    assert result.error_s == pytest.approx(error)
+    assert plant.vctrl == pytest.approx(0.89 + 200e-6 * error / 10e-12)
+    assert (result.early, result.late) == (0, 0)
+
+    plant = aligned_plant(14, 4, 0.80)
+    result = plant.edge(running(14, 4, injen=1, pumpen=1, pdrstn=1))
+    assert result.error_s > 100e-12
+    assert (result.early, result.late) == (1, 0)
+
+
+def test_fast_ring_discharges_and_flags_late():
+    plant = aligned_plant(14, 4, 1.00)
+    result = plant.edge(running(14, 4, injen=1, pumpen=1, pdrstn=1))
+    error = 14 / 710e6 - 20e-9
+    assert result.error_s == pytest.approx(error)
+    assert plant.vctrl == pytest.approx(1.00 + 100e-6 * error / 10e-12)
+    assert (result.early, result.late) == (0, 1)
+
+
+def test_outside_capture_gives_flag_without_charge():
+    plant = aligned_plant(14, 4, 0.5)
+    result = plant.edge(running(14, 4, injen=1, pumpen=1, pdrstn=1))
+    assert plant.vctrl == pytest.approx(0.5)
+    assert (result.early, result.late) == (1, 0)
+
+
+def test_unknown_n_code_fails():
+    with pytest.raises(PlantError):
+        Plant(SYNTHETIC).edge(running(n_code=0b1111))
+
+
+#------------------------------------------------------------------------------
+# Band prediction
+#------------------------------------------------------------------------------
+def test_predicted_band():
+    plant = Plant(SYNTHETIC)
+    # 700 MHz is band 4 at the preset point exactly, so the count may read either side
+    assert plant.predicted_bands(14) == [3, 4]
+    # 450 MHz lies between band 1 (400) and band 2 (500)
+    assert plant.predicted_bands(9) == [1]
+    # every band too fast
+    assert Plant(SYNTHETIC, frequency_scale=2).predicted_bands(7) == [0]
+    # every band too slow
+    assert Plant(SYNTHETIC, frequency_scale=0.5).predicted_bands(14) == [7]
