@@ -7,7 +7,7 @@ PDK      ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-CELLS    := refrx dl_bias dl_stage dl_mux pd cp lf selcnt outbuf
+CELLS    := refrx dl_bias dl_stage dl_mux pd cp lf selcnt outbuf vwin
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist clean
@@ -73,18 +73,19 @@ clean:
 # Loop runs outside signoff
 # SWAP names the blocks taken as transistors; the rest are the behavioural
 # stand-ins of benches/behavioural, which is how the loop was first closed.
+# vwin came after that and has no stand-in, so it is always transistors.
 RUN  ?= transistor
 SWAP ?= $(CELLS)
 LOOP := build/loop/$(RUN)
 
 .PHONY: loop-run
-loop-run: build/sim/tt.spice $(SWAP:%=build/netlist/%.spice)
+loop-run: build/sim/tt.spice $(patsubst %,build/netlist/%.spice,$(sort $(SWAP) vwin))
 	@mkdir -p $(LOOP)
 	{ echo "* hohmdll loop run $(RUN), transistor blocks: $(SWAP)"; \
 	  echo ".include $(CURDIR)/build/sim/tt.spice"; \
 	  echo ".param vdd=1.8"; echo ".temp 27"; \
 	  for cell in $(CELLS); do \
-	    case " $(SWAP) " in \
+	    case " $(SWAP) vwin " in \
 	      *" $$cell "*) echo ".include $(CURDIR)/build/netlist/$$cell.spice";; \
 	      *) echo ".include $(CURDIR)/benches/behavioural/$$cell.spice";; \
 	    esac; \
@@ -100,9 +101,9 @@ loop-run: build/sim/tt.spice $(SWAP:%=build/netlist/%.spice)
 # Each deck runs at tt on the schematic netlists, and its figures are kept in
 # doc/benches/ with the deck's name. The decks run from the project's root, so
 # ngspice reads .spiceinit there and simulates as the sign-off runs do.
-BLOCK_BENCHES := selcnt_sel pd_window cp_gain pdcp_charge io dl_tune
+BLOCK_BENCHES := selcnt_sel pd_window cp_gain pdcp_charge io dl_tune vwin
 
-.PHONY: block-benches selcnt-bench pd-bench cp-bench pdcp-charge io-bench dl-tune
+.PHONY: block-benches selcnt-bench pd-bench cp-bench pdcp-charge io-bench dl-tune vwin-bench
 block-benches: $(BLOCK_BENCHES:%=doc/benches/%.txt)
 selcnt-bench: doc/benches/selcnt_sel.txt
 pd-bench: doc/benches/pd_window.txt
@@ -110,6 +111,7 @@ cp-bench: doc/benches/cp_gain.txt
 pdcp-charge: doc/benches/pdcp_charge.txt
 io-bench: doc/benches/io.txt
 dl-tune: doc/benches/dl_tune.txt
+vwin-bench: doc/benches/vwin.txt
 
 doc/benches/selcnt_sel.txt: build/netlist/selcnt.spice
 doc/benches/pd_window.txt: build/netlist/pd.spice build/netlist/cp.spice
@@ -117,6 +119,7 @@ doc/benches/cp_gain.txt: build/netlist/cp.spice build/netlist/lf.spice
 doc/benches/pdcp_charge.txt: build/netlist/pd.spice build/netlist/cp.spice build/netlist/lf.spice \
     build/netlist/dl_stage.spice build/netlist/dl_bias.spice build/netlist/dl_mux.spice
 doc/benches/io.txt: build/netlist/refrx.spice build/netlist/outbuf.spice
+doc/benches/vwin.txt: build/netlist/vwin.spice
 doc/benches/dl_tune.txt: build/netlist/dl_bias.spice build/netlist/dl_stage.spice \
     build/netlist/dl_mux.spice build/netlist/refrx.spice spice/dline.spice
 

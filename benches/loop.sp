@@ -59,12 +59,14 @@ rb0    b0    b0_i     100
 
 * N = 14
 xdut refin en_i ringen_i cntrst_i pdrst_i hi hi hi lo lo b2_i b1_i b0_i
-+ lo lo hi lo lo hi refd wrap early late vctrl clkout vdd 0 mdll_core
++ lo lo hi lo lo hi refd wrap early late vlo vhi vctrl clkout vdd 0 mdll_core
 
 * clock tree and logic loads
 cclk  clkout 0 0.5p
 crefd refd   0 20f
 cwrap wrap   0 10f
+cvlo  vlo    0 10f
+cvhi  vhi    0 10f
 
 .ic v(vctrl)={vctrl_start}
 .ic v(xdut.xcp.vg)=0.681 v(xdut.xcp.vgf)=0.681 v(xdut.xcp.vn)=0.749 v(xdut.xcp.vx)=1.207

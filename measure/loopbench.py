@@ -134,7 +134,7 @@ vctrl vctrl  0 0.9
 
 * N = 14, injection, pump and detector off, VCTRL held by the source
 xdut refin hi en hi lo lo hi hi lo lo b2 b1 b0
-+ lo lo lo lo lo hi refd wrap early late vctrl clkout vdd 0 mdll_core
++ lo lo lo lo lo hi refd wrap early late vlo vhi vctrl clkout vdd 0 mdll_core
 cclk  clkout 0 0.5p
 crefd refd   0 20f
 cwrap wrap   0 10f

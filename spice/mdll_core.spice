@@ -3,7 +3,7 @@
 *------------------------------------------------------------------------------
 
 .subckt mdll_core REFIN EN RINGEN CNTRSTN PDRSTN INJEN N3 N2 N1 N0 B2 B1 B0
-+ ACQUP ACQDN PUMPEN PRESET HOLD OUTEN REFD WRAP EARLY LATE VCTRL CLKOUT VDD VSS
++ ACQUP ACQDN PUMPEN PRESET HOLD OUTEN REFD WRAP EARLY LATE VLO VHI VCTRL CLKOUT VDD VSS
 
 * reference and ring
 xrefrx  REFIN EN REF REFD VDD VSS refrx
@@ -17,6 +17,9 @@ xpd     REFM FB SEL INJEN ACQUP ACQDN PDRSTN UP UPB DN DNB EARLY LATE VDD VSS pd
 * capacitor node and sees none of the pump's pulses.
 xcp     UP UPB DN DNB PUMPEN REFD ICP VDD VSS cp
 xlf     ICP VCTRL PRESET HOLD VDD VSS lf
+
+* VCTRL window flags for the frequency loop
+xvwin   VCTRL EN VLO VHI VDD VSS vwin
 
 * output
 xoutbuf CKO OUTEN CLKOUT VDD VSS outbuf
@@ -36,4 +39,6 @@ Cwire_vctrl  VCTRL  VSS 8f
 Cwire_wrap   WRAP   VSS 10f
 Cwire_early  EARLY  VSS 5f
 Cwire_late   LATE   VSS 5f
+Cwire_vlo    VLO    VSS 5f
+Cwire_vhi    VHI    VSS 5f
 .ends mdll_core
