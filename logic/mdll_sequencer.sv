@@ -75,7 +75,7 @@ module mdll_sequencer (
     localparam int WAKE_CYCLES    = 64;
     localparam int PARK_CYCLES    = 4;
     localparam int FLAG_BLANKING  = 3;
-    localparam int PULSE_MAX      = 60;
+    localparam int PULSE_MAX      = 120;
 
     //--------------------------------------------------------------------------
     // Applied configuration
@@ -148,7 +148,7 @@ module mdll_sequencer (
     assign count_error        = $signed({1'b0, count}) - 11'sd128;
     assign error_magnitude    = count_error[10] ? 10'(-count_error) : count_error[9:0];
     assign previous_magnitude = previous_error[10] ? 10'(-previous_error) : previous_error[9:0];
-    assign pulse_request      = (12'(error_magnitude) * 12'd3 + 12'd2) >> 2;
+    assign pulse_request      = 12'(error_magnitude) << 1;
 
     always_comb begin
         flags_in_window = '0;
@@ -176,8 +176,8 @@ module mdll_sequencer (
     assign step_needed  = vhi_step || vlo_step || (!window_reset && stalled);
     assign step_blocked = override_q || (step_up ? band == 3'd7 : band == 3'd0);
 
-    // One acquisition pulse moves the ring by more than one count, so an error
-    // of one count that changes sign is as close as the FLL can come.
+    // Two pulses a count move the ring by 0.5 to 0.9 counts over the corners,
+    // so an error of one count that changes sign is as close as the FLL comes.
     logic dithering;
 
     assign dithering = have_previous && error_magnitude == 10'd1 && previous_magnitude == 10'd1
@@ -494,16 +494,22 @@ module mdll_sequencer (
     end
 
     // Ring, counter and detector releases change on the falling edge of REFD,
-    // so the next rising edge of REF restarts the ring through the mux.
+    // so the next rising edge of REF restarts the ring through the mux. The
+    // acquisition requests change there too, because pd fires at once when
+    // one rises while REF is high, which would add a pulse to the count.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             ringen  <= 1'b0;
             cntrstn <= 1'b0;
             pdrstn  <= 1'b0;
+            acqup   <= 1'b0;
+            acqdn   <= 1'b0;
         end else begin
             ringen  <= ringen_d;
             cntrstn <= cntrstn_d;
             pdrstn  <= pdrstn_d;
+            acqup   <= acqup_d;
+            acqdn   <= acqdn_d;
         end
     end
 
@@ -511,8 +517,6 @@ module mdll_sequencer (
         if (!rst_n) begin
             en        <= 1'b0;
             injen     <= 1'b0;
-            acqup     <= 1'b0;
-            acqdn     <= 1'b0;
             pumpen    <= 1'b0;
             preset    <= 1'b0;
             hold      <= 1'b0;
@@ -522,8 +526,6 @@ module mdll_sequencer (
         end else begin
             en        <= en_d;
             injen     <= injen_d;
-            acqup     <= acqup_d;
-            acqdn     <= acqdn_d;
             pumpen    <= pumpen_d;
             preset    <= preset_d;
             hold      <= hold_d;

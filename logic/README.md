@@ -8,7 +8,7 @@ on REFD, the 50 MHz reference buffered for the logic. The registers (mdll_apb) s
 whose PCLK is asynchronous to REFD, and every value crosses between the two clocks by a toggle
 handshake. WRAP clocks a 10-bit Gray counter (mdll_wrap_counter) that REFD samples through a
 two-flop synchroniser at each end of a gate, so a sample is never more than one count off. EARLY,
-LATE, VLO and VHI pass through two-flop synchronisers as well. RINGEN, CNTRSTN and PDRSTN change on
+LATE, VLO and VHI pass through two-flop synchronisers as well. RINGEN, CNTRSTN, PDRSTN, ACQUP and ACQDN change on
 the falling edge of REFD and every other output on its rising edge. Every flop is reset
 asynchronously by PRESETn, which is released synchronously in each clock domain.
 
@@ -59,8 +59,9 @@ the flags of the first window take that long to pass their synchroniser.
 ## 4. Frequency loop
 
 Each FLL gate counts WRAP over 128 cycles against 128 expected. After a gate with an error of E
-counts, (3|E| + 2)/4 acquisition pulses are given on consecutive cycles, at most 60, downwards when
-the ring is fast. The next gate starts 4 cycles after the last pulse. A band step presets VCTRL again
+counts, 2|E| acquisition pulses are given on consecutive cycles, at most 120, downwards when the
+ring is fast. One pulse moves the ring by 0.27 to 0.47 % over the corners (make acq-step), so two
+pulses correct 0.7 to 1.2 of the 0.78 % of one count. The next gate starts 4 cycles after the last pulse. A band step presets VCTRL again
 and waits 8 cycles before the next gate.
 
 The band is stepped in the following cases.
@@ -76,10 +77,10 @@ A window flag that disagrees with the error (VLO with a slow ring, as after the 
 missing) presets VCTRL again in the same band. A step beyond band 0 or 7, or any step while the
 band override is on, ends in SEARCH_FAIL, and injection is then never entered.
 
-An error of one count that changes sign from one gate to the next is taken as zero. With the
-recorded pulse widths and the tt ring gain of 0.615 /V, one acquisition pulse moves the ring by
-about 1.0 % up and 1.2 % down, more than the 0.78 % of one count, so the FLL otherwise dithers
-around the target (doc/failures/logic-fll-dither.md).
+An error of one count that changes sign from one gate to the next is taken as zero, because two
+pulses can overshoot one count at ss_hot. With the first acquisition pulses, which moved the ring by
+1.0 % up and 1.2 % down, the FLL dithered around the target without this rule
+(doc/failures/logic-fll-dither.md).
 
 ## 5. Registers
 
