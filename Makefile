@@ -113,6 +113,11 @@ io-bench: doc/benches/io.txt
 dl-tune: doc/benches/dl_tune.txt
 vwin-bench: doc/benches/vwin.txt
 
+# Acquisition step and select window at every corner
+.PHONY: acq-step selcnt-window
+acq-step: $(CORNERS:%=doc/benches/acq_step.%.txt)
+selcnt-window: $(CORNERS:%=doc/benches/selcnt_window.%.txt)
+
 doc/benches/selcnt_sel.txt: build/netlist/selcnt.spice
 doc/benches/pd_window.txt: build/netlist/pd.spice build/netlist/cp.spice
 doc/benches/cp_gain.txt: build/netlist/cp.spice build/netlist/lf.spice

@@ -28,7 +28,10 @@ vctrl vctrl 0 0.45
 
 xdl   ref sel en vdd b2 b1 b0 vctrl refm fb tap tapb cko vdd 0 dline
 xtap  tap  vdl 0 dl_tap_load
-xtapb tapb vdl 0 dl_tap_load
+* selcnt's window tap on TAPB is 2.5/1.2 um, three of these loads
+xtapb  tapb vdl 0 dl_tap_load
+xtapb2 tapb vdl 0 dl_tap_load
+xtapb3 tapb vdl 0 dl_tap_load
 xcko  cko  vdl 0 dl_tap_load
 xfb   fb   vdl 0 dl_tap_load
 xrefm refm vdl 0 dl_tap_load

@@ -70,7 +70,9 @@ cvhi  vhi    0 10f
 
 .ic v(vctrl)={vctrl_start}
 .ic v(xdut.xcp.vg)=0.681 v(xdut.xcp.vgf)=0.681 v(xdut.xcp.vn)=0.749 v(xdut.xcp.vx)=1.207
-.options abstol=1e-10 vntol=1e-5
+* The operating point at ff_cold needs more than the default 100 iterations;
+* when it fails, ngspice falls back to a transient start that drops the .ic.
+.options abstol=1e-10 vntol=1e-5 itl1=500
 .tran 7p {tstop} 0 {tring/200}
 
 .control

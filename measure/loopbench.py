@@ -292,7 +292,19 @@ def run_loop(workdir, band, vctrl_lock, step_ps=0.0, step_cycle=1000, cycles=60)
     for name in ("loop.dat", "vctrl.dat"):
         if not os.path.isfile(os.path.join(workdir, name)):
             raise BenchError(f"the loop run wrote no {name}")
+    check_start(os.path.join(workdir, "vctrl.dat"), vctrl_lock + START_OFFSET)
     return workdir
+
+
+def check_start(path, expected, tolerance=0.005):
+    """The run must start from the preset VCTRL, which a failed operating point drops."""
+    try:
+        start = loop.read_waveforms(path, loop.VCTRL_COLUMNS)["vctrl"][0]
+    except loop.MeasureError as error:
+        raise BenchError(str(error)) from None
+    if abs(start - expected) > tolerance:
+        raise BenchError(f"the loop run started at VCTRL {start:.4f} V, not the preset "
+                         f"{expected:.4f} V, so its operating point dropped the .ic")
 
 
 # Command line

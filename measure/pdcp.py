@@ -8,9 +8,10 @@ line per comparison slot: the REF-minus-FB skew at the detector pins (ps) and
 the net charge into the filter (fC).  A run starts with a line that names its
 VCTRL tag and the slot layout: warm-up slots, then the slots with REF 200 ps
 ahead, then those with REF 200 ps behind, then the sweep, each point held for
-the same number of slots.  The zero of net charge is the skew at which the
-charge first changes sign along the sweep, by linear interpolation; a positive
-zero means REF must lag FB.
+the same number of slots.  The 200 ps comparisons must sit within SKEW_TOLERANCE
+of 200 ps at the pins, or the balance would compare unequal pulses.  The zero
+of net charge is the skew at which the charge first changes sign along the
+sweep, by linear interpolation; a positive zero means REF must lag FB.
 """
 
 import argparse
@@ -19,6 +20,8 @@ import sys
 
 RUN = re.compile(r"^pdcp_run (\S+) warm (\d+) repeat (\d+) sweep (\d+)\s*$")
 SLOT = re.compile(r"^slot (\d+) skew (\S+) charge (\S+)(?: integral \S+)?\s*$")
+
+SKEW_TOLERANCE = 3.0
 
 
 class MeasureError(Exception):
@@ -75,6 +78,10 @@ def run_figures(tag, warm, repeat, sweep, skews, charges):
         raise MeasureError(f"run {tag}: {len(charges)} slots, expected {slots}")
     up = mean(charges[warm:warm + repeat])
     down = mean(charges[warm + repeat:warm + 2 * repeat])
+    skew_up = mean(skews[warm:warm + repeat])
+    skew_down = mean(skews[warm + repeat:warm + 2 * repeat])
+    if abs(skew_up + 200) > SKEW_TOLERANCE or abs(skew_down - 200) > SKEW_TOLERANCE:
+        raise MeasureError(f"run {tag}: 200 ps comparisons at {skew_up:.1f} and {skew_down:.1f} ps")
     if up <= 0 or down >= 0:
         raise MeasureError(f"run {tag}: REF ahead gives {up:.3f} fC and behind {down:.3f} fC")
     start = warm + 2 * repeat
@@ -84,6 +91,8 @@ def run_figures(tag, warm, repeat, sweep, skews, charges):
     return {
         f"q_up200_fc_{tag}": up,
         f"q_dn200_fc_{tag}": down,
+        f"skew_up200_ps_{tag}": skew_up,
+        f"skew_dn200_ps_{tag}": skew_down,
         f"balance_pct_{tag}": 100 * (up + down) / ((up - down) / 2),
         f"zero_offset_ps_{tag}": zero_crossing(point_skews, point_charges),
         f"comparisons_per_point_{tag}": repeat,

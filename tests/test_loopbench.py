@@ -121,3 +121,27 @@ def test_presets_need_the_corner(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(lb.BenchError):
         lb.find_presets(str(tmp_path))
+
+
+# Start check
+
+def write_vctrl(path, values):
+    lines = ["time v(vctrl)"] + [f"{index * 1e-9:.3e} {value:.6f}" for index, value in enumerate(values)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_start_at_the_preset_passes(tmp_path):
+    write_vctrl(tmp_path / "vctrl.dat", [1.0421, 1.0420, 1.0419])
+    lb.check_start(str(tmp_path / "vctrl.dat"), 1.0421)
+
+
+@pytest.mark.parametrize("first", [0.6876, 1.0521, 1.0321])
+def test_start_away_from_the_preset_fails(tmp_path, first):
+    write_vctrl(tmp_path / "vctrl.dat", [first, 1.0420, 1.0419])
+    with pytest.raises(lb.BenchError):
+        lb.check_start(str(tmp_path / "vctrl.dat"), 1.0421)
+
+
+def test_start_without_a_file_fails(tmp_path):
+    with pytest.raises(lb.BenchError):
+        lb.check_start(str(tmp_path / "vctrl.dat"), 1.0421)

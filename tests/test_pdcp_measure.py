@@ -10,10 +10,11 @@ WARM, REPEAT, SWEEP = 2, 2, 13
 SKEWS = [-60 + 10 * point for point in range(SWEEP)]
 
 
-def log(tag="v0p90", zero=7.0, gain=0.19, up=32.0, down=-38.0, order=SKEWS):
+def log(tag="v0p90", zero=7.0, gain=0.19, up=32.0, down=-38.0, order=SKEWS,
+        lead=-200.0, lag=200.0):
     """A bench log whose charge falls linearly through zero at the given skew."""
     lines = [f"pdcp_run {tag} warm {WARM} repeat {REPEAT} sweep {SWEEP}"]
-    slots = [(0.0, 0.3)] * WARM + [(-200.0, up)] * REPEAT + [(200.0, down)] * REPEAT
+    slots = [(0.0, 0.3)] * WARM + [(lead, up)] * REPEAT + [(lag, down)] * REPEAT
     for skew in order:
         slots += [(skew, -gain * (skew - zero))] * REPEAT
     for index, (skew, charge) in enumerate(slots):
@@ -48,6 +49,19 @@ def test_balance_of_known_charges():
     assert result["balance_pct_v0p90"] == pytest.approx(-100 * 10 / 35)
     swapped = figures(log(up=40.0, down=-30.0))
     assert swapped["balance_pct_v0p90"] == pytest.approx(100 * 10 / 35)
+
+
+def test_pin_skews_of_the_200_ps_comparisons():
+    result = figures(log(lead=-198.5, lag=201.0))
+    assert result["skew_up200_ps_v0p90"] == pytest.approx(-198.5)
+    assert result["skew_dn200_ps_v0p90"] == pytest.approx(201.0)
+
+
+@pytest.mark.parametrize("lead, lag", [(-190.0, 200.0), (-200.0, 190.0), (-210.0, 200.0),
+                                       (-200.0, 205.0), (200.0, -200.0)])
+def test_200_ps_comparisons_off_their_skew_fail(lead, lag):
+    with pytest.raises(pdcp.MeasureError):
+        figures(log(lead=lead, lag=lag))
 
 
 def test_runs_keep_their_tags():

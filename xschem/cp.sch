@@ -213,13 +213,13 @@ C {lab_pin.sym} 1730 300 0 0 {name=l123 lab=EN}
 C {lab_pin.sym} 1770 330 0 0 {name=l124 lab=SDN}
 C {lab_pin.sym} 1770 300 0 0 {name=l125 lab=VDD}
 T {EN low, DN current from VDD} 1790 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=MSDV W=4 L=0.15 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=MSDV W=2 L=0.15 model=nfet_01v8_lvt}
 C {lab_pin.sym} 2020 270 0 0 {name=l126 lab=ICP}
 C {lab_pin.sym} 1980 300 0 0 {name=l127 lab=GDV}
 C {lab_pin.sym} 2020 330 0 0 {name=l128 lab=CDN}
 C {lab_pin.sym} 2020 300 0 0 {name=l129 lab=VSS}
-T {lvt, in triode with CDN near ICP} 2040 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2250 300 0 0 {name=MSDD W=4 L=0.15 model=nfet_01v8_lvt}
+T {lvt, in triode, narrow for less channel charge} 2040 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2250 300 0 0 {name=MSDD W=2 L=0.15 model=nfet_01v8_lvt}
 C {lab_pin.sym} 2270 270 0 0 {name=l130 lab=DUMP}
 C {lab_pin.sym} 2230 300 0 0 {name=l131 lab=GDD}
 C {lab_pin.sym} 2270 330 0 0 {name=l132 lab=CDN}

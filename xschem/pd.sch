@@ -27,6 +27,9 @@ T {REF and FB each see 1.5 um PMOS and 0.84 um NMOS.} -1400 -560 0 0 0.2 0.2 {}
 T {RSTN supplies the arming and reset-request pull-ups,} -1400 -530 0 0 0.2 0.2 {}
 T {so RSTN low clears the detector and keeps it clear.} -1400 -510 0 0 0.2 0.2 {}
 T {ACQUP and ACQDN must be low while INJEN is high.} -1400 -480 0 0 0.2 0.2 {}
+T {With ACQUP (ACQDN) high, each REF rising edge gives one UP (DN) pulse.} -1400 -450 0 0 0.2 0.2 {}
+T {They must change only while REF is low, because a cell that has not} -1400 -420 0 0 0.2 0.2 {}
+T {fired in this cycle fires at once when its ACQ input rises with REF high.} -1400 -400 0 0 0.2 0.2 {}
 
 T {up cell} -20 -1330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1200 0 0 {name=M1 W=1.5 L=0.15 model=pfet_01v8}
@@ -156,7 +159,7 @@ C {lab_pin.sym} 620 570 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 580 600 0 0 {name=l82 lab=arm_up}
 C {lab_pin.sym} 620 630 0 0 {name=l83 lab=close_dn}
 C {lab_pin.sym} 620 600 0 0 {name=l84 lab=VDD}
-T {ends a DN acquisition pulse} 660 580 0 0 0.2 0.2 {}
+T {clears DN with M22 once the REF cell is disarmed} 660 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M22 W=1.2 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 620 770 0 0 {name=l85 lab=close_dn}
 C {lab_pin.sym} 580 800 0 0 {name=l86 lab=SEL}
@@ -169,6 +172,18 @@ C {lab_pin.sym} 580 1000 0 0 {name=l90 lab=both_n}
 C {lab_pin.sym} 620 1030 0 0 {name=l91 lab=set_dn_n}
 C {lab_pin.sym} 620 1000 0 0 {name=l92 lab=VDD}
 T {same as M11} 660 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=M65 W=4 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 620 1170 0 0 {name=l441 lab=release_dn}
+C {lab_pin.sym} 580 1200 0 0 {name=l442 lab=arm_up}
+C {lab_pin.sym} 620 1230 0 0 {name=l443 lab=set_dn_n}
+C {lab_pin.sym} 620 1200 0 0 {name=l444 lab=VDD}
+T {ends a DN acquisition pulse like M8 ends UP} 660 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=M66 W=4 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 620 1370 0 0 {name=l445 lab=VDD}
+C {lab_pin.sym} 580 1400 0 0 {name=l446 lab=INJEN}
+C {lab_pin.sym} 620 1430 0 0 {name=l447 lab=release_dn}
+C {lab_pin.sym} 620 1400 0 0 {name=l448 lab=VDD}
+T {off with INJEN high, so M65 leaves the window alone} 660 1380 0 0 0.2 0.2 {}
 
 T {UP and UPB} 1180 -1330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -1200 0 0 {name=M24 W=2 L=0.15 model=pfet_01v8}
@@ -176,13 +191,13 @@ C {lab_pin.sym} 1220 -1230 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 1180 -1200 0 0 {name=l94 lab=up_mid}
 C {lab_pin.sym} 1220 -1170 0 0 {name=l95 lab=UP}
 C {lab_pin.sym} 1220 -1200 0 0 {name=l96 lab=VDD}
-T {UP output, same as M28} 1260 -1220 0 0 0.2 0.2 {}
+T {UP output, pump driver input and wire, 10 fF} 1260 -1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -1000 0 0 {name=M25 W=1 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 1220 -1030 0 0 {name=l97 lab=UP}
 C {lab_pin.sym} 1180 -1000 0 0 {name=l98 lab=up_mid}
 C {lab_pin.sym} 1220 -970 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 1220 -1000 0 0 {name=l100 lab=VSS}
-T {UP output, same as M29} 1260 -1020 0 0 0.2 0.2 {}
+T {UP output pull-down} 1260 -1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -800 0 0 {name=M26 W=3.2 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 1220 -830 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 1180 -800 0 0 {name=l102 lab=set_up_n}
@@ -195,18 +210,18 @@ C {lab_pin.sym} 1180 -600 0 0 {name=l106 lab=set_up_n}
 C {lab_pin.sym} 1220 -570 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 1220 -600 0 0 {name=l108 lab=VSS}
 T {LVT, UPB rise on time with UP fall} 1260 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=M28 W=2 L=0.15 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=M28 W=2.15 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 1220 -430 0 0 {name=l109 lab=VDD}
 C {lab_pin.sym} 1180 -400 0 0 {name=l110 lab=up_tg}
 C {lab_pin.sym} 1220 -370 0 0 {name=l111 lab=UPB}
 C {lab_pin.sym} 1220 -400 0 0 {name=l112 lab=VDD}
-T {pump driver input and wire, 10 fF} 1260 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=M29 W=1 L=0.15 model=nfet_01v8}
+T {wider than M24 to offset M29's load} 1260 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=M29 W=1.15 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 1220 -230 0 0 {name=l113 lab=UPB}
 C {lab_pin.sym} 1180 -200 0 0 {name=l114 lab=up_tg}
 C {lab_pin.sym} 1220 -170 0 0 {name=l115 lab=VSS}
 C {lab_pin.sym} 1220 -200 0 0 {name=l116 lab=VSS}
-T {same as M25} 1260 -220 0 0 0.2 0.2 {}
+T {wider than M25, UPB falls as UP rises} 1260 -220 0 0 0.2 0.2 {}
 
 T {DN and DNB} 1780 -1330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -1200 0 0 {name=M30 W=2 L=0.15 model=pfet_01v8}
@@ -238,13 +253,13 @@ C {lab_pin.sym} 1820 -430 0 0 {name=l133 lab=VDD}
 C {lab_pin.sym} 1780 -400 0 0 {name=l134 lab=dn_tg}
 C {lab_pin.sym} 1820 -370 0 0 {name=l135 lab=DNB}
 C {lab_pin.sym} 1820 -400 0 0 {name=l136 lab=VDD}
-T {same as M28} 1860 -420 0 0 0.2 0.2 {}
+T {same as M24} 1860 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=M35 W=1 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 1820 -230 0 0 {name=l137 lab=DNB}
 C {lab_pin.sym} 1780 -200 0 0 {name=l138 lab=dn_tg}
 C {lab_pin.sym} 1820 -170 0 0 {name=l139 lab=VSS}
 C {lab_pin.sym} 1820 -200 0 0 {name=l140 lab=VSS}
-T {same as M29} 1860 -220 0 0 0.2 0.2 {}
+T {same as M25} 1860 -220 0 0 0.2 0.2 {}
 
 T {reset request and disarm} 2380 -1330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -1200 0 0 {name=M36 W=1.6 L=0.15 model=nfet_01v8}
@@ -379,20 +394,20 @@ C {lab_pin.sym} 3620 0 0 0 {name=l224 lab=VDD}
 T {same as M50} 3660 -20 0 0 0.2 0.2 {}
 
 T {delays and storage} 4180 -1330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 4200 -1200 0 0 {name=R1 W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4200 -1200 0 0 {name=R1 W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4200 -1230 0 0 {name=l225 lab=up_inner}
 C {lab_pin.sym} 4200 -1170 0 0 {name=l226 lab=up_long}
 C {lab_pin.sym} 4180 -1200 0 0 {name=l227 lab=VSS}
-T {with C1, 1 ns acquisition pulse} 4240 -1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -1000 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+T {with C1, 0.3 ns acquisition pulse} 4240 -1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -1000 0 0 {name=C1 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4200 -1030 0 0 {name=l228 lab=up_long}
 C {lab_pin.sym} 4200 -970 0 0 {name=l229 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 4200 -800 0 0 {name=R2 W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4200 -800 0 0 {name=R2 W=0.35 L=3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4200 -830 0 0 {name=l230 lab=dn_inner}
 C {lab_pin.sym} 4200 -770 0 0 {name=l231 lab=dn_long}
 C {lab_pin.sym} 4180 -800 0 0 {name=l232 lab=VSS}
-T {same as R1} 4240 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -600 0 0 {name=C2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+T {shorter than R1, the DN release path is slower} 4240 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -600 0 0 {name=C2 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4200 -630 0 0 {name=l233 lab=dn_long}
 C {lab_pin.sym} 4200 -570 0 0 {name=l234 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 4200 -400 0 0 {name=R3 W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
@@ -416,10 +431,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 400 0 0 {name=C5 model=cap_mim_m3_1 W=1.6
 C {lab_pin.sym} 4200 370 0 0 {name=l245 lab=late_n}
 C {lab_pin.sym} 4200 430 0 0 {name=l246 lab=VSS}
 T {same as C4} 4240 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 600 0 0 {name=C6 model=cap_mim_m3_1 W=1.87 L=1.87 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 600 0 0 {name=C6 model=cap_mim_m3_1 W=1.68 L=1.68 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4200 570 0 0 {name=l247 lab=set_dn_n}
 C {lab_pin.sym} 4200 630 0 0 {name=l248 lab=VSS}
-T {slows the DN set to match the UP cell, ring-shaped edges} 4240 580 0 0 0.2 0.2 {}
+T {slows the DN set to match the UP cell, trimmed in pdcp_charge} 4240 580 0 0 0.2 0.2 {}
 T {(FB drains the DN stack outside the window)} 4240 600 0 0 0.2 0.2 {}
 
 T {wire loads} 4780 -1330 0 0 0.25 0.25 {}
@@ -516,6 +531,9 @@ C {lab_pin.sym} 5400 780 0 0 {name=l310 lab=VSS}
 C {capa.sym} 5400 900 0 0 {name=Cwire_late_mid value=2f}
 C {lab_pin.sym} 5400 870 0 0 {name=l311 lab=late_mid}
 C {lab_pin.sym} 5400 930 0 0 {name=l312 lab=VSS}
+C {capa.sym} 5400 1050 0 0 {name=Cwire_release_dn value=2f}
+C {lab_pin.sym} 5400 1020 0 0 {name=l313 lab=release_dn}
+C {lab_pin.sym} 5400 1080 0 0 {name=l314 lab=VSS}
 
 T {complementary output split} 1180 1330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1400 0 0 {name=M57 W=2.1 L=0.15 model=pfet_01v8}
@@ -540,12 +558,12 @@ C {lab_pin.sym} 1220 1970 0 0 {name=l413 lab=up_inner}
 C {lab_pin.sym} 1180 2000 0 0 {name=l414 lab=VSS}
 C {lab_pin.sym} 1220 2030 0 0 {name=l415 lab=up_tg}
 C {lab_pin.sym} 1220 2000 0 0 {name=l416 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1400 0 0 {name=M61 W=2.1 L=0.15 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1400 0 0 {name=M61 W=1.85 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 1820 1370 0 0 {name=l417 lab=VDD}
 C {lab_pin.sym} 1780 1400 0 0 {name=l418 lab=dn_inner}
 C {lab_pin.sym} 1820 1430 0 0 {name=l419 lab=dn_mid}
 C {lab_pin.sym} 1820 1400 0 0 {name=l420 lab=VDD}
-T {same as M57} 1860 1380 0 0 0.2 0.2 {}
+T {narrower than M57, DN falls as DNB rises} 1860 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1600 0 0 {name=M62 W=0.75 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 1820 1570 0 0 {name=l421 lab=dn_mid}
 C {lab_pin.sym} 1780 1600 0 0 {name=l422 lab=dn_inner}

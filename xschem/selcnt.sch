@@ -20,7 +20,7 @@ C {opin.sym} -400 -720 0 0 {name=p9 lab=SEL}
 C {opin.sym} -400 -690 0 0 {name=p10 lab=WRAP}
 C {iopin.sym} -400 -660 0 0 {name=p11 lab=VDD}
 C {iopin.sym} -400 -630 0 0 {name=p12 lab=VSS}
-T {clock and window inputs} 0 -900 0 0 0.25 0.25 {}
+T {clock input} 0 -900 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -800 0 0 {name=MCK1P W=0.84 L=0.15 model=pfet_01v8}
 T {tap load, as every stage} 40 -860 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -830 0 0 {name=l1 lab=VDD}
@@ -43,28 +43,6 @@ C {lab_pin.sym} 220 -710 0 0 {name=l13 lab=ck}
 C {lab_pin.sym} 180 -680 0 0 {name=l14 lab=ckb}
 C {lab_pin.sym} 220 -650 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 220 -680 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -800 0 0 {name=MCN1P W=0.84 L=0.15 model=pfet_01v8}
-T {tap load, as every stage} 440 -860 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 -830 0 0 {name=l17 lab=VDD}
-C {lab_pin.sym} 380 -800 0 0 {name=l18 lab=CKN}
-C {lab_pin.sym} 420 -770 0 0 {name=l19 lab=cnb}
-C {lab_pin.sym} 420 -800 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -680 0 0 {name=MCN1N W=0.42 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 420 -710 0 0 {name=l21 lab=cnb}
-C {lab_pin.sym} 380 -680 0 0 {name=l22 lab=CKN}
-C {lab_pin.sym} 420 -650 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 420 -680 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -800 0 0 {name=MCN2P W=2 L=0.15 model=pfet_01v8}
-T {drives the window gate} 640 -860 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 -830 0 0 {name=l25 lab=VDD}
-C {lab_pin.sym} 580 -800 0 0 {name=l26 lab=cnb}
-C {lab_pin.sym} 620 -770 0 0 {name=l27 lab=cn}
-C {lab_pin.sym} 620 -800 0 0 {name=l28 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -680 0 0 {name=MCN2N W=1 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 620 -710 0 0 {name=l29 lab=cn}
-C {lab_pin.sym} 580 -680 0 0 {name=l30 lab=cnb}
-C {lab_pin.sym} 620 -650 0 0 {name=l31 lab=VSS}
-C {lab_pin.sym} 620 -680 0 0 {name=l32 lab=VSS}
 T {start-code shift register: TSPC flops, Q = not D, reset to 1111} 0 -500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MF3A W=1 L=0.15 model=pfet_01v8}
 T {input stage, 2:1 for the PMOS stack} 40 -440 0 0 0.2 0.2 {}
@@ -271,55 +249,55 @@ C {lab_pin.sym} 2980 -400 0 0 {name=l190 lab=RSTN}
 C {lab_pin.sym} 3020 -370 0 0 {name=l191 lab=q0}
 C {lab_pin.sym} 3020 -400 0 0 {name=l192 lab=VDD}
 T {terminal count 1111, and WRAP} 0 20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MT1P W=0.5 L=0.15 model=pfet_01v8}
-T {parallel pull-up, light} 40 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MT1P W=1 L=0.15 model=pfet_01v8}
+T {parallel pull-up: tc must fall before the next window opens} 40 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 70 0 0 {name=l193 lab=VDD}
 C {lab_pin.sym} -20 100 0 0 {name=l194 lab=q3}
 C {lab_pin.sym} 20 130 0 0 {name=l195 lab=tcb}
 C {lab_pin.sym} 20 100 0 0 {name=l196 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MT2P W=0.5 L=0.15 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MT2P W=1 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 220 70 0 0 {name=l197 lab=VDD}
 C {lab_pin.sym} 180 100 0 0 {name=l198 lab=q2}
 C {lab_pin.sym} 220 130 0 0 {name=l199 lab=tcb}
 C {lab_pin.sym} 220 100 0 0 {name=l200 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MT3P W=0.5 L=0.15 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MT3P W=1 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 420 70 0 0 {name=l201 lab=VDD}
 C {lab_pin.sym} 380 100 0 0 {name=l202 lab=q1}
 C {lab_pin.sym} 420 130 0 0 {name=l203 lab=tcb}
 C {lab_pin.sym} 420 100 0 0 {name=l204 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MT4P W=0.5 L=0.15 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MT4P W=1 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 620 70 0 0 {name=l205 lab=VDD}
 C {lab_pin.sym} 580 100 0 0 {name=l206 lab=q0}
 C {lab_pin.sym} 620 130 0 0 {name=l207 lab=tcb}
 C {lab_pin.sym} 620 100 0 0 {name=l208 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MT1N W=1 L=0.15 model=nfet_01v8}
-T {stack of 4, 2x width} 40 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MT1N W=2 L=0.15 model=nfet_01v8}
+T {stack of 4, wide: tc must settle before the window opens} 40 210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 220 0 0 {name=l209 lab=tcb}
 C {lab_pin.sym} -20 250 0 0 {name=l210 lab=q3}
 C {lab_pin.sym} 20 280 0 0 {name=l211 lab=t1}
 C {lab_pin.sym} 20 250 0 0 {name=l212 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MT2N W=1 L=0.15 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MT2N W=2 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 20 370 0 0 {name=l213 lab=t1}
 C {lab_pin.sym} -20 400 0 0 {name=l214 lab=q2}
 C {lab_pin.sym} 20 430 0 0 {name=l215 lab=t2}
 C {lab_pin.sym} 20 400 0 0 {name=l216 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=MT3N W=1 L=0.15 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=MT3N W=2 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 20 520 0 0 {name=l217 lab=t2}
 C {lab_pin.sym} -20 550 0 0 {name=l218 lab=q1}
 C {lab_pin.sym} 20 580 0 0 {name=l219 lab=t3}
 C {lab_pin.sym} 20 550 0 0 {name=l220 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MT4N W=1 L=0.15 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MT4N W=2 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 20 670 0 0 {name=l221 lab=t3}
 C {lab_pin.sym} -20 700 0 0 {name=l222 lab=q0}
 C {lab_pin.sym} 20 730 0 0 {name=l223 lab=VSS}
 C {lab_pin.sym} 20 700 0 0 {name=l224 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=MTIP W=2 L=0.15 model=pfet_01v8}
-T {drives load mux, window, WRAP} 840 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=MTIP W=4 L=0.15 model=pfet_01v8}
+T {drives load mux, window gate, WRAP} 840 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 70 0 0 {name=l225 lab=VDD}
 C {lab_pin.sym} 780 100 0 0 {name=l226 lab=tcb}
 C {lab_pin.sym} 820 130 0 0 {name=l227 lab=tc}
 C {lab_pin.sym} 820 100 0 0 {name=l228 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=MTIN W=1 L=0.15 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=MTIN W=2 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 820 220 0 0 {name=l229 lab=tc}
 C {lab_pin.sym} 780 250 0 0 {name=l230 lab=tcb}
 C {lab_pin.sym} 820 280 0 0 {name=l231 lab=VSS}
@@ -502,51 +480,316 @@ C {lab_pin.sym} 3220 370 0 0 {name=l365 lab=d0b}
 C {lab_pin.sym} 3180 400 0 0 {name=l366 lab=fb}
 C {lab_pin.sym} 3220 430 0 0 {name=l367 lab=VSS}
 C {lab_pin.sym} 3220 400 0 0 {name=l368 lab=VSS}
-T {window: low phase of CKN gated by terminal count and INJEN} 3400 20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3400 100 0 0 {name=MZ1P W=1 L=0.15 model=pfet_01v8}
-T {enable, static within the window} 3440 60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3420 70 0 0 {name=l369 lab=VDD}
-C {lab_pin.sym} 3380 100 0 0 {name=l370 lab=tc}
-C {lab_pin.sym} 3420 130 0 0 {name=l371 lab=z}
-C {lab_pin.sym} 3420 100 0 0 {name=l372 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 100 0 0 {name=MZ2P W=1 L=0.15 model=pfet_01v8}
-C {lab_pin.sym} 3620 70 0 0 {name=l373 lab=VDD}
-C {lab_pin.sym} 3580 100 0 0 {name=l374 lab=INJEN}
-C {lab_pin.sym} 3620 130 0 0 {name=l375 lab=z}
-C {lab_pin.sym} 3620 100 0 0 {name=l376 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 250 0 0 {name=MZ1N W=1 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 3420 220 0 0 {name=l377 lab=z}
-C {lab_pin.sym} 3380 250 0 0 {name=l378 lab=tc}
-C {lab_pin.sym} 3420 280 0 0 {name=l379 lab=zs}
-C {lab_pin.sym} 3420 250 0 0 {name=l380 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 400 0 0 {name=MZ2N W=1 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 3420 370 0 0 {name=l381 lab=zs}
-C {lab_pin.sym} 3380 400 0 0 {name=l382 lab=INJEN}
-C {lab_pin.sym} 3420 430 0 0 {name=l383 lab=VSS}
-C {lab_pin.sym} 3420 400 0 0 {name=l384 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 100 0 0 {name=MSAP W=4 L=0.15 model=pfet_01v8}
-T {series pair into 15 fF} 3840 60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3820 70 0 0 {name=l385 lab=VDD}
-C {lab_pin.sym} 3780 100 0 0 {name=l386 lab=z}
-C {lab_pin.sym} 3820 130 0 0 {name=l387 lab=sp}
-C {lab_pin.sym} 3820 100 0 0 {name=l388 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 250 0 0 {name=MSBP W=4 L=0.15 model=pfet_01v8}
-T {window edge next to the output} 3840 210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3820 220 0 0 {name=l389 lab=sp}
-C {lab_pin.sym} 3780 250 0 0 {name=l390 lab=cn}
-C {lab_pin.sym} 3820 280 0 0 {name=l391 lab=SEL}
-C {lab_pin.sym} 3820 250 0 0 {name=l392 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 250 0 0 {name=MSCN W=1.5 L=0.15 model=nfet_01v8}
-T {fast fall of SEL} 4040 210 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4020 220 0 0 {name=l393 lab=SEL}
-C {lab_pin.sym} 3980 250 0 0 {name=l394 lab=cn}
-C {lab_pin.sym} 4020 280 0 0 {name=l395 lab=VSS}
-C {lab_pin.sym} 4020 250 0 0 {name=l396 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 400 0 0 {name=MSDN W=1.5 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 4020 370 0 0 {name=l397 lab=SEL}
-C {lab_pin.sym} 3980 400 0 0 {name=l398 lab=z}
-C {lab_pin.sym} 4020 430 0 0 {name=l399 lab=VSS}
-C {lab_pin.sym} 4020 400 0 0 {name=l400 lab=VSS}
+T {window: low phase of CKN, delayed by the band of N, gated by tc and INJEN} 3400 20 0 0 0.25 0.25 {}
+T {mux output tap, wide: the mux drives it, not a starved stage} 3440 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 100 0 0 {name=MCN1P W=2.5 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 3420 70 0 0 {name=l425 lab=VDD}
+C {lab_pin.sym} 3380 100 0 0 {name=l426 lab=CKN}
+C {lab_pin.sym} 3420 130 0 0 {name=l427 lab=cnb}
+C {lab_pin.sym} 3420 100 0 0 {name=l428 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 250 0 0 {name=MCN1N W=1.2 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 3420 220 0 0 {name=l429 lab=cnb}
+C {lab_pin.sym} 3380 250 0 0 {name=l430 lab=CKN}
+C {lab_pin.sym} 3420 280 0 0 {name=l431 lab=VSS}
+C {lab_pin.sym} 3420 250 0 0 {name=l432 lab=VSS}
+T {delay stage, P:N set so C1 delays both edges alike} 3640 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 100 0 0 {name=MDLP W=7 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 3620 70 0 0 {name=l433 lab=VDD}
+C {lab_pin.sym} 3580 100 0 0 {name=l434 lab=cnb}
+C {lab_pin.sym} 3620 130 0 0 {name=l435 lab=dl}
+C {lab_pin.sym} 3620 100 0 0 {name=l436 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 250 0 0 {name=MDLN W=3 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 3620 220 0 0 {name=l437 lab=dl}
+C {lab_pin.sym} 3580 250 0 0 {name=l438 lab=cnb}
+C {lab_pin.sym} 3620 280 0 0 {name=l439 lab=VSS}
+C {lab_pin.sym} 3620 250 0 0 {name=l440 lab=VSS}
+T {C1 in for N = 7 to 11, wide gates so C1 follows dl} 3840 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 100 0 0 {name=MS1N W=6 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 3820 70 0 0 {name=l441 lab=dl}
+C {lab_pin.sym} 3780 100 0 0 {name=l442 lab=sw1}
+C {lab_pin.sym} 3820 130 0 0 {name=l443 lab=cap1}
+C {lab_pin.sym} 3820 100 0 0 {name=l444 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 250 0 0 {name=MS1P W=6 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 3820 220 0 0 {name=l445 lab=cap1}
+C {lab_pin.sym} 3780 250 0 0 {name=l446 lab=sw1b}
+C {lab_pin.sym} 3820 280 0 0 {name=l447 lab=dl}
+C {lab_pin.sym} 3820 250 0 0 {name=l448 lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 420 0 0 {name=C1 W=10 L=10 MF=1 model=cap_mim_m3_1}
+C {lab_pin.sym} 3800 390 0 0 {name=l449 lab=cap1}
+C {lab_pin.sym} 3800 450 0 0 {name=l450 lab=VSS}
+T {C2 in for N = 7 and 8} 4040 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 100 0 0 {name=MS2N W=6 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 4020 70 0 0 {name=l451 lab=dls}
+C {lab_pin.sym} 3980 100 0 0 {name=l452 lab=sw2}
+C {lab_pin.sym} 4020 130 0 0 {name=l453 lab=cap2}
+C {lab_pin.sym} 4020 100 0 0 {name=l454 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 250 0 0 {name=MS2P W=6 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 4020 220 0 0 {name=l455 lab=cap2}
+C {lab_pin.sym} 3980 250 0 0 {name=l456 lab=sw2b}
+C {lab_pin.sym} 4020 280 0 0 {name=l457 lab=dls}
+C {lab_pin.sym} 4020 250 0 0 {name=l458 lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 420 0 0 {name=C2 W=12.3 L=12.3 MF=1 model=cap_mim_m3_1}
+C {lab_pin.sym} 4000 390 0 0 {name=l459 lab=cap2}
+C {lab_pin.sym} 4000 450 0 0 {name=l460 lab=VSS}
+T {second delay stage, carries C2} 4240 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 100 0 0 {name=MDSP W=9 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 4220 70 0 0 {name=l461 lab=VDD}
+C {lab_pin.sym} 4180 100 0 0 {name=l462 lab=dl}
+C {lab_pin.sym} 4220 130 0 0 {name=l463 lab=dls}
+C {lab_pin.sym} 4220 100 0 0 {name=l464 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 250 0 0 {name=MDSN W=3 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 4220 220 0 0 {name=l465 lab=dls}
+C {lab_pin.sym} 4180 250 0 0 {name=l466 lab=dl}
+C {lab_pin.sym} 4220 280 0 0 {name=l467 lab=VSS}
+C {lab_pin.sym} 4220 250 0 0 {name=l468 lab=VSS}
+T {window NAND3, dls next to the output} 4440 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 100 0 0 {name=MWAP W=10 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 4420 70 0 0 {name=l469 lab=VDD}
+C {lab_pin.sym} 4380 100 0 0 {name=l470 lab=dls}
+C {lab_pin.sym} 4420 130 0 0 {name=l471 lab=selb}
+C {lab_pin.sym} 4420 100 0 0 {name=l472 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 100 0 0 {name=MWBP W=1 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 4620 70 0 0 {name=l473 lab=VDD}
+C {lab_pin.sym} 4580 100 0 0 {name=l474 lab=tc}
+C {lab_pin.sym} 4620 130 0 0 {name=l475 lab=selb}
+C {lab_pin.sym} 4620 100 0 0 {name=l476 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 100 0 0 {name=MWCP W=1 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 4820 70 0 0 {name=l477 lab=VDD}
+C {lab_pin.sym} 4780 100 0 0 {name=l478 lab=INJEN}
+C {lab_pin.sym} 4820 130 0 0 {name=l479 lab=selb}
+C {lab_pin.sym} 4820 100 0 0 {name=l480 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 250 0 0 {name=MWAN W=16 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 4420 220 0 0 {name=l481 lab=selb}
+C {lab_pin.sym} 4380 250 0 0 {name=l482 lab=dls}
+C {lab_pin.sym} 4420 280 0 0 {name=l483 lab=gs1}
+C {lab_pin.sym} 4420 250 0 0 {name=l484 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 400 0 0 {name=MWBN W=16 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 4420 370 0 0 {name=l485 lab=gs1}
+C {lab_pin.sym} 4380 400 0 0 {name=l486 lab=tc}
+C {lab_pin.sym} 4420 430 0 0 {name=l487 lab=gs2}
+C {lab_pin.sym} 4420 400 0 0 {name=l488 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 550 0 0 {name=MWCN W=16 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 4420 520 0 0 {name=l489 lab=gs2}
+C {lab_pin.sym} 4380 550 0 0 {name=l490 lab=INJEN}
+C {lab_pin.sym} 4420 580 0 0 {name=l491 lab=VSS}
+C {lab_pin.sym} 4420 550 0 0 {name=l492 lab=VSS}
+T {SEL into 70 fF of pd, dl_mux and wire} 5040 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 100 0 0 {name=MSP W=32 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 5020 70 0 0 {name=l493 lab=VDD}
+C {lab_pin.sym} 4980 100 0 0 {name=l494 lab=selb}
+C {lab_pin.sym} 5020 130 0 0 {name=l495 lab=SEL}
+C {lab_pin.sym} 5020 100 0 0 {name=l496 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 250 0 0 {name=MSN W=13 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 5020 220 0 0 {name=l497 lab=SEL}
+C {lab_pin.sym} 4980 250 0 0 {name=l498 lab=selb}
+C {lab_pin.sym} 5020 280 0 0 {name=l499 lab=VSS}
+C {lab_pin.sym} 5020 250 0 0 {name=l500 lab=VSS}
+T {band of N from the start code: C1 for N <= 11, C2 for N <= 8} 3400 900 0 0 0.25 0.25 {}
+T {static, written in reset} 3440 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 980 0 0 {name=MI3P W=0.84 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 3420 950 0 0 {name=l501 lab=VDD}
+C {lab_pin.sym} 3380 980 0 0 {name=l502 lab=N3}
+C {lab_pin.sym} 3420 1010 0 0 {name=l503 lab=cb3}
+C {lab_pin.sym} 3420 980 0 0 {name=l504 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 1130 0 0 {name=MI3N W=0.42 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 3420 1100 0 0 {name=l505 lab=cb3}
+C {lab_pin.sym} 3380 1130 0 0 {name=l506 lab=N3}
+C {lab_pin.sym} 3420 1160 0 0 {name=l507 lab=VSS}
+C {lab_pin.sym} 3420 1130 0 0 {name=l508 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 980 0 0 {name=MI2P W=0.84 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 3620 950 0 0 {name=l509 lab=VDD}
+C {lab_pin.sym} 3580 980 0 0 {name=l510 lab=N2}
+C {lab_pin.sym} 3620 1010 0 0 {name=l511 lab=cb2}
+C {lab_pin.sym} 3620 980 0 0 {name=l512 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 1130 0 0 {name=MI2N W=0.42 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 3620 1100 0 0 {name=l513 lab=cb2}
+C {lab_pin.sym} 3580 1130 0 0 {name=l514 lab=N2}
+C {lab_pin.sym} 3620 1160 0 0 {name=l515 lab=VSS}
+C {lab_pin.sym} 3620 1130 0 0 {name=l516 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 980 0 0 {name=MI1P W=0.84 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 3820 950 0 0 {name=l517 lab=VDD}
+C {lab_pin.sym} 3780 980 0 0 {name=l518 lab=N1}
+C {lab_pin.sym} 3820 1010 0 0 {name=l519 lab=cb1}
+C {lab_pin.sym} 3820 980 0 0 {name=l520 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 1130 0 0 {name=MI1N W=0.42 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 3820 1100 0 0 {name=l521 lab=cb1}
+C {lab_pin.sym} 3780 1130 0 0 {name=l522 lab=N1}
+C {lab_pin.sym} 3820 1160 0 0 {name=l523 lab=VSS}
+C {lab_pin.sym} 3820 1130 0 0 {name=l524 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 980 0 0 {name=MI0P W=0.84 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 4020 950 0 0 {name=l525 lab=VDD}
+C {lab_pin.sym} 3980 980 0 0 {name=l526 lab=N0}
+C {lab_pin.sym} 4020 1010 0 0 {name=l527 lab=cb0}
+C {lab_pin.sym} 4020 980 0 0 {name=l528 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 1130 0 0 {name=MI0N W=0.42 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 4020 1100 0 0 {name=l529 lab=cb0}
+C {lab_pin.sym} 3980 1130 0 0 {name=l530 lab=N0}
+C {lab_pin.sym} 4020 1160 0 0 {name=l531 lab=VSS}
+C {lab_pin.sym} 4020 1130 0 0 {name=l532 lab=VSS}
+T {N3 xnor N0} 4240 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 980 0 0 {name=MX30AP W=1 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 4220 950 0 0 {name=l533 lab=VDD}
+C {lab_pin.sym} 4180 980 0 0 {name=l534 lab=N3}
+C {lab_pin.sym} 4220 1010 0 0 {name=l535 lab=e30p}
+C {lab_pin.sym} 4220 980 0 0 {name=l536 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 980 0 0 {name=MX30BP W=1 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 4420 950 0 0 {name=l537 lab=VDD}
+C {lab_pin.sym} 4380 980 0 0 {name=l538 lab=cb0}
+C {lab_pin.sym} 4420 1010 0 0 {name=l539 lab=e30p}
+C {lab_pin.sym} 4420 980 0 0 {name=l540 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 1130 0 0 {name=MX30CP W=1 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 4220 1100 0 0 {name=l541 lab=e30p}
+C {lab_pin.sym} 4180 1130 0 0 {name=l542 lab=cb3}
+C {lab_pin.sym} 4220 1160 0 0 {name=l543 lab=even30}
+C {lab_pin.sym} 4220 1130 0 0 {name=l544 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 1130 0 0 {name=MX30DP W=1 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 4420 1100 0 0 {name=l545 lab=e30p}
+C {lab_pin.sym} 4380 1130 0 0 {name=l546 lab=N0}
+C {lab_pin.sym} 4420 1160 0 0 {name=l547 lab=even30}
+C {lab_pin.sym} 4420 1130 0 0 {name=l548 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 1280 0 0 {name=MX30AN W=0.5 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 4220 1250 0 0 {name=l549 lab=even30}
+C {lab_pin.sym} 4180 1280 0 0 {name=l550 lab=N3}
+C {lab_pin.sym} 4220 1310 0 0 {name=l551 lab=e30a}
+C {lab_pin.sym} 4220 1280 0 0 {name=l552 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 1430 0 0 {name=MX30BN W=0.5 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 4220 1400 0 0 {name=l553 lab=e30a}
+C {lab_pin.sym} 4180 1430 0 0 {name=l554 lab=cb0}
+C {lab_pin.sym} 4220 1460 0 0 {name=l555 lab=VSS}
+C {lab_pin.sym} 4220 1430 0 0 {name=l556 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 1280 0 0 {name=MX30CN W=0.5 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 4420 1250 0 0 {name=l557 lab=even30}
+C {lab_pin.sym} 4380 1280 0 0 {name=l558 lab=cb3}
+C {lab_pin.sym} 4420 1310 0 0 {name=l559 lab=e30b}
+C {lab_pin.sym} 4420 1280 0 0 {name=l560 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 1430 0 0 {name=MX30DN W=0.5 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 4420 1400 0 0 {name=l561 lab=e30b}
+C {lab_pin.sym} 4380 1430 0 0 {name=l562 lab=N0}
+C {lab_pin.sym} 4420 1460 0 0 {name=l563 lab=VSS}
+C {lab_pin.sym} 4420 1430 0 0 {name=l564 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 980 0 0 {name=MO30P W=0.84 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 4620 950 0 0 {name=l565 lab=VDD}
+C {lab_pin.sym} 4580 980 0 0 {name=l566 lab=even30}
+C {lab_pin.sym} 4620 1010 0 0 {name=l567 lab=odd30}
+C {lab_pin.sym} 4620 980 0 0 {name=l568 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 1130 0 0 {name=MO30N W=0.42 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 4620 1100 0 0 {name=l569 lab=odd30}
+C {lab_pin.sym} 4580 1130 0 0 {name=l570 lab=even30}
+C {lab_pin.sym} 4620 1160 0 0 {name=l571 lab=VSS}
+C {lab_pin.sym} 4620 1130 0 0 {name=l572 lab=VSS}
+T {N2 xnor N0} 5240 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 980 0 0 {name=MX20AP W=1 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 5220 950 0 0 {name=l573 lab=VDD}
+C {lab_pin.sym} 5180 980 0 0 {name=l574 lab=N2}
+C {lab_pin.sym} 5220 1010 0 0 {name=l575 lab=e20p}
+C {lab_pin.sym} 5220 980 0 0 {name=l576 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 980 0 0 {name=MX20BP W=1 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 5420 950 0 0 {name=l577 lab=VDD}
+C {lab_pin.sym} 5380 980 0 0 {name=l578 lab=cb0}
+C {lab_pin.sym} 5420 1010 0 0 {name=l579 lab=e20p}
+C {lab_pin.sym} 5420 980 0 0 {name=l580 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 1130 0 0 {name=MX20CP W=1 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 5220 1100 0 0 {name=l581 lab=e20p}
+C {lab_pin.sym} 5180 1130 0 0 {name=l582 lab=cb2}
+C {lab_pin.sym} 5220 1160 0 0 {name=l583 lab=even20}
+C {lab_pin.sym} 5220 1130 0 0 {name=l584 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 1130 0 0 {name=MX20DP W=1 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 5420 1100 0 0 {name=l585 lab=e20p}
+C {lab_pin.sym} 5380 1130 0 0 {name=l586 lab=N0}
+C {lab_pin.sym} 5420 1160 0 0 {name=l587 lab=even20}
+C {lab_pin.sym} 5420 1130 0 0 {name=l588 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 1280 0 0 {name=MX20AN W=0.5 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 5220 1250 0 0 {name=l589 lab=even20}
+C {lab_pin.sym} 5180 1280 0 0 {name=l590 lab=N2}
+C {lab_pin.sym} 5220 1310 0 0 {name=l591 lab=e20a}
+C {lab_pin.sym} 5220 1280 0 0 {name=l592 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 1430 0 0 {name=MX20BN W=0.5 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 5220 1400 0 0 {name=l593 lab=e20a}
+C {lab_pin.sym} 5180 1430 0 0 {name=l594 lab=cb0}
+C {lab_pin.sym} 5220 1460 0 0 {name=l595 lab=VSS}
+C {lab_pin.sym} 5220 1430 0 0 {name=l596 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 1280 0 0 {name=MX20CN W=0.5 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 5420 1250 0 0 {name=l597 lab=even20}
+C {lab_pin.sym} 5380 1280 0 0 {name=l598 lab=cb2}
+C {lab_pin.sym} 5420 1310 0 0 {name=l599 lab=e20b}
+C {lab_pin.sym} 5420 1280 0 0 {name=l600 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 1430 0 0 {name=MX20DN W=0.5 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 5420 1400 0 0 {name=l601 lab=e20b}
+C {lab_pin.sym} 5380 1430 0 0 {name=l602 lab=N0}
+C {lab_pin.sym} 5420 1460 0 0 {name=l603 lab=VSS}
+C {lab_pin.sym} 5420 1430 0 0 {name=l604 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 980 0 0 {name=MO20P W=0.84 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 5620 950 0 0 {name=l605 lab=VDD}
+C {lab_pin.sym} 5580 980 0 0 {name=l606 lab=even20}
+C {lab_pin.sym} 5620 1010 0 0 {name=l607 lab=odd20}
+C {lab_pin.sym} 5620 980 0 0 {name=l608 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 1130 0 0 {name=MO20N W=0.42 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 5620 1100 0 0 {name=l609 lab=odd20}
+C {lab_pin.sym} 5580 1130 0 0 {name=l610 lab=even20}
+C {lab_pin.sym} 5620 1160 0 0 {name=l611 lab=VSS}
+C {lab_pin.sym} 5620 1130 0 0 {name=l612 lab=VSS}
+T {sw1 = N1 or (N3 xnor N0)} 6240 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6200 980 0 0 {name=MB1P W=0.84 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 6220 950 0 0 {name=l613 lab=VDD}
+C {lab_pin.sym} 6180 980 0 0 {name=l614 lab=cb1}
+C {lab_pin.sym} 6220 1010 0 0 {name=l615 lab=sw1}
+C {lab_pin.sym} 6220 980 0 0 {name=l616 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 6400 980 0 0 {name=MB2P W=0.84 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 6420 950 0 0 {name=l617 lab=VDD}
+C {lab_pin.sym} 6380 980 0 0 {name=l618 lab=odd30}
+C {lab_pin.sym} 6420 1010 0 0 {name=l619 lab=sw1}
+C {lab_pin.sym} 6420 980 0 0 {name=l620 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 6200 1130 0 0 {name=MB1N W=0.84 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 6220 1100 0 0 {name=l621 lab=sw1}
+C {lab_pin.sym} 6180 1130 0 0 {name=l622 lab=cb1}
+C {lab_pin.sym} 6220 1160 0 0 {name=l623 lab=sw1s}
+C {lab_pin.sym} 6220 1130 0 0 {name=l624 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 6200 1280 0 0 {name=MB2N W=0.84 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 6220 1250 0 0 {name=l625 lab=sw1s}
+C {lab_pin.sym} 6180 1280 0 0 {name=l626 lab=odd30}
+C {lab_pin.sym} 6220 1310 0 0 {name=l627 lab=VSS}
+C {lab_pin.sym} 6220 1280 0 0 {name=l628 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 6600 980 0 0 {name=MB3P W=0.84 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 6620 950 0 0 {name=l629 lab=VDD}
+C {lab_pin.sym} 6580 980 0 0 {name=l630 lab=sw1}
+C {lab_pin.sym} 6620 1010 0 0 {name=l631 lab=sw1b}
+C {lab_pin.sym} 6620 980 0 0 {name=l632 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 6600 1130 0 0 {name=MB3N W=0.42 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 6620 1100 0 0 {name=l633 lab=sw1b}
+C {lab_pin.sym} 6580 1130 0 0 {name=l634 lab=sw1}
+C {lab_pin.sym} 6620 1160 0 0 {name=l635 lab=VSS}
+C {lab_pin.sym} 6620 1130 0 0 {name=l636 lab=VSS}
+T {sw2 = N1 and (N2 xor N0)} 6840 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6800 980 0 0 {name=MD1P W=0.84 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 6820 950 0 0 {name=l637 lab=VDD}
+C {lab_pin.sym} 6780 980 0 0 {name=l638 lab=N1}
+C {lab_pin.sym} 6820 1010 0 0 {name=l639 lab=sw2b}
+C {lab_pin.sym} 6820 980 0 0 {name=l640 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 7000 980 0 0 {name=MD2P W=0.84 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 7020 950 0 0 {name=l641 lab=VDD}
+C {lab_pin.sym} 6980 980 0 0 {name=l642 lab=odd20}
+C {lab_pin.sym} 7020 1010 0 0 {name=l643 lab=sw2b}
+C {lab_pin.sym} 7020 980 0 0 {name=l644 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 6800 1130 0 0 {name=MD1N W=0.84 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 6820 1100 0 0 {name=l645 lab=sw2b}
+C {lab_pin.sym} 6780 1130 0 0 {name=l646 lab=N1}
+C {lab_pin.sym} 6820 1160 0 0 {name=l647 lab=sw2s}
+C {lab_pin.sym} 6820 1130 0 0 {name=l648 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 6800 1280 0 0 {name=MD2N W=0.84 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 6820 1250 0 0 {name=l649 lab=sw2s}
+C {lab_pin.sym} 6780 1280 0 0 {name=l650 lab=odd20}
+C {lab_pin.sym} 6820 1310 0 0 {name=l651 lab=VSS}
+C {lab_pin.sym} 6820 1280 0 0 {name=l652 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 980 0 0 {name=MD3P W=0.84 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 7220 950 0 0 {name=l653 lab=VDD}
+C {lab_pin.sym} 7180 980 0 0 {name=l654 lab=sw2b}
+C {lab_pin.sym} 7220 1010 0 0 {name=l655 lab=sw2}
+C {lab_pin.sym} 7220 980 0 0 {name=l656 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 1130 0 0 {name=MD3N W=0.42 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 7220 1100 0 0 {name=l657 lab=sw2}
+C {lab_pin.sym} 7180 1130 0 0 {name=l658 lab=sw2b}
+C {lab_pin.sym} 7220 1160 0 0 {name=l659 lab=VSS}
+C {lab_pin.sym} 7220 1130 0 0 {name=l660 lab=VSS}
 T {wire loads} 0 860 0 0 0.25 0.25 {}
 C {capa.sym} 0 940 0 0 {name=Cwire_ck value=10f}
 C {lab_pin.sym} 0 910 0 0 {name=l401 lab=ck}
@@ -575,12 +818,18 @@ C {lab_pin.sym} 700 970 0 0 {name=l416 lab=VSS}
 C {capa.sym} 800 940 0 0 {name=Cwire_fb value=2f}
 C {lab_pin.sym} 800 910 0 0 {name=l417 lab=fb}
 C {lab_pin.sym} 800 970 0 0 {name=l418 lab=VSS}
-C {capa.sym} 900 940 0 0 {name=Cwire_z value=2f}
-C {lab_pin.sym} 900 910 0 0 {name=l419 lab=z}
-C {lab_pin.sym} 900 970 0 0 {name=l420 lab=VSS}
 C {capa.sym} 1000 940 0 0 {name=Cwire_sel value=3f}
 C {lab_pin.sym} 1000 910 0 0 {name=l421 lab=SEL}
 C {lab_pin.sym} 1000 970 0 0 {name=l422 lab=VSS}
 C {capa.sym} 1100 940 0 0 {name=Cwire_wrap value=2f}
 C {lab_pin.sym} 1100 910 0 0 {name=l423 lab=WRAP}
 C {lab_pin.sym} 1100 970 0 0 {name=l424 lab=VSS}
+C {capa.sym} 1200 940 0 0 {name=Cwire_dl value=2f}
+C {lab_pin.sym} 1200 910 0 0 {name=l661 lab=dl}
+C {lab_pin.sym} 1200 970 0 0 {name=l662 lab=VSS}
+C {capa.sym} 1300 940 0 0 {name=Cwire_dls value=2f}
+C {lab_pin.sym} 1300 910 0 0 {name=l663 lab=dls}
+C {lab_pin.sym} 1300 970 0 0 {name=l664 lab=VSS}
+C {capa.sym} 1400 940 0 0 {name=Cwire_selb value=2f}
+C {lab_pin.sym} 1400 910 0 0 {name=l665 lab=selb}
+C {lab_pin.sym} 1400 970 0 0 {name=l666 lab=VSS}

@@ -7,10 +7,9 @@ cp_gain: pump gain, UP/DN matching, enable, preset and hold with the loop filter
 .include build/netlist/cp.spice
 .include build/netlist/lf.spice
 
-.temp 27
 
 .param vstart    = 0.9
-.param en_level  = 1.8
+.param en_level  = {vdd}
 .param preset_on = 0
 .param hold_on   = 0
 .param up_dc     = 0
@@ -20,9 +19,9 @@ cp_gain: pump gain, UP/DN matching, enable, preset and hold with the loop filter
 *------------------------------------------------------------------------------
 * Supplies and reference
 *------------------------------------------------------------------------------
-Vddcp   vddcp   0       1.8
-Vddlf   vddlf   0       1.8
-Vrefd   refsrc  0       PULSE(0 1.8 0 0.5n 0.5n 9.5n 20n)
+Vddcp   vddcp   0       {vdd}
+Vddlf   vddlf   0       {vdd}
+Vrefd   refsrc  0       PULSE(0 {vdd} 0 0.5n 0.5n 9.5n 20n)
 Rrefd   refsrc  refd    100
 
 *------------------------------------------------------------------------------
@@ -32,22 +31,22 @@ Rrefd   refsrc  refd    100
 * so VCTRL stays within 10 mV of its start. Then 20 UP pulses of 100 ps, then
 * 20 UP pulses of 500 ps after EN has fallen. Widths are at 50 %.
 Vupdc   up      up1     DC {up_dc}
-Vup1    up1     up2     PULSE(0 1.8 {t0} 50p 50p 450p 40n 20)
-Vup2    up2     up3     PULSE(0 1.8 {t0+0.84u} 50p 50p 50p 20n 20)
-Vup3    up3     0       PULSE(0 1.8 {t0+1.3u} 50p 50p 450p 20n 20)
-Vupbdc  upb     upb1    DC {1.8-up_dc}
-Vupb1   upb1    upb2    PULSE(0 -1.8 {t0} 50p 50p 450p 40n 20)
-Vupb2   upb2    upb3    PULSE(0 -1.8 {t0+0.84u} 50p 50p 50p 20n 20)
-Vupb3   upb3    0       PULSE(0 -1.8 {t0+1.3u} 50p 50p 450p 20n 20)
-Vdn     dn      0       PULSE(0 1.8 {t0+20n} 50p 50p 450p 40n 20)
-Vdnb    dnb     0       PULSE(1.8 0 {t0+20n} 50p 50p 450p 40n 20)
+Vup1    up1     up2     PULSE(0 {vdd} {t0} 50p 50p 450p 40n 20)
+Vup2    up2     up3     PULSE(0 {vdd} {t0+0.84u} 50p 50p 50p 20n 20)
+Vup3    up3     0       PULSE(0 {vdd} {t0+1.3u} 50p 50p 450p 20n 20)
+Vupbdc  upb     upb1    DC {vdd-up_dc}
+Vupb1   upb1    upb2    PULSE(0 {-vdd} {t0} 50p 50p 450p 40n 20)
+Vupb2   upb2    upb3    PULSE(0 {-vdd} {t0+0.84u} 50p 50p 50p 20n 20)
+Vupb3   upb3    0       PULSE(0 {-vdd} {t0+1.3u} 50p 50p 450p 20n 20)
+Vdn     dn      0       PULSE(0 {vdd} {t0+20n} 50p 50p 450p 40n 20)
+Vdnb    dnb     0       PULSE({vdd} 0 {t0+20n} 50p 50p 450p 40n 20)
 
 *------------------------------------------------------------------------------
 * Controls
 *------------------------------------------------------------------------------
 Ven     en      0       PWL(0 {en_level} {t0+1.25u} {en_level} {t0+1.25u+0.1n} 0)
-Vpre    preset  0       PWL(0 0 0.2u 0 0.201u {1.8*preset_on} 1.2u {1.8*preset_on} 1.201u 0)
-Vhold   hold    0       PWL(0 0 1.4u 0 1.401u {1.8*hold_on} 2.4u {1.8*hold_on} 2.401u 0)
+Vpre    preset  0       PWL(0 0 0.2u 0 0.201u {vdd*preset_on} 1.2u {vdd*preset_on} 1.201u 0)
+Vhold   hold    0       PWL(0 0 1.4u 0 1.401u {vdd*hold_on} 2.4u {vdd*hold_on} 2.401u 0)
 
 *------------------------------------------------------------------------------
 * Blocks and loads
@@ -63,6 +62,9 @@ Vforce  force   0       0.9
 Rforce  force   icp     {rforce}
 
 .ic v(icp)={vstart} v(vctrl)={vstart}
+
+* supply for the measurements
+.csparam vs={vdd}
 
 .control
 set num_threads=1
@@ -118,7 +120,7 @@ while run <= 3
     set step_up_mid = "$&step_up"
     meas tran idd avg i(vddcp) from=2.8u to=3u > /dev/null
     let idd_cp = -1e6*idd
-    let p_cp = 1.8*idd_cp/1000
+    let p_cp = vs*idd_cp/1000
     echo idd_cp_ua = $&idd_cp
     echo p_cp_mw = $&p_cp
 
@@ -169,10 +171,10 @@ echo idd_lf_idle_na = $&idd_lf_idle
 * UP held on into ICP forced at 0.9 V: DC current and reference ripple
 *------------------------------------------------------------------------------
 alterparam vstart=0.9
-alterparam en_level=1.8
+alterparam en_level=$&vs
 alterparam preset_on=0
 alterparam hold_on=0
-alterparam up_dc=1.8
+alterparam up_dc=$&vs
 alterparam rforce=1
 reset
 tran 0.25n 2.9u

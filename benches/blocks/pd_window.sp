@@ -10,12 +10,11 @@ pd_window: detector widths, window clearing, flags and acquisition pulses
 .param tring = 1.43n
 .param tfb   = 0.5n
 .options num_threads=1
-.temp 27
 
 *------------------------------------------------------------------------------
 * Supplies
 *------------------------------------------------------------------------------
-VDD  VDD  0  1.8
+VDD  VDD  0  {vdd}
 VSS  VSS  0  0
 
 *------------------------------------------------------------------------------
@@ -26,9 +25,9 @@ VSS  VSS  0  0
 * 200 ps slower, so the first window sees 200 ps more lead than the measured
 * second one and the flags must clear in between. The control block moves REF
 * for each case.
-VFB   fbs   0  PULSE(0 1.8 {tfb}              40p 40p {tring/2-40p} {tring})
-VREF  refs  0  PULSE(0 1.8 {tfb+tring}        40p 40p {10n-40p}     {14*tring+200p})
-VSEL  sels  0  PULSE(0 1.8 {tfb+0.75*tring}   40p 40p {tring/2-40p} {14*tring})
+VFB   fbs   0  PULSE(0 {vdd} {tfb}              40p 40p {tring/2-40p} {tring})
+VREF  refs  0  PULSE(0 {vdd} {tfb+tring}        40p 40p {10n-40p}     {14*tring+200p})
+VSEL  sels  0  PULSE(0 {vdd} {tfb+0.75*tring}   40p 40p {tring/2-40p} {14*tring})
 RFB   fbs   FB   100
 RREF  refs  REF  100
 RSEL  sels  SEL  100
@@ -36,10 +35,10 @@ RSEL  sels  SEL  100
 *------------------------------------------------------------------------------
 * Mode and reset
 *------------------------------------------------------------------------------
-VINJ  INJEN  0  1.8
+VINJ  INJEN  0  {vdd}
 VAU   ACQUP  0  PULSE(0 0 1.2n 40p 40p 22n 100n)
 VAD   ACQDN  0  PULSE(0 0 1.2n 40p 40p 22n 100n)
-VRST  RSTN   0  PWL(0 0 1n 0 1.04n 1.8)
+VRST  RSTN   0  PWL(0 0 1n 0 1.04n {vdd})
 
 XPD REF FB SEL INJEN ACQUP ACQDN RSTN UP UPB DN DNB EARLY LATE VDD VSS pd
 
@@ -49,8 +48,8 @@ XPD REF FB SEL INJEN ACQUP ACQDN RSTN UP UPB DN DNB EARLY LATE VDD VSS pd
 * The pump's switch drivers load UP, UPB, DN and DNB as in the loop. Its
 * current reference is not clocked, which leaves the gate loads unchanged.
 XCP     UP UPB DN DNB VDDCP VSS ICP VDDCP VSS cp
-VDDCP   VDDCP  0  1.8
-VICP    ICP    0  0.9
+VDDCP   VDDCP  0  {vdd}
+VICP    ICP    0  {vdd/2}
 CUP     UP     0  4f
 CUPB    UPB    0  4f
 CDN     DN     0  4f
@@ -58,8 +57,12 @@ CDNB    DNB    0  4f
 CEARLY  EARLY  0  15f
 CLATE   LATE   0  15f
 
+* supply for the measurements
+.csparam vs={vdd}
+
 .control
 set num_threads=1
+let v50 = 0.5*vs
 
 * window 1 is measured, window 0 warms the detector up
 let tc0   = 0.5e-9 + 20e-12 + 1.43e-9
@@ -104,7 +107,7 @@ foreach case 1 2 3 4 5 6 7
     set tag = ref_lag_300
   end
   let tdref = tc0 - lead - 220e-12
-  alter @vref[pulse] = [ 0 1.8 $&tdref 40p 40p 9.96n 20.22n ]
+  alter @vref[pulse] = [ 0 $&vs $&tdref 40p 40p 9.96n 20.22n ]
   tran 1p $&tstop 0 10p
 
 * pulses wider than 20 ps and the first width
@@ -113,10 +116,10 @@ foreach case 1 2 3 4 5 6 7
     let _f1 = 1
     let _r2 = 1
     let _f2 = 1
-    meas tran _r1 when v($sig)=0.9 rise=1 td=$&ta
-    meas tran _f1 when v($sig)=0.9 fall=1 td=$&ta
-    meas tran _r2 when v($sig)=0.9 rise=2 td=$&ta
-    meas tran _f2 when v($sig)=0.9 fall=2 td=$&ta
+    meas tran _r1 when v($sig)=$&v50 rise=1 td=$&ta
+    meas tran _f1 when v($sig)=$&v50 fall=1 td=$&ta
+    meas tran _r2 when v($sig)=$&v50 rise=2 td=$&ta
+    meas tran _f2 when v($sig)=$&v50 fall=2 td=$&ta
     let _n = 0
     let _w = 0
     if _r1 lt tb
@@ -137,8 +140,8 @@ foreach case 1 2 3 4 5 6 7
 * flags in the middle of the following reference period
   meas tran _e find v(early) at=$&tflag
   meas tran _l find v(late) at=$&tflag
-  let _eb = _e gt 0.9
-  let _lb = _l gt 0.9
+  let _eb = _e gt v50
+  let _lb = _l gt v50
 
   if $case lt 4
     let _diff = _w_up - _w_dn
@@ -147,34 +150,34 @@ foreach case 1 2 3 4 5 6 7
     echo width_diff_{$tag}_ps = $&_diff
   end
   if $case = 1
-    meas tran _a when v(up)=0.9 rise=1 td=$&ta
-    meas tran _b when v(upb)=0.9 fall=1 td=$&ta
-    meas tran _c when v(up)=0.9 fall=1 td=$&ta
-    meas tran _d when v(upb)=0.9 rise=1 td=$&ta
+    meas tran _a when v(up)=$&v50 rise=1 td=$&ta
+    meas tran _b when v(upb)=$&v50 fall=1 td=$&ta
+    meas tran _c when v(up)=$&v50 fall=1 td=$&ta
+    meas tran _d when v(upb)=$&v50 rise=1 td=$&ta
     let _skr = (_b - _a)*1e12
     let _skf = (_d - _c)*1e12
     echo up_upb_skew_rise_ps = $&_skr
     echo up_upb_skew_fall_ps = $&_skf
-    meas tran _a when v(dn)=0.9 rise=1 td=$&ta
-    meas tran _b when v(dnb)=0.9 fall=1 td=$&ta
-    meas tran _c when v(dn)=0.9 fall=1 td=$&ta
-    meas tran _d when v(dnb)=0.9 rise=1 td=$&ta
+    meas tran _a when v(dn)=$&v50 rise=1 td=$&ta
+    meas tran _b when v(dnb)=$&v50 fall=1 td=$&ta
+    meas tran _c when v(dn)=$&v50 fall=1 td=$&ta
+    meas tran _d when v(dnb)=$&v50 rise=1 td=$&ta
     let _skr = (_b - _a)*1e12
     let _skf = (_d - _c)*1e12
     echo dn_dnb_skew_rise_ps = $&_skr
     echo dn_dnb_skew_fall_ps = $&_skf
-    meas tran _t0 when v(fb)=0.9 rise=1 td=$&ta
-    meas tran _t1 when v(dn)=0.9 rise=1 td=$&ta
+    meas tran _t0 when v(fb)=$&v50 rise=1 td=$&ta
+    meas tran _t1 when v(dn)=$&v50 rise=1 td=$&ta
     let _dly = (_t1 - _t0)*1e12
     echo fb_to_dn_delay_ps = $&_dly
 * charge into REF and FB over their rising edge, as a capacitance
     let _t0 = tc1 - 0.3e-9
     let _t1 = tc1 + 0.3e-9
     meas tran _q integ i(vref) from=$&_t0 to=$&_t1
-    let _cin = abs(_q)/1.8*1e15
+    let _cin = abs(_q)/vs*1e15
     echo ref_cin_ff = $&_cin
     meas tran _q integ i(vfb) from=$&_t0 to=$&_t1
-    let _cin = abs(_q)/1.8*1e15
+    let _cin = abs(_q)/vs*1e15
     echo fb_cin_ff = $&_cin
     let _t0 = tflag - 2*1.43e-9
     meas tran _ia avg i(vdd) from=$&_t0 to=$&tflag
@@ -223,15 +226,15 @@ end
 alter vinj dc = 0
 alter @vsel[pulse] = [ 0 0 1n 40p 40p 1n 20.02n ]
 let tdref = tc0 - 220e-12
-alter @vref[pulse] = [ 0 1.8 $&tdref 40p 40p 9.96n 20.22n ]
+alter @vref[pulse] = [ 0 $&vs $&tdref 40p 40p 9.96n 20.22n ]
 let tacq = tc1 + 3e-9
 foreach acq 1 2
   if $acq = 1
-    alter @vau[pulse] = [ 0 1.8 1.2n 40p 40p $&tacq 100n ]
+    alter @vau[pulse] = [ 0 $&vs 1.2n 40p 40p $&tacq 100n ]
     alter @vad[pulse] = [ 0 0 1.2n 40p 40p $&tacq 100n ]
   else
     alter @vau[pulse] = [ 0 0 1.2n 40p 40p $&tacq 100n ]
-    alter @vad[pulse] = [ 0 1.8 1.2n 40p 40p $&tacq 100n ]
+    alter @vad[pulse] = [ 0 $&vs 1.2n 40p 40p $&tacq 100n ]
   end
   tran 1p $&tstop 0 10p
   foreach out up dn
@@ -240,11 +243,11 @@ foreach acq 1 2
     let _r2 = 1
     let _f2 = 1
     let _r3 = 1
-    meas tran _r1 when v($out)=0.9 rise=1 td=1n
-    meas tran _f1 when v($out)=0.9 fall=1 td=1n
-    meas tran _r2 when v($out)=0.9 rise=2 td=1n
-    meas tran _f2 when v($out)=0.9 fall=2 td=1n
-    meas tran _r3 when v($out)=0.9 rise=3 td=1n
+    meas tran _r1 when v($out)=$&v50 rise=1 td=1n
+    meas tran _f1 when v($out)=$&v50 fall=1 td=1n
+    meas tran _r2 when v($out)=$&v50 rise=2 td=1n
+    meas tran _f2 when v($out)=$&v50 fall=2 td=1n
+    meas tran _r3 when v($out)=$&v50 rise=3 td=1n
     let _n = 0
     if _r1 lt tstop
       if _f1 - _r1 gt 20e-12

@@ -25,6 +25,8 @@ pdcp_charge: net charge of detector and pump comparisons into the loop filter
 .param nsweep   = 13
 .param skew0    = -60p
 .param skewstep = 10p
+.param skewlead = -209.6p
+.param skewlag  = 199.3p
 .param nslots   = {nwarm + 2*nrep + nsweep*nrep}
 
 * settled pump reference, refreshed by the coarse run before each fine run
@@ -40,15 +42,17 @@ pdcp_charge: net charge of detector and pump comparisons into the loop filter
 *------------------------------------------------------------------------------
 * Slot k holds one framed FB edge at tbegin + k*tref (source 50 % point). REF
 * is moved by fskew(k): warm-up slots at zero, then nrep slots with REF 200 ps
-* ahead, nrep with REF 200 ps behind, then the sweep from skew0 in steps of
-* skewstep, each point held for nrep slots. SEL opens 350 ps before the
-* earlier of the two edges at the pins and closes 350 ps after the later one,
-* so a 200 ps comparison is never cut short by the clear at the window's close.
+* ahead at the pins, nrep with REF 200 ps behind, then the sweep from skew0 in
+* steps of skewstep, each point held for nrep slots. The two 200 ps source
+* offsets differ from 200 ps because the REF stage's delay moves with REF's
+* place against the FB edges. SEL opens 350 ps before the FB edge at the pin,
+* as selcnt frames it, and closes 350 ps after the later of the two edges, so a
+* 200 ps comparison is never cut short by the clear at the window's close.
 .func fslot(t)  {floor((t - tbegin + 5n)/tref)}
-.func fskew(k)  {k < nwarm ? 0 : (k < nwarm + nrep ? -200p : (k < nwarm + 2*nrep ? 200p : skew0 + skewstep*floor((k - nwarm - 2*nrep)/nrep)))}
+.func fskew(k)  {k < nwarm ? 0 : (k < nwarm + nrep ? skewlead : (k < nwarm + 2*nrep ? skewlag : skew0 + skewstep*floor((k - nwarm - 2*nrep)/nrep)))}
 .func framp(x)  {min(1, max(0, x))}
 .func fphase(t) {t - tbegin + 5n - tref*fslot(t)}
-.func fsel(t)   {(fslot(t) >= 0)*(fslot(t) < nslots)*framp((fphase(t) - 4.6n - tdpin - min(0, fskew(fslot(t))))/0.1n)*framp((5.4n + tdpin + max(0, fskew(fslot(t))) - fphase(t))/0.1n)}
+.func fsel(t)   {(fslot(t) >= 0)*(fslot(t) < nslots)*framp((fphase(t) - 4.6n - tdpin)/0.1n)*framp((5.4n + tdpin + max(0, fskew(fslot(t))) - fphase(t))/0.1n)}
 .func fref(t)   {(fslot(t) >= 0)*(fslot(t) < nslots)*framp((fphase(t) - 4.75n - fskew(fslot(t)))/0.5n)*framp((15.25n + fskew(fslot(t)) - fphase(t))/0.5n)}
 
 *------------------------------------------------------------------------------

@@ -7,6 +7,8 @@ selcnt_sel select window against the framed FB edge at tt
 * mux output (CKN) 78 ps later, and s2 (CKP) two stage delays after that.
 * RSTN rises at 1 ns with the taps static as in a parked ring, so the edge at
 * 2 ns is the restart edge and the first window must frame FB edge N.
+* Its ideal taps and 15 fF check the count and the gating only. The window's
+* timing with the ring's own edges and the loop's load is selcnt_window.sp.
 
 .include build/sim/tt.spice
 .include build/netlist/selcnt.spice

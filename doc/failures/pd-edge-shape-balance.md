@@ -11,3 +11,6 @@ charges of pdcp_charge about 20 % apart. A second dl_bias for the REF stage chan
 1.5 %, so the cause lies in the detector and is not yet found.
 
 Every figure here comes from the schematic netlists at tt.
+
+The cause was found later and is in pd-window-open-droop.md: the bench opened the window while
+FB was still falling, which drained the DN set node.
