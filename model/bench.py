@@ -1,0 +1,378 @@
+#------------------------------------------------------------------------------
+# bench.py   model and agree benches of the sign-off runs
+#------------------------------------------------------------------------------
+
+import argparse
+import json
+import math
+import os
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+from model import blocks, jitter, spice
+from model.loop import (Loop, ModelError, Ring, jitter_transfer, loop_gain,
+                        modulation_grid, peaking_db, reference_spur_dbc, settle,
+                        tracking_bandwidth)
+from model.spice import SpiceError
+
+F_REF = blocks.F_REF
+RATIOS = (7, 14)
+LOGIC_CASES = ("cold_lock_n7", "cold_lock_n14", "relock_n14")
+LOGIC_TIMEOUT = 900
+
+
+class BenchError(Exception):
+    pass
+
+
+#------------------------------------------------------------------------------
+# Block measurements
+#------------------------------------------------------------------------------
+
+def measure(corner, parallel=2):
+    """Run the block decks at the corner and reduce them."""
+    found = {}
+
+    def done(job, text):
+        extra = []
+        if job.name in ("tune_low", "tune_high", "tune_load"):
+            found[job.name] = text
+            if all(name in found for name in ("tune_low", "tune_high", "tune_load")):
+                curves, ratios = blocks.tuning_curves(
+                    [found["tune_low"], found["tune_high"]], found["tune_load"])
+                band, vlock = blocks.lock_point(curves, 14, preset_v=corner.vdd / 2)
+                found["curves"] = curves
+                found["lock14"] = (band, vlock)
+                f_ring = Ring(blocks.VCTRL_GRID, curves[band]).frequency(vlock) / ratios[band]
+                isf_job = blocks.isf_job(corner, band, vlock, f_ring)
+                found["isf_job"] = isf_job
+                extra += [blocks.pdcp_job(corner, band, vlock), isf_job]
+        elif job.name == "isf":
+            band, vlock = found["lock14"]
+            isf = blocks.isf_figures(job.folder, found["isf_job"].kick_times, corner.vdd, text)
+            found["isf"] = isf
+            extra.append(blocks.noise_job(corner, band, vlock, isf))
+        return extra
+
+    jobs = blocks.tune_jobs(corner)
+    jobs.insert(2, blocks.filter_job(corner, 3, blocks.LOAD_VCTRL))
+    logs = spice.run_jobs(jobs, parallel=parallel, on_done=done)
+
+    filt = blocks.filter_figures(logs["filter"])
+    pdcp = blocks.pdcp_figures(logs["pdcp"], filt["c_f"], corner.vdd)
+    noise = blocks.noise_figures(os.path.join(corner.folder, "noise"), logs["noise"])
+    return {"curves": found["curves"], "filter": filt, "pdcp": pdcp,
+            "isf": found["isf"], "noise": noise}
+
+
+def plant_parameters(corner, blocks_found):
+    """The plant parameter file of the corner.
+
+    The pump currents are the charge per second of detector error near lock,
+    from the detector run, which is what moves VCTRL each cycle. The currents
+    into a held node are printed beside them.
+    """
+    curves = blocks_found["curves"]
+    filt = blocks_found["filter"]
+    pdcp = blocks_found["pdcp"]
+    band, vlock = blocks.lock_point(curves, 14, preset_v=filt["preset_v"])
+    return {
+        "source": f"python3 -m model.bench model at {corner.name}, schematic",
+        "corner": corner.name,
+        "f_ref_hz": F_REF,
+        "vctrl_v": list(blocks.VCTRL_GRID),
+        "band_f_hz": [[float(f) for f in row] for row in curves],
+        "icp_up_a": float(pdcp["pulse_icp_up_a"]),
+        "icp_dn_a": float(pdcp["pulse_icp_dn_a"]),
+        "c_f": float(filt["c_f"]),
+        "leak_a": float(np.interp(vlock, filt["leak_v"], filt["leak_curve_a"])),
+        "acq_dv_up_v": float(pdcp["acq_dv_up_v"]),
+        "acq_dv_dn_v": float(pdcp["acq_dv_dn_v"]),
+        "pd_offset_s": float(pdcp["pd_offset_s"]),
+        "flag_s": float(pdcp["flag_s"]),
+        "preset_v": float(filt["preset_v"]),
+        "vlo_v": blocks.WINDOW[0],
+        "vhi_v": blocks.WINDOW[1],
+    }
+
+
+#------------------------------------------------------------------------------
+# Model figures
+#------------------------------------------------------------------------------
+
+def build_loop(plant, ratio, band=None, vlock=None, pump=None):
+    """Per-edge loop at the lock point of N = ratio.
+
+    With band and vlock given (a transistor loop's presets), the band's curve
+    is scaled so that the loop settles at vlock, which keeps Kn at that point.
+    pump, if given, is (icp_up, icp_dn) in place of the plant's currents.
+    """
+    curves = np.array(plant["band_f_hz"])
+    if band is None:
+        band, _ = blocks.lock_point(curves, ratio, plant["f_ref_hz"], plant["preset_v"])
+    freqs = curves[band]
+    t_ref = 1 / plant["f_ref_hz"]
+    if vlock is not None:
+        ring = Ring(plant["vctrl_v"], freqs)
+        target = ratio / (t_ref + plant["pd_offset_s"])
+        freqs = freqs * target / ring.frequency(vlock)
+    ring = Ring(plant["vctrl_v"], freqs)
+    icp_up, icp_dn = pump if pump is not None else (plant["icp_up_a"], plant["icp_dn_a"])
+    loop = Loop(ring, ratio, plant["f_ref_hz"], icp_up, icp_dn, plant["c_f"],
+                pd_offset=plant["pd_offset_s"],
+                capture=t_ref / ratio / 4)
+    v = loop.lock_vctrl()
+    gain = loop_gain(ring.kn(v), 0.5 * (icp_up + icp_dn), t_ref, plant["c_f"])
+    return loop, band, v, gain
+
+
+def model_figures(plant, found, seed):
+    """Bandwidth, peaking, jitter and spur at the band that the search leaves."""
+    figures = {}
+    loops = {}
+    filt = found["filter"]
+    for ratio in RATIOS:
+        loop, band, v, gain = build_loop(plant, ratio)
+        held = (float(np.interp(v, filt["pump_v"], filt["icp_up_a"])),
+                float(np.interp(v, filt["pump_v"], filt["icp_dn_a"])))
+        held_gain = build_loop(plant, ratio, band=band, pump=held)[3]
+        loops[ratio] = loop
+        f_mods, gains = jitter_transfer(loop, modulation_grid(F_REF, points=80))
+        figures[f"bw_n{ratio}_mhz"] = tracking_bandwidth(gain, F_REF) / 1e6
+        figures[f"peak_n{ratio}_db"] = peaking_db(gains)
+        figures[f"g_n{ratio}"] = gain
+        figures[f"g_held_n{ratio}"] = held_gain
+        figures[f"band_n{ratio}"] = band
+        figures[f"vctrl_n{ratio}_v"] = v
+
+    loop = loops[14]
+    white, flicker_f, flicker = jitter.ring_noise(found["isf"], found["noise"])
+    kn = loop.ring.kn(figures["vctrl_n14_v"])
+    bias_f, bias = jitter.bias_noise(found["noise"], kn)
+    grid = np.logspace(3, math.log10(F_REF / 2), 200)
+    slow = (np.exp(np.interp(np.log(grid), np.log(flicker_f), np.log(np.clip(flicker, 1e-300, None))))
+            + np.exp(np.interp(np.log(grid), np.log(bias_f), np.log(np.clip(bias, 1e-300, None)))))
+    figures["rj_ps"] = jitter.random_jitter(loop, white, grid, slow, seed=seed) * 1e12
+    figures["ref_spur_dbc"] = reference_spur_dbc(loop)
+    return figures
+
+
+#------------------------------------------------------------------------------
+# Logic bench
+#------------------------------------------------------------------------------
+
+def logic_case(plant_path, case, folder, module="logic.tb.run"):
+    """name = number lines of one logic-bench case; an error if it cannot run."""
+    command = [sys.executable, "-m", module, "--params", plant_path,
+               "--case", case, "--workdir", folder]
+    os.makedirs(folder, exist_ok=True)
+    try:
+        result = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True,
+                                timeout=LOGIC_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"logic bench case {case} took over {LOGIC_TIMEOUT} s") from None
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = (result.stderr.strip().splitlines() or ["no output"])[-1]
+        raise BenchError(f"logic bench case {case} exited with {result.returncode}: {tail}")
+    values = {}
+    for line in result.stdout.splitlines():
+        parts = line.split("=")
+        if len(parts) != 2:
+            continue
+        name, text = parts[0].strip(), parts[1].strip()
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise BenchError(f"logic bench case {case}: unreadable line '{line}'") from None
+    return values
+
+
+def logic_figures(plant_path, folder, module="logic.tb.run"):
+    """cold_lock_us (worse of N = 7 and 14) and relock_cycles from the logic bench."""
+    figures = {}
+    lock_times = []
+    failures = 0
+    bands = {}
+    for case in LOGIC_CASES:
+        values = logic_case(plant_path, case, os.path.join(folder, case), module)
+        wanted = ["case_failures"] + (["lock_time_us", "band"] if case.startswith("cold")
+                                      else ["relock_cycles"])
+        for name in wanted:
+            if name not in values or not math.isfinite(values[name]):
+                raise BenchError(f"logic bench case {case} printed no {name}")
+        failures += values["case_failures"]
+        if case.startswith("cold"):
+            lock_times.append(values["lock_time_us"])
+            band = int(round(values["band"]))
+            if not (0 <= band < blocks.BANDS):
+                raise BenchError(f"logic bench case {case} locked in band {band}")
+            bands[int(case.rsplit("_n", 1)[1])] = band
+        else:
+            figures["relock_cycles"] = values["relock_cycles"]
+    figures["cold_lock_us"] = max(lock_times)
+    figures["logic_case_failures"] = failures
+    for ratio, band in sorted(bands.items()):
+        figures[f"logic_band_n{ratio}"] = band
+    return figures, bands
+
+
+#------------------------------------------------------------------------------
+# Agreement with the transistor loop
+#------------------------------------------------------------------------------
+
+def transistor_step(folder, vdd, ratio=14):
+    """REF edges and N T_ring of every cycle from the loop's waveforms.
+
+    The ring is parked for the first reference cycles, so the cycles start at
+    the first REF edge with an FB edge near the next one, and every later
+    cycle must have exactly one.
+    """
+    data = spice.read_columns(os.path.join(folder, "loop.dat"), 5)
+    time_axis, refm, fb = data[:, 0], data[:, 1], data[:, 2]
+    ref_edges = blocks.rising_edges(time_axis, refm, vdd / 2)
+    fb_edges = blocks.rising_edges(time_axis, fb, vdd / 2)
+    t_ring = 1 / (ratio * F_REF)
+    spans = []
+    for k in range(ref_edges.size - 1):
+        near = fb_edges[np.abs(fb_edges - ref_edges[k + 1]) < t_ring / 2]
+        if near.size == 1:
+            spans.append(near[0] - ref_edges[k])
+        elif spans:
+            raise BenchError(f"no single FB edge at REF edge {k + 1}")
+        else:
+            ref_edges[k] = np.nan
+    if len(spans) < 20:
+        raise BenchError(f"{len(spans)} cycles with an FB edge, too few")
+    return ref_edges[~np.isnan(ref_edges)], np.array(spans)
+
+
+def step_error_pct(measured, predicted):
+    """Largest difference over the peak of the measured change, in %."""
+    measured = np.asarray(measured, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if measured.size == 0 or measured.size != predicted.size:
+        raise BenchError("step responses of unequal length")
+    peak = np.max(np.abs(measured))
+    if peak <= 0:
+        raise BenchError("the transistor loop shows no change after the step")
+    return 100 * float(np.max(np.abs(measured - predicted))) / peak
+
+
+def agree_figures(plant, found, corner, step_ps=200.0, step_cycle=35, cycles=60):
+    try:
+        from measure import loopbench
+    except ImportError as error:
+        raise BenchError(f"no transistor loop runner: {error}") from None
+    folder = os.path.join(corner.folder, "loop")
+    os.makedirs(folder, exist_ok=True)
+    try:
+        band, vlock = loopbench.find_presets(folder)
+        run_folder = loopbench.run_loop(folder, band, vlock, step_ps=step_ps,
+                                        step_cycle=step_cycle, cycles=cycles)
+    except loopbench.BenchError as error:
+        raise BenchError(f"transistor loop: {error}") from None
+    ref_edges, spans = transistor_step(run_folder, corner.vdd)
+    figures = compare_step(plant, found, ref_edges, spans, band, vlock)
+    figures["agree_band"] = band
+    figures["agree_vctrl_v"] = vlock
+    return figures
+
+
+def compare_step(plant, found, ref_edges, spans, band, vlock, ratio=14):
+    """step_err_pct of the transistor spans against the model on the same REF edges."""
+    # the restart edge leaves the grid at the start, so the step is looked
+    # for from the third cycle on
+    periods = np.diff(ref_edges)
+    nominal = float(np.median(periods))
+    deviation = periods - nominal
+    deviation[:2] = 0
+    index = int(np.argmax(np.abs(deviation)))
+    step = deviation[index]
+    if abs(step) < 20e-12:
+        raise BenchError("no reference step found in the REF edges")
+    step_cycle = index + 1
+    if step_cycle < 8 or step_cycle > spans.size - 8:
+        raise BenchError("the reference step is too close to an end of the run")
+
+    loop, _, v, gain = build_loop(plant, ratio, band=band, vlock=vlock)
+    ideal = np.arange(ref_edges.size) * (1 / plant["f_ref_hz"])
+    ideal[step_cycle:] += step
+    v0 = settle(loop, v)
+    _, _, model_spans, _ = loop.run(ideal, v0)
+
+    measured = spans[step_cycle:] - np.mean(spans[step_cycle - 6: step_cycle])
+    predicted = model_spans[step_cycle:] - model_spans[step_cycle - 1]
+    return {"step_err_pct": step_error_pct(measured, predicted),
+            "step_ps": step * 1e12,
+            "step_peak_ps": float(np.max(np.abs(measured))) * 1e12,
+            "step_peak_model_ps": float(np.max(np.abs(predicted))) * 1e12,
+            "g_agree": gain}
+
+
+#------------------------------------------------------------------------------
+# Command line
+#------------------------------------------------------------------------------
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not a number")
+        print(f"{name} = {value:.5g}", flush=True)
+
+
+def block_figures(plant, found):
+    filt = found["filter"]
+    return {
+        "icp_held_up_ua": float(np.interp(blocks.LOAD_VCTRL, filt["pump_v"], filt["icp_up_a"])) * 1e6,
+        "icp_held_dn_ua": float(np.interp(blocks.LOAD_VCTRL, filt["pump_v"], filt["icp_dn_a"])) * 1e6,
+        "icp_held_spread_pct": 100 * (np.ptp(np.concatenate((filt["icp_up_a"], filt["icp_dn_a"])))
+                                      / np.mean(filt["icp_up_a"])),
+        "icp_up_ua": plant["icp_up_a"] * 1e6,
+        "icp_dn_ua": plant["icp_dn_a"] * 1e6,
+        "c_f_pf": plant["c_f"] * 1e12,
+        "leak_fa": plant["leak_a"] * 1e15,
+        "droop_1ms_mv": plant["leak_a"] * 1e-3 / plant["c_f"] * 1e3,
+        "pd_offset_ps": plant["pd_offset_s"] * 1e12,
+        "flag_ps": plant["flag_s"] * 1e12,
+        "acq_up_mv": plant["acq_dv_up_v"] * 1e3,
+        "acq_dn_mv": plant["acq_dv_dn_v"] * 1e3,
+        "preset_v": plant["preset_v"],
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.bench")
+    parser.add_argument("mode", choices=("model", "agree"))
+    parser.add_argument("--parallel", type=int, default=2, help="ngspice runs at once")
+    args = parser.parse_args(argv)
+
+    started = time.monotonic()
+    try:
+        corner = blocks.Corner()
+        found = measure(corner, parallel=args.parallel)
+        plant = plant_parameters(corner, found)
+        plant_path = os.path.join(corner.folder, "plant.json")
+        with open(plant_path, "w") as handle:
+            json.dump(plant, handle, indent=2)
+        print_figures(block_figures(plant, found))
+        if args.mode == "agree":
+            print_figures(agree_figures(plant, found, corner))
+        else:
+            print("rj_ps is an estimate from .noise and the ISF (model)", flush=True)
+            print_figures(model_figures(plant, found, corner.seed))
+            print_figures(logic_figures(plant_path, os.path.join(corner.folder, "logic"))[0])
+    except (SpiceError, ModelError, BenchError, OSError, ValueError) as error:
+        print(f"model.bench: {error}", file=sys.stderr)
+        return 1
+    finally:
+        print(f"model.bench: {time.monotonic() - started:.0f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,393 @@
+#------------------------------------------------------------------------------
+# blocks.py   block runs at the corner and their reduction
+#------------------------------------------------------------------------------
+
+import os
+
+import numpy as np
+
+from model import spice
+from model.loop import ModelError, Ring
+from model.spice import SpiceError
+
+F_REF = 50e6
+VCTRL_GRID = [round(0.45 + 0.1 * i, 2) for i in range(9)]
+WINDOW = (0.45, 1.25)
+BANDS = 8
+LOAD_VCTRL = 0.85
+
+# kicks of the ISF run
+KICKS = 30
+KICK_CHARGE = 1e-15
+KICK_WIDTH = 10e-12
+KICK_SPACING = 3
+
+# bias points of the stage noise
+NOISE_POINTS = 24
+
+# sweep of the detector run, FB minus REF from -160 to +160 ps
+SWEEP_POINTS = 17
+SWEEP_START = -160e-12
+SWEEP_STEP = 20e-12
+
+
+#------------------------------------------------------------------------------
+# Corner
+#------------------------------------------------------------------------------
+
+class Corner:
+    def __init__(self, environ=os.environ):
+        def need(name):
+            value = environ.get(name)
+            if not value:
+                raise SpiceError(f"{name} is not set")
+            return value
+        self.name = need("SIGNOFF_CORNER")
+        self.vdd = float(need("SIGNOFF_VDD"))
+        self.temp = float(need("SIGNOFF_TEMP"))
+        self.header = need("SIGNOFF_HEADER")
+        self.netlist = need("SIGNOFF_NETLIST")
+        self.folder = need("SIGNOFF_DIR")
+        self.seed = int(environ.get("SIGNOFF_SEED") or 1)
+        for path in (self.header, self.netlist):
+            if not os.path.isfile(path):
+                raise SpiceError(f"no file {path}")
+        if not (1.0 < self.vdd < 2.5):
+            raise SpiceError(f"supply {self.vdd} V out of range")
+
+    def values(self, **extra):
+        values = {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": spice.ROOT,
+                  "VMID": f"{self.vdd / 2:.4f}"}
+        values.update(extra)
+        return values
+
+
+def band_bits(band):
+    return {"B2": (band >> 2) & 1, "B1": (band >> 1) & 1, "B0": band & 1}
+
+
+#------------------------------------------------------------------------------
+# Tuning
+#------------------------------------------------------------------------------
+
+def tune_jobs(corner):
+    """Delay-line curves in two halves, and the loaded ring at LOAD_VCTRL."""
+    grid = " ".join(f"{v:.2f}" for v in VCTRL_GRID)
+    jobs = []
+    for name, bands in (("tune_low", "0 1 2 3"), ("tune_high", "4 5 6 7")):
+        text = spice.deck_text("tune", corner.values(GRID=grid, BANDS=bands))
+        jobs.append(spice.Job(name, text, os.path.join(corner.folder, name)))
+    text = spice.deck_text("tune_load", corner.values(
+        GRID=f"{LOAD_VCTRL:.2f}", BANDS=" ".join(str(b) for b in range(BANDS))))
+    jobs.append(spice.Job("tune_load", text, os.path.join(corner.folder, "tune_load")))
+    return jobs
+
+
+def tuning_table(log_texts, grid):
+    rows = np.concatenate([spice.tagged_rows(log, "tune_point", 3) for log in log_texts])
+    table = np.full((BANDS, len(grid)), np.nan)
+    for band, vctrl, freq in rows:
+        b = int(round(band))
+        matches = [i for i, v in enumerate(grid) if abs(v - vctrl) < 1e-6]
+        if not (0 <= b < BANDS) or len(matches) != 1:
+            raise SpiceError(f"tuning point band {band} at {vctrl} V is off the grid")
+        table[b, matches[0]] = freq
+    if np.any(np.isnan(table)):
+        raise SpiceError("tuning grid has missing points")
+    return table
+
+
+def tuning_curves(line_logs, load_log):
+    """band_f_hz[band][point]: delay-line curves scaled to the loaded ring.
+
+    The loop's loads on the taps slow the ring by a ratio that holds within
+    0.5 % over the window, so each band's curve is scaled by the ratio that
+    the loaded ring gives at LOAD_VCTRL.
+    """
+    table = tuning_table(line_logs, VCTRL_GRID)
+    loaded = tuning_table([load_log], [LOAD_VCTRL])[:, 0]
+    ratios = np.zeros(BANDS)
+    for b in range(BANDS):
+        ring = Ring(VCTRL_GRID, table[b])
+        ratios[b] = loaded[b] / ring.frequency(LOAD_VCTRL)
+        if not (0.5 < ratios[b] < 1.05):
+            raise ModelError(f"band {b}: loaded ring at {ratios[b]:.3f} of the bare delay line")
+    return table * ratios[:, None], ratios
+
+
+def lock_point(band_f_hz, ratio, f_ref=F_REF, preset_v=None):
+    """Band that the band search leaves for N f_ref, and the VCTRL for it.
+
+    The search keeps the highest band still at or below the target at the
+    preset VCTRL, and the frequency loop steps it by one where the target lies
+    outside the VCTRL window.
+    """
+    target = ratio * f_ref
+    preset = 0.5 * (WINDOW[0] + WINDOW[1]) if preset_v is None else preset_v
+    rings = [Ring(VCTRL_GRID, freqs) for freqs in band_f_hz]
+    band = 0
+    for index, ring in enumerate(rings):
+        if ring.frequency(preset) <= target:
+            band = index
+    for _ in range(2):
+        ring = rings[band]
+        if target > ring.frequency(WINDOW[1]) and band < len(rings) - 1:
+            band += 1
+        elif target < ring.frequency(WINDOW[0]) and band > 0:
+            band -= 1
+        else:
+            break
+    v = rings[band].vctrl_for(target)
+    if v is None:
+        raise ModelError(f"no band reaches {target / 1e6:.0f} MHz inside the VCTRL window")
+    return band, v
+
+
+#------------------------------------------------------------------------------
+# Pump, filter and hold
+#------------------------------------------------------------------------------
+
+def filter_job(corner, band, vlock):
+    settle = 3e-6
+    segment = 100e-9
+    edge = 1e-9
+    icp, up, dn = [], [], []
+    level = corner.vdd
+    for k, v in enumerate(VCTRL_GRID):
+        start = settle + 2 * k * segment
+        icp += [(start - edge, v), (start, v)] if k else [(0, v), (start, v)]
+        up += [(start, 0), (start + 0.05e-9, level), (start + segment, level),
+               (start + segment + 0.05e-9, 0)]
+        dn += [(start + segment, 0), (start + segment + 0.05e-9, level),
+               (start + 2 * segment, level), (start + 2 * segment + 0.05e-9, 0)]
+    stop = settle + 2 * len(VCTRL_GRID) * segment + 10e-9
+    up = [(0, 0)] + up
+    dn = [(0, 0)] + dn
+    values = corner.values(
+        VLOCK=f"{vlock:.4f}", GRID=" ".join(f"{v:.2f}" for v in VCTRL_GRID),
+        ICP_PWL=spice.pwl(icp), UP_PWL=spice.pwl(up), DN_PWL=spice.pwl(dn),
+        UPB_PWL=spice.pwl([(t, level - v) for t, v in up]),
+        DNB_PWL=spice.pwl([(t, level - v) for t, v in dn]),
+        TSTOP=f"{stop:.6g}", TSETTLE=f"{settle:.6g}", **band_bits(band))
+    text = spice.deck_text("filter", values)
+    return spice.Job("filter", text, os.path.join(corner.folder, "filter"))
+
+
+def filter_figures(log):
+    rows = spice.tagged_rows(log, "pump_point", 3)
+    if rows.shape[0] != len(VCTRL_GRID):
+        raise SpiceError(f"{rows.shape[0]} pump points, not {len(VCTRL_GRID)}")
+    if np.any(rows[:, 1:] <= 0):
+        raise SpiceError("pump current of the wrong sign")
+    figures = {
+        "pump_v": rows[:, 0], "icp_up_a": rows[:, 1], "icp_dn_a": rows[:, 2],
+        "c_f": spice.named_value(log, "c_f"),
+        "leak_v": spice.tagged_rows(log, "leak_point", 2)[:, 0],
+        "leak_curve_a": spice.tagged_rows(log, "leak_point", 2)[:, 1],
+        "preset_v": spice.named_value(log, "preset_v"),
+    }
+    if not (1e-12 < figures["c_f"] < 1e-9):
+        raise SpiceError(f"loop capacitance {figures['c_f']:.3g} F out of range")
+    return figures
+
+
+#------------------------------------------------------------------------------
+# Detector and pump
+#------------------------------------------------------------------------------
+
+def pdcp_job(corner, band, vlock):
+    # the deck moves REF, so its skew is REF minus FB
+    values = corner.values(
+        VLOCK=f"{vlock:.4f}", NSWEEP=SWEEP_POINTS,
+        SKEW0=f"{-(SWEEP_START + SWEEP_STEP * (SWEEP_POINTS - 1)):.4g}",
+        SKEWSTEP=f"{SWEEP_STEP:.4g}", **band_bits(band))
+    text = spice.deck_text("pdcp", values)
+    return spice.Job("pdcp", text, os.path.join(corner.folder, "pdcp"))
+
+
+def zero_crossing(errors, steps):
+    """Error at which the VCTRL step changes sign, interpolated."""
+    order = np.argsort(errors)
+    errors, steps = np.asarray(errors)[order], np.asarray(steps)[order]
+    crossings = np.nonzero((steps[:-1] < 0) & (steps[1:] >= 0))[0]
+    if crossings.size != 1:
+        raise ModelError(f"net charge changes sign {crossings.size} times over the sweep")
+    i = crossings[0]
+    return errors[i] - steps[i] * (errors[i + 1] - errors[i]) / (steps[i + 1] - steps[i])
+
+
+def flag_threshold(errors, flags):
+    """Smallest |error| that sets a flag, from the points either side of it."""
+    errors = np.asarray(errors)
+    flags = np.asarray(flags, dtype=bool)
+    order = np.argsort(errors)
+    errors, flags = errors[order], flags[order]
+    if not flags.any():
+        raise ModelError("flag never set over the sweep")
+    if flags.all():
+        raise ModelError("flag set at every point of the sweep")
+    changes = np.nonzero(flags[:-1] != flags[1:])[0]
+    if changes.size != 1:
+        raise ModelError("flag changes more than once over the sweep")
+    i = changes[0]
+    return 0.5 * abs(errors[i] + errors[i + 1])
+
+
+def pdcp_figures(log, c_f, vdd):
+    slots = spice.tagged_rows(log, "pdcp_slot", 5)
+    acq = spice.tagged_rows(log, "pdcp_acq", 2)
+    sweep = slots[2:]
+    if sweep.shape[0] != SWEEP_POINTS or acq.shape[0] != 6:
+        raise SpiceError("detector run gave too few slots")
+    errors, steps, early, late = sweep[:, 1], sweep[:, 2], sweep[:, 3], sweep[:, 4]
+    offset = zero_crossing(errors, steps)
+
+    # Lines either side of the crossing, within the flags. The detector's
+    # transfer bends at zero net charge, so the offset is refined as the mean
+    # of the two lines' zeros.
+    up = (errors > offset + 15e-12) & (errors < offset + 100e-12)
+    dn = (errors < offset - 15e-12) & (errors > offset - 100e-12)
+    if up.sum() < 2 or dn.sum() < 2:
+        raise ModelError("too few sweep points either side of the offset")
+    slope_up, cut_up = np.polyfit(errors[up], steps[up], 1)
+    slope_dn, cut_dn = np.polyfit(errors[dn], steps[dn], 1)
+    if slope_up <= 0 or slope_dn <= 0:
+        raise ModelError("net charge falls as FB comes later")
+    offset = 0.5 * (-cut_up / slope_up - cut_dn / slope_dn)
+
+    # EARLY is set by a late FB, LATE by an early one
+    flag_early = flag_threshold(errors[errors > 0], early[errors > 0] > vdd / 2)
+    flag_late = flag_threshold(errors[errors < 0], late[errors < 0] > vdd / 2)
+    acq_up = acq[:3, 1]
+    acq_dn = -acq[3:, 1]
+    if np.any(acq_up <= 0) or np.any(acq_dn <= 0):
+        raise ModelError("acquisition pulse moved VCTRL the wrong way")
+    return {
+        "pd_offset_s": offset,
+        "pulse_icp_up_a": slope_up * c_f,
+        "pulse_icp_dn_a": slope_dn * c_f,
+        "flag_early_s": flag_early,
+        "flag_late_s": flag_late,
+        "flag_s": 0.5 * (flag_early + flag_late),
+        "acq_dv_up_v": float(np.mean(acq_up)),
+        "acq_dv_dn_v": float(np.mean(acq_dn)),
+    }
+
+
+#------------------------------------------------------------------------------
+# Impulse sensitivity
+#------------------------------------------------------------------------------
+
+def isf_job(corner, band, vlock, f_ring):
+    """Kicks at every phase of the bare delay line, whose frequency is f_ring."""
+    period = 1 / f_ring
+    start = 10e-9
+    spacing = (KICK_SPACING + 1 / KICKS) * period
+    times = start + spacing * np.arange(KICKS)
+    amplitude = KICK_CHARGE / (KICK_WIDTH + 2e-12)
+    points = [(0, 0)]
+    for t in times:
+        points += [(t, 0), (t + 2e-12, amplitude), (t + 2e-12 + KICK_WIDTH, amplitude),
+                   (t + 4e-12 + KICK_WIDTH, 0)]
+    stop = times[-1] + (KICK_SPACING + 1) * period
+    values = corner.values(
+        VLOCK=f"{vlock:.4f}", KICK_PWL=spice.pwl(points),
+        TSTEP=f"{period / 400:.4g}", TSTOP=f"{stop:.6g}", **band_bits(band))
+    job = spice.Job("isf", spice.deck_text("isf", values), os.path.join(corner.folder, "isf"))
+    job.kick_times = times
+    return job
+
+
+def rising_edges(time, signal, threshold):
+    above = signal >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def isf_figures(folder, kick_times, vdd, log):
+    data = spice.read_columns(os.path.join(folder, "isf.dat"), 5)
+    time, fb1, fb2, tap2, cko2 = data.T
+    edges1 = rising_edges(time, fb1, vdd / 2)
+    edges2 = rising_edges(time, fb2, vdd / 2)
+    count = min(edges1.size, edges2.size)
+    if count < KICKS * KICK_SPACING:
+        raise ModelError(f"ISF run has {count} FB edges, too few")
+    edges1, edges2 = edges1[:count], edges2[:count]
+    period = float(np.median(np.diff(edges2)))
+    if np.max(np.abs(edges1 - edges2)) > period / 4:
+        raise ModelError("kicked ring lost its twin's edge order")
+
+    shifts, phases = [], []
+    bounds = list(kick_times) + [time[-1]]
+    for i, kick in enumerate(kick_times):
+        before = np.nonzero(edges1 < kick)[0]
+        after = np.nonzero(edges1 < bounds[i + 1] - 0.3 * period)[0]
+        if before.size == 0 or after.size == 0 or after[-1] <= before[-1]:
+            raise ModelError(f"no FB edge either side of kick {i}")
+        b, a = before[-1], after[-1]
+        shifts.append((edges1[a] - edges2[a]) - (edges1[b] - edges2[b]))
+        phases.append(((kick - edges1[b]) / period) % 1.0)
+    phases = np.array(phases)
+    sensitivity = np.array(shifts) / KICK_CHARGE
+    order = np.argsort(phases)
+
+    # bias points of the stage that drives TAP, after a settled FB edge
+    reference = edges2[count // 2]
+    samples = reference + period * np.arange(NOISE_POINTS) / NOISE_POINTS
+    v_in = np.interp(samples, time, cko2)
+    v_out = np.interp(samples, time, tap2)
+    bias = spice.tagged_rows(log, "isf_bias", 2)
+    if bias.shape[0] != 1:
+        raise SpiceError("ISF run gave no bias voltages")
+    return {
+        "period_s": period,
+        "isf_phase": phases[order],
+        "isf_s_per_c": sensitivity[order],
+        "noise_phase": np.arange(NOISE_POINTS) / NOISE_POINTS,
+        "noise_vin": v_in,
+        "noise_vout": v_out,
+        "vbn": float(bias[0, 0]),
+        "vbp": float(bias[0, 1]),
+    }
+
+
+#------------------------------------------------------------------------------
+# Noise
+#------------------------------------------------------------------------------
+
+def noise_job(corner, band, vlock, isf):
+    runs = []
+    for k, (v_in, v_out) in enumerate(zip(isf["noise_vin"], isf["noise_vout"])):
+        runs += [f"alter vin dc = {v_in:.5f}", f"alter vout dc = {v_out:.5f}",
+                 "noise v(sense) vin dec 5 1k 10g", f"setplot noise{2 * k + 1}",
+                 f"wrdata stage_{k}.dat onoise_spectrum", "setplot const"]
+    count = len(isf["noise_vin"])
+    values = corner.values(
+        VLOCK=f"{vlock:.4f}", VBN=f"{isf['vbn']:.5f}", VBP=f"{isf['vbp']:.5f}",
+        CVBN="20f", CVBP="20f", STAGE_RUNS="\n".join(runs),
+        BIAS_N_PLOT=f"noise{2 * count + 1}", BIAS_P_PLOT=f"noise{2 * count + 3}",
+        **band_bits(band))
+    return spice.Job("noise", spice.deck_text("noise", values),
+                     os.path.join(corner.folder, "noise"))
+
+
+def noise_figures(folder, log):
+    if "noise_done" not in log:
+        raise SpiceError("noise run did not finish")
+    stage = []
+    freq = None
+    for k in range(NOISE_POINTS):
+        data = spice.read_columns(os.path.join(folder, f"stage_{k}.dat"), 2)
+        if freq is None:
+            freq = data[:, 0]
+        elif data.shape[0] != freq.size or np.any(np.abs(data[:, 0] - freq) > 1e-6 * freq):
+            raise SpiceError(f"stage_{k}.dat has another frequency grid")
+        stage.append(data[:, 1])
+    vbn = spice.read_columns(os.path.join(folder, "bias_vbn.dat"), 2)
+    vbp = spice.read_columns(os.path.join(folder, "bias_vbp.dat"), 2)
+    # ngspice writes noise spectra as densities, V/sqrt(Hz)
+    return {"stage_f": freq, "stage_psd": np.array(stage) ** 2,
+            "bias_f": vbn[:, 0], "bias_vbn_psd": vbn[:, 1] ** 2,
+            "bias_vbp_psd": vbp[:, 1] ** 2}

@@ -1,0 +1,184 @@
+* hohmdll model bench: detector and pump offset, flags and acquisition steps
+*------------------------------------------------------------------------------
+* pdcp.sp   detector and pump transfer at the lock point
+*------------------------------------------------------------------------------
+
+.include @HEADER@
+.include @NETLIST@
+
+.options method=trap
+
+* tdpin is the delay from a source edge to the detector pin
+.param vstart   = @VLOCK@
+.param tref     = 20n
+.param tring    = {tref/14}
+.param tbegin   = 10000.25n
+.param tdpin    = 205p
+.param nwarm    = 2
+.param nsweep   = @NSWEEP@
+.param skew0    = @SKEW0@
+.param skewstep = @SKEWSTEP@
+.param nacq     = 3
+.param nslots   = {nwarm + nsweep + 2*nacq}
+.param tacq     = {tbegin - 5n + (nwarm + nsweep)*tref}
+
+* settled pump reference, refreshed by the coarse run
+.param ic_vx  = 1.2
+.param ic_vg  = 0.6
+.param ic_vgf = 0.6
+.param ic_vn  = 0.8
+.param ic_dmp = 0.9
+.param ic_bz  = 0.6
+
+*------------------------------------------------------------------------------
+* comparison schedule
+*------------------------------------------------------------------------------
+* Slot k holds one framed FB edge at tbegin + k*tref. REF is moved by
+* fskew(k): warm-up slots at zero, then one slot a sweep point. The last
+* 2*nacq slots run with INJEN low, nacq with ACQUP and nacq with ACQDN, and
+* keep SEL low. SEL opens 350 ps before the earlier edge at the pins and
+* closes 350 ps after the later one.
+.func fslot(t)  {floor((t - tbegin + 5n)/tref)}
+.func fskew(k)  {k < nwarm ? 0 : (k < nwarm + nsweep ? skew0 + skewstep*(k - nwarm) : 0)}
+.func framp(x)  {min(1, max(0, x))}
+.func fphase(t) {t - tbegin + 5n - tref*fslot(t)}
+.func fsel(t)   {(fslot(t) >= 0)*(fslot(t) < nwarm + nsweep)*framp((fphase(t) - 4.6n - tdpin - min(0, fskew(fslot(t))))/0.1n)*framp((5.4n + tdpin + max(0, fskew(fslot(t))) - fphase(t))/0.1n)}
+.func fref(t)   {(fslot(t) >= 0)*(fslot(t) < nslots)*framp((fphase(t) - 4.75n - fskew(fslot(t)))/0.5n)*framp((15.25n + fskew(fslot(t)) - fphase(t))/0.5n)}
+
+*------------------------------------------------------------------------------
+* supplies and controls
+*------------------------------------------------------------------------------
+Vdd     vdd     0       {vdd}
+Vhi     hi      0       {vdd}
+Vlo     lo      0       0
+Vbias   vbias   0       {vstart}
+Eb2     b2      0       vdd 0 @B2@
+Eb1     b1      0       vdd 0 @B1@
+Eb0     b0      0       vdd 0 @B0@
+Vrefd   refdsrc 0       PULSE(0 {vdd} 0 0.5n 0.5n 9.5n {tref})
+Rrefd   refdsrc refd    100
+Vrst    rstn    0       PWL(0 0 {tbegin - 8n} 0 {tbegin - 7.9n} {vdd})
+Vinj    injen   0       PWL(0 {vdd} {tacq} {vdd} {tacq + 0.1n} 0)
+Vacqu   acqup   0       PWL(0 0 {tacq} 0 {tacq + 0.1n} {vdd} {tacq + nacq*tref} {vdd} {tacq + nacq*tref + 0.1n} 0)
+Vacqd   acqdn   0       PWL(0 0 {tacq + nacq*tref} 0 {tacq + nacq*tref + 0.1n} {vdd} {tacq + 2*nacq*tref} {vdd} {tacq + 2*nacq*tref + 0.1n} 0)
+Bsel    selsrc  0       V = {vdd}*fsel(time)
+Rsel    selsrc  sel     100
+
+*------------------------------------------------------------------------------
+* REF and FB edge shaping
+*------------------------------------------------------------------------------
+* Both edges come from a 0.5 ns source through 100 ohm, an unstarved inverter
+* and a starved stage at the lock bias, as in the ring.
+Bref    refsrc  0       V = {vdd}*fref(time)
+Vfb     fbsrc   0       PULSE(0 {vdd} {tbegin - 14*tring - 0.25n} 0.5n 0.5n {tring/2 - 0.5n} {tring})
+Rref    refsrc  refin   100
+Rfb     fbsrc   fbin    100
+
+XMrp    refinv  refin   vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMrn    refinv  refin   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+XMfp    fbinv   fbin    vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMfn    fbinv   fbin    0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+
+Xbias   hi b2 b1 b0 vbias vbn vbp vdd 0 dl_bias
+Xsref   refinv  ref     vbn vbp vdd 0 dl_stage
+Xsfb    fbinv   fb      vbn vbp vdd 0 dl_stage
+Xmux    fb ref sel hi muxout vdd 0 dl_mux
+
+*------------------------------------------------------------------------------
+* detector, pump and filter
+*------------------------------------------------------------------------------
+Xpd     ref fb sel injen acqup acqdn rstn up upb dn dnb early late vdd 0 pd
+Xcp     up upb dn dnb hi refd icp vdd 0 cp
+Xlf     icp vctrl lo lo vdd 0 lf
+
+Cwire_ref     ref     0   6f
+Cwire_fb      fb      0   6f
+Cwire_refinv  refinv  0   2f
+Cwire_fbinv   fbinv   0   2f
+Cwire_sel     sel     0   6f
+Cwire_vbn     vbn     0   10f
+Cwire_vbp     vbp     0   10f
+Cwire_muxout  muxout  0   2f
+Cwire_up      up      0   4f
+Cwire_upb     upb     0   4f
+Cwire_dn      dn      0   4f
+Cwire_dnb     dnb     0   4f
+Cwire_early   early   0   5f
+Cwire_late    late    0   5f
+Cwire_icp     icp     0   4f
+Cwire_vctrl   vctrl   0   8f
+* dl_bias VCTRL gates of the ring, estimated
+Cbias         vctrl   0   0.2p
+
+.ic v(vctrl)={vstart} v(icp)={vstart}
++   v(xcp.vx)={ic_vx} v(xcp.vg)={ic_vg} v(xcp.vgf)={ic_vgf} v(xcp.vn)={ic_vn}
++   v(xcp.dump)={ic_dmp} v(xcp.bz)={ic_bz}
+
+.control
+set num_threads=1
+option noinit
+
+let tref   = 20n
+let nwarm  = 2
+let nsweep = @NSWEEP@
+let nslots = nwarm + nsweep + 6
+let tfine  = 300.25n
+let tstop  = tfine + nslots*tref
+
+* coarse run: pump reference settles, detector idle
+alterparam tbegin=10000.25n
+reset
+save xcp.vx xcp.vg xcp.vgf xcp.vn xcp.dump xcp.bz vctrl
+tran 0.25n 3u
+meas tran _vx  find v(xcp.vx)   at=3u
+meas tran _vg  find v(xcp.vg)   at=3u
+meas tran _vgf find v(xcp.vgf)  at=3u
+meas tran _vn  find v(xcp.vn)   at=3u
+meas tran _dmp find v(xcp.dump) at=3u
+meas tran _bz  find v(xcp.bz)   at=3u
+alterparam ic_vx=$&_vx
+alterparam ic_vg=$&_vg
+alterparam ic_vgf=$&_vgf
+alterparam ic_vn=$&_vn
+alterparam ic_dmp=$&_dmp
+alterparam ic_bz=$&_bz
+
+* fine run: one comparison each reference period
+alterparam tbegin=300.25n
+reset
+save ref fb up dn sel vctrl early late
+tran 2p $&tstop 0 7p
+if time[length(time)-1] < tstop - 1n
+  echo pdcp: transient stopped early
+  quit 1
+end
+
+let k = 0
+while k < nslots
+  let tk = tfine + k*tref
+  let ta = tk - 6n
+  let tb = tk + 14n
+  let tr = tk - 2n
+  let tf = tk + 250p - 1.43n/2
+  let tg = tk + 8n
+  meas tran _va find v(vctrl) at=$&ta
+  meas tran _vb find v(vctrl) at=$&tb
+  meas tran _ea find v(early) at=$&tg
+  meas tran _la find v(late) at=$&tg
+  let _dv = _vb - _va
+  if k < nwarm + nsweep
+    meas tran _tr when v(ref)=@VMID@ rise=1 td=$&tr
+    meas tran _tf when v(fb)=@VMID@ rise=1 td=$&tf
+    let _e = _tf - _tr
+    echo pdcp_slot $&k $&_e $&_dv $&_ea $&_la
+  else
+    echo pdcp_acq $&k $&_dv
+  end
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,265 @@
+#------------------------------------------------------------------------------
+# test_model_blocks.py   reduction of the model bench's block runs
+#------------------------------------------------------------------------------
+
+import math
+import sys
+
+import numpy as np
+import pytest
+
+from model import bench, blocks, jitter, spice
+from model.loop import ModelError
+from model.spice import SpiceError
+
+GRID = blocks.VCTRL_GRID
+
+
+#------------------------------------------------------------------------------
+# Log lines and files
+#------------------------------------------------------------------------------
+
+def test_tagged_rows_and_values():
+    log = "junk\ntune_point 3 0.85 6.5e8\nx = 2\nx = 3.5\n"
+    assert spice.tagged_rows(log, "tune_point", 3).tolist() == [[3, 0.85, 6.5e8]]
+    assert spice.named_value(log, "x") == 3.5
+
+
+@pytest.mark.parametrize("line", ["tune_point 3 0.85", "tune_point 3 0.85 abc",
+                                  "tune_point 3 0.85 nan", "tune_point 3 0.85 6e8 1"])
+def test_garbled_rows_fail(line):
+    with pytest.raises(SpiceError):
+        spice.tagged_rows(line + "\n", "tune_point", 3)
+
+
+def test_missing_or_garbled_value_fails():
+    with pytest.raises(SpiceError):
+        spice.named_value("c_g = 1\n", "c_f")
+    with pytest.raises(SpiceError):
+        spice.named_value("c_f = 1e-11pF\n", "c_f")
+
+
+def test_log_with_error_or_failed_measure_fails():
+    spice.check_log("run", "Note: fine\nt1 = 1\n")
+    with pytest.raises(SpiceError):
+        spice.check_log("run", "Error: measure  t1  (WHEN) : out of interval\n")
+    with pytest.raises(SpiceError):
+        spice.check_log("run", " meas t1 failed!\n")
+    with pytest.raises(SpiceError):
+        spice.check_log("run", "doAnalyses: TRAN:  Timestep too small\n")
+
+
+def test_read_columns_missing_or_garbled(tmp_path):
+    with pytest.raises(SpiceError):
+        spice.read_columns(tmp_path / "absent.dat", 2)
+    path = tmp_path / "bad.dat"
+    path.write_text("time v(a)\n0 1\n1 x\n2 3\n")
+    with pytest.raises(SpiceError):
+        spice.read_columns(path, 2)
+    path.write_text("time v(a)\n0 1\n")
+    with pytest.raises(SpiceError):
+        spice.read_columns(path, 2)
+
+
+def test_deck_marker_left_fails():
+    with pytest.raises(SpiceError):
+        spice.fill(".include @HEADER@\n@GRID@\n", {"HEADER": "h.spice"})
+
+
+def test_corner_needs_the_signoff_environment(tmp_path):
+    with pytest.raises(SpiceError):
+        blocks.Corner({"SIGNOFF_CORNER": "tt"})
+
+
+#------------------------------------------------------------------------------
+# Tuning
+#------------------------------------------------------------------------------
+
+def tuning_log(bands, scale=1.0, grid=GRID, skip=None):
+    lines = []
+    for b in bands:
+        for v in grid:
+            if skip == (b, v):
+                continue
+            f = scale * 300e6 * (1 + 0.3 * b) * math.exp(0.5 * (v - 0.85))
+            lines.append(f"tune_point {b} {v} {f:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_tuning_curves_scaled_by_the_load():
+    low, high = tuning_log(range(4)), tuning_log(range(4, 8))
+    load = tuning_log(range(8), scale=0.94, grid=[blocks.LOAD_VCTRL])
+    table, ratios = blocks.tuning_curves([low, high], load)
+    assert ratios == pytest.approx(np.full(8, 0.94))
+    assert table.shape == (8, 9)
+    assert table[5, 4] == pytest.approx(0.94 * 300e6 * 2.5, rel=1e-5)
+    assert table[0, 0] == pytest.approx(0.94 * 300e6 * math.exp(-0.2), rel=1e-5)
+
+
+def test_tuning_with_a_missing_point_fails():
+    load = tuning_log(range(8), grid=[blocks.LOAD_VCTRL])
+    with pytest.raises(SpiceError):
+        blocks.tuning_curves([tuning_log(range(4), skip=(2, 0.65)), tuning_log(range(4, 8))], load)
+    with pytest.raises(SpiceError):
+        blocks.tuning_curves([tuning_log(range(4))], load)
+
+
+def test_tuning_that_falls_with_vctrl_fails():
+    falling = tuning_log(range(4)).replace("tune_point 1 0.55", "tune_point 1 0.55 1e3 #")
+    lines = [line for line in tuning_log(range(4)).splitlines()]
+    lines[10] = "tune_point 1 0.55 1.0e6"
+    load = tuning_log(range(8), grid=[blocks.LOAD_VCTRL])
+    with pytest.raises(ModelError):
+        blocks.tuning_curves(["\n".join(lines), tuning_log(range(4, 8))], load)
+    with pytest.raises(SpiceError):
+        blocks.tuning_curves([falling, tuning_log(range(4, 8))], load)
+
+
+#------------------------------------------------------------------------------
+# Detector and pump
+#------------------------------------------------------------------------------
+
+def pdcp_log(offset=6e-12, slope_up=18e6, slope_dn=15e6, flag=100e-12, reverse=False):
+    lines = ["pdcp_slot 0 0 0 0 0", "pdcp_slot 1 0 0 0 0"]
+    errors = [-160e-12 + 20e-12 * i for i in range(17)]
+    if reverse:
+        errors = errors[::-1]
+    for i, e in enumerate(errors):
+        dv = slope_up * (e - offset) if e >= offset else slope_dn * (e - offset)
+        early = 1.8 if e > flag else 0.0
+        late = 1.8 if e < -flag else 0.0
+        lines.append(f"pdcp_slot {i + 2} {e:.6e} {dv:.6e} {early} {late}")
+    for k in range(3):
+        lines.append(f"pdcp_acq {19 + k} 0.0052")
+    for k in range(3):
+        lines.append(f"pdcp_acq {22 + k} -0.0061")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pdcp_known_answer(reverse):
+    c_f = 10e-12
+    figures = blocks.pdcp_figures(pdcp_log(reverse=reverse), c_f, 1.8)
+    assert figures["pd_offset_s"] == pytest.approx(6e-12, abs=0.1e-12)
+    assert figures["pulse_icp_up_a"] == pytest.approx(18e6 * c_f, rel=1e-3)
+    assert figures["pulse_icp_dn_a"] == pytest.approx(15e6 * c_f, rel=1e-3)
+    assert figures["flag_s"] == pytest.approx(110e-12, abs=1e-12)
+    assert figures["acq_dv_up_v"] == pytest.approx(0.0052)
+    assert figures["acq_dv_dn_v"] == pytest.approx(0.0061)
+
+
+def test_pdcp_with_swapped_pump_sign_fails():
+    log = pdcp_log(slope_up=-18e6, slope_dn=-15e6)
+    with pytest.raises(ModelError):
+        blocks.pdcp_figures(log, 10e-12, 1.8)
+
+
+def test_pdcp_with_missing_slots_fails():
+    lines = pdcp_log().splitlines()
+    with pytest.raises(SpiceError):
+        blocks.pdcp_figures("\n".join(lines[:10] + lines[-6:]), 10e-12, 1.8)
+
+
+def test_flag_threshold_in_both_orders():
+    errors = np.array([20e-12, 60e-12, 100e-12, 140e-12])
+    flags = np.array([False, False, True, True])
+    assert blocks.flag_threshold(errors, flags) == pytest.approx(80e-12)
+    assert blocks.flag_threshold(errors[::-1], flags[::-1]) == pytest.approx(80e-12)
+    with pytest.raises(ModelError):
+        blocks.flag_threshold(errors, np.zeros(4, dtype=bool))
+
+
+#------------------------------------------------------------------------------
+# Pump and filter
+#------------------------------------------------------------------------------
+
+def filter_log(c_f=10.5e-12, missing=None):
+    lines = [f"leak_point {v} {1e-13 * v:.4e}" for v in GRID]
+    lines += ["preset_v = 0.9", "vlo_v = 0.451", "vhi_v = 1.249"]
+    lines += [f"pump_point {v} 1.9e-4 1.89e-4" for v in GRID]
+    lines.append(f"c_f = {c_f}")
+    return "\n".join(line for line in lines if not (missing and line.startswith(missing))) + "\n"
+
+
+def test_filter_known_answer_and_missing_lines():
+    figures = blocks.filter_figures(filter_log())
+    assert figures["c_f"] == pytest.approx(10.5e-12)
+    assert figures["icp_dn_a"][4] == pytest.approx(1.89e-4)
+    with pytest.raises(SpiceError):
+        blocks.filter_figures(filter_log(missing="c_f"))
+    with pytest.raises(SpiceError):
+        blocks.filter_figures(filter_log(missing="pump_point 0.45"))
+    with pytest.raises(SpiceError):
+        blocks.filter_figures(filter_log(c_f=10.5))
+
+
+#------------------------------------------------------------------------------
+# Noise
+#------------------------------------------------------------------------------
+
+def test_ring_noise_known_answer():
+    phases = np.arange(24) / 24
+    freq = np.logspace(3, 10, 36)
+    white_level, flicker_level = 1e-24, 1e-18
+    isf = {"isf_phase": phases, "isf_s_per_c": np.full(24, 2e3), "noise_phase": phases}
+    noise = {"stage_f": freq, "stage_psd": np.tile(white_level + flicker_level / freq, (24, 1))}
+    white, f, flicker = jitter.ring_noise(isf, noise)
+    assert white == pytest.approx(jitter.RING_NODES * 4e6 * white_level, rel=0.02)
+    assert flicker[0] == pytest.approx(jitter.RING_NODES * 4e6 * flicker_level / 1e3, rel=0.02)
+
+
+def test_shaped_noise_and_tie_rms():
+    rng = np.random.default_rng(3)
+    sequence = jitter.shaped_noise(rng, 2 ** 16, 50e6, [1, 1e9], [1e-20, 1e-20])
+    assert np.var(sequence) == pytest.approx(1e-20 * 25e6, rel=0.05)
+    time = np.arange(2 ** 20) / 700e6
+    tie = 1e-12 * np.sin(2 * np.pi * 1e6 * time)
+    assert jitter.tie_rms(tie, 700e6) == pytest.approx(1e-12 / math.sqrt(2), rel=0.03)
+    assert jitter.tie_rms(tie, 700e6, band=(2e6, 25e6)) < 0.1e-12
+
+
+#------------------------------------------------------------------------------
+# Logic bench
+#------------------------------------------------------------------------------
+
+def test_logic_runner_that_cannot_run_fails(tmp_path):
+    plant = tmp_path / "plant.json"
+    plant.write_text("{}")
+    with pytest.raises(bench.BenchError):
+        bench.logic_case(str(plant), "cold_lock_n14", str(tmp_path / "case"),
+                         module="model.absent_runner")
+
+
+def test_logic_runner_with_garbled_or_missing_figures_fails(tmp_path, monkeypatch):
+    runner = tmp_path / "fake_runner.py"
+    runner.write_text("import sys\nprint('case_failures = 0')\nprint(sys.argv[4] + ' = fast')\n")
+    monkeypatch.setenv("PYTHONPATH", f"{tmp_path}:{bench.spice.ROOT}")
+    plant = tmp_path / "plant.json"
+    plant.write_text("{}")
+    with pytest.raises(bench.BenchError):
+        bench.logic_case(str(plant), "cold_lock_n14", str(tmp_path / "case"), module="fake_runner")
+    runner.write_text("print('case_failures = 0')\n")
+    with pytest.raises(bench.BenchError):
+        bench.logic_figures(str(plant), str(tmp_path / "cases"), module="fake_runner")
+
+
+@pytest.mark.parametrize("times", [(12.0, 15.5), (15.5, 12.0)])
+def test_cold_lock_takes_the_longer_case_in_both_orders(tmp_path, monkeypatch, times):
+    runner = tmp_path / "fake_runner.py"
+    runner.write_text(
+        "import sys\n"
+        "case = sys.argv[sys.argv.index('--case') + 1]\n"
+        f"times = {{'cold_lock_n7': {times[0]}, 'cold_lock_n14': {times[1]}}}\n"
+        "print('case_failures = 0')\n"
+        "if case in times:\n"
+        "    print(f'lock_time_us = {times[case]}')\n"
+        "    print('band = 3')\n"
+        "else:\n"
+        "    print('relock_cycles = 9')\n")
+    monkeypatch.setenv("PYTHONPATH", f"{tmp_path}:{bench.spice.ROOT}")
+    plant = tmp_path / "plant.json"
+    plant.write_text("{}")
+    figures, bands = bench.logic_figures(str(plant), str(tmp_path / "cases"), module="fake_runner")
+    assert figures["cold_lock_us"] == 15.5
+    assert figures["relock_cycles"] == 9
+    assert bands == {7: 3, 14: 3}

@@ -1,0 +1,56 @@
+# hohmdll phase-domain model
+
+## 1. Design
+
+The model follows the loop one reference cycle at a time. Each reference edge restarts the ring
+through the mux, the ring runs N periods at the frequency that VCTRL sets in the locked band, and
+its Nth edge meets the next reference edge at the detector with the error
+e = N·T_ring − T_ref. The pump then moves VCTRL by Icp·(e − e0)/C, with the UP or DN current
+by the sign and e0 the detector and pump offset, and nothing when |e| is beyond T_ring/4. In the
+linear limit this is e_{k+1} = (1 − G)·e_k with G = Kn·Icp·T_ref/C. Every parameter is measured
+at the corner by `python3 -m model.bench model`, which signoff runs as the bench model, and is
+written to plant.json in the run folder for the logic bench.
+
+Every figure comes from the schematic netlists through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The
+random jitter is an estimate from .noise and the impulse sensitivity function, because ngspice's
+devices are silent in a transient.
+
+## 2. Block runs
+
+The bench runs the decks below, two at a time, in the run folder.
+
+| deck | circuit | gives |
+|---|---|---|
+| decks/tune.sp | dline with one tap inverter on each tap, 8 bands, VCTRL 0.45 to 1.25 V in 0.1 V steps | tuning curves |
+| decks/tune_load.sp | mdll_core, INJEN low, VCTRL held at 0.85 V, every band | the loop's load on the ring, which scales each curve |
+| decks/filter.sp | cp into a held node, lf with dl_bias | held-node Icp over VCTRL, C from an ideal 1 pC charge, HOLD leakage, preset voltage |
+| decks/pdcp.sp | REF and FB shaped by starved stages at the lock bias, pd, cp, lf | net charge against FB − REF from −160 to +160 ps, EARLY and LATE, acquisition steps |
+| decks/isf.sp | two free-running dline at the lock point, 30 kicks of 1 fC into TAP of one | ISF of a ring node |
+| decks/noise.sp | dl_stage at 24 bias points of the cycle, dl_bias | stage output noise current, bias noise referred to VCTRL |
+
+The pump currents of the model are the slopes of the detector run's charge against FB − REF
+either side of the offset, because those carry the switching of the pump. The held-node currents
+are printed beside them. The bench does not measure vwin, so plant.json carries the window
+limits, 0.45 and 1.25 V, as its thresholds.
+
+## 3. Figures
+
+The lock point is the band that the band search leaves, the highest band at or below N·f_ref at
+the preset VCTRL, stepped by one where N·f_ref lies outside the VCTRL window, and the VCTRL at
+which that band settles. The bench model prints the figures below, with the block figures ahead
+of them.
+
+| figure | meaning |
+|---|---|
+| bw_n7_mhz, bw_n14_mhz | −3 dB point of G·z⁻¹/(1 − (1 − G)·z⁻¹) at the lock point |
+| peak_n7_db, peak_n14_db | largest CLKOUT TIE over reference phase modulation, all edges, 10 kHz to 25 MHz |
+| rj_ps | CLKOUT TIE rms, 10 kHz to 25 MHz, N = 14, estimate |
+| cold_lock_us | longer of the logic bench's cold locks at N = 7 and 14 |
+| relock_cycles | the logic bench's relock after 1 ms of standby at N = 14 |
+| ref_spur_dbc | sideband at f_ref of the locked TIE pattern, N = 14 |
+| step_err_pct | agree bench, change of N·T_ring after a 200 ps reference step, transistor loop against model, over the peak of the change |
+
+The ring noise takes the white floor of the stage noise weighted by the mean of h², and the
+excess at low frequency weighted by the square of the mean of h·√S, for six ring nodes. The bias
+noise is referred to VCTRL from VBN and from VBP, taken as fully correlated, and scaled by Kn. The
+per-edge loop is then run for 2¹⁷ reference cycles with that noise from the seed of the run.
