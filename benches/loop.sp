@@ -68,10 +68,15 @@ cwrap wrap   0 10f
 cvlo  vlo    0 10f
 cvhi  vhi    0 10f
 
-.ic v(vctrl)={vctrl_start}
+* VCTRL held at its start through the operating point and the first
+* nanosecond by a switch, not by .ic: at ff_cold the operating point with
+* .ic fails and ngspice's transient start then drops it
+vhold  vhold 0 {vctrl_start}
+shold  vhold vctrl hctl 0 holdsw
+vhctl  hctl  0 pwl(0 1 1n 1 1.01n 0)
+.model holdsw sw vt=0.5 vh=0 ron=1 roff=1e12
 .ic v(xdut.xcp.vg)=0.681 v(xdut.xcp.vgf)=0.681 v(xdut.xcp.vn)=0.749 v(xdut.xcp.vx)=1.207
-* The operating point at ff_cold needs more than the default 100 iterations;
-* when it fails, ngspice falls back to a transient start that drops the .ic.
+* more operating-point iterations, which ff_cold needs
 .options abstol=1e-10 vntol=1e-5 itl1=500
 .tran 7p {tstop} 0 {tring/200}
 

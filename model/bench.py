@@ -21,7 +21,6 @@ from model.spice import SpiceError
 F_REF = blocks.F_REF
 RATIOS = (7, 14)
 LOGIC_CASES = ("cold_lock_n7", "cold_lock_n14", "relock_n14")
-LOGIC_TIMEOUT = 900
 
 
 class BenchError(Exception):
@@ -169,11 +168,7 @@ def logic_case(plant_path, case, folder, module="logic.tb.run"):
     command = [sys.executable, "-m", module, "--params", plant_path,
                "--case", case, "--workdir", folder]
     os.makedirs(folder, exist_ok=True)
-    try:
-        result = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True,
-                                timeout=LOGIC_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"logic bench case {case} took over {LOGIC_TIMEOUT} s") from None
+    result = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True)
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:

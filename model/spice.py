@@ -92,7 +92,7 @@ def check_log(name, text, path="run.log"):
             raise SpiceError(f"{name}: {stripped} (see {path})")
 
 
-def run_jobs(jobs, parallel=2, timeout=1800, on_done=None):
+def run_jobs(jobs, parallel=2, on_done=None):
     """Run jobs at most parallel at a time, each once its predecessors are done.
 
     on_done(job, log_text) is called as each finishes and may add jobs to
@@ -101,7 +101,6 @@ def run_jobs(jobs, parallel=2, timeout=1800, on_done=None):
     results = {}
     running = []
     waiting = list(jobs)
-    begun = time.monotonic()
     try:
         while waiting or running:
             for job in list(waiting):
@@ -123,8 +122,6 @@ def run_jobs(jobs, parallel=2, timeout=1800, on_done=None):
                 if on_done is not None:
                     for extra in on_done(job, results[job.name]) or ():
                         waiting.append(extra)
-            if time.monotonic() - begun > timeout:
-                raise SpiceError(f"runs took over {timeout} s")
     finally:
         for job in running:
             if job.process.poll() is None:

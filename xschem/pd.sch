@@ -423,11 +423,11 @@ C {lab_pin.sym} 4200 -30 0 0 {name=l240 lab=flag_clear}
 C {lab_pin.sym} 4200 30 0 0 {name=l241 lab=VSS}
 C {lab_pin.sym} 4180 0 0 0 {name=l242 lab=VSS}
 T {ends the clear pulse} 4240 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 200 0 0 {name=C4 model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 200 0 0 {name=C4 model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4200 170 0 0 {name=l243 lab=early_n}
 C {lab_pin.sym} 4200 230 0 0 {name=l244 lab=VSS}
-T {sets the 70 ps flag threshold} 4240 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 400 0 0 {name=C5 model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
+T {sets the flag threshold, 46 and 88 ps with loop edges at tt} 4240 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 400 0 0 {name=C5 model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4200 370 0 0 {name=l245 lab=late_n}
 C {lab_pin.sym} 4200 430 0 0 {name=l246 lab=VSS}
 T {same as C4} 4240 380 0 0 0.2 0.2 {}

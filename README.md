@@ -33,62 +33,103 @@ The signal flow is shown below. REFM and FB are taken for the detector at the mu
 ## 2. Results
 
 The figures below were measured on the schematic netlists with junction areas and estimated wire
-loads. No block is drawn yet, so no figure is extracted, and no figure comes from a model, which is
-not built yet. Each names the run that made it; `signoff run` is `signoff run signoff/hohmdll.toml`.
+loads, or computed by the phase-domain model from block runs on those netlists. No block is drawn
+yet, so no figure is extracted. Each names its view and the bench that made it, run through
+`signoff sim signoff/hohmdll.toml BENCH --corner CORNER` on the design of this revision, except
+the loop figures at tt and ss_hot, which come from the run before the start switch and the larger
+flag capacitors of pd (neither is in the loop's signal path). Every open item, with its reason,
+is in signoff/pending.
 
-| figure | tt | ss_hot | ff_cold | limit | run |
+### 2.1 Transistor loop
+
+The loop bench first finds the corner's band and the VCTRL of 700 MHz on mdll_core's own
+free-running ring, the way the band search and the frequency loop would leave them, then starts
+mdll_core at N = 14 the way the aligned start does: the ring parked and restarted by a REF edge
+through the mux 200 ps early, with VCTRL 10 mV above the found point. The loop locks at every
+corner (doc/lock_transient.png, `make lock-plot`).
+
+| figure | tt | ss_hot | ff_cold | limit | view, bench |
 |---|---|---|---|---|---|
-| lock error, last 10 of 60 cycles (ps) | 5.796 | no lock (missed) | 4.716 | at most 25 | signoff run, loop bench |
-| CLKOUT TIE in lock, noiseless (ps p-p) | 3.779 | no lock (missed) | 3.117 | at most 30 | signoff run, loop bench |
-| supply power in lock, 0.5 pF load (mW) | 3.483 | not judged | not judged | at most 12 | signoff run, loop bench |
-| REF and FB edges at the detector, 20-80 % (ps) | 263.7 and 230.4 | no lock | 298.4 and 266.0 | none | signoff run, loop bench |
-| VCTRL ripple at the ring's bias in lock (mV p-p) | 0.337 | no lock | 0.079 | none (target 3) | signoff run, loop bench |
-| lowest band edge (MHz) | 261.2 | 223.4 | 308.8 | at most 350 | signoff run, dl bench |
-| highest band edge (MHz) | 1143 | 958.6 | 1413 | at least 700 | signoff run, dl bench |
-| least adjacent band overlap (%) | 33.62 | 39.67 | 28.63 | at least 10 | signoff run, dl bench |
+| band and VCTRL found for 700 MHz | 3, 1.0656 V | 4, 1.1139 V | 2, 1.0321 V | none | schematic, loop |
+| lock error, last 10 of 60 cycles (ps) | 6.454 | 16.91 | 5.594 | at most 25 | schematic, loop |
+| CLKOUT TIE in lock, noiseless (ps p-p) | 6.463 | 16.96 | 3.668 | at most 30 | schematic, loop |
+| supply power in lock, 0.5 pF load (mW) | 3.739 | 3.519 | 4.014 | at most 12 (tt) | schematic, loop |
+| REFM and FB edges at the detector, 20-80 % (ps) | 261.8 and 227.8 | 230.4 and 202.4 | 296.2 and 264.0 | within 15 % | schematic, loop |
+| VCTRL ripple at the ring's bias in lock (mV p-p) | 0.378 | 0.436 | 0.392 | none (target 3) | schematic, loop |
+| static phase error, worst of 0.5, 0.9 and 1.2 V (ps) | 3.3 to 35.1 over 16 samples (missed) | 18.38 | 7.243 | at most 25 | schematic, pdcp |
+| lowest band edge (MHz) | 261.1 | 223.4 | 308.8 | at most 350 | schematic, dl |
+| highest band edge (MHz) | 1136 | 958.6 | 1413 | at least 700 | schematic, dl |
+| least adjacent band overlap (%) | 33.12 | 39.67 | 28.63 | at least 10 | schematic, dl |
 
-The loop bench starts mdll_core at N = 14 the way the aligned start does, with the ring parked and
-restarted by a REF edge through the mux 200 ps early, and with VCTRL 10 mV above its lock value.
-At tt it comes within 25 ps in four reference cycles and settles with FB 5.8 ps ahead of REF at
-the detector
-(doc/lock_transient.png, made from the `signoff sim signoff/hohmdll.toml loop --corner tt` run by
-measure/plot_lock.py). The deck presets band 3 and VCTRL 1.078 V, the lock point of tt, at every
-corner. At ff_cold the loop still captures and locks from that point, and at ss_hot the ring is too
-slow there to come within the capture range, so the lock and jitter rows are open at ss_hot. In
-.ci/run, with the three corners side by side on 8 cores, one loop run took 9 min 11 s to 11 min
-17 s over three runs, so every corner can go over the goal of 10 minutes
-(doc/failures/loop-bench-runtime.md). Every open item, each with its reason, is in signoff/pending.
+The dl figures at ss_hot and ff_cold are from the previous revision's sign-off run; the tt figures
+(`make doc/benches/dl.tt.txt`) already carry the heavier window tap that selcnt now puts on the
+mux output. One loop run took 20 to 24 minutes a corner here with other runs beside it, against a
+goal of 10 minutes (doc/failures/loop-bench-runtime.md).
 
-The block benches give the figures below at tt only, on the schematic netlists. Each is kept in
-doc/benches/ by the make target named.
+### 2.2 Model
 
-| figure | value | target of the plan | make target |
-|---|---|---|---|
-| ring gain Kn in band 4 at 0.9 V | 0.615 /V | 0.45 /V | dl-tune |
-| mux skew, REFM against FB with the loop's edges | +0.78 ps | at most 5 ps | dl-tune |
-| REFM and FB edges at the mux, 20-80 % | 259.3 and 272.6 ps | within 15 % | dl-tune |
-| pump current up and down at 0.9 V | 176.4 and 176.5 uA | 190 uA | cp-bench |
-| pump mismatch over 0.5 to 1.2 V | +1.6 to -1.6 % | at most 3 % | cp-bench |
-| zero of net charge, detector and pump, at 0.5, 0.9 and 1.2 V | -0.2, -4.9 and -7.4 ps | at most 15 ps | pdcp-charge |
-| charge of a 200 ps UP against a 200 ps DN comparison | 16.7 to 21.8 % apart (missed) | within 2 % | pdcp-charge |
-| UP and UPB, DN and DNB crossing skew | at most 5.4 and 6.7 ps (missed) | at most 5 ps | pd-bench |
-| DN pulse with REF outside the window | 263.3 ps | at most 357 ps | pd-bench |
-| select window against the framed FB edge, 700 MHz | -424 to +240 ps (not centred) | -357 to +357 ps | selcnt-bench |
-| REF edges at the receiver, 20-80 % | 44.6 and 36.1 ps | at most 60 ps | io-bench |
-| CLKOUT edges into 0.5 pF, 20-80 % | 124.6 and 118.8 ps | at most 150 ps | io-bench |
+The model (model/README.md) measures the blocks at the corner, runs the per-edge loop and times
+cold lock and relock on the logic under Icarus with the measured parameters. The random jitter is
+an estimate from .noise and the impulse sensitivity function. At ss_hot the model's detector run
+finds EARLY set at every positive error and stops, so no model figure exists there.
+
+| figure | tt | ss_hot | ff_cold | limit | view, bench |
+|---|---|---|---|---|---|
+| loop bandwidth at N = 7 and 14 (MHz) | 1.79 and 1.89 | not measured | 2.27 and 2.22 | 0.8 to 4 | model |
+| jitter-transfer peaking at N = 7 and 14 (dB) | 0.58 and 0.66 | not measured | 0.71 and 0.76 | at most 1 | model |
+| random jitter, 10 kHz to 25 MHz (ps rms, estimate) | 4.18 | not measured | 4.56 | at most 10 | model |
+| cold lock including band search (us) | 18.3 | not measured | 15.2 | at most 20 | model and logic |
+| relock after 1 ms standby (reference cycles) | 13 | not measured | 14 | at most 40 | model and logic |
+| reference spur (dBc) | -69.8 | not measured | -54.8 | at most -35 (stretch) | model |
+| step response against the transistor loop (%) | 27.5 (missed) | not run | not run | at most 20 | model and schematic, agree |
+
+### 2.3 Logic
+
+The logic bench (`python3 -m logic.tb.bench`, bench logic) closes the logic's loops around
+model/plant.py with the parameter sets of tests/cases/ for tt, ss_hot and ff_cold: cold lock at
+N = 7 and 14, wake after 1 ms of standby, a calibration that cannot succeed both ways, loss of
+lock, N written in standby and in the frequency loop, standby during the search, the reference
+stopping and the band override. It counts 0 failed checks, and the reset test 0 outputs unknown
+or floating after reset. With the SAR's bit order reversed (tests/faults/sar_bit_order.patch) it
+counts 3 failed checks. The logic synthesises with Yosys without latches (`make logic-synth`).
+
+### 2.4 Block benches
+
+The block benches give the figures below on the schematic netlists. Each is kept in doc/benches/
+by the make target named, and doc/crossings.rst gives the same benches at the four crossings.
+
+| figure | tt | ss_hot | ff_cold | target of the plan | make target |
+|---|---|---|---|---|---|
+| ring gain Kn in band 3 near 0.8 V (/V) | 0.688 | 0.662 | 0.715 | 0.45 | acq-step |
+| mux skew, REFM against FB with the loop's edges (ps) | +0.78 | not run | not run | at most 5 | dl-tune |
+| pump current up and down at 0.9 V (uA) | 176.5 | 168.8 | 182.9 | 190 | cp-bench, cp_gain.CORNER |
+| pump mismatch, 0.5 to 1.2 V (%) | +1.7 to -1.6 | +5.0 to -4.0 (missed) | +1.6 to -0.5 | at most 3 | cp-bench, cp_gain.CORNER |
+| 200 ps UP against 200 ps DN charge at 0.5, 0.9 and 1.2 V (%) | +1.20, -0.87, -0.12 | not run | not run | within 2 | pdcp-charge |
+| zero of net charge at 0.5, 0.9 and 1.2 V (ps) | +3.2, +1.7, 0.0 | not run | not run | at most 15 | pdcp-charge |
+| UP and UPB, DN and DNB rising skew (ps) | 3.3 and 1.7 | 10.2 and 9.2 (missed) | -4.4 and -5.8 (missed) | at most 5 | pd-bench, pd_window.CORNER |
+| ring step of one acquisition pulse, UP and DN (%) | 0.369 and 0.355 | 0.469 and 0.459 | 0.266 and 0.277 | at most 0.5 | acq-step |
+| select window from the framed FB edge, 700 MHz (period) | 0.241 and 0.259 | 0.187 and 0.325 (missed) | 0.288 and 0.201 | 0.20 to 0.30 | selcnt-window |
+| select window from the framed FB edge, 350 MHz (period) | 0.225 and 0.256 | 0.175 and 0.311 (missed) | 0.281 and 0.202 | 0.20 to 0.30 | selcnt-window |
+| VLO and VHI thresholds (V) | 0.4533 and 1.255 | 0.4507 and 1.247 | 0.4514 and 1.250 | 0.45 and 1.25 within 0.03 | vwin-bench, vwin.CORNER |
+| REF edges at the receiver, 20-80 % (ps) | 44.6 and 36.1 | 52.3 and 45.8 | 39.5 and 31.0 | at most 60 | io-bench, io.CORNER |
+| CLKOUT edges into 0.5 pF, 20-80 % (ps) | 124.6 and 118.8 | 148.1 and 150.3 (missed) | 104.6 and 95.7 | at most 150 | io-bench, io.CORNER |
 
 ## 3. Getting started
 
-The project needs the sign-off command `signoff`, ngspice, xschem and the SKY130 kit under
-`$PDK_ROOT` (sky130A). `signoff run` judges every row of the specification, and its last line is
+The project needs the sign-off command `signoff`, ngspice, xschem, Icarus Verilog, Yosys and the
+SKY130 kit under `$PDK_ROOT` (sky130A), and from PyPI NumPy, SciPy 1.17.1, cocotb 2.1.0 and pytest. `signoff run` judges every row of the specification, and its last line is
 the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
 open list, signoff/pending, which says why for each.
 
-On a fresh machine, the first command runs the loop bench at the typical corner through signoff
+On a fresh machine, the first command runs the loop bench at the three corners through signoff
 and writes the lock-transient plot, and the second passes the tests:
 
     make lock-plot
     make test
+
+Other targets run one part: `make block-benches` (every block bench at tt), `make acq-step` and
+`make selcnt-window` (at the three corners), `make crossings` (the shortest bench of every block
+at the four crossings, outside CI), `make logic-bench`, `make logic-synth` and `make model-sim`.
 
 `make test` netlists every schematic, runs the measurement tests and then
 `signoff run signoff/hohmdll.toml`, whole. `bash .ci/run` installs what it needs and does the same.
@@ -96,7 +137,8 @@ and writes the lock-transient plot, and the second passes the tests:
 ## 4. Ports
 
 The loop's top level, mdll_core in spice/mdll_core.spice, has the ports below, in SPICE order.
-Its control inputs come from the logic, which is not built yet, so the benches drive them.
+Its control inputs come from the logic (logic/README.md gives its ports, states and registers);
+the transistor benches drive them with sources.
 
 | port | direction | function |
 |---|---|---|
@@ -116,6 +158,7 @@ Its control inputs come from the logic, which is not built yet, so the benches d
 | REFD | out | buffered reference for the logic |
 | WRAP | out | one pulse every N ring periods, for the frequency count |
 | EARLY LATE | out | UP or DN was alone for about 100 ps in the last window |
+| VLO VHI | out | VCTRL below 0.45 V or above 1.25 V (vwin), for the frequency loop |
 | VCTRL | inout | control voltage, for observation |
 | CLKOUT | out | output clock into the 0.5 pF clock tree |
 | VDD VSS | supply | 1.8 V and ground |
@@ -127,6 +170,9 @@ two edges of the same shape. TAPB is the mux output and CKO is s1, because the s
 taken from the mux output's low phase, which is sharp and is low while the ring is parked. selcnt's N3 to N0 carry the start code of a four-bit shift
 register with feedback from its two top bits, which counts from that code to its terminal count
 1111; the logic writes the code for N from the table below, and changes it only while RSTN is low.
+The same code sets the delay of the window tap: no extra capacitor for N = 12 to 14, one MIM
+capacitor for N = 9 to 11, and two for N = 7 and 8, so that the window keeps its share of the
+ring period from 700 down to 350 MHz.
 
 | N | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
 |---|---|---|---|---|---|---|---|---|
@@ -140,10 +186,13 @@ The sources are laid out as follows.
 |---|---|
 | xschem/ | leaf cells as xschem schematics, one block a file |
 | spice/ | dline and mdll_core, the levels above the leaf cells |
-| benches/loop.sp, benches/dl.sp | signoff decks of the loop and delay-line benches |
+| benches/loop.sp, benches/dl.sp, benches/pdcp.sp | transistor decks of the loop, delay-line and static-phase-error benches |
 | benches/blocks/ | block benches run by make, with their figures in doc/benches/ |
 | benches/behavioural/ | behavioural stand-ins with the leaf cells' ports, with which the loop was first closed |
-| measure/ | measurements of the bench waveforms, and the lock-transient plot |
-| tests/ | tests of the measurements |
+| measure/ | the loop bench's preset search, measurements of the bench waveforms, and the lock-transient plot |
+| logic/ | SystemVerilog control logic and its cocotb bench (logic/tb/) |
+| model/ | phase-domain model, its block decks and the model-against-loop comparison |
+| mk/ | make targets of the logic and the model |
+| tests/ | tests of the measurements, the plant and the model; parameter sets (tests/cases/) and planted faults (tests/faults/) |
 | signoff/ | configuration, the locked limits and the open items |
-| doc/ | design review, design failures, block bench results |
+| doc/ | design review, design failures, block bench results at every corner, crossing runs |
