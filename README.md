@@ -36,8 +36,9 @@ The figures below were measured on the schematic netlists with junction areas an
 loads, or computed by the phase-domain model from block runs on those netlists. No block is drawn
 yet, so no figure is extracted. Each names its view and the bench that made it, run through
 `signoff sim signoff/hohmdll.toml BENCH --corner CORNER` on the design of this revision, except
-the loop figures at tt and ss_hot, which come from the run before the start switch and the larger
-flag capacitors of pd (neither is in the loop's signal path). Every open item, with its reason,
+the loop figures at tt and ss_hot and the model figures at ff_cold, which come from runs made
+before the loop's start switch and the larger flag capacitors of pd (neither is in the loop's
+signal path; the flags move the model's cold lock). Every open item, with its reason,
 is in signoff/pending.
 
 ### 2.1 Transistor loop
@@ -75,12 +76,12 @@ finds EARLY set at every positive error and stops, so no model figure exists the
 
 | figure | tt | ss_hot | ff_cold | limit | view, bench |
 |---|---|---|---|---|---|
-| loop bandwidth at N = 7 and 14 (MHz) | 1.79 and 1.89 | not measured | 2.27 and 2.22 | 0.8 to 4 | model |
+| loop bandwidth at N = 7 and 14 (MHz) | 1.80 and 1.89 | not measured | 2.27 and 2.22 | 0.8 to 4 | model |
 | jitter-transfer peaking at N = 7 and 14 (dB) | 0.58 and 0.66 | not measured | 0.71 and 0.76 | at most 1 | model |
-| random jitter, 10 kHz to 25 MHz (ps rms, estimate) | 4.18 | not measured | 4.56 | at most 10 | model |
-| cold lock including band search (us) | 18.3 | not measured | 15.2 | at most 20 | model and logic |
+| random jitter, 10 kHz to 25 MHz (ps rms, estimate) | 4.17 | not measured | 4.56 | at most 10 | model |
+| cold lock including band search (us) | 15.6 | not measured | 15.2 | at most 20 | model and logic |
 | relock after 1 ms standby (reference cycles) | 13 | not measured | 14 | at most 40 | model and logic |
-| reference spur (dBc) | -69.8 | not measured | -54.8 | at most -35 (stretch) | model |
+| reference spur (dBc) | -65.5 | not measured | -54.8 | at most -35 (stretch) | model |
 | step response against the transistor loop (%) | 27.5 (missed) | not run | not run | at most 20 | model and schematic, agree |
 
 ### 2.3 Logic
