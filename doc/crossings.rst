@@ -122,7 +122,7 @@ window path do not scale with the ring's period. SEL came once per N periods in 
 -----------------------------------
 
 UP and UPB, DN and DNB must cross within 5 ps. At ss_cold they are 29 and 21 ps apart on the
-rising edge, and at ss_lowrc 9 and 8 ps. Each acquisition pulse moves the ring by at most 0.5 %
+rising edge, at ss_lowrc 9 and 8 ps, and at ff_highrc DN and DNB 5.5 ps. Each acquisition pulse moves the ring by at most 0.5 %
 at every crossing.
 
 .. list-table::
@@ -135,11 +135,11 @@ at every crossing.
      - ss_lowrc
      - ff_highrc
    * - UP and UPB, DN and DNB rising skew (ps)
-     - 3.3, 1.7
-     - 29.1, 21.2 (missed)
-     - -2.1, -2.1
-     - 9.2, 7.9 (missed)
-     - -4.2, -5.3
+     - 3.1, 1.6
+     - 28.9, 21.2 (missed)
+     - -2.2, -2.2
+     - 9.3, 8.1 (missed)
+     - -4.5, -5.5 (missed)
    * - ring step of one UP and one DN pulse (%)
      - 0.369, 0.355
      - 0.273, 0.317

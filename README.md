@@ -107,7 +107,7 @@ by the make target named, and doc/crossings.rst gives the same benches at the fo
 | pump mismatch, 0.5 to 1.2 V (%) | +1.7 to -1.6 | +5.0 to -4.0 (missed) | +1.6 to -0.5 | at most 3 | cp-bench, cp_gain.CORNER |
 | 200 ps UP against 200 ps DN charge at 0.5, 0.9 and 1.2 V (%) | +1.20, -0.87, -0.12 | not run | not run | within 2 | pdcp-charge |
 | zero of net charge at 0.5, 0.9 and 1.2 V (ps) | +3.2, +1.7, 0.0 | not run | not run | at most 15 | pdcp-charge |
-| UP and UPB, DN and DNB rising skew (ps) | 3.3 and 1.7 | 10.2 and 9.2 (missed) | -4.4 and -5.8 (missed) | at most 5 | pd-bench, pd_window.CORNER |
+| UP and UPB, DN and DNB rising skew (ps) | 3.1 and 1.6 | 10.1 and 9.2 (missed) | -4.7 and -6.0 (missed) | at most 5 | pd-bench, pd_window.CORNER |
 | ring step of one acquisition pulse, UP and DN (%) | 0.369 and 0.355 | 0.469 and 0.459 | 0.266 and 0.277 | at most 0.5 | acq-step |
 | select window from the framed FB edge, 700 MHz (period) | 0.241 and 0.259 | 0.187 and 0.325 (missed) | 0.288 and 0.201 | 0.20 to 0.30 | selcnt-window |
 | select window from the framed FB edge, 350 MHz (period) | 0.225 and 0.256 | 0.175 and 0.311 (missed) | 0.281 and 0.202 | 0.20 to 0.30 | selcnt-window |
