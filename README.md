@@ -34,11 +34,12 @@ The signal flow is shown below. REFM and FB are taken for the detector at the mu
 
 The figures below were measured on the schematic netlists with junction areas and estimated wire
 loads, or computed by the phase-domain model from block runs on those netlists. No block is drawn
-yet, so no figure is extracted. Each names its view and the bench that made it, run through
-`signoff sim signoff/hohmdll.toml BENCH --corner CORNER` on the design of this revision, except
-the loop figures at tt and ss_hot and the model figures at ff_cold, which come from runs made
-before the loop's start switch and the larger flag capacitors of pd (neither is in the loop's
-signal path; the flags move the model's cold lock). Every open item, with its reason,
+yet, so no figure is extracted. Each names its view and its bench. The loop, model, agree, pdcp
+and dl figures come from the sign-off run of `.ci/run` in a clean clone of commit 4a4de1f
+(`signoff run signoff/hohmdll.toml`, SIGNOFF OPEN), except the nominal pdcp figures at ss_hot and
+ff_cold, which that run does not make and which come from `signoff sim signoff/hohmdll.toml pdcp
+--corner CORNER --samples 0` before the flag capacitors of pd were enlarged (they are outside the
+charge path). Every open item, with its reason,
 is in signoff/pending.
 
 ### 2.1 Transistor loop
@@ -47,25 +48,25 @@ The loop bench first finds the corner's band and the VCTRL of 700 MHz on mdll_co
 free-running ring, the way the band search and the frequency loop would leave them, then starts
 mdll_core at N = 14 the way the aligned start does: the ring parked and restarted by a REF edge
 through the mux 200 ps early, with VCTRL 10 mV above the found point. The loop locks at every
-corner (doc/lock_transient.png, `make lock-plot`).
+corner (doc/lock_transient.png, plotted by measure/plot_lock.py from the loop runs of that sign-off
+run; `make lock-plot` makes the same plot from `signoff sim`).
 
 | figure | tt | ss_hot | ff_cold | limit | view, bench |
 |---|---|---|---|---|---|
 | band and VCTRL found for 700 MHz | 3, 1.0656 V | 4, 1.1139 V | 2, 1.0321 V | none | schematic, loop |
-| lock error, last 10 of 60 cycles (ps) | 6.454 | 16.91 | 5.594 | at most 25 | schematic, loop |
-| CLKOUT TIE in lock, noiseless (ps p-p) | 6.463 | 16.96 | 3.668 | at most 30 | schematic, loop |
-| supply power in lock, 0.5 pF load (mW) | 3.739 | 3.519 | 4.014 | at most 12 (tt) | schematic, loop |
+| lock error, last 10 of 60 cycles (ps) | 6.600 | 17.02 | 5.640 | at most 25 | schematic, loop |
+| CLKOUT TIE in lock, noiseless (ps p-p) | 6.403 | 16.85 | 3.655 | at most 30 | schematic, loop |
+| supply power in lock, 0.5 pF load (mW) | 3.739 | 3.519 | 4.013 | at most 12 (tt) | schematic, loop |
 | REFM and FB edges at the detector, 20-80 % (ps) | 261.8 and 227.8 | 230.4 and 202.4 | 296.2 and 264.0 | within 15 % | schematic, loop |
-| VCTRL ripple at the ring's bias in lock (mV p-p) | 0.378 | 0.436 | 0.392 | none (target 3) | schematic, loop |
-| static phase error, worst of 0.5, 0.9 and 1.2 V (ps) | 3.3 to 35.1 over 16 samples (missed) | 18.38 | 7.243 | at most 25 | schematic, pdcp |
-| lowest band edge (MHz) | 261.1 | 223.4 | 308.8 | at most 350 | schematic, dl |
-| highest band edge (MHz) | 1136 | 958.6 | 1413 | at least 700 | schematic, dl |
-| least adjacent band overlap (%) | 33.12 | 39.67 | 28.63 | at least 10 | schematic, dl |
+| VCTRL ripple at the ring's bias in lock (mV p-p) | 0.377 | 0.435 | 0.391 | none (target 3) | schematic, loop |
+| static phase error, worst of 0.5, 0.9 and 1.2 V (ps) | 2.6 to 35.0 over 16 samples (missed) | 18.38 | 7.243 | at most 25 | schematic, pdcp |
+| lowest band edge (MHz) | 261.1 | 221.7 | 306.8 | at most 350 | schematic, dl |
+| highest band edge (MHz) | 1136 | 951.5 | 1405 | at least 700 | schematic, dl |
+| least adjacent band overlap (%) | 33.12 | 39.47 | 28.55 | at least 10 | schematic, dl |
 
-The dl figures at ss_hot and ff_cold are from the previous revision's sign-off run; the tt figures
-(`make doc/benches/dl.tt.txt`) already carry the heavier window tap that selcnt now puts on the
-mux output. One loop run took 20 to 24 minutes a corner here with other runs beside it, against a
-goal of 10 minutes (doc/failures/loop-bench-runtime.md).
+In that run one loop bench took 19 min 25 s to 20 min 54 s a corner, preset search included, with
+the other benches side by side on 8 cores, against a goal of 10 minutes
+(doc/failures/loop-bench-runtime.md).
 
 ### 2.2 Model
 
@@ -76,13 +77,13 @@ finds EARLY set at every positive error and stops, so no model figure exists the
 
 | figure | tt | ss_hot | ff_cold | limit | view, bench |
 |---|---|---|---|---|---|
-| loop bandwidth at N = 7 and 14 (MHz) | 1.80 and 1.89 | not measured | 2.27 and 2.22 | 0.8 to 4 | model |
+| loop bandwidth at N = 7 and 14 (MHz) | 1.80 and 1.89 | not measured | 2.28 and 2.22 | 0.8 to 4 | model |
 | jitter-transfer peaking at N = 7 and 14 (dB) | 0.58 and 0.66 | not measured | 0.71 and 0.76 | at most 1 | model |
 | random jitter, 10 kHz to 25 MHz (ps rms, estimate) | 4.17 | not measured | 4.56 | at most 10 | model |
 | cold lock including band search (us) | 15.6 | not measured | 15.2 | at most 20 | model and logic |
-| relock after 1 ms standby (reference cycles) | 13 | not measured | 14 | at most 40 | model and logic |
-| reference spur (dBc) | -65.5 | not measured | -54.8 | at most -35 (stretch) | model |
-| step response against the transistor loop (%) | 27.5 (missed) | not run | not run | at most 20 | model and schematic, agree |
+| relock after 1 ms standby (reference cycles) | 13 | not measured | 13 | at most 40 | model and logic |
+| reference spur (dBc) | -65.5 | not measured | -52.7 | at most -35 (stretch) | model |
+| step response against the transistor loop (%) | 27.5 (missed) | not measured | 21.2 (missed) | at most 20 | model and schematic, agree |
 
 ### 2.3 Logic
 

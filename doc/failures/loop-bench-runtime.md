@@ -14,6 +14,8 @@ ff_cold, a second such run 10 min 14 s, 9 min 24 s and 10 min 21 s, and a third 
 times of the run folder's deck and its waveform file) 10 min 55 s, 10 min 30 s and 11 min 17 s, so
 the goal is missed by up to 77 s, at every corner in the third run. The time points are fixed by the bench's 200
 steps a ring cycle over 60 reference cycles, so a shorter run needs fewer devices or a cheaper
-device evaluation.
+device evaluation. With vwin in mdll_core, the preset search at the start of the bench, and the
+agree, model and pdcp benches running beside it, the sign-off run of a clean-clone .ci/run took
+19 min 44 s at tt, 19 min 25 s at ss_hot and 20 min 54 s at ff_cold for the whole loop bench.
 
 Every run time here is of the schematic loop deck.
