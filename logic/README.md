@@ -144,16 +144,16 @@ The figures below are the per-case lines that `python3 -m logic.tb.bench` writes
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| cold lock at N = 7 (us) | 9.58 | 18.32 | 15.02 |
+| cold lock at N = 7 (us) | 15.18 | 19.32 | 15.66 |
 | band from SEARCH at N = 7 | 0 | 0 | 0 |
-| cold lock at N = 14 (us) | 12.20 | 14.94 | 6.82 |
+| cold lock at N = 14 (us) | 9.66 | 9.82 | 6.82 |
 | band from SEARCH at N = 14 | 3 | 4 | 2 |
 | relock after 1 ms of standby at N = 14 (cycles) | 14 | 15 | 13 |
 
 At ss_hot and N = 7 band 0 tops out at 340 MHz, so the FLL steps to band 1 on the way. With the SAR bit order reversed (tests/faults/sar_bit_order.patch, `make logic-fault`) the
-bench counts 9 failed checks against none. The reversed search still finds the right band with the
+bench counts 3 failed checks against none. The reversed search still finds the right band with the
 tt and ff_cold sets at N = 7 and 14, so every miss is at ss_hot, where it leaves band 3 for 700 MHz
-instead of band 4 or 5.
+instead of band 4 or 5 (standby_in_search and band_override).
 
 ## 7. Known limits
 
