@@ -16,7 +16,9 @@ all: netlist
 # Leaf netlists
 # xschem exits 0 on some faults and non-zero on others, so the rule also
 # refuses a netlist without its .subckt line.
-netlist: $(NETLISTS)
+DL_CELLS := dl_bias dl_stage dl_mux
+
+netlist: $(NETLISTS) build/netlist/dline.spice
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -24,6 +26,20 @@ build/netlist/%.spice: xschem/%.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# Delay line
+# signoff takes dline as one cell, so its schematic netlist holds the leaf
+# cells and spice/dline.spice in one file.
+DLINE_PARTS := $(DL_CELLS:%=build/netlist/%.spice) spice/dline.spice
+
+build/netlist/dline.spice: $(DLINE_PARTS)
+	@for part in $(DLINE_PARTS); do \
+	  test -s $$part || { echo "no $$part" >&2; exit 1; }; \
+	  grep -qi '^\.subckt ' $$part || { echo "no .subckt in $$part" >&2; exit 1; }; \
+	done
+	{ echo "* dline and its leaf cells, written by make $@"; \
+	  for part in $(DLINE_PARTS); do echo; echo "* $$part"; cat $$part; done; \
+	} > $@.tmp && mv $@.tmp $@
 
 # Kit models for plain ngspice runs
 # The same continuous models, corner and passive files as the sign-off runs,
@@ -90,6 +106,7 @@ loop-run: build/sim/tt.spice $(patsubst %,build/netlist/%.spice,$(sort $(SWAP) v
 	      *) echo ".include $(CURDIR)/benches/behavioural/$$cell.spice";; \
 	    esac; \
 	  done; \
+	  echo ".include $(CURDIR)/spice/dline.spice"; \
 	  sed -e '1d' -e 's#^\.include spice/#.include $(CURDIR)/spice/#' benches/loop.sp; \
 	} > $(LOOP)/run.sp
 	cp .spiceinit $(LOOP)/.spiceinit
@@ -165,18 +182,15 @@ $(foreach corner,$(CORNERS) $(CROSSINGS),$(eval $(call corner_bench,$(corner))))
 
 # Delay-line bench at a corner
 # benches/dl.sp is a sign-off deck, which takes its models and cells from
-# signoff. Here the corner header and the leaf netlists are put in front of it.
-DL_CELLS := dl_bias dl_stage dl_mux
-
-doc/benches/dl.%.txt: benches/dl.sp build/sim/%.spice $(DL_CELLS:%=build/netlist/%.spice) \
-    spice/dline.spice measure/dl.py
+# signoff. Here the corner header and dline's extracted netlist, as the loop
+# runs take it, are put in front of it.
+doc/benches/dl.%.txt: benches/dl.sp build/sim/%.spice build/extracted/dline_joined.spice measure/dl.py
 	@mkdir -p build/blocks/$* doc/benches
 	{ sed -n 1p $<; echo ".include $(CURDIR)/build/sim/$*.spice"; \
-	  for cell in $(DL_CELLS); do echo ".include $(CURDIR)/build/netlist/$$cell.spice"; done; \
-	  sed -e 1d -e 's#^\.include spice/#.include $(CURDIR)/spice/#' $<; } > build/blocks/$*/dl.sp
+	  echo ".include $(CURDIR)/build/extracted/dline_joined.spice"; sed 1d $<; } > build/blocks/$*/dl.sp
 	cd build/blocks/$* && cp $(CURDIR)/.spiceinit . && ngspice -b dl.sp > dl.log 2>&1 || \
 	    { tail -20 dl.log; exit 1; }
-	{ echo "# $< at $* ($(word 1,$(CORNER_$*)), $(word 2,$(CORNER_$*)) V, $(word 3,$(CORNER_$*)) C, res and cap $(word 4,$(CORNER_$*))) on the schematic netlists, written by make $@"; \
+	{ echo "# $< at $* ($(word 1,$(CORNER_$*)), $(word 2,$(CORNER_$*)) V, $(word 3,$(CORNER_$*)) C, res and cap $(word 4,$(CORNER_$*))) on the extracted dline, written by make $@"; \
 	  $(PYTHON) -m measure.dl --log build/blocks/$*/dl.log; } > $@.tmp || { rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@
 
@@ -206,8 +220,12 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
-	signoff run signoff/hohmdll.toml
+# Both configurations run whole, and the target fails if either does.
+signoff: netlist layout extract
+	status=0; \
+	signoff run signoff/dline.toml || status=1; \
+	signoff run signoff/hohmdll.toml || status=1; \
+	exit $$status
 
 # Lock transient at every corner
 # The loop bench runs through signoff at the three corners, and its waveforms
@@ -217,10 +235,10 @@ signoff: netlist
 LOCKRUN := build/signoff/hohmdll.sim.loop/spec/loop
 
 .PHONY: lock-plot
-lock-plot: netlist
+lock-plot: netlist layout extract
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	signoff sim signoff/hohmdll.toml loop; verdict=$$?; \
 	$(PYTHON) -m measure.plot_lock doc/lock_transient.png \
 	    $(foreach corner,$(CORNERS),--run $(corner) $(word 2,$(CORNER_$(corner))) $(LOCKRUN)/$(corner)) \
-	    --title "loop bench, schematic (signoff sim loop)" || exit 1; \
+	    --title "loop bench, extracted dline (signoff sim loop)" || exit 1; \
 	exit $$verdict

@@ -3,8 +3,6 @@
 * dl.sp   lowest and highest frequency of every band
 *------------------------------------------------------------------------------
 
-.include spice/dline.spice
-
 * tap input of selcnt, outbuf and pd
 .subckt dl_tap_load IN VDD VSS
 XMp out IN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436

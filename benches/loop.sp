@@ -3,7 +3,6 @@
 * loop.sp   closed transistor loop from an aligned start
 *------------------------------------------------------------------------------
 
-.include spice/dline.spice
 .include spice/mdll_core.spice
 
 * codes and presets for tt

@@ -6,8 +6,9 @@
 *------------------------------------------------------------------------------
 * Ring bias and timing
 *------------------------------------------------------------------------------
-.param band2=0 band1=1 band0=1
-.param vring=1.068
+* the extracted line's lock point at tt (loop bench preset search)
+.param band2=1 band1=0 band0=1
+.param vring=1.061
 .param vstart=0.9
 .param tref=20n
 .param tring={tref/14}
@@ -60,42 +61,60 @@ vb2   b2    0 {band2*vdd}
 vb1   b1    0 {band1*vdd}
 vb0   b0    0 {band0*vdd}
 
+* The REF line's ring starts from a parked state 5 ns before the first
+* framed edge, so the long settling run of the pump reference has no ring.
+vens  ens   0 pwl(0 0 {tbegin - 5n} 0 {tbegin - 4.95n} {vdd})
+rens  ens   en 100
+
+* tap input of selcnt, outbuf and pd
+.subckt pdcp_tap_load IN VDD VSS
+XMp out IN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436
++ pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
+XMn out IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218
++ pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+Cwire_out out VSS 2f
+.ends pdcp_tap_load
+
 *------------------------------------------------------------------------------
-* REF path
+* REF line
 *------------------------------------------------------------------------------
-* REFIN as in the loop bench, then refrx and the two replicas of dline
+* REFIN as in the loop bench, then refrx and a whole dline, whose replicas
+* give REFM. Its ring runs and takes REFM through the mux in every window,
+* so REFM carries the mux input load of the loop, Miller part included.
 bref  refsrc 0 v = {vdd}*fref(time)
 rref  refsrc refin 100
 cref  refin  0     1p
 xrx   refin hi ref refd vdd 0 refrx
 
-xbias hi b2 b1 b0 vring vbn vbp vdd 0 dl_bias
-XRbn  vbn         vbn_replica 0   sky130_fd_pr__res_high_po W=0.35 L=20 mult=1 m=1
-XRbp  vbp         vbp_replica 0   sky130_fd_pr__res_high_po W=0.35 L=20 mult=1 m=1
-XCbn  vbn_replica 0           sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
-XCbp  vbp_replica vdd         sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
-xr1   ref  refb vbn_replica vbp_replica vdd 0 dl_stage
-xr2   refb refm vbn_replica vbp_replica vdd 0 dl_stage
+xlref ref sel en hi b2 b1 b0 vring refm fb_ref tap_ref tapb_ref cko_ref vdd 0 dline
+xrtap   tap_ref  vdd 0 pdcp_tap_load
+xrtapb1 tapb_ref vdd 0 pdcp_tap_load
+xrtapb2 tapb_ref vdd 0 pdcp_tap_load
+xrtapb3 tapb_ref vdd 0 pdcp_tap_load
+xrcko   cko_ref  vdd 0 pdcp_tap_load
+xrfb    fb_ref   vdd 0 pdcp_tap_load
 
 *------------------------------------------------------------------------------
-* FB path
+* FB line
 *------------------------------------------------------------------------------
-* last two ring stages at the lock bias, toggling at the ring rate
-vfb   fbsrc 0 pulse(0 {vdd} {tbegin - dfb - 75p - 3*tring} 150p 150p {tring/2 - 150p} {tring})
-xs4   fbsrc ring4 vbn vbp vdd 0 dl_stage
-xs5   ring4 fb    vbn vbp vdd 0 dl_stage
-XMdp4 dummy4 ring4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
-+     ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
-XMdn4 dummy4 ring4 0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
-+     ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+* A second dline runs open (SEL high), fed at the ring rate, so every stage
+* toggles as in the locked ring and FB comes through the mux, the five
+* stages and FB's own load. The line inverts, so the source falls where FB
+* is to rise.
+vfb   fbsrc 0 pulse({vdd} 0 {tbegin - dfb - 75p - 3*tring} 150p 150p {tring/2 - 150p} {tring})
+xlfb  fbsrc hi hi hi b2 b1 b0 vring refm_fb fb tap_fb tapb_fb cko_fb vdd 0 dline
+xftap   tap_fb   vdd 0 pdcp_tap_load
+xftapb1 tapb_fb  vdd 0 pdcp_tap_load
+xftapb2 tapb_fb  vdd 0 pdcp_tap_load
+xftapb3 tapb_fb  vdd 0 pdcp_tap_load
+xfcko   cko_fb   vdd 0 pdcp_tap_load
+xfrefm  refm_fb  vdd 0 pdcp_tap_load
 
 *------------------------------------------------------------------------------
-* Window and mux load
+* Window
 *------------------------------------------------------------------------------
 bsel  selsrc 0 v = {vdd}*fsel(time)
 rsel  selsrc sel 100
-xmux  fb refm sel hi tapb vdd 0 dl_mux
-xs1   tapb cko vbn vbp vdd 0 dl_stage
 
 *------------------------------------------------------------------------------
 * Detector, pump and filter
@@ -107,18 +126,11 @@ xlf   icp vctrl lo lo vdd 0 lf
 *------------------------------------------------------------------------------
 * Wire loads
 *------------------------------------------------------------------------------
-* dline and mdll_core together, and an estimate of the ring bias gates
-Cwire_ref    ref    0 9f
-Cwire_refb   refb   0 2f
-Cwire_refm   refm   0 9f
-Cwire_fb     fb     0 9f
-Cwire_ring4  ring4  0 3f
-Cwire_dummy4 dummy4 0 2f
-Cwire_tapb   tapb   0 3f
-Cwire_cko    cko    0 3f
-Cwire_sel    sel    0 9f
-Cwire_vbn    vbn    0 10f
-Cwire_vbp    vbp    0 10f
+* routes of mdll_core, and an estimate of the ring bias gates on VCTRL
+Cwire_ref    ref    0 6f
+Cwire_refm   refm   0 6f
+Cwire_fb     fb     0 6f
+Cwire_sel    sel    0 6f
 Cwire_refd   refd   0 8f
 Cwire_up     up     0 4f
 Cwire_upb    upb    0 4f
@@ -127,7 +139,7 @@ Cwire_dnb    dnb    0 4f
 Cwire_early  early  0 5f
 Cwire_late   late   0 5f
 Cwire_icp    icp    0 4f
-Cwire_vctrl  vctrl  0 12f
+Cwire_vctrl  vctrl  0 8f
 Cload_bias   vctrl  0 0.2p
 
 .ic v(vctrl)={vstart} v(icp)={vstart}
@@ -194,16 +206,29 @@ let _tr = -1
 let _tf = -1
 meas tran _tr when v(refm)=$&vhalf rise=1 td=$&tpin > /dev/null
 meas tran _tf when v(fb)=$&vhalf rise=1 td=$&tpin > /dev/null
-meas tran _r20 when v(refm)=$&v20 rise=1 td=$&tpin > /dev/null
-meas tran _r80 when v(refm)=$&v80 rise=1 td=$&tpin > /dev/null
-meas tran _f20 when v(fb)=$&v20 rise=1 td=$&tpin > /dev/null
-meas tran _f80 when v(fb)=$&v80 rise=1 td=$&tpin > /dev/null
 if _tr < 0 | _tf < 0
   echo pdcp: no framed edge in the calibration run
   quit 1
 end
+
+* Edge times start a quarter ring period ahead of each crossing, because
+* the FB line's delay can put the pin edge right at tpin.
+let tr0 = _tr - tring/4
+let tf0 = _tf - tring/4
+let _r20 = -1
+let _r80 = -1
+let _f20 = -1
+let _f80 = -1
+meas tran _r20 when v(refm)=$&v20 rise=1 td=$&tr0 > /dev/null
+meas tran _r80 when v(refm)=$&v80 rise=1 td=$&tr0 > /dev/null
+meas tran _f20 when v(fb)=$&v20 rise=1 td=$&tf0 > /dev/null
+meas tran _f80 when v(fb)=$&v80 rise=1 td=$&tf0 > /dev/null
 let _rise = 1e12*(_r80 - _r20)
 let _fall = 1e12*(_f80 - _f20)
+if _r20 < 0 | _f20 < 0 | _rise <= 0 | _fall <= 0
+  echo pdcp: no whole edge in the calibration run
+  quit 1
+end
 echo refm_rise_ps = $&_rise
 echo fb_rise_ps = $&_fall
 let dref = 0.45n + _tr - tlead

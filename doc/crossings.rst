@@ -11,8 +11,8 @@ hohmdll crossing runs
 
 The crossings put the process against temperature, supply and passives in the directions that the
 three CI corners do not. ``make crossings`` runs the shortest bench of every block once at each of
-them, outside CI, on the schematic netlists, and keeps each record in doc/benches/ as
-BENCH.CROSSING.txt. The crossings are defined in the Makefile's corner table.
+them, outside CI, on the schematic netlists (the delay line on its extracted netlist), and keeps
+each record in doc/benches/ as BENCH.CROSSING.txt. The crossings are defined in the Makefile's corner table.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +43,8 @@ BENCH.CROSSING.txt. The crossings are defined in the Makefile's corner table.
      - -40
      - high
 
-Every bench ran to its end at every crossing (28 runs of ``make crossings``, none failed). The
+Every bench ran to its end at every crossing (28 runs of ``make crossings``, none failed), and
+the delay-line bench ran again on the extracted line (section 2.1). The
 figures below are copied from those records, with tt from the block records of the same netlists
 for comparison. A figure outside its target is marked "missed"; each miss is listed in
 signoff/pending.
@@ -54,39 +55,52 @@ signoff/pending.
 2.1 Delay line (dl, every band over VCTRL 0.45 to 1.25 V)
 ----------------------------------------------------------
 
-The range holds at every crossing. The overlap at ff_highrc is above the 10 % limit and below the
-plan's 20 % target.
+The delay-line bench was rerun on the extracted dline (layout/dline.tcl, Magic's extraction with
+the parallel fingers joined, as the loop runs take it) at the three corners and the four
+crossings with ``make doc/benches/dl.CORNER.txt``. The range holds everywhere. At ff_highrc the
+lowest two bands overlap by 7.50 % only (band 0 reaches 354.2 MHz and band 1 starts at
+347.2 MHz), below the 10 % of the band_overlap row, so that crossing is missed and listed in
+signoff/pending. The extracted line's top band reaches 0.82 to 0.84 of the schematic line's with its old
+wire loads.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - tt
+     - ss_hot
+     - ff_cold
      - ss_cold
      - ff_hot
      - ss_lowrc
      - ff_highrc
      - limit
    * - lowest band edge (MHz)
-     - 261.2
-     - 274.9
-     - 196.0
-     - 266.0
-     - 293.3
+     - 209.8
+     - 178.3
+     - 263.9
+     - 209.2
+     - 163.5
+     - 216.8
+     - 261.7
      - at most 350
    * - highest band edge (MHz)
-     - 1143
-     - 931.9
-     - 1208
-     - 1036
-     - 1298
+     - 934.3
+     - 780.6
+     - 1178
+     - 754.3
+     - 995.5
+     - 856.6
+     - 1102
      - at least 700
    * - least band overlap (%)
-     - 33.62
-     - 24.14
-     - 38.79
-     - 42.41
-     - 13.04
+     - 32.75
+     - 41.37
+     - 25.44
+     - 24.85
+     - 36.59
+     - 41.48
+     - 7.50 (missed)
      - at least 10
 
 2.2 Select window (selcnt_window, shares of a ring period)

@@ -104,8 +104,10 @@ The findings and their cover are listed below.
      - Range designed at ff_cold (bottom) and extracted ss_hot (top), band span of at least 1.45
        and a base leg of 2.5 to 3 units.
      - range_low, range_high and band_overlap rows of the dl bench (benches/dl.sp) at tt, ss_hot
-       and ff_cold on the schematic, and the dl bench at the crossings (doc/crossings.rst). The
-       extracted top band is not covered yet.
+       and ff_cold on the extracted line, in signoff/hohmdll.toml and, for range_high, in
+       signoff/dline.toml on Magic's own extraction (780.6 MHz at ss_hot against the plan's
+       760 MHz), and the dl bench at the crossings on the extracted line (doc/crossings.rst), where
+       ff_highrc misses the band overlap (7.50 %, signoff/pending).
    * - S1
      - EARLY and LATE defined as "still high 100 ps after the reset" are either never set or set
        every cycle, so lock detection cannot work.
@@ -174,15 +176,18 @@ The findings and their cover are listed below.
      - blocks lock
      - REF reaches the mux and the detector as REFM, through two replicas of the starved stage
        on the ring's filtered bias.
-     - Loop bench at every corner: ref_rise_ps and fb_rise_ps (20 to 80 %) within 15 % of each
-       other (README, section 2), and the lock and lock_typical rows.
+     - Loop bench at every corner on the extracted line: ref_rise_ps and fb_rise_ps (20 to 80 %),
+       13.7 % and 14.7 % apart at ss_hot and ff_cold but 18 % at tt (detector_edge_match in
+       signoff/pending), and the lock and lock_typical rows. In the layout REFM's track carries as
+       much wiring as FB's return (doc/failures/dline-layout-window-close.md).
    * - F3
      - The mux passed a sharp REF 30 ps faster than the starved FB, so the injected cycle was
        short even at zero offset.
      - misses deterministic jitter
      - The same REFM shaping as F2.
-     - dl_tune mux skew circuit with the loop's real edges (``make dl-tune``, mux_skew_ps, tt),
-       and the deterministic_jitter row at every corner.
+     - dl_tune mux skew circuit with the loop's real edges (``make dl-tune``, mux_skew_ps, tt,
+       schematic), and the deterministic_jitter row at every corner on the extracted line, which
+       misses at ss_hot and ff_cold (doc/failures/loop-extracted-deterministic-jitter.md).
    * - F4
      - The ring's bias read the pump side of the hold switch, which moved 24 mV within each
        comparison.

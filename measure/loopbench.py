@@ -77,7 +77,6 @@ def vctrl_for(points, target_hz):
 LINE_DECK = """* free-running delay line at the corner, tap loads only
 .include {header}
 .include {netlist}
-.include {root}/spice/dline.spice
 
 .subckt ring_tap_load IN VDD VSS
 XMp out IN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436
@@ -116,7 +115,6 @@ set num_threads=1
 RING_DECK = """* free-running ring of mdll_core at the corner
 .include {header}
 .include {netlist}
-.include {root}/spice/dline.spice
 .include {root}/spice/mdll_core.spice
 
 vdd   vdd    0 {{vdd}}
@@ -229,7 +227,8 @@ def find_presets(workdir, ratio=RATIO, fref=FREF):
 
     # band from the delay line alone
     scan = [(band, preset) for band in range(BANDS)]
-    line_hz = measure_points(workdir, "line_bands", scan, vdd, target / 3, target * 2,
+    # band 0 of the extracted line runs near 200 MHz at ss_hot
+    line_hz = measure_points(workdir, "line_bands", scan, vdd, target / 5, target * 2,
                              core=False)
     band = choose_band(line_hz, target)
 
@@ -272,9 +271,11 @@ def loop_deck(band, vctrl_lock, step_ps, step_cycle, cycles):
         (r"^\.param step_cycle=\S+ step_shift=\S+$",
          f".param step_cycle={step_cycle} step_shift={step_ps * 1e-12:.4g}"),
         (r"^\.param cycles=\S+$", f".param cycles={cycles}"),
-        (r"^\.include spice/dline\.spice$", f".include {ROOT}/spice/dline.spice"),
         (r"^\.include spice/mdll_core\.spice$", f".include {ROOT}/spice/mdll_core.spice"),
     ]
+    # dline must come from $SIGNOFF_NETLIST, which is the extracted view once drawn
+    if re.search(r"^\.include\s+\S*dline\.spice\s*$", text, flags=re.MULTILINE | re.IGNORECASE):
+        raise BenchError("benches/loop.sp includes dline itself")
     for pattern, line in replacements:
         text, count = re.subn(pattern, line, text, count=1, flags=re.MULTILINE)
         if count != 1:

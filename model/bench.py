@@ -79,7 +79,7 @@ def plant_parameters(corner, blocks_found):
     pdcp = blocks_found["pdcp"]
     band, vlock = blocks.lock_point(curves, 14, preset_v=filt["preset_v"])
     return {
-        "source": f"python3 -m model.bench model at {corner.name}, schematic",
+        "source": f"python3 -m model.bench model at {corner.name}",
         "corner": corner.name,
         "f_ref_hz": F_REF,
         "vctrl_v": list(blocks.VCTRL_GRID),

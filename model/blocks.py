@@ -22,8 +22,10 @@ KICK_CHARGE = 1e-15
 KICK_WIDTH = 10e-12
 KICK_SPACING = 3
 
-# bias points of the stage noise
+# bias points of the stage noise, and the largest share of a point's noise
+# that its bias part may take
 NOISE_POINTS = 24
+BIAS_SHARE_MAX = 1.05
 
 # sweep of the detector run, FB minus REF from -160 to +160 ps
 SWEEP_POINTS = 17
@@ -338,9 +340,8 @@ def isf_figures(folder, kick_times, vdd, log):
     samples = reference + period * np.arange(NOISE_POINTS) / NOISE_POINTS
     v_in = np.interp(samples, time, cko2)
     v_out = np.interp(samples, time, tap2)
-    bias = spice.tagged_rows(log, "isf_bias", 2)
-    if bias.shape[0] != 1:
-        raise SpiceError("ISF run gave no bias voltages")
+    if "isf_done" not in log:
+        raise SpiceError("ISF run did not finish")
     return {
         "period_s": period,
         "isf_phase": phases[order],
@@ -348,8 +349,6 @@ def isf_figures(folder, kick_times, vdd, log):
         "noise_phase": np.arange(NOISE_POINTS) / NOISE_POINTS,
         "noise_vin": v_in,
         "noise_vout": v_out,
-        "vbn": float(bias[0, 0]),
-        "vbp": float(bias[0, 1]),
     }
 
 
@@ -358,36 +357,106 @@ def isf_figures(folder, kick_times, vdd, log):
 #------------------------------------------------------------------------------
 
 def noise_job(corner, band, vlock, isf):
+    """Stage 2 of a parked dline at the ISF run's bias points, then the bias pairs.
+
+    Each bias pair holds stage 1 and stage 5 at the same point with one
+    switch on, so their currents share the bias noise of that side and
+    differ only by their own. The sign of each stage point's gain from VCTRL
+    tells which side carries its current.
+    """
+    mid = corner.vdd / 2
+    points = list(zip(isf["noise_vin"], isf["noise_vout"]))
     runs = []
-    for k, (v_in, v_out) in enumerate(zip(isf["noise_vin"], isf["noise_vout"])):
-        runs += [f"alter vin dc = {v_in:.5f}", f"alter vout dc = {v_out:.5f}",
-                 "noise v(sense) vin dec 5 1k 10g", f"setplot noise{2 * k + 1}",
-                 f"wrdata stage_{k}.dat onoise_spectrum", "setplot const"]
-    count = len(isf["noise_vin"])
+
+    def hold(levels):
+        return [f"alter {source} dc = {level:.5f}" for source, level in
+                zip(("vtapb", "vcko", "vtap", "vfb"), levels)]
+
+    def run(levels, output, name, spectra):
+        plot = f"noise{2 * len(runs) + 1}"
+        runs.append(hold(levels) + [f"noise {output} vctrl dec 5 1k 10g", f"setplot {plot}",
+                                    f"wrdata {name}.dat {spectra}", "setplot const"])
+
+    for k, (v_in, v_out) in enumerate(points):
+        run((0, v_in, v_out, mid), "v(stap)", f"stage_{k}", "onoise_spectrum inoise_spectrum")
+    for side, level in (("n", corner.vdd), ("p", 0.0)):
+        run((level, mid, level, mid), "v(scko,sfbn)", f"bias_{side}_sum",
+            "onoise_spectrum inoise_spectrum")
+        run((level, mid, level, mid), "v(scko,sfb)", f"bias_{side}_diff", "onoise_spectrum")
+    gains = []
+    for k, (v_in, v_out) in enumerate(points):
+        gains += hold((0, v_in, v_out, mid)) + [
+            "ac lin 1 1k 1k", "let gain = real(v(stap))", f"echo stage_gain {k} $&gain"]
+    stage_runs = runs[:len(points)]
+    bias_runs = runs[len(points):]
     values = corner.values(
-        VLOCK=f"{vlock:.4f}", VBN=f"{isf['vbn']:.5f}", VBP=f"{isf['vbp']:.5f}",
-        CVBN="20f", CVBP="20f", STAGE_RUNS="\n".join(runs),
-        BIAS_N_PLOT=f"noise{2 * count + 1}", BIAS_P_PLOT=f"noise{2 * count + 3}",
+        VLOCK=f"{vlock:.4f}", STAGE_RUNS="\n".join(sum(stage_runs, [])),
+        BIAS_RUNS="\n".join(sum(bias_runs, [])), GAIN_RUNS="\n".join(gains),
         **band_bits(band))
     return spice.Job("noise", spice.deck_text("noise", values),
                      os.path.join(corner.folder, "noise"))
 
 
+def bias_referred(sum_on, sum_in, diff_on):
+    """Bias noise of one side referred to VCTRL, from a pair's sum and difference.
+
+    The sum carries four times one stage's bias part and the difference none,
+    and the sum's gain from VCTRL is twice one stage's.
+    """
+    share = 1 - (diff_on / sum_on) ** 2
+    return sum_in ** 2 * np.clip(share, 0, None)
+
+
 def noise_figures(folder, log):
+    """Stage noise less its bias part, and the bias noise referred to VCTRL.
+
+    The bias part of a stage's current is its VCTRL gain times the referred
+    bias noise of the side that carries the current, PMOS where the gain is
+    positive and NMOS where it is negative.
+    """
     if "noise_done" not in log:
         raise SpiceError("noise run did not finish")
-    stage = []
+    gains = spice.tagged_rows(log, "stage_gain", 2)
+    if sorted(gains[:, 0].astype(int).tolist()) != list(range(NOISE_POINTS)):
+        raise SpiceError(f"{gains.shape[0]} stage gains, not one for each of {NOISE_POINTS} points")
+    sign = dict(zip(gains[:, 0].astype(int), gains[:, 1]))
+
+    def spectra(name, count):
+        return spice.read_columns(os.path.join(folder, f"{name}.dat"), count)
+
     freq = None
-    for k in range(NOISE_POINTS):
-        data = spice.read_columns(os.path.join(folder, f"stage_{k}.dat"), 2)
-        if freq is None:
-            freq = data[:, 0]
-        elif data.shape[0] != freq.size or np.any(np.abs(data[:, 0] - freq) > 1e-6 * freq):
-            raise SpiceError(f"stage_{k}.dat has another frequency grid")
-        stage.append(data[:, 1])
-    vbn = spice.read_columns(os.path.join(folder, "bias_vbn.dat"), 2)
-    vbp = spice.read_columns(os.path.join(folder, "bias_vbp.dat"), 2)
+
+    def same_grid(name, data):
+        if data.shape[0] != freq.size or np.any(np.abs(data[:, 0] - freq) > 1e-6 * freq):
+            raise SpiceError(f"{name}.dat has another frequency grid")
+
     # ngspice writes noise spectra as densities, V/sqrt(Hz)
-    return {"stage_f": freq, "stage_psd": np.array(stage) ** 2,
-            "bias_f": vbn[:, 0], "bias_vbn_psd": vbn[:, 1] ** 2,
-            "bias_vbp_psd": vbp[:, 1] ** 2}
+    referred = {}
+    for side in ("n", "p"):
+        total = spectra(f"bias_{side}_sum", 3)
+        apart = spectra(f"bias_{side}_diff", 2)
+        if freq is None:
+            freq = total[:, 0]
+        same_grid(f"bias_{side}_sum", total)
+        same_grid(f"bias_{side}_diff", apart)
+        referred[side] = bias_referred(total[:, 1], total[:, 2], apart[:, 1])
+
+    stage = []
+    for k in range(NOISE_POINTS):
+        data = spectra(f"stage_{k}", 3)
+        same_grid(f"stage_{k}", data)
+        onoise, inoise = data[:, 1], data[:, 2]
+
+        # An output beyond a rail turns one switch's current round, and with
+        # it the gain's sign. There the sign's side would take off more than
+        # the stage's whole noise, so the other side is taken.
+        sides = ("p", "n") if sign[k] >= 0 else ("n", "p")
+        for side in sides:
+            share = referred[side] / inoise ** 2
+            if np.all(share <= BIAS_SHARE_MAX):
+                break
+        else:
+            raise ModelError(f"noise point {k}: the bias part of either side exceeds the stage noise")
+        stage.append(onoise ** 2 * np.clip(1 - share, 0, None))
+    return {"stage_f": freq, "stage_psd": np.array(stage),
+            "bias_f": freq, "bias_n_psd": referred["n"], "bias_p_psd": referred["p"]}

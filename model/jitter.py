@@ -52,11 +52,11 @@ def ring_noise(isf, noise, white_f=1e9):
 def bias_noise(noise, kn):
     """Fractional frequency noise of the bias, referred through VCTRL.
 
-    VBN and VBP are referred to VCTRL each, and the two are taken as fully
-    correlated because they come from the same legs.
+    The NMOS and PMOS sides are referred to VCTRL each, and the two are taken
+    as fully correlated because VBN and VBP come from the same legs.
     """
-    vn = np.sqrt(noise["bias_vbn_psd"])
-    vp = np.sqrt(noise["bias_vbp_psd"])
+    vn = np.sqrt(noise["bias_n_psd"])
+    vp = np.sqrt(noise["bias_p_psd"])
     return noise["bias_f"], (kn * 0.5 * (vn + vp)) ** 2
 
 

@@ -41,28 +41,4 @@ XMdp4  dummy4 ring4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
 XMdn4  dummy4 ring4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 
-* wire loads
-Cwire_tapb        TAPB        VSS 3f
-Cwire_tap         TAP         VSS 3f
-Cwire_ring3       ring3       VSS 3f
-Cwire_ring4       ring4       VSS 3f
-Cwire_cko         CKO         VSS 3f
-Cwire_fb          FB          VSS 3f
-Cwire_refm        REFM        VSS 3f
-Cwire_refb        refb        VSS 2f
-Cwire_dummy3      dummy3      VSS 2f
-Cwire_dummy4      dummy4      VSS 2f
-Cwire_vbp         vbp         VSS 10f
-Cwire_vbn         vbn         VSS 10f
-Cwire_vbn_replica vbn_replica VSS 2f
-Cwire_vbp_replica vbp_replica VSS 2f
-Cwire_ref         REF         VSS 3f
-Cwire_sel         SEL         VSS 3f
-Cwire_en          EN          VSS 3f
-Cwire_ben         BEN         VSS 2f
-Cwire_b2          B2          VSS 2f
-Cwire_b1          B1          VSS 2f
-Cwire_b0          B0          VSS 2f
-Cwire_vctrl       VCTRL       VSS 4f
-
 .ends dline

@@ -3,6 +3,7 @@
 #------------------------------------------------------------------------------
 
 import math
+import os
 
 import pytest
 
@@ -107,6 +108,31 @@ def test_loop_deck_carries_presets_and_step(corner):
     assert ".param step_cycle=35 step_shift=2e-10" in deck
     assert ".include /run/header.spice" in deck
     assert f".include {lb.ROOT}/spice/mdll_core.spice" in deck
+
+
+def test_loop_deck_takes_dline_from_the_netlist(corner):
+    deck = lb.loop_deck(3, 1.0, 0.0, 1000, 60)
+    assert ".include /run/cells.spice" in deck
+    assert "dline.spice" not in deck
+
+
+@pytest.mark.parametrize("core", [True, False])
+def test_ring_decks_take_dline_from_the_netlist(corner, core):
+    deck = lb.ring_deck([(2, 0.9)], 1.8, 400e6, 1.2e9, core)
+    assert ".include /run/cells.spice" in deck
+    assert "dline.spice" not in deck
+
+
+@pytest.mark.parametrize("include", [".include spice/dline.spice",
+                                     ".INCLUDE /work/spice/dline.spice"])
+def test_loop_deck_refuses_a_template_with_its_own_dline(corner, tmp_path, monkeypatch, include):
+    with open(os.path.join(lb.ROOT, "benches", "loop.sp")) as handle:
+        title, rest = handle.read().split("\n", 1)
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "loop.sp").write_text(f"{title}\n{include}\n{rest}")
+    monkeypatch.setattr(lb, "ROOT", str(tmp_path))
+    with pytest.raises(lb.BenchError):
+        lb.loop_deck(3, 1.0, 0.0, 1000, 60)
 
 
 def test_loop_deck_refuses_a_template_without_its_lines(corner, tmp_path, monkeypatch):

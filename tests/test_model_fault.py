@@ -16,7 +16,9 @@ XSCHEMRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs
 
 def patched_copy(tmp_path):
     os.makedirs(tmp_path / "xschem")
+    os.makedirs(tmp_path / "layout")
     shutil.copy(os.path.join(ROOT, "xschem", "dl_bias.sch"), tmp_path / "xschem")
+    shutil.copy(os.path.join(ROOT, "layout", "dline.tcl"), tmp_path / "layout")
     with open(PATCH) as handle:
         result = subprocess.run(["patch", "-p1", "--forward"], stdin=handle, cwd=tmp_path,
                                 capture_output=True, text=True)
@@ -35,6 +37,9 @@ def test_patch_applies_to_a_copy_only(tmp_path):
     assert text != original
     assert open(os.path.join(ROOT, "xschem", "dl_bias.sch")).read() == original
     assert "{name=RBV W=0.35 L=2.9 model=res_high_po}" in text
+    layout = (tmp_path / "layout" / "dline.tcl").read_text()
+    assert layout.count("[next_bar] 1.45 ") == 2
+    assert "[next_bar] 10.15" not in layout
 
 
 @pytest.mark.skipif(shutil.which("xschem") is None or not os.path.isfile(XSCHEMRC),

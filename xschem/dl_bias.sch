@@ -221,43 +221,3 @@ C {lab_pin.sym} 620 170 0 0 {name=l114 lab=VBN}
 C {lab_pin.sym} 580 200 0 0 {name=l115 lab=enb}
 C {lab_pin.sym} 620 230 0 0 {name=l116 lab=VSS}
 C {lab_pin.sym} 620 200 0 0 {name=l117 lab=VSS}
-T {wire loads} 0 420 0 0 0.25 0.25 {}
-C {capa.sym} 0 500 0 0 {name=Cwire_vg value=2f}
-C {lab_pin.sym} 0 470 0 0 {name=l118 lab=vg}
-C {lab_pin.sym} 0 530 0 0 {name=l119 lab=VSS}
-C {capa.sym} 100 500 0 0 {name=Cwire_x value=2f}
-C {lab_pin.sym} 100 470 0 0 {name=l120 lab=x}
-C {lab_pin.sym} 100 530 0 0 {name=l121 lab=VSS}
-C {capa.sym} 200 500 0 0 {name=Cwire_tail value=4f}
-C {lab_pin.sym} 200 470 0 0 {name=l122 lab=tail}
-C {lab_pin.sym} 200 530 0 0 {name=l123 lab=VSS}
-C {capa.sym} 300 500 0 0 {name=Cwire_enb value=2f}
-C {lab_pin.sym} 300 470 0 0 {name=l124 lab=enb}
-C {lab_pin.sym} 300 530 0 0 {name=l125 lab=VSS}
-C {capa.sym} 400 500 0 0 {name=Cwire_s1 value=2f}
-C {lab_pin.sym} 400 470 0 0 {name=l126 lab=s1}
-C {lab_pin.sym} 400 530 0 0 {name=l127 lab=VSS}
-C {capa.sym} 500 500 0 0 {name=Cwire_s2 value=2f}
-C {lab_pin.sym} 500 470 0 0 {name=l128 lab=s2}
-C {lab_pin.sym} 500 530 0 0 {name=l129 lab=VSS}
-C {capa.sym} 600 500 0 0 {name=Cwire_s3 value=2f}
-C {lab_pin.sym} 600 470 0 0 {name=l130 lab=s3}
-C {lab_pin.sym} 600 530 0 0 {name=l131 lab=VSS}
-C {capa.sym} 700 500 0 0 {name=Cwire_v0 value=2f}
-C {lab_pin.sym} 700 470 0 0 {name=l132 lab=v0}
-C {lab_pin.sym} 700 530 0 0 {name=l133 lab=VSS}
-C {capa.sym} 800 500 0 0 {name=Cwire_v1 value=2f}
-C {lab_pin.sym} 800 470 0 0 {name=l134 lab=v1}
-C {lab_pin.sym} 800 530 0 0 {name=l135 lab=VSS}
-C {capa.sym} 900 500 0 0 {name=Cwire_v2 value=2f}
-C {lab_pin.sym} 900 470 0 0 {name=l136 lab=v2}
-C {lab_pin.sym} 900 530 0 0 {name=l137 lab=VSS}
-C {capa.sym} 1000 500 0 0 {name=Cwire_v3 value=2f}
-C {lab_pin.sym} 1000 470 0 0 {name=l138 lab=v3}
-C {lab_pin.sym} 1000 530 0 0 {name=l139 lab=VSS}
-C {capa.sym} 1100 500 0 0 {name=Cwire_vbp value=4f}
-C {lab_pin.sym} 1100 470 0 0 {name=l140 lab=VBP}
-C {lab_pin.sym} 1100 530 0 0 {name=l141 lab=VSS}
-C {capa.sym} 1200 500 0 0 {name=Cwire_vbn value=2f}
-C {lab_pin.sym} 1200 470 0 0 {name=l142 lab=VBN}
-C {lab_pin.sym} 1200 530 0 0 {name=l143 lab=VSS}

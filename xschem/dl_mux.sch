@@ -126,31 +126,3 @@ C {lab_pin.sym} 2220 -180 0 0 {name=l69 lab=selb}
 C {lab_pin.sym} 2180 -150 0 0 {name=l70 lab=SEL}
 C {lab_pin.sym} 2220 -120 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 2220 -150 0 0 {name=l72 lab=VSS}
-T {wire loads} 2600 -420 0 0 0.25 0.25 {}
-C {capa.sym} 2600 -300 0 0 {name=Cwire_na value=2f}
-C {lab_pin.sym} 2600 -330 0 0 {name=l73 lab=na}
-C {lab_pin.sym} 2600 -270 0 0 {name=l74 lab=VSS}
-C {capa.sym} 2700 -300 0 0 {name=Cwire_nb value=2f}
-C {lab_pin.sym} 2700 -330 0 0 {name=l75 lab=nb}
-C {lab_pin.sym} 2700 -270 0 0 {name=l76 lab=VSS}
-C {capa.sym} 2800 -300 0 0 {name=Cwire_out value=2f}
-C {lab_pin.sym} 2800 -330 0 0 {name=l77 lab=OUT}
-C {lab_pin.sym} 2800 -270 0 0 {name=l78 lab=VSS}
-C {capa.sym} 2900 -300 0 0 {name=Cwire_selb value=2f}
-C {lab_pin.sym} 2900 -330 0 0 {name=l79 lab=selb}
-C {lab_pin.sym} 2900 -270 0 0 {name=l80 lab=VSS}
-C {capa.sym} 2600 -100 0 0 {name=Cwire_a1 value=2f}
-C {lab_pin.sym} 2600 -130 0 0 {name=l81 lab=a1}
-C {lab_pin.sym} 2600 -70 0 0 {name=l82 lab=VSS}
-C {capa.sym} 2700 -100 0 0 {name=Cwire_a2 value=2f}
-C {lab_pin.sym} 2700 -130 0 0 {name=l83 lab=a2}
-C {lab_pin.sym} 2700 -70 0 0 {name=l84 lab=VSS}
-C {capa.sym} 2800 -100 0 0 {name=Cwire_b1 value=2f}
-C {lab_pin.sym} 2800 -130 0 0 {name=l85 lab=b1}
-C {lab_pin.sym} 2800 -70 0 0 {name=l86 lab=VSS}
-C {capa.sym} 2900 -100 0 0 {name=Cwire_b2 value=2f}
-C {lab_pin.sym} 2900 -130 0 0 {name=l87 lab=b2}
-C {lab_pin.sym} 2900 -70 0 0 {name=l88 lab=VSS}
-C {capa.sym} 3000 -100 0 0 {name=Cwire_o1 value=2f}
-C {lab_pin.sym} 3000 -130 0 0 {name=l89 lab=o1}
-C {lab_pin.sym} 3000 -70 0 0 {name=l90 lab=VSS}

@@ -37,12 +37,3 @@ C {lab_pin.sym} 20 150 0 0 {name=l13 lab=nn}
 C {lab_pin.sym} -20 180 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 20 210 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 180 0 0 {name=l16 lab=VSS}
-C {capa.sym} 400 -150 0 0 {name=Cwire_np value=2f}
-C {lab_pin.sym} 400 -180 0 0 {name=l17 lab=np}
-C {lab_pin.sym} 400 -120 0 0 {name=l18 lab=VSS}
-C {capa.sym} 400 60 0 0 {name=Cwire_out value=2f}
-C {lab_pin.sym} 400 30 0 0 {name=l19 lab=OUT}
-C {lab_pin.sym} 400 90 0 0 {name=l20 lab=VSS}
-C {capa.sym} 400 180 0 0 {name=Cwire_nn value=2f}
-C {lab_pin.sym} 400 150 0 0 {name=l21 lab=nn}
-C {lab_pin.sym} 400 210 0 0 {name=l22 lab=VSS}

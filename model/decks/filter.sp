@@ -37,10 +37,11 @@ xcp1    up1 upb1 dn1 dnb1 hi refd icp1 vdd 0 cp
 *------------------------------------------------------------------------------
 * loop capacitance, pump disabled, ideal charge into ICP
 *------------------------------------------------------------------------------
+* Every dline here loads VCTRL with its bias and keeps its ring parked.
 xcp2    lo hi lo hi lo lo icp2 vdd 0 cp
 xlf2    icp2 vctrl2 lo lo vdd 0 lf
-xbias2  hi b2 b1 b0 vctrl2 vbn2 vbp2 vdd 0 dl_bias
-Cwire_vctrl2 vctrl2 0 12f
+xdl2    lo lo lo hi b2 b1 b0 vctrl2 refm2 fb2 tap2 tapb2 cko2 vdd 0 dline
+Cwire_vctrl2 vctrl2 0 8f
 Cwire_icp2   icp2   0 4f
 iinj    0 icp2 pulse(0 50u {tsettle} 50p 50p 20n 1)
 
@@ -49,12 +50,12 @@ iinj    0 icp2 pulse(0 50u {tsettle} 50p 50p 20n 1)
 *------------------------------------------------------------------------------
 xcp3    lo hi lo hi lo lo icp3 vdd 0 cp
 xlf3    icp3 vctrl3 lo hi vdd 0 lf
-xbias3  hi b2 b1 b0 vctrl3 vbn3 vbp3 vdd 0 dl_bias
+xdl3    lo lo lo hi b2 b1 b0 vctrl3 refm3 fb3 tap3 tapb3 cko3 vdd 0 dline
 vleak   vctrl3  0       {vlock}
 
 xcp4    lo hi lo hi lo lo icp4 vdd 0 cp
 xlf4    icp4 vctrl4 hi lo vdd 0 lf
-xbias4  hi b2 b1 b0 vctrl4 vbn4 vbp4 vdd 0 dl_bias
+xdl4    lo lo lo hi b2 b1 b0 vctrl4 refm4 fb4 tap4 tapb4 cko4 vdd 0 dline
 
 .ic v(vctrl2)={vlock - 0.05} v(icp2)={vlock - 0.05}
 .options method=trap

@@ -5,7 +5,6 @@
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/dline.spice
 
 * tap input of selcnt, outbuf and pd
 .subckt model_tap_load IN VDD VSS
@@ -50,11 +49,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(fb1) v(fb2) v(tap2) v(cko2) v(xdl2.vbn) v(xdl2.vbp) i(vdd)
+save v(fb1) v(fb2) v(tap2) v(cko2)
 tran @TSTEP@ @TSTOP@ 0 @TSTEP@
 wrdata isf.dat v(fb1) v(fb2) v(tap2) v(cko2)
-meas tran vbn find v(xdl2.vbn) at=@TSTOP@
-meas tran vbp find v(xdl2.vbp) at=@TSTOP@
-echo isf_bias $&vbn $&vbp
+echo isf_done
 .endc
 .end

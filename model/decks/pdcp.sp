@@ -8,12 +8,23 @@
 
 .options method=trap
 
-* tdpin is the delay from a source edge to the detector pin
+* tap input of selcnt, outbuf and pd
+.subckt model_tap_load IN VDD VSS
+XMp out IN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436
++ pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
+XMn out IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218
++ pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+Cwire_out out VSS 2f
+.ends model_tap_load
+
+* tdref and tdfb are the delays from a source edge to the detector pin,
+* refreshed by the alignment run
 .param vstart   = @VLOCK@
 .param tref     = 20n
 .param tring    = {tref/14}
 .param tbegin   = 10000.25n
-.param tdpin    = 205p
+.param tdref    = 250p
+.param tdfb     = 950p
 .param nwarm    = 2
 .param nsweep   = @NSWEEP@
 .param skew0    = @SKEW0@
@@ -42,7 +53,7 @@
 .func fskew(k)  {k < nwarm ? 0 : (k < nwarm + nsweep ? skew0 + skewstep*(k - nwarm) : 0)}
 .func framp(x)  {min(1, max(0, x))}
 .func fphase(t) {t - tbegin + 5n - tref*fslot(t)}
-.func fsel(t)   {(fslot(t) >= 0)*(fslot(t) < nwarm + nsweep)*framp((fphase(t) - 4.6n - tdpin - min(0, fskew(fslot(t))))/0.1n)*framp((5.4n + tdpin + max(0, fskew(fslot(t))) - fphase(t))/0.1n)}
+.func fsel(t)   {(fslot(t) >= 0)*(fslot(t) < nwarm + nsweep)*framp((fphase(t) - 4.6n - tdref - min(0, fskew(fslot(t))))/0.1n)*framp((5.4n + tdref + max(0, fskew(fslot(t))) - fphase(t))/0.1n)}
 .func fref(t)   {(fslot(t) >= 0)*(fslot(t) < nslots)*framp((fphase(t) - 4.75n - fskew(fslot(t)))/0.5n)*framp((15.25n + fskew(fslot(t)) - fphase(t))/0.5n)}
 
 *------------------------------------------------------------------------------
@@ -67,42 +78,54 @@ Rsel    selsrc  sel     100
 *------------------------------------------------------------------------------
 * REF and FB edge shaping
 *------------------------------------------------------------------------------
-* Both edges come from a 0.5 ns source through 100 ohm, an unstarved inverter
-* and a starved stage at the lock bias, as in the ring.
-Bref    refsrc  0       V = {vdd}*fref(time)
-Vfb     fbsrc   0       PULSE(0 {vdd} {tbegin - 14*tring - 0.25n} 0.5n 0.5n {tring/2 - 0.5n} {tring})
+* Both edges come from a 0.5 ns source through 100 ohm and an unstarved
+* inverter. REF then passes the replica stages of a dline, and FB an open
+* dline (SEL high), which gives it the ring's mux and five stages. The
+* inverter turns REF, so its source is the complement.
+Bref    refsrc  0       V = {vdd}*(1 - fref(time))
+Vfb     fbsrc   0       PULSE(0 {vdd} {tbegin - 14*tring - 0.25n + tdref - tdfb} 0.5n 0.5n {tring/2 - 0.5n} {tring})
 Rref    refsrc  refin   100
 Rfb     fbsrc   fbin    100
 
-XMrp    refinv  refin   vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+XMrp    ref     refin   vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMrn    refinv  refin   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+XMrn    ref     refin   0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 +       ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMfp    fbinv   fbin    vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XMfn    fbinv   fbin    0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 +       ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
-Xbias   hi b2 b1 b0 vbias vbn vbp vdd 0 dl_bias
-Xsref   refinv  ref     vbn vbp vdd 0 dl_stage
-Xsfb    fbinv   fb      vbn vbp vdd 0 dl_stage
-Xmux    fb ref sel hi muxout vdd 0 dl_mux
+* REF line on the loop's VCTRL, as in mdll_core. Its ring runs and takes
+* REFM in every window, so REFM carries the mux's load with its Miller part,
+* to which the detector's offset is sensitive. The ring starts 5 ns before
+* the first slot, so the long settling run has no ring to follow.
+Vena    enasrc  0       PWL(0 0 {tbegin - 5n} 0 {tbegin - 4.95n} {vdd})
+Rena    enasrc  ena     100
+Xdlref  ref sel ena hi b2 b1 b0 vctrl refm fbref tapref tapbref ckoref vdd 0 dline
+Xlrtap  tapref  vdd 0 model_tap_load
+Xlrtapb tapbref vdd 0 model_tap_load
+Xlrcko  ckoref  vdd 0 model_tap_load
+Xlrfb   fbref   vdd 0 model_tap_load
+
+* FB line at the lock bias, with the taps loaded as in the ring
+Xdlfb   fbinv hi hi hi b2 b1 b0 vbias refmfb fb tap tapb cko vdd 0 dline
+Xltap   tap  vdd 0 model_tap_load
+Xltapb  tapb vdd 0 model_tap_load
+Xlcko   cko  vdd 0 model_tap_load
 
 *------------------------------------------------------------------------------
 * detector, pump and filter
 *------------------------------------------------------------------------------
-Xpd     ref fb sel injen acqup acqdn rstn up upb dn dnb early late vdd 0 pd
+Xpd     refm fb sel injen acqup acqdn rstn up upb dn dnb early late vdd 0 pd
 Xcp     up upb dn dnb hi refd icp vdd 0 cp
 Xlf     icp vctrl lo lo vdd 0 lf
 
+* mdll_core wire loads
 Cwire_ref     ref     0   6f
+Cwire_refm    refm    0   6f
 Cwire_fb      fb      0   6f
-Cwire_refinv  refinv  0   2f
-Cwire_fbinv   fbinv   0   2f
 Cwire_sel     sel     0   6f
-Cwire_vbn     vbn     0   10f
-Cwire_vbp     vbp     0   10f
-Cwire_muxout  muxout  0   2f
 Cwire_up      up      0   4f
 Cwire_upb     upb     0   4f
 Cwire_dn      dn      0   4f
@@ -111,8 +134,6 @@ Cwire_early   early   0   5f
 Cwire_late    late    0   5f
 Cwire_icp     icp     0   4f
 Cwire_vctrl   vctrl   0   8f
-* dl_bias VCTRL gates of the ring, estimated
-Cbias         vctrl   0   0.2p
 
 .ic v(vctrl)={vstart} v(icp)={vstart}
 +   v(xcp.vx)={ic_vx} v(xcp.vg)={ic_vg} v(xcp.vgf)={ic_vgf} v(xcp.vn)={ic_vn}
@@ -128,6 +149,31 @@ let nsweep = @NSWEEP@
 let nslots = nwarm + nsweep + 6
 let tfine  = 300.25n
 let tstop  = tfine + nslots*tref
+
+* alignment run: source-to-pin delays of both lines, so that the framed FB
+* edge meets REF at the pins with no skew
+let talign = 40.25n
+let tdref0 = 250p
+let tdfb0  = 950p
+alterparam tbegin=40.25n
+alterparam tdref=$&tdref0
+alterparam tdfb=$&tdfb0
+reset
+save refm fb
+tran 2p 43n 0 7p
+let tr = talign - 2n
+meas tran _t0r when v(refm)=@VMID@ rise=1 td=$&tr
+let tf = _t0r - tref/28
+meas tran _t0f when v(fb)=@VMID@ rise=1 td=$&tf
+* The delays go to variables, because the next analysis leaves the
+* vectors of this plot behind.
+let _tdref = _t0r - talign
+let _tdfb  = _t0f - talign - tdref0 + tdfb0
+echo pdcp_align $&_tdref $&_tdfb
+set tdref_run = "$&_tdref"
+set tdfb_run = "$&_tdfb"
+alterparam tdref=$tdref_run
+alterparam tdfb=$tdfb_run
 
 * coarse run: pump reference settles, detector idle
 alterparam tbegin=10000.25n
@@ -150,7 +196,7 @@ alterparam ic_bz=$&_bz
 * fine run: one comparison each reference period
 alterparam tbegin=300.25n
 reset
-save ref fb up dn sel vctrl early late
+save refm fb up dn sel vctrl early late
 tran 2p $&tstop 0 7p
 if time[length(time)-1] < tstop - 1n
   echo pdcp: transient stopped early
@@ -163,7 +209,7 @@ while k < nslots
   let ta = tk - 6n
   let tb = tk + 14n
   let tr = tk - 2n
-  let tf = tk + 250p - 1.43n/2
+  let tf = tk + $tdref_run - tref/28
   let tg = tk + 8n
   meas tran _va find v(vctrl) at=$&ta
   meas tran _vb find v(vctrl) at=$&tb
@@ -171,7 +217,7 @@ while k < nslots
   meas tran _la find v(late) at=$&tg
   let _dv = _vb - _va
   if k < nwarm + nsweep
-    meas tran _tr when v(ref)=@VMID@ rise=1 td=$&tr
+    meas tran _tr when v(refm)=@VMID@ rise=1 td=$&tr
     meas tran _tf when v(fb)=@VMID@ rise=1 td=$&tf
     let _e = _tf - _tr
     echo pdcp_slot $&k $&_e $&_dv $&_ea $&_la

@@ -5,7 +5,6 @@
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/dline.spice
 
 * tap input of selcnt, outbuf and pd
 .subckt model_tap_load IN VDD VSS

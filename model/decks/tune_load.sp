@@ -5,7 +5,6 @@
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/dline.spice
 .include @ROOT@/spice/mdll_core.spice
 
 * The ring runs free inside mdll_core with INJEN low, so it carries the

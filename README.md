@@ -32,60 +32,88 @@ The signal flow is shown below. REFM and FB are taken for the detector at the mu
 
 ## 2. Results
 
-The figures below were measured on the schematic netlists with junction areas and estimated wire
-loads, or computed by the phase-domain model from block runs on those netlists. No block is drawn
-yet, so no figure is extracted. Each names its view and its bench. The loop, model, agree, pdcp
-and dl figures come from the sign-off run of `.ci/run` in a clean clone of commit 4a4de1f
-(`signoff run signoff/hohmdll.toml`, SIGNOFF OPEN), except the nominal pdcp figures at ss_hot and
-ff_cold, which that run does not make and which come from `signoff sim signoff/hohmdll.toml pdcp
---corner CORNER --samples 0` before the flag capacitors of pd were enlarged (they are outside the
-charge path). Every open item, with its reason,
-is in signoff/pending.
+The delay line (dline: bias, replica stages, mux and the five ring stages) is drawn in Magic
+(layout/dline.tcl) and signed off alone by `signoff run signoff/dline.toml`. Every bench of
+signoff/hohmdll.toml that holds the line, the loop, delay-line, pdcp, model and agree benches,
+takes its extracted netlist, with Magic's parallel fingers joined (layout/fingers.py), while the
+other blocks are still schematic netlists with junction areas and estimated wire loads. Each
+figure below names its view and its run. Every open item, with its reason, is in
+signoff/pending.
 
-### 2.1 Transistor loop
+### 2.1 Drawn delay line
+
+The line is one row of NMOS and one of PMOS with a gate channel between them, the MIM filters and
+the resistor bank of the bias at its left and the five ring stages drawn alike on a 7.4 um pitch
+at its right (doc/dline_layout.png, `make doc/dline_layout.png`). `signoff run
+signoff/dline.toml` passes whole: no DRC error in Magic or in the kit's KLayout deck, an LVS match
+of 89 devices and 15 ports, the missing-via fault (tests/faults/stage_via.patch) caught by LVS, and
+range_high met on Magic's extraction.
+
+| figure | tt | ss_hot | ff_cold | limit | run |
+|---|---|---|---|---|---|
+| area of dline (um2) | 7046.6 | | | none | signoff run signoff/dline.toml |
+| wiring capacitance extracted (fF) | 779.1 | | | none | same |
+| highest band edge (MHz) | 934.3 | 780.6 | 1178 | at least 700 | same, extracted |
+
+The extracted line's top band runs at 0.82 to 0.84 of the schematic line's with the estimated
+wire loads it had before. doc/failures/dline-layout-*.md record the layouts that were tried.
+
+### 2.2 Transistor loop
 
 The loop bench first finds the corner's band and the VCTRL of 700 MHz on mdll_core's own
 free-running ring, the way the band search and the frequency loop would leave them, then starts
 mdll_core at N = 14 the way the aligned start does: the ring parked and restarted by a REF edge
-through the mux 200 ps early, with VCTRL 10 mV above the found point. The loop locks at every
-corner (doc/lock_transient.png, plotted by measure/plot_lock.py from the loop runs of that sign-off
-run; `make lock-plot` makes the same plot from `signoff sim`).
+through the mux 200 ps early, with VCTRL 10 mV above the found point. The figures below come from
+`signoff sim signoff/hohmdll.toml loop --corner CORNER` with the extracted line, the three corners
+side by side, except the delay-line figures, which come from `make doc/benches/dl.CORNER.txt` on
+the same extracted netlist, and the static phase error (`signoff sim ... pdcp --samples 0`). The
+loop locks at every corner (doc/lock_transient.png, plotted by measure/plot_lock.py from those
+runs; `make lock-plot` makes it again). At ff_cold VCTRL first moves the wrong way and the error
+grows to about 160 ps before the loop turns and settles after 1.1 us, which was not analysed yet.
+The deterministic jitter misses at ss_hot and ff_cold
+(doc/failures/loop-extracted-deterministic-jitter.md).
 
 | figure | tt | ss_hot | ff_cold | limit | view, bench |
 |---|---|---|---|---|---|
-| band and VCTRL found for 700 MHz | 3, 1.0656 V | 4, 1.1139 V | 2, 1.0321 V | none | schematic, loop |
-| lock error, last 10 of 60 cycles (ps) | 6.600 | 17.02 | 5.640 | at most 25 | schematic, loop |
-| CLKOUT TIE in lock, noiseless (ps p-p) | 6.403 | 16.85 | 3.655 | at most 30 | schematic, loop |
-| supply power in lock, 0.5 pF load (mW) | 3.739 | 3.519 | 4.013 | at most 12 (tt) | schematic, loop |
-| REFM and FB edges at the detector, 20-80 % (ps) | 261.8 and 227.8 | 230.4 and 202.4 | 296.2 and 264.0 | within 15 % | schematic, loop |
-| VCTRL ripple at the ring's bias in lock (mV p-p) | 0.377 | 0.435 | 0.391 | none (target 3) | schematic, loop |
-| static phase error, worst of 0.5, 0.9 and 1.2 V (ps) | 2.6 to 35.0 over 16 samples (missed) | 18.38 | 7.243 | at most 25 | schematic, pdcp |
-| lowest band edge (MHz) | 261.1 | 221.7 | 306.8 | at most 350 | schematic, dl |
-| highest band edge (MHz) | 1136 | 951.5 | 1405 | at least 700 | schematic, dl |
-| least adjacent band overlap (%) | 33.12 | 39.47 | 28.55 | at least 10 | schematic, dl |
+| band and VCTRL found for 700 MHz | 5, 1.0313 V | 7, 1.0825 V | 3, 1.0483 V | none | extracted, loop |
+| lock error, last 10 of 60 cycles (ps) | 3.537 | 12.52 | 12.23 | at most 25 | extracted, loop |
+| CLKOUT TIE in lock, noiseless (ps p-p) | 18.43 | 35.82 (missed) | 33.00 (missed) | at most 30 | extracted, loop |
+| supply power in lock, 0.5 pF load (mW) | 4.013 | 3.830 | 4.261 | at most 12 (tt) | extracted, loop |
+| REFM and FB edges at the detector, 20-80 % (ps) | 245.3 and 207.7 | 202.9 and 178.5 | 290.2 and 252.9 | within 15 % | extracted, loop |
+| VCTRL ripple at the ring's bias in lock (mV p-p) | 0.311 | 0.339 | 1.851 | none (target 3) | extracted, loop |
+| static phase error, nominal, worst of 0.5, 0.9 and 1.2 V (ps) | 8.545 | not run | not run | at most 25 | extracted, pdcp |
+| lowest band edge (MHz) | 209.8 | 178.3 | 263.9 | at most 350 | extracted, dl |
+| highest band edge (MHz) | 934.3 | 780.6 | 1178 | at least 700 | extracted, dl |
+| least adjacent band overlap (%) | 32.75 | 41.37 | 25.44 | at least 10 | extracted, dl |
 
-In that run one loop bench took 19 min 25 s to 20 min 54 s a corner, preset search included, with
-the other benches side by side on 8 cores, against a goal of 10 minutes
-(doc/failures/loop-bench-runtime.md).
+Under mismatch the static phase error was last measured on the schematic line (16 samples at tt,
+2.6 to 35.0 ps, missed). One loop bench took 19 min 16 s to 21 min 4 s a corner on the extracted
+line with nothing else running; Magic's own extraction, with every finger a device, ran a ring
+deck 2.06 times slower than the schematic line and the joined netlist 1.27 times.
 
-### 2.2 Model
+### 2.3 Model
 
-The model (model/README.md) measures the blocks at the corner, runs the per-edge loop and times
-cold lock and relock on the logic under Icarus with the measured parameters. The random jitter is
-an estimate from .noise and the impulse sensitivity function. At ss_hot the model's detector run
-finds EARLY set at every positive error and stops, so no model figure exists there.
+The model (model/README.md) measures the blocks at the corner, with the extracted line for
+tuning, .noise and the impulse sensitivity function, runs the per-edge loop and times cold lock
+and relock on the logic under Icarus with the measured parameters. The random jitter is an
+estimate from .noise and the impulse sensitivity function. The tt figures come from `signoff sim
+signoff/hohmdll.toml model --corner tt` (and agree) with the extracted line. At ss_hot the
+model's detector run finds EARLY never set over its sweep and stops, so no model figure exists
+there (pd_flag_threshold). The ff_cold run on the extracted line did not finish within that
+run's 15 minutes beside three loop runs, so its figures are left to the sign-off run; the
+agreement figures are those of the last sign-off run on the schematic line.
 
 | figure | tt | ss_hot | ff_cold | limit | view, bench |
 |---|---|---|---|---|---|
-| loop bandwidth at N = 7 and 14 (MHz) | 1.80 and 1.89 | not measured | 2.28 and 2.22 | 0.8 to 4 | model |
-| jitter-transfer peaking at N = 7 and 14 (dB) | 0.58 and 0.66 | not measured | 0.71 and 0.76 | at most 1 | model |
-| random jitter, 10 kHz to 25 MHz (ps rms, estimate) | 4.17 | not measured | 4.56 | at most 10 | model |
-| cold lock including band search (us) | 15.6 | not measured | 15.2 | at most 20 | model and logic |
-| relock after 1 ms standby (reference cycles) | 13 | not measured | 13 | at most 40 | model and logic |
-| reference spur (dBc) | -65.5 | not measured | -52.7 | at most -35 (stretch) | model |
-| step response against the transistor loop (%) | 27.5 (missed) | not measured | 21.2 (missed) | at most 20 | model and schematic, agree |
+| loop bandwidth at N = 7 and 14 (MHz) | 2.51 and 1.86 | not measured | not run | 0.8 to 4 | model |
+| jitter-transfer peaking at N = 7 and 14 (dB) | 0.77 and 0.65 | not measured | not run | at most 1 | model |
+| random jitter, 10 kHz to 25 MHz (ps rms, estimate) | 3.21 | not measured | not run | at most 10 | model |
+| cold lock including band search (us) | 9.52 | not measured | not run | at most 20 | model and logic |
+| relock after 1 ms standby (reference cycles) | 13 | not measured | not run | at most 40 | model and logic |
+| reference spur (dBc) | -48.1 | not measured | not run | at most -35 (stretch) | model |
+| step response against the transistor loop (%) | 27.5 (missed, schematic line) | not measured | 21.2 (missed, schematic line) | at most 20 | model and schematic, agree |
 
-### 2.3 Logic
+### 2.4 Logic
 
 The logic bench (`python3 -m logic.tb.bench`, bench logic) closes the logic's loops around
 model/plant.py with the parameter sets of tests/cases/ for tt, ss_hot and ff_cold: cold lock at
@@ -95,7 +123,7 @@ stopping and the band override. It counts 0 failed checks, and the reset test 0 
 or floating after reset. With the SAR's bit order reversed (tests/faults/sar_bit_order.patch) it
 counts 3 failed checks. The logic synthesises with Yosys without latches (`make logic-synth`).
 
-### 2.4 Block benches
+### 2.5 Block benches
 
 The block benches give the figures below on the schematic netlists. Each is kept in doc/benches/
 by the make target named, and doc/crossings.rst gives the same benches at the four crossings.
@@ -118,7 +146,8 @@ by the make target named, and doc/crossings.rst gives the same benches at the fo
 
 ## 3. Getting started
 
-The project needs the sign-off command `signoff`, ngspice, xschem, Icarus Verilog, Yosys and the
+The project needs the sign-off command `signoff`, ngspice, xschem, Magic, netgen, KLayout (with
+the klayout module of `$PYTHON_EXE` for the layout picture), Icarus Verilog, Yosys and the
 SKY130 kit under `$PDK_ROOT` (sky130A), and from PyPI NumPy, SciPy 1.17.1, cocotb 2.1.0 and pytest. `signoff run` judges every row of the specification, and its last line is
 the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
 open list, signoff/pending, which says why for each.
@@ -133,8 +162,11 @@ Other targets run one part: `make block-benches` (every block bench at tt), `mak
 `make selcnt-window` (at the three corners), `make crossings` (the shortest bench of every block
 at the four crossings, outside CI), `make logic-bench`, `make logic-synth` and `make model-sim`.
 
-`make test` netlists every schematic, runs the measurement tests and then
-`signoff run signoff/hohmdll.toml`, whole. `bash .ci/run` installs what it needs and does the same.
+`make layout` draws dline from layout/dline.tcl into build/layout/dline.gds, and `make extract`
+has signoff extract it and joins its parallel fingers. `make test` netlists every schematic, draws
+and extracts the line, runs the measurement tests and then `signoff run signoff/dline.toml` and
+`signoff run signoff/hohmdll.toml`, each whole. `bash .ci/run` installs what it needs and does the
+same.
 
 ## 4. Ports
 
@@ -188,13 +220,14 @@ The sources are laid out as follows.
 |---|---|
 | xschem/ | leaf cells as xschem schematics, one block a file |
 | spice/ | dline and mdll_core, the levels above the leaf cells |
+| layout/ | Magic script of dline, the finger-joining of its extraction and the layout picture |
 | benches/loop.sp, benches/dl.sp, benches/pdcp.sp | transistor decks of the loop, delay-line and static-phase-error benches |
 | benches/blocks/ | block benches run by make, with their figures in doc/benches/ |
 | benches/behavioural/ | behavioural stand-ins with the leaf cells' ports, with which the loop was first closed |
 | measure/ | the loop bench's preset search, measurements of the bench waveforms, and the lock-transient plot |
 | logic/ | SystemVerilog control logic and its cocotb bench (logic/tb/) |
 | model/ | phase-domain model, its block decks and the model-against-loop comparison |
-| mk/ | make targets of the logic and the model |
+| mk/ | make targets of the logic, the model and the layout |
 | tests/ | tests of the measurements, the plant and the model; parameter sets (tests/cases/) and planted faults (tests/faults/) |
 | signoff/ | configuration, the locked limits and the open items |
 | doc/ | design review, design failures, block bench results at every corner, crossing runs |

@@ -11,27 +11,40 @@ linear limit this is e_{k+1} = (1 − G)·e_k with G = Kn·Icp·T_ref/C. Every p
 at the corner by `python3 -m model.bench model`, which signoff runs as the bench model, and is
 written to plant.json in the run folder for the logic bench.
 
-Every figure comes from the schematic netlists through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The
-random jitter is an estimate from .noise and the impulse sensitivity function, because ngspice's
-devices are silent in a transient.
+Every figure comes from the netlists that signoff gives through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, which hold dline's schematic until its layout key is set and its extracted
+netlist after. The random jitter is an estimate from .noise and the impulse sensitivity function,
+because ngspice's devices are silent in a transient.
 
 ## 2. Block runs
 
-The bench runs the decks below, two at a time, in the run folder.
+The bench runs the decks below, two at a time, in the run folder. Every deck takes the delay
+line whole, as the dline subcircuit of $SIGNOFF_NETLIST, and probes only its ports, so the same
+decks serve the schematic and the flat extracted netlist.
 
 | deck | circuit | gives |
 |---|---|---|
 | decks/tune.sp | dline with one tap inverter on each tap, 8 bands, VCTRL 0.45 to 1.25 V in 0.1 V steps | tuning curves |
 | decks/tune_load.sp | mdll_core, INJEN low, VCTRL held at 0.85 V, every band | the loop's load on the ring, which scales each curve |
-| decks/filter.sp | cp into a held node, lf with dl_bias | held-node Icp over VCTRL, C from an ideal 1 pC charge, HOLD leakage, preset voltage |
-| decks/pdcp.sp | REF and FB shaped by starved stages at the lock bias, pd, cp, lf | net charge against FB − REF from −160 to +160 ps, EARLY and LATE, acquisition steps |
+| decks/filter.sp | cp into a held node, lf with a parked dline on VCTRL | held-node Icp over VCTRL, C from an ideal 1 pC charge, HOLD leakage, preset voltage |
+| decks/pdcp.sp | REF through the replica stages of a dline on the loop's VCTRL whose ring takes REFM in every window, FB through an open dline at the lock bias, pd, cp, lf | net charge against FB − REF from −160 to +160 ps, EARLY and LATE, acquisition steps |
 | decks/isf.sp | two free-running dline at the lock point, 30 kicks of 1 fC into TAP of one | ISF of a ring node |
-| decks/noise.sp | dl_stage at 24 bias points of the cycle, dl_bias | stage output noise current, bias noise referred to VCTRL |
+| decks/noise.sp | a parked dline with TAPB, CKO, TAP and FB held, stage 2 at 24 bias points of the cycle, stages 1 and 5 in pairs with one switch on | stage output noise current, bias noise referred to VCTRL |
 
-The pump currents of the model are the slopes of the detector run's charge against FB − REF
-either side of the offset, because those carry the switching of the pump. The held-node currents
-are printed beside them. The bench does not measure vwin, so plant.json carries the window
-limits, 0.45 and 1.25 V, as its thresholds.
+The detector run starts with a short alignment run, which measures the delay from each source to
+its detector pin and moves the FB source, so that the framed FB edge meets REF with no skew. FB is
+a 700 MHz clock through the open line, as the ring gives it. The REF line's ring must run, because
+the mux's Miller load slows REFM and the detector's offset follows the shape of its inputs.
+
+In the noise run the sources hold the ring's ports against the parked mux. Stage 2 (CKO to TAP)
+takes the ISF run's voltages at 24 points of one cycle, and its current into TAP is the output.
+That current carries the bias noise as well as the stage's own. To separate them, stages 1 and 5
+are held at one point, input at a rail and output at VDD/2, so that their currents carry the same
+bias noise and independent noise of their own. The sum of the two currents then holds four times
+one stage's bias part and the difference none, and the sum's gain from VCTRL refers that part to
+VCTRL. This is done once with the NMOS switches on and once with the PMOS switches on. At each of
+the 24 points the bias part, the point's gain from VCTRL times the referred noise of the side that
+carries the current (PMOS where the gain is positive), is taken off the stage noise.
 
 ## 3. Figures
 
@@ -52,5 +65,6 @@ of them.
 
 The ring noise takes the white floor of the stage noise weighted by the mean of h², and the
 excess at low frequency weighted by the square of the mean of h·√S, for six ring nodes. The bias
-noise is referred to VCTRL from VBN and from VBP, taken as fully correlated, and scaled by Kn. The
+noise is referred to VCTRL through the NMOS and through the PMOS side, taken as fully correlated,
+and scaled by Kn. The
 per-edge loop is then run for 2¹⁷ reference cycles with that noise from the seed of the run.
