@@ -99,18 +99,19 @@ and relock on the logic under Icarus with the measured parameters. The random ji
 estimate from .noise and the impulse sensitivity function. The tt figures come from `signoff sim
 signoff/hohmdll.toml model --corner tt` (and agree) with the extracted line. At ss_hot the
 model's detector run finds EARLY never set over its sweep and stops, so no model figure exists
-there (pd_flag_threshold). The ff_cold run on the extracted line did not finish within that
-run's 15 minutes beside three loop runs, so its figures are left to the sign-off run; the
-agreement figures are those of the last sign-off run on the schematic line.
+there (pd_flag_threshold). The ff_cold figures come from the sign-off run of `.ci/run` on the
+same commit. At ff_cold cold lock misses: 350 MHz lies in band 0 near the top of the VCTRL
+window there, and the frequency loop takes 26.4 us. The agreement figures are those of the last
+sign-off run on the schematic line.
 
 | figure | tt | ss_hot | ff_cold | limit | view, bench |
 |---|---|---|---|---|---|
-| loop bandwidth at N = 7 and 14 (MHz) | 2.51 and 1.86 | not measured | not run | 0.8 to 4 | model |
-| jitter-transfer peaking at N = 7 and 14 (dB) | 0.77 and 0.65 | not measured | not run | at most 1 | model |
-| random jitter, 10 kHz to 25 MHz (ps rms, estimate) | 3.21 | not measured | not run | at most 10 | model |
-| cold lock including band search (us) | 9.52 | not measured | not run | at most 20 | model and logic |
-| relock after 1 ms standby (reference cycles) | 13 | not measured | not run | at most 40 | model and logic |
-| reference spur (dBc) | -48.1 | not measured | not run | at most -35 (stretch) | model |
+| loop bandwidth at N = 7 and 14 (MHz) | 2.51 and 1.86 | not measured | 1.64 and 2.07 | 0.8 to 4 | model |
+| jitter-transfer peaking at N = 7 and 14 (dB) | 0.77 and 0.65 | not measured | 0.54 and 0.72 | at most 1 | model |
+| random jitter, 10 kHz to 25 MHz (ps rms, estimate) | 3.21 | not measured | 3.81 | at most 10 | model |
+| cold lock including band search (us) | 9.52 | not measured | 26.4 (missed) | at most 20 | model and logic |
+| relock after 1 ms standby (reference cycles) | 13 | not measured | 14 | at most 40 | model and logic |
+| reference spur (dBc) | -48.1 | not measured | -54.1 | at most -35 (stretch) | model |
 | step response against the transistor loop (%) | 27.5 (missed, schematic line) | not measured | 21.2 (missed, schematic line) | at most 20 | model and schematic, agree |
 
 ### 2.4 Logic
