@@ -97,12 +97,13 @@ The model (model/README.md) measures the blocks at the corner, with the extracte
 tuning, .noise and the impulse sensitivity function, runs the per-edge loop and times cold lock
 and relock on the logic under Icarus with the measured parameters. The random jitter is an
 estimate from .noise and the impulse sensitivity function. The tt figures come from `signoff sim
-signoff/hohmdll.toml model --corner tt` (and agree) with the extracted line. At ss_hot the
+signoff/hohmdll.toml model --corner tt` with the extracted line. At ss_hot the
 model's detector run finds EARLY never set over its sweep and stops, so no model figure exists
 there (pd_flag_threshold). The ff_cold figures come from the sign-off run of `.ci/run` on the
 same commit. At ff_cold cold lock misses: 350 MHz lies in band 0 near the top of the VCTRL
-window there, and the frequency loop takes 26.4 us. The agreement figures are those of the last
-sign-off run on the schematic line.
+window there, and the frequency loop takes 26.4 us. The agreement figures come from the same sign-off run: at
+ff_cold the transistor loop's response to the reference step peaks at 161.5 ps against the
+model's 46.0 ps, the wrong first direction seen in the lock transient.
 
 | figure | tt | ss_hot | ff_cold | limit | view, bench |
 |---|---|---|---|---|---|
@@ -112,7 +113,7 @@ sign-off run on the schematic line.
 | cold lock including band search (us) | 9.52 | not measured | 26.4 (missed) | at most 20 | model and logic |
 | relock after 1 ms standby (reference cycles) | 13 | not measured | 14 | at most 40 | model and logic |
 | reference spur (dBc) | -48.1 | not measured | -54.1 | at most -35 (stretch) | model |
-| step response against the transistor loop (%) | 27.5 (missed, schematic line) | not measured | 21.2 (missed, schematic line) | at most 20 | model and schematic, agree |
+| step response against the transistor loop (%) | 13.5 | not measured | 100.1 (missed) | at most 20 | model and extracted, agree |
 
 ### 2.4 Logic
 
