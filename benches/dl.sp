@@ -34,7 +34,8 @@ xcko  cko  vdl 0 dl_tap_load
 xfb   fb   vdl 0 dl_tap_load
 xrefm refm vdl 0 dl_tap_load
 
-.options method=trap
+* KLU solves the same matrix as SPARSE, faster on the extracted line
+.options method=trap klu
 
 * Each point settles 10 ns and averages 20 periods of FB, with about 50 time
 * steps a period from the last frequency measured.

@@ -17,7 +17,9 @@
 .param tring={tref/14}
 .param trestart=50n
 .param tearly=200p
-.param cycles=60
+* the loop has settled by cycle 20 at tt, ss_hot and ff_cold, and the last 10
+* of 40 cycles are judged
+.param cycles=40
 .param tstop={trestart + cycles*tref + 2n}
 
 * reference phase step, none unless a run sets it: from edge step_cycle on,
@@ -74,9 +76,13 @@ vhold  vhold 0 {vctrl_start}
 shold  vhold vctrl hctl 0 holdsw
 vhctl  hctl  0 pwl(0 1 1n 1 1.01n 0)
 .model holdsw sw vt=0.5 vh=0 ron=1 roff=1e12
+* The pump reference starts at its operating point; measure.loopbench
+* refuses a run whose reference starts elsewhere, as it did at ff_cold
+* when SPARSE failed this operating point and the transient dropped the .ic
 .ic v(xdut.xcp.vg)=0.681 v(xdut.xcp.vgf)=0.681 v(xdut.xcp.vn)=0.749 v(xdut.xcp.vx)=1.207
-* more operating-point iterations, which ff_cold needs
-.options abstol=1e-10 vntol=1e-5 itl1=500
+* more operating-point iterations, which ff_cold needs; KLU solves the
+* same matrix as SPARSE, faster on the extracted line
+.options klu abstol=1e-10 vntol=1e-5 itl1=500
 .tran 7p {tstop} 0 {tring/200}
 
 .control
@@ -84,8 +90,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(xdut.refm) v(xdut.fb) v(clkout) i(vdd) v(vctrl)
+save v(xdut.refm) v(xdut.fb) v(clkout) i(vdd) v(vctrl) v(xdut.xcp.vg) v(xdut.xcp.vx)
 run
+* where the pump reference started, which a failed operating point drops
+meas tran vg_start find v(xdut.xcp.vg) at=0
+meas tran vx_start find v(xdut.xcp.vx) at=0
+echo pump_ref_start $&vg_start $&vx_start
 wrdata loop.dat v(xdut.refm) v(xdut.fb) v(clkout) i(vdd)
 wrdata vctrl.dat v(vctrl)
 .endc

@@ -144,7 +144,8 @@ Cload_bias   vctrl  0 0.2p
 
 .ic v(vctrl)={vstart} v(icp)={vstart}
 +   v(xcp.vx)={ic_vx} v(xcp.vg)={ic_vg} v(xcp.vgf)={ic_vgf} v(xcp.vn)={ic_vn}
-.options method=trap
+* KLU solves the same matrix as SPARSE, faster on the extracted line
+.options method=trap klu
 
 .control
 set num_threads=1

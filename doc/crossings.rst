@@ -57,9 +57,9 @@ signoff/pending.
 
 The delay-line bench was rerun on the extracted dline (layout/dline.tcl, Magic's extraction with
 the parallel fingers joined, as the loop runs take it) at the three corners and the four
-crossings with ``make doc/benches/dl.CORNER.txt``. The range holds everywhere. At ff_highrc the
-lowest two bands overlap by 7.50 % only (band 0 reaches 354.2 MHz and band 1 starts at
-347.2 MHz), below the 10 % of the band_overlap row, so that crossing is missed and listed in
+crossings with ``make doc/benches/dl.CORNER.txt``, last with the KLU solver in the deck. The range
+holds everywhere. At ff_highrc the lowest two bands overlap by 7.46 % only (band 0 reaches
+354.2 MHz and band 1 starts at 347.3 MHz), below the 10 % of the band_overlap row, so that crossing is missed and listed in
 signoff/pending. The extracted line's top band reaches 0.82 to 0.84 of the schematic line's with its old
 wire loads.
 
@@ -79,7 +79,7 @@ wire loads.
      - 209.8
      - 178.3
      - 263.9
-     - 209.2
+     - 209.3
      - 163.5
      - 216.8
      - 261.7
@@ -94,13 +94,13 @@ wire loads.
      - 1102
      - at least 700
    * - least band overlap (%)
-     - 32.75
-     - 41.37
-     - 25.44
-     - 24.85
-     - 36.59
+     - 32.79
+     - 41.39
+     - 25.49
+     - 24.44
+     - 37.2
      - 41.48
-     - 7.50 (missed)
+     - 7.46 (missed)
      - at least 10
 
 2.2 Select window (selcnt_window, shares of a ring period)

@@ -107,7 +107,7 @@ The findings and their cover are listed below.
        and ff_cold on the extracted line, in signoff/hohmdll.toml and, for range_high, in
        signoff/dline.toml on Magic's own extraction (780.6 MHz at ss_hot against the plan's
        760 MHz), and the dl bench at the crossings on the extracted line (doc/crossings.rst), where
-       ff_highrc misses the band overlap (7.50 %, signoff/pending).
+       ff_highrc misses the band overlap (7.46 %, signoff/pending).
    * - S1
      - EARLY and LATE defined as "still high 100 ps after the reset" are either never set or set
        every cycle, so lock detection cannot work.
@@ -177,7 +177,7 @@ The findings and their cover are listed below.
      - REF reaches the mux and the detector as REFM, through two replicas of the starved stage
        on the ring's filtered bias.
      - Loop bench at every corner on the extracted line: ref_rise_ps and fb_rise_ps (20 to 80 %),
-       13.7 % and 14.7 % apart at ss_hot and ff_cold but 18 % at tt (detector_edge_match in
+       13.7 % and 15.0 % apart at ss_hot and ff_cold and 18 % at tt (detector_edge_match in
        signoff/pending), and the lock and lock_typical rows. In the layout REFM's track carries as
        much wiring as FB's return (doc/failures/dline-layout-window-close.md).
    * - F3
@@ -187,7 +187,7 @@ The findings and their cover are listed below.
      - The same REFM shaping as F2.
      - dl_tune mux skew circuit with the loop's real edges (``make dl-tune``, mux_skew_ps, tt,
        schematic), and the deterministic_jitter row at every corner on the extracted line, which
-       misses at ss_hot and ff_cold (doc/failures/loop-extracted-deterministic-jitter.md).
+       misses at ss_hot (doc/failures/loop-extracted-deterministic-jitter.md).
    * - F4
      - The ring's bias read the pump side of the hold switch, which moved 24 mV within each
        comparison.
@@ -238,3 +238,13 @@ The findings and their cover are listed below.
      - The plot is written whatever the verdict, and the target then exits with it. The run time
        is stated as measured.
      - ``make lock-plot`` on a fresh clone; the run time in doc/failures/loop-bench-runtime.md.
+   * - F9
+     - At ff_cold the loop deck's operating point failed with ngspice's SPARSE solver and the
+       transient started without the pump reference's .ic (VG 1.736 V for 0.681 V), so the
+       loop pulled the wrong way for 35 cycles and the jitter and agree figures there were
+       taken while it settled.
+     - misleads design
+     - The transient decks use KLU, which keeps the .ic, and measure.loopbench refuses a run
+       whose pump reference starts more than 10 mV from it
+       (doc/failures/loop-pump-reference-dropped-ic.md).
+     - Loop bench at every corner (pump_ref_start in its log) and tests/test_loopbench.py.

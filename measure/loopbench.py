@@ -103,7 +103,8 @@ xcko  cko  vdd 0 ring_tap_load
 xfb   fb   vdd 0 ring_tap_load
 xrefm refm vdd 0 ring_tap_load
 
-.options method=trap
+* KLU solves the same matrix as SPARSE, faster on the extracted line
+.options method=trap klu
 
 .control
 set num_threads=1
@@ -137,7 +138,8 @@ cclk  clkout 0 0.5p
 crefd refd   0 20f
 cwrap wrap   0 10f
 
-.options method=trap
+* KLU solves the same matrix as SPARSE, faster on the extracted line
+.options method=trap klu
 
 .control
 set num_threads=1
@@ -287,13 +289,15 @@ def loop_deck(band, vctrl_lock, step_ps, step_cycle, cycles):
     return head + text.split("\n", 1)[1]
 
 
-def run_loop(workdir, band, vctrl_lock, step_ps=0.0, step_cycle=1000, cycles=60):
+def run_loop(workdir, band, vctrl_lock, step_ps=0.0, step_cycle=1000, cycles=40):
     """Run the transistor loop; the folder then holds loop.dat and vctrl.dat."""
-    run_ngspice(workdir, "loop", loop_deck(band, vctrl_lock, step_ps, step_cycle, cycles))
+    deck = loop_deck(band, vctrl_lock, step_ps, step_cycle, cycles)
+    log = run_ngspice(workdir, "loop", deck)
     for name in ("loop.dat", "vctrl.dat"):
         if not os.path.isfile(os.path.join(workdir, name)):
             raise BenchError(f"the loop run wrote no {name}")
     check_start(os.path.join(workdir, "vctrl.dat"), vctrl_lock + START_OFFSET)
+    check_pump_start(log, pump_ic(deck))
     return workdir
 
 
@@ -306,6 +310,37 @@ def check_start(path, expected, tolerance=0.005):
     if abs(start - expected) > tolerance:
         raise BenchError(f"the loop run started at VCTRL {start:.4f} V, not the preset "
                          f"{expected:.4f} V, so its operating point dropped the .ic")
+
+
+PUMP_IC = re.compile(r"^\.ic\s.*?v\(xdut\.xcp\.vg\)=(\S+).*?v\(xdut\.xcp\.vx\)=(\S+)",
+                     re.MULTILINE)
+PUMP_START = re.compile(r"^pump_ref_start\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
+
+
+def pump_ic(deck):
+    """(VG, VX) of the pump reference as the deck's .ic sets them."""
+    found = PUMP_IC.search(deck)
+    if not found:
+        raise BenchError("the loop deck sets no .ic of the pump reference's VG and VX")
+    try:
+        return float(found.group(1)), float(found.group(2))
+    except ValueError:
+        raise BenchError(f"unreadable .ic of the pump reference: {found.group(0)}") from None
+
+
+def check_pump_start(log, expected, tolerance=0.01):
+    """The pump reference must start at its .ic, which a failed operating point drops."""
+    found = PUMP_START.findall(log)
+    if len(found) != 1:
+        raise BenchError(f"the loop log has {len(found)} pump_ref_start lines, not 1")
+    try:
+        start = [float(value) for value in found[0]]
+    except ValueError:
+        raise BenchError(f"unreadable pump_ref_start line: {' '.join(found[0])}") from None
+    for name, value, want in zip(("VG", "VX"), start, expected):
+        if not (math.isfinite(value) and abs(value - want) <= tolerance):
+            raise BenchError(f"the pump reference's {name} started at {value:.4f} V, not "
+                             f"{want:.4f} V, so the operating point dropped the .ic")
 
 
 # Command line

@@ -9,6 +9,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -31,8 +32,12 @@ class BenchError(Exception):
 # Block measurements
 #------------------------------------------------------------------------------
 
-def measure(corner, parallel=2):
-    """Run the block decks at the corner and reduce them."""
+def measure(corner, parallel=2, noise=True):
+    """Run the block decks at the corner and reduce them.
+
+    Without noise, the impulse sensitivity and .noise runs, which only
+    random jitter needs, are left out.
+    """
     found = {}
 
     def done(job, text):
@@ -46,9 +51,11 @@ def measure(corner, parallel=2):
                 found["curves"] = curves
                 found["lock14"] = (band, vlock)
                 f_ring = Ring(blocks.VCTRL_GRID, curves[band]).frequency(vlock) / ratios[band]
-                isf_job = blocks.isf_job(corner, band, vlock, f_ring)
-                found["isf_job"] = isf_job
-                extra += [blocks.pdcp_job(corner, band, vlock), isf_job]
+                extra.append(blocks.pdcp_job(corner, band, vlock))
+                if noise:
+                    isf_job = blocks.isf_job(corner, band, vlock, f_ring)
+                    found["isf_job"] = isf_job
+                    extra.append(isf_job)
         elif job.name == "isf":
             band, vlock = found["lock14"]
             isf = blocks.isf_figures(job.folder, found["isf_job"].kick_times, corner.vdd, text)
@@ -62,9 +69,11 @@ def measure(corner, parallel=2):
 
     filt = blocks.filter_figures(logs["filter"])
     pdcp = blocks.pdcp_figures(logs["pdcp"], filt["c_f"], corner.vdd)
-    noise = blocks.noise_figures(os.path.join(corner.folder, "noise"), logs["noise"])
-    return {"curves": found["curves"], "filter": filt, "pdcp": pdcp,
-            "isf": found["isf"], "noise": noise}
+    result = {"curves": found["curves"], "filter": filt, "pdcp": pdcp}
+    if noise:
+        result["isf"] = found["isf"]
+        result["noise"] = blocks.noise_figures(os.path.join(corner.folder, "noise"), logs["noise"])
+    return result
 
 
 def plant_parameters(corner, blocks_found):
@@ -188,20 +197,31 @@ def logic_case(plant_path, case, folder, module="logic.tb.run"):
 
 
 def logic_figures(plant_path, folder, module="logic.tb.run"):
-    """cold_lock_us (worse of N = 7 and 14) and relock_cycles from the logic bench."""
+    """cold_lock_us (worse of N = 7 and 14) and relock_cycles from the logic bench.
+
+    A cold-lock case that fails its checks and prints no lock time did not
+    lock within the case's limit, or its lock time could not be measured;
+    cold_lock_us is then left out, so that the row has no value at the
+    corner, and the case is named in unlocked.
+    """
     figures = {}
     lock_times = []
+    unlocked = []
     failures = 0
     bands = {}
     for case in LOGIC_CASES:
         values = logic_case(plant_path, case, os.path.join(folder, case), module)
-        wanted = ["case_failures"] + (["lock_time_us", "band"] if case.startswith("cold")
-                                      else ["relock_cycles"])
+        cold = case.startswith("cold")
+        if cold and "lock_time_us" not in values and values.get("case_failures", 0) >= 1:
+            unlocked.append(case)
+            failures += values["case_failures"]
+            continue
+        wanted = ["case_failures"] + (["lock_time_us", "band"] if cold else ["relock_cycles"])
         for name in wanted:
             if name not in values or not math.isfinite(values[name]):
                 raise BenchError(f"logic bench case {case} printed no {name}")
         failures += values["case_failures"]
-        if case.startswith("cold"):
+        if cold:
             lock_times.append(values["lock_time_us"])
             band = int(round(values["band"]))
             if not (0 <= band < blocks.BANDS):
@@ -209,11 +229,12 @@ def logic_figures(plant_path, folder, module="logic.tb.run"):
             bands[int(case.rsplit("_n", 1)[1])] = band
         else:
             figures["relock_cycles"] = values["relock_cycles"]
-    figures["cold_lock_us"] = max(lock_times)
+    if not unlocked:
+        figures["cold_lock_us"] = max(lock_times)
     figures["logic_case_failures"] = failures
     for ratio, band in sorted(bands.items()):
         figures[f"logic_band_n{ratio}"] = band
-    return figures, bands
+    return figures, bands, unlocked
 
 
 #------------------------------------------------------------------------------
@@ -258,7 +279,8 @@ def step_error_pct(measured, predicted):
     return 100 * float(np.max(np.abs(measured - predicted))) / peak
 
 
-def agree_figures(plant, found, corner, step_ps=200.0, step_cycle=35, cycles=60):
+def transistor_loop(corner, step_ps=200.0, step_cycle=25, cycles=45):
+    """The transistor loop with a reference step: (band, vlock, run folder)."""
     try:
         from measure import loopbench
     except ImportError as error:
@@ -271,6 +293,11 @@ def agree_figures(plant, found, corner, step_ps=200.0, step_cycle=35, cycles=60)
                                         step_cycle=step_cycle, cycles=cycles)
     except loopbench.BenchError as error:
         raise BenchError(f"transistor loop: {error}") from None
+    return band, vlock, run_folder
+
+
+def agree_figures(plant, found, corner, loop_run):
+    band, vlock, run_folder = loop_run
     ref_edges, spans = transistor_step(run_folder, corner.vdd)
     figures = compare_step(plant, found, ref_edges, spans, band, vlock)
     figures["agree_band"] = band
@@ -349,18 +376,31 @@ def main(argv=None):
     started = time.monotonic()
     try:
         corner = blocks.Corner()
-        found = measure(corner, parallel=args.parallel)
+        if args.mode == "agree":
+            # The transistor loop needs nothing from the block decks, so it
+            # runs beside them, and the block decks run one at a time.
+            with ThreadPoolExecutor(max_workers=1) as pool:
+                loop_run = pool.submit(transistor_loop, corner)
+                found = measure(corner, parallel=1, noise=False)
+                loop_run = loop_run.result()
+        else:
+            found = measure(corner, parallel=args.parallel)
         plant = plant_parameters(corner, found)
         plant_path = os.path.join(corner.folder, "plant.json")
         with open(plant_path, "w") as handle:
             json.dump(plant, handle, indent=2)
         print_figures(block_figures(plant, found))
         if args.mode == "agree":
-            print_figures(agree_figures(plant, found, corner))
+            print_figures(agree_figures(plant, found, corner, loop_run))
         else:
             print("rj_ps is an estimate from .noise and the ISF (model)", flush=True)
             print_figures(model_figures(plant, found, corner.seed))
-            print_figures(logic_figures(plant_path, os.path.join(corner.folder, "logic"))[0])
+            figures, _, unlocked = logic_figures(plant_path, os.path.join(corner.folder, "logic"))
+            print_figures(figures)
+            if unlocked:
+                print(f"model.bench: {' and '.join(unlocked)} failed its checks with no lock "
+                      "time (see the case's run.log), so cold_lock_us is not printed",
+                      file=sys.stderr)
     except (SpiceError, ModelError, BenchError, OSError, ValueError) as error:
         print(f"model.bench: {error}", file=sys.stderr)
         return 1

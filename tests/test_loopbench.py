@@ -171,3 +171,39 @@ def test_start_away_from_the_preset_fails(tmp_path, first):
 def test_start_without_a_file_fails(tmp_path):
     with pytest.raises(lb.BenchError):
         lb.check_start(str(tmp_path / "vctrl.dat"), 1.0421)
+
+
+# Pump reference start
+
+def test_pump_ic_of_the_loop_deck(corner):
+    assert lb.pump_ic(lb.loop_deck(3, 1.0, 0.0, 1000, 40)) == (0.681, 1.207)
+
+
+@pytest.mark.parametrize("deck", ["* no ic\n", ".ic v(xdut.xcp.vx)=1.207\n",
+                                  ".ic v(xdut.xcp.vg)=0.6x1 v(xdut.xcp.vx)=1.207\n"])
+def test_pump_ic_missing_or_garbled_fails(deck):
+    with pytest.raises(lb.BenchError):
+        lb.pump_ic(deck)
+
+
+def test_pump_start_at_the_ic_passes():
+    lb.check_pump_start("x\npump_ref_start 0.6850 1.2010\n", (0.681, 1.207))
+
+
+@pytest.mark.parametrize("line", [
+    "pump_ref_start 1.7362 1.8911",   # the dropped .ic seen at ff_cold with SPARSE
+    "pump_ref_start 0.6810 1.2270",   # VX alone 20 mV off
+    "pump_ref_start 0.7010 1.2070",   # VG alone 20 mV off
+    "pump_ref_start 1.2070 0.6810",   # the two swapped
+])
+def test_pump_start_away_from_the_ic_fails(line):
+    with pytest.raises(lb.BenchError):
+        lb.check_pump_start(line + "\n", (0.681, 1.207))
+
+
+@pytest.mark.parametrize("log", ["", "pump_ref_start 0.681\n", "pump_ref_start 0.681 nan\n",
+                                 "pump_ref_start 0.681 1.2o7\n",
+                                 "pump_ref_start 0.681 1.207\npump_ref_start 0.681 1.207\n"])
+def test_pump_start_missing_or_garbled_fails(log):
+    with pytest.raises(lb.BenchError):
+        lb.check_pump_start(log, (0.681, 1.207))

@@ -259,7 +259,34 @@ def test_cold_lock_takes_the_longer_case_in_both_orders(tmp_path, monkeypatch, t
     monkeypatch.setenv("PYTHONPATH", f"{tmp_path}:{bench.spice.ROOT}")
     plant = tmp_path / "plant.json"
     plant.write_text("{}")
-    figures, bands = bench.logic_figures(str(plant), str(tmp_path / "cases"), module="fake_runner")
+    figures, bands, unlocked = bench.logic_figures(str(plant), str(tmp_path / "cases"), module="fake_runner")
     assert figures["cold_lock_us"] == 15.5
     assert figures["relock_cycles"] == 9
     assert bands == {7: 3, 14: 3}
+    assert unlocked == []
+
+
+@pytest.mark.parametrize("unlocked_case", ["cold_lock_n7", "cold_lock_n14"])
+def test_cold_lock_that_never_locks_leaves_the_figure_out(tmp_path, monkeypatch, unlocked_case):
+    runner = tmp_path / "fake_runner.py"
+    runner.write_text(
+        "import sys\n"
+        "case = sys.argv[sys.argv.index('--case') + 1]\n"
+        f"if case == '{unlocked_case}':\n"
+        "    print('case_failures = 2')\n"
+        "    print('band = 0')\n"
+        "elif case.startswith('cold'):\n"
+        "    print('case_failures = 0')\n"
+        "    print('lock_time_us = 12.5')\n"
+        "    print('band = 3')\n"
+        "else:\n"
+        "    print('case_failures = 0')\n"
+        "    print('relock_cycles = 9')\n")
+    monkeypatch.setenv("PYTHONPATH", f"{tmp_path}:{bench.spice.ROOT}")
+    plant = tmp_path / "plant.json"
+    plant.write_text("{}")
+    figures, _, unlocked = bench.logic_figures(str(plant), str(tmp_path / "cases"), module="fake_runner")
+    assert "cold_lock_us" not in figures
+    assert unlocked == [unlocked_case]
+    assert figures["logic_case_failures"] == 2
+    assert figures["relock_cycles"] == 9

@@ -58,7 +58,8 @@ xlf4    icp4 vctrl4 hi lo vdd 0 lf
 xdl4    lo lo lo hi b2 b1 b0 vctrl4 refm4 fb4 tap4 tapb4 cko4 vdd 0 dline
 
 .ic v(vctrl2)={vlock - 0.05} v(icp2)={vlock - 0.05}
-.options method=trap
+* KLU solves the same matrix as SPARSE, faster on the extracted line
+.options method=trap klu
 
 .control
 set num_threads=1

@@ -42,7 +42,8 @@ xl23  cko2  vdl 0 model_tap_load
 xl24  fb2   vdl 0 model_tap_load
 xl25  refm2 vdl 0 model_tap_load
 
-.options method=trap
+* KLU solves the same matrix as SPARSE, faster on the extracted line
+.options method=trap klu
 
 .control
 set num_threads=1

@@ -6,7 +6,8 @@
 .include @HEADER@
 .include @NETLIST@
 
-.options method=trap
+* KLU solves the same matrix as SPARSE, faster on the extracted line
+.options method=trap klu
 
 * tap input of selcnt, outbuf and pd
 .subckt model_tap_load IN VDD VSS

@@ -34,7 +34,8 @@ xcko  cko  vdl 0 model_tap_load
 xfb   fb   vdl 0 model_tap_load
 xrefm refm vdl 0 model_tap_load
 
-.options method=trap
+* KLU solves the same matrix as SPARSE, faster on the extracted line
+.options method=trap klu
 * Each point settles 8 ns and averages 16 FB periods, with about 50 steps a
 * period from the frequency of the point below it.
 .control

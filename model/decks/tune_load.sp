@@ -28,7 +28,8 @@ cclk  clkout 0 0.5p
 crefd refd   0 20f
 cwrap wrap   0 10f
 
-.options method=trap
+* KLU solves the same matrix as SPARSE, faster on the extracted line
+.options method=trap klu
 
 * Each point settles 8 ns and averages 16 FB periods, with about 50 steps a
 * period from the frequency of the point below it.

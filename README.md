@@ -68,52 +68,53 @@ through the mux 200 ps early, with VCTRL 10 mV above the found point. The figure
 side by side, except the delay-line figures, which come from `make doc/benches/dl.CORNER.txt` on
 the same extracted netlist, and the static phase error (`signoff sim ... pdcp --samples 0`). The
 loop locks at every corner (doc/lock_transient.png, plotted by measure/plot_lock.py from those
-runs; `make lock-plot` makes it again). At ff_cold VCTRL first moves the wrong way and the error
-grows to about 160 ps before the loop turns and settles after 1.1 us, which was not analysed yet.
-The deterministic jitter misses at ss_hot and ff_cold
-(doc/failures/loop-extracted-deterministic-jitter.md).
+runs; `make lock-plot` makes it again), and has settled by the 20th of its 40 reference cycles
+at each. The decks use ngspice's KLU solver: with the default SPARSE solver the operating point
+at ff_cold dropped the pump reference's .ic, and the loop there first pulled the wrong way for
+35 cycles (doc/failures/loop-pump-reference-dropped-ic.md). The deterministic jitter misses at
+ss_hot (doc/failures/loop-extracted-deterministic-jitter.md).
 
 | figure | tt | ss_hot | ff_cold | limit | view, bench |
 |---|---|---|---|---|---|
 | band and VCTRL found for 700 MHz | 5, 1.0313 V | 7, 1.0825 V | 3, 1.0483 V | none | extracted, loop |
-| lock error, last 10 of 60 cycles (ps) | 3.537 | 12.52 | 12.23 | at most 25 | extracted, loop |
-| CLKOUT TIE in lock, noiseless (ps p-p) | 18.43 | 35.82 (missed) | 33.00 (missed) | at most 30 | extracted, loop |
-| supply power in lock, 0.5 pF load (mW) | 4.013 | 3.830 | 4.261 | at most 12 (tt) | extracted, loop |
-| REFM and FB edges at the detector, 20-80 % (ps) | 245.3 and 207.7 | 202.9 and 178.5 | 290.2 and 252.9 | within 15 % | extracted, loop |
-| VCTRL ripple at the ring's bias in lock (mV p-p) | 0.311 | 0.339 | 1.851 | none (target 3) | extracted, loop |
-| static phase error, nominal, worst of 0.5, 0.9 and 1.2 V (ps) | 8.545 | not run | not run | at most 25 | extracted, pdcp |
+| lock error, last 10 of 40 cycles (ps) | 3.526 | 12.51 | 3.668 | at most 25 | extracted, loop |
+| CLKOUT TIE in lock, noiseless (ps p-p) | 18.44 | 35.87 (missed) | 26.08 | at most 30 | extracted, loop |
+| supply power in lock, 0.5 pF load (mW) | 4.013 | 3.831 | 4.260 | at most 12 (tt) | extracted, loop |
+| REFM and FB edges at the detector, 20-80 % (ps) | 245.3 and 207.7 | 202.9 and 178.5 | 290.1 and 252.2 | within 15 % | extracted, loop |
+| VCTRL ripple at the ring's bias in lock (mV p-p) | 0.317 | 0.343 | 0.386 | none (target 3) | extracted, loop |
+| static phase error, nominal, worst of 0.5, 0.9 and 1.2 V (ps) | 8.541 | not run | not run | at most 25 | extracted, pdcp |
 | lowest band edge (MHz) | 209.8 | 178.3 | 263.9 | at most 350 | extracted, dl |
 | highest band edge (MHz) | 934.3 | 780.6 | 1178 | at least 700 | extracted, dl |
-| least adjacent band overlap (%) | 32.75 | 41.37 | 25.44 | at least 10 | extracted, dl |
+| least adjacent band overlap (%) | 32.79 | 41.39 | 25.49 | at least 10 | extracted, dl |
 
 Under mismatch the static phase error was last measured on the schematic line (16 samples at tt,
-2.6 to 35.0 ps, missed). One loop bench took 19 min 16 s to 21 min 4 s a corner on the extracted
-line with nothing else running; Magic's own extraction, with every finger a device, ran a ring
-deck 2.06 times slower than the schematic line and the joined netlist 1.27 times.
+2.6 to 35.0 ps, missed). One loop bench took 12 min 38 s to 13 min 28 s a corner on the extracted
+line, the three corners side by side with the model and agree benches beside them; Magic's own
+extraction, with every finger a device, ran a ring deck 2.06 times slower than the schematic line
+and the joined netlist 1.27 times.
 
 ### 2.3 Model
 
 The model (model/README.md) measures the blocks at the corner, with the extracted line for
 tuning, .noise and the impulse sensitivity function, runs the per-edge loop and times cold lock
 and relock on the logic under Icarus with the measured parameters. The random jitter is an
-estimate from .noise and the impulse sensitivity function. The tt figures come from `signoff sim
-signoff/hohmdll.toml model --corner tt` with the extracted line. At ss_hot the
-model's detector run finds EARLY never set over its sweep and stops, so no model figure exists
-there (pd_flag_threshold). The ff_cold figures come from the sign-off run of `.ci/run` on the
-same commit. At ff_cold cold lock misses: 350 MHz lies in band 0 near the top of the VCTRL
-window there, and the frequency loop takes 26.4 us. The agreement figures come from the same sign-off run: at
-ff_cold the transistor loop's response to the reference step peaks at 161.5 ps against the
-model's 46.0 ps, the wrong first direction seen in the lock transient.
+estimate from .noise and the impulse sensitivity function. The figures come from `signoff sim
+signoff/hohmdll.toml model --corner CORNER` and `... agree --corner CORNER` with the extracted
+line. At ss_hot the model's detector run finds EARLY never set over its sweep and stops, so no
+model figure exists there (pd_flag_threshold). At ff_cold cold lock misses: 350 MHz lies in band
+0 near the top of the VCTRL window there, and the cold lock at N = 7 does not lock within the
+logic bench's 30 us, so the bench prints no cold-lock time
+(doc/failures/model-cold-lock-ff-cold-extracted.md).
 
 | figure | tt | ss_hot | ff_cold | limit | view, bench |
 |---|---|---|---|---|---|
-| loop bandwidth at N = 7 and 14 (MHz) | 2.51 and 1.86 | not measured | 1.64 and 2.07 | 0.8 to 4 | model |
+| loop bandwidth at N = 7 and 14 (MHz) | 2.51 and 1.86 | not measured | 1.64 and 2.08 | 0.8 to 4 | model |
 | jitter-transfer peaking at N = 7 and 14 (dB) | 0.77 and 0.65 | not measured | 0.54 and 0.72 | at most 1 | model |
 | random jitter, 10 kHz to 25 MHz (ps rms, estimate) | 3.21 | not measured | 3.81 | at most 10 | model |
-| cold lock including band search (us) | 9.52 | not measured | 26.4 (missed) | at most 20 | model and logic |
-| relock after 1 ms standby (reference cycles) | 13 | not measured | 14 | at most 40 | model and logic |
-| reference spur (dBc) | -48.1 | not measured | -54.1 | at most -35 (stretch) | model |
-| step response against the transistor loop (%) | 13.5 | not measured | 100.1 (missed) | at most 20 | model and extracted, agree |
+| cold lock including band search (us) | 9.50 | not measured | no lock at N = 7 within 30 (missed) | at most 20 | model and logic |
+| relock after 1 ms standby (reference cycles) | 13 | not measured | 13 | at most 40 | model and logic |
+| reference spur (dBc) | -48.1 | not measured | -53.7 | at most -35 (stretch) | model |
+| step response against the transistor loop (%) | 13.7 | not measured | 10.3 | at most 20 | model and extracted, agree |
 
 ### 2.4 Logic
 

@@ -18,7 +18,10 @@ because ngspice's devices are silent in a transient.
 
 ## 2. Block runs
 
-The bench runs the decks below, two at a time, in the run folder. Every deck takes the delay
+The bench runs the decks below, two at a time, in the run folder, with ngspice's KLU solver except
+the .noise deck, which KLU breaks. The agree bench runs the same decks but isf.sp and noise.sp,
+one at a time, beside its transistor loop (benches/loop.sp with a 200 ps reference step at cycle
+25 of 45), which needs nothing from them. Every deck takes the delay
 line whole, as the dline subcircuit of $SIGNOFF_NETLIST, and probes only its ports, so the same
 decks serve the schematic and the flat extracted netlist.
 
