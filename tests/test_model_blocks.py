@@ -243,10 +243,18 @@ def test_logic_runner_with_garbled_or_missing_figures_fails(tmp_path, monkeypatc
         bench.logic_figures(str(plant), str(tmp_path / "cases"), module="fake_runner")
 
 
+def fake_logic_runner(tmp_path, monkeypatch, script):
+    """A plant file and a stand-in for logic.tb.run that runs script."""
+    (tmp_path / "fake_runner.py").write_text(script)
+    monkeypatch.setenv("PYTHONPATH", f"{tmp_path}:{bench.spice.ROOT}")
+    plant = tmp_path / "plant.json"
+    plant.write_text("{}")
+    return str(plant)
+
+
 @pytest.mark.parametrize("times", [(12.0, 15.5), (15.5, 12.0)])
 def test_cold_lock_takes_the_longer_case_in_both_orders(tmp_path, monkeypatch, times):
-    runner = tmp_path / "fake_runner.py"
-    runner.write_text(
+    plant = fake_logic_runner(tmp_path, monkeypatch, (
         "import sys\n"
         "case = sys.argv[sys.argv.index('--case') + 1]\n"
         f"times = {{'cold_lock_n7': {times[0]}, 'cold_lock_n14': {times[1]}}}\n"
@@ -255,11 +263,8 @@ def test_cold_lock_takes_the_longer_case_in_both_orders(tmp_path, monkeypatch, t
         "    print(f'lock_time_us = {times[case]}')\n"
         "    print('band = 3')\n"
         "else:\n"
-        "    print('relock_cycles = 9')\n")
-    monkeypatch.setenv("PYTHONPATH", f"{tmp_path}:{bench.spice.ROOT}")
-    plant = tmp_path / "plant.json"
-    plant.write_text("{}")
-    figures, bands, unlocked = bench.logic_figures(str(plant), str(tmp_path / "cases"), module="fake_runner")
+        "    print('relock_cycles = 9')\n"))
+    figures, bands, unlocked = bench.logic_figures(plant, str(tmp_path / "cases"), module="fake_runner")
     assert figures["cold_lock_us"] == 15.5
     assert figures["relock_cycles"] == 9
     assert bands == {7: 3, 14: 3}
@@ -268,8 +273,7 @@ def test_cold_lock_takes_the_longer_case_in_both_orders(tmp_path, monkeypatch, t
 
 @pytest.mark.parametrize("unlocked_case", ["cold_lock_n7", "cold_lock_n14"])
 def test_cold_lock_that_never_locks_leaves_the_figure_out(tmp_path, monkeypatch, unlocked_case):
-    runner = tmp_path / "fake_runner.py"
-    runner.write_text(
+    plant = fake_logic_runner(tmp_path, monkeypatch, (
         "import sys\n"
         "case = sys.argv[sys.argv.index('--case') + 1]\n"
         f"if case == '{unlocked_case}':\n"
@@ -281,11 +285,8 @@ def test_cold_lock_that_never_locks_leaves_the_figure_out(tmp_path, monkeypatch,
         "    print('band = 3')\n"
         "else:\n"
         "    print('case_failures = 0')\n"
-        "    print('relock_cycles = 9')\n")
-    monkeypatch.setenv("PYTHONPATH", f"{tmp_path}:{bench.spice.ROOT}")
-    plant = tmp_path / "plant.json"
-    plant.write_text("{}")
-    figures, _, unlocked = bench.logic_figures(str(plant), str(tmp_path / "cases"), module="fake_runner")
+        "    print('relock_cycles = 9')\n"))
+    figures, _, unlocked = bench.logic_figures(plant, str(tmp_path / "cases"), module="fake_runner")
     assert "cold_lock_us" not in figures
     assert unlocked == [unlocked_case]
     assert figures["logic_case_failures"] == 2

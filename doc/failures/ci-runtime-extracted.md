@@ -2,7 +2,7 @@
 
 With every bench on the extracted dline, the clean-clone .ci/run ran the hohmdll spec stage for
 4340 s (72 min), and its faults stage was still running when the run was stopped at 7200 s. The
-spec stage's benches, with 8 at a time and in the order of signoff/hohmdll.toml, took:
+spec stage's benches, 8 at a time, took:
 
 | bench | each run (min) | runs | what the time went into |
 |---|---|---|---|
@@ -26,8 +26,10 @@ Changes, each measured on a deck of the last sign-off run with plain ngspice, ex
    60-cycle run at tt and ss_hot), and the agree bench steps the reference at cycle 25 of 45.
 3. The agree bench runs its transistor loop beside its block decks, which it runs one at a
    time, and leaves out the impulse sensitivity and .noise runs, which only random jitter uses.
-4. signoff starts the benches in the order of the configuration, so agree, model and loop now
-   come first.
+
+Listing agree, model and loop first in signoff/hohmdll.toml did not change the order in which
+the sign-off run started them (the next clean-clone .ci/run again started loop, dl and pdcp
+first, and model and agree after the pdcp samples), so the configuration keeps its order.
 
 After the changes, with the three loop corners, the model at tt and agree at ff_cold side by side
 (signoff sim, extracted): loop 12 min 38 s to 13 min 28 s, model 9 min 56 s, agree 15 min 44 s.
@@ -35,3 +37,9 @@ After the changes, with the three loop corners, the model at tt and agree at ff_
 Tried and not kept: a pdcp step limit of a hundredth of a ring period in place of a two-hundredth
 ran 21 % faster and moved the sample's static phase error by 0.2 ps (11.59 to 11.82 ps), so the
 deck keeps 200 steps a period, as for jitter.
+
+The clean-clone .ci/run of these changes passed in 81 min: dline's sign-off about 2 min, the
+hohmdll spec stage 2408 s against 4340 s, and the faults stage 2311 s. In the faults stage
+pd_reset_delay's 16 pdcp samples ran two at a time, about 5 min each, beside band_legs' three
+model runs, so that stage is now the longer part. Running each pdcp sample's three VCTRL sweeps
+as three runs side by side would shorten it; it was not tried.
