@@ -76,7 +76,7 @@ vhold  vhold 0 {vctrl_start}
 shold  vhold vctrl hctl 0 holdsw
 vhctl  hctl  0 pwl(0 1 1n 1 1.01n 0)
 .model holdsw sw vt=0.5 vh=0 ron=1 roff=1e12
-* The pump reference starts at its operating point; measure.loopbench
+* The pump reference starts where it settles at tt; measure.loopbench
 * refuses a run whose reference starts elsewhere, as it did at ff_cold
 * when SPARSE failed this operating point and the transient dropped the .ic
 .ic v(xdut.xcp.vg)=0.681 v(xdut.xcp.vgf)=0.681 v(xdut.xcp.vn)=0.749 v(xdut.xcp.vx)=1.207
