@@ -214,17 +214,28 @@ crossings: netlist
 include $(wildcard mk/*.mk)
 
 # Tests
+# make test runs its stages in turn and adds the wall time of each to
+# build/stage_times.txt, which .ci/run prints at its end.
+STAGE_TIMES := build/stage_times.txt
+timed = (start=$$(date +%s); $(2); status=$$?; mkdir -p build; \
+    printf '%-36s %6d s\n' '$(1)' $$(( $$(date +%s) - start )) >> $(STAGE_TIMES); \
+    exit $$status)
+
 .PHONY: test unit signoff
-test: unit signoff
+test:
+	@mkdir -p build && rm -f $(STAGE_TIMES)
+	@$(call timed,build,$(MAKE) --no-print-directory netlist layout extract)
+	@$(call timed,tests,$(MAKE) --no-print-directory unit)
+	@$(MAKE) --no-print-directory signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run whole, and the target fails if either does.
 signoff: netlist layout extract
-	status=0; \
-	signoff run signoff/dline.toml || status=1; \
-	signoff run signoff/hohmdll.toml || status=1; \
+	@status=0; \
+	$(call timed,signoff run signoff/dline.toml,signoff run signoff/dline.toml) || status=1; \
+	$(call timed,signoff run signoff/hohmdll.toml,signoff run signoff/hohmdll.toml) || status=1; \
 	exit $$status
 
 # Lock transient at every corner

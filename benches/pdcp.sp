@@ -1,7 +1,10 @@
 * hohmdll pdcp bench: static phase error of detector and pump
 *------------------------------------------------------------------------------
-* pdcp.sp   zero of net charge over VCTRL, loop edges and window
+* pdcp.sp   zero of net charge at one VCTRL, loop edges and window
 *------------------------------------------------------------------------------
+
+.include @HEADER@
+.include @NETLIST@
 
 *------------------------------------------------------------------------------
 * Ring bias and timing
@@ -36,7 +39,8 @@
 * REF is moved by fskew(k): zero in the warm-up slot, then 0, -8, 8, -30, 30,
 * -150 and 150 ps. The outer pair brackets a dead zone of up to about 150 ps.
 * Large offsets come last, so that the points near the zero follow only small
-* comparisons, as they do in lock.
+* comparisons, as they do in lock. The run stops after the first pair whose
+* two comparisons charge either way, because the zero then lies between them.
 * Outside the slots REF keeps running at zero skew, so REFD clocks the pump's
 * reference all along.
 .func fslot(t)  {floor((t - tbegin + tref/4)/tref)}
@@ -238,28 +242,35 @@ alterparam dref=$&dref
 alterparam dfb=$&dfb
 
 *------------------------------------------------------------------------------
-* Sweeps at VCTRL 0.5, 0.9 and 1.2 V
+* Sweep at one VCTRL
 *------------------------------------------------------------------------------
 * The step of VCTRL over each slot, from 5 ns before its framed edge to 15 ns
-* after, is the net charge of that comparison.
-set tags = ( v0p50 v0p90 v1p20 )
-set vals = ( 0.5 0.9 1.2 )
+* after, is the net charge of that comparison. The transient pauses after
+* each pair of offsets, and goes on only while the pair's two charges are
+* not both beyond the floor of DEAD_PS times their slope, each on its side.
 setplot const
-let run = 1
-while run <= 3
-  set tag = $tags[$&run]
-  alterparam vstart=$vals[$&run]
-  reset
-  save refm fb vctrl
-  tran 2p $&tstop 0 $&tmax
-  if time[length(time)-1] < tstop - 1p
+set tag = @TAG@
+let dead = @DEAD_PS@
+alterparam vstart=@VCTRL@
+reset
+save refm fb vctrl
+let pair = 1
+let npairs = (nslots - 1)/2
+let tcheck = tlead + (2*pair + 1)*tref + 15.5n
+stop when time > $&tcheck
+tran 2p $&tstop 0 $&tmax
+
+echo pdcp_run $tag vctrl @VCTRL@ warm $&nwarm sweep $&nsweep
+let k = 0
+let more = 1
+while more > 0
+  let tlast = time[length(time)-1]
+  if tlast < tcheck - 1p
     echo pdcp: transient stopped early at $tag
     quit 1
   end
-
-  echo pdcp_run $tag vctrl $vals[$&run] warm $&nwarm sweep $&nsweep
-  let k = 0
-  while k < nslots
+  let klast = 2*pair + 1
+  while k <= klast
     let tk = tlead + k*tref
     let ta = tk - 5n
     let tz = tk + 15n
@@ -280,10 +291,35 @@ while run <= 3
     let _skew = 1e12*(_tr - _tf)
     let _dv = 1e6*(_vb - _va)
     echo slot $&k skew $&_skew dv $&_dv
+    if k = klast - 1
+      let xa = _skew
+      let qa = _dv
+    end
+    if k = klast
+      let xb = _skew
+      let qb = _dv
+    end
     let k = k + 1
   end
-  setplot const
-  let run = run + 1
+
+  let slope = (qa - qb)/(xb - xa)
+  let floor = dead*slope
+  let more = 1
+  if slope > 0 & qa >= floor & qb <= -floor
+    let more = 0
+  end
+  if pair >= npairs
+    let more = 0
+  end
+  if more > 0
+    let pair = pair + 1
+    let tcheck = tlead + (2*pair + 1)*tref + 15.5n
+    delete all
+    if pair < npairs
+      stop when time > $&tcheck
+    end
+    resume
+  end
 end
 .endc
 .end

@@ -95,31 +95,44 @@ def zero_offset(skews, steps):
 
 
 def spe_figures(runs):
+    """Zero of each run and the worst of them.
+
+    A run may stop after any pair of offsets that brackets the zero, so it
+    holds the point at zero and one or more whole pairs.
+    """
     figures = {}
+    counts = {}
     for tag in TAGS:
         warm, sweep, skews, steps = runs[tag]
-        if len(skews) != warm + sweep:
-            raise MeasureError(f"run {tag}: {len(skews)} slots, expected {warm + sweep}")
+        used = len(skews) - warm
+        if used < 3 or used > sweep or used % 2 == 0:
+            raise MeasureError(f"run {tag}: {len(skews)} slots, not {warm} warm-up slot(s) "
+                               f"and whole pairs of at most {sweep} comparisons")
         figures[f"zero_offset_ps_{tag}"] = zero_offset(skews[warm:], steps[warm:])
+        counts[f"comparisons_{tag}"] = used
     worst = max(abs(figures[f"zero_offset_ps_{tag}"]) for tag in TAGS)
-    return {"spe_ps": worst, **figures}
+    return {"spe_ps": worst, **figures, **counts}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--log", help="deck log (default $SIGNOFF_DIR/run.log)")
+    parser.add_argument("--log", action="append",
+                        help="deck log, once for each run (default $SIGNOFF_DIR/run.log)")
     args = parser.parse_args(argv)
     try:
-        path = args.log
-        if not path:
+        paths = args.log
+        if not paths:
             folder = os.environ.get("SIGNOFF_DIR")
             if not folder:
                 raise MeasureError("SIGNOFF_DIR is not set")
-            path = os.path.join(folder, "run.log")
-        if not os.path.isfile(path):
-            raise MeasureError(f"no log {path}")
-        with open(path) as handle:
-            figures = spe_figures(read_runs(handle.readlines()))
+            paths = [os.path.join(folder, "run.log")]
+        lines = []
+        for path in paths:
+            if not os.path.isfile(path):
+                raise MeasureError(f"no log {path}")
+            with open(path) as handle:
+                lines += handle.readlines()
+        figures = spe_figures(read_runs(lines))
     except MeasureError as error:
         print(f"measure.spe: {error}", file=sys.stderr)
         return 1

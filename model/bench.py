@@ -63,11 +63,15 @@ def measure(corner, parallel=2, noise=True):
             extra.append(blocks.noise_job(corner, band, vlock, isf))
         return extra
 
-    jobs = blocks.tune_jobs(corner)
-    jobs.insert(2, blocks.filter_job(corner, 3, blocks.LOAD_VCTRL))
+    # The loaded ring takes longest of the tuning runs, so it starts first,
+    # and the detector run, which waits for all three, starts sooner.
+    tuning = {job.name: job for job in blocks.tune_jobs(corner)}
+    jobs = [tuning["tune_load"], tuning["tune_low"], tuning["tune_high"],
+            blocks.filter_job(corner, 3, blocks.LOAD_VCTRL),
+            blocks.hold_job(corner, 3, blocks.LOAD_VCTRL)]
     logs = spice.run_jobs(jobs, parallel=parallel, on_done=done)
 
-    filt = blocks.filter_figures(logs["filter"])
+    filt = blocks.filter_figures(logs["filter"] + logs["hold"])
     pdcp = blocks.pdcp_figures(logs["pdcp"], filt["c_f"], corner.vdd)
     result = {"curves": found["curves"], "filter": filt, "pdcp": pdcp}
     if noise:

@@ -175,7 +175,15 @@ def filter_job(corner, band, vlock):
     return spice.Job("filter", text, os.path.join(corner.folder, "filter"))
 
 
+def hold_job(corner, band, vlock):
+    values = corner.values(VLOCK=f"{vlock:.4f}", GRID=" ".join(f"{v:.2f}" for v in VCTRL_GRID),
+                           **band_bits(band))
+    text = spice.deck_text("hold", values)
+    return spice.Job("hold", text, os.path.join(corner.folder, "hold"))
+
+
 def filter_figures(log):
+    """Pump, loop capacitance, leakage and preset from the filter and hold logs, joined."""
     rows = spice.tagged_rows(log, "pump_point", 3)
     if rows.shape[0] != len(VCTRL_GRID):
         raise SpiceError(f"{rows.shape[0]} pump points, not {len(VCTRL_GRID)}")

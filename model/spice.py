@@ -82,10 +82,23 @@ class Job:
         return text
 
 
+# A stop breakpoint of the deck's own pauses the transient, and ngspice then
+# reports the pause on the next line as a doAnalyses message whose text can
+# be left over from the operating point. The deck checks the time reached.
+STOP = re.compile(r"^\d+\s*: condition met: stop\b")
+
+
 def check_log(name, text, path="run.log"):
     """Refuse a log with an ngspice error or a failed measurement."""
+    previous = ""
     for line in text.splitlines():
         stripped = line.strip()
+        if not stripped:
+            continue
+        paused = STOP.match(previous) and stripped.startswith("doAnalyses:")
+        previous = stripped
+        if paused:
+            continue
         if stripped.startswith("Error") or re.search(r"\bmeas\w*\b.*\bfailed", stripped.lower()):
             raise SpiceError(f"{name}: {stripped} (see {path})")
         if stripped.startswith("doAnalyses:") or "timestep too small" in stripped:

@@ -202,3 +202,75 @@ def test_faulty_pd_netlists(tmp_path):
     assert ".subckt pd " in netlist
     assert "XM105 up_inner both_now VSS VSS sky130_fd_pr__nfet_01v8_lvt" in netlist
     assert "XM106 dn_inner both_now VSS VSS sky130_fd_pr__nfet_01v8_lvt" in netlist
+
+
+# runs that stop at the first pair that brackets the zero
+
+DECK_ORDER = [0.0, -8.0, 8.0, -30.0, 30.0, -150.0, 150.0]
+
+
+def short_log(zeros, used, deads=(0.0, 0.0, 0.0)):
+    lines = []
+    for tag, zero, dead in zip(spe.TAGS, zeros, deads):
+        lines += run_lines(tag, zero, dead, skews=DECK_ORDER)[:2 + used]
+    return lines
+
+
+def test_short_run_gives_the_zero_of_the_whole_sweep():
+    zeros = (5.0, -2.0, 1.0)
+    whole = figures(log(zeros=zeros))
+    short = figures(short_log(zeros, 3))
+    for tag in spe.TAGS:
+        assert short[f"zero_offset_ps_{tag}"] == pytest.approx(whole[f"zero_offset_ps_{tag}"],
+                                                              abs=1e-9)
+        assert short[f"comparisons_{tag}"] == 3
+        assert whole[f"comparisons_{tag}"] == 7
+
+
+def test_zero_between_the_middle_pair():
+    result = figures(short_log((17.0, -20.0, 3.0), 5))
+    assert result["zero_offset_ps_v0p50"] == pytest.approx(17.3, abs=1e-9)
+    assert result["zero_offset_ps_v0p90"] == pytest.approx(-19.7, abs=1e-9)
+    assert result["spe_ps"] == pytest.approx(19.7, abs=1e-9)
+
+
+def test_short_run_without_a_bracket_fails():
+    with pytest.raises(spe.MeasureError):
+        figures(short_log((17.0, 0.0, 0.0), 3))
+
+
+def test_short_run_inside_a_dead_zone_fails():
+    with pytest.raises(spe.MeasureError):
+        figures(short_log((0.0, 0.0, 0.0), 5, deads=(0.0, 40.0, 0.0)))
+
+
+def test_half_a_pair_fails():
+    lines = short_log((2.0, 2.0, 2.0), 5)
+    cut = max(index for index, line in enumerate(lines) if line.startswith("slot 5"))
+    del lines[cut]
+    with pytest.raises(spe.MeasureError):
+        figures(lines)
+
+
+def test_more_slots_than_the_sweep_fails():
+    lines = log()
+    extra = "slot 8 skew 200.3 dv -3600.0"
+    lines.insert(next(i for i, line in enumerate(lines) if "v0p90" in line), extra)
+    with pytest.raises(spe.MeasureError):
+        figures(lines)
+
+
+def test_main_reads_one_log_per_run(tmp_path, capsys):
+    lines = short_log((3.0, -7.0, 1.0), 5)
+    paths = []
+    for tag in spe.TAGS:
+        start = next(i for i, line in enumerate(lines) if line.startswith(f"pdcp_run {tag}"))
+        end = next((i for i, line in enumerate(lines) if i > start and line.startswith("pdcp_run")),
+                   len(lines))
+        path = tmp_path / f"{tag}.log"
+        path.write_text("\n".join(lines[start:end]) + "\n")
+        paths += ["--log", str(path)]
+    assert spe.main(paths) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["spe_ps"]) == pytest.approx(6.7, abs=1e-3)
+    assert spe.main(paths[:4]) == 1

@@ -1,6 +1,6 @@
-* hohmdll model bench: pump current, loop capacitance, hold leakage and preset
+* hohmdll model bench: pump current and loop capacitance
 *------------------------------------------------------------------------------
-* filter.sp   pump, filter and hold figures for the phase-domain model
+* filter.sp   pump and loop capacitance for the phase-domain model
 *------------------------------------------------------------------------------
 
 .include @HEADER@
@@ -45,18 +45,6 @@ Cwire_vctrl2 vctrl2 0 8f
 Cwire_icp2   icp2   0 4f
 iinj    0 icp2 pulse(0 50u {tsettle} 50p 50p 20n 1)
 
-*------------------------------------------------------------------------------
-* standby leakage and preset, disabled pumps unclocked to save run time
-*------------------------------------------------------------------------------
-xcp3    lo hi lo hi lo lo icp3 vdd 0 cp
-xlf3    icp3 vctrl3 lo hi vdd 0 lf
-xdl3    lo lo lo hi b2 b1 b0 vctrl3 refm3 fb3 tap3 tapb3 cko3 vdd 0 dline
-vleak   vctrl3  0       {vlock}
-
-xcp4    lo hi lo hi lo lo icp4 vdd 0 cp
-xlf4    icp4 vctrl4 hi lo vdd 0 lf
-xdl4    lo lo lo hi b2 b1 b0 vctrl4 refm4 fb4 tap4 tapb4 cko4 vdd 0 dline
-
 .ic v(vctrl2)={vlock - 0.05} v(icp2)={vlock - 0.05}
 * KLU solves the same matrix as SPARSE, faster on the extracted line
 .options method=trap klu
@@ -64,18 +52,6 @@ xdl4    lo lo lo hi b2 b1 b0 vctrl4 refm4 fb4 tap4 tapb4 cko4 vdd 0 dline
 .control
 set num_threads=1
 compose vgrid values @GRID@
-let k = 0
-while k < length(vgrid)
-  let vk = vgrid[k]
-  alter vleak dc = vk
-  op
-  let leak = -i(vleak)
-  let vpreset = v(vctrl4)
-  echo leak_point $&vk $&leak
-  echo preset_v = $&vpreset
-  setplot const
-  let k = k + 1
-end
 
 tran 0.2n @TSTOP@ 0 0.2n
 let k = 0

@@ -148,7 +148,7 @@ let tref   = 20n
 let nwarm  = 2
 let nsweep = @NSWEEP@
 let nslots = nwarm + nsweep + 6
-let tfine  = 300.25n
+let tfine  = 100.25n
 let tstop  = tfine + nslots*tref
 
 * alignment run: source-to-pin delays of both lines, so that the framed FB
@@ -194,8 +194,9 @@ alterparam ic_vn=$&_vn
 alterparam ic_dmp=$&_dmp
 alterparam ic_bz=$&_bz
 
-* fine run: one comparison each reference period
-alterparam tbegin=300.25n
+* fine run: one comparison each reference period, from five reference
+* periods after the start, because the pump reference starts settled
+alterparam tbegin=100.25n
 reset
 save refm fb up dn sel vctrl early late
 tran 2p $&tstop 0 7p

@@ -29,7 +29,8 @@ decks serve the schematic and the flat extracted netlist.
 |---|---|---|
 | decks/tune.sp | dline with one tap inverter on each tap, 8 bands, VCTRL 0.45 to 1.25 V in 0.1 V steps | tuning curves |
 | decks/tune_load.sp | mdll_core, INJEN low, VCTRL held at 0.85 V, every band | the loop's load on the ring, which scales each curve |
-| decks/filter.sp | cp into a held node, lf with a parked dline on VCTRL | held-node Icp over VCTRL, C from an ideal 1 pC charge, HOLD leakage, preset voltage |
+| decks/filter.sp | cp into a held node, lf with a parked dline on VCTRL | held-node Icp over VCTRL, C from an ideal 1 pC charge |
+| decks/hold.sp | lf in HOLD and lf in PRESET, each with a disabled cp and a parked dline on VCTRL, operating points only | HOLD leakage over VCTRL, preset voltage |
 | decks/pdcp.sp | REF through the replica stages of a dline on the loop's VCTRL whose ring takes REFM in every window, FB through an open dline at the lock bias, pd, cp, lf | net charge against FB − REF from −160 to +160 ps, EARLY and LATE, acquisition steps |
 | decks/isf.sp | two free-running dline at the lock point, 30 kicks of 1 fC into TAP of one | ISF of a ring node |
 | decks/noise.sp | a parked dline with TAPB, CKO, TAP and FB held, stage 2 at 24 bias points of the cycle, stages 1 and 5 in pairs with one switch on | stage output noise current, bias noise referred to VCTRL |

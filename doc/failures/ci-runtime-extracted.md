@@ -43,3 +43,85 @@ hohmdll spec stage 2408 s against 4340 s, and the faults stage 2311 s. In the fa
 pd_reset_delay's 16 pdcp samples ran two at a time, about 5 min each, beside band_legs' three
 model runs, so that stage is now the longer part. Running each pdcp sample's three VCTRL sweeps
 as three runs side by side would shorten it; it was not tried.
+
+## Faults on short runs, a bracketing pdcp search and cheaper model decks
+
+A clean clone of 995928d, run as CI runs it on another machine, took 132 min (spec stage 4150 s).
+In its faults stage signoff stopped pd_reset_delay at its 60-minute time-out, because a
+[[fault]] with `fails` reruns its row whole: 16 pdcp samples two at a time. band_legs reran the
+model bench at all three corners. The changes below move no row, limit, sample count, corner,
+step size or cycle count.
+
+1. pd_reset_delay and band_legs run a short command of their own (`command` and `says` in
+   signoff/hohmdll.toml). band_legs runs `signoff sim signoff/hohmdll.toml model --corner tt`,
+   which must print "row bandwidth_n7, missed". pd_reset_delay runs the pdcp bench at tt on the
+   first two mismatch samples, which must print "row static_phase_error, missed". It cannot use
+   the nominal run alone, because `signoff sim ... --samples 0` leaves out every row with samples
+   and so judges nothing (the patched copy printed spe_ps = 32.58 ps there and exited 0), and
+   `--samples 1` is refused. signoff runs each command on a clean copy and on the patched one.
+   Both were tried with `signoff run signoff/hohmdll.toml --only faults`. On the clean copy the
+   pdcp samples gave 5.228 and 9.044 ps (met) and the model bench met every row. On the patched
+   copies the pdcp samples gave 31.70 and 32.71 ps, and the model bench gave bw_n7_mhz = 6.824
+   and peak_n7_db = 1.566, both missed. That run was stopped once both had caught, because
+   with `--only faults` signoff also reran the whole spec stage at two cores to have a clean
+   logic row for sar_bit_order.
+2. The pdcp bench is a command bench (measure/pdcpbench.py). It runs benches/pdcp.sp once for
+   each VCTRL point, each run with its own settling run and edge calibration, up to three side
+   by side as the load average leaves cores free. The three runs of a sample take the same
+   header and netlist and so hold the same mismatch. The bench refuses runs whose calibration
+   edges differ by more than 0.01 ps. Each run takes the offsets in the old order (0, -8, 8,
+   -30, 30, -150, 150 ps) and stops after the first pair whose two charges lie beyond the floor
+   of 0.5 ps times their slope on either side. The zero is then interpolated between the
+   points as before. The pause and resume of ngspice's transient give the same waveform as one
+   run. An RC deck gave the same values to seven digits, and the pdcp points below are the same
+   to the printed digit.
+3. In the model bench's detector run (model/decks/pdcp.sp) the fine run starts its first slot
+   100 ns after its start instead of 300 ns, because the pump reference already starts from the
+   coarse run's settled state. A 40 ns start moved pd_offset_ps by 0.064 ps and ref_spur_dbc by
+   0.100 dB, so 100 ns was kept.
+4. The filter deck's two hold circuits (lf in HOLD, lf in PRESET, each with a cp and a parked
+   dline) gave only operating points, but were simulated through the whole 4.8 us transient.
+   They now form decks/hold.sp, which runs only those operating points. The transient alone ran
+   in 19 s against 57 s, with every pump point and c_f the same to the printed digit.
+5. The loaded-ring tuning run, the longest of the three that the detector run waits for, starts
+   first.
+
+The figures at tt before (a copy of 995928d) and after (this change), each from `signoff sim
+signoff/hohmdll.toml BENCH --corner tt` with the extracted line, are listed below. The nominal
+pdcp run and samples 1 to 3 are compared. The model and agree runs ran alone, one after another,
+and each pdcp run had one model or agree bench beside it.
+
+| bench | figure | before | after |
+|---|---|---|---|
+| pdcp, nominal | spe_ps (0.5, 0.9, 1.2 V) | 8.541 (8.541, 6.235, 5.319) | 8.541 (8.541, 6.235, 5.319) |
+| pdcp, nominal | refm_rise_ps, fb_rise_ps | 244.09, 204.74 | 244.1, 204.7 |
+| pdcp, sample 1 | spe_ps | 5.228 | 5.228 |
+| pdcp, sample 2 | spe_ps | 9.044 | 9.044 |
+| pdcp, sample 3 | spe_ps | 4.500 | 4.502 |
+| model | icp_up_ua, icp_dn_ua | 194.54, 209.31 | 194.38, 209.37 |
+| model | pd_offset_ps, flag_ps | -5.5458, 70 | -5.5781, 70 |
+| model | acq_up_mv, acq_dn_mv | 5.3903, 5.2487 | 5.3907, 5.2490 |
+| model | c_f_pf, leak_fa, preset_v | 10.562, 1323.2, 0.9003 | 10.562, 1323.2, 0.9003 |
+| model | bw_n7_mhz, bw_n14_mhz | 2.5090, 1.8615 | 2.5082, 1.8609 |
+| model | peak_n7_db, peak_n14_db | 0.76516, 0.65365 | 0.76488, 0.65338 |
+| model | rj_ps (estimate) | 3.2097 | 3.2097 |
+| model | ref_spur_dbc | -48.146 | -48.095 |
+| model | cold_lock_us, relock_cycles | 9.496, 13 | 9.496, 13 |
+| agree | step_err_pct | 13.719 | 13.747 |
+| agree | step_peak_ps, step_peak_model_ps | 38.327, 43.585 | 38.327, 43.596 |
+
+The pdcp samples needed 5 comparisons at 0.5 V and 3 at 0.9 and 1.2 V, and the nominal run 5 at
+each point. The patched detector needs all 7, as its dead zone reaches past 30 ps.
+
+The run times at tt are listed below, from the same runs.
+
+| bench | before | after | where the time went |
+|---|---|---|---|
+| pdcp, nominal | 1 min 59 s wall, 1 min 59 s CPU | 39 s wall, 1 min 52 s CPU | three runs side by side, each 7 s of settling and calibration and about 5 s a comparison |
+| pdcp, samples 1 to 3 | 2 min 16 s wall, 6 min 41 s CPU | 58 s wall, 5 min 31 s CPU | as above, four at once (`-j 4` before) |
+| model | 4 min 42 s | 4 min 1 s | detector run 193 s before, 163 s after; filter deck 67 s before, 20 s and 1 s after; logic cases 10 to 15 s |
+| agree | 6 min 11 s | 5 min 51 s | transistor loop 306 s and 297 s after 41 s and 52 s of preset search; block decks one at a time, 367 s before and 302 s after |
+
+The model bench's critical path is now the tuning runs (about 60 s), the detector run and the
+logic cases. The agree bench is now set by its transistor loop, whose 45 cycles at 200 steps a
+ring period are kept.
