@@ -87,9 +87,13 @@ ss_hot (doc/failures/loop-extracted-deterministic-jitter.md).
 | highest band edge (MHz) | 934.3 | 780.6 | 1178 | at least 700 | extracted, dl |
 | least adjacent band overlap (%) | 32.79 | 41.39 | 25.49 | at least 10 | extracted, dl |
 
-Under mismatch the static phase error was last measured on the schematic line (16 samples at tt,
-2.6 to 35.0 ps, missed). One loop bench took 12 min 38 s to 13 min 28 s a corner on the extracted
-line, the three corners side by side with the model and agree benches beside them; Magic's own
+The pdcp bench (measure/pdcpbench.py) runs benches/pdcp.sp once for each VCTRL point, the three
+side by side where cores are free. Each run compares REF with FB at offsets of 0, -8, 8, -30, 30,
+-150 and 150 ps, in that order, and stops after the first pair whose two comparisons charge
+VCTRL either way, so that the zero of net charge is interpolated between them. Under mismatch
+(16 samples at tt in the sign-off run of .ci/run) it gave 4.502 to 32.8 ps, over the limit at
+sample 13 (missed). In the last sign-off run one loop bench took 5 min 28 s to 6 min 43 s a
+corner on the extracted line, with seven other benches beside it (section 2.6). Magic's own
 extraction, with every finger a device, ran a ring deck 2.06 times slower than the schematic line
 and the joined netlist 1.27 times.
 
@@ -98,9 +102,10 @@ and the joined netlist 1.27 times.
 The model (model/README.md) measures the blocks at the corner, with the extracted line for
 tuning, .noise and the impulse sensitivity function, runs the per-edge loop and times cold lock
 and relock on the logic under Icarus with the measured parameters. The random jitter is an
-estimate from .noise and the impulse sensitivity function. The figures come from `signoff sim
-signoff/hohmdll.toml model --corner CORNER` and `... agree --corner CORNER` with the extracted
-line. At ss_hot the model's detector run finds EARLY never set over its sweep and stops, so no
+estimate from .noise and the impulse sensitivity function. The figures come from the model and
+agree benches of the last sign-off run (section 2.6), the same at tt as `signoff sim
+signoff/hohmdll.toml model --corner tt` and `... agree --corner tt` with the extracted line. At
+ss_hot the model's detector run finds EARLY never set over its sweep and stops, so no
 model figure exists there (pd_flag_threshold). At ff_cold cold lock misses: 350 MHz lies in band
 0 near the top of the VCTRL window there, and the cold lock at N = 7 does not lock within the
 logic bench's 30 us, so the bench prints no cold-lock time
@@ -109,12 +114,12 @@ logic bench's 30 us, so the bench prints no cold-lock time
 | figure | tt | ss_hot | ff_cold | limit | view, bench |
 |---|---|---|---|---|---|
 | loop bandwidth at N = 7 and 14 (MHz) | 2.51 and 1.86 | not measured | 1.64 and 2.08 | 0.8 to 4 | model |
-| jitter-transfer peaking at N = 7 and 14 (dB) | 0.77 and 0.65 | not measured | 0.54 and 0.72 | at most 1 | model |
+| jitter-transfer peaking at N = 7 and 14 (dB) | 0.76 and 0.65 | not measured | 0.54 and 0.72 | at most 1 | model |
 | random jitter, 10 kHz to 25 MHz (ps rms, estimate) | 3.21 | not measured | 3.81 | at most 10 | model |
 | cold lock including band search (us) | 9.50 | not measured | no lock at N = 7 within 30 (missed) | at most 20 | model and logic |
 | relock after 1 ms standby (reference cycles) | 13 | not measured | 13 | at most 40 | model and logic |
-| reference spur (dBc) | -48.1 | not measured | -53.7 | at most -35 (stretch) | model |
-| step response against the transistor loop (%) | 13.7 | not measured | 10.3 | at most 20 | model and extracted, agree |
+| reference spur (dBc) | -48.1 | not measured | -53.6 | at most -35 (stretch) | model |
+| step response against the transistor loop (%) | 13.7 | not measured | 10.4 | at most 20 | model and extracted, agree |
 
 ### 2.4 Logic
 
@@ -147,6 +152,30 @@ by the make target named, and doc/crossings.rst gives the same benches at the fo
 | REF edges at the receiver, 20-80 % (ps) | 44.6 and 36.1 | 52.3 and 45.8 | 39.5 and 31.0 | at most 60 | io-bench, io.CORNER |
 | CLKOUT edges into 0.5 pF, 20-80 % (ps) | 124.6 and 118.8 | 148.1 and 150.3 (missed) | 104.6 and 95.7 | at most 150 | io-bench, io.CORNER |
 
+### 2.6 Sign-off run
+
+The last .ci/run on a clean clone (commit c32dfcf on 8 cores, with an empty HOME and shared/
+beside it) was green in 22 min 51 s of wall time and 126 min 22 s of CPU time (user 125 min 55 s,
+system 27 s). The stage times that it printed are listed below.
+
+| stage | wall time | result |
+|---|---|---|
+| install | 2 s | every package was already present |
+| build: netlists, layout and extraction | 3 s | |
+| tests: pytest | 12 s | 259 passed |
+| signoff run signoff/dline.toml | 41 s | SIGNOFF PASS |
+| signoff run signoff/hohmdll.toml | 1313 s | SIGNOFF OPEN: spec stage 867 s, faults stage 446 s |
+
+In the spec stage the benches ran side by side. A loop bench took 5 min 28 s to 6 min
+43 s, a pdcp sample 66 s to 3 min 43 s, a model bench 5 min 19 s to 5 min 56 s and an agree bench
+7 min 10 s to 7 min 57 s. The agree benches start last and set the end of the stage. In the
+faults stage each fault's own check runs on a clean copy and on the patched one. band_legs runs
+the model bench at tt (3 min 41 s each way), pd_reset_delay the pdcp bench at tt on mismatch
+samples 1 and 2 (47 s clean, 95 s patched) and sar_bit_order the logic bench (45 s). All three
+caught. The run of the design before these bench changes took 81 min on the machine that
+submitted it and 132 min on another (doc/failures/ci-runtime-extracted.md), so the times
+depend on the machine.
+
 ## 3. Getting started
 
 The project needs the sign-off command `signoff`, ngspice, xschem, Magic, netgen, KLayout (with
@@ -168,8 +197,9 @@ at the four crossings, outside CI), `make logic-bench`, `make logic-synth` and `
 `make layout` draws dline from layout/dline.tcl into build/layout/dline.gds, and `make extract`
 has signoff extract it and joins its parallel fingers. `make test` netlists every schematic, draws
 and extracts the line, runs the measurement tests and then `signoff run signoff/dline.toml` and
-`signoff run signoff/hohmdll.toml`, each whole. `bash .ci/run` installs what it needs and does the
-same.
+`signoff run signoff/hohmdll.toml`, each whole, and writes the wall time of each stage to
+build/stage_times.txt. `bash .ci/run` installs what it needs, does the same and prints the stage
+times and the CPU time of the whole run at its end.
 
 ## 4. Ports
 

@@ -117,11 +117,24 @@ The run times at tt are listed below, from the same runs.
 
 | bench | before | after | where the time went |
 |---|---|---|---|
-| pdcp, nominal | 1 min 59 s wall, 1 min 59 s CPU | 39 s wall, 1 min 52 s CPU | three runs side by side, each 7 s of settling and calibration and about 5 s a comparison |
-| pdcp, samples 1 to 3 | 2 min 16 s wall, 6 min 41 s CPU | 58 s wall, 5 min 31 s CPU | as above, four at once (`-j 4` before) |
-| model | 4 min 42 s | 4 min 1 s | detector run 193 s before, 163 s after; filter deck 67 s before, 20 s and 1 s after; logic cases 10 to 15 s |
+| pdcp, nominal | 1 min 59 s wall, 1 min 59 s CPU | 39 s wall, 1 min 52 s CPU | three runs side by side, each about 7 s of settling and calibration and 5 s a comparison |
+| pdcp, samples 1 to 3 | 2 min 16 s wall, 6 min 41 s CPU | 58 s wall, 5 min 31 s CPU | the three samples at once |
+| model | 4 min 42 s | 4 min 1 s | detector run 193 s before, 163 s after; filter deck 67 s before, 20 s and 1 s (hold deck) after; logic cases about 15 s |
 | agree | 6 min 11 s | 5 min 51 s | transistor loop 306 s and 297 s after 41 s and 52 s of preset search; block decks one at a time, 367 s before and 302 s after |
 
 The model bench's critical path is now the tuning runs (about 60 s), the detector run and the
 logic cases. The agree bench is now set by its transistor loop, whose 45 cycles at 200 steps a
 ring period are kept.
+
+The clean-clone .ci/run of c32dfcf (8 cores, an empty HOME, shared/ beside it) was green in
+22 min 51 s, with 126 min 22 s of CPU time. dline's sign-off took 41 s, the hohmdll spec stage
+867 s and its faults stage 446 s. In the spec stage the loop benches took 328 to 403 s, the 16
+pdcp samples 66 to 223 s each (4.502 to 32.8 ps, sample 13 over the limit, the same range as in
+the run before these changes), the model benches 319 to 356 s and the agree benches 430 to 477 s.
+The agree benches started 366 to 425 s into the stage, after the pdcp samples, and set its end.
+In the faults stage band_legs' model bench took 221 s on the clean copy and 221 s on the patched
+one, one after the other, which set the stage's length. pd_reset_delay took 47 s and 95 s, and
+sar_bit_order's logic bench 45 s. The loop, dl and logic benches did not change, and their
+figures in that run equal those of README.md before it (lock error 3.526, 12.51 and 3.668 ps,
+deterministic jitter 18.44, 35.87 and 26.08 ps, power 4.013 mW at tt, band edges 209.8 to 934.3,
+178.3 to 780.6 and 263.9 to 1178 MHz, and 0 failed logic checks).
