@@ -13,7 +13,9 @@ The plan of hohmdll was read before any design work, and each fault that could b
 concrete failing case was fixed in the plan. Cases R1 to R9 come from the first reading of the
 plan, and cases S1 to S6 from a second reading of the plan and the specification, in which nothing
 was simulated. Cases F1 to F8 come from a reading of the first transistor loop's netlists and of
-its loop bench waveforms at tt, when the loop settled with FB 152 ps ahead of REF. The table gives
+its loop bench waveforms at tt, when the loop settled with FB 152 ps ahead of REF, and F9 from the
+loop at three corners. Cases F10 to F14, C1 and C2 come from a reading of the loop at three
+corners on the drawn line, its netlists and its loop bench waveforms. The table gives
 the case, its severity, the fix and what covers it now. "Not covered yet" means that no test or
 run of the project exercises the case today.
 
@@ -248,3 +250,54 @@ The findings and their cover are listed below.
        whose pump reference starts more than 10 mV from it
        (doc/failures/loop-pump-reference-dropped-ic.md).
      - Loop bench at every corner (pump_ref_start in its log) and tests/test_loopbench.py.
+   * - F10
+     - The lock flags come from an RC race in pd, so their thresholds follow the corner: 46 and
+       88 ps at tt, and at ss_hot EARLY is never set on the extracted line, so the model and
+       agree benches stop and no model figure exists there.
+     - blocks rows
+     - Not fixed yet. The planned fix is a delayed-edge comparison with a chain of plain gates
+       near 100 ps, held until REFD samples it (pd_flag_threshold in signoff/pending).
+     - Not covered yet. The model and agree benches at ss_hot show the miss today.
+   * - F11
+     - dl_mux hands the ring back break-before-make, so OUT falls on na when the window closes
+       late, and REFM couples into the weakly held na. The injected cycle is 38 ps short at
+       ss_hot, and the period in which REF falls 12 to 22 ps short at every corner.
+     - misses a row
+     - Not fixed yet. The planned fix is a make-before-break hand-back, a firmly held na and a
+       window taken from the ring through a starved replica stage (deterministic_jitter,
+       select_window_slow_corners and mux_ref_level_drift in signoff/pending).
+     - Not covered yet. The loop bench's deterministic_jitter at ss_hot shows the miss today.
+   * - F12
+     - The frequency loop steps the band on a stalled error without a window flag, with a fixed
+       pulse count, so the cold lock at N = 7 does not end within 30 us at ff_cold, and with a
+       window flag stuck high it never reaches SEARCH_FAIL.
+     - misses a row
+     - Not fixed yet (cold_lock and vwin_ready_delay in signoff/pending).
+     - Not covered yet. The model bench's cold lock at ff_cold shows the miss today, and no
+       logic bench case has a stuck window flag.
+   * - F13
+     - The detector's 0.84/0.15 um LVT inputs carry most of the static phase error's mismatch,
+       about 14 ps at 3 sigma before the pump adds its own (an estimate from the kit's
+       parameters).
+     - misses a row
+     - Not fixed yet (static_phase_error in signoff/pending).
+     - The pdcp bench's 16 samples at tt, in every sign-off run.
+   * - F14
+     - The preset switch's drain junction leaks onto VCTRL in HOLD, 7.8 mV over 1 ms at ss_hot
+       against 5 mV, and entering HOLD lifts VCTRL by 17 to 19 mV (scratch runs, an estimate).
+     - misses a row
+     - Not fixed yet (standby_characterisation in signoff/pending).
+     - Not covered yet. No standby bench runs on transistors.
+   * - C1
+     - The faults pd_reset_delay and band_legs reran whole rows at every corner, so one clean
+       clone's .ci/run took 132 min and signoff stopped pd_reset_delay at its time-out.
+     - stops CI
+     - Each runs a short check of its own: the pdcp bench at tt on two mismatch samples, and the
+       model bench at tt (doc/failures/ci-runtime-extracted.md).
+     - The faults stage of ``signoff run signoff/hohmdll.toml`` in every .ci/run.
+   * - C2
+     - The dl bench loads the line's taps with minimum inverters, so range_high's margin at
+       ss_hot is likely nearer 7 % than the 11.5 % it prints.
+     - misleads design
+     - Not fixed yet.
+     - Not covered yet.

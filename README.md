@@ -91,8 +91,8 @@ The pdcp bench (measure/pdcpbench.py) runs benches/pdcp.sp once for each VCTRL p
 side by side where cores are free. Each run compares REF with FB at offsets of 0, -8, 8, -30, 30,
 -150 and 150 ps, in that order, and stops after the first pair whose two comparisons charge
 VCTRL either way, so that the zero of net charge is interpolated between them. Under mismatch
-(16 samples at tt in the sign-off run of .ci/run) it gave 4.502 to 32.8 ps, over the limit at
-sample 13 (missed). In the last sign-off run one loop bench took 5 min 28 s to 6 min 43 s a
+(16 samples at tt in the sign-off run of .ci/run, extracted line, the other blocks schematic) it
+gave 4.502 to 32.8 ps, over the limit at sample 13 (missed). In the last sign-off run one loop bench took 5 min 28 s to 6 min 43 s a
 corner on the extracted line, with seven other benches beside it (section 2.6). Magic's own
 extraction, with every finger a device, ran a ring deck 2.06 times slower than the schematic line
 and the joined netlist 1.27 times.
@@ -172,7 +172,8 @@ In the spec stage the benches ran side by side. A loop bench took 5 min 28 s to 
 faults stage each fault's own check runs on a clean copy and on the patched one. band_legs runs
 the model bench at tt (3 min 41 s each way), pd_reset_delay the pdcp bench at tt on mismatch
 samples 1 and 2 (47 s clean, 95 s patched) and sar_bit_order the logic bench (45 s). All three
-caught. The run of the design before these bench changes took 81 min on the machine that
+caught: on the extracted line the patched model gave bw_n7_mhz = 6.824 (model) and the patched
+detector 31.70 and 32.71 ps (schematic pd, pdcp bench). The run of the design before these bench changes took 81 min on the machine that
 submitted it and 132 min on another (doc/failures/ci-runtime-extracted.md), so the times
 depend on the machine.
 

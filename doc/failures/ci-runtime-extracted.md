@@ -59,8 +59,8 @@ step size or cycle count.
    the nominal run alone, because `signoff sim ... --samples 0` leaves out every row with samples
    and so judges nothing (the patched copy printed spe_ps = 32.58 ps there and exited 0), and
    `--samples 1` is refused. signoff runs each command on a clean copy and on the patched one.
-   Both were tried with `signoff run signoff/hohmdll.toml --only faults`. On the clean copy the
-   pdcp samples gave 5.228 and 9.044 ps (met) and the model bench met every row. On the patched
+   Both were tried with `signoff run signoff/hohmdll.toml --only faults`, on the extracted line
+   with the other blocks schematic. On the clean copy the pdcp samples gave 5.228 and 9.044 ps (met) and the model bench met every row. On the patched
    copies the pdcp samples gave 31.70 and 32.71 ps, and the model bench gave bw_n7_mhz = 6.824
    and peak_n7_db = 1.566, both missed. That run was stopped once both had caught, because
    with `--only faults` signoff also reran the whole spec stage at two cores to have a clean
@@ -77,12 +77,14 @@ step size or cycle count.
    to the printed digit.
 3. In the model bench's detector run (model/decks/pdcp.sp) the fine run starts its first slot
    100 ns after its start instead of 300 ns, because the pump reference already starts from the
-   coarse run's settled state. A 40 ns start moved pd_offset_ps by 0.064 ps and ref_spur_dbc by
-   0.100 dB, so 100 ns was kept.
+   coarse run's settled state. In plain ngspice runs of the model bench's detector deck at tt
+   (extracted line, the model run's own header and netlist) a 40 ns start moved pd_offset_ps by
+   0.064 ps and the model's ref_spur_dbc by 0.100 dB, so 100 ns was kept.
 4. The filter deck's two hold circuits (lf in HOLD, lf in PRESET, each with a cp and a parked
    dline) gave only operating points, but were simulated through the whole 4.8 us transient.
-   They now form decks/hold.sp, which runs only those operating points. The transient alone ran
-   in 19 s against 57 s, with every pump point and c_f the same to the printed digit.
+   They now form decks/hold.sp, which runs only those operating points. In plain ngspice runs of
+   the model run's filter deck at tt (extracted line) the transient alone ran in 19 s against
+   57 s, with every pump point and c_f the same to the printed digit.
 5. The loaded-ring tuning run, the longest of the three that the detector run waits for, starts
    first.
 
@@ -128,9 +130,10 @@ ring period are kept.
 
 The clean-clone .ci/run of c32dfcf (8 cores, an empty HOME, shared/ beside it) was green in
 22 min 51 s, with 126 min 22 s of CPU time. dline's sign-off took 41 s, the hohmdll spec stage
-867 s and its faults stage 446 s. In the spec stage the loop benches took 328 to 403 s, the 16
-pdcp samples 66 to 223 s each (4.502 to 32.8 ps, sample 13 over the limit, the same range as in
-the run before these changes), the model benches 319 to 356 s and the agree benches 430 to 477 s.
+867 s and its faults stage 446 s. Every bench there took the extracted line and the other
+blocks' schematics. In the spec stage the loop benches took 328 to 403 s, the 16 pdcp samples
+66 to 223 s each (4.502 to 32.8 ps, sample 13 over the limit, the same range as in the run
+before these changes), the model benches 319 to 356 s and the agree benches 430 to 477 s.
 The agree benches started 366 to 425 s into the stage, after the pdcp samples, and set its end.
 In the faults stage band_legs' model bench took 221 s on the clean copy and 221 s on the patched
 one, one after the other, which set the stage's length. pd_reset_delay took 47 s and 95 s, and
