@@ -15,7 +15,7 @@ import re
 import sys
 
 from measure import spe
-from model import spice
+from model import blocks, spice
 
 DECK = os.path.join(spice.ROOT, "benches", "pdcp.sp")
 POINTS = dict(zip(spe.TAGS, (0.5, 0.9, 1.2)))
@@ -93,15 +93,8 @@ def main(argv=None):
     parser.add_argument("--parallel", type=int, help="runs at once (default: free cores, up to 3)")
     args = parser.parse_args(argv)
     try:
-        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise BenchError(f"{' and '.join(missing)} not set")
-        folder, header, netlist = (os.environ[name] for name in names)
-        for path in (header, netlist):
-            if not os.path.isfile(path):
-                raise BenchError(f"no file {path}")
-        figures = figures_of(run(folder, header, netlist, args.parallel))
+        corner = blocks.Corner()
+        figures = figures_of(run(corner.folder, corner.header, corner.netlist, args.parallel))
     except (BenchError, spice.SpiceError, OSError) as error:
         print(f"measure.pdcpbench: {error}", file=sys.stderr)
         return 1

@@ -112,10 +112,13 @@ def test_a_pause_is_no_error_but_a_failed_step_is():
 
 
 def test_main_fails_without_its_environment(monkeypatch, tmp_path):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR",
+                 "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert pdcpbench.main([]) == 1
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
+    for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "27"),
+                        ("SIGNOFF_DIR", str(tmp_path)),
+                        ("SIGNOFF_HEADER", str(tmp_path / "none.spice")),
+                        ("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))):
+        monkeypatch.setenv(name, value)
     assert pdcpbench.main([]) == 1
