@@ -92,7 +92,7 @@ side by side where cores are free. Each run compares REF with FB at offsets of 0
 -150 and 150 ps, in that order, and stops after the first pair whose two comparisons charge
 VCTRL either way, so that the zero of net charge is interpolated between them. Under mismatch
 (16 samples at tt in the sign-off run of .ci/run, extracted line, the other blocks schematic) it
-gave 4.502 to 32.8 ps, over the limit at sample 13 (missed). In the last sign-off run one loop bench took 5 min 28 s to 6 min 43 s a
+gave 4.502 to 32.8 ps, over the limit at sample 13 (missed). In the last sign-off run one loop bench took 6 min 8 s to 6 min 53 s a
 corner on the extracted line, with seven other benches beside it (section 2.6). Magic's own
 extraction, with every finger a device, ran a ring deck 2.06 times slower than the schematic line
 and the joined netlist 1.27 times.
@@ -154,24 +154,25 @@ by the make target named, and doc/crossings.rst gives the same benches at the fo
 
 ### 2.6 Sign-off run
 
-The last .ci/run on a clean clone (commit c32dfcf on 8 cores, with an empty HOME and shared/
-beside it) was green in 22 min 51 s of wall time and 126 min 22 s of CPU time (user 125 min 55 s,
-system 27 s). The stage times that it printed are listed below.
+The last .ci/run on a clean clone (commit eee4592 cloned into a folder from mktemp -d, on 8
+cores, with an empty HOME and shared/ beside it) was green in 23 min 36 s of wall time and
+131 min 8 s of CPU time (user 130 min 39 s, system 29 s). The stage times that it printed are listed below.
 
 | stage | wall time | result |
 |---|---|---|
-| install | 2 s | every package was already present |
+| install | 1 s | every package was already present |
 | build: netlists, layout and extraction | 3 s | |
-| tests: pytest | 12 s | 259 passed |
-| signoff run signoff/dline.toml | 41 s | SIGNOFF PASS |
-| signoff run signoff/hohmdll.toml | 1313 s | SIGNOFF OPEN: spec stage 867 s, faults stage 446 s |
+| tests: pytest | 13 s | 259 passed |
+| signoff run signoff/dline.toml | 42 s | SIGNOFF PASS |
+| signoff run signoff/hohmdll.toml | 1357 s | SIGNOFF OPEN: spec stage 892 s, faults stage 464 s |
 
-In the spec stage the benches ran side by side. A loop bench took 5 min 28 s to 6 min
-43 s, a pdcp sample 66 s to 3 min 43 s, a model bench 5 min 19 s to 5 min 56 s and an agree bench
-7 min 10 s to 7 min 57 s. The agree benches start last and set the end of the stage. In the
+In the spec stage the benches ran side by side. A loop bench took 6 min 8 s to 6 min
+53 s, a pdcp sample 73 s to 3 min 45 s, a model bench 5 min 27 s to 6 min 19 s and an agree bench
+7 min 40 s to 7 min 58 s. The agree benches start last and set the end of the stage. In the
 faults stage each fault's own check runs on a clean copy and on the patched one. band_legs runs
-the model bench at tt (3 min 41 s each way), pd_reset_delay the pdcp bench at tt on mismatch
-samples 1 and 2 (47 s clean, 95 s patched) and sar_bit_order the logic bench (45 s). All three
+the model bench at tt (3 min 54 s clean, 3 min 47 s patched), pd_reset_delay the pdcp bench at
+tt on mismatch samples 1 and 2 (49 s clean, 102 s patched) and sar_bit_order the logic bench
+(44 s). All three
 caught: on the extracted line the patched model gave bw_n7_mhz = 6.824 (model) and the patched
 detector 31.70 and 32.71 ps (schematic pd, pdcp bench). The run of the design before these bench changes took 81 min on the machine that
 submitted it and 132 min on another (doc/failures/ci-runtime-extracted.md), so the times

@@ -130,7 +130,10 @@ ring period are kept.
 
 The clean-clone .ci/run of c32dfcf (8 cores, an empty HOME, shared/ beside it) was green in
 22 min 51 s, with 126 min 22 s of CPU time. dline's sign-off took 41 s, the hohmdll spec stage
-867 s and its faults stage 446 s. Every bench there took the extracted line and the other
+867 s and its faults stage 446 s. A second one, of eee4592 (the same benches, with the pdcp
+bench reading its environment through model.blocks.Corner) cloned into a folder from mktemp -d,
+was green in 23 min 36 s with 131 min 8 s of CPU time (spec stage 892 s, faults stage 464 s),
+and every figure of its spec stage equalled the first's. The times below are the first run's. Every bench there took the extracted line and the other
 blocks' schematics. In the spec stage the loop benches took 328 to 403 s, the 16 pdcp samples
 66 to 223 s each (4.502 to 32.8 ps, sample 13 over the limit, the same range as in the run
 before these changes), the model benches 319 to 356 s and the agree benches 430 to 477 s.
