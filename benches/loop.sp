@@ -91,6 +91,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(xdut.refm) v(xdut.fb) v(clkout) i(vdd) v(vctrl) v(xdut.xcp.vg) v(xdut.xcp.vx)
+save v(refd) v(early) v(late)
 run
 * where the pump reference started, which a failed operating point drops
 meas tran vg_start find v(xdut.xcp.vg) at=0
@@ -98,5 +99,6 @@ meas tran vx_start find v(xdut.xcp.vx) at=0
 echo pump_ref_start $&vg_start $&vx_start
 wrdata loop.dat v(xdut.refm) v(xdut.fb) v(clkout) i(vdd)
 wrdata vctrl.dat v(vctrl)
+wrdata flags.dat v(refd) v(early) v(late)
 .endc
 .end

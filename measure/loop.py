@@ -11,6 +11,11 @@ time interval error of CLKOUT's rising edges against an ideal clock at N times
 the reference, over the same last cycles.  The edge times are the mean 20-80 %
 rise of REF and of the framed FB edges, and the ripple is VCTRL's peak to peak,
 over the same cycles.
+
+The logic samples EARLY and LATE on REFD's falling edge, half a reference
+period after the detector's window. A file of REFD, EARLY and LATE gives how
+close any flag edge of the run comes to such a sampling edge, and how many
+sampling edges of the judged cycles find a flag set.
 """
 
 import argparse
@@ -22,6 +27,7 @@ import numpy as np
 
 COLUMNS = ("time", "ref", "fb", "clkout", "ivdd")
 VCTRL_COLUMNS = ("time", "vctrl")
+FLAG_COLUMNS = ("time", "refd", "early", "late")
 
 
 class MeasureError(Exception):
@@ -171,6 +177,32 @@ def loop_figures(waves, vdd, ratio, fref, cycles, vctrl=None):
     return figures, errors
 
 
+def flag_figures(flags, vdd, start, stop):
+    """Flag edges over the run, their least distance to a REFD falling edge, and
+    the sampling edges from start to stop that find a flag set.
+
+    Without a flag edge in the run, flag_margin_ns is left out.
+    """
+    time = flags["time"]
+    samples = rising_edges(time, -flags["refd"], -vdd / 2)
+    if samples.size == 0:
+        raise MeasureError("no falling REFD edge")
+    changes = np.concatenate([
+        np.concatenate((rising_edges(time, flags[name], vdd / 2),
+                        rising_edges(time, -flags[name], -vdd / 2)))
+        for name in ("early", "late")])
+    judged = samples[(samples >= start) & (samples <= stop)]
+    if judged.size == 0:
+        raise MeasureError("no falling REFD edge in the judged cycles")
+    set_at = (np.interp(judged, time, flags["early"]) > vdd / 2) | \
+             (np.interp(judged, time, flags["late"]) > vdd / 2)
+    figures = {"flag_edges": float(changes.size), "flags_in_lock": float(np.sum(set_at))}
+    if changes.size:
+        gaps = np.abs(changes[:, None] - samples[None, :])
+        figures["flag_margin_ns"] = float(np.min(gaps)) * 1e9
+    return figures
+
+
 def cycle_errors(waves, vdd, ratio, fref):
     """Signed phase error of every REF edge that has an FB edge near it."""
     time = waves["time"]
@@ -193,6 +225,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--data", help="wrdata file (default $SIGNOFF_DIR/loop.dat)")
     parser.add_argument("--vctrl", help="wrdata file of VCTRL (default vctrl.dat beside --data)")
+    parser.add_argument("--flags", help="wrdata file of REFD, EARLY and LATE "
+                        "(default flags.dat beside --data)")
     parser.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD)")
     parser.add_argument("--ratio", type=int, default=14, help="multiplication N")
     parser.add_argument("--fref", type=float, default=50e6, help="reference in Hz")
@@ -209,6 +243,13 @@ def main(argv=None):
         vctrl = read_waveforms(
             args.vctrl or os.path.join(os.path.dirname(data), "vctrl.dat"), VCTRL_COLUMNS)
         figures, _ = loop_figures(waves, vdd, args.ratio, args.fref, args.cycles, vctrl)
+        flags = read_waveforms(
+            args.flags or os.path.join(os.path.dirname(data), "flags.dat"), FLAG_COLUMNS)
+        edges = judged_edges(waves, vdd, args.ratio, args.fref, args.cycles)
+        figures.update(flag_figures(flags, vdd, edges[0], edges[-1]))
+        if "flag_margin_ns" not in figures:
+            print("measure.loop: no EARLY or LATE edge in the run, so flag_margin_ns "
+                  "is not printed", file=sys.stderr)
         if args.errors:
             with open(args.errors, "w") as handle:
                 handle.write("ref_edge_ns,error_ps\n")

@@ -290,10 +290,10 @@ def loop_deck(band, vctrl_lock, step_ps, step_cycle, cycles):
 
 
 def run_loop(workdir, band, vctrl_lock, step_ps=0.0, step_cycle=1000, cycles=40):
-    """Run the transistor loop; the folder then holds loop.dat and vctrl.dat."""
+    """Run the transistor loop; the folder then holds loop.dat, vctrl.dat and flags.dat."""
     deck = loop_deck(band, vctrl_lock, step_ps, step_cycle, cycles)
     log = run_ngspice(workdir, "loop", deck)
-    for name in ("loop.dat", "vctrl.dat"):
+    for name in ("loop.dat", "vctrl.dat", "flags.dat"):
         if not os.path.isfile(os.path.join(workdir, name)):
             raise BenchError(f"the loop run wrote no {name}")
     check_start(os.path.join(workdir, "vctrl.dat"), vctrl_lock + START_OFFSET)

@@ -28,15 +28,50 @@ class BenchError(Exception):
     pass
 
 
+class RunError(BenchError):
+    """A run that could not run, as against a measurement that failed."""
+
+
 #------------------------------------------------------------------------------
 # Block measurements
 #------------------------------------------------------------------------------
 
-def measure(corner, parallel=2, noise=True):
+class Missed:
+    """Measurements that could not be made at the corner.
+
+    A measurement that fails leaves its own figures out, so that their rows
+    fail, and the bench goes on to the rest. A run that cannot run at all
+    (a logic case that exits with an error) is kept apart, because the bench
+    must then exit non-zero.
+    """
+
+    def __init__(self):
+        self.names = []
+        self.run_failed = False
+
+    def attempt(self, name, function, *args, **kwargs):
+        try:
+            return function(*args, **kwargs)
+        except RunError as error:
+            self.run_failed = True
+            self.note(name, error)
+        except (SpiceError, ModelError, BenchError, ValueError) as error:
+            self.note(name, error)
+        return None
+
+    def note(self, name, reason):
+        self.names.append(name)
+        print(f"model.bench: {name} not measured: {reason}", file=sys.stderr, flush=True)
+
+
+def measure(corner, missed, parallel=2, noise=True, flags_n7=False):
     """Run the block decks at the corner and reduce them.
 
     Without noise, the impulse sensitivity and .noise runs, which only
-    random jitter needs, are left out.
+    random jitter needs, are left out. With flags_n7, a second detector run
+    at the N = 7 lock point gives the flag thresholds there. The tuning
+    tables go to tuning.json in the corner's folder as soon as they are
+    known.
     """
     found = {}
 
@@ -47,20 +82,28 @@ def measure(corner, parallel=2, noise=True):
             if all(name in found for name in ("tune_low", "tune_high", "tune_load")):
                 curves, ratios = blocks.tuning_curves(
                     [found["tune_low"], found["tune_high"]], found["tune_load"])
+                write_tuning(corner, curves)
                 band, vlock = blocks.lock_point(curves, 14, preset_v=corner.vdd / 2)
                 found["curves"] = curves
                 found["lock14"] = (band, vlock)
                 f_ring = Ring(blocks.VCTRL_GRID, curves[band]).frequency(vlock) / ratios[band]
                 extra.append(blocks.pdcp_job(corner, band, vlock))
+                if flags_n7:
+                    point = missed.attempt("lock point at N = 7", blocks.lock_point,
+                                           curves, 7, preset_v=corner.vdd / 2)
+                    if point is not None:
+                        extra.append(blocks.pdcp_job(corner, *point, ratio=7, name="pdcp_n7"))
                 if noise:
                     isf_job = blocks.isf_job(corner, band, vlock, f_ring)
                     found["isf_job"] = isf_job
                     extra.append(isf_job)
         elif job.name == "isf":
             band, vlock = found["lock14"]
-            isf = blocks.isf_figures(job.folder, found["isf_job"].kick_times, corner.vdd, text)
-            found["isf"] = isf
-            extra.append(blocks.noise_job(corner, band, vlock, isf))
+            isf = missed.attempt("impulse sensitivity", blocks.isf_figures, job.folder,
+                                 found["isf_job"].kick_times, corner.vdd, text)
+            if isf is not None:
+                found["isf"] = isf
+                extra.append(blocks.noise_job(corner, band, vlock, isf))
         return extra
 
     # The loaded ring takes longest of the tuning runs, so it starts first,
@@ -68,28 +111,66 @@ def measure(corner, parallel=2, noise=True):
     tuning = {job.name: job for job in blocks.tune_jobs(corner)}
     jobs = [tuning["tune_load"], tuning["tune_low"], tuning["tune_high"],
             blocks.filter_job(corner, 3, blocks.LOAD_VCTRL),
-            blocks.hold_job(corner, 3, blocks.LOAD_VCTRL)]
+            blocks.hold_job(corner, 3, blocks.LOAD_VCTRL),
+            blocks.vwin_job(corner)]
     logs = spice.run_jobs(jobs, parallel=parallel, on_done=done)
 
-    filt = blocks.filter_figures(logs["filter"] + logs["hold"])
-    pdcp = blocks.pdcp_figures(logs["pdcp"], filt["c_f"], corner.vdd)
-    result = {"curves": found["curves"], "filter": filt, "pdcp": pdcp}
+    result = {"curves": found["curves"]}
+    result["filter"] = missed.attempt("pump and filter", blocks.filter_figures,
+                                      logs["filter"] + logs["hold"])
+    if result["filter"] is not None:
+        result["pdcp"] = missed.attempt("detector transfer", blocks.pdcp_figures,
+                                        logs["pdcp"], result["filter"]["c_f"])
+    else:
+        result["pdcp"] = None
+    flags = {}
+    for ratio, name in ((14, "pdcp"), (7, "pdcp_n7")):
+        if name not in logs:
+            continue
+        for side in ("early", "late"):
+            value = missed.attempt(f"{side.upper()} threshold at N = {ratio}", blocks.pdcp_flag,
+                                   logs[name], corner.vdd, side)
+            if value is not None:
+                flags[f"{side}_n{ratio}"] = value
+    result["flags"] = flags
+    result["vwin"] = missed.attempt("window comparator start", blocks.vwin_figures,
+                                    os.path.join(corner.folder, "vwin"), corner.vdd)
     if noise:
-        result["isf"] = found["isf"]
-        result["noise"] = blocks.noise_figures(os.path.join(corner.folder, "noise"), logs["noise"])
+        result["isf"] = found.get("isf")
+        result["noise"] = None
+        if "noise" in logs:
+            result["noise"] = missed.attempt("stage noise", blocks.noise_figures,
+                                             os.path.join(corner.folder, "noise"), logs["noise"])
     return result
 
 
+def write_tuning(corner, curves):
+    with open(os.path.join(corner.folder, "tuning.json"), "w") as handle:
+        json.dump({"source": f"python3 -m model.bench at {corner.name}",
+                   "corner": corner.name,
+                   "vctrl_v": list(blocks.VCTRL_GRID),
+                   "band_f_hz": [[float(f) for f in row] for row in curves]}, handle, indent=2)
+
+
 def plant_parameters(corner, blocks_found):
-    """The plant parameter file of the corner.
+    """The plant parameter file of the corner, or None without its parts.
 
     The pump currents are the charge per second of detector error near lock,
     from the detector run, which is what moves VCTRL each cycle. The currents
-    into a held node are printed beside them.
+    into a held node are printed beside them. The flag threshold is the mean
+    of EARLY's and LATE's at N = 14, and vwin_ready_s the window
+    comparator's start; without either, it is None and the logic cases
+    cannot run.
     """
     curves = blocks_found["curves"]
     filt = blocks_found["filter"]
     pdcp = blocks_found["pdcp"]
+    if filt is None or pdcp is None:
+        return None
+    flags = blocks_found["flags"]
+    flag_s = None
+    if "early_n14" in flags and "late_n14" in flags:
+        flag_s = 0.5 * (flags["early_n14"] + flags["late_n14"])
     band, vlock = blocks.lock_point(curves, 14, preset_v=filt["preset_v"])
     return {
         "source": f"python3 -m model.bench model at {corner.name}",
@@ -104,10 +185,12 @@ def plant_parameters(corner, blocks_found):
         "acq_dv_up_v": float(pdcp["acq_dv_up_v"]),
         "acq_dv_dn_v": float(pdcp["acq_dv_dn_v"]),
         "pd_offset_s": float(pdcp["pd_offset_s"]),
-        "flag_s": float(pdcp["flag_s"]),
+        "flag_s": None if flag_s is None else float(flag_s),
         "preset_v": float(filt["preset_v"]),
         "vlo_v": blocks.WINDOW[0],
         "vhi_v": blocks.WINDOW[1],
+        "vwin_ready_s": None if blocks_found.get("vwin") is None
+        else float(blocks_found["vwin"]["vwin_ready_s"]),
     }
 
 
@@ -141,34 +224,49 @@ def build_loop(plant, ratio, band=None, vlock=None, pump=None):
     return loop, band, v, gain
 
 
-def model_figures(plant, found, seed):
+def model_figures(plant, found, seed, missed):
     """Bandwidth, peaking, jitter and spur at the band that the search leaves."""
     figures = {}
     loops = {}
     filt = found["filter"]
-    for ratio in RATIOS:
+
+    def transfer(ratio):
         loop, band, v, gain = build_loop(plant, ratio)
         held = (float(np.interp(v, filt["pump_v"], filt["icp_up_a"])),
                 float(np.interp(v, filt["pump_v"], filt["icp_dn_a"])))
         held_gain = build_loop(plant, ratio, band=band, pump=held)[3]
+        _, gains = jitter_transfer(loop, modulation_grid(F_REF, points=80))
         loops[ratio] = loop
-        f_mods, gains = jitter_transfer(loop, modulation_grid(F_REF, points=80))
-        figures[f"bw_n{ratio}_mhz"] = tracking_bandwidth(gain, F_REF) / 1e6
-        figures[f"peak_n{ratio}_db"] = peaking_db(gains)
-        figures[f"g_n{ratio}"] = gain
-        figures[f"g_held_n{ratio}"] = held_gain
-        figures[f"band_n{ratio}"] = band
-        figures[f"vctrl_n{ratio}_v"] = v
+        return {f"bw_n{ratio}_mhz": tracking_bandwidth(gain, F_REF) / 1e6,
+                f"peak_n{ratio}_db": peaking_db(gains),
+                f"g_n{ratio}": gain,
+                f"g_held_n{ratio}": held_gain,
+                f"band_n{ratio}": band,
+                f"vctrl_n{ratio}_v": v}
 
-    loop = loops[14]
-    white, flicker_f, flicker = jitter.ring_noise(found["isf"], found["noise"])
-    kn = loop.ring.kn(figures["vctrl_n14_v"])
-    bias_f, bias = jitter.bias_noise(found["noise"], kn)
-    grid = np.logspace(3, math.log10(F_REF / 2), 200)
-    slow = (np.exp(np.interp(np.log(grid), np.log(flicker_f), np.log(np.clip(flicker, 1e-300, None))))
-            + np.exp(np.interp(np.log(grid), np.log(bias_f), np.log(np.clip(bias, 1e-300, None)))))
-    figures["rj_ps"] = jitter.random_jitter(loop, white, grid, slow, seed=seed) * 1e12
-    figures["ref_spur_dbc"] = reference_spur_dbc(loop)
+    for ratio in RATIOS:
+        figures.update(missed.attempt(f"loop at N = {ratio}", transfer, ratio) or {})
+    if 14 not in loops:
+        return figures
+
+    def random_jitter():
+        if found.get("isf") is None or found.get("noise") is None:
+            raise BenchError("no impulse sensitivity or stage noise")
+        loop = loops[14]
+        white, flicker_f, flicker = jitter.ring_noise(found["isf"], found["noise"])
+        kn = loop.ring.kn(figures["vctrl_n14_v"])
+        bias_f, bias = jitter.bias_noise(found["noise"], kn)
+        grid = np.logspace(3, math.log10(F_REF / 2), 200)
+        slow = (np.exp(np.interp(np.log(grid), np.log(flicker_f), np.log(np.clip(flicker, 1e-300, None))))
+                + np.exp(np.interp(np.log(grid), np.log(bias_f), np.log(np.clip(bias, 1e-300, None)))))
+        return jitter.random_jitter(loop, white, grid, slow, seed=seed) * 1e12
+
+    rj = missed.attempt("random jitter", random_jitter)
+    if rj is not None:
+        figures["rj_ps"] = rj
+    spur = missed.attempt("reference spur", reference_spur_dbc, loops[14])
+    if spur is not None:
+        figures["ref_spur_dbc"] = spur
     return figures
 
 
@@ -186,7 +284,7 @@ def logic_case(plant_path, case, folder, module="logic.tb.run"):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         tail = (result.stderr.strip().splitlines() or ["no output"])[-1]
-        raise BenchError(f"logic bench case {case} exited with {result.returncode}: {tail}")
+        raise RunError(f"logic bench case {case} exited with {result.returncode}: {tail}")
     values = {}
     for line in result.stdout.splitlines():
         parts = line.split("=")
@@ -344,31 +442,43 @@ def compare_step(plant, found, ref_edges, spans, band, vlock, ratio=14):
 # Command line
 #------------------------------------------------------------------------------
 
-def print_figures(figures):
+def print_figures(figures, missed):
+    """name = value lines; a value that is not a number is left out as missed."""
     for name, value in figures.items():
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is not a number")
+        if value is None or not math.isfinite(value):
+            missed.note(name, "not a number")
+            continue
         print(f"{name} = {value:.5g}", flush=True)
 
 
-def block_figures(plant, found):
+def block_figures(found, plant):
+    figures = {}
     filt = found["filter"]
-    return {
-        "icp_held_up_ua": float(np.interp(blocks.LOAD_VCTRL, filt["pump_v"], filt["icp_up_a"])) * 1e6,
-        "icp_held_dn_ua": float(np.interp(blocks.LOAD_VCTRL, filt["pump_v"], filt["icp_dn_a"])) * 1e6,
-        "icp_held_spread_pct": 100 * (np.ptp(np.concatenate((filt["icp_up_a"], filt["icp_dn_a"])))
-                                      / np.mean(filt["icp_up_a"])),
-        "icp_up_ua": plant["icp_up_a"] * 1e6,
-        "icp_dn_ua": plant["icp_dn_a"] * 1e6,
-        "c_f_pf": plant["c_f"] * 1e12,
-        "leak_fa": plant["leak_a"] * 1e15,
-        "droop_1ms_mv": plant["leak_a"] * 1e-3 / plant["c_f"] * 1e3,
-        "pd_offset_ps": plant["pd_offset_s"] * 1e12,
-        "flag_ps": plant["flag_s"] * 1e12,
-        "acq_up_mv": plant["acq_dv_up_v"] * 1e3,
-        "acq_dn_mv": plant["acq_dv_dn_v"] * 1e3,
-        "preset_v": plant["preset_v"],
-    }
+    if filt is not None:
+        figures.update({
+            "icp_held_up_ua": float(np.interp(blocks.LOAD_VCTRL, filt["pump_v"], filt["icp_up_a"])) * 1e6,
+            "icp_held_dn_ua": float(np.interp(blocks.LOAD_VCTRL, filt["pump_v"], filt["icp_dn_a"])) * 1e6,
+            "icp_held_spread_pct": 100 * (np.ptp(np.concatenate((filt["icp_up_a"], filt["icp_dn_a"])))
+                                          / np.mean(filt["icp_up_a"])),
+            "c_f_pf": filt["c_f"] * 1e12,
+            "preset_v": filt["preset_v"],
+        })
+    if plant is not None:
+        figures.update({
+            "icp_up_ua": plant["icp_up_a"] * 1e6,
+            "icp_dn_ua": plant["icp_dn_a"] * 1e6,
+            "leak_fa": plant["leak_a"] * 1e15,
+            "droop_1ms_mv": plant["leak_a"] * 1e-3 / plant["c_f"] * 1e3,
+            "pd_offset_ps": plant["pd_offset_s"] * 1e12,
+            "acq_up_mv": plant["acq_dv_up_v"] * 1e3,
+            "acq_dn_mv": plant["acq_dv_dn_v"] * 1e3,
+        })
+    if found.get("vwin") is not None:
+        figures["vwin_ready_us"] = found["vwin"]["vwin_ready_s"] * 1e6
+    for key, value in sorted(found["flags"].items()):
+        side, ratio = key.split("_")
+        figures[f"flag_{side}_{ratio}_ps"] = value * 1e12
+    return figures
 
 
 def main(argv=None):
@@ -378,39 +488,58 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     started = time.monotonic()
+    missed = Missed()
     try:
         corner = blocks.Corner()
         if args.mode == "agree":
             # The transistor loop needs nothing from the block decks, so it
             # runs beside them, and the block decks run one at a time.
             with ThreadPoolExecutor(max_workers=1) as pool:
-                loop_run = pool.submit(transistor_loop, corner)
-                found = measure(corner, parallel=1, noise=False)
-                loop_run = loop_run.result()
+                loop_future = pool.submit(transistor_loop, corner)
+                found = measure(corner, missed, parallel=1, noise=False)
+                try:
+                    loop_run = loop_future.result()
+                except BenchError as error:
+                    loop_run = None
+                    missed.run_failed = True
+                    missed.note("transistor loop", error)
         else:
-            found = measure(corner, parallel=args.parallel)
-        plant = plant_parameters(corner, found)
-        plant_path = os.path.join(corner.folder, "plant.json")
-        with open(plant_path, "w") as handle:
-            json.dump(plant, handle, indent=2)
-        print_figures(block_figures(plant, found))
-        if args.mode == "agree":
-            print_figures(agree_figures(plant, found, corner, loop_run))
+            found = measure(corner, missed, parallel=args.parallel, flags_n7=True)
+        plant = missed.attempt("plant parameters", plant_parameters, corner, found)
+        print_figures(block_figures(found, plant), missed)
+        if plant is None:
+            missed.note("every loop figure", "no pump, filter or detector transfer")
+        elif args.mode == "agree":
+            if loop_run is not None:
+                figures = missed.attempt("step response", agree_figures, plant, found, corner,
+                                         loop_run)
+                print_figures(figures or {}, missed)
         else:
             print("rj_ps is an estimate from .noise and the ISF (model)", flush=True)
-            print_figures(model_figures(plant, found, corner.seed))
-            figures, _, unlocked = logic_figures(plant_path, os.path.join(corner.folder, "logic"))
-            print_figures(figures)
-            if unlocked:
-                print(f"model.bench: {' and '.join(unlocked)} failed its checks with no lock "
-                      "time (see the case's run.log), so cold_lock_us is not printed",
-                      file=sys.stderr)
+            print_figures(model_figures(plant, found, corner.seed, missed), missed)
+            if plant["flag_s"] is None or plant["vwin_ready_s"] is None:
+                missed.note("cold lock and relock",
+                            "no flag threshold at N = 14 or window comparator start for the plant")
+            else:
+                plant_path = os.path.join(corner.folder, "plant.json")
+                with open(plant_path, "w") as handle:
+                    json.dump(plant, handle, indent=2)
+                result = missed.attempt("cold lock and relock", logic_figures, plant_path,
+                                        os.path.join(corner.folder, "logic"))
+                if result is not None:
+                    figures, _, unlocked = result
+                    print_figures(figures, missed)
+                    if unlocked:
+                        missed.note("cold_lock_us", f"{' and '.join(unlocked)} failed its checks "
+                                    "with no lock time (see the case's run.log)")
     except (SpiceError, ModelError, BenchError, OSError, ValueError) as error:
         print(f"model.bench: {error}", file=sys.stderr)
         return 1
     finally:
         print(f"model.bench: {time.monotonic() - started:.0f} s", file=sys.stderr)
-    return 0
+    if missed.names:
+        print(f"model.bench: not measured: {', '.join(missed.names)}", file=sys.stderr)
+    return 1 if missed.run_failed else 0
 
 
 if __name__ == "__main__":

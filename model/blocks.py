@@ -27,9 +27,10 @@ KICK_SPACING = 3
 NOISE_POINTS = 24
 BIAS_SHARE_MAX = 1.05
 
-# sweep of the detector run, FB minus REF from -160 to +160 ps
-SWEEP_POINTS = 17
-SWEEP_START = -160e-12
+# sweep of the detector run, FB minus REF from -240 to +240 ps, past the
+# flags' highest threshold of 160 ps
+SWEEP_POINTS = 25
+SWEEP_START = -240e-12
 SWEEP_STEP = 20e-12
 
 
@@ -202,17 +203,53 @@ def filter_figures(log):
 
 
 #------------------------------------------------------------------------------
+# Window comparator
+#------------------------------------------------------------------------------
+
+VWIN_STOP = 40e-6
+
+
+def vwin_job(corner):
+    text = spice.deck_text("vwin", corner.values(TSTOP=f"{VWIN_STOP:.6g}"))
+    return spice.Job("vwin", text, os.path.join(corner.folder, "vwin"))
+
+
+def vwin_figures(folder, vdd):
+    """Time from EN rising to the right window flag, the later of VLO and VHI.
+
+    VLO of the comparator below the window and VHI of the one above must
+    rise once and stay high, and the other two flags must never rise.
+    """
+    data = spice.read_columns(os.path.join(folder, "vwin.dat"), 6)
+    time = data[:, 0]
+    en = rising_edges(time, data[:, 1], vdd / 2)
+    if en.size != 1:
+        raise ModelError(f"EN rises {en.size} times")
+    ready = []
+    for name, column in (("VLO", 2), ("VHI", 5)):
+        edges = rising_edges(time, data[:, column], vdd / 2)
+        if edges.size != 1 or data[-1, column] < vdd / 2:
+            raise ModelError(f"{name} outside the window rises {edges.size} times "
+                             f"and ends at {data[-1, column]:.2f} V")
+        ready.append(edges[0] - en[0])
+    for name, column in (("VHI below the window", 3), ("VLO above the window", 4)):
+        if np.max(data[:, column]) > vdd / 2:
+            raise ModelError(f"{name} rises")
+    return {"vwin_ready_s": max(ready)}
+
+
+#------------------------------------------------------------------------------
 # Detector and pump
 #------------------------------------------------------------------------------
 
-def pdcp_job(corner, band, vlock):
+def pdcp_job(corner, band, vlock, ratio=14, name="pdcp"):
     # the deck moves REF, so its skew is REF minus FB
     values = corner.values(
-        VLOCK=f"{vlock:.4f}", NSWEEP=SWEEP_POINTS,
+        VLOCK=f"{vlock:.4f}", NSWEEP=SWEEP_POINTS, RATIO=ratio,
         SKEW0=f"{-(SWEEP_START + SWEEP_STEP * (SWEEP_POINTS - 1)):.4g}",
         SKEWSTEP=f"{SWEEP_STEP:.4g}", **band_bits(band))
     text = spice.deck_text("pdcp", values)
-    return spice.Job("pdcp", text, os.path.join(corner.folder, "pdcp"))
+    return spice.Job(name, text, os.path.join(corner.folder, name))
 
 
 def zero_crossing(errors, steps):
@@ -243,13 +280,19 @@ def flag_threshold(errors, flags):
     return 0.5 * abs(errors[i] + errors[i + 1])
 
 
-def pdcp_figures(log, c_f, vdd):
+def pdcp_sweep(log):
+    """Sweep slots (error, VCTRL step, EARLY, LATE) and acquisition steps of a detector run."""
     slots = spice.tagged_rows(log, "pdcp_slot", 5)
     acq = spice.tagged_rows(log, "pdcp_acq", 2)
     sweep = slots[2:]
     if sweep.shape[0] != SWEEP_POINTS or acq.shape[0] != 6:
         raise SpiceError("detector run gave too few slots")
-    errors, steps, early, late = sweep[:, 1], sweep[:, 2], sweep[:, 3], sweep[:, 4]
+    return sweep[:, 1:], acq[:, 1]
+
+
+def pdcp_figures(log, c_f):
+    sweep, acq = pdcp_sweep(log)
+    errors, steps = sweep[:, 0], sweep[:, 1]
     offset = zero_crossing(errors, steps)
 
     # Lines either side of the crossing, within the flags. The detector's
@@ -265,23 +308,27 @@ def pdcp_figures(log, c_f, vdd):
         raise ModelError("net charge falls as FB comes later")
     offset = 0.5 * (-cut_up / slope_up - cut_dn / slope_dn)
 
-    # EARLY is set by a late FB, LATE by an early one
-    flag_early = flag_threshold(errors[errors > 0], early[errors > 0] > vdd / 2)
-    flag_late = flag_threshold(errors[errors < 0], late[errors < 0] > vdd / 2)
-    acq_up = acq[:3, 1]
-    acq_dn = -acq[3:, 1]
+    acq_up = acq[:3]
+    acq_dn = -acq[3:]
     if np.any(acq_up <= 0) or np.any(acq_dn <= 0):
         raise ModelError("acquisition pulse moved VCTRL the wrong way")
     return {
         "pd_offset_s": offset,
         "pulse_icp_up_a": slope_up * c_f,
         "pulse_icp_dn_a": slope_dn * c_f,
-        "flag_early_s": flag_early,
-        "flag_late_s": flag_late,
-        "flag_s": 0.5 * (flag_early + flag_late),
         "acq_dv_up_v": float(np.mean(acq_up)),
         "acq_dv_dn_v": float(np.mean(acq_dn)),
     }
+
+
+def pdcp_flag(log, vdd, side):
+    """Threshold of EARLY (set by a late FB) or LATE (by an early one), in s."""
+    errors, _, early, late = pdcp_sweep(log)[0].T
+    if side == "early":
+        return flag_threshold(errors[errors > 0], early[errors > 0] > vdd / 2)
+    if side == "late":
+        return flag_threshold(errors[errors < 0], late[errors < 0] > vdd / 2)
+    raise ValueError(f"no flag {side}")
 
 
 #------------------------------------------------------------------------------

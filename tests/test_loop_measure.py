@@ -193,15 +193,96 @@ def write_vctrl(path, time, ripple):
             handle.write(f"{moment:.12e} {value:.12e}\n")
 
 
+def flag_waves(time, early_sets=(), late_sets=(), hold=19e-9, refd_delay=0.3e-9):
+    """REFD 0.3 ns after each REF edge, high for half a period; each flag high
+    from a set time for hold."""
+    refd = square(time, np.arange(1, round(time[-1] / TREF)) * TREF + refd_delay, TREF / 2)
+    early = square(time, list(early_sets), hold, edge=20e-12)
+    late = square(time, list(late_sets), hold, edge=20e-12)
+    return {"time": time, "refd": refd, "early": early, "late": late}
+
+
+def write_flags(path, flags):
+    with open(path, "w") as handle:
+        handle.write(" ".join(loop.FLAG_COLUMNS) + "\n")
+        for row in zip(*(flags[name] for name in loop.FLAG_COLUMNS)):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def test_flag_margin_to_the_sampling_edge():
+    time = np.arange(0, 14 * TREF, 5e-12)
+    # EARLY set 0.2 ns after the REF edge of cycle 2 and cleared 19 ns later,
+    # 0.8 ns before the next REF edge; REFD falls 10.3 ns after each REF edge,
+    # 10.1 ns after the set and 8.9 ns before the clear
+    flags = flag_waves(time, early_sets=[2 * TREF + 0.2e-9])
+    result = loop.flag_figures(flags, VDD, 4 * TREF, 13 * TREF)
+    assert result["flag_edges"] == 2
+    assert result["flag_margin_ns"] == pytest.approx(8.9, abs=0.02)
+    assert result["flags_in_lock"] == 0
+
+
+def test_flag_margin_takes_the_nearer_flag_in_either_order():
+    time = np.arange(0, 14 * TREF, 5e-12)
+    near, far = 2 * TREF + 6.0e-9, 5 * TREF + 0.2e-9
+    for early, late in (([near], [far]), ([far], [near])):
+        flags = flag_waves(time, early_sets=early, late_sets=late)
+        result = loop.flag_figures(flags, VDD, 7 * TREF, 13 * TREF)
+        assert result["flag_edges"] == 4
+        assert result["flag_margin_ns"] == pytest.approx(4.3, abs=0.02)
+
+
+def test_flag_set_at_a_judged_sampling_edge_is_counted():
+    time = np.arange(0, 14 * TREF, 5e-12)
+    flags = flag_waves(time, late_sets=[10 * TREF + 0.2e-9, 11 * TREF + 0.2e-9])
+    result = loop.flag_figures(flags, VDD, 4 * TREF, 13 * TREF)
+    assert result["flags_in_lock"] == 2
+
+
+def test_no_flag_edge_leaves_the_margin_out():
+    time = np.arange(0, 14 * TREF, 5e-12)
+    result = loop.flag_figures(flag_waves(time), VDD, 4 * TREF, 13 * TREF)
+    assert result == {"flag_edges": 0, "flags_in_lock": 0}
+
+
+def test_no_refd_edge_fails():
+    time = np.arange(0, 14 * TREF, 5e-12)
+    flags = flag_waves(time, early_sets=[2 * TREF])
+    flags["refd"] = np.zeros_like(time)
+    with pytest.raises(loop.MeasureError):
+        loop.flag_figures(flags, VDD, 4 * TREF, 13 * TREF)
+
+
 def test_file_round_trip(tmp_path, capsys):
     data = waves(fb_offsets={12: -20e-12}, current=-3e-3)
     path = tmp_path / "loop.dat"
     write(path, data)
     write_vctrl(tmp_path / "vctrl.dat", data["time"], 2e-3)
+    write_flags(tmp_path / "flags.dat", flag_waves(data["time"], early_sets=[2 * TREF + 0.2e-9]))
     assert loop.main(["--data", str(path), "--vdd", "1.8"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["lock_err_ps"]) == pytest.approx(20, abs=0.5)
     assert float(printed["vctrl_ripple_mv"]) == pytest.approx(2, rel=0.05)
+    assert float(printed["flag_margin_ns"]) == pytest.approx(8.9, abs=0.05)
+
+
+def test_missing_flags_file_fails(tmp_path):
+    data = waves()
+    path = tmp_path / "loop.dat"
+    write(path, data)
+    write_vctrl(tmp_path / "vctrl.dat", data["time"], 2e-3)
+    assert loop.main(["--data", str(path), "--vdd", "1.8"]) == 1
+
+
+def test_garbled_flags_file_fails(tmp_path):
+    data = waves()
+    path = tmp_path / "loop.dat"
+    write(path, data)
+    write_vctrl(tmp_path / "vctrl.dat", data["time"], 2e-3)
+    write_flags(tmp_path / "flags.dat", flag_waves(data["time"]))
+    lines = (tmp_path / "flags.dat").read_text().splitlines()
+    lines[30] = "1e-9 high low"
+    (tmp_path / "flags.dat").write_text("\n".join(lines) + "\n")
+    assert loop.main(["--data", str(path), "--vdd", "1.8"]) == 1
 
 
 def test_missing_vctrl_file_fails(tmp_path):

@@ -119,45 +119,70 @@ def test_tuning_that_falls_with_vctrl_fails():
 # Detector and pump
 #------------------------------------------------------------------------------
 
-def pdcp_log(offset=6e-12, slope_up=18e6, slope_dn=15e6, flag=100e-12, reverse=False):
+def pdcp_log(offset=6e-12, slope_up=18e6, slope_dn=15e6, early_at=100e-12, late_at=100e-12,
+             reverse=False):
     lines = ["pdcp_slot 0 0 0 0 0", "pdcp_slot 1 0 0 0 0"]
-    errors = [-160e-12 + 20e-12 * i for i in range(17)]
+    errors = [blocks.SWEEP_START + blocks.SWEEP_STEP * i for i in range(blocks.SWEEP_POINTS)]
     if reverse:
         errors = errors[::-1]
     for i, e in enumerate(errors):
         dv = slope_up * (e - offset) if e >= offset else slope_dn * (e - offset)
-        early = 1.8 if e > flag else 0.0
-        late = 1.8 if e < -flag else 0.0
+        early = 1.8 if e > early_at else 0.0
+        late = 1.8 if e < -late_at else 0.0
         lines.append(f"pdcp_slot {i + 2} {e:.6e} {dv:.6e} {early} {late}")
+    slot = blocks.SWEEP_POINTS + 2
     for k in range(3):
-        lines.append(f"pdcp_acq {19 + k} 0.0052")
+        lines.append(f"pdcp_acq {slot + k} 0.0052")
     for k in range(3):
-        lines.append(f"pdcp_acq {22 + k} -0.0061")
+        lines.append(f"pdcp_acq {slot + 3 + k} -0.0061")
     return "\n".join(lines) + "\n"
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_pdcp_known_answer(reverse):
     c_f = 10e-12
-    figures = blocks.pdcp_figures(pdcp_log(reverse=reverse), c_f, 1.8)
+    figures = blocks.pdcp_figures(pdcp_log(reverse=reverse), c_f)
     assert figures["pd_offset_s"] == pytest.approx(6e-12, abs=0.1e-12)
     assert figures["pulse_icp_up_a"] == pytest.approx(18e6 * c_f, rel=1e-3)
     assert figures["pulse_icp_dn_a"] == pytest.approx(15e6 * c_f, rel=1e-3)
-    assert figures["flag_s"] == pytest.approx(110e-12, abs=1e-12)
     assert figures["acq_dv_up_v"] == pytest.approx(0.0052)
     assert figures["acq_dv_dn_v"] == pytest.approx(0.0061)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_flags_known_answer_on_each_side(reverse):
+    # unequal thresholds, so that a swapped side or a factor of 2 shows
+    log = pdcp_log(early_at=65e-12, late_at=150e-12, reverse=reverse)
+    assert blocks.pdcp_flag(log, 1.8, "early") == pytest.approx(70e-12, abs=1e-12)
+    assert blocks.pdcp_flag(log, 1.8, "late") == pytest.approx(150e-12, abs=1e-12)
+    log = pdcp_log(early_at=150e-12, late_at=65e-12, reverse=reverse)
+    assert blocks.pdcp_flag(log, 1.8, "early") == pytest.approx(150e-12, abs=1e-12)
+    assert blocks.pdcp_flag(log, 1.8, "late") == pytest.approx(70e-12, abs=1e-12)
+
+
+def test_flag_past_the_sweep_fails_alone():
+    # EARLY never set: its threshold fails, LATE and the transfer still measure
+    log = pdcp_log(early_at=1e-9, late_at=105e-12)
+    with pytest.raises(ModelError):
+        blocks.pdcp_flag(log, 1.8, "early")
+    assert blocks.pdcp_flag(log, 1.8, "late") == pytest.approx(110e-12, abs=1e-12)
+    assert blocks.pdcp_figures(log, 10e-12)["pd_offset_s"] == pytest.approx(6e-12, abs=0.1e-12)
+    with pytest.raises(ValueError):
+        blocks.pdcp_flag(log, 1.8, "both")
 
 
 def test_pdcp_with_swapped_pump_sign_fails():
     log = pdcp_log(slope_up=-18e6, slope_dn=-15e6)
     with pytest.raises(ModelError):
-        blocks.pdcp_figures(log, 10e-12, 1.8)
+        blocks.pdcp_figures(log, 10e-12)
 
 
 def test_pdcp_with_missing_slots_fails():
     lines = pdcp_log().splitlines()
     with pytest.raises(SpiceError):
-        blocks.pdcp_figures("\n".join(lines[:10] + lines[-6:]), 10e-12, 1.8)
+        blocks.pdcp_figures("\n".join(lines[:10] + lines[-6:]), 10e-12)
+    with pytest.raises(SpiceError):
+        blocks.pdcp_flag("\n".join(lines[:10] + lines[-6:]), 1.8, "early")
 
 
 def test_flag_threshold_in_both_orders():
@@ -291,3 +316,52 @@ def test_cold_lock_that_never_locks_leaves_the_figure_out(tmp_path, monkeypatch,
     assert unlocked == [unlocked_case]
     assert figures["logic_case_failures"] == 2
     assert figures["relock_cycles"] == 9
+
+
+#------------------------------------------------------------------------------
+# Window comparator start
+#------------------------------------------------------------------------------
+
+def write_vwin(folder, lo_at, hi_at, wrong=None, vdd=1.8):
+    time = np.arange(0, 10e-6, 10e-9)
+    step = lambda at: vdd * np.clip((time - at) / 20e-9, 0, 1) if at is not None \
+        else np.zeros_like(time)
+    columns = {"en": step(1e-6), "vlo1": step(lo_at), "vhi1": step(None),
+               "vlo2": step(None), "vhi2": step(hi_at)}
+    if wrong is not None:
+        columns[wrong] = vdd * ((time > 1.2e-6) & (time < 1.4e-6))
+    with open(folder / "vwin.dat", "w") as handle:
+        handle.write("time " + " ".join(f"v({name})" for name in columns) + "\n")
+        for row in zip(time, *columns.values()):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+@pytest.mark.parametrize("lo_at, hi_at", [(2.5e-6, 2.8e-6), (2.8e-6, 2.5e-6)])
+def test_vwin_ready_is_the_later_flag(tmp_path, lo_at, hi_at):
+    write_vwin(tmp_path, lo_at, hi_at)
+    ready = blocks.vwin_figures(str(tmp_path), 1.8)["vwin_ready_s"]
+    assert ready == pytest.approx(1.8e-6, abs=5e-9)
+
+
+@pytest.mark.parametrize("wrong", ["vhi1", "vlo2"])
+def test_vwin_false_flag_fails(tmp_path, wrong):
+    write_vwin(tmp_path, 2.5e-6, 2.8e-6, wrong=wrong)
+    with pytest.raises(ModelError):
+        blocks.vwin_figures(str(tmp_path), 1.8)
+
+
+def test_vwin_flag_that_never_rises_fails(tmp_path):
+    write_vwin(tmp_path, 2.5e-6, None)
+    with pytest.raises(ModelError):
+        blocks.vwin_figures(str(tmp_path), 1.8)
+
+
+def test_vwin_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(SpiceError):
+        blocks.vwin_figures(str(tmp_path), 1.8)
+    write_vwin(tmp_path, 2.5e-6, 2.8e-6)
+    lines = (tmp_path / "vwin.dat").read_text().splitlines()
+    lines[50] = "5e-7 low"
+    (tmp_path / "vwin.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(SpiceError):
+        blocks.vwin_figures(str(tmp_path), 1.8)

@@ -22,7 +22,7 @@ Cwire_out out VSS 2f
 * refreshed by the alignment run
 .param vstart   = @VLOCK@
 .param tref     = 20n
-.param tring    = {tref/14}
+.param tring    = {tref/@RATIO@}
 .param tbegin   = 10000.25n
 .param tdref    = 250p
 .param tdfb     = 950p
@@ -84,7 +84,7 @@ Rsel    selsrc  sel     100
 * dline (SEL high), which gives it the ring's mux and five stages. The
 * inverter turns REF, so its source is the complement.
 Bref    refsrc  0       V = {vdd}*(1 - fref(time))
-Vfb     fbsrc   0       PULSE(0 {vdd} {tbegin - 14*tring - 0.25n + tdref - tdfb} 0.5n 0.5n {tring/2 - 0.5n} {tring})
+Vfb     fbsrc   0       PULSE(0 {vdd} {tbegin - tref - 0.25n + tdref - tdfb} 0.5n 0.5n {tring/2 - 0.5n} {tring})
 Rref    refsrc  refin   100
 Rfb     fbsrc   fbin    100
 
@@ -145,6 +145,7 @@ set num_threads=1
 option noinit
 
 let tref   = 20n
+let tring  = tref/@RATIO@
 let nwarm  = 2
 let nsweep = @NSWEEP@
 let nslots = nwarm + nsweep + 6
@@ -164,7 +165,7 @@ save refm fb
 tran 2p 43n 0 7p
 let tr = talign - 2n
 meas tran _t0r when v(refm)=@VMID@ rise=1 td=$&tr
-let tf = _t0r - tref/28
+let tf = _t0r - tring/2
 meas tran _t0f when v(fb)=@VMID@ rise=1 td=$&tf
 * The delays go to variables, because the next analysis leaves the
 * vectors of this plot behind.
@@ -211,7 +212,7 @@ while k < nslots
   let ta = tk - 6n
   let tb = tk + 14n
   let tr = tk - 2n
-  let tf = tk + $tdref_run - tref/28
+  let tf = tk + $tdref_run - tring/2
   let tg = tk + 8n
   meas tran _va find v(vctrl) at=$&ta
   meas tran _vb find v(vctrl) at=$&tb

@@ -31,7 +31,8 @@ decks serve the schematic and the flat extracted netlist.
 | decks/tune_load.sp | mdll_core, INJEN low, VCTRL held at 0.85 V, every band | the loop's load on the ring, which scales each curve |
 | decks/filter.sp | cp into a held node, lf with a parked dline on VCTRL | held-node Icp over VCTRL, C from an ideal 1 pC charge |
 | decks/hold.sp | lf in HOLD and lf in PRESET, each with a disabled cp and a parked dline on VCTRL, operating points only | HOLD leakage over VCTRL, preset voltage |
-| decks/pdcp.sp | REF through the replica stages of a dline on the loop's VCTRL whose ring takes REFM in every window, FB through an open dline at the lock bias, pd, cp, lf | net charge against FB − REF from −160 to +160 ps, EARLY and LATE, acquisition steps |
+| decks/pdcp.sp | REF through the replica stages of a dline on the loop's VCTRL whose ring takes REFM in every window, FB through an open dline at the lock bias, pd, cp, lf; run at the lock points of N = 14 and N = 7 | net charge against FB − REF from −240 to +240 ps, EARLY and LATE thresholds, acquisition steps |
+| decks/vwin.sp | two vwin, VCTRL 150 mV below and above the window, EN rising at 1 µs | time from EN to the right window flag |
 | decks/isf.sp | two free-running dline at the lock point, 30 kicks of 1 fC into TAP of one | ISF of a ring node |
 | decks/noise.sp | a parked dline with TAPB, CKO, TAP and FB held, stage 2 at 24 bias points of the cycle, stages 1 and 5 in pairs with one switch on | stage output noise current, bias noise referred to VCTRL |
 
@@ -55,7 +56,9 @@ carries the current (PMOS where the gain is positive), is taken off the stage no
 The lock point is the band that the band search leaves, the highest band at or below N·f_ref at
 the preset VCTRL, stepped by one where N·f_ref lies outside the VCTRL window, and the VCTRL at
 which that band settles. The bench model prints the figures below, with the block figures ahead
-of them.
+of them. A measurement that fails is named on stderr and its figures are left out, so that their
+rows fail, while every other figure is still printed; the bench exits non-zero only when a run
+cannot run.
 
 | figure | meaning |
 |---|---|
@@ -65,6 +68,8 @@ of them.
 | cold_lock_us | longer of the logic bench's cold locks at N = 7 and 14 |
 | relock_cycles | the logic bench's relock after 1 ms of standby at N = 14 |
 | ref_spur_dbc | sideband at f_ref of the locked TIE pattern, N = 14 |
+| flag_early_n14_ps, flag_late_n14_ps, flag_early_n7_ps, flag_late_n7_ps | least FB − REF (EARLY) and REF − FB (LATE) that sets the flag, midpoint of the 20 ps sweep points either side |
+| vwin_ready_us | time from EN to valid VLO and VHI, the later of the two; the plant holds both flags low for that long |
 | step_err_pct | agree bench, change of N·T_ring after a 200 ps reference step, transistor loop against model, over the peak of the change |
 
 The ring noise takes the white floor of the stage noise weighted by the mean of h², and the
