@@ -14,8 +14,8 @@ C {opin.sym} -400 -320 0 0 {name=p3 lab=VHI}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=VSS}
 T {----- enable -----} -100 -160 0 0 0.25 0.25 {}
-T {VLO and VHI stay low until CRDY has charged, because the taps settle about 1 us after start} -100 -120 0 0 0.2 0.2 {}
-T {and a flag taken before that can be wrong.} -100 -95 0 0 0.2 0.2 {}
+T {VLO and VHI stay low until ready crosses the hold inverter, 1.1 to 1.7 us after EN, because the reference} -100 -120 0 0 0.2 0.2 {}
+T {rings for about 1 us after start and a flag taken before that can be wrong. The count starts when start falls.} -100 -95 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MEP W=0.84 L=0.15 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=enb}
@@ -40,34 +40,47 @@ C {lab_pin.sym} 770 30 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 730 0 0 0 {name=l15 lab=enb}
 C {lab_pin.sym} 770 0 0 0 {name=l16 lab=VSS}
 T {vn to VSS when off} 790 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MRC W=0.42 L=4 nf=1 model=pfet_01v8}
-C {lab_pin.sym} 1020 -30 0 0 {name=l17 lab=VDD}
-C {lab_pin.sym} 1020 30 0 0 {name=l18 lab=ready}
-C {lab_pin.sym} 980 0 0 0 {name=l19 lab=vg}
-C {lab_pin.sym} 1020 0 0 0 {name=l20 lab=VDD}
-T {about 0.1 uA into CRDY} 1040 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=RRDY W=0.35 L=610 model=res_high_po}
+C {lab_pin.sym} 1000 -30 0 0 {name=l17 lab=ren}
+C {lab_pin.sym} 1000 30 0 0 {name=l18 lab=ready}
+C {lab_pin.sym} 980 0 0 0 {name=l19 lab=VSS}
+T {600 kOhm, 1.0 to 1.3 us with MCRDY} 1040 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1250 0 0 0 {name=MRR W=0.42 L=0.15 nf=1 model=nfet_01v8}
 C {lab_pin.sym} 1270 -30 0 0 {name=l21 lab=ready}
 C {lab_pin.sym} 1270 30 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 1230 0 0 0 {name=l23 lab=enb}
 C {lab_pin.sym} 1270 0 0 0 {name=l24 lab=VSS}
-T {clears CRDY when off} 1290 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=CRDY W=30 L=30 MF=1 model=cap_mim_m3_1}
-C {lab_pin.sym} 1500 -30 0 0 {name=l25 lab=ready}
-C {lab_pin.sym} 1500 30 0 0 {name=l26 lab=VSS}
-T {1.8 pF, ready 6 to 20 us after EN} 1540 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1750 0 0 0 {name=MRP W=0.84 L=0.15 nf=1 model=pfet_01v8}
+T {clears ready when off} 1290 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MCRDY W=30 L=20 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 1520 -30 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} 1520 30 0 0 {name=l26 lab=VDD}
+C {lab_pin.sym} 1480 0 0 0 {name=l389 lab=ready}
+C {lab_pin.sym} 1520 0 0 0 {name=l390 lab=VDD}
+T {gate cap, 3.8 pF, spreads less than MIM over corners} 1540 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1750 0 0 0 {name=MRP W=0.42 L=1 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 1770 -30 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 1770 30 0 0 {name=l28 lab=hold}
 C {lab_pin.sym} 1730 0 0 0 {name=l29 lab=ready}
 C {lab_pin.sym} 1770 0 0 0 {name=l30 lab=VDD}
-T {hold inverter, minimum} 1790 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MRN W=0.42 L=0.15 nf=1 model=nfet_01v8}
+T {weak pull-up, threshold near the NMOS Vth} 1790 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MRN W=2 L=0.15 nf=1 model=nfet_01v8}
 C {lab_pin.sym} 2020 -30 0 0 {name=l31 lab=hold}
 C {lab_pin.sym} 2020 30 0 0 {name=l32 lab=VSS}
 C {lab_pin.sym} 1980 0 0 0 {name=l33 lab=ready}
 C {lab_pin.sym} 2020 0 0 0 {name=l34 lab=VSS}
-T {hold inverter, minimum} 2040 -60 0 0 0.2 0.2 {}
+T {low threshold, which falls when hot} 2040 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2250 0 0 0 {name=MBP W=0.42 L=1 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 2270 -30 0 0 {name=l391 lab=VDD}
+C {lab_pin.sym} 2270 30 0 0 {name=l392 lab=ren}
+C {lab_pin.sym} 2230 0 0 0 {name=l393 lab=enb}
+C {lab_pin.sym} 2270 0 0 0 {name=l394 lab=VDD}
+T {long, a short W = 0.84 device leaks 90 nA at ff_hot} 2290 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=MBN W=0.42 L=0.15 nf=1 model=nfet_01v8}
+C {lab_pin.sym} 2520 -30 0 0 {name=l395 lab=ren}
+C {lab_pin.sym} 2520 30 0 0 {name=l396 lab=VSS}
+C {lab_pin.sym} 2480 0 0 0 {name=l397 lab=enb}
+C {lab_pin.sym} 2520 0 0 0 {name=l398 lab=VSS}
+T {drives RRDY, minimum} 2540 -60 0 0 0.2 0.2 {}
 T {----- reference core -----} -100 240 0 0 0.25 0.25 {}
 T {Thresholds come from a PNP current reference, because a divider from VDD moves 62 mV at 1.25 V} -100 280 0 0 0.2 0.2 {}
 T {between 1.71 and 1.89 V. The tap voltages are resistor ratios, so the res corners cancel.} -100 305 0 0 0.2 0.2 {}

@@ -40,7 +40,40 @@ Xvwin   vctrl en vlo vhi vdd 0 vwin
 Cvlo    vlo     0       5f
 Cvhi    vhi     0       5f
 
-.ic v(vc)=0.4
+*------------------------------------------------------------------------------
+* Enable with VCTRL outside and inside the window
+*------------------------------------------------------------------------------
+* Four more copies on supplies of their own see EN rise with VCTRL held
+* 30 mV outside or inside each threshold. They stay off in the long run and
+* are enabled in a second, short one.
+.param encases = 0
+Ven2    en2     0       PWL(0 0 10u 0 10.05u {encases*vdd})
+
+Vdd1    vdd_below  0    {vdd}
+Cvc1    vc_below   0    {cloop}
+Xbelow  vc_below en2 lo_below hi_below vdd_below 0 vwin
+Clo1    lo_below   0    5f
+Chi1    hi_below   0    5f
+
+Vdd2    vdd_above  0    {vdd}
+Cvc2    vc_above   0    {cloop}
+Xabove  vc_above en2 lo_above hi_above vdd_above 0 vwin
+Clo2    lo_above   0    5f
+Chi2    hi_above   0    5f
+
+Vdd3    vdd_inlow  0    {vdd}
+Cvc3    vc_inlow   0    {cloop}
+Xinlow  vc_inlow en2 lo_inlow hi_inlow vdd_inlow 0 vwin
+Clo3    lo_inlow   0    5f
+Chi3    hi_inlow   0    5f
+
+Vdd4    vdd_inhigh 0    {vdd}
+Cvc4    vc_inhigh  0    {cloop}
+Xinhigh vc_inhigh en2 lo_inhigh hi_inhigh vdd_inhigh 0 vwin
+Clo4    lo_inhigh  0    5f
+Chi4    hi_inhigh  0    5f
+
+.ic v(vc)=0.4 v(vc_below)=0.42 v(vc_above)=1.28 v(vc_inlow)=0.48 v(vc_inhigh)=1.22
 .options method=trap
 
 .control
@@ -72,9 +105,14 @@ echo "vhi_error_mv = $&vhi_error_mv"
 * Levels, enable and supply current
 *------------------------------------------------------------------------------
 meas tran vlo_off_v find v(vlo) at=9u
+let t_ready = -1
 meas tran t_ready when v(vlo)=$&half rise=1
-let ready_us = 1e6*(t_ready - 10u)
-echo "ready_us = $&ready_us"
+if t_ready < 0
+  echo vwin: VLO never rose with VCTRL at 0.40 V
+  quit 1
+end
+let ready_main_us = 1e6*(t_ready - 10u)
+set ready_main_us = "$&ready_main_us"
 meas tran vlo_on_v find v(vlo) at=39u
 meas tran vhi_on_v find v(vhi) at=560u
 meas tran vhi_off_v find v(vhi) at=585u
@@ -125,5 +163,67 @@ end
 let kick_step_uv = 1e6*kick_max_fc*1e-15/cloop
 echo "kick_max_fc = $&kick_max_fc"
 echo "kick_step_uv = $&kick_step_uv"
+
+*------------------------------------------------------------------------------
+* Ready time and false edges after EN
+*------------------------------------------------------------------------------
+* Each flag that VCTRL calls for must rise once and stay up to 20 us after
+* EN, and the other must not move. ready_us is the latest of the three rises,
+* and the outputs count as valid from it only while all three false-edge
+* figures are 0.
+alterparam encases=1
+reset
+tran 5n 30u 0 5n
+
+let half = v(vdd)[0]/2
+let last = length(time) - 1
+let before_last = last - 1
+let t_vlo_valid = -1
+let t_vhi_valid = -1
+meas tran t_vlo_valid when v(lo_below)=$&half rise=1
+meas tran t_vhi_valid when v(hi_above)=$&half rise=1
+if t_vlo_valid < 0
+  echo vwin: VLO never rose with VCTRL at 0.42 V
+  quit 1
+end
+if t_vhi_valid < 0
+  echo vwin: VHI never rose with VCTRL at 1.28 V
+  quit 1
+end
+let vlo_valid_us = 1e6*(t_vlo_valid - 10u)
+let vhi_valid_us = 1e6*(t_vhi_valid - 10u)
+let ready_us = $ready_main_us
+if vlo_valid_us > ready_us
+  let ready_us = vlo_valid_us
+end
+if vhi_valid_us > ready_us
+  let ready_us = vhi_valid_us
+end
+
+let state = v(lo_below) gt half
+let flag_edges = last*mean(abs(state[1,$&last] - state[0,$&before_last]))
+let state = v(hi_below) gt half
+let other_edges = last*mean(abs(state[1,$&last] - state[0,$&before_last]))
+let vlo_case_false_edges = floor(flag_edges - 1 + other_edges + 0.5)
+
+let state = v(hi_above) gt half
+let flag_edges = last*mean(abs(state[1,$&last] - state[0,$&before_last]))
+let state = v(lo_above) gt half
+let other_edges = last*mean(abs(state[1,$&last] - state[0,$&before_last]))
+let vhi_case_false_edges = floor(flag_edges - 1 + other_edges + 0.5)
+
+let window_false_edges = 0
+foreach flag lo_inlow hi_inlow lo_inhigh hi_inhigh
+  let state = v($flag) gt half
+  let window_false_edges = window_false_edges + last*mean(abs(state[1,$&last] - state[0,$&before_last]))
+end
+let window_false_edges = floor(window_false_edges + 0.5)
+
+echo "ready_us = $&ready_us"
+echo "vlo_valid_us = $&vlo_valid_us"
+echo "vhi_valid_us = $&vhi_valid_us"
+echo "vlo_case_false_edges = $&vlo_case_false_edges"
+echo "vhi_case_false_edges = $&vhi_case_false_edges"
+echo "window_false_edges = $&window_false_edges"
 .endc
 .end
