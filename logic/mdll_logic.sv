@@ -127,11 +127,21 @@ module mdll_logic (
             wrap_count[i] = wrap_count[i + 1] ^ wrap_gray_refd[i];
     end
 
-    mdll_sync #(.WIDTH(4)) flag_sync (
+    // The detector holds EARLY and LATE from just after a REF edge until the
+    // next window opens, just before the next edge, so they are first taken
+    // on the falling edge of REFD, clear of both.
+    mdll_sync #(.WIDTH(2), .FIRST_ON_FALL(1'b1)) detector_sync (
         .clk   (REFD),
         .rst_n (refd_rst_n),
-        .d     ({EARLY, LATE, VLO, VHI}),
-        .q     (flags)
+        .d     ({EARLY, LATE}),
+        .q     (flags[3:2])
+    );
+
+    mdll_sync #(.WIDTH(2)) window_sync (
+        .clk   (REFD),
+        .rst_n (refd_rst_n),
+        .d     ({VLO, VHI}),
+        .q     (flags[1:0])
     );
 
     //--------------------------------------------------------------------------

@@ -76,6 +76,12 @@ module mdll_sequencer (
     localparam int PARK_CYCLES    = 4;
     localparam int FLAG_BLANKING  = 3;
     localparam int PULSE_MAX      = 120;
+    localparam int RATIO_FIRST    = 8;
+    localparam int RATIO_MAX      = 480;
+    localparam int PLACE_PULSES   = 48;
+    localparam int PLACE_BACKOFF  = 8;
+    localparam int GATE_LIMIT     = 16;
+    localparam int VWIN_READY     = 100;
 
     //--------------------------------------------------------------------------
     // Applied configuration
@@ -126,7 +132,6 @@ module mdll_sequencer (
     logic [9:0]        error_magnitude;
     logic [9:0]        previous_magnitude;
     logic [3:0]        flags_in_window;
-    logic [11:0]       pulse_request;
 
     logic [7:0] timer;
     logic [1:0] phase;
@@ -135,7 +140,14 @@ module mdll_sequencer (
     logic signed [10:0] previous_error;
     logic       have_previous;
     logic [6:0] pulse_count;
+    logic [6:0] previous_pulses;
+    logic [8:0] ratio;
+    logic [6:0] place_count;
     logic       pulse_down;
+    logic       placing;
+    logic       backed_off;
+    logic [4:0] gate_count;
+    logic [6:0] en_age;
     logic       preset_q;
     logic [5:0] clean_count;
     logic [7:0] flag_history;
@@ -148,7 +160,6 @@ module mdll_sequencer (
     assign count_error        = $signed({1'b0, count}) - 11'sd128;
     assign error_magnitude    = count_error[10] ? 10'(-count_error) : count_error[9:0];
     assign previous_magnitude = previous_error[10] ? 10'(-previous_error) : previous_error[9:0];
-    assign pulse_request      = 12'(error_magnitude) << 1;
 
     always_comb begin
         flags_in_window = '0;
@@ -156,11 +167,12 @@ module mdll_sequencer (
             flags_in_window = flags_in_window + 4'(flag_history[i]);
     end
 
-    // FLL decision at the end of a gate
+    // FLL decision at the end of a gate. The band is stepped only on a window
+    // flag: near a band's top its gain is low, and an error that fails to
+    // shrink there is answered with more pulses, not with another band.
     logic vhi_step;
     logic vlo_step;
     logic window_reset;
-    logic stalled;
     logic step_up;
     logic step_needed;
     logic step_blocked;
@@ -168,16 +180,45 @@ module mdll_sequencer (
     assign vhi_step     = vhi && (count_error[10] || count_error == 0);
     assign vlo_step     = vlo && !count_error[10];
     assign window_reset = (vhi && !vhi_step) || (vlo && !vlo_step);
-    assign stalled      = have_previous && count_error != 0
-                          && count_error[10] == previous_error[10]
-                          && error_magnitude >= previous_magnitude
-                          && error_magnitude >= 10'd2;
-    assign step_up      = vhi_step || (!vlo_step && stalled && count_error[10]);
-    assign step_needed  = vhi_step || vlo_step || (!window_reset && stalled);
+    assign step_up      = vhi_step;
+    assign step_needed  = vhi_step || vlo_step;
     assign step_blocked = override_q || (step_up ? band == 3'd7 : band == 3'd0);
 
-    // Two pulses a count move the ring by 0.5 to 0.9 counts over the corners,
-    // so an error of one count that changes sign is as close as the FLL comes.
+    // Pulses a count, in quarters, from the step that the last train measured
+    // (a secant), two before any train. A gate resolves one count only, so the
+    // ratio is kept when the train was too short to move the error by two
+    // counts and moved it by less, and a step of zero or of the wrong sign
+    // is taken as half a count.
+    logic signed [11:0] moved;
+    logic               measurable;
+    logic [16:0]        divisor;
+    logic [16:0]        measured_ratio;
+    logic [8:0]         ratio_next;
+    logic [16:0]        pulse_request;
+
+    assign moved          = previous_error[10] ? 12'(count_error) - 12'(previous_error)
+                                               : 12'(previous_error) - 12'(count_error);
+    assign measurable     = moved >= 12'sd2 || 9'({previous_pulses, 1'b0}) >= ratio;
+    assign divisor        = moved > 0 ? 17'(moved[10:0]) : 17'd1;
+    assign measured_ratio = moved > 0 ? ((17'(previous_pulses) << 2) + (divisor >> 1)) / divisor
+                                      : 17'(previous_pulses) << 3;
+
+    always_comb begin
+        if (!have_previous || !measurable)
+            ratio_next = ratio;
+        else if (measured_ratio > 17'(RATIO_MAX))
+            ratio_next = 9'(RATIO_MAX);
+        else if (measured_ratio < 17'd2)
+            ratio_next = 9'd2;
+        else
+            ratio_next = 9'(measured_ratio);
+        pulse_request = (17'(error_magnitude) * 17'(ratio_next) + 17'd2) >> 2;
+        if (pulse_request == 0)
+            pulse_request = 17'd1;
+    end
+
+    // A gate resolves one count, so an error of one count that changes sign
+    // is as close as the FLL comes.
     logic dithering;
 
     assign dithering = have_previous && error_magnitude == 10'd1 && previous_magnitude == 10'd1
@@ -200,13 +241,44 @@ module mdll_sequencer (
         band      <= 3'b100;
     endtask
 
-    task automatic start_fll(input logic with_preset);
+    task automatic start_fll(input logic with_preset, input logic fresh);
         state         <= S_FLL;
         phase         <= P_SETTLE;
         timer         <= '0;
         preset_q      <= with_preset;
         have_previous <= 1'b0;
+        ratio         <= 9'(RATIO_FIRST);
         pulse_count   <= '0;
+        placing       <= 1'b0;
+        if (fresh)
+            gate_count <= '0;
+    endtask
+
+    // A stepped band is preset, then pulsed toward the window edge it was
+    // entered from, because the target lies between the preset and that edge.
+    // Each count of the last error, which lay beyond the old band, takes four
+    // pulses off the burst (about one count of the new band).
+    task automatic step_band(input logic up, input logic [9:0] beyond);
+        band        <= up ? band + 1'b1 : band - 1'b1;
+        start_fll(1'b1, 1'b0);
+        placing     <= 1'b1;
+        backed_off  <= 1'b0;
+        pulse_down  <= up;
+        place_count <= (12'(beyond) << 2) >= 12'(PLACE_PULSES) ? 7'd0
+                       : 7'(PLACE_PULSES) - 7'(beyond << 2);
+    endtask
+
+    // A window comparator stuck at one level would preset and step the band
+    // without end, so the gates of one search are limited.
+    task automatic start_gate();
+        if (gate_count == 5'(GATE_LIMIT)) begin
+            state <= S_SEARCH_FAIL;
+        end else begin
+            phase       <= P_COUNT;
+            timer       <= '0;
+            count_start <= wrap_count;
+            gate_count  <= gate_count + 1'b1;
+        end
     endtask
 
     task automatic start_align();
@@ -216,26 +288,37 @@ module mdll_sequencer (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state          <= S_RESET;
-            timer          <= '0;
-            phase          <= P_SETTLE;
-            count_start    <= '0;
-            bit_index      <= 2'd2;
-            band           <= 3'd0;
-            previous_error <= '0;
-            have_previous  <= 1'b0;
-            pulse_count    <= '0;
-            pulse_down     <= 1'b0;
-            preset_q       <= 1'b0;
-            clean_count    <= '0;
-            flag_history   <= '0;
-            waking         <= 1'b0;
-            wake_timer     <= '0;
-            n_pending      <= 1'b0;
+            state           <= S_RESET;
+            timer           <= '0;
+            phase           <= P_SETTLE;
+            count_start     <= '0;
+            bit_index       <= 2'd2;
+            band            <= 3'd0;
+            previous_error  <= '0;
+            have_previous   <= 1'b0;
+            pulse_count     <= '0;
+            previous_pulses <= '0;
+            ratio           <= 9'(RATIO_FIRST);
+            place_count     <= '0;
+            pulse_down      <= 1'b0;
+            placing         <= 1'b0;
+            backed_off      <= 1'b0;
+            gate_count      <= '0;
+            en_age          <= '0;
+            preset_q        <= 1'b0;
+            clean_count     <= '0;
+            flag_history    <= '0;
+            waking          <= 1'b0;
+            wake_timer      <= '0;
+            n_pending       <= 1'b0;
         end else begin
             timer <= timer + 1'b1;
             if (waking && wake_timer != 7'h7f)
                 wake_timer <= wake_timer + 1'b1;
+            if (!enable_q)
+                en_age <= '0;
+            else if (en_age != 7'h7f)
+                en_age <= en_age + 1'b1;
 
             if (!enable_q || (restart && state != S_RESET)) begin
                 state     <= S_RESET;
@@ -272,7 +355,7 @@ module mdll_sequencer (
                     S_SEARCH: begin
                         if (override_q) begin
                             band <= override_band_q;
-                            start_fll(1'b1);
+                            start_fll(1'b1, 1'b1);
                         end else if (phase == P_SETTLE) begin
                             if (timer == 8'(SETTLE_CYCLES - 1)) begin
                                 phase       <= P_COUNT;
@@ -283,7 +366,7 @@ module mdll_sequencer (
                             if (count > 10'(SEARCH_CYCLES))
                                 band[bit_index] <= 1'b0;
                             if (bit_index == 2'd0) begin
-                                start_fll(1'b1);
+                                start_fll(1'b1, 1'b1);
                             end else begin
                                 bit_index            <= bit_index - 1'b1;
                                 band[bit_index - 1'b1] <= 1'b1;
@@ -299,36 +382,42 @@ module mdll_sequencer (
                             pulse_count <= pulse_count - 1'b1;
 
                         case (phase)
+                            // VLO and VHI must be valid before the first gate
                             P_SETTLE: begin
-                                if (timer == 8'(SETTLE_CYCLES - 1)) begin
-                                    phase       <= P_COUNT;
-                                    timer       <= '0;
-                                    preset_q    <= 1'b0;
-                                    count_start <= wrap_count;
+                                if (timer >= 8'(SETTLE_CYCLES - 1) && en_age >= 7'(VWIN_READY)) begin
+                                    preset_q <= 1'b0;
+                                    timer    <= '0;
+                                    if (placing) begin
+                                        phase       <= P_PULSE;
+                                        pulse_count <= place_count;
+                                    end else begin
+                                        start_gate();
+                                    end
                                 end
                             end
 
                             P_COUNT: begin
                                 if (timer == 8'(GATE_CYCLES - 1)) begin
                                     if (step_needed) begin
-                                        if (step_blocked) begin
+                                        if (step_blocked)
                                             state <= S_SEARCH_FAIL;
-                                        end else begin
-                                            band <= step_up ? band + 1'b1 : band - 1'b1;
-                                            start_fll(1'b1);
-                                        end
+                                        else
+                                            step_band(step_up, error_magnitude);
                                     end else if (window_reset) begin
-                                        start_fll(1'b1);
+                                        start_fll(1'b1, 1'b0);
                                     end else if (count_error == 0 || dithering) begin
                                         start_align();
                                     end else begin
-                                        phase          <= P_PULSE;
-                                        timer          <= '0;
-                                        previous_error <= count_error;
-                                        have_previous  <= 1'b1;
-                                        pulse_down     <= !count_error[10];
-                                        pulse_count    <= (pulse_request > 12'(PULSE_MAX))
-                                                          ? 7'(PULSE_MAX) : 7'(pulse_request);
+                                        phase           <= P_PULSE;
+                                        timer           <= '0;
+                                        previous_error  <= count_error;
+                                        have_previous   <= 1'b1;
+                                        ratio           <= ratio_next;
+                                        pulse_down      <= !count_error[10];
+                                        pulse_count     <= (pulse_request > 17'(PULSE_MAX))
+                                                           ? 7'(PULSE_MAX) : 7'(pulse_request);
+                                        previous_pulses <= (pulse_request > 17'(PULSE_MAX))
+                                                           ? 7'(PULSE_MAX) : 7'(pulse_request);
                                     end
                                 end
                             end
@@ -337,22 +426,29 @@ module mdll_sequencer (
                                 if (pulse_count != 0) begin
                                     timer <= '0;
                                 end else if (timer == 8'(PULSE_SETTLE - 1)) begin
-                                    phase       <= P_COUNT;
-                                    timer       <= '0;
-                                    count_start <= wrap_count;
+                                    placing <= 1'b0;
+                                    start_gate();
                                 end
                             end
                         endcase
 
+                        // The placing burst stops at the window edge and backs
+                        // off, so that the gate does not start on a flag that
+                        // disagrees with its error.
+                        if (phase == P_PULSE && placing && !backed_off
+                            && (pulse_down ? vlo : vhi)) begin
+                            backed_off  <= 1'b1;
+                            pulse_down  <= !pulse_down;
+                            pulse_count <= 7'(PLACE_BACKOFF);
+                        end
+
                         // A window flag that agrees with the last error steps the
                         // band at once, without waiting for the gate to end.
                         if (phase != P_SETTLE && (early_step_up || early_step_down)) begin
-                            if (override_q || (early_step_up ? band == 3'd7 : band == 3'd0)) begin
+                            if (override_q || (early_step_up ? band == 3'd7 : band == 3'd0))
                                 state <= S_SEARCH_FAIL;
-                            end else begin
-                                band <= early_step_up ? band + 1'b1 : band - 1'b1;
-                                start_fll(1'b1);
-                            end
+                            else
+                                step_band(early_step_up, previous_magnitude);
                         end
                     end
 
@@ -382,14 +478,14 @@ module mdll_sequencer (
                             waking <= 1'b0;
                             start_search();
                         end else if (timer == 8'(INJECT_CYCLES - 1)) begin
-                            start_fll(1'b0);
+                            start_fll(1'b0, 1'b0);
                         end
                     end
 
                     S_LOCKED: begin
                         flag_history <= {flag_history[6:0], flag};
                         if (flags_in_window + 4'(flag) >= loss_count_q)
-                            start_fll(1'b0);
+                            start_fll(1'b0, 1'b1);
                         else if (standby_q)
                             state <= S_STANDBY;
                     end

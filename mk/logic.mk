@@ -7,7 +7,7 @@ LOGIC_TOP   := mdll_logic
 LOGIC_SYNTH := read_slang $(LOGIC_SV); synth -top $(LOGIC_TOP); check -assert; \
                select -assert-none t:$$dlatch t:$$_DLATCH_*
 
-.PHONY: logic-bench logic-synth logic-fault logic-test
+.PHONY: logic-bench logic-synth logic-fault logic-test plant-cases
 
 # cocotb cases on Icarus around model/plant.py, and the reset test
 logic-bench:
@@ -27,4 +27,28 @@ logic-fault:
 	$(PYTHON) -m logic.tb.bench --workdir build/logic-fault --logic build/logic-fault/tree/logic
 
 logic-test:
-	$(PYTHON) -m pytest -q tests/test_plant.py tests/test_logic_bench.py
+	$(PYTHON) -m pytest -q tests/test_plant.py tests/test_logic_bench.py tests/test_plant_case.py
+
+# Plant sets of the logic bench from the model bench's block runs
+# signoff sim exits 1 when a row is missed, so every corner is run and only a
+# run that leaves no new plant.json fails the target, after the others.
+PLANT_CORNERS := tt ss_hot ff_cold
+PLANT_RUNS    := build/signoff/hohmdll.sim.model/spec/model
+
+plant-cases: netlist $(PLANT_CORNERS:%=doc/benches/vwin.%.txt)
+	@mkdir -p build/plant-cases
+	@missing=""; \
+	for corner in $(PLANT_CORNERS); do \
+	    touch build/plant-cases/$$corner.start; \
+	    signoff sim signoff/hohmdll.toml model --corner $$corner \
+	        > build/plant-cases/$$corner.log 2>&1; \
+	    plant=$(PLANT_RUNS)/$$corner/plant.json; \
+	    if [ ! $$plant -nt build/plant-cases/$$corner.start ]; then \
+	        echo "plant-cases: signoff sim model --corner $$corner wrote no plant.json" >&2; \
+	        missing="$$missing $$corner"; continue; \
+	    fi; \
+	    $(PYTHON) -m model.plant_case --plant $$plant --vwin doc/benches/vwin.$$corner.txt \
+	        --corner $$corner --command "make plant-cases" \
+	        --out tests/cases/plant_$$corner.json || missing="$$missing $$corner"; \
+	done; \
+	test -z "$$missing" || { echo "plant-cases: no plant set for$$missing" >&2; exit 1; }

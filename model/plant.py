@@ -5,7 +5,9 @@
 
 The logic bench calls Plant.edge() at every rising edge of REF with the control
 levels that the logic held just before it, and drives the returned WRAP times,
-EARLY, LATE, VLO and VHI back into the logic.
+EARLY, LATE, VLO and VHI back into the logic. EARLY and LATE are latches, set
+FLAG_SET_S after the REF edge and cleared when the next window opens, a
+quarter of a ring period before the next edge.
 """
 
 import json
@@ -28,6 +30,9 @@ SCALARS = (
 )
 POSITIVE = ("f_ref_hz", "icp_up_a", "icp_dn_a", "c_f", "acq_dv_up_v", "acq_dv_dn_v", "flag_s")
 BANDS = 8
+
+# Detector flag latch, set after the REF edge
+FLAG_SET_S = 0.3e-9
 
 # Start codes of the select counter, from the N table of the README
 N_CODES = {7: 0b0110, 8: 0b0011, 9: 0b1001, 10: 0b0100,
@@ -84,6 +89,11 @@ def check_params(params):
 
     if not checked["vlo_v"] < checked["preset_v"] < checked["vhi_v"]:
         raise PlantError("preset_v must lie between vlo_v and vhi_v")
+
+    # VLO and VHI held low after EN rises; the model bench's own sets leave it out
+    checked["vwin_ready_s"] = _number(params.get("vwin_ready_s", 0.0), "vwin_ready_s")
+    if checked["vwin_ready_s"] < 0:
+        raise PlantError("vwin_ready_s must not be negative")
     checked["vctrl_v"] = grid
     checked["band_f_hz"] = table
     return checked
@@ -129,6 +139,8 @@ class EdgeResult:
     wrap_times_s: list = field(default_factory=list)
     early: int = 0
     late: int = 0
+    flag_set_s: float = FLAG_SET_S
+    flag_clear_s: float = None
     vlo: int = 0
     vhi: int = 0
     error_s: float = None
@@ -150,6 +162,7 @@ class Plant:
         self.phase = 0.0
         self.early = 0
         self.late = 0
+        self.en_cycles = 0
 
     def frequency(self, band, vctrl=None):
         """Free-running ring frequency, held at the grid's ends beyond them."""
@@ -184,9 +197,10 @@ class Plant:
         n = CODE_N.get(c.n_code)
         if n is None:
             raise PlantError(f"select counter start code {c.n_code:04b} is not in the N table")
-        result = EdgeResult()
+        result = EdgeResult(flag_clear_s=self.t_ref)
         running = c.en and c.ringen
         pump = c.en and c.pumpen and not c.hold
+        self.en_cycles = self.en_cycles + 1 if c.en else 0
 
         # Loop filter
         if c.preset:
@@ -236,8 +250,11 @@ class Plant:
 
         self.vctrl = min(max(self.vctrl, self.v_min), self.v_max)
         result.early, result.late = self.early, self.late
-        result.vlo = int(self.vctrl < p["vlo_v"])
-        result.vhi = int(self.vctrl > p["vhi_v"])
+        if running:
+            result.flag_clear_s = self.t_ref - 0.25 / self.frequency(c.band)
+        if self.en_cycles * self.t_ref >= p["vwin_ready_s"] * (1 - 1e-9):
+            result.vlo = int(self.vctrl < p["vlo_v"])
+            result.vhi = int(self.vctrl > p["vhi_v"])
 
         # Select counter: WRAP once every N ring periods
         if running and c.cntrstn:

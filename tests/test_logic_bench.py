@@ -140,3 +140,14 @@ def test_sar_fault_applies_to_a_copy(tmp_path):
     faulty = (tmp_path / "logic" / "mdll_sequencer.sv").read_text()
     assert clean != faulty
     assert "band      <= 3'b001;" in faulty
+
+
+#------------------------------------------------------------------------------
+# Case list
+#------------------------------------------------------------------------------
+def test_every_case_is_run_by_the_bench():
+    from logic.tb.run import CASE_NAMES
+    from logic.tb.test_mdll import CASES
+
+    assert set(CASE_NAMES) == set(CASES)
+    assert {"vhi_stuck_high", "vlo_stuck_high"} <= set(CASE_NAMES)

@@ -160,6 +160,47 @@ def test_unknown_n_code_fails():
 
 
 #------------------------------------------------------------------------------
+# Flag timing
+#------------------------------------------------------------------------------
+def test_window_flags_held_low_until_vwin_ready():
+    params = dict(SYNTHETIC, vwin_ready_s=2e-6)
+    plant = Plant(params)
+    plant.vctrl = 0.3
+    levels = [plant.edge(running()).vlo for _ in range(101)]
+    # 100 reference cycles of 20 ns after EN
+    assert levels[98] == 0 and levels[99] == 1 and levels[100] == 1
+    plant.edge(Controls(en=0, n_code=N_CODES[14]))
+    assert plant.edge(running()).vlo == 0
+
+    plant = Plant(params)
+    plant.vctrl = 1.5
+    levels = [plant.edge(running()).vhi for _ in range(100)]
+    assert levels[98] == 0 and levels[99] == 1
+
+
+def test_window_flags_valid_at_once_without_ready_delay():
+    plant = Plant(SYNTHETIC)
+    plant.vctrl = 0.3
+    assert plant.edge(running()).vlo == 1
+
+
+@pytest.mark.parametrize("ready", [-1e-6, "2u", None])
+def test_garbled_ready_delay_fails(ready):
+    with pytest.raises(PlantError):
+        check_params(dict(SYNTHETIC, vwin_ready_s=ready))
+
+
+def test_detector_flags_held_until_the_next_window():
+    # band 4 at 0.9 V is 700 MHz, so the window opens 357 ps before the next edge
+    plant = aligned_plant(14, 4, 0.80)
+    result = plant.edge(running(14, 4, injen=1, pumpen=1, pdrstn=1))
+    assert result.early == 1
+    assert result.flag_set_s == pytest.approx(0.3e-9)
+    assert result.flag_clear_s == pytest.approx(20e-9 - 0.25 / plant.frequency(4), abs=1e-15)
+    assert 19.6e-9 < result.flag_clear_s < 19.7e-9
+
+
+#------------------------------------------------------------------------------
 # Band prediction
 #------------------------------------------------------------------------------
 def test_predicted_band():

@@ -73,6 +73,7 @@ class Bench:
         self.code_slips = 0
         self.unknown_controls = 0
         self.bad_codes = 0
+        self.stuck = {}
 
     def check(self, name, passed, detail=""):
         self.checks.append({"name": name, "passed": bool(passed), "detail": str(detail)})
@@ -141,21 +142,34 @@ class Bench:
                 continue
             result = self.plant.edge(controls)
             self.errors.append(result.error_s)
+            for name, level in self.stuck.items():
+                setattr(result, name, level)
             if self.trace is not None:
                 self.trace.append(f"{self.cycle} {state} {controls.band} {self.plant.vctrl:.4f} "
                                   f"{controls.acqup} {controls.acqdn} {result.early} {result.late} "
-                                  f"{result.vlo} {result.vhi} {len(result.wrap_times_s)} {result.error_s}")
+                                  f"{result.vlo} {result.vhi} {len(result.wrap_times_s)} {result.error_s} "
+                                  f"{self.plant.frequency(controls.band):.6e}")
             self.controls = controls
             previous = controls
             previous_state = state
 
-            await Timer(1, "ns")
+            # detector latches set just after the edge, cleared when the next window opens
+            set_ps = round(result.flag_set_s * 1e12)
+            await Timer(set_ps, "ps")
             dut.EARLY.value = result.early
             dut.LATE.value = result.late
+            if result.early or result.late:
+                cocotb.start_soon(self.clear_flags(round(result.flag_clear_s * 1e12) - set_ps))
+            await Timer(1000 - set_ps, "ps")
             dut.VLO.value = result.vlo
             dut.VHI.value = result.vhi
             if result.wrap_times_s:
                 cocotb.start_soon(self.wrap_train([t - 1e-9 for t in result.wrap_times_s]))
+
+    async def clear_flags(self, wait_ps):
+        await Timer(wait_ps, "ps")
+        self.dut.EARLY.value = 0
+        self.dut.LATE.value = 0
 
     async def wrap_train(self, times):
         elapsed_ps = 0
@@ -353,10 +367,12 @@ async def case_relock_n14(bench):
     bench.check(f"relock within {RELOCK_LIMIT_CYCLES} cycles", cycles <= RELOCK_LIMIT_CYCLES, cycles)
 
 
-async def search_fail(bench, n):
-    await bench.write(CTRL, ctrl_word(n=n), f"enable at N {n}")
-    waited = await bench.wait_state(SEARCH_FAIL, 3000)
+async def search_fail(bench, n, limit_cycles=3000):
+    start_s = await bench.write(CTRL, ctrl_word(n=n), f"enable at N {n}")
+    waited = await bench.wait_state(SEARCH_FAIL, limit_cycles)
     bench.check("SEARCH_FAIL reached", waited is not None)
+    if waited is not None:
+        bench.figures["search_fail_us"] = round((now_s() - start_s) * 1e6, 3)
     await bench.cycles(50)
     status = await bench.status()
     bench.check("STATUS reads search_fail", status["search_fail"] == 1 and status["locked"] == 0, status)
@@ -370,6 +386,17 @@ async def case_search_fail_slow(bench):
 
 async def case_search_fail_fast(bench):
     await search_fail(bench, 7)
+
+
+# A window comparator stuck high must end the search in SEARCH_FAIL
+async def case_vhi_stuck_high(bench):
+    bench.stuck["vhi"] = 1
+    await search_fail(bench, 14, limit_cycles=4000)
+
+
+async def case_vlo_stuck_high(bench):
+    bench.stuck["vlo"] = 1
+    await search_fail(bench, 7, limit_cycles=4000)
 
 
 async def case_loss_of_lock(bench):
@@ -500,6 +527,8 @@ CASES = {
     "relock_n14": (case_relock_n14, 1.0),
     "search_fail_slow": (case_search_fail_slow, 0.45),
     "search_fail_fast": (case_search_fail_fast, 3.0),
+    "vhi_stuck_high": (case_vhi_stuck_high, 1.0),
+    "vlo_stuck_high": (case_vlo_stuck_high, 1.0),
     "loss_of_lock": (case_loss_of_lock, 1.0),
     "n_written_standby": (case_n_written_standby, 1.0),
     "n_written_fll": (case_n_written_fll, 1.0),

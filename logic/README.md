@@ -8,7 +8,10 @@ on REFD, the 50 MHz reference buffered for the logic. The registers (mdll_apb) s
 whose PCLK is asynchronous to REFD, and every value crosses between the two clocks by a toggle
 handshake. WRAP clocks a 10-bit Gray counter (mdll_wrap_counter) that REFD samples through a
 two-flop synchroniser at each end of a gate, so a sample is never more than one count off. EARLY,
-LATE, VLO and VHI pass through two-flop synchronisers as well. RINGEN, CNTRSTN, PDRSTN, ACQUP and ACQDN change on
+LATE, VLO and VHI pass through two-flop synchronisers as well. The detector holds EARLY and LATE
+in latches from about 0.3 ns after a REF edge until the next window opens, a quarter of a ring
+period before the next edge, so their first flop is clocked on the falling edge of REFD, 10 ns
+clear of both, and the second on the rising edge. RINGEN, CNTRSTN, PDRSTN, ACQUP and ACQDN change on
 the falling edge of REFD and every other output on its rising edge. Every flop is reset
 asynchronously by PRESETn, which is released synchronously in each clock domain.
 
@@ -44,7 +47,7 @@ lock is held until LOCKED is reached.
 | 0 | RESET | EN follows enable, all else low, N code loaded while CNTRSTN is low | enabled, after 3 cycles |
 | 1 | BIAS | ring free (INJEN low), PRESET, pump off, band 4 | 50 cycles (1 us) |
 | 2 | SEARCH | as BIAS | SAR over 3 bits, each 8 cycles to settle and 32 counting WRAP |
-| 3 | FLL | PRESET released, PUMPEN, ACQUP or ACQDN pulses | zero count error over a 128-cycle gate (to ALIGN), or a band step that is not possible (to SEARCH_FAIL) |
+| 3 | FLL | PRESET released, PUMPEN, ACQUP or ACQDN pulses | zero count error over a 128-cycle gate (to ALIGN), a band step that is not possible or a gate beyond the 16th (to SEARCH_FAIL) |
 | 4 | ALIGN | INJEN, ring parked and select counter reset for 4 cycles, then both released on a falling edge, PDRSTN one falling edge later | first window (to INJECT) |
 | 5 | INJECT | PDRSTN, INJEN, PUMPEN | lock count of clean cycles (to LOCKED), 64 cycles (to FLL), 64 cycles from a wake (to SEARCH) |
 | 6 | LOCKED | as INJECT, with LOCK and OUTEN | loss count of flagged cycles in the last 8 (to FLL), standby (to STANDBY) |
@@ -58,29 +61,47 @@ the flags of the first window take that long to pass their synchroniser.
 
 ## 4. Frequency loop
 
-Each FLL gate counts WRAP over 128 cycles against 128 expected. After a gate with an error of E
-counts, 2|E| acquisition pulses are given on consecutive cycles, at most 120, downwards when the
-ring is fast. One pulse moves the ring by 0.27 to 0.47 % over the corners (make acq-step), so two
-pulses correct 0.7 to 1.2 of the 0.78 % of one count. The next gate starts 4 cycles after the last pulse. A band step presets VCTRL again
-and waits 8 cycles before the next gate.
+Each FLL gate counts WRAP over 128 cycles against 128 expected, so one count is 0.78 % of
+frequency. The first gate starts no earlier than 100 cycles (2 us) after EN rises, because VLO and
+VHI are not valid before vwin is ready. After a gate with an error of E counts, acquisition pulses
+are given on consecutive cycles, downwards when the ring is fast, at most 120 in one train. The next
+gate starts 4 cycles after the last pulse.
 
-The band is stepped in the following cases.
+The number of pulses is |E| times a ratio of pulses per count, kept in quarters. The ratio starts
+at two whenever the FLL is entered or a band is preset, and is then taken from the last two gates
+as a secant, the pulses of the last train divided by the counts that the error moved toward zero. A
+gate resolves one count only, so the ratio is kept when the train was expected to move the error by
+less than two counts and moved it by less than two. A move of zero or of the wrong sign is taken as
+half a count, which raises the ratio fast where the ring's gain is low, as near the top of a band.
+One pulse moves the ring by 0.06 to 0.48 counts over the bands and corners of the measured plant
+sets, and by 0.2 to 0.6 counts with the typed-in sets.
+
+The band is stepped only on a window flag, in the following cases.
 
 - VHI is set at the end of a gate with the ring slow or exact (band up), or VLO with the ring fast
   or exact (band down).
 - VHI or VLO is set during a gate or a pulse train, and agrees with the error of the last gate.
   The step is taken at once, to avoid a whole gate spent at the window's edge.
-- The error keeps its sign and does not shrink from one gate to the next while it is 2 counts or
-  more, which is how VCTRL stuck at a window edge shows without VLO or VHI.
 
-A window flag that disagrees with the error (VLO with a slow ring, as after the reference has been
-missing) presets VCTRL again in the same band. A step beyond band 0 or 7, or any step while the
-band override is on, ends in SEARCH_FAIL, and injection is then never entered.
+An error that does not shrink with both flags clear is answered with more pulses in the same band
+(doc/failures/logic-fll-stall-step.md). A window flag that disagrees with the error (VLO with a
+slow ring, as after the reference has been missing) presets VCTRL again in the same band. A step
+beyond band 0 or 7, any step while the band override is on, and a gate beyond the 16th since
+SEARCH or since the loss of lock end in SEARCH_FAIL, and injection is then never entered. The gate
+limit ends a search whose window comparator is stuck at one level, which would otherwise preset or
+step without end.
 
-An error of one count that changes sign from one gate to the next is taken as zero, because two
-pulses can overshoot one count at ss_hot. With the first acquisition pulses, which moved the ring by
-1.0 % up and 1.2 % down, the FLL dithered around the target without this rule
-(doc/failures/logic-fll-dither.md).
+After a band step VCTRL is preset for 8 cycles and then pulsed toward the window edge the band was
+entered from (down after a step up), at most 48 pulses less four for every count of error that the
+last gate measured. With the SAR's choice the target lies between the preset point and that edge,
+close to the preset when the old band missed it by many counts. The burst stops when the flag of
+that edge is seen and then backs off by 8 pulses, so that the next gate does not end on a flag
+that disagrees with its error. lf has one preset level, which is why the placement is made of
+acquisition pulses (doc/failures/logic-fll-band-placement.md).
+
+An error of one count that changes sign from one gate to the next is taken as zero. With the first
+acquisition pulses, which moved the ring by 1.0 % up and 1.2 % down, the FLL dithered around the
+target without this rule (doc/failures/logic-fll-dither.md).
 
 ## 5. Registers
 
@@ -112,13 +133,16 @@ The logic bench (`make logic-bench`, which runs `python3 -m logic.tb.bench`) sim
 on Icarus with cocotb and closes its loops around model/plant.py, a per-edge model of the core that
 reads a parameter set from tests/cases/plant_*.json. Each case below runs once with each set (tt,
 ss_hot and ff_cold). Every case also checks that the N code changed only while CNTRSTN was low and
-that no core control was ever X or Z.
+that no core control was ever X or Z. The plant drives EARLY and LATE as the detector's latches do,
+from 0.3 ns after the REF edge until the next window opens, and holds VLO and VHI low for
+vwin_ready_s after EN rises (zero in a set without that key).
 
 | case | what is checked |
 |---|---|
 | cold_lock_n7, cold_lock_n14 | band leaving SEARCH against the band the set predicts, lock within 20 us of the enable write, phase within 25 ps of the detector offset, STATUS; at N = 7 also the PSLVERR answers and that refused writes change nothing |
 | relock_n14 | lock, 1 ms of STANDBY with its outputs and band held, LOCKED within 64 cycles of the wake, relock within 40 cycles |
 | search_fail_slow, search_fail_fast | bands scaled by 0.45 at N = 14 and by 3 at N = 7 reach SEARCH_FAIL with INJEN, LOCK and OUTEN never high |
+| vhi_stuck_high, vlo_stuck_high | VHI held high at N = 14, or VLO at N = 7, from the start: SEARCH_FAIL within 4000 cycles, STATUS, and INJEN, LOCK and OUTEN low at every cycle |
 | loss_of_lock | a 10 % step of ring frequency drops LOCK within 16 cycles, returns to the FLL and locks again within 20 us |
 | n_written_standby | N written in STANDBY is held, and the wake goes through RESET to lock at the new N |
 | n_written_fll | N written during the FLL goes to RESET and locks at the new N |
@@ -135,31 +159,51 @@ alone, and this is how the model times cold lock and relock on this logic.
 
     python3 -m logic.tb.run --params PLANT.json --case CASE --workdir DIR
 
-It prints `case_failures` and, for the cold-lock cases, `lock_time_us` and `band`, and for
-relock_n14 `relock_cycles`, counted in reference cycles from the wake write until the detector
-error stays within 20 ps of its settled value.
+It prints `case_failures` and, for the cold-lock cases, `lock_time_us` and `band`, for the cases
+that end in SEARCH_FAIL `search_fail_us`, and for relock_n14 `relock_cycles`, counted in reference
+cycles from the wake write until the detector error stays within 20 ps of its settled value.
 
 The figures below are the per-case lines that `python3 -m logic.tb.bench` writes to standard error
-(model), with the parameter sets as committed.
+(model), with the parameter sets as committed (typed in, section 7).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| cold lock at N = 7 (us) | 15.18 | 19.32 | 15.66 |
+| cold lock at N = 7 (us) | 17.90 | 16.76 | 13.08 |
 | band from SEARCH at N = 7 | 0 | 0 | 0 |
 | cold lock at N = 14 (us) | 9.66 | 9.82 | 6.82 |
 | band from SEARCH at N = 14 | 3 | 4 | 2 |
 | relock after 1 ms of standby at N = 14 (cycles) | 14 | 15 | 13 |
+| SEARCH_FAIL with VHI stuck high (us) | 47.92 | 48.96 | 48.32 |
+| SEARCH_FAIL with VLO stuck high (us) | 47.28 | 47.28 | 6.32 |
 
-At ss_hot and N = 7 band 0 tops out at 340 MHz, so the FLL steps to band 1 on the way. With the SAR bit order reversed (tests/faults/sar_bit_order.patch, `make logic-fault`) the
-bench counts 3 failed checks against none. The reversed search still finds the right band with the
-tt and ff_cold sets at N = 7 and 14, so every miss is at ss_hot, where it leaves band 3 for 700 MHz
-instead of band 4 or 5 (standby_in_search and band_override).
+The sets that `make plant-cases` writes come from the model bench's block runs on the extracted
+line (python3 -m model.bench model at each corner) with vwin_ready_s from ready_us of
+doc/benches/vwin.CORNER.txt. With the runs of that bench at hand and ready_us of 1.42, 1.69 and
+1.16 us, the bench gave the figures below (model) and counted 5 failed checks, all in loss_of_lock
+(doc/failures/logic-loss-relock-measured.md).
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| cold lock at N = 7 (us) | 6.82 | 12.90 | 13.22 |
+| band from SEARCH at N = 7 | 1 | 1 | 0 |
+| cold lock at N = 14 (us) | 9.50 | 12.76 | 15.32 |
+| band from SEARCH at N = 14 | 6 | 7 | 3 |
+| relock after 1 ms of standby at N = 14 (cycles) | 13 | 20 | 13 |
+
+With the SAR bit order reversed (tests/faults/sar_bit_order.patch, `make logic-fault`) the bench
+counts 9 failed checks against none with the committed sets, all at ss_hot, where the reversed
+search leaves band 3 for 700 MHz instead of band 4 or 5. With the measured sets it counts 9 against
+5, with band 3 instead of 5 or 6 at tt.
 
 ## 7. Known limits
 
-The parameter sets are typed in from recorded runs of the schematic, and each names its runs in
-its source field. The ss_hot and ff_cold tuning curves are the tt curves scaled to the band edges of
-the dl bench at those corners, because no per-band curves are recorded there. The logic runs on
+The committed parameter sets are typed in from recorded runs of the schematic, and each names its
+runs in its source field. Their ss_hot and ff_cold tuning curves are the tt curves scaled to the
+band edges of the dl bench at those corners. `make plant-cases` replaces them with the measured
+sets (section 6). It runs `signoff sim signoff/hohmdll.toml model --corner C` for tt, ss_hot and
+ff_cold, goes on past a missed row, and fails after the last corner if a run left no new
+plant.json. model/plant_case.py adds vwin_ready_s and names the command, the run and the vwin bench
+in the source field. The logic runs on
 REFD, so while the reference is missing it is frozen and LOCK stays high. The bench checks that
 LOCK falls within 20 cycles once the reference returns.
 
