@@ -118,7 +118,7 @@ loop-run: build/sim/tt.spice $(patsubst %,build/netlist/%.spice,$(sort $(SWAP) v
 # Each deck runs at tt on the schematic netlists, and its figures are kept in
 # doc/benches/ with the deck's name. The decks run from the project's root, so
 # ngspice reads .spiceinit there and simulates as the sign-off runs do.
-BLOCK_BENCHES := selcnt_sel pd_window cp_gain pdcp_charge io dl_tune vwin
+BLOCK_BENCHES := selcnt_sel pd_window cp_gain pdcp_charge io dl_tune vwin hold
 
 .PHONY: block-benches selcnt-bench pd-bench cp-bench pdcp-charge io-bench dl-tune vwin-bench
 block-benches: $(BLOCK_BENCHES:%=doc/benches/%.txt)
@@ -144,11 +144,15 @@ doc/benches/io.txt: build/netlist/refrx.spice build/netlist/outbuf.spice
 doc/benches/vwin.txt: build/netlist/vwin.spice
 doc/benches/dl_tune.txt: build/netlist/dl_bias.spice build/netlist/dl_stage.spice \
     build/netlist/dl_mux.spice build/netlist/refrx.spice spice/dline.spice
+doc/benches/hold.txt: build/netlist/cp.spice build/netlist/lf.spice build/netlist/dl_bias.spice \
+    build/netlist/dl_stage.spice build/netlist/dl_mux.spice build/netlist/vwin.spice spice/dline.spice
 
 # A bench with a REDUCE_<name> command also has its log reduced by it, and a
 # failure of that command fails the record.
 REDUCE_pdcp_charge := $(PYTHON) -m measure.pdcp
 doc/benches/pdcp_charge.txt: measure/pdcp.py
+REDUCE_hold := $(PYTHON) -m measure.hold
+doc/benches/hold.txt: measure/hold.py
 
 doc/benches/%.txt: benches/blocks/%.sp build/sim/tt.spice
 	@mkdir -p build/blocks doc/benches

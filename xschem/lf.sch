@@ -15,10 +15,10 @@ C {iopin.sym} -400 -280 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=VSS}
 
 T {----- main capacitor and hold switch -----} -100 -160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CMAIN W=70.56 L=70.56 MF=1 model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CMAIN W=70.30 L=70.30 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VCTRL}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=VSS}
-T {10 pF, sets G with Icp} 40 -60 0 0 0.2 0.2 {}
+T {10 pF, sets G with Icp; trimmed for MHD and MPS, 10.76 pF at VCTRL} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=MHN W=12 L=0.15 nf=2 model=nfet_01v8}
 C {lab_pin.sym} 270 -30 0 0 {name=l3 lab=VCTRL}
 C {lab_pin.sym} 230 0 0 0 {name=l4 lab=HOLDB}
@@ -42,30 +42,42 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l15 lab=HOLDB}
 C {lab_pin.sym} 980 0 0 0 {name=l16 lab=HOLD}
 C {lab_pin.sym} 1020 30 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 0 0 0 {name=MHD W=120 L=0.35 nf=8 model=pfet_01v8_lvt}
+C {lab_pin.sym} 1270 -30 0 0 {name=l76 lab=VCTRL}
+C {lab_pin.sym} 1230 0 0 0 {name=l77 lab=HOLDB}
+C {lab_pin.sym} 1270 30 0 0 {name=l78 lab=VCTRL}
+C {lab_pin.sym} 1270 0 0 0 {name=l79 lab=VDD}
+T {dummy on the opposite phase, as MHP: ICP is small against 11 pF,} 1290 -80 0 0 0.2 0.2 {}
+T {so nearly all of MHP's channel charge lands on VCTRL, and a half-size} 1290 -60 0 0 0.2 0.2 {}
+T {dummy left 3.6 to 4.5 mV on entering HOLD} 1290 -40 0 0 0.2 0.2 {}
 
 T {----- preset divider -----} -100 140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RT W=1 L=62 model=res_high_po}
+C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RT W=4 L=31 model=res_high_po}
 C {lab_pin.sym} 0 270 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 0 330 0 0 {name=l20 lab=PTAP}
 C {lab_pin.sym} -20 300 0 0 {name=l21 lab=VSS}
-T {20 kohm, 44 uA in preset} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 250 300 0 0 {name=RB W=1 L=60.6 model=res_high_po}
+T {2.5 kohm, 360 uA in preset only} 40 220 0 0 0.2 0.2 {}
+T {1.25 kohm at the tap settles 12 pF in 8 REFD cycles} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 250 300 0 0 {name=RB W=4 L=30.3 model=res_high_po}
 C {lab_pin.sym} 250 270 0 0 {name=l22 lab=PTAP}
 C {lab_pin.sym} 250 330 0 0 {name=l23 lab=PBOT}
 C {lab_pin.sym} 230 300 0 0 {name=l24 lab=VSS}
 T {trimmed for MPB, tap at VDD/2} 290 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=MPS W=4 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 520 270 0 0 {name=l25 lab=VCTRL}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 300 0 0 {name=MPS W=16 L=0.15 model=nfet_01v8_lvt}
+C {lab_pin.sym} 520 270 0 0 {name=l25 lab=ICP}
 C {lab_pin.sym} 480 300 0 0 {name=l26 lab=PRESET}
 C {lab_pin.sym} 520 330 0 0 {name=l27 lab=PTAP}
 C {lab_pin.sym} 520 300 0 0 {name=l28 lab=VSS}
-T {tap switch} 540 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 300 0 0 {name=MPB W=2 L=0.15 model=nfet_01v8}
+T {on ICP, presets VCTRL through the hold switch, so its junction} 540 180 0 0 0.2 0.2 {}
+T {is off VCTRL in HOLD; lvt and wide to pass 1.25 V to the tap,} 540 200 0 0 0.2 0.2 {}
+T {because a PMOS beside it leaked 250 nA at ff_hot} 540 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 750 300 0 0 {name=MPB W=16 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 770 270 0 0 {name=l29 lab=PBOT}
 C {lab_pin.sym} 730 300 0 0 {name=l30 lab=PRESET}
 C {lab_pin.sym} 770 330 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 770 300 0 0 {name=l32 lab=VSS}
-T {no divider current without PRESET} 790 240 0 0 0.2 0.2 {}
+T {no divider current without PRESET,} 790 220 0 0 0.2 0.2 {}
+T {wide for 1 % of RB} 790 240 0 0 0.2 0.2 {}
 
 T {----- hold buffer, ICP follows VCTRL -----} -100 440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MB1 W=4 L=1 model=pfet_01v8_lvt}
