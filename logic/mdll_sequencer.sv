@@ -81,6 +81,7 @@ module mdll_sequencer (
     localparam int PLACE_PULSES   = 48;
     localparam int PLACE_BACKOFF  = 8;
     localparam int GATE_LIMIT     = 16;
+    localparam int EDGE_COUNTS    = 1;
     localparam int VWIN_READY     = 100;
 
     //--------------------------------------------------------------------------
@@ -127,6 +128,7 @@ module mdll_sequencer (
     // Measurements
     //--------------------------------------------------------------------------
     logic              flag;
+    logic              clean;
     logic [9:0]        count;
     logic signed [10:0] count_error;
     logic [9:0]        error_magnitude;
@@ -147,6 +149,7 @@ module mdll_sequencer (
     logic       placing;
     logic       backed_off;
     logic [4:0] gate_count;
+    logic       edge_check;
     logic [6:0] en_age;
     logic       preset_q;
     logic [5:0] clean_count;
@@ -156,6 +159,7 @@ module mdll_sequencer (
     logic       n_pending;
 
     assign flag               = early | late;
+    assign clean              = !flag && !vlo && !vhi;
     assign count              = wrap_count - count_start;
     assign count_error        = $signed({1'b0, count}) - 11'sd128;
     assign error_magnitude    = count_error[10] ? 10'(-count_error) : count_error[9:0];
@@ -230,6 +234,17 @@ module mdll_sequencer (
     assign early_step_up   = have_previous && vhi && previous_error[10];
     assign early_step_down = have_previous && vlo && !previous_error[10];
 
+    // Edge check. A gate resolves one count, so after a gate that read one
+    // count the target may lie between the ring and the window edge, which
+    // a gate taken at the edge tells apart.
+    logic edge_watch;
+    logic edge_far;
+    logic edge_inside;
+
+    assign edge_watch  = phase == P_PULSE || (phase == P_COUNT && timer != 8'(GATE_CYCLES - 1));
+    assign edge_far    = previous_magnitude > 10'(EDGE_COUNTS);
+    assign edge_inside = edge_check && count_error == 0;
+
     //--------------------------------------------------------------------------
     // State machine
     //--------------------------------------------------------------------------
@@ -250,6 +265,7 @@ module mdll_sequencer (
         ratio         <= 9'(RATIO_FIRST);
         pulse_count   <= '0;
         placing       <= 1'b0;
+        edge_check    <= 1'b0;
         if (fresh)
             gate_count <= '0;
     endtask
@@ -304,6 +320,7 @@ module mdll_sequencer (
             placing         <= 1'b0;
             backed_off      <= 1'b0;
             gate_count      <= '0;
+            edge_check      <= 1'b0;
             en_age          <= '0;
             preset_q        <= 1'b0;
             clean_count     <= '0;
@@ -398,12 +415,13 @@ module mdll_sequencer (
 
                             P_COUNT: begin
                                 if (timer == 8'(GATE_CYCLES - 1)) begin
-                                    if (step_needed) begin
+                                    edge_check <= 1'b0;
+                                    if (step_needed && !edge_inside) begin
                                         if (step_blocked)
                                             state <= S_SEARCH_FAIL;
                                         else
                                             step_band(step_up, error_magnitude);
-                                    end else if (window_reset) begin
+                                    end else if (window_reset && !edge_check) begin
                                         start_fll(1'b1, 1'b0);
                                     end else if (count_error == 0 || dithering) begin
                                         start_align();
@@ -443,12 +461,24 @@ module mdll_sequencer (
                         end
 
                         // A window flag that agrees with the last error steps the
-                        // band at once, without waiting for the gate to end.
-                        if (phase != P_SETTLE && (early_step_up || early_step_down)) begin
-                            if (override_q || (early_step_up ? band == 3'd7 : band == 3'd0))
-                                state <= S_SEARCH_FAIL;
-                            else
-                                step_band(early_step_up, previous_magnitude);
+                        // band at once, without waiting for the gate to end,
+                        // unless that error was one count. The train is then cut
+                        // and the next gate, taken at the edge, decides: a slow
+                        // ring there steps the band, zero error aligns and a fast
+                        // ring is pulsed back without a preset.
+                        if (edge_watch && (early_step_up || early_step_down) && !edge_check) begin
+                            if (edge_far) begin
+                                if (override_q || (early_step_up ? band == 3'd7 : band == 3'd0))
+                                    state <= S_SEARCH_FAIL;
+                                else
+                                    step_band(early_step_up, previous_magnitude);
+                            end else begin
+                                edge_check <= 1'b1;
+                                if (phase == P_PULSE && pulse_count != 0) begin
+                                    pulse_count     <= '0;
+                                    previous_pulses <= previous_pulses - pulse_count + 1'b1;
+                                end
+                            end
                         end
                     end
 
@@ -461,15 +491,18 @@ module mdll_sequencer (
                         end
                     end
 
+                    // A clean cycle needs VLO and VHI clear as well, so that a
+                    // ring aligned at the window edge whose target lies just
+                    // beyond it never declares lock with VCTRL pinned.
                     S_INJECT: begin
                         if (timer >= 8'(FLAG_BLANKING)) begin
-                            if (flag)
+                            if (!clean)
                                 clean_count <= '0;
                             else
                                 clean_count <= clean_count + 1'b1;
                         end
 
-                        if (timer >= 8'(FLAG_BLANKING) && !flag
+                        if (timer >= 8'(FLAG_BLANKING) && clean
                             && clean_count + 1'b1 >= lock_count_q) begin
                             state        <= S_LOCKED;
                             flag_history <= '0;

@@ -30,25 +30,27 @@ logic-test:
 	$(PYTHON) -m pytest -q tests/test_plant.py tests/test_logic_bench.py tests/test_plant_case.py
 
 # Plant sets of the logic bench from the model bench's block runs
-# signoff sim exits 1 when a row is missed, so every corner is run and only a
-# run that leaves no new plant.json fails the target, after the others.
+# signoff sim exits 1 when a row is missed, so its exit is ignored and only a
+# corner that leaves no new plant.json fails the target, after the others.
 PLANT_CORNERS := tt ss_hot ff_cold
-PLANT_RUNS    := build/signoff/hohmdll.sim.model/spec/model
+PLANT_COMMA   := ,
+PLANT_LIST    := $(subst $(eval) ,$(PLANT_COMMA),$(PLANT_CORNERS))
+PLANT_RUN     := build/plant-cases/run
 
-plant-cases: netlist $(PLANT_CORNERS:%=doc/benches/vwin.%.txt)
+plant-cases: netlist
 	@mkdir -p build/plant-cases
+	@touch build/plant-cases/start
+	-signoff sim signoff/hohmdll.toml model --corner $(PLANT_LIST) \
+	    --out $(PLANT_RUN) > build/plant-cases/signoff.log 2>&1
 	@missing=""; \
 	for corner in $(PLANT_CORNERS); do \
-	    touch build/plant-cases/$$corner.start; \
-	    signoff sim signoff/hohmdll.toml model --corner $$corner \
-	        > build/plant-cases/$$corner.log 2>&1; \
-	    plant=$(PLANT_RUNS)/$$corner/plant.json; \
-	    if [ ! $$plant -nt build/plant-cases/$$corner.start ]; then \
-	        echo "plant-cases: signoff sim model --corner $$corner wrote no plant.json" >&2; \
+	    plant=$(PLANT_RUN)/spec/model/$$corner/plant.json; \
+	    if [ ! $$plant -nt build/plant-cases/start ]; then \
+	        echo "plant-cases: the model run at $$corner wrote no plant.json" >&2; \
 	        missing="$$missing $$corner"; continue; \
 	    fi; \
-	    $(PYTHON) -m model.plant_case --plant $$plant --vwin doc/benches/vwin.$$corner.txt \
-	        --corner $$corner --command "make plant-cases" \
-	        --out tests/cases/plant_$$corner.json || missing="$$missing $$corner"; \
+	    $(PYTHON) -m model.plant_case --plant $$plant --corner $$corner \
+	        --command "make plant-cases" --out tests/cases/plant_$$corner.json \
+	        || missing="$$missing $$corner"; \
 	done; \
 	test -z "$$missing" || { echo "plant-cases: no plant set for$$missing" >&2; exit 1; }

@@ -26,7 +26,7 @@ class PlantError(ValueError):
 #------------------------------------------------------------------------------
 SCALARS = (
     "f_ref_hz", "icp_up_a", "icp_dn_a", "c_f", "leak_a", "acq_dv_up_v", "acq_dv_dn_v",
-    "pd_offset_s", "flag_s", "preset_v", "vlo_v", "vhi_v",
+    "pd_offset_s", "flag_s", "preset_v", "vlo_v", "vhi_v", "vwin_ready_s",
 )
 POSITIVE = ("f_ref_hz", "icp_up_a", "icp_dn_a", "c_f", "acq_dv_up_v", "acq_dv_dn_v", "flag_s")
 BANDS = 8
@@ -65,6 +65,8 @@ def check_params(params):
     for key in POSITIVE:
         if checked[key] <= 0:
             raise PlantError(f"{key} must be positive")
+    if checked["vwin_ready_s"] < 0:
+        raise PlantError("vwin_ready_s must not be negative")
 
     grid = params["vctrl_v"]
     if not isinstance(grid, list) or len(grid) < 2:
@@ -90,10 +92,6 @@ def check_params(params):
     if not checked["vlo_v"] < checked["preset_v"] < checked["vhi_v"]:
         raise PlantError("preset_v must lie between vlo_v and vhi_v")
 
-    # VLO and VHI held low after EN rises; the model bench's own sets leave it out
-    checked["vwin_ready_s"] = _number(params.get("vwin_ready_s", 0.0), "vwin_ready_s")
-    if checked["vwin_ready_s"] < 0:
-        raise PlantError("vwin_ready_s must not be negative")
     checked["vctrl_v"] = grid
     checked["band_f_hz"] = table
     return checked
@@ -179,6 +177,18 @@ class Plant:
             slower = [b for b in range(BANDS) if self.frequency(b, preset) <= limit]
             result.add(max(slower) if slower else 0)
         return sorted(result)
+
+    def reachable_bands(self, n):
+        """Bands whose tuning curve passes N times the reference between vlo_v and vhi_v."""
+        target = n * self.params["f_ref_hz"]
+        low, high = self.params["vlo_v"], self.params["vhi_v"]
+        points = [low] + [v for v in self.params["vctrl_v"] if low < v < high] + [high]
+        result = []
+        for band in range(BANDS):
+            curve = [self.frequency(band, v) for v in points]
+            if min(curve) <= target <= max(curve):
+                result.append(band)
+        return result
 
     def error(self, n, band):
         """N ring periods minus one reference period, FB late positive."""

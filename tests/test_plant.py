@@ -30,6 +30,7 @@ SYNTHETIC = {
     "preset_v": 0.9,
     "vlo_v": 0.45,
     "vhi_v": 1.25,
+    "vwin_ready_s": 0.0,
 }
 
 
@@ -64,6 +65,7 @@ def test_recorded_sets_load():
     lambda p: p["band_f_hz"][2].reverse(),
     lambda p: p.update(source=""),
     lambda p: p.update(preset_v=1.3),
+    lambda p: p.pop("vwin_ready_s"),
 ])
 def test_garbled_parameters_fail(change):
     params = copy.deepcopy(SYNTHETIC)
@@ -178,7 +180,7 @@ def test_window_flags_held_low_until_vwin_ready():
     assert levels[98] == 0 and levels[99] == 1
 
 
-def test_window_flags_valid_at_once_without_ready_delay():
+def test_window_flags_valid_at_once_with_zero_ready_delay():
     plant = Plant(SYNTHETIC)
     plant.vctrl = 0.3
     assert plant.edge(running()).vlo == 1
@@ -201,7 +203,7 @@ def test_detector_flags_held_until_the_next_window():
 
 
 #------------------------------------------------------------------------------
-# Band prediction
+# Band prediction and reach
 #------------------------------------------------------------------------------
 def test_predicted_band():
     plant = Plant(SYNTHETIC)
@@ -213,3 +215,24 @@ def test_predicted_band():
     assert Plant(SYNTHETIC, frequency_scale=2).predicted_bands(7) == [0]
     # every band too slow
     assert Plant(SYNTHETIC, frequency_scale=0.5).predicted_bands(14) == [7]
+
+
+def test_reachable_bands_inside_the_window():
+    # band b spans 255 + 100 b to 335 + 100 b MHz between VLO and VHI
+    assert Plant(SYNTHETIC).reachable_bands(14) == [4]
+    assert Plant(SYNTHETIC, frequency_scale=0.9).reachable_bands(14) == [5]
+    # 350 MHz falls between band 0 (335 at VHI) and band 1 (355 at VLO)
+    assert Plant(SYNTHETIC).reachable_bands(7) == []
+    # band 7 ends at 517.5 MHz
+    assert Plant(SYNTHETIC, frequency_scale=0.5).reachable_bands(14) == []
+
+
+def test_reachable_bands_end_at_vhi_not_at_the_grid():
+    # band 4 reaches 735 MHz at 1.25 V and 730 MHz at 1.2 V
+    params = dict(SYNTHETIC, f_ref_hz=733e6 / 14)
+    assert Plant(params).reachable_bands(14) == [4]
+    assert Plant(dict(params, vhi_v=1.2)).reachable_bands(14) == []
+    # and at VLO: band 5 starts at 755 MHz at 0.45 V and at 770 MHz at 0.6 V
+    params = dict(SYNTHETIC, f_ref_hz=760e6 / 14)
+    assert Plant(params).reachable_bands(14) == [5]
+    assert Plant(dict(params, vlo_v=0.6)).reachable_bands(14) == []

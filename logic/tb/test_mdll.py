@@ -404,19 +404,44 @@ async def case_loss_of_lock(bench):
         return
     await bench.cycles(50)
 
-    # a step that leaves the ring 10 % slow, far outside the capture range
+    # A step that leaves the ring 10 % slow, far outside the capture range. A
+    # loss that leaves 14 f_ref out of every band's reach between VLO and VHI
+    # must end in SEARCH_FAIL rather than in lock.
     bench.plant.table = bench.plant.table * 0.9
+    reachable = bench.plant.reachable_bands(14)
+    bench.figures["relock_expected"] = int(bool(reachable))
+    bench.dut._log.info("after the loss %s, so %s is expected",
+                        f"bands {reachable} reach 14 f_ref" if reachable
+                        else "no band reaches 14 f_ref", "LOCK" if reachable else "SEARCH_FAIL")
+
     loss_s = now_s()
     for waited in range(16):
         await bench.cycles(1)
         if bench.lock_samples[-1][1] == 0:
             break
     bench.check("LOCK falls within 16 cycles of the loss", bench.lock_samples[-1][1] == 0, waited)
+    fall = len(bench.lock_samples)
     await bench.cycles(4)
     bench.check("loss goes back to the FLL", FLL in bench.states[-20:], bench.states[-20:])
     bench.check("output disabled after the loss", str(bench.dut.OUTEN.value) == "0")
-    await bench.cold_lock(14, start_s=loss_s)
-    await bench.check_settled("relock after loss")
+
+    if reachable:
+        time_us = await bench.cold_lock(14, start_s=loss_s)
+        if time_us is not None:
+            bench.figures["relock_us"] = round(time_us, 3)
+        await bench.check_settled("relock after loss")
+        return
+
+    waited = await bench.wait_state(SEARCH_FAIL, 4000)
+    bench.check("SEARCH_FAIL reached after a loss out of reach", waited is not None)
+    if waited is not None:
+        bench.figures["search_fail_us"] = round((now_s() - loss_s) * 1e6, 3)
+    await bench.cycles(50)
+    status = await bench.status()
+    bench.check("STATUS reads search_fail after the loss",
+                status["search_fail"] == 1 and status["locked"] == 0, status)
+    bench.check("LOCK never high after the loss",
+                all(level == 0 for _, level in bench.lock_samples[fall:]))
 
 
 async def case_n_written_standby(bench):

@@ -49,7 +49,7 @@ lock is held until LOCKED is reached.
 | 2 | SEARCH | as BIAS | SAR over 3 bits, each 8 cycles to settle and 32 counting WRAP |
 | 3 | FLL | PRESET released, PUMPEN, ACQUP or ACQDN pulses | zero count error over a 128-cycle gate (to ALIGN), a band step that is not possible or a gate beyond the 16th (to SEARCH_FAIL) |
 | 4 | ALIGN | INJEN, ring parked and select counter reset for 4 cycles, then both released on a falling edge, PDRSTN one falling edge later | first window (to INJECT) |
-| 5 | INJECT | PDRSTN, INJEN, PUMPEN | lock count of clean cycles (to LOCKED), 64 cycles (to FLL), 64 cycles from a wake (to SEARCH) |
+| 5 | INJECT | PDRSTN, INJEN, PUMPEN | lock count of clean cycles, with EARLY, LATE, VLO and VHI all low (to LOCKED), 64 cycles (to FLL), 64 cycles from a wake (to SEARCH) |
 | 6 | LOCKED | as INJECT, with LOCK and OUTEN | loss count of flagged cycles in the last 8 (to FLL), standby (to STANDBY) |
 | 7 | STANDBY | HOLD, ring parked, pump off, bias and band held, OUTEN low | standby cleared (to WAKE, or RESET if N was changed) |
 | 8 | WAKE | HOLD released, pump on, ring still parked | 2 cycles (to ALIGN) |
@@ -57,7 +57,9 @@ lock is held until LOCKED is reached.
 
 The SAR keeps a trial bit when the 32-cycle count is at most 32, that is when the band at the preset
 point is not faster than N times the reference. The first 3 cycles of INJECT are blanked, because
-the flags of the first window take that long to pass their synchroniser.
+the flags of the first window take that long to pass their synchroniser. A window flag in INJECT
+also restarts the clean count, so that a ring aligned at the window edge whose target lies just
+beyond it returns to the FLL instead of declaring lock with VCTRL pinned outside the window.
 
 ## 4. Frequency loop
 
@@ -80,8 +82,17 @@ The band is stepped only on a window flag, in the following cases.
 
 - VHI is set at the end of a gate with the ring slow or exact (band up), or VLO with the ring fast
   or exact (band down).
-- VHI or VLO is set during a gate or a pulse train, and agrees with the error of the last gate.
-  The step is taken at once, to avoid a whole gate spent at the window's edge.
+- VHI or VLO is set during a gate or a pulse train, and agrees with the error of the last gate,
+  which was two counts or more. The step is taken at once, to avoid a whole gate spent at the
+  window's edge.
+
+A gate resolves one count, so after a gate that read one count the target can lie between the ring
+and the window edge, as it does after a loss at ff_cold, where band 3 reaches 700 MHz 5 mV below
+VHI. A flag that agrees with such an error therefore does not step the band. The train is cut and
+the next gate, taken at the edge, decides: a slow ring (fast for VLO) steps the band, a zero error
+goes to ALIGN, and a ring past the target is pulsed back with no preset
+(doc/failures/logic-fll-edge-check.md). A zero error there can still hide a target up to one count
+beyond the edge, and INJECT then never counts a clean cycle and returns to the FLL (section 3).
 
 An error that does not shrink with both flags clear is answered with more pulses in the same band
 (doc/failures/logic-fll-stall-step.md). A window flag that disagrees with the error (VLO with a
@@ -135,7 +146,7 @@ reads a parameter set from tests/cases/plant_*.json. Each case below runs once w
 ss_hot and ff_cold). Every case also checks that the N code changed only while CNTRSTN was low and
 that no core control was ever X or Z. The plant drives EARLY and LATE as the detector's latches do,
 from 0.3 ns after the REF edge until the next window opens, and holds VLO and VHI low for
-vwin_ready_s after EN rises (zero in a set without that key).
+vwin_ready_s after EN rises. Every set must give vwin_ready_s, and a set without it fails to load.
 
 | case | what is checked |
 |---|---|
@@ -143,7 +154,7 @@ vwin_ready_s after EN rises (zero in a set without that key).
 | relock_n14 | lock, 1 ms of STANDBY with its outputs and band held, LOCKED within 64 cycles of the wake, relock within 40 cycles |
 | search_fail_slow, search_fail_fast | bands scaled by 0.45 at N = 14 and by 3 at N = 7 reach SEARCH_FAIL with INJEN, LOCK and OUTEN never high |
 | vhi_stuck_high, vlo_stuck_high | VHI held high at N = 14, or VLO at N = 7, from the start: SEARCH_FAIL within 4000 cycles, STATUS, and INJEN, LOCK and OUTEN low at every cycle |
-| loss_of_lock | a 10 % step of ring frequency drops LOCK within 16 cycles, returns to the FLL and locks again within 20 us |
+| loss_of_lock | a 10 % step of ring frequency at N = 14 drops LOCK within 16 cycles and returns to the FLL. If a band of the slowed table reaches 700 MHz between VLO and VHI, the loop must lock again within 20 us, and otherwise reach SEARCH_FAIL within 4000 cycles with LOCK never high after the loss |
 | n_written_standby | N written in STANDBY is held, and the wake goes through RESET to lock at the new N |
 | n_written_fll | N written during the FLL goes to RESET and locks at the new N |
 | standby_in_search | standby requested in SEARCH is taken after lock, and the wake relocks |
@@ -162,9 +173,13 @@ alone, and this is how the model times cold lock and relock on this logic.
 It prints `case_failures` and, for the cold-lock cases, `lock_time_us` and `band`, for the cases
 that end in SEARCH_FAIL `search_fail_us`, and for relock_n14 `relock_cycles`, counted in reference
 cycles from the wake write until the detector error stays within 20 ps of its settled value.
+loss_of_lock prints `relock_expected` (1 when a band reaches the target after the loss, 0 when
+none does) and then `relock_us` or `search_fail_us`, both counted from the loss.
 
 The figures below are the per-case lines that `python3 -m logic.tb.bench` writes to standard error
-(model), with the parameter sets as committed (typed in, section 7).
+(model), with the parameter sets as committed (typed in, section 7). Those sets have no
+vwin_ready_s, so the run was made on copies with 1.416, 1.692 and 1.160 us added, the window
+comparator's start that the model bench measures at tt, ss_hot and ff_cold.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -175,12 +190,13 @@ The figures below are the per-case lines that `python3 -m logic.tb.bench` writes
 | relock after 1 ms of standby at N = 14 (cycles) | 14 | 15 | 13 |
 | SEARCH_FAIL with VHI stuck high (us) | 47.92 | 48.96 | 48.32 |
 | SEARCH_FAIL with VLO stuck high (us) | 47.28 | 47.28 | 6.32 |
+| relock after the loss (us) | 12.00 | 11.94 | 12.20 |
 
 The sets that `make plant-cases` writes come from the model bench's block runs on the extracted
-line (python3 -m model.bench model at each corner) with vwin_ready_s from ready_us of
-doc/benches/vwin.CORNER.txt. With the runs of that bench at hand and ready_us of 1.42, 1.69 and
-1.16 us, the bench gave the figures below (model) and counted 5 failed checks, all in loss_of_lock
-(doc/failures/logic-loss-relock-measured.md).
+line (python3 -m model.bench model at each corner), vwin_ready_s included. With the plant.json
+files of those runs at hand and vwin_ready_s of 1.416, 1.692 and 1.160 us added, the bench gave the
+figures below (model) and counted no failed check. At ss_hot no band reaches 700 MHz after the loss,
+so the case expects SEARCH_FAIL (doc/failures/logic-loss-relock-measured.md).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -189,23 +205,35 @@ doc/benches/vwin.CORNER.txt. With the runs of that bench at hand and ready_us of
 | cold lock at N = 14 (us) | 9.50 | 12.76 | 15.32 |
 | band from SEARCH at N = 14 | 6 | 7 | 3 |
 | relock after 1 ms of standby at N = 14 (cycles) | 13 | 20 | 13 |
+| after the loss | lock, 12.06 us | SEARCH_FAIL, 3.34 us | lock, 15.12 us |
+
+In a sweep of cold_lock_n7 and cold_lock_n14 with the measured tt and ff_cold sets and the three
+typed-in sets, each with its bands scaled by 0.96 to 1.04 (90 runs, model), one run took longer
+than 20 us: 20.40 us at N = 7 with the ff_cold bands scaled by 0.96, where band 0 tops out at
+347 MHz. loss_of_lock passed in every one of those sets and in the measured ss_hot set scaled
+the same way.
 
 With the SAR bit order reversed (tests/faults/sar_bit_order.patch, `make logic-fault`) the bench
-counts 9 failed checks against none with the committed sets, all at ss_hot, where the reversed
-search leaves band 3 for 700 MHz instead of band 4 or 5. With the measured sets it counts 9 against
-5, with band 3 instead of 5 or 6 at tt.
+counts 13 failed checks against none with the typed-in sets (vwin_ready_s added as above), all at
+ss_hot, where the reversed search leaves band 3 for 700 MHz instead of band 4 or 5 and most
+cases at N = 14 do not lock within their 30 us wait. With the measured sets it counts 4 against none, with band 3
+instead of 5 or 6 at tt.
 
 ## 7. Known limits
 
 The committed parameter sets are typed in from recorded runs of the schematic, and each names its
 runs in its source field. Their ss_hot and ff_cold tuning curves are the tt curves scaled to the
 band edges of the dl bench at those corners. `make plant-cases` replaces them with the measured
-sets (section 6). It runs `signoff sim signoff/hohmdll.toml model --corner C` for tt, ss_hot and
-ff_cold, goes on past a missed row, and fails after the last corner if a run left no new
-plant.json. model/plant_case.py adds vwin_ready_s and names the command, the run and the vwin bench
-in the source field. The logic runs on
-REFD, so while the reference is missing it is frozen and LOCK stays high. The bench checks that
-LOCK falls within 20 cycles once the reference returns.
+sets (section 6). It runs `signoff sim signoff/hohmdll.toml model --corner tt,ss_hot,ff_cold --out
+build/plant-cases/run` once, goes on past a missed row, converts the plant.json of each corner's
+run folder (build/plant-cases/run/spec/model/CORNER/) with model/plant_case.py, which names the
+command and the run in the source field, and fails after the last corner if a run left no new
+plant.json. Until it has been run, the committed sets have no vwin_ready_s and fail to load, so
+`make logic-bench` and `make logic-fault` stop with an error and tests/test_plant.py counts one
+failure.
+
+The logic runs on REFD, so while the reference is missing it is frozen and LOCK stays high. The
+bench checks that LOCK falls within 20 cycles once the reference returns.
 
 `make logic-synth` reads the sources into Yosys with its built-in slang front end and runs a generic
 synthesis, which must finish with no error and no latch. The OpenROAD flow is not run on the logic.
