@@ -189,7 +189,7 @@ C {lab_pin.sym} 770 270 0 0 {name=l106 lab=CUP}
 C {lab_pin.sym} 730 300 0 0 {name=l107 lab=GUV}
 C {lab_pin.sym} 770 330 0 0 {name=l108 lab=ICP}
 C {lab_pin.sym} 770 300 0 0 {name=l109 lab=VDD}
-T {min L, steers UP} 790 240 0 0 0.2 0.2 {}
+T {min L, steers UP, 1.1 ps} 790 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MSUD W=10 L=0.15 nf=2 model=pfet_01v8}
 C {lab_pin.sym} 1020 270 0 0 {name=l110 lab=CUP}
 C {lab_pin.sym} 980 300 0 0 {name=l111 lab=GUD}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 2020 270 0 0 {name=l126 lab=ICP}
 C {lab_pin.sym} 1980 300 0 0 {name=l127 lab=GDV}
 C {lab_pin.sym} 2020 330 0 0 {name=l128 lab=CDN}
 C {lab_pin.sym} 2020 300 0 0 {name=l129 lab=VSS}
-T {lvt, in triode, narrow for less channel charge} 2040 240 0 0 0.2 0.2 {}
+T {lvt, in triode, narrow for less channel charge, 0.5 ps} 2040 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2250 300 0 0 {name=MSDD W=2 L=0.15 model=nfet_01v8_lvt}
 C {lab_pin.sym} 2270 270 0 0 {name=l130 lab=DUMP}
 C {lab_pin.sym} 2230 300 0 0 {name=l131 lab=GDD}
@@ -393,12 +393,13 @@ C {lab_pin.sym} 1350 1430 0 0 {name=l240 lab=VSS}
 T {----- switch drivers -----} -100 1540 0 0 0.25 0.25 {}
 T {Each switch gate has its own inverter, strong on the edge that turns the switch on.} -100 1570 0 0 0.2 0.2 {}
 T {Both switches of a pair then conduct through the crossing, so CUP and CDN hold their level.} -100 1590 0 0 0.2 0.2 {}
+T {Mismatch of each switch and driver as static phase error at 1 sigma, ps (budget in pd.sch).} -100 1610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1700 0 0 {name=MUVP W=0.84 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 20 1670 0 0 {name=l301 lab=VDD}
 C {lab_pin.sym} -20 1700 0 0 {name=l302 lab=UP}
 C {lab_pin.sym} 20 1730 0 0 {name=l303 lab=GUV}
 C {lab_pin.sym} 20 1700 0 0 {name=l304 lab=VDD}
-T {weak, GUV rises late} 40 1640 0 0 0.2 0.2 {}
+T {weak, GUV rises late, 0.7 ps} 40 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 1700 0 0 {name=MUVN W=2 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 270 1670 0 0 {name=l305 lab=GUV}
 C {lab_pin.sym} 230 1700 0 0 {name=l306 lab=UP}
@@ -410,7 +411,7 @@ C {lab_pin.sym} 520 1670 0 0 {name=l309 lab=VDD}
 C {lab_pin.sym} 480 1700 0 0 {name=l310 lab=UPB}
 C {lab_pin.sym} 520 1730 0 0 {name=l311 lab=GUD}
 C {lab_pin.sym} 520 1700 0 0 {name=l312 lab=VDD}
-T {same as MUVP} 540 1640 0 0 0.2 0.2 {}
+T {same as MUVP, 0.8 ps} 540 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 1700 0 0 {name=MUDN W=2 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 770 1670 0 0 {name=l313 lab=GUD}
 C {lab_pin.sym} 730 1700 0 0 {name=l314 lab=UPB}
@@ -423,24 +424,24 @@ C {lab_pin.sym} 980 1700 0 0 {name=l318 lab=DNB}
 C {lab_pin.sym} 1020 1730 0 0 {name=l319 lab=GDV}
 C {lab_pin.sym} 1020 1700 0 0 {name=l320 lab=VDD}
 T {strong, GDV rises early} 1040 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 1700 0 0 {name=MDVN W=0.42 L=0.15 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1250 1700 0 0 {name=MDVN W=0.42 L=0.15 model=nfet_01v8_lvt}
 C {lab_pin.sym} 1270 1670 0 0 {name=l321 lab=GDV}
 C {lab_pin.sym} 1230 1700 0 0 {name=l322 lab=DNB}
 C {lab_pin.sym} 1270 1730 0 0 {name=l323 lab=VSS}
 C {lab_pin.sym} 1270 1700 0 0 {name=l324 lab=VSS}
-T {weak, GDV falls late} 1290 1640 0 0 0.2 0.2 {}
+T {weak, GDV falls late, LVT, 0.8 ps} 1290 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1700 0 0 {name=MDDP W=2.4 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 1520 1670 0 0 {name=l325 lab=VDD}
 C {lab_pin.sym} 1480 1700 0 0 {name=l326 lab=DN}
 C {lab_pin.sym} 1520 1730 0 0 {name=l327 lab=GDD}
 C {lab_pin.sym} 1520 1700 0 0 {name=l328 lab=VDD}
 T {same as MDVP} 1540 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1750 1700 0 0 {name=MDDN W=0.42 L=0.15 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1750 1700 0 0 {name=MDDN W=0.42 L=0.15 model=nfet_01v8_lvt}
 C {lab_pin.sym} 1770 1670 0 0 {name=l329 lab=GDD}
 C {lab_pin.sym} 1730 1700 0 0 {name=l330 lab=DN}
 C {lab_pin.sym} 1770 1730 0 0 {name=l331 lab=VSS}
 C {lab_pin.sym} 1770 1700 0 0 {name=l332 lab=VSS}
-T {same as MDVN} 1790 1640 0 0 0.2 0.2 {}
+T {same as MDVN, 0.9 ps} 1790 1640 0 0 0.2 0.2 {}
 C {capa.sym} 0 1900 0 0 {name=Cwire_guv value=2f}
 C {lab_pin.sym} 0 1870 0 0 {name=l333 lab=GUV}
 C {lab_pin.sym} 0 1930 0 0 {name=l334 lab=VSS}
