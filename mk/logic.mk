@@ -37,7 +37,7 @@ PLANT_COMMA   := ,
 PLANT_LIST    := $(subst $(eval) ,$(PLANT_COMMA),$(PLANT_CORNERS))
 PLANT_RUN     := build/plant-cases/run
 
-plant-cases: netlist
+plant-cases: netlist layout extract
 	@mkdir -p build/plant-cases
 	@touch build/plant-cases/start
 	-signoff sim signoff/hohmdll.toml model --corner $(PLANT_LIST) \
