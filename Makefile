@@ -118,17 +118,19 @@ loop-run: build/sim/tt.spice $(patsubst %,build/netlist/%.spice,$(sort $(SWAP) v
 # Each deck runs at tt on the schematic netlists, and its figures are kept in
 # doc/benches/ with the deck's name. The decks run from the project's root, so
 # ngspice reads .spiceinit there and simulates as the sign-off runs do.
-BLOCK_BENCHES := selcnt_sel pd_window cp_gain pdcp_charge io dl_tune vwin hold
+BLOCK_BENCHES := selcnt_sel pd_window pd_flags cp_gain pdcp_charge io dl_tune vwin hold
 
-.PHONY: block-benches selcnt-bench pd-bench cp-bench pdcp-charge io-bench dl-tune vwin-bench
+.PHONY: block-benches selcnt-bench pd-bench pd-flags cp-bench pdcp-charge io-bench dl-tune vwin-bench hold-bench
 block-benches: $(BLOCK_BENCHES:%=doc/benches/%.txt)
 selcnt-bench: doc/benches/selcnt_sel.txt
 pd-bench: doc/benches/pd_window.txt
+pd-flags: doc/benches/pd_flags.txt
 cp-bench: doc/benches/cp_gain.txt
 pdcp-charge: doc/benches/pdcp_charge.txt
 io-bench: doc/benches/io.txt
 dl-tune: doc/benches/dl_tune.txt
 vwin-bench: doc/benches/vwin.txt
+hold-bench: doc/benches/hold.txt
 
 # Acquisition step and select window at every corner
 .PHONY: acq-step selcnt-window
@@ -137,6 +139,10 @@ selcnt-window: $(CORNERS:%=doc/benches/selcnt_window.%.txt)
 
 doc/benches/selcnt_sel.txt: build/netlist/selcnt.spice
 doc/benches/pd_window.txt: build/netlist/pd.spice build/netlist/cp.spice
+# pd_flags shapes REF and FB with the extracted dline, at every corner too
+VIEW_pd_flags := on the schematic netlists with REF and FB through the extracted dline
+doc/benches/pd_flags.txt: build/netlist/pd.spice build/netlist/cp.spice build/extracted/dline_joined.spice
+$(foreach corner,$(CORNERS) $(CROSSINGS),doc/benches/pd_flags.$(corner).txt): build/extracted/dline_joined.spice
 doc/benches/cp_gain.txt: build/netlist/cp.spice build/netlist/lf.spice
 doc/benches/pdcp_charge.txt: build/netlist/pd.spice build/netlist/cp.spice build/netlist/lf.spice \
     build/netlist/dl_stage.spice build/netlist/dl_bias.spice build/netlist/dl_mux.spice
@@ -157,7 +163,7 @@ doc/benches/hold.txt: measure/hold.py
 doc/benches/%.txt: benches/blocks/%.sp build/sim/tt.spice
 	@mkdir -p build/blocks doc/benches
 	ngspice -b $< > build/blocks/$*.log 2>&1 || { tail -20 build/blocks/$*.log; exit 1; }
-	{ echo "# $< at tt (1.8 V, 27 C) on the schematic netlists, written by make $@"; \
+	{ echo "# $< at tt (1.8 V, 27 C) $(or $(VIEW_$*),on the schematic netlists), written by make $@"; \
 	  grep -E '^[a-z][a-z0-9_]* *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)? *$$' build/blocks/$*.log; \
 	  $(if $(REDUCE_$*),$(REDUCE_$*) build/blocks/$*.log;) \
 	} > $@.tmp || { rm -f $@.tmp; exit 1; }
@@ -175,7 +181,7 @@ doc/benches/%.$(1).txt: benches/blocks/%.sp build/sim/$(1).spice $$(NETLISTS) sp
 	sed 's#build/sim/tt\.spice#build/sim/$(1).spice#' $$< > build/blocks/$(1)/$$*.sp
 	ngspice -b build/blocks/$(1)/$$*.sp > build/blocks/$(1)/$$*.log 2>&1 || \
 	    { tail -20 build/blocks/$(1)/$$*.log; exit 1; }
-	{ echo "# $$< at $(1) ($$(word 1,$$(CORNER_$(1))), $$(word 2,$$(CORNER_$(1))) V, $$(word 3,$$(CORNER_$(1))) C, res and cap $$(word 4,$$(CORNER_$(1)))) on the schematic netlists, written by make $$@"; \
+	{ echo "# $$< at $(1) ($$(word 1,$$(CORNER_$(1))), $$(word 2,$$(CORNER_$(1))) V, $$(word 3,$$(CORNER_$(1))) C, res and cap $$(word 4,$$(CORNER_$(1)))) $$(or $$(VIEW_$$*),on the schematic netlists), written by make $$@"; \
 	  grep -E '^[a-z][a-z0-9_]* *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)? *$$$$' build/blocks/$(1)/$$*.log; \
 	  $$(if $$(REDUCE_$$*),$$(REDUCE_$$*) build/blocks/$(1)/$$*.log;) \
 	} > $$@.tmp || { rm -f $$@.tmp; exit 1; }
@@ -202,7 +208,7 @@ doc/benches/dl.%.txt: benches/dl.sp build/sim/%.spice build/extracted/dline_join
 # Each block's shortest bench once at every crossing, outside CI. A bench
 # that fails leaves no record and its failure is printed at the end, so
 # every result, failures too, reaches doc/crossings.rst.
-CROSSING_BENCHES := io dl selcnt_window pd_window acq_step cp_gain vwin
+CROSSING_BENCHES := io dl selcnt_window pd_window pd_flags acq_step cp_gain vwin
 
 .PHONY: crossings
 crossings: netlist
