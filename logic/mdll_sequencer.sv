@@ -82,6 +82,8 @@ module mdll_sequencer (
     localparam int PLACE_BACKOFF  = 8;
     localparam int GATE_LIMIT     = 16;
     localparam int EDGE_COUNTS    = 1;
+    localparam int CHOICE_WEIGHT  = 2;
+    localparam int CHOICE_PULSES  = 3;
     localparam int VWIN_READY     = 100;
 
     //--------------------------------------------------------------------------
@@ -150,6 +152,8 @@ module mdll_sequencer (
     logic       backed_off;
     logic [4:0] gate_count;
     logic       edge_check;
+    logic [9:0] above_count;
+    logic       band_choice;
     logic [6:0] en_age;
     logic       preset_q;
     logic [5:0] clean_count;
@@ -245,10 +249,27 @@ module mdll_sequencer (
     assign edge_far    = previous_magnitude > 10'(EDGE_COUNTS);
     assign edge_inside = edge_check && count_error == 0;
 
+    // Band choice on the first gate after the SAR. The SAR keeps the band
+    // below the target, and its last rejected trial was the band above. A
+    // band reaches about twice as many counts down from the preset as up, so
+    // the band above is taken when the slow error is more than half of its
+    // SAR error, and is placed by three pulses a count of that error.
+    logic [11:0] above_error;
+    logic        choose_above;
+    logic [6:0]  above_pulses;
+
+    assign above_error  = 12'(above_count - 10'(SEARCH_CYCLES)) << 2;
+    assign choose_above = band_choice && count_error[10] && band != 3'd7
+                          && 12'(error_magnitude) * 12'(CHOICE_WEIGHT) > above_error;
+    assign above_pulses = above_error > 12'(PULSE_MAX / CHOICE_PULSES) ? 7'(PULSE_MAX)
+                          : 7'(above_error * 12'(CHOICE_PULSES));
+
     //--------------------------------------------------------------------------
     // State machine
     //--------------------------------------------------------------------------
     task automatic start_search();
+        above_count <= '1;
+
         state     <= S_SEARCH;
         phase     <= P_SETTLE;
         timer     <= '0;
@@ -266,6 +287,7 @@ module mdll_sequencer (
         pulse_count   <= '0;
         placing       <= 1'b0;
         edge_check    <= 1'b0;
+        band_choice   <= with_preset && fresh && !override_q;
         if (fresh)
             gate_count <= '0;
     endtask
@@ -321,6 +343,8 @@ module mdll_sequencer (
             backed_off      <= 1'b0;
             gate_count      <= '0;
             edge_check      <= 1'b0;
+            above_count     <= '1;
+            band_choice     <= 1'b0;
             en_age          <= '0;
             preset_q        <= 1'b0;
             clean_count     <= '0;
@@ -391,6 +415,9 @@ module mdll_sequencer (
                                 timer                <= '0;
                             end
                         end
+                        if (phase == P_COUNT && timer == 8'(SEARCH_CYCLES - 1)
+                            && count > 10'(SEARCH_CYCLES))
+                            above_count <= count;
                     end
 
                     // frequency loop
@@ -415,12 +442,16 @@ module mdll_sequencer (
 
                             P_COUNT: begin
                                 if (timer == 8'(GATE_CYCLES - 1)) begin
-                                    edge_check <= 1'b0;
+                                    edge_check  <= 1'b0;
+                                    band_choice <= 1'b0;
                                     if (step_needed && !edge_inside) begin
                                         if (step_blocked)
                                             state <= S_SEARCH_FAIL;
                                         else
                                             step_band(step_up, error_magnitude);
+                                    end else if (choose_above) begin
+                                        step_band(1'b1, '0);
+                                        place_count <= above_pulses;
                                     end else if (window_reset && !edge_check) begin
                                         start_fll(1'b1, 1'b0);
                                     end else if (count_error == 0 || dithering) begin

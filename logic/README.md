@@ -56,10 +56,12 @@ lock is held until LOCKED is reached.
 | 9 | SEARCH_FAIL | as BIAS | a register write that restarts |
 
 The SAR keeps a trial bit when the 32-cycle count is at most 32, that is when the band at the preset
-point is not faster than N times the reference. The first 3 cycles of INJECT are blanked, because
-the flags of the first window take that long to pass their synchroniser. A window flag in INJECT
-also restarts the clean count, so that a ring aligned at the window edge whose target lies just
-beyond it returns to the FLL instead of declaring lock with VCTRL pinned outside the window.
+point is not faster than N times the reference. Its last rejected trial is always the band above the
+one it keeps, and that trial's count is held for the first FLL gate (section 4). The first 3 cycles
+of INJECT are blanked, because the flags of the first window take that long to pass their
+synchroniser. A window flag in INJECT also restarts the clean count, so that a ring aligned at the
+window edge whose target lies just beyond it returns to the FLL instead of declaring lock with VCTRL
+pinned outside the window.
 
 ## 4. Frequency loop
 
@@ -76,9 +78,22 @@ gate resolves one count only, so the ratio is kept when the train was expected t
 less than two counts and moved it by less than two. A move of zero or of the wrong sign is taken as
 half a count, which raises the ratio fast where the ring's gain is low, as near the top of a band.
 One pulse moves the ring by 0.06 to 0.48 counts over the bands and corners of the measured plant
-sets, and by 0.2 to 0.6 counts with the typed-in sets.
+sets.
 
-The band is stepped only on a window flag, in the following cases.
+The first gate after the SAR can take the band above the SAR's choice. The count held from the SAR
+gives that band's error at the preset point, in steps of four gate counts. VCTRL is preset about
+0.3 V below VHI and 0.5 V above VLO, and with the measured plant sets a band reaches 1.3 to
+2.1 times as many counts down from the preset as up. The band above is therefore taken when the
+first gate reads the ring slow by more than half of that band's error. It is preset and then pulsed
+down by three pulses for every count of its error, at most 120, and the burst stops and backs off at
+VLO like the placing burst below. Three pulses a count gave a lower mean and worst lock time than
+two in the sweep of section 6 (doc/failures/logic-fll-band-choice.md).
+
+At ff_cold and N = 7, band 0 tops out at 349.0 MHz, 0.27 % below the target, while band 1 holds
+350 MHz at about 0.68 V. The first gate reads band 0 about 19 counts slow against 24 counts fast for
+band 1, so the loop moves to band 1 at once instead of climbing band 0 to VHI.
+
+Apart from that first gate, the band is stepped only on a window flag, in the following cases.
 
 - VHI is set at the end of a gate with the ring slow or exact (band up), or VLO with the ring fast
   or exact (band down).
@@ -177,60 +192,50 @@ loss_of_lock prints `relock_expected` (1 when a band reaches the target after th
 none does) and then `relock_us` or `search_fail_us`, both counted from the loss.
 
 The figures below are the per-case lines that `python3 -m logic.tb.bench` writes to standard error
-(model), with the parameter sets as committed (typed in, section 7). Those sets have no
-vwin_ready_s, so the run was made on copies with 1.416, 1.692 and 1.160 us added, the window
-comparator's start that the model bench measures at tt, ss_hot and ff_cold.
+(model), with the parameter sets as committed. `make plant-cases` writes them from the model bench's
+block runs on the extracted line (python3 -m model.bench model at each corner), vwin_ready_s
+included. The bench counts no failed check. The lock band is the band in use when LOCK rises, after
+the band choice of section 4. At ss_hot no band reaches 700 MHz after the loss, so the case expects
+SEARCH_FAIL (doc/failures/logic-loss-relock-measured.md).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| cold lock at N = 7 (us) | 17.90 | 16.76 | 13.08 |
-| band from SEARCH at N = 7 | 0 | 0 | 0 |
-| cold lock at N = 14 (us) | 9.66 | 9.82 | 6.82 |
-| band from SEARCH at N = 14 | 3 | 4 | 2 |
-| relock after 1 ms of standby at N = 14 (cycles) | 14 | 15 | 13 |
-| SEARCH_FAIL with VHI stuck high (us) | 47.92 | 48.96 | 48.32 |
-| SEARCH_FAIL with VLO stuck high (us) | 47.28 | 47.28 | 6.32 |
-| relock after the loss (us) | 12.00 | 11.94 | 12.20 |
+| cold lock at N = 7 (us) | 9.66 | 15.24 | 11.06 |
+| band from SEARCH, lock band at N = 7 | 1, 1 | 1, 2 | 0, 1 |
+| cold lock at N = 14 (us) | 9.86 | 13.10 | 9.86 |
+| band from SEARCH, lock band at N = 14 | 6, 7 | 7, 7 | 3, 4 |
+| lock at N = 7 after an N write in the FLL (us) | 9.66 | 15.24 | 11.06 |
+| lock at N = 7 after an N write in STANDBY (us) | 9.67 | 15.26 | 11.07 |
+| relock after 1 ms of standby at N = 14 (cycles) | 14 | 14 | 14 |
+| SEARCH_FAIL with VHI stuck high (us) | 9.76 | 6.32 | 47.36 |
+| SEARCH_FAIL with VLO stuck high (us) | 47.28 | 47.94 | 47.62 |
+| after the loss | lock, 9.40 us | SEARCH_FAIL, 3.16 us | lock, 12.20 us |
 
-The sets that `make plant-cases` writes come from the model bench's block runs on the extracted
-line (python3 -m model.bench model at each corner), vwin_ready_s included. With the plant.json
-files of those runs at hand and vwin_ready_s of 1.416, 1.692 and 1.160 us added, the bench gave the
-figures below (model) and counted no failed check. At ss_hot no band reaches 700 MHz after the loss,
-so the case expects SEARCH_FAIL (doc/failures/logic-loss-relock-measured.md).
-
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| cold lock at N = 7 (us) | 6.82 | 12.90 | 13.22 |
-| band from SEARCH at N = 7 | 1 | 1 | 0 |
-| cold lock at N = 14 (us) | 9.50 | 12.76 | 15.32 |
-| band from SEARCH at N = 14 | 6 | 7 | 3 |
-| relock after 1 ms of standby at N = 14 (cycles) | 13 | 20 | 13 |
-| after the loss | lock, 12.06 us | SEARCH_FAIL, 3.34 us | lock, 15.12 us |
-
-In a sweep of cold_lock_n7 and cold_lock_n14 with the measured tt and ff_cold sets and the three
-typed-in sets, each with its bands scaled by 0.96 to 1.04 (90 runs, model), one run took longer
-than 20 us: 20.40 us at N = 7 with the ff_cold bands scaled by 0.96, where band 0 tops out at
-347 MHz. loss_of_lock passed in every one of those sets and in the measured ss_hot set scaled
-the same way.
+In a sweep of cold_lock_n7 and cold_lock_n14 with the three committed sets, each with its bands
+scaled by 0.96 to 1.04 (54 runs, model), every run that locked did so within 18.24 us, with a mean
+of 12.66 us. The two runs that did not lock are ss_hot at N = 14 with the bands scaled by 0.96 and
+0.97, where band 7 reaches only 690 and 697 MHz at VHI and the loop ends in SEARCH_FAIL. The
+stuck-flag, search-fail and loss cases gave the expected outcome with every one of those sets except
+the same two, whose loss case cannot lock before the loss (135 runs, model).
 
 With the SAR bit order reversed (tests/faults/sar_bit_order.patch, `make logic-fault`) the bench
-counts 13 failed checks against none with the typed-in sets (vwin_ready_s added as above), all at
-ss_hot, where the reversed search leaves band 3 for 700 MHz instead of band 4 or 5 and most
-cases at N = 14 do not lock within their 30 us wait. With the measured sets it counts 4 against none, with band 3
-instead of 5 or 6 at tt.
+counts 13 failed checks against none. At tt the reversed search leaves band 3 instead of 6 at
+N = 14, and those cases lock after 23.37 us or more. At ff_cold the cases at N = 7 lock after 23.24
+to 25.96 us, because the last rejected trial is then not the band above and the band choice is not
+made.
 
 ## 7. Known limits
 
-The committed parameter sets are typed in from recorded runs of the schematic, and each names its
-runs in its source field. Their ss_hot and ff_cold tuning curves are the tt curves scaled to the
-band edges of the dl bench at those corners. `make plant-cases` replaces them with the measured
-sets (section 6). It runs `signoff sim signoff/hohmdll.toml model --corner tt,ss_hot,ff_cold --out
-build/plant-cases/run` once, goes on past a missed row, converts the plant.json of each corner's
-run folder (build/plant-cases/run/spec/model/CORNER/) with model/plant_case.py, which names the
-command and the run in the source field, and fails after the last corner if a run left no new
-plant.json. Until it has been run, the committed sets have no vwin_ready_s and fail to load, so
-`make logic-bench` and `make logic-fault` stop with an error and tests/test_plant.py counts one
-failure.
+The committed parameter sets are written by `make plant-cases`. It runs `signoff sim
+signoff/hohmdll.toml model --corner tt,ss_hot,ff_cold --out build/plant-cases/run` once, goes on
+past a missed row, converts the plant.json of each corner's run folder
+(build/plant-cases/run/spec/model/CORNER/) with model/plant_case.py, which names the command and the
+run in the source field, and fails after the last corner if a run left no new plant.json.
+
+The band choice of section 4 rests on the shape of the measured tuning curves, the preset point and
+the acquisition step. A delay line whose bands reach much less far down from the preset than up
+would make it pick a band that ends short of the target, and the FLL would then step back down on
+VLO.
 
 The logic runs on REFD, so while the reference is missing it is frozen and LOCK stays high. The
 bench checks that LOCK falls within 20 cycles once the reference returns.
