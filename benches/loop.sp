@@ -76,10 +76,19 @@ vhold  vhold 0 {vctrl_start}
 shold  vhold vctrl hctl 0 holdsw
 vhctl  hctl  0 pwl(0 1 1n 1 1.01n 0)
 .model holdsw sw vt=0.5 vh=0 ron=1 roff=1e12
-* The pump reference starts where it settles at tt; measure.loopbench
-* refuses a run whose reference starts elsewhere, as it did at ff_cold
-* when SPARSE failed this operating point and the transient dropped the .ic
-.ic v(xdut.xcp.vg)=0.681 v(xdut.xcp.vgf)=0.681 v(xdut.xcp.vn)=0.749 v(xdut.xcp.vx)=1.207
+* The pump reference starts where it settles at tt, held by the same switch.
+* An .ic of these nodes was dropped whenever the operating point failed and
+* ngspice fell back to its transient operating point, which at ff_cold
+* depended on the third digit of VCTRL's start. measure.loopbench refuses a
+* run whose reference starts elsewhere.
+vhvg   hvg   0 0.681
+shvg   hvg   xdut.xcp.vg  hctl 0 holdsw
+vhvgf  hvgf  0 0.681
+shvgf  hvgf  xdut.xcp.vgf hctl 0 holdsw
+vhvn   hvn   0 0.749
+shvn   hvn   xdut.xcp.vn  hctl 0 holdsw
+vhvx   hvx   0 1.207
+shvx   hvx   xdut.xcp.vx  hctl 0 holdsw
 * more operating-point iterations, which ff_cold needs; KLU solves the
 * same matrix as SPARSE, faster on the extracted line
 .options klu abstol=1e-10 vntol=1e-5 itl1=500

@@ -255,9 +255,20 @@ The findings and their cover are listed below.
        88 ps at tt, and at ss_hot EARLY is never set on the extracted line, so the model and
        agree benches stop and no model figure exists there.
      - blocks rows
-     - Not fixed yet. The planned fix is a delayed-edge comparison with a chain of plain gates
-       near 100 ps, held until REFD samples it (pd_flag_threshold in signoff/pending).
-     - Not covered yet. The model and agree benches at ss_hot show the miss today.
+     - Fixed in pd: each inner node drives two plain inverters, and EARLY is set when UP's
+       delayed edge finds DN idle (LATE the mirror), into a latch cleared when SEL opens. The
+       logic samples the flags on REFD's falling edge. With the loop's edges the thresholds at
+       N = 14 lie between 56 and 115 ps and within 27 ps of each other at the three corners and
+       the four crossings (pd_flags bench, schematic pd with the extracted line's edges), and
+       the model bench now measures every model figure at ss_hot. Two parts stay open
+       (pd_flag_threshold in signoff/pending): at N = 7 the detector's own offset with 650 to
+       760 ps edges pulls the thresholds apart, and EARLY is not set at ff_cold and ff_highrc
+       (doc/failures/pd-flag-n7-offset.md), and at ss_hot the model's detector run at the
+       loop's lock point (band 7, 1.18 V) puts them 58 ps apart at N = 14.
+     - The model bench's detector runs at N = 14 and 7 at every corner in every sign-off run
+       (flag_early_n14_ps and its kin), the pd_flags bench at every corner and crossing
+       (``make crossings``, outside CI), and the loop bench's flag_margin_ns, the least time
+       from a flag edge to REFD's falling edge.
    * - F11
      - dl_mux hands the ring back break-before-make, so OUT falls on na when the window closes
        late, and REFM couples into the weakly held na. The injected cycle is 38 ps short at
@@ -272,22 +283,41 @@ The findings and their cover are listed below.
        pulse count, so the cold lock at N = 7 does not end within 30 us at ff_cold, and with a
        window flag stuck high it never reaches SEARCH_FAIL.
      - misses a row
-     - Not fixed yet (cold_lock and vwin_ready_delay in signoff/pending).
-     - Not covered yet. The model bench's cold lock at ff_cold shows the miss today, and no
-       logic bench case has a stuck window flag.
+     - Fixed in mdll_sequencer: a band step only on VLO or VHI, a pulse count taken as a secant
+       from the last two gates, a burst of pulses towards the window edge the new band was
+       entered from, a one-count error at a window edge settled by one more gate before the
+       band steps, lock counted only with VLO and VHI low, and SEARCH_FAIL after 16 gates
+       (logic/README.md, doc/failures/logic-fll-stall-step.md, logic-fll-band-placement.md,
+       logic-fll-edge-check.md). vwin releases VLO and
+       VHI 1.16 to 1.69 us after EN at every corner and crossing (doc/failures/vwin-ready-delay.md),
+       and the first gate waits 2 us after EN.
+     - The logic bench's cases with the plant sets that ``make plant-cases`` writes from the
+       model bench's runs at tt, ss_hot and ff_cold, the cases vhi_stuck_high and
+       vlo_stuck_high, and cold_lock at every corner in every sign-off run.
    * - F13
      - The detector's 0.84/0.15 um LVT inputs carry most of the static phase error's mismatch,
        about 14 ps at 3 sigma before the pump adds its own (an estimate from the kit's
        parameters).
      - misses a row
-     - Not fixed yet (static_phase_error in signoff/pending).
+     - Fixed in pd: LVT inputs of 2.7/0.3 um, the inverters after the set cells and the output
+       stages in LVT at L = 0.2 um, and the drivers of the pump's DN switches in LVT, each sized from
+       20 mV gate-offset runs against one budget written beside the devices. The kit's
+       nfet_01v8 model scales its mismatch by a geometry factor, 1.8 times the area rule at
+       2/0.15 um, so nfet_01v8 inputs missed (doc/failures/pdcp-nfet-geometry-mismatch.md).
+       UP and UPB, DN and DNB cross within 5 ps at the three corners.
      - The pdcp bench's 16 samples at tt, in every sign-off run.
    * - F14
      - The preset switch's drain junction leaks onto VCTRL in HOLD, 7.8 mV over 1 ms at ss_hot
        against 5 mV, and entering HOLD lifts VCTRL by 17 to 19 mV (scratch runs, an estimate).
      - misses a row
-     - Not fixed yet (standby_characterisation in signoff/pending).
-     - Not covered yet. No standby bench runs on transistors.
+     - Fixed in lf: the preset ties the pump side (ICP) to the divider and reaches VCTRL through
+       the closed hold switch, and a dummy the size of the hold PMOS, driven by HOLDB, takes back
+       its charge. The hold bench gives a droop of +1.81 mV over 1 ms at ss_hot (was -6.78 mV on
+       the same bench) and steps of -0.70 and -0.29 mV on entering and leaving HOLD (was 9.12 and
+       -9.95 mV), schematic (doc/failures/lf-preset-leakage.md, lf-hold-charge.md).
+     - The hold bench at tt, ss_hot and ff_cold (``make doc/benches/hold.CORNER.txt``), outside
+       CI. The wake on transistors is not run yet (standby_characterisation in
+       signoff/pending).
    * - C1
      - The faults pd_reset_delay and band_legs reran whole rows at every corner, so one clean
        clone's .ci/run took 132 min and signoff stopped pd_reset_delay at its time-out.

@@ -312,24 +312,28 @@ def check_start(path, expected, tolerance=0.005):
                          f"{expected:.4f} V, so its operating point dropped the .ic")
 
 
-PUMP_IC = re.compile(r"^\.ic\s.*?v\(xdut\.xcp\.vg\)=(\S+).*?v\(xdut\.xcp\.vx\)=(\S+)",
-                     re.MULTILINE)
+PUMP_HOLD = {name: re.compile(rf"^vhv{name}\s+hv{name}\s+0\s+(\S+)\s*$", re.MULTILINE)
+             for name in ("g", "x")}
 PUMP_START = re.compile(r"^pump_ref_start\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 
 
 def pump_ic(deck):
-    """(VG, VX) of the pump reference as the deck's .ic sets them."""
-    found = PUMP_IC.search(deck)
-    if not found:
-        raise BenchError("the loop deck sets no .ic of the pump reference's VG and VX")
-    try:
-        return float(found.group(1)), float(found.group(2))
-    except ValueError:
-        raise BenchError(f"unreadable .ic of the pump reference: {found.group(0)}") from None
+    """(VG, VX) at which the deck holds the pump reference through its start."""
+    values = []
+    for name in ("g", "x"):
+        found = PUMP_HOLD[name].findall(deck)
+        if len(found) != 1:
+            raise BenchError(f"the loop deck holds the pump reference's V{name.upper()} "
+                             f"{len(found)} times, not once")
+        try:
+            values.append(float(found[0]))
+        except ValueError:
+            raise BenchError(f"unreadable hold of the pump reference: {found[0]}") from None
+    return tuple(values)
 
 
 def check_pump_start(log, expected, tolerance=0.01):
-    """The pump reference must start at its .ic, which a failed operating point drops."""
+    """The pump reference must start where the deck holds it."""
     found = PUMP_START.findall(log)
     if len(found) != 1:
         raise BenchError(f"the loop log has {len(found)} pump_ref_start lines, not 1")
@@ -340,7 +344,7 @@ def check_pump_start(log, expected, tolerance=0.01):
     for name, value, want in zip(("VG", "VX"), start, expected):
         if not (math.isfinite(value) and abs(value - want) <= tolerance):
             raise BenchError(f"the pump reference's {name} started at {value:.4f} V, not "
-                             f"{want:.4f} V, so the operating point dropped the .ic")
+                             f"{want:.4f} V, where the deck holds it")
 
 
 # Command line

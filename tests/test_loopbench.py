@@ -179,8 +179,10 @@ def test_pump_ic_of_the_loop_deck(corner):
     assert lb.pump_ic(lb.loop_deck(3, 1.0, 0.0, 1000, 40)) == (0.681, 1.207)
 
 
-@pytest.mark.parametrize("deck", ["* no ic\n", ".ic v(xdut.xcp.vx)=1.207\n",
-                                  ".ic v(xdut.xcp.vg)=0.6x1 v(xdut.xcp.vx)=1.207\n"])
+@pytest.mark.parametrize("deck", ["* no hold\n", "vhvx   hvx   0 1.207\n",
+                                  "vhvg   hvg   0 0.6x1\nvhvx   hvx   0 1.207\n",
+                                  "vhvg   hvg   0 0.681\nvhvg   hvg   0 0.690\n"
+                                  "vhvx   hvx   0 1.207\n"])
 def test_pump_ic_missing_or_garbled_fails(deck):
     with pytest.raises(lb.BenchError):
         lb.pump_ic(deck)

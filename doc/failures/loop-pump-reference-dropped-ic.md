@@ -31,3 +31,20 @@ cycles, saving the pump reference nodes:
 The last row set VG, VGF, VN and VX to the values that a 600 ns settling run of cp at ff_cold
 gives (0.687, 0.687, 0.755 and 1.165 V); it changed only the first cycles, so the deck keeps the
 tt values.
+
+## Again with the new detector, lf and vwin
+
+With the delayed-edge detector and the preset on the pump side, the loop bench at ff_cold found
+band 3 at 1.1147 V, and the transient's operating point failed again with KLU: gmin and source
+stepping failed, ngspice fell back to its transient operating point, and VG started at 1.736 V,
+so measure.loopbench refused the run (`signoff sim signoff/hohmdll.toml loop --corner ss_hot,ff_cold`).
+Short runs of the same deck showed that the failure followed the third digit of VCTRL's start
+(it failed at 1.1147 V and passed at 1.0483, 1.08, 1.10, 1.12 and 1.13 V), and that neither the
+old pd, cp, lf or vwin alone nor all four together removed it at 1.1147 V. More iterations or
+gmin and source steps (itl1 up to 2000, 50 steps) did not help.
+
+Fix: the pump reference's four nodes are held by the same 1 ohm switch as VCTRL through the
+operating point and the first nanosecond, in place of the `.ic`, and measure.loopbench reads the
+held VG and VX from the deck. The fallback operating point then keeps them: VG starts at 0.681 V
+whether or not the stepping converges. The ff_cold loop then locked 0.25 ps off with 23.51 ps p-p
+of DJ (`signoff sim signoff/hohmdll.toml loop --corner ff_cold`, extracted line).
