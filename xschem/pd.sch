@@ -534,8 +534,25 @@ C {lab_pin.sym} 4200 2200 0 0 {name=l655 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 4180 2400 0 0 {name=M149 W=0.84 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 4200 2370 0 0 {name=l656 lab=clear_mid2}
 C {lab_pin.sym} 4160 2400 0 0 {name=l657 lab=dn_idle}
-C {lab_pin.sym} 4200 2430 0 0 {name=l658 lab=VSS}
+C {lab_pin.sym} 4200 2430 0 0 {name=l658 lab=clear_mid3}
 C {lab_pin.sym} 4200 2400 0 0 {name=l659 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4180 2600 0 0 {name=M150 W=0.84 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 4200 2570 0 0 {name=l698 lab=clear_mid3}
+C {lab_pin.sym} 4160 2600 0 0 {name=l699 lab=arm_up}
+C {lab_pin.sym} 4200 2630 0 0 {name=l700 lab=VSS}
+C {lab_pin.sym} 4200 2600 0 0 {name=l701 lab=VSS}
+T {no second clear after the reset, arm_up stays low until REF falls} 4240 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4180 2800 0 0 {name=M151 W=0.42 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 4200 2770 0 0 {name=l702 lab=VDD}
+C {lab_pin.sym} 4160 2800 0 0 {name=l703 lab=arm_up}
+C {lab_pin.sym} 4200 2830 0 0 {name=l704 lab=flag_clear_n}
+C {lab_pin.sym} 4200 2800 0 0 {name=l705 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4180 3000 0 0 {name=M152 W=0.84 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 4200 2970 0 0 {name=l706 lab=VSS}
+C {lab_pin.sym} 4160 3000 0 0 {name=l707 lab=arm_dn}
+C {lab_pin.sym} 4200 3030 0 0 {name=l708 lab=VSS}
+C {lab_pin.sym} 4200 3000 0 0 {name=l709 lab=VSS}
+T {dummy, loads arm_dn as M150 loads arm_up} 4240 2980 0 0 0.2 0.2 {}
 
 T {delays and storage} 4180 -1330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 4200 -1200 0 0 {name=R1 W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
@@ -697,6 +714,9 @@ C {lab_pin.sym} 5550 1380 0 0 {name=l695 lab=VSS}
 C {capa.sym} 5550 1500 0 0 {name=Cwire_clear_mid2 value=2f}
 C {lab_pin.sym} 5550 1470 0 0 {name=l696 lab=clear_mid2}
 C {lab_pin.sym} 5550 1530 0 0 {name=l697 lab=VSS}
+C {capa.sym} 5550 1650 0 0 {name=Cwire_clear_mid3 value=2f}
+C {lab_pin.sym} 5550 1620 0 0 {name=l710 lab=clear_mid3}
+C {lab_pin.sym} 5550 1680 0 0 {name=l711 lab=VSS}
 
 T {complementary output split} 1180 1330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1400 0 0 {name=M57 W=1.5 L=0.15 model=pfet_01v8}

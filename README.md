@@ -124,12 +124,18 @@ logic bench's 30 us, so the bench prints no cold-lock time
 ### 2.4 Logic
 
 The logic bench (`python3 -m logic.tb.bench`, bench logic) closes the logic's loops around
-model/plant.py with the parameter sets of tests/cases/ for tt, ss_hot and ff_cold: cold lock at
-N = 7 and 14, wake after 1 ms of standby, a calibration that cannot succeed both ways, loss of
-lock, N written in standby and in the frequency loop, standby during the search, the reference
-stopping and the band override. It counts 0 failed checks, and the reset test 0 outputs unknown
-or floating after reset. With the SAR's bit order reversed (tests/faults/sar_bit_order.patch) it
-counts 3 failed checks. The logic synthesises with Yosys without latches (`make logic-synth`).
+model/plant.py with the plant sets of tests/cases/, which `make plant-cases` writes from the
+model bench's runs at tt, ss_hot and ff_cold on the extracted line: cold lock at N = 7 and 14,
+wake after 1 ms of standby, a calibration that cannot succeed both ways, VHI and VLO stuck high,
+loss of lock, N written in standby and in the frequency loop, standby during the search, the
+reference stopping and the band override. The frequency loop steps the band only on a window
+flag, sizes its pulse trains by a secant on the last two gates and ends in SEARCH_FAIL after
+16 gates (logic/README.md). A stuck window flag ends the search in SEARCH_FAIL at every set, and
+the loss of lock ends in SEARCH_FAIL at ss_hot, where a ring 10 % slower cannot reach 700 MHz in
+band 7 (670 MHz at most), and relocks elsewhere. The bench counts 0 failed checks, and the reset
+test 0 outputs unknown or floating after reset. With the SAR's bit order reversed
+(tests/faults/sar_bit_order.patch) it counts 13 failed checks. The logic synthesises with Yosys
+without latches (`make logic-synth`).
 
 ### 2.5 Block benches
 
