@@ -256,15 +256,16 @@ The findings and their cover are listed below.
        agree benches stop and no model figure exists there.
      - blocks rows
      - Fixed in pd: each inner node drives two plain inverters, and EARLY is set when UP's
-       delayed edge finds DN idle (LATE the mirror), into a latch cleared when SEL opens. The
-       logic samples the flags on REFD's falling edge. With the loop's edges the thresholds at
-       N = 14 lie between 56 and 115 ps and within 27 ps of each other at the three corners and
-       the four crossings (pd_flags bench, schematic pd with the extracted line's edges), and
-       the model bench now measures every model figure at ss_hot. Two parts stay open
-       (pd_flag_threshold in signoff/pending): at N = 7 the detector's own offset with 650 to
-       760 ps edges pulls the thresholds apart, and EARLY is not set at ff_cold and ff_highrc
-       (doc/failures/pd-flag-n7-offset.md), and at ss_hot the model's detector run at the
-       loop's lock point (band 7, 1.18 V) puts them 58 ps apart at N = 14.
+       delayed edge finds DN idle (LATE the mirror), into a latch cleared once when SEL opens
+       and held off once REF has armed the detector. The logic samples the flags on REFD's
+       falling edge. With the loop's edges the thresholds at N = 14 lie between 56 and 115 ps
+       and within 28.4 ps of each other at the three corners and the four crossings (pd_flags
+       bench, schematic pd with the extracted line's edges), and the model bench now measures
+       every model figure at ss_hot. Two parts stay open (pd_flag_threshold in
+       signoff/pending): at N = 7 the DN delay that C6 adds grows with the 650 to 760 ps edges
+       and holds the thresholds apart at five of seven corners (doc/failures/pd-flag-n7-offset.md),
+       and at ss_hot the model's detector run at the loop's lock point (band 7, 1.18 V) puts
+       them 58.5 ps apart at N = 14.
      - The model bench's detector runs at N = 14 and 7 at every corner in every sign-off run
        (flag_early_n14_ps and its kin), the pd_flags bench at every corner and crossing
        (``make crossings``, outside CI), and the loop bench's flag_margin_ns, the least time
