@@ -44,7 +44,10 @@ each record in doc/benches/ as BENCH.CROSSING.txt. The crossings are defined in 
      - high
 
 Every bench ran to its end at every crossing (28 runs of ``make crossings``, none failed), and
-the delay-line bench ran again on the extracted line (section 2.1). The
+the delay-line bench ran again on the extracted line (section 2.1). After the detector, lf, vwin
+and sequencer changes, the benches of the changed blocks (pd_window, pd_flags, acq_step, cp_gain
+and vwin) ran again at every crossing with ``make doc/benches/NAME.CORNER.txt``, and none failed;
+io, dl and selcnt_window cover blocks that did not change. The
 figures below are copied from those records, with tt from the block records of the same netlists
 for comparison. A figure outside its target is marked "missed"; each miss is listed in
 signoff/pending.
@@ -132,12 +135,15 @@ window path do not scale with the ring's period. SEL came once per N periods in 
      - 0.197, 0.302 (missed)
      - 0.259, 0.220
 
-2.3 Detector (pd_window, acq_step)
------------------------------------
+2.3 Detector (pd_window, pd_flags, acq_step)
+--------------------------------------------
 
-UP and UPB, DN and DNB must cross within 5 ps. At ss_cold they are 29 and 21 ps apart on the
-rising edge, at ss_lowrc 9 and 8 ps, and at ff_highrc DN and DNB 5.5 ps. Each acquisition pulse moves the ring by at most 0.5 %
-at every crossing.
+UP and UPB, DN and DNB must cross within 5 ps. At ss_cold they are 8.2 and 5.0 ps apart on the
+rising edge and 9.0 and 12.5 ps on the falling edge, and at ff_hot 6.4 and 5.4 ps on the falling
+edge. The flag thresholds must lie between 50 and 160 ps and within 30 ps of each other. With the
+loop's edges at N = 14 they do at every crossing, and at N = 7 only at ss_cold, because the
+DN delay that C6 adds grows with the slower edges (doc/failures/pd-flag-n7-offset.md). Each
+acquisition pulse moves the ring by at most 0.5 % at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -149,17 +155,35 @@ at every crossing.
      - ss_lowrc
      - ff_highrc
    * - UP and UPB, DN and DNB rising skew (ps)
-     - 3.1, 1.6
-     - 28.9, 21.2 (missed)
-     - -2.2, -2.2
-     - 9.3, 8.1 (missed)
-     - -4.5, -5.5 (missed)
+     - -1.2, -2.3
+     - 8.2, 5.0 (missed)
+     - -2.0, -2.5
+     - -1.6, -0.9
+     - -3.2, -4.3
+   * - UP and UPB, DN and DNB falling skew (ps)
+     - 0.6, 3.4
+     - 9.0, 12.5 (missed)
+     - -6.4, -5.4 (missed)
+     - -2.2, -1.4
+     - 1.5, 3.6
+   * - EARLY and LATE thresholds, N = 14 (ps)
+     - 84.1, 94.25
+     - 113.9, 115
+     - 74.9, 93.8
+     - 113.1, 84.7
+     - 56.16, 83.35
+   * - EARLY and LATE thresholds, N = 7 (ps)
+     - 79.05, 112.05 (missed)
+     - 112.5, 141.1
+     - 71.5, 118.85 (missed)
+     - 120.35, 150.75 (missed)
+     - 47.11, 94.35 (missed)
    * - ring step of one UP and one DN pulse (%)
-     - 0.369, 0.355
-     - 0.273, 0.317
-     - 0.420, 0.376
-     - 0.392, 0.417
-     - 0.299, 0.269
+     - 0.321, 0.308
+     - 0.233, 0.270
+     - 0.382, 0.341
+     - 0.310, 0.326
+     - 0.257, 0.235
 
 2.4 Pump (cp_gain)
 ------------------
@@ -176,15 +200,15 @@ The pump's mismatch must stay within 3 % from 0.5 to 1.2 V. At ss_cold its curre
      - ss_lowrc
      - ff_highrc
    * - Icp up at 0.9 V (uA)
-     - 124.8
+     - 124.7
      - 169.0
-     - 167.6
-     - 182.8
+     - 167.3
+     - 183.2
    * - mismatch at 0.5, 0.9 and 1.2 V (%)
-     - 0.52, -0.70, -1.66
-     - 2.92, -0.22, -3.62 (missed)
-     - 4.06, -1.03, -4.54 (missed)
-     - 1.78, 0.74, -0.59
+     - 0.24, -0.65, -1.50
+     - 2.92, -0.27, -3.64 (missed)
+     - 4.23, -1.03, -4.49 (missed)
+     - 1.77, 0.81, -0.67
    * - reference ripple (%)
      - 7.20 (missed)
      - 0.04
@@ -229,7 +253,8 @@ ss_lowrc. No runt pulse left the buffer in any run.
 2.6 Window comparators (vwin)
 -----------------------------
 
-Both thresholds hold within 30 mV at every crossing, with 14 mV of hysteresis.
+Both thresholds hold within 30 mV at every crossing, with 14 mV of hysteresis, and VLO and VHI
+are valid within 2 us of EN.
 
 .. list-table::
    :header-rows: 1
@@ -252,6 +277,12 @@ Both thresholds hold within 30 mV at every crossing, with 14 mV of hysteresis.
      - 1.244
      - 1.251
      - 1.249
+   * - VLO and VHI valid after EN (us)
+     - 1.416
+     - 1.518
+     - 1.424
+     - 1.354
+     - 1.491
 
 3. Not run
 ==========

@@ -63,26 +63,29 @@ wire loads it had before. doc/failures/dline-layout-*.md record the layouts that
 The loop bench first finds the corner's band and the VCTRL of 700 MHz on mdll_core's own
 free-running ring, the way the band search and the frequency loop would leave them, then starts
 mdll_core at N = 14 the way the aligned start does: the ring parked and restarted by a REF edge
-through the mux 200 ps early, with VCTRL 10 mV above the found point. The figures below come from
-`signoff sim signoff/hohmdll.toml loop --corner CORNER` with the extracted line, the three corners
-side by side, except the delay-line figures, which come from `make doc/benches/dl.CORNER.txt` on
-the same extracted netlist, and the static phase error (`signoff sim ... pdcp --samples 0`). The
-loop locks at every corner (doc/lock_transient.png, plotted by measure/plot_lock.py from those
-runs; `make lock-plot` makes it again), and has settled by the 20th of its 40 reference cycles
-at each. The decks use ngspice's KLU solver: with the default SPARSE solver the operating point
-at ff_cold dropped the pump reference's .ic, and the loop there first pulled the wrong way for
-35 cycles (doc/failures/loop-pump-reference-dropped-ic.md). The deterministic jitter misses at
-ss_hot (doc/failures/loop-extracted-deterministic-jitter.md).
+through the mux 200 ps early, with VCTRL and the pump reference held at their start values by a
+switch through the operating point and the first nanosecond. The figures below come from the
+loop and pdcp benches of the last sign-off run (section 2.6), with the extracted line, except
+the delay-line figures, which come from `make doc/benches/dl.CORNER.txt` on the same extracted
+netlist. The loop locks at every corner (doc/lock_transient.png, plotted by
+measure/plot_lock.py from that run's loop benches; `make lock-plot` makes it again from `signoff
+sim`), and has settled by the 20th of its 40 reference cycles at each. At ff_cold the transient's
+operating point fails, and a pump reference set by `.ic` was dropped there, so the reference is
+held by switch (doc/failures/loop-pump-reference-dropped-ic.md). The logic samples EARLY and
+LATE on REFD's falling edge, and in every run each flag edge lies at least 9.6 ns from such an
+edge. The deterministic jitter misses at ss_hot, where the injected cycle is 58 ps short
+(doc/failures/loop-extracted-deterministic-jitter.md).
 
 | figure | tt | ss_hot | ff_cold | limit | view, bench |
 |---|---|---|---|---|---|
-| band and VCTRL found for 700 MHz | 5, 1.0313 V | 7, 1.0825 V | 3, 1.0483 V | none | extracted, loop |
-| lock error, last 10 of 40 cycles (ps) | 3.526 | 12.51 | 3.668 | at most 25 | extracted, loop |
-| CLKOUT TIE in lock, noiseless (ps p-p) | 18.44 | 35.87 (missed) | 26.08 | at most 30 | extracted, loop |
-| supply power in lock, 0.5 pF load (mW) | 4.013 | 3.831 | 4.260 | at most 12 (tt) | extracted, loop |
-| REFM and FB edges at the detector, 20-80 % (ps) | 245.3 and 207.7 | 202.9 and 178.5 | 290.1 and 252.2 | within 15 % | extracted, loop |
-| VCTRL ripple at the ring's bias in lock (mV p-p) | 0.317 | 0.343 | 0.386 | none (target 3) | extracted, loop |
-| static phase error, nominal, worst of 0.5, 0.9 and 1.2 V (ps) | 8.541 | not run | not run | at most 25 | extracted, pdcp |
+| band and VCTRL found for 700 MHz | 5, 1.1026 V | 7, 1.1600 V | 3, 1.1147 V | none | extracted, loop |
+| lock error, last 10 of 40 cycles (ps) | 1.385 | 5.635 | 0.090 | at most 25 | extracted, loop |
+| CLKOUT TIE in lock, noiseless (ps p-p) | 15.93 | 58.93 (missed) | 23.54 | at most 30 | extracted, loop |
+| supply power in lock, 0.5 pF load (mW) | 4.071 | 3.892 | 4.310 | at most 12 (tt) | extracted, loop |
+| REFM and FB edges at the detector, 20-80 % (ps) | 265.8 and 229.2 | 217.4 and 194.5 | 318.8 and 288.5 | within 15 % | extracted, loop |
+| VCTRL ripple at the ring's bias in lock (mV p-p) | 0.526 | 0.596 | 0.505 | none (target 3) | extracted, loop |
+| least time from a flag edge to REFD's falling edge (ns) | 9.715 | 9.648 | 9.816 | none | extracted, loop |
+| static phase error over 16 mismatch samples (ps) | 3.42 to 12.54 | not run | not run | at most 25 | extracted, pdcp |
 | lowest band edge (MHz) | 209.8 | 178.3 | 263.9 | at most 350 | extracted, dl |
 | highest band edge (MHz) | 934.3 | 780.6 | 1178 | at least 700 | extracted, dl |
 | least adjacent band overlap (%) | 32.79 | 41.39 | 25.49 | at least 10 | extracted, dl |
@@ -90,36 +93,37 @@ ss_hot (doc/failures/loop-extracted-deterministic-jitter.md).
 The pdcp bench (measure/pdcpbench.py) runs benches/pdcp.sp once for each VCTRL point, the three
 side by side where cores are free. Each run compares REF with FB at offsets of 0, -8, 8, -30, 30,
 -150 and 150 ps, in that order, and stops after the first pair whose two comparisons charge
-VCTRL either way, so that the zero of net charge is interpolated between them. Under mismatch
-(16 samples at tt in the sign-off run of .ci/run, extracted line, the other blocks schematic) it
-gave 4.502 to 32.8 ps, over the limit at sample 13 (missed). In the last sign-off run one loop bench took 6 min 8 s to 6 min 53 s a
-corner on the extracted line, with seven other benches beside it (section 2.6). Magic's own
-extraction, with every finger a device, ran a ring deck 2.06 times slower than the schematic line
-and the joined netlist 1.27 times.
+VCTRL either way, so that the zero of net charge is interpolated between them. Its 16 mismatch
+samples at tt (extracted line, the other blocks schematic) gave 3.42 to 12.54 ps, worst at sample
+15, with the detector's inputs and output stages sized by the mismatch budget
+(doc/failures/pdcp-nfet-geometry-mismatch.md). The heavier inputs load FB, a ring node, with
+7.7 fF in place of 2.8 fF, so the ring is slower and the found VCTRL higher than before.
 
 ### 2.3 Model
 
 The model (model/README.md) measures the blocks at the corner, with the extracted line for
 tuning, .noise and the impulse sensitivity function, runs the per-edge loop and times cold lock
-and relock on the logic under Icarus with the measured parameters. The random jitter is an
-estimate from .noise and the impulse sensitivity function. The figures come from the model and
-agree benches of the last sign-off run (section 2.6), the same at tt as `signoff sim
-signoff/hohmdll.toml model --corner tt` and `... agree --corner tt` with the extracted line. At
-ss_hot the model's detector run finds EARLY never set over its sweep and stops, so no
-model figure exists there (pd_flag_threshold). At ff_cold cold lock misses: 350 MHz lies in band
-0 near the top of the VCTRL window there, and the cold lock at N = 7 does not lock within the
-logic bench's 30 us, so the bench prints no cold-lock time
-(doc/failures/model-cold-lock-ff-cold-extracted.md).
+and relock on the logic under Icarus with the measured parameters, the window comparator's
+start among them. The random jitter is an estimate from .noise and the impulse sensitivity
+function. The figures come from the model and agree benches of the last sign-off run
+(section 2.6), with the extracted line. Every figure is measured at every corner. The flag
+thresholds come from the model's detector runs at the lock points of N = 14 and N = 7, where the
+edges are the loop's; N = 7 misses at every corner and N = 14 at ss_hot (pd_flag_threshold in
+signoff/pending).
 
 | figure | tt | ss_hot | ff_cold | limit | view, bench |
 |---|---|---|---|---|---|
-| loop bandwidth at N = 7 and 14 (MHz) | 2.51 and 1.86 | not measured | 1.64 and 2.08 | 0.8 to 4 | model |
-| jitter-transfer peaking at N = 7 and 14 (dB) | 0.76 and 0.65 | not measured | 0.54 and 0.72 | at most 1 | model |
-| random jitter, 10 kHz to 25 MHz (ps rms, estimate) | 3.21 | not measured | 3.81 | at most 10 | model |
-| cold lock including band search (us) | 9.50 | not measured | no lock at N = 7 within 30 (missed) | at most 20 | model and logic |
-| relock after 1 ms standby (reference cycles) | 13 | not measured | 13 | at most 40 | model and logic |
-| reference spur (dBc) | -48.1 | not measured | -53.6 | at most -35 (stretch) | model |
-| step response against the transistor loop (%) | 13.7 | not measured | 10.4 | at most 20 | model and extracted, agree |
+| loop bandwidth at N = 7 and 14 (MHz) | 2.21 and 1.84 | 1.76 and 1.26 | 2.07 and 1.86 | 0.8 to 4 | model |
+| jitter-transfer peaking at N = 7 and 14 (dB) | 0.69 and 0.65 | 0.57 and 0.47 | 0.66 and 0.65 | at most 1 | model |
+| random jitter, 10 kHz to 25 MHz (ps rms, estimate) | 3.13 | 2.33 | 3.62 | at most 10 | model |
+| cold lock including band search (us) | 12.36 | 13.10 | 13.74 | at most 20 | model and logic |
+| relock after 1 ms standby (reference cycles) | 14 | 14 | 14 | at most 40 | model and logic |
+| reference spur (dBc) | -59.6 | -44.5 | -77.8 | at most -35 (stretch) | model |
+| step response against the transistor loop (%) | 8.17 | 11.56 | 13.43 | at most 20 | model and extracted, agree |
+| EARLY and LATE thresholds at N = 14 (ps) | 93.75 and 106.1 | 90.5 and 149 (missed) | 74.1 and 85.75 | 50 to 160, within 30 | model and extracted, model |
+| EARLY and LATE thresholds at N = 7 (ps) | 75.25 and 119.2 (missed) | 38.5 and 134.2 (missed) | 49.4 and 88.25 (missed) | 50 to 160, within 30 | model and extracted, model |
+| detector offset at N = 14 (ps) | 1.48 | -8.39 | 0.18 | none | model and extracted, model |
+| VLO and VHI valid after EN (us) | 1.37 | 1.66 | 1.14 | at most 2 | schematic vwin, model |
 
 ### 2.4 Logic
 
@@ -141,48 +145,54 @@ without latches (`make logic-synth`).
 
 The block benches give the figures below on the schematic netlists. Each is kept in doc/benches/
 by the make target named, and doc/crossings.rst gives the same benches at the four crossings.
+The flag bench (pd_flags) takes REF and FB through the extracted dline at its own N = 14 and
+N = 7 lock points, so its edges are the loop's. The pdcp-charge record predates the detector of
+892f1de, because the bench's fixed comparison delays no longer meet the new detector's edges
+(pdcp_charge_bench in signoff/pending).
 
 | figure | tt | ss_hot | ff_cold | target of the plan | make target |
 |---|---|---|---|---|---|
-| ring gain Kn in band 3 near 0.8 V (/V) | 0.688 | 0.662 | 0.715 | 0.45 | acq-step |
+| ring gain Kn in band 3 near 0.8 V (/V) | 0.642 | 0.599 | 0.680 | 0.45 | acq-step |
 | mux skew, REFM against FB with the loop's edges (ps) | +0.78 | not run | not run | at most 5 | dl-tune |
-| pump current up and down at 0.9 V (uA) | 176.5 | 168.8 | 182.9 | 190 | cp-bench, cp_gain.CORNER |
-| pump mismatch, 0.5 to 1.2 V (%) | +1.7 to -1.6 | +5.0 to -4.0 (missed) | +1.6 to -0.5 | at most 3 | cp-bench, cp_gain.CORNER |
-| 200 ps UP against 200 ps DN charge at 0.5, 0.9 and 1.2 V (%) | +1.20, -0.87, -0.12 | not run | not run | within 2 | pdcp-charge |
-| zero of net charge at 0.5, 0.9 and 1.2 V (ps) | +3.2, +1.7, 0.0 | not run | not run | at most 15 | pdcp-charge |
-| UP and UPB, DN and DNB rising skew (ps) | 3.1 and 1.6 | 10.1 and 9.2 (missed) | -4.7 and -6.0 (missed) | at most 5 | pd-bench, pd_window.CORNER |
-| ring step of one acquisition pulse, UP and DN (%) | 0.369 and 0.355 | 0.469 and 0.459 | 0.266 and 0.277 | at most 0.5 | acq-step |
+| pump current up and down at 0.9 V (uA) | 176.5, 176.6 | 168.8, 170.5 | 182.9, 181.4 | 190 | cp-bench, cp_gain.CORNER |
+| pump mismatch, 0.5 to 1.2 V (%) | +1.6 to -1.6 | +5.1 to -4.0 (missed) | +1.6 to -0.5 | at most 3 | cp-bench, cp_gain.CORNER |
+| UP and UPB, DN and DNB rising skew (ps) | -1.2 and -2.3 | -1.1 and -0.3 | -3.3 and -4.8 | at most 5 | pd-bench, pd_window.CORNER |
+| EARLY and LATE thresholds at N = 14 (ps) | 84.1 and 94.25 | 93.4 and 94.8 | 65.9 and 73.05 | 50 to 160, within 30 | pd-flags, pd_flags.CORNER |
+| EARLY and LATE thresholds at N = 7 (ps) | 79.05 and 112.05 (missed) | 108.95 and not set at 175 (missed) | 57.1 and 83.4 | 50 to 160, within 30 | pd-flags, pd_flags.CORNER |
+| ring step of one acquisition pulse, UP and DN (%) | 0.321 and 0.308 | 0.385 and 0.368 | 0.237 and 0.252 | at most 0.5 | acq-step |
 | select window from the framed FB edge, 700 MHz (period) | 0.241 and 0.259 | 0.187 and 0.325 (missed) | 0.288 and 0.201 | 0.20 to 0.30 | selcnt-window |
 | select window from the framed FB edge, 350 MHz (period) | 0.225 and 0.256 | 0.175 and 0.311 (missed) | 0.281 and 0.202 | 0.20 to 0.30 | selcnt-window |
 | VLO and VHI thresholds (V) | 0.4533 and 1.255 | 0.4507 and 1.247 | 0.4514 and 1.250 | 0.45 and 1.25 within 0.03 | vwin-bench, vwin.CORNER |
+| VLO and VHI valid after EN (us) | 1.416 | 1.692 | 1.160 | at most 2 | vwin-bench, vwin.CORNER |
+| VCTRL droop over 1 ms in HOLD (mV) | +0.0003 | +1.81 | +0.0004 | at most 5 | hold-bench, hold.CORNER |
+| VCTRL step on entering and leaving HOLD (mV) | -0.56 and +0.14 | -0.70 and -0.29 | -0.80 and +0.55 | half of the old lf's 8.1 to 9.1 | hold-bench, hold.CORNER |
 | REF edges at the receiver, 20-80 % (ps) | 44.6 and 36.1 | 52.3 and 45.8 | 39.5 and 31.0 | at most 60 | io-bench, io.CORNER |
 | CLKOUT edges into 0.5 pF, 20-80 % (ps) | 124.6 and 118.8 | 148.1 and 150.3 (missed) | 104.6 and 95.7 | at most 150 | io-bench, io.CORNER |
 
 ### 2.6 Sign-off run
 
-The last .ci/run on a clean clone (commit eee4592 cloned into a folder from mktemp -d, on 8
-cores, with an empty HOME and shared/ beside it) was green in 23 min 36 s of wall time and
-131 min 8 s of CPU time (user 130 min 39 s, system 29 s). The stage times that it printed are listed below.
+The last .ci/run on a clean clone (commit ec87650 cloned into a folder from mktemp -d, on 8
+cores, with an empty HOME and shared/ beside it) was green in 18 min 35 s of wall time and
+103 min 43 s of CPU time (user 103 min 24 s, system 19 s). The stage times that it printed are
+listed below.
 
 | stage | wall time | result |
 |---|---|---|
 | install | 1 s | every package was already present |
-| build: netlists, layout and extraction | 3 s | |
-| tests: pytest | 13 s | 259 passed |
-| signoff run signoff/dline.toml | 42 s | SIGNOFF PASS |
-| signoff run signoff/hohmdll.toml | 1357 s | SIGNOFF OPEN: spec stage 892 s, faults stage 464 s |
+| build: netlists, layout and extraction | 2 s | |
+| tests: pytest | 10 s | 320 passed |
+| signoff run signoff/dline.toml | 27 s | SIGNOFF PASS |
+| signoff run signoff/hohmdll.toml | 1075 s | SIGNOFF OPEN: spec stage 657 s, faults stage 417 s |
 
-In the spec stage the benches ran side by side. A loop bench took 6 min 8 s to 6 min
-53 s, a pdcp sample 73 s to 3 min 45 s, a model bench 5 min 27 s to 6 min 19 s and an agree bench
-7 min 40 s to 7 min 58 s. The agree benches start last and set the end of the stage. In the
-faults stage each fault's own check runs on a clean copy and on the patched one. band_legs runs
-the model bench at tt (3 min 54 s clean, 3 min 47 s patched), pd_reset_delay the pdcp bench at
-tt on mismatch samples 1 and 2 (49 s clean, 102 s patched) and sar_bit_order the logic bench
-(44 s). All three
-caught: on the extracted line the patched model gave bw_n7_mhz = 6.824 (model) and the patched
-detector 31.70 and 32.71 ps (schematic pd, pdcp bench). The run of the design before these bench changes took 81 min on the machine that
-submitted it and 132 min on another (doc/failures/ci-runtime-extracted.md), so the times
-depend on the machine.
+In the spec stage the benches ran side by side. The model bench took 334 to 353 s a corner and
+the agree bench 356 to 372 s, with its transistor loop beside its block decks. Every row of the
+specification that is built was met at every corner except deterministic_jitter at ss_hot,
+which is listed in signoff/pending with the logic's flow rows. In the faults stage each fault's
+own check runs on a clean copy and on the patched one, and all three caught: the patched model
+gave bw_n7_mhz = 6.076 and peak_n7_db = 1.454 at tt (band_legs, extracted line), the patched
+detector 30.73 and 32.25 ps on mismatch samples 1 and 2 (pd_reset_delay, pdcp bench), and the
+logic bench counted 13 failed checks with the SAR's bit order reversed (sar_bit_order). The
+times depend on the machine (doc/failures/ci-runtime-extracted.md).
 
 ## 3. Getting started
 

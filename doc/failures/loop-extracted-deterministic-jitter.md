@@ -26,3 +26,15 @@ about 1 ps a period (mux_ref_level_drift). At ff_cold the injected cycle is 18 p
 REF-fall period 22 ps short, 33 ps p-p together, in the run that still settled. Both causes lie in the mux and the select counter,
 not in the drawn stages, and a fix needs a firmer hold of na while SEL is low that does not speed
 the window's close, which was not found in this issue.
+
+## With the detector sized by its mismatch budget
+
+The detector's inputs grew to 2.7/0.3 um LVT, so FB and REFM carry 7.7 fF of detector input in
+place of 2.8 fF, and the ring found for 700 MHz moved to band 5 at 1.1026 V at tt, band 7 at
+1.16 V at ss_hot and band 3 at 1.1147 V at ff_cold. In the sign-off run of .ci/run at ec87650 the
+loop gave 15.93, 58.93 and 23.54 ps p-p of DJ at tt, ss_hot and ff_cold (extracted line). At
+ss_hot the injected cycle is now 58 ps short and every other period 4 to 6 ps long, with the
+lock error at the detector 6 ps, so the REF path through the mux now leads the FB path by about
+50 ps there. The cause is the one above (the window's late close and the break-before-make
+hand-back), which the heavier FB edge makes larger, and its fix lies in the mux and the select
+counter.
