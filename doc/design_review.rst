@@ -305,7 +305,9 @@ The findings and their cover are listed below.
        20 mV gate-offset runs against one budget written beside the devices. The kit's
        nfet_01v8 model scales its mismatch by a geometry factor, 1.8 times the area rule at
        2/0.15 um, so nfet_01v8 inputs missed (doc/failures/pdcp-nfet-geometry-mismatch.md).
-       UP and UPB, DN and DNB cross within 5 ps at the three corners.
+       UP and UPB, DN and DNB cross within 5 ps at the three corners, and the 16 samples give
+       3.42 to 12.54 ps (sign-off run of .ci/run at ec87650). The heavier inputs made the
+       deterministic jitter at ss_hot worse (F11).
      - The pdcp bench's 16 samples at tt, in every sign-off run.
    * - F14
      - The preset switch's drain junction leaks onto VCTRL in HOLD, 7.8 mV over 1 ms at ss_hot
