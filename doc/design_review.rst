@@ -265,7 +265,8 @@ The findings and their cover are listed below.
        signoff/pending): at N = 7 the DN delay that C6 adds grows with the 650 to 760 ps edges
        and holds the thresholds apart at five of seven corners (doc/failures/pd-flag-n7-offset.md),
        and at ss_hot the model's detector run at the loop's lock point (band 7, 1.18 V) puts
-       them 58.5 ps apart at N = 14.
+       them 58.5 ps apart at N = 14 (model bench in the sign-off run of .ci/run at ec87650,
+       extracted line; doc/failures/pd-flag-model-ss-hot.md).
      - The model bench's detector runs at N = 14 and 7 at every corner in every sign-off run
        (flag_early_n14_ps and its kin), the pd_flags bench at every corner and crossing
        (``make crossings``, outside CI), and the loop bench's flag_margin_ns, the least time
@@ -290,8 +291,9 @@ The findings and their cover are listed below.
        band steps, lock counted only with VLO and VHI low, and SEARCH_FAIL after 16 gates
        (logic/README.md, doc/failures/logic-fll-stall-step.md, logic-fll-band-placement.md,
        logic-fll-edge-check.md). vwin releases VLO and
-       VHI 1.16 to 1.69 us after EN at every corner and crossing (doc/failures/vwin-ready-delay.md),
-       and the first gate waits 2 us after EN.
+       VHI 1.16 to 1.69 us after EN at every corner and crossing (``make
+       doc/benches/vwin.CORNER.txt``, schematic; doc/failures/vwin-ready-delay.md), and the
+       first gate waits 2 us after EN.
      - The logic bench's cases with the plant sets that ``make plant-cases`` writes from the
        model bench's runs at tt, ss_hot and ff_cold, the cases vhi_stuck_high and
        vlo_stuck_high, and cold_lock at every corner in every sign-off run.

@@ -136,9 +136,10 @@ reference stopping and the band override. The frequency loop steps the band only
 flag, sizes its pulse trains by a secant on the last two gates and ends in SEARCH_FAIL after
 16 gates (logic/README.md). A stuck window flag ends the search in SEARCH_FAIL at every set, and
 the loss of lock ends in SEARCH_FAIL at ss_hot, where a ring 10 % slower cannot reach 700 MHz in
-band 7 (670 MHz at most), and relocks elsewhere. The bench counts 0 failed checks, and the reset
-test 0 outputs unknown or floating after reset. With the SAR's bit order reversed
-(tests/faults/sar_bit_order.patch) it counts 13 failed checks. The logic synthesises with Yosys
+band 7 (670 MHz at most), and relocks elsewhere. In the sign-off run of .ci/run at ec87650 the
+bench counted 0 failed checks and the reset test 0 outputs unknown or floating after reset
+(model, with the plant sets of that commit), and with the SAR's bit order reversed
+(tests/faults/sar_bit_order.patch) the faults stage counted 13 failed checks. The logic synthesises with Yosys
 without latches (`make logic-synth`).
 
 ### 2.5 Block benches
