@@ -13,6 +13,8 @@ import argparse
 import math
 import sys
 
+import numpy as np
+
 HOLD_SPAN = 1e-3
 BEFORE = (-1.0e-6, -0.1e-6)
 SETTLED_IN = (5.0e-6, 6.0e-6)
@@ -80,25 +82,17 @@ def crossing(times, values, level, start, rising):
 def value_at(times, values, when):
     if not times[0] <= when <= times[-1]:
         raise MeasureError(f"{when:.9g} s lies outside the waveform")
-    for index in range(1, len(times)):
-        if times[index] >= when:
-            span = times[index] - times[index - 1]
-            if span == 0:
-                return values[index]
-            share = (when - times[index - 1]) / span
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    return values[-1]
+    return float(np.interp(when, times, values))
 
 
 def window_mean(times, values, start, stop):
     """Time-weighted mean over [start, stop], by the trapezoidal rule."""
     if not times[0] <= start < stop <= times[-1]:
         raise MeasureError(f"window {start:.9g} to {stop:.9g} s lies outside the waveform")
-    points = [(start, value_at(times, values, start))]
-    points += [(t, v) for t, v in zip(times, values) if start < t < stop]
-    points.append((stop, value_at(times, values, stop)))
-    area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(points, points[1:]))
-    return area / (stop - start)
+    times = np.asarray(times)
+    inside = (times > start) & (times < stop)
+    grid = np.concatenate(([start], times[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, times, values), grid)) / (stop - start)
 
 
 def figures(times, vctrl, hold):
