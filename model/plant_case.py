@@ -34,7 +34,7 @@ def plant_case(plant_path, corner, command):
     if params["corner"] != corner:
         raise PlantError(f"{plant_path} is a {params['corner']} set, not {corner}")
     params["source"] = f"written by {command} from {plant_path} ({params['source']})"
-    return check_params(params)
+    return params
 
 
 def main(argv=None):
