@@ -1,4 +1,4 @@
-* hohmdll loop bench: mdll_core at N = 14, 700 MHz, aligned start
+* hohmdll loop bench: mdll_core and its logic at N = 14, 700 MHz, aligned start
 *------------------------------------------------------------------------------
 * loop.sp   closed transistor loop from an aligned start
 *------------------------------------------------------------------------------
@@ -10,16 +10,22 @@
 .param vctrl_lock=1.068
 .param vctrl_start={vctrl_lock + 0.010}
 
+* control pins from the logic; measure.loopbench inlines this file, or
+* controls_sources.sp beside it in its place, and each sets the reference
+* cycles run with the ring parked (precycles)
+.include benches/cosim/controls_logic.sp
+
 * timing
-* The reference runs for two cycles with the ring parked, its third edge
-* restarts the ring, and the windows follow from the fourth edge on.
+* The reference runs with the ring parked for precycles cycles; the next edge
+* restarts the ring, and the windows follow from the edge after it.
 .param tref=20n
 .param tring={tref/14}
-.param trestart=50n
+.param tfirst=10n
+.param trestart={tfirst + precycles*tref}
 .param tearly=200p
-* the loop has settled by cycle 20 at tt, ss_hot and ff_cold, and the last 10
-* of 40 cycles are judged
-.param cycles=40
+* the loop has settled by cycle 20 at tt, ss_hot and ff_cold, LOCK rises
+* after 21 cycles at the earliest, and the last 10 of 45 cycles are judged
+.param cycles=45
 .param tstop={trestart + cycles*tref + 2n}
 
 * reference phase step, none unless a run sets it: from edge step_cycle on,
@@ -31,36 +37,35 @@ vdd vdd 0 {vdd}
 
 * reference through 100 ohm and 1 pF, 0.5 ns edges; the restart edge comes
 * tearly before the regular grid, which starts the loop with that phase error
-vrefa refa   0    pulse(0 {vdd} {trestart - 2*tref - 0.25n} 0.5n 0.5n {tref/2 - 0.5n} {tref} 2)
+vrefa refa   0    pulse(0 {vdd} {tfirst - 0.25n} 0.5n 0.5n {tref/2 - 0.5n} {tref} {precycles})
 vrefb refb   refa pulse(0 {vdd} {trestart - tearly - 0.25n} 0.5n 0.5n {tref/2 - 0.5n} {tref} 1)
 vrefc refc   refb pulse(0 {vdd} {trestart + tref - 0.25n} 0.5n 0.5n {tref/2 - 0.5n} {tref} {step_cycle - 1})
 vrefd refsrc refc pulse(0 {vdd} {trestart + step_cycle*tref + step_shift - 0.25n} 0.5n 0.5n {tref/2 - 0.5n} {tref})
 rref  refsrc refin 100
 cref  refin  0     1p
 
-* sequencer levels as the aligned start sets them; the ring and the counter
-* are released 1 ns after the falling REF edge, as REFD releases them
-vcore  core  0 {vdd}
-vring  ring  0 pwl(0 0 {trestart - tref/2 + 1n} 0 {trestart - tref/2 + 1.1n} {vdd})
-vcnt   cnt   0 pwl(0 0 {trestart - tref/2 + 1n} 0 {trestart - tref/2 + 1.1n} {vdd})
-vpdrst pdrst 0 pwl(0 0 {trestart + 5n} 0 {trestart + 5.1n} {vdd})
-vhi    hi    0 {vdd}
-vlo    lo    0 0
-vb2    b2    0 {band2*vdd}
-vb1    b1    0 {band1*vdd}
-vb0    b0    0 {band0*vdd}
+rcore   core    en_i     100
+rring   ring    ringen_i 100
+rcnt    cnt     cntrst_i 100
+rpdrst  pdrst   pdrst_i  100
+rinjen  injen   injen_i  100
+rn3     n3      n3_i     100
+rn2     n2      n2_i     100
+rn1     n1      n1_i     100
+rn0     n0      n0_i     100
+rb2     b2      b2_i     100
+rb1     b1      b1_i     100
+rb0     b0      b0_i     100
+racqup  acqup   acqup_i  100
+racqdn  acqdn   acqdn_i  100
+rpumpen pumpen  pumpen_i 100
+rpreset preset  preset_i 100
+rhold   hold    hold_i   100
+routen  outen   outen_i  100
 
-rcore  core  en_i     100
-rring  ring  ringen_i 100
-rcnt   cnt   cntrst_i 100
-rpdrst pdrst pdrst_i  100
-rb2    b2    b2_i     100
-rb1    b1    b1_i     100
-rb0    b0    b0_i     100
-
-* N = 14
-xdut refin en_i ringen_i cntrst_i pdrst_i hi hi hi lo lo b2_i b1_i b0_i
-+ lo lo hi lo lo hi refd wrap early late vlo vhi vctrl clkout vdd 0 mdll_core
+xdut refin en_i ringen_i cntrst_i pdrst_i injen_i n3_i n2_i n1_i n0_i b2_i b1_i b0_i
++ acqup_i acqdn_i pumpen_i preset_i hold_i outen_i
++ refd wrap early late vlo vhi vctrl clkout vdd 0 mdll_core
 
 * clock tree and logic loads
 cclk  clkout 0 0.5p
@@ -96,11 +101,15 @@ shvx   hvx   xdut.xcp.vx  hctl 0 holdsw
 
 .control
 set num_threads=1
+* XSPICE devices lower trtol to 1 for the whole circuit; keep the default
+* of the loop runs without them
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(xdut.refm) v(xdut.fb) v(clkout) i(vdd) v(vctrl) v(xdut.xcp.vg) v(xdut.xcp.vx)
 save v(refd) v(early) v(late)
+save v(ringen_i) v(lock) v(st3) v(st2) v(st1) v(st0)
 run
 * where the pump reference started, which a failed operating point drops
 meas tran vg_start find v(xdut.xcp.vg) at=0
@@ -109,5 +118,6 @@ echo pump_ref_start $&vg_start $&vx_start
 wrdata loop.dat v(xdut.refm) v(xdut.fb) v(clkout) i(vdd)
 wrdata vctrl.dat v(vctrl)
 wrdata flags.dat v(refd) v(early) v(late)
+wrdata logic.dat v(ringen_i) v(lock) v(st3) v(st2) v(st1) v(st0)
 .endc
 .end

@@ -20,6 +20,7 @@ module mdll_apb (
     input  logic        refd,
     input  logic        refd_rst_n,
     output logic        config_load,
+    output logic        pclk_enable,
     output logic        cfg_enable,
     output logic [3:0]  cfg_n,
     output logic        cfg_standby,
@@ -52,6 +53,10 @@ module mdll_apb (
     logic        cfg_override_q;
     logic [2:0]  cfg_band_q;
     logic [8:0]  status_q;
+
+    // The core's enable is asserted from the register itself, because refrx
+    // gives no REFD while EN is low and the write would never cross to REFD.
+    assign pclk_enable = ctrl_enable;
 
     //--------------------------------------------------------------------------
     // APB decode

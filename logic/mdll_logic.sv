@@ -50,6 +50,8 @@ module mdll_logic (
 
     logic       refd_rst_n;
     logic       config_load;
+    logic       pclk_enable;
+    logic       sequencer_en;
     logic       cfg_enable;
     logic [3:0] cfg_n;
     logic       cfg_standby;
@@ -91,6 +93,7 @@ module mdll_logic (
         .refd               (REFD),
         .refd_rst_n         (refd_rst_n),
         .config_load        (config_load),
+        .pclk_enable        (pclk_enable),
         .cfg_enable         (cfg_enable),
         .cfg_n              (cfg_n),
         .cfg_standby        (cfg_standby),
@@ -164,7 +167,7 @@ module mdll_logic (
         .late             (flags[2]),
         .vlo              (flags[1]),
         .vhi              (flags[0]),
-        .en               (EN),
+        .en               (sequencer_en),
         .ringen           (RINGEN),
         .cntrstn          (CNTRSTN),
         .pdrstn           (PDRSTN),
@@ -182,6 +185,10 @@ module mdll_logic (
         .band             (band),
         .search_fail      (search_fail)
     );
+
+    // EN rises with the enable write and falls once the sequencer has seen
+    // the disable, so REFD runs for as long as the sequencer needs it.
+    assign EN = pclk_enable | sequencer_en;
 
     assign {N3, N2, N1, N0} = n_code;
     assign {B2, B1, B0}     = band_code;

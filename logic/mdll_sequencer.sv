@@ -64,6 +64,7 @@ module mdll_sequencer (
     localparam logic [1:0] P_SETTLE = 2'd0;
     localparam logic [1:0] P_COUNT  = 2'd1;
     localparam logic [1:0] P_PULSE  = 2'd2;
+    localparam logic [1:0] P_DECIDE = 2'd3;
 
     // cycles of REFD at 50 MHz
     localparam int BIAS_CYCLES    = 50;
@@ -85,6 +86,7 @@ module mdll_sequencer (
     localparam int CHOICE_WEIGHT  = 2;
     localparam int CHOICE_PULSES  = 3;
     localparam int VWIN_READY     = 100;
+    localparam int RATIO_BITS     = 9;
 
     //--------------------------------------------------------------------------
     // Applied configuration
@@ -133,6 +135,9 @@ module mdll_sequencer (
     logic              clean;
     logic [9:0]        count;
     logic signed [10:0] count_error;
+    logic signed [10:0] gate_error;
+    logic              gate_vlo;
+    logic              gate_vhi;
     logic [9:0]        error_magnitude;
     logic [9:0]        previous_magnitude;
     logic [3:0]        flags_in_window;
@@ -166,7 +171,7 @@ module mdll_sequencer (
     assign clean              = !flag && !vlo && !vhi;
     assign count              = wrap_count - count_start;
     assign count_error        = $signed({1'b0, count}) - 11'sd128;
-    assign error_magnitude    = count_error[10] ? 10'(-count_error) : count_error[9:0];
+    assign error_magnitude    = gate_error[10] ? 10'(-gate_error) : gate_error[9:0];
     assign previous_magnitude = previous_error[10] ? 10'(-previous_error) : previous_error[9:0];
 
     always_comb begin
@@ -175,9 +180,10 @@ module mdll_sequencer (
             flags_in_window = flags_in_window + 4'(flag_history[i]);
     end
 
-    // FLL decision at the end of a gate. The band is stepped only on a window
-    // flag: near a band's top its gain is low, and an error that fails to
-    // shrink there is answered with more pulses, not with another band.
+    // FLL decision at the end of a gate, taken from the error and window flags
+    // registered on its last cycle. The band is stepped only on a window flag:
+    // near a band's top its gain is low, and an error that fails to shrink
+    // there is answered with more pulses, not with another band.
     logic vhi_step;
     logic vlo_step;
     logic window_reset;
@@ -185,9 +191,9 @@ module mdll_sequencer (
     logic step_needed;
     logic step_blocked;
 
-    assign vhi_step     = vhi && (count_error[10] || count_error == 0);
-    assign vlo_step     = vlo && !count_error[10];
-    assign window_reset = (vhi && !vhi_step) || (vlo && !vlo_step);
+    assign vhi_step     = gate_vhi && (gate_error[10] || gate_error == 0);
+    assign vlo_step     = gate_vlo && !gate_error[10];
+    assign window_reset = (gate_vhi && !vhi_step) || (gate_vlo && !vlo_step);
     assign step_up      = vhi_step;
     assign step_needed  = vhi_step || vlo_step;
     assign step_blocked = override_q || (step_up ? band == 3'd7 : band == 3'd0);
@@ -199,30 +205,61 @@ module mdll_sequencer (
     // is taken as half a count.
     logic signed [11:0] moved;
     logic               measurable;
-    logic [16:0]        divisor;
-    logic [16:0]        measured_ratio;
-    logic [8:0]         ratio_next;
-    logic [16:0]        pulse_request;
+    logic               use_quotient;
+    logic [9:0]         numerator;
+    logic [9:0]         stepped_ratio;
+    logic [8:0]         held_ratio;
 
-    assign moved          = previous_error[10] ? 12'(count_error) - 12'(previous_error)
-                                               : 12'(previous_error) - 12'(count_error);
-    assign measurable     = moved >= 12'sd2 || 9'({previous_pulses, 1'b0}) >= ratio;
-    assign divisor        = moved > 0 ? 17'(moved[10:0]) : 17'd1;
-    assign measured_ratio = moved > 0 ? ((17'(previous_pulses) << 2) + (divisor >> 1)) / divisor
-                                      : 17'(previous_pulses) << 3;
+    assign moved         = previous_error[10] ? 12'(gate_error) - 12'(previous_error)
+                                              : 12'(previous_error) - 12'(gate_error);
+    assign measurable    = moved >= 12'sd2 || 9'({previous_pulses, 1'b0}) >= ratio;
+    assign use_quotient  = have_previous && measurable && moved > 0;
+    assign numerator     = 10'({previous_pulses, 2'b00}) + 10'(moved[10:1]);
+    assign stepped_ratio = 10'({previous_pulses, 3'b000});
+    assign held_ratio    = !have_previous || !measurable       ? ratio
+                           : stepped_ratio > 10'(RATIO_MAX)     ? 9'(RATIO_MAX)
+                           : stepped_ratio < 10'd2              ? 9'd2
+                           : 9'(stepped_ratio);
+
+    // Serial ratio and pulse count. The quotient stays below 512 (508 at most,
+    // with a divisor of one), so nine restoring steps give it exactly, MSB
+    // first. The product is accumulated from the same bits as they come and
+    // wraps at 17 bits, the width of the pulse request. A ratio that is not
+    // measured is rotated through the quotient register instead.
+    logic [9:0]  divisor;
+    logic [9:0]  remainder;
+    logic [8:0]  ratio_bits;
+    logic        by_quotient;
+    logic [16:0] product;
+
+    logic [10:0] partial;
+    logic        fits;
+    logic        ratio_bit;
+
+    assign partial   = {remainder, ratio_bits[8]};
+    assign fits      = partial >= {1'b0, divisor};
+    assign ratio_bit = by_quotient ? fits : ratio_bits[8];
+
+    logic [8:0]  ratio_next;
+    logic [16:0] scaled;
+    logic [16:0] pulse_request;
+    logic [6:0]  train;
 
     always_comb begin
-        if (!have_previous || !measurable)
-            ratio_next = ratio;
-        else if (measured_ratio > 17'(RATIO_MAX))
+        if (ratio_bits > 9'(RATIO_MAX)) begin
             ratio_next = 9'(RATIO_MAX);
-        else if (measured_ratio < 17'd2)
+            scaled     = 17'(error_magnitude) * 17'(RATIO_MAX);
+        end else if (ratio_bits < 9'd2) begin
             ratio_next = 9'd2;
-        else
-            ratio_next = 9'(measured_ratio);
-        pulse_request = (17'(error_magnitude) * 17'(ratio_next) + 17'd2) >> 2;
+            scaled     = 17'(error_magnitude) * 17'd2;
+        end else begin
+            ratio_next = ratio_bits;
+            scaled     = product;
+        end
+        pulse_request = (scaled + 17'd2) >> 2;
         if (pulse_request == 0)
             pulse_request = 17'd1;
+        train = pulse_request > 17'(PULSE_MAX) ? 7'(PULSE_MAX) : 7'(pulse_request);
     end
 
     // A gate resolves one count, so an error of one count that changes sign
@@ -230,7 +267,7 @@ module mdll_sequencer (
     logic dithering;
 
     assign dithering = have_previous && error_magnitude == 10'd1 && previous_magnitude == 10'd1
-                       && count_error[10] != previous_error[10];
+                       && gate_error[10] != previous_error[10];
 
     logic early_step_up;
     logic early_step_down;
@@ -247,7 +284,7 @@ module mdll_sequencer (
 
     assign edge_watch  = phase == P_PULSE || (phase == P_COUNT && timer != 8'(GATE_CYCLES - 1));
     assign edge_far    = previous_magnitude > 10'(EDGE_COUNTS);
-    assign edge_inside = edge_check && count_error == 0;
+    assign edge_inside = edge_check && gate_error == 0;
 
     // Band choice on the first gate after the SAR. The SAR keeps the band
     // below the target, and its last rejected trial was the band above. A
@@ -259,7 +296,7 @@ module mdll_sequencer (
     logic [6:0]  above_pulses;
 
     assign above_error  = 12'(above_count - 10'(SEARCH_CYCLES)) << 2;
-    assign choose_above = band_choice && count_error[10] && band != 3'd7
+    assign choose_above = band_choice && gate_error[10] && band != 3'd7
                           && 12'(error_magnitude) * 12'(CHOICE_WEIGHT) > above_error;
     assign above_pulses = above_error > 12'(PULSE_MAX / CHOICE_PULSES) ? 7'(PULSE_MAX)
                           : 7'(above_error * 12'(CHOICE_PULSES));
@@ -333,7 +370,15 @@ module mdll_sequencer (
             bit_index       <= 2'd2;
             band            <= 3'd0;
             previous_error  <= '0;
+            gate_error      <= '0;
+            gate_vlo        <= 1'b0;
+            gate_vhi        <= 1'b0;
             have_previous   <= 1'b0;
+            divisor         <= '0;
+            remainder       <= '0;
+            ratio_bits      <= '0;
+            by_quotient     <= 1'b0;
+            product         <= '0;
             pulse_count     <= '0;
             previous_pulses <= '0;
             ratio           <= 9'(RATIO_FIRST);
@@ -441,7 +486,21 @@ module mdll_sequencer (
                             end
 
                             P_COUNT: begin
+                                // The WRAP decode and the decision do not fit one
+                                // cycle at the slow corner, so the error is
+                                // registered first.
                                 if (timer == 8'(GATE_CYCLES - 1)) begin
+                                    phase      <= P_DECIDE;
+                                    timer      <= '0;
+                                    gate_error <= count_error;
+                                    gate_vlo   <= vlo;
+                                    gate_vhi   <= vhi;
+                                end
+                            end
+
+                            // decision, ratio bits, train
+                            P_DECIDE: begin
+                                if (timer == 8'd0) begin
                                     edge_check  <= 1'b0;
                                     band_choice <= 1'b0;
                                     if (step_needed && !edge_inside) begin
@@ -454,20 +513,30 @@ module mdll_sequencer (
                                         place_count <= above_pulses;
                                     end else if (window_reset && !edge_check) begin
                                         start_fll(1'b1, 1'b0);
-                                    end else if (count_error == 0 || dithering) begin
+                                    end else if (gate_error == 0 || dithering) begin
                                         start_align();
                                     end else begin
-                                        phase           <= P_PULSE;
-                                        timer           <= '0;
-                                        previous_error  <= count_error;
-                                        have_previous   <= 1'b1;
-                                        ratio           <= ratio_next;
-                                        pulse_down      <= !count_error[10];
-                                        pulse_count     <= (pulse_request > 17'(PULSE_MAX))
-                                                           ? 7'(PULSE_MAX) : 7'(pulse_request);
-                                        previous_pulses <= (pulse_request > 17'(PULSE_MAX))
-                                                           ? 7'(PULSE_MAX) : 7'(pulse_request);
+                                        previous_error <= gate_error;
+                                        have_previous  <= 1'b1;
+                                        pulse_down     <= !gate_error[10];
+                                        divisor        <= moved[9:0];
+                                        remainder      <= 10'(numerator[9]);
+                                        ratio_bits     <= use_quotient ? numerator[8:0]
+                                                                       : held_ratio;
+                                        by_quotient    <= use_quotient;
+                                        product        <= '0;
                                     end
+                                end else if (timer <= 8'(RATIO_BITS)) begin
+                                    ratio_bits <= {ratio_bits[7:0], ratio_bit};
+                                    remainder  <= fits ? 10'(partial - 11'(divisor)) : partial[9:0];
+                                    product    <= (product << 1)
+                                                  + (ratio_bit ? 17'(error_magnitude) : 17'd0);
+                                end else begin
+                                    phase           <= P_PULSE;
+                                    timer           <= '0;
+                                    ratio           <= ratio_next;
+                                    pulse_count     <= train;
+                                    previous_pulses <= train;
                                 end
                             end
 

@@ -16,6 +16,13 @@ The logic samples EARLY and LATE on REFD's falling edge, half a reference
 period after the detector's window. A file of REFD, EARLY and LATE gives how
 close any flag edge of the run comes to such a sampling edge, and how many
 sampling edges of the judged cycles find a flag set.
+
+A file of RINGEN, LOCK and the sequencer's state code gives the reference
+cycle at which LOCK rose (lock_cycle).  The restart edge, the first REF
+rising edge at the detector after RINGEN rises, is cycle 0, and LOCK, which
+changes just after a REFD rising edge, is given the cycle of the nearest REF
+edge, from the reference periods between the two.  LOCK must rise before the
+judged cycles and hold, with the state code at LOCKED, to the end of the run.
 """
 
 import argparse
@@ -28,6 +35,8 @@ import numpy as np
 COLUMNS = ("time", "ref", "fb", "clkout", "ivdd")
 VCTRL_COLUMNS = ("time", "vctrl")
 FLAG_COLUMNS = ("time", "refd", "early", "late")
+LOGIC_COLUMNS = ("time", "ringen", "lock", "state3", "state2", "state1", "state0")
+LOCKED = 6
 
 
 class MeasureError(Exception):
@@ -203,6 +212,52 @@ def flag_figures(flags, vdd, start, stop):
     return figures
 
 
+def falling_edges(time, signal, threshold):
+    return rising_edges(time, -signal, -threshold)
+
+
+def state_codes(logic, vdd):
+    """Sequencer state code at every point, from its four bits."""
+    bits = [logic[f"state{index}"] > vdd / 2 for index in range(4)]
+    return sum(bit.astype(int) << index for index, bit in enumerate(bits))
+
+
+def lock_figures(logic, ref_edges, vdd, judged_start):
+    """Cycle at which LOCK rose, counted from the restart edge."""
+    time = logic["time"]
+    releases = rising_edges(time, logic["ringen"], vdd / 2)
+    if releases.size == 0:
+        raise MeasureError("RINGEN never rises, so the ring was never released")
+    restart = ref_edges[ref_edges > releases[0]]
+    if restart.size == 0:
+        raise MeasureError(f"no REF edge after RINGEN rose at {releases[0] * 1e9:.3f} ns")
+    restart = restart[0]
+
+    states = state_codes(logic, vdd)
+    rises = rising_edges(time, logic["lock"], vdd / 2)
+    rises = rises[rises > restart]
+    if rises.size == 0:
+        raise MeasureError(f"LOCK never rises; the run ends in state {states[-1]}")
+    falls = falling_edges(time, logic["lock"], vdd / 2)
+    falls = falls[falls > rises[0]]
+    if falls.size:
+        raise MeasureError(f"LOCK falls at {falls[0] * 1e9:.3f} ns after rising at "
+                           f"{rises[0] * 1e9:.3f} ns")
+    if rises[0] >= judged_start:
+        raise MeasureError(f"LOCK rises at {rises[0] * 1e9:.3f} ns, within the judged cycles "
+                           f"from {judged_start * 1e9:.3f} ns")
+    held = time > rises[0] + 1e-9
+    if np.any(states[held] != LOCKED):
+        raise MeasureError(f"LOCK is high in state {states[held][states[held] != LOCKED][0]}, "
+                           f"not {LOCKED} (LOCKED)")
+
+    following = ref_edges[ref_edges >= restart]
+    if following.size < 3:
+        raise MeasureError("fewer than 3 REF edges from the restart edge on")
+    period = float(np.median(np.diff(following)))
+    return {"lock_cycle": float(round((rises[0] - restart) / period))}
+
+
 def cycle_errors(waves, vdd, ratio, fref):
     """Signed phase error of every REF edge that has an FB edge near it."""
     time = waves["time"]
@@ -227,6 +282,8 @@ def main(argv=None):
     parser.add_argument("--vctrl", help="wrdata file of VCTRL (default vctrl.dat beside --data)")
     parser.add_argument("--flags", help="wrdata file of REFD, EARLY and LATE "
                         "(default flags.dat beside --data)")
+    parser.add_argument("--logic", help="wrdata file of RINGEN, LOCK and the state code "
+                        "(default logic.dat beside --data)")
     parser.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD)")
     parser.add_argument("--ratio", type=int, default=14, help="multiplication N")
     parser.add_argument("--fref", type=float, default=50e6, help="reference in Hz")
@@ -247,6 +304,10 @@ def main(argv=None):
             args.flags or os.path.join(os.path.dirname(data), "flags.dat"), FLAG_COLUMNS)
         edges = judged_edges(waves, vdd, args.ratio, args.fref, args.cycles)
         figures.update(flag_figures(flags, vdd, edges[0], edges[-1]))
+        logic = read_waveforms(
+            args.logic or os.path.join(os.path.dirname(data), "logic.dat"), LOGIC_COLUMNS)
+        ref_edges = rising_edges(waves["time"], waves["ref"], vdd / 2)
+        figures.update(lock_figures(logic, ref_edges, vdd, edges[0]))
         if "flag_margin_ns" not in figures:
             print("measure.loop: no EARLY or LATE edge in the run, so flag_margin_ns "
                   "is not printed", file=sys.stderr)

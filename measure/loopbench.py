@@ -11,10 +11,15 @@ outside the window.  Two more runs in that band find the VCTRL for the target
 by interpolation in log frequency.  The transistor loop deck,
 benches/loop.sp, then runs with that band, VCTRL 10 mV above the found point
 and 200 ps of phase error, through the corner's $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, and measure.loop takes its figures.
+$SIGNOFF_NETLIST, and measure.loop takes its figures.  The control pins come
+from logic/*.sv under Icarus through d_cosim, compiled into the run folder
+with the testbench benches/cosim/mdll_logic_cosim.sv, which places the
+sequencer in ALIGN with the band found; a run can take them from sources
+instead (run_loop's logic argument).
 """
 
 import argparse
+import glob
 import math
 import os
 import re
@@ -31,6 +36,8 @@ FREF = 50e6
 START_OFFSET = 0.010
 FREQUENCY_LINE = re.compile(r"^ring_f_b(\d)_v(\d+)_hz\s*=\s*(\S+)\s*$")
 ROOT = os.getcwd()
+COSIM_TOP = "mdll_logic_cosim"
+COSIM_PREFIX = "mdll_logic_cosim:"
 
 
 class BenchError(Exception):
@@ -262,8 +269,12 @@ def find_presets(workdir, ratio=RATIO, fref=FREF):
 
 # Loop deck
 
-def loop_deck(band, vctrl_lock, step_ps, step_cycle, cycles):
-    """benches/loop.sp with the corner's presets, cell paths and optional step."""
+CONTROLS_LINE = r"^\.include benches/cosim/controls_logic\.sp$"
+
+
+def loop_deck(band, vctrl_lock, step_ps, step_cycle, cycles, logic=True):
+    """benches/loop.sp with the corner's presets, cell paths, optional step and
+    its control pins from the logic or from sources, inlined."""
     with open(os.path.join(ROOT, "benches", "loop.sp")) as handle:
         text = handle.read()
     replacements = [
@@ -282,20 +293,88 @@ def loop_deck(band, vctrl_lock, step_ps, step_cycle, cycles):
         text, count = re.subn(pattern, line, text, count=1, flags=re.MULTILINE)
         if count != 1:
             raise BenchError(f"benches/loop.sp has no line matching {pattern}")
+
+    controls = "logic" if logic else "sources"
+    path = os.path.join(ROOT, "benches", "cosim", f"controls_{controls}.sp")
+    try:
+        with open(path) as handle:
+            control_text = handle.read()
+    except OSError as error:
+        raise BenchError(f"no control pins for the loop deck: {error}") from None
+    if logic:
+        control_text, count = re.subn(r'"\+band=\d+"', f'"+band={band}"', control_text)
+        if count != 1:
+            raise BenchError("benches/cosim/controls_logic.sp sets the band "
+                             f"{count} times, not once")
+    # ngspice's .if leaves the kit's unused models in and fails on their
+    # parameters, so the chosen controls are inlined instead
+    text, count = re.subn(CONTROLS_LINE, lambda _: control_text.rstrip("\n"), text, count=1,
+                          flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError("benches/loop.sp does not include benches/cosim/controls_logic.sp")
     head = (f"* loop run at {_environment('SIGNOFF_CORNER')}, band {band}, "
-            f"VCTRL lock {vctrl_lock:.4f} V\n"
+            f"VCTRL lock {vctrl_lock:.4f} V, controls from {controls}\n"
             f".include {_environment('SIGNOFF_HEADER')}\n"
             f".include {_environment('SIGNOFF_NETLIST')}\n")
     return head + text.split("\n", 1)[1]
 
 
-def run_loop(workdir, band, vctrl_lock, step_ps=0.0, step_cycle=1000, cycles=40):
-    """Run the transistor loop; the folder then holds loop.dat, vctrl.dat and flags.dat."""
-    deck = loop_deck(band, vctrl_lock, step_ps, step_cycle, cycles)
+# Control logic
+
+def logic_sources(root=None):
+    """The testbench and every logic/*.sv, the shipped logic unchanged."""
+    root = root or ROOT
+    sources = sorted(glob.glob(os.path.join(root, "logic", "*.sv")))
+    if not sources:
+        raise BenchError(f"no logic sources in {os.path.join(root, 'logic')}")
+    return [os.path.join(root, "benches", "cosim", f"{COSIM_TOP}.sv")] + sources
+
+
+def compile_logic(workdir, extra=(), top=COSIM_TOP):
+    """Compile the logic for d_cosim into the run folder, as top.vvp."""
+    target = os.path.abspath(os.path.join(workdir, f"{top}.vvp"))
+    command = ["iverilog", "-g2012", "-s", top, "-o", target]
+    command += [os.path.abspath(path) for path in extra] + logic_sources()
+    log = os.path.join(workdir, "iverilog.log")
+    try:
+        with open(log, "w") as handle:
+            status = subprocess.run(command, cwd=workdir, stdout=handle,
+                                    stderr=subprocess.STDOUT).returncode
+    except OSError as error:
+        raise BenchError(f"iverilog cannot run: {error}") from None
+    if status != 0 or not os.path.isfile(target):
+        raise BenchError(f"iverilog failed on the logic (exit {status}), see {log}")
+    return target
+
+
+def check_cosim(log, band):
+    """The logic must have taken its settings and entered ALIGN with the band."""
+    lines = [line.strip() for line in log.splitlines() if line.strip().startswith(COSIM_PREFIX)]
+    if not lines:
+        raise BenchError("the loop log has no line of the logic testbench, so d_cosim did not run it")
+    errors = [line for line in lines if line.startswith(f"{COSIM_PREFIX} error:")]
+    if errors:
+        raise BenchError(f"the logic testbench failed: {errors[0]}")
+    entries = [line for line in lines if line.startswith(f"{COSIM_PREFIX} ALIGN with band ")]
+    if len(entries) != 1:
+        raise BenchError(f"the logic entered ALIGN {len(entries)} times from the testbench, not once")
+    found = re.match(rf"^{COSIM_PREFIX} ALIGN with band (\d+) at ", entries[0])
+    if not found or int(found.group(1)) != band:
+        raise BenchError(f"the logic entered ALIGN as '{entries[0]}', not with band {band}")
+
+
+def run_loop(workdir, band, vctrl_lock, step_ps=0.0, step_cycle=1000, cycles=45, logic=True):
+    """Run the transistor loop; the folder then holds loop.dat, vctrl.dat,
+    flags.dat and logic.dat."""
+    deck = loop_deck(band, vctrl_lock, step_ps, step_cycle, cycles, logic)
+    if logic:
+        compile_logic(workdir)
     log = run_ngspice(workdir, "loop", deck)
-    for name in ("loop.dat", "vctrl.dat", "flags.dat"):
+    for name in ("loop.dat", "vctrl.dat", "flags.dat", "logic.dat"):
         if not os.path.isfile(os.path.join(workdir, name)):
             raise BenchError(f"the loop run wrote no {name}")
+    if logic:
+        check_cosim(log, band)
     check_start(os.path.join(workdir, "vctrl.dat"), vctrl_lock + START_OFFSET)
     check_pump_start(log, pump_ic(deck))
     return workdir

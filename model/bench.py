@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from measure import hold, holdrun
 from model import blocks, jitter, spice
 from model.loop import (Loop, ModelError, Ring, jitter_transfer, loop_gain,
                         modulation_grid, peaking_db, reference_spur_dbc, settle,
@@ -22,6 +23,7 @@ from model.spice import SpiceError
 F_REF = blocks.F_REF
 RATIOS = (7, 14)
 LOGIC_CASES = ("cold_lock_n7", "cold_lock_n14", "relock_n14")
+COLD_CASES = tuple(case for case in LOGIC_CASES if case.startswith("cold"))
 
 
 class BenchError(Exception):
@@ -64,14 +66,15 @@ class Missed:
         print(f"model.bench: {name} not measured: {reason}", file=sys.stderr, flush=True)
 
 
-def measure(corner, missed, parallel=2, noise=True, flags_n7=False):
+def measure(corner, missed, parallel=2, noise=True, flags_n7=False, hold_run=True):
     """Run the block decks at the corner and reduce them.
 
     Without noise, the impulse sensitivity and .noise runs, which only
     random jitter needs, are left out. With flags_n7, a second detector run
-    at the N = 7 lock point gives the flag thresholds there. The tuning
-    tables go to tuning.json in the corner's folder as soon as they are
-    known.
+    at the N = 7 lock point gives the flag thresholds there. With hold_run,
+    the hold transient at the N = 14 lock point gives the standby droop. The
+    tuning tables go to tuning.json in the corner's folder as soon as they
+    are known.
     """
     found = {}
 
@@ -97,6 +100,11 @@ def measure(corner, missed, parallel=2, noise=True, flags_n7=False):
                     isf_job = blocks.isf_job(corner, band, vlock, f_ring)
                     found["isf_job"] = isf_job
                     extra.append(isf_job)
+                if hold_run:
+                    job = missed.attempt("hold transient", hold_job, corner, vlock)
+                    if job is not None:
+                        found["hold_job"] = job
+                        extra.append(job)
         elif job.name == "isf":
             band, vlock = found["lock14"]
             isf = missed.attempt("impulse sensitivity", blocks.isf_figures, job.folder,
@@ -115,7 +123,10 @@ def measure(corner, missed, parallel=2, noise=True, flags_n7=False):
             blocks.vwin_job(corner)]
     logs = spice.run_jobs(jobs, parallel=parallel, on_done=done)
 
-    result = {"curves": found["curves"]}
+    result = {"curves": found["curves"], "hold": None}
+    if "hold_droop" in logs:
+        result["hold"] = missed.attempt("hold transient", hold_figures, found["hold_job"],
+                                        logs["hold_droop"])
     result["filter"] = missed.attempt("pump and filter", blocks.filter_figures,
                                       logs["filter"] + logs["hold"])
     if result["filter"] is not None:
@@ -144,6 +155,40 @@ def measure(corner, missed, parallel=2, noise=True, flags_n7=False):
     return result
 
 
+def hold_job(corner, vlock):
+    try:
+        return blocks.hold_droop_job(corner, vlock)
+    except holdrun.RunError as error:
+        raise RunError(f"hold transient: {error}") from None
+
+
+def hold_figures(job, text):
+    """Figures of the hold transient, with its VCTRL start as vstart_v.
+
+    ngspice failing is a run that could not run, while a figure that the
+    waveform does not give is a measurement that failed.
+    """
+    if job.error is not None:
+        raise RunError(f"hold transient: {job.error}")
+    try:
+        figures = holdrun.figures(job.folder, text, job.vstart)
+    except holdrun.RunError as error:
+        raise RunError(f"hold transient: {error}") from None
+    except hold.MeasureError as error:
+        raise BenchError(f"hold transient: {error}") from None
+    figures["vstart_v"] = job.vstart
+    return figures
+
+
+def leak_current(c_f, droop_mv):
+    """Current out of the held VCTRL node that gives droop_mv over the hold span.
+
+    model/plant.py lowers VCTRL by leak_a / c_f each reference period of
+    standby, so a falling VCTRL gives a positive current.
+    """
+    return -c_f * droop_mv * 1e-3 / hold.HOLD_SPAN
+
+
 def write_tuning(corner, curves):
     with open(os.path.join(corner.folder, "tuning.json"), "w") as handle:
         json.dump({"source": f"python3 -m model.bench at {corner.name}",
@@ -160,7 +205,9 @@ def plant_parameters(corner, blocks_found):
     into a held node are printed beside them. The flag threshold is the mean
     of EARLY's and LATE's at N = 14, and vwin_ready_s the window
     comparator's start; without either, it is None and the logic cases
-    cannot run.
+    cannot run. leak_a is the current that gives the hold transient's droop
+    on the loop capacitance; without that run it is None and relock cannot
+    run.
     """
     curves = blocks_found["curves"]
     filt = blocks_found["filter"]
@@ -171,7 +218,11 @@ def plant_parameters(corner, blocks_found):
     flag_s = None
     if "early_n14" in flags and "late_n14" in flags:
         flag_s = 0.5 * (flags["early_n14"] + flags["late_n14"])
-    band, vlock = blocks.lock_point(curves, 14, preset_v=filt["preset_v"])
+
+    # the frequency loop must reach N = 14 from the filter's own preset
+    blocks.lock_point(curves, 14, preset_v=filt["preset_v"])
+    held = blocks_found.get("hold")
+    leak_a = None if held is None else leak_current(filt["c_f"], held["droop_1ms_mv"])
     return {
         "source": f"python3 -m model.bench model at {corner.name}",
         "corner": corner.name,
@@ -181,7 +232,7 @@ def plant_parameters(corner, blocks_found):
         "icp_up_a": float(pdcp["pulse_icp_up_a"]),
         "icp_dn_a": float(pdcp["pulse_icp_dn_a"]),
         "c_f": float(filt["c_f"]),
-        "leak_a": float(np.interp(vlock, filt["leak_v"], filt["leak_curve_a"])),
+        "leak_a": None if leak_a is None else float(leak_a),
         "acq_dv_up_v": float(pdcp["acq_dv_up_v"]),
         "acq_dv_dn_v": float(pdcp["acq_dv_dn_v"]),
         "pd_offset_s": float(pdcp["pd_offset_s"]),
@@ -259,7 +310,14 @@ def model_figures(plant, found, seed, missed):
         grid = np.logspace(3, math.log10(F_REF / 2), 200)
         slow = (np.exp(np.interp(np.log(grid), np.log(flicker_f), np.log(np.clip(flicker, 1e-300, None))))
                 + np.exp(np.interp(np.log(grid), np.log(bias_f), np.log(np.clip(bias, 1e-300, None)))))
-        return jitter.random_jitter(loop, white, grid, slow, seed=seed) * 1e12
+        rj = jitter.random_jitter(loop, white, grid, slow, seed=seed) * 1e12
+
+        # per-source spectra for the phase-noise plot
+        if os.environ.get("SIGNOFF_DIR"):
+            from model import phase_noise
+            phase_noise.write(os.path.join(os.environ["SIGNOFF_DIR"], "phase_noise.json"), loop,
+                              figures["vctrl_n14_v"], white, (flicker_f, flicker), (bias_f, bias), rj)
+        return rj
 
     rj = missed.attempt("random jitter", random_jitter)
     if rj is not None:
@@ -298,7 +356,22 @@ def logic_case(plant_path, case, folder, module="logic.tb.run"):
     return values
 
 
-def logic_figures(plant_path, folder, module="logic.tb.run"):
+def logic_plant(corner, plant, missed):
+    """Plant file, its contents and the logic cases that it can serve.
+
+    Without the hold transient, relock is left out. The cold lock cases never
+    hold VCTRL, so they run on a file of another name whose leak_a is zero,
+    which make plant-cases does not take.
+    """
+    if plant["leak_a"] is not None:
+        return os.path.join(corner.folder, "plant.json"), plant, LOGIC_CASES
+    missed.note("relock_cycles", "no droop from the hold transient for the plant")
+    written = dict(plant, leak_a=0.0,
+                   source=f"{plant['source']}, leak_a unmeasured and set to zero for cold lock alone")
+    return os.path.join(corner.folder, "plant_cold.json"), written, COLD_CASES
+
+
+def logic_figures(plant_path, folder, module="logic.tb.run", cases=LOGIC_CASES):
     """cold_lock_us (worse of N = 7 and 14) and relock_cycles from the logic bench.
 
     A cold-lock case that fails its checks and prints no lock time did not
@@ -311,7 +384,7 @@ def logic_figures(plant_path, folder, module="logic.tb.run"):
     unlocked = []
     failures = 0
     bands = {}
-    for case in LOGIC_CASES:
+    for case in cases:
         values = logic_case(plant_path, case, os.path.join(folder, case), module)
         cold = case.startswith("cold")
         if cold and "lock_time_us" not in values and values.get("case_failures", 0) >= 1:
@@ -463,12 +536,21 @@ def block_figures(found, plant):
             "c_f_pf": filt["c_f"] * 1e12,
             "preset_v": filt["preset_v"],
         })
+    held = found.get("hold")
+    if held is not None:
+        # change of VCTRL over 1 ms of the hold transient, a rise positive
+        figures.update({
+            "hold_vctrl_v": held["vstart_v"],
+            "droop_1ms_mv": held["droop_1ms_mv"],
+            "hold_step_in_mv": held["hold_step_in_mv"],
+            "hold_step_out_mv": held["hold_step_out_mv"],
+        })
     if plant is not None:
+        if plant["leak_a"] is not None:
+            figures["leak_fa"] = plant["leak_a"] * 1e15
         figures.update({
             "icp_up_ua": plant["icp_up_a"] * 1e6,
             "icp_dn_ua": plant["icp_dn_a"] * 1e6,
-            "leak_fa": plant["leak_a"] * 1e15,
-            "droop_1ms_mv": plant["leak_a"] * 1e-3 / plant["c_f"] * 1e3,
             "pd_offset_ps": plant["pd_offset_s"] * 1e12,
             "acq_up_mv": plant["acq_dv_up_v"] * 1e3,
             "acq_dn_mv": plant["acq_dv_dn_v"] * 1e3,
@@ -496,7 +578,7 @@ def main(argv=None):
             # runs beside them, and the block decks run one at a time.
             with ThreadPoolExecutor(max_workers=1) as pool:
                 loop_future = pool.submit(transistor_loop, corner)
-                found = measure(corner, missed, parallel=1, noise=False)
+                found = measure(corner, missed, parallel=1, noise=False, hold_run=False)
                 try:
                     loop_run = loop_future.result()
                 except BenchError as error:
@@ -521,11 +603,11 @@ def main(argv=None):
                 missed.note("cold lock and relock",
                             "no flag threshold at N = 14 or window comparator start for the plant")
             else:
-                plant_path = os.path.join(corner.folder, "plant.json")
+                plant_path, written, cases = logic_plant(corner, plant, missed)
                 with open(plant_path, "w") as handle:
-                    json.dump(plant, handle, indent=2)
+                    json.dump(written, handle, indent=2)
                 result = missed.attempt("cold lock and relock", logic_figures, plant_path,
-                                        os.path.join(corner.folder, "logic"))
+                                        os.path.join(corner.folder, "logic"), cases=cases)
                 if result is not None:
                     figures, _, unlocked = result
                     print_figures(figures, missed)

@@ -6,6 +6,7 @@ import os
 
 import numpy as np
 
+from measure import holdrun
 from model import spice
 from model.loop import ModelError, Ring
 from model.spice import SpiceError
@@ -181,6 +182,27 @@ def hold_job(corner, band, vlock):
                            **band_bits(band))
     text = spice.deck_text("hold", values)
     return spice.Job("hold", text, os.path.join(corner.folder, "hold"))
+
+
+class KeptJob(spice.Job):
+    """A run whose failure is kept for its own reduction, so that the other runs go on."""
+
+    error = None
+
+    def finish(self):
+        try:
+            return super().finish()
+        except SpiceError as error:
+            self.error = error
+            return ""
+
+
+def hold_droop_job(corner, vlock):
+    """The hold transient of measure.holdrun with VCTRL held from vlock."""
+    text = holdrun.hold_deck(vlock, corner.header, corner.netlist, corner.name)
+    job = KeptJob("hold_droop", text, os.path.join(corner.folder, "hold_droop"))
+    job.vstart = vlock
+    return job
 
 
 def filter_figures(log):

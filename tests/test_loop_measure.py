@@ -252,17 +252,180 @@ def test_no_refd_edge_fails():
         loop.flag_figures(flags, VDD, 4 * TREF, 13 * TREF)
 
 
+# Lock cycle
+
+LOGIC_DELAY = 0.4e-9
+
+
+def step(time, at, edge=100e-12):
+    """0 to VDD ramp centred on at."""
+    return np.clip((time - at) / edge + 0.5, 0, 1) * VDD
+
+
+def logic_waves(time, release, lock_at, state_before=5, lock_falls=None, lock_state=loop.LOCKED):
+    """RINGEN rising at release, the state code stepping to lock_state one
+    reference cycle before LOCK rises at lock_at, LOCK falling at lock_falls."""
+    lock = step(time, lock_at)
+    if lock_falls is not None:
+        lock = lock - step(time, lock_falls)
+    code = np.where(time < lock_at - TREF, state_before, lock_state)
+    waves = {"time": time, "ringen": step(time, release), "lock": lock}
+    for index in range(4):
+        waves[f"state{index}"] = ((code >> index) & 1) * VDD
+    return waves
+
+
+def test_lock_cycle_counts_from_the_restart_edge():
+    # REF every 20 ns from 10 ns; RINGEN rises 10 ns before the edge at
+    # 230 ns (cycle 0), and LOCK just after the edge of cycle 21
+    time = np.arange(0, 1.2e-6, 50e-12)
+    ref_edges = 10e-9 + np.arange(60) * TREF
+    restart = 230e-9
+    logic = logic_waves(time, restart - TREF / 2 + LOGIC_DELAY, restart + 21 * TREF + LOGIC_DELAY)
+    result = loop.lock_figures(logic, ref_edges, VDD, 1.0e-6)
+    assert result == {"lock_cycle": 21}
+
+
+@pytest.mark.parametrize("after, cycle", [(-0.2e-9, 21), (8e-9, 21), (12e-9, 22)])
+def test_lock_takes_the_cycle_of_the_nearest_edge(after, cycle):
+    # REF at the detector can lag the logic's REFD, so LOCK may come just
+    # before the edge of its own cycle
+    time = np.arange(0, 1.2e-6, 50e-12)
+    ref_edges = 10e-9 + np.arange(60) * TREF
+    restart = 230e-9
+    logic = logic_waves(time, restart - TREF / 2, restart + 21 * TREF + after)
+    assert loop.lock_figures(logic, ref_edges, VDD, 1.0e-6)["lock_cycle"] == cycle
+
+
+def test_restart_edge_off_the_grid_keeps_the_count():
+    # the restart edge comes 200 ps early, as in the deck
+    time = np.arange(0, 1.2e-6, 50e-12)
+    ref_edges = 10e-9 + np.arange(60) * TREF
+    ref_edges[11] -= 200e-12
+    logic = logic_waves(time, 220e-9, 230e-9 + 21 * TREF + LOGIC_DELAY)
+    assert loop.lock_figures(logic, ref_edges, VDD, 1.0e-6)["lock_cycle"] == 21
+
+
+def test_lock_cycle_from_a_reference_waveform(tmp_path, capsys):
+    # both edges of REF are in the file; only rising ones count
+    data = waves(cycles=40)
+    time = data["time"]
+    restart = 3 * TREF
+    path = tmp_path / "loop.dat"
+    write(path, data)
+    write_vctrl(tmp_path / "vctrl.dat", time, 2e-3)
+    write_flags(tmp_path / "flags.dat", flag_waves(time))
+    write_logic(tmp_path / "logic.dat",
+                logic_waves(time, restart - TREF / 2, restart + 12 * TREF + LOGIC_DELAY))
+    assert loop.main(["--data", str(path), "--vdd", "1.8"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["lock_cycle"]) == 12
+
+
+def test_state_code_bit_order():
+    time = np.arange(4) * 1e-9
+    for code in (5, 9, 6):
+        logic = logic_waves(time, 10e-9, 1.0, state_before=code)
+        assert list(loop.state_codes(logic, VDD)) == [code] * 4
+
+
+def test_ring_never_released_fails():
+    time = np.arange(0, 1.2e-6, 50e-12)
+    ref_edges = 10e-9 + np.arange(60) * TREF
+    logic = logic_waves(time, 2e-6, 650.4e-9)
+    with pytest.raises(loop.MeasureError):
+        loop.lock_figures(logic, ref_edges, VDD, 1.0e-6)
+
+
+def test_falling_ringen_is_not_a_release():
+    time = np.arange(0, 1.2e-6, 50e-12)
+    ref_edges = 10e-9 + np.arange(60) * TREF
+    logic = logic_waves(time, 220e-9, 650.4e-9)
+    logic["ringen"] = VDD - logic["ringen"]
+    with pytest.raises(loop.MeasureError):
+        loop.lock_figures(logic, ref_edges, VDD, 1.0e-6)
+
+
+def test_lock_never_rising_fails():
+    time = np.arange(0, 1.2e-6, 50e-12)
+    ref_edges = 10e-9 + np.arange(60) * TREF
+    logic = logic_waves(time, 220e-9, 2e-6)
+    with pytest.raises(loop.MeasureError, match="never"):
+        loop.lock_figures(logic, ref_edges, VDD, 1.0e-6)
+
+
+def test_lock_lost_after_rising_fails():
+    time = np.arange(0, 1.2e-6, 50e-12)
+    ref_edges = 10e-9 + np.arange(60) * TREF
+    logic = logic_waves(time, 220e-9, 650.4e-9, lock_falls=900.4e-9)
+    with pytest.raises(loop.MeasureError, match="falls"):
+        loop.lock_figures(logic, ref_edges, VDD, 1.0e-6)
+
+
+def test_lock_within_the_judged_cycles_fails():
+    time = np.arange(0, 1.2e-6, 50e-12)
+    ref_edges = 10e-9 + np.arange(60) * TREF
+    logic = logic_waves(time, 220e-9, 1050.4e-9)
+    with pytest.raises(loop.MeasureError, match="judged"):
+        loop.lock_figures(logic, ref_edges, VDD, 1.0e-6)
+
+
+def test_lock_outside_the_locked_state_fails():
+    time = np.arange(0, 1.2e-6, 50e-12)
+    ref_edges = 10e-9 + np.arange(60) * TREF
+    logic = logic_waves(time, 220e-9, 650.4e-9, lock_state=5)
+    with pytest.raises(loop.MeasureError, match="state 5"):
+        loop.lock_figures(logic, ref_edges, VDD, 1.0e-6)
+
+
+def write_logic(path, logic):
+    with open(path, "w") as handle:
+        handle.write(" ".join(loop.LOGIC_COLUMNS) + "\n")
+        for row in zip(*(logic[name] for name in loop.LOGIC_COLUMNS)):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def locked_logic(time):
+    """RINGEN up at 10 ns, LOCK up just after the REF edge at 40 ns."""
+    return logic_waves(time, 10e-9, 2 * TREF + LOGIC_DELAY)
+
+
 def test_file_round_trip(tmp_path, capsys):
     data = waves(fb_offsets={12: -20e-12}, current=-3e-3)
     path = tmp_path / "loop.dat"
     write(path, data)
     write_vctrl(tmp_path / "vctrl.dat", data["time"], 2e-3)
     write_flags(tmp_path / "flags.dat", flag_waves(data["time"], early_sets=[2 * TREF + 0.2e-9]))
+    write_logic(tmp_path / "logic.dat", locked_logic(data["time"]))
     assert loop.main(["--data", str(path), "--vdd", "1.8"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["lock_err_ps"]) == pytest.approx(20, abs=0.5)
     assert float(printed["vctrl_ripple_mv"]) == pytest.approx(2, rel=0.05)
     assert float(printed["flag_margin_ns"]) == pytest.approx(8.9, abs=0.05)
+    assert float(printed["lock_cycle"]) == 1
+
+
+def test_missing_logic_file_fails(tmp_path):
+    data = waves()
+    path = tmp_path / "loop.dat"
+    write(path, data)
+    write_vctrl(tmp_path / "vctrl.dat", data["time"], 2e-3)
+    write_flags(tmp_path / "flags.dat", flag_waves(data["time"]))
+    assert loop.main(["--data", str(path), "--vdd", "1.8"]) == 1
+
+
+@pytest.mark.parametrize("line", ["1e-9 1.8 0 0 one 1 0", "1e-9 1.8 0 0 1.8 1.8"])
+def test_garbled_logic_file_fails(tmp_path, line):
+    data = waves()
+    path = tmp_path / "loop.dat"
+    write(path, data)
+    write_vctrl(tmp_path / "vctrl.dat", data["time"], 2e-3)
+    write_flags(tmp_path / "flags.dat", flag_waves(data["time"]))
+    write_logic(tmp_path / "logic.dat", locked_logic(data["time"]))
+    lines = (tmp_path / "logic.dat").read_text().splitlines()
+    lines[30] = line
+    (tmp_path / "logic.dat").write_text("\n".join(lines) + "\n")
+    assert loop.main(["--data", str(path), "--vdd", "1.8"]) == 1
 
 
 def test_missing_flags_file_fails(tmp_path):

@@ -4,6 +4,8 @@
 
 import math
 import os
+import re
+import subprocess
 
 import pytest
 
@@ -209,3 +211,149 @@ def test_pump_start_away_from_the_ic_fails(line):
 def test_pump_start_missing_or_garbled_fails(log):
     with pytest.raises(lb.BenchError):
         lb.check_pump_start(log, (0.681, 1.207))
+
+
+# Control pins
+
+def test_loop_deck_takes_the_logic_with_the_band(corner):
+    deck = lb.loop_deck(5, 1.1026, 0.0, 1000, 45)
+    assert deck.count('"+band=5"') == 1
+    assert "d_cosim" in deck
+    assert ".param precycles=11" in deck
+    assert ".include benches/cosim" not in deck
+    assert "vring" not in deck
+
+
+def test_loop_deck_takes_sources_when_asked(corner):
+    deck = lb.loop_deck(7, 1.16, 200.0, 25, 45, logic=False)
+    assert ".param precycles=2" in deck
+    assert ".param band2=1 band1=1 band0=1" in deck
+    assert "vring" in deck
+    assert "d_cosim" not in deck
+    assert ".include benches/cosim" not in deck
+    assert lb.pump_ic(deck) == (0.681, 1.207)
+
+
+def copy_templates(tmp_path, controls):
+    (tmp_path / "benches" / "cosim").mkdir(parents=True)
+    with open(os.path.join(lb.ROOT, "benches", "loop.sp")) as handle:
+        (tmp_path / "benches" / "loop.sp").write_text(handle.read())
+    (tmp_path / "benches" / "cosim" / "controls_logic.sp").write_text(controls)
+
+
+@pytest.mark.parametrize("controls", ['.param precycles=11\n',
+                                      '.param precycles=11\n+ sim_args=["x.vvp" "+band=3" "+band=3"]\n'])
+def test_loop_deck_refuses_controls_without_one_band(corner, tmp_path, monkeypatch, controls):
+    copy_templates(tmp_path, controls)
+    monkeypatch.setattr(lb, "ROOT", str(tmp_path))
+    with pytest.raises(lb.BenchError):
+        lb.loop_deck(3, 1.0, 0.0, 1000, 45)
+
+
+def test_loop_deck_refuses_a_template_without_the_controls(corner, tmp_path, monkeypatch):
+    copy_templates(tmp_path, '.param precycles=11\n+ sim_args=["x.vvp" "+band=3"]\n')
+    deck = tmp_path / "benches" / "loop.sp"
+    deck.write_text(deck.read_text().replace(".include benches/cosim/controls_logic.sp\n", ""))
+    monkeypatch.setattr(lb, "ROOT", str(tmp_path))
+    with pytest.raises(lb.BenchError):
+        lb.loop_deck(3, 1.0, 0.0, 1000, 45)
+
+
+def test_logic_sources_are_the_shipped_files():
+    sources = lb.logic_sources()
+    assert sources[0].endswith(os.path.join("benches", "cosim", "mdll_logic_cosim.sv"))
+    shipped = sorted(name for name in os.listdir(os.path.join(lb.ROOT, "logic"))
+                     if name.endswith(".sv"))
+    assert [os.path.basename(path) for path in sources[1:]] == shipped
+
+
+COSIM_LOG = """mdll_logic_cosim: start align, band 5, N 14, EN assist 1
+mdll_logic_cosim: wrote 000000e1 to 00 at 35.000 ns
+mdll_logic_cosim: ALIGN with band 5 at 145.000 ns
+mdll_logic_cosim: state 4 at 145.000 ns
+"""
+
+
+def test_cosim_log_with_its_align_entry_passes():
+    lb.check_cosim("ngspice line\n" + COSIM_LOG, 5)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    COSIM_LOG + "mdll_logic_cosim: error: REFD is not low at 145.000 ns\n",
+    COSIM_LOG.replace("ALIGN with band 5", "ALIGN with band 3"),
+    COSIM_LOG.replace("mdll_logic_cosim: ALIGN with band 5 at 145.000 ns\n", ""),
+    COSIM_LOG + "mdll_logic_cosim: ALIGN with band 5 at 400.000 ns\n",
+])
+def test_cosim_log_without_a_clean_align_entry_fails(log):
+    with pytest.raises(lb.BenchError):
+        lb.check_cosim(log, 5)
+
+
+# Testbench on an ideal core
+
+@pytest.fixture(scope="module")
+def cosim_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cosim")
+    bench = os.path.join(lb.ROOT, "benches", "cosim", "mdll_logic_cosim_tb.sv")
+    return lb.compile_logic(str(folder), extra=[bench], top="mdll_logic_cosim_tb")
+
+
+def run_bench(vvp, *plusargs):
+    done = subprocess.run(["vvp", "-n", vvp, *plusargs], capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 0, done.stderr
+    events = {}
+    for line in done.stdout.splitlines():
+        found = re.match(r"^(?:tb|mdll_logic_cosim): (.+) at ([\d.]+) ns$", line)
+        if found:
+            events.setdefault(found.group(1), []).append(float(found.group(2)))
+    return done.stdout, events
+
+
+ALIGNED = ("+band=5", "+en_assist=1", "+config_ns=10", "+align_ns=145")
+
+
+def test_bench_aligned_start(cosim_bench):
+    # REF rises every 20 ns from 10 ns; the restart edge is at 230 ns
+    out, events = run_bench(cosim_bench, *ALIGNED)
+    assert "error" not in out
+    assert events["EN 1"] == [0.0]
+    assert events["ALIGN with band 5"] == [145.0]
+    assert events["B 5"] == [150.0]
+    assert events["RINGEN 1"] == [220.0]
+    assert events["PDRSTN 1"] == [240.0]
+    assert events["state 5"] == [250.0]
+    # 3 blanked and 16 clean cycles in INJECT, LOCK one edge after LOCKED
+    assert events["state 6"] == [630.0]
+    assert events["LOCK 1"] == [650.0]
+    assert events["OUTEN 1"] == [650.0]
+    assert "PRESET 1" not in events and "HOLD 1" not in events
+
+
+def test_bench_standby_and_wake(cosim_bench):
+    out, events = run_bench(cosim_bench, *ALIGNED, "+standby_ns=800", "+wake_ns=1000")
+    assert "error" not in out
+    assert events["state 7"] == [930.0]
+    assert events["HOLD 1"] == [950.0]
+    assert events["OUTEN 0"][-1] == 950.0
+    assert events["state 8"] == [1130.0]
+    assert events["state 4"][-1] == 1170.0
+
+
+def test_bench_without_the_assist_leaves_en_to_the_logic(cosim_bench):
+    # refrx stops REFD while EN is low, so the logic's own EN can rise no
+    # earlier than the enable write
+    out, events = run_bench(cosim_bench, "+band=5", "+align_ns=145", "+stop_ns=400")
+    written = events["wrote 000000e1 to 00"][0]
+    assert all(time >= written for time in events.get("EN 1", []))
+
+
+@pytest.mark.parametrize("plusargs", [("+band=8", "+align_ns=145", "+en_assist=1"),
+                                      ("+band=5", "+en_assist=1"),
+                                      ("+band=5", "+align_ns=145", "+en_assist=1", "+n=15"),
+                                      ("+band=5", "+align_ns=175", "+en_assist=1")])
+def test_bench_refuses_bad_settings_or_a_late_align(cosim_bench, plusargs):
+    out, events = run_bench(cosim_bench, *plusargs)
+    assert "mdll_logic_cosim: error:" in out
+    assert not any(name.startswith("ALIGN") for name in events)

@@ -8,6 +8,7 @@ import pytest
 
 from model import bench
 from model.loop import ModelError
+from model.plant import Controls, Plant
 
 
 def failing(error):
@@ -80,3 +81,102 @@ def test_plant_without_detector_transfer_is_none():
     found = plant_found({"early_n14": 60e-12, "late_n14": 140e-12})
     found["pdcp"] = None
     assert bench.plant_parameters(FakeCorner(), found) is None
+
+
+#------------------------------------------------------------------------------
+# Standby droop from the hold transient
+#------------------------------------------------------------------------------
+
+def held(droop_mv, vstart=1.1):
+    return {"droop_1ms_mv": droop_mv, "hold_step_in_mv": -1.3, "hold_step_out_mv": 0.3,
+            "vstart_v": vstart}
+
+
+def complete_plant(droop_mv):
+    found = plant_found({"early_n14": 60e-12, "late_n14": 140e-12})
+    found["hold"] = held(droop_mv)
+    plant = bench.plant_parameters(FakeCorner(), found)
+    plant["vwin_ready_s"] = 1.4e-6
+    return plant
+
+
+@pytest.mark.parametrize("droop_mv, leak_a", [(-2.0, 20e-12), (1.5, -15e-12)])
+def test_leak_is_the_current_of_the_transient_droop(droop_mv, leak_a):
+    assert complete_plant(droop_mv)["leak_a"] == pytest.approx(leak_a, rel=1e-9)
+
+
+@pytest.mark.parametrize("droop_mv", [-2.0, 1.5])
+def test_plant_in_standby_for_1ms_moves_vctrl_by_the_droop(droop_mv):
+    plant = Plant(complete_plant(droop_mv))
+    start = plant.vctrl
+    standby = Controls(en=1, hold=1, band=4)
+    for _ in range(round(1e-3 * bench.F_REF)):
+        plant.edge(standby)
+    assert 1e3 * (plant.vctrl - start) == pytest.approx(droop_mv, rel=1e-6)
+
+
+def test_plant_without_the_hold_transient_has_no_leak():
+    plant = bench.plant_parameters(FakeCorner(), plant_found({"early_n14": 60e-12,
+                                                             "late_n14": 140e-12}))
+    assert plant["leak_a"] is None
+
+
+def test_without_the_hold_transient_only_cold_lock_runs(tmp_path, capsys):
+    class Corner:
+        name = "tt"
+        folder = str(tmp_path)
+
+    missed = bench.Missed()
+    plant = complete_plant(-2.0)
+    path, written, cases = bench.logic_plant(Corner(), plant, missed)
+    assert (path, written, cases) == (str(tmp_path / "plant.json"), plant, bench.LOGIC_CASES)
+    assert missed.names == []
+
+    plant["leak_a"] = None
+    path, written, cases = bench.logic_plant(Corner(), plant, missed)
+    assert path == str(tmp_path / "plant_cold.json")
+    assert cases == ("cold_lock_n7", "cold_lock_n14")
+    assert written["leak_a"] == 0.0 and plant["leak_a"] is None
+    assert missed.names == ["relock_cycles"] and not missed.run_failed
+
+
+def test_block_figures_print_the_transient_droop_and_its_leak():
+    found = plant_found({})
+    found["filter"].update({"pump_v": [0.5, 1.2], "icp_up_a": [1.8e-4, 1.8e-4],
+                            "icp_dn_a": [1.8e-4, 1.8e-4]})
+    found["hold"] = held(1.8, vstart=1.1)
+    plant = bench.plant_parameters(FakeCorner(), found)
+    figures = bench.block_figures(found, plant)
+    assert figures["hold_vctrl_v"] == pytest.approx(1.1)
+    assert figures["droop_1ms_mv"] == pytest.approx(1.8)
+    assert figures["hold_step_in_mv"] == pytest.approx(-1.3)
+    assert figures["hold_step_out_mv"] == pytest.approx(0.3)
+    assert figures["leak_fa"] == pytest.approx(-18000.0)
+
+
+def test_block_figures_without_the_hold_transient_leave_the_droop_out():
+    found = plant_found({})
+    found["filter"] = None
+    figures = bench.block_figures(found, None)
+    assert "droop_1ms_mv" not in figures and "leak_fa" not in figures
+
+
+class FakeJob:
+    folder = "/nonexistent/hold_droop"
+    vstart = 1.1
+
+    def __init__(self, error=None):
+        self.error = error
+
+
+def test_hold_run_that_could_not_run_marks_the_bench_failed():
+    missed = bench.Missed()
+    job = FakeJob(bench.SpiceError("hold_droop: ngspice exited with 1"))
+    assert missed.attempt("hold transient", bench.hold_figures, job, "") is None
+    assert missed.run_failed
+
+
+def test_hold_run_without_its_figure_leaves_it_out():
+    missed = bench.Missed()
+    assert missed.attempt("hold transient", bench.hold_figures, FakeJob(), "no data\n") is None
+    assert missed.names == ["hold transient"] and not missed.run_failed

@@ -219,6 +219,38 @@ def test_filter_known_answer_and_missing_lines():
 
 
 #------------------------------------------------------------------------------
+# Hold transient
+#------------------------------------------------------------------------------
+
+class HoldCorner:
+    name = "ss_hot"
+    header = "/signoff/ss_hot/header.spice"
+    netlist = "/signoff/ss_hot/cells.spice"
+
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def test_hold_transient_job_starts_from_the_lock_point(tmp_path):
+    job = blocks.hold_droop_job(HoldCorner(str(tmp_path)), 1.1603)
+    assert job.folder == str(tmp_path / "hold_droop")
+    assert job.vstart == 1.1603
+    assert ".param vstart = 1.1603" in job.text.splitlines()
+    assert f".include {HoldCorner.netlist}" in job.text.splitlines()
+
+
+@pytest.mark.parametrize("status, log", [(1, "hold_data hold.dat\n"),
+                                         (0, "Error: unknown subckt: lf\n")])
+def test_hold_transient_failure_is_kept_for_its_reduction(tmp_path, status, log):
+    job = blocks.KeptJob("hold_droop", "", str(tmp_path))
+    (tmp_path / "run.log").write_text(log)
+    job.started = 0.0
+    job.process = type("Process", (), {"returncode": status})()
+    assert job.finish() == ""
+    assert isinstance(job.error, SpiceError)
+
+
+#------------------------------------------------------------------------------
 # Noise
 #------------------------------------------------------------------------------
 

@@ -14,7 +14,9 @@ pdcp_charge: net charge of detector and pump comparisons into the loop filter
 .temp 27
 .options num_threads=1 method=trap
 
-* tdpin is the delay from a source edge to the detector pin
+* tdpin is the delay from a source edge to the detector pin. skewlead and
+* skewlag are the source offsets of the 200 ps comparisons, which the fine run
+* corrects from their skews at the pins.
 .param vstart   = 0.9
 .param tref     = 20n
 .param tring    = {tref/14}
@@ -25,8 +27,8 @@ pdcp_charge: net charge of detector and pump comparisons into the loop filter
 .param nsweep   = 13
 .param skew0    = -60p
 .param skewstep = 10p
-.param skewlead = -209.6p
-.param skewlag  = 199.3p
+.param skewlead = -214.4p
+.param skewlag  = 197.4p
 .param nslots   = {nwarm + 2*nrep + nsweep*nrep}
 
 * settled pump reference, refreshed by the coarse run before each fine run
@@ -43,11 +45,10 @@ pdcp_charge: net charge of detector and pump comparisons into the loop filter
 * Slot k holds one framed FB edge at tbegin + k*tref (source 50 % point). REF
 * is moved by fskew(k): warm-up slots at zero, then nrep slots with REF 200 ps
 * ahead at the pins, nrep with REF 200 ps behind, then the sweep from skew0 in
-* steps of skewstep, each point held for nrep slots. The two 200 ps source
-* offsets differ from 200 ps because the REF stage's delay moves with REF's
-* place against the FB edges. SEL opens 350 ps before the FB edge at the pin,
-* as selcnt frames it, and closes 350 ps after the later of the two edges, so a
-* 200 ps comparison is never cut short by the clear at the window's close.
+* steps of skewstep, each point held for nrep slots. SEL opens 350 ps before
+* the FB edge at the pin, as selcnt frames it, and closes 350 ps after the
+* later of the two edges, so a 200 ps comparison is never cut short by the
+* clear at the window's close.
 .func fslot(t)  {floor((t - tbegin + 5n)/tref)}
 .func fskew(k)  {k < nwarm ? 0 : (k < nwarm + nrep ? skewlead : (k < nwarm + 2*nrep ? skewlag : skew0 + skewstep*floor((k - nwarm - 2*nrep)/nrep)))}
 .func framp(x)  {min(1, max(0, x))}
@@ -142,6 +143,18 @@ let nslots = nwarm + 2*nrep + nsweep*nrep
 let tfine  = 300.25n
 let tstop  = tfine + nslots*tref
 
+* Source offsets of the 200 ps comparisons, carried from run to run. Vectors
+* made after an analysis belong to its plot and are lost with the next, so
+* every vector that a fine run carries to the next is made here.
+let lead     = -214.4p
+let lag      = 197.4p
+let skewtrim = 0.5p
+let nfine    = 3
+let pass     = 0
+let aligned  = 0
+let misslead = 0
+let misslag  = 0
+
 set tags = ( v0p50 v0p90 v1p20 )
 set vals = ( 0.5 0.9 1.2 )
 let run = 1
@@ -172,14 +185,61 @@ while run <= 3
 *------------------------------------------------------------------------------
 * Fine run: one comparison each reference period
 *------------------------------------------------------------------------------
+* The REF stage's delay moves with REF's place against the FB edges and with
+* the detector's input load, so the 200 ps source offsets are not 200 ps. A run
+* whose 200 ps comparisons miss 200 ps at the pins by more than skewtrim is
+* repeated with both offsets moved by their misses, at most nfine runs in all.
   alterparam tbegin=300.25n
-  reset
-  save ref fb up upb dn dnb sel vctrl icp vicp#branch xcp.cup xcp.cdn xcp.dump
-  tran 2p $&tstop 0 7p
-  if time[length(time)-1] < tstop - 1n
-    echo pdcp_charge: transient stopped early
-    quit 1
+  let pass = 0
+  let aligned = 0
+  while aligned = 0
+    let pass = pass + 1
+    alterparam skewlead=$&lead
+    alterparam skewlag=$&lag
+    reset
+    save ref fb up upb dn dnb sel vctrl icp vicp#branch xcp.cup xcp.cdn xcp.dump
+    tran 2p $&tstop 0 7p
+    if time[length(time)-1] < tstop - 1n
+      echo pdcp_charge: transient stopped early
+      quit 1
+    end
+
+    let misslead = 0
+    let misslag = 0
+    let k = nwarm
+    while k < nwarm + 2*nrep
+      let tr = tfine + k*tref - 2n
+      let tf = tfine + k*tref + 250p - tring/2
+      meas tran _tr when v(ref)=0.9 rise=1 td=$&tr > /dev/null
+      meas tran _tf when v(fb)=0.9 rise=1 td=$&tf > /dev/null
+      if k < nwarm + nrep
+        let misslead = misslead + (-200p - (_tr - _tf))/nrep
+      else
+        let misslag = misslag + (200p - (_tr - _tf))/nrep
+      end
+      let k = k + 1
+    end
+    let _ml = 1e12*misslead
+    let _mg = 1e12*misslag
+    echo pdcp_charge: $tag run $&pass misses 200 ps by $&_ml and $&_mg ps
+    if abs(misslead) < skewtrim
+      if abs(misslag) < skewtrim
+        let aligned = 1
+      end
+    end
+    if pass >= nfine
+      let aligned = 1
+    end
+    if aligned = 0
+      let lead = lead + misslead
+      let lag = lag + misslag
+    end
   end
+  let _sl = 1e12*lead
+  let _sg = 1e12*lag
+  echo source_lead200_ps_$tag = $&_sl
+  echo source_lag200_ps_$tag = $&_sg
+  echo fine_runs_$tag = $&pass
 
 * charge and pin skew of every slot, reduced by measure/pdcp.py
   echo pdcp_run $tag warm $&nwarm repeat $&nrep sweep $&nsweep

@@ -146,8 +146,17 @@ while j < 2
           let vv = 0.9
           let fa = 0
         end
+        if bb < 0 | bb > 7
+          let runs = 8
+        end
       end
     end
+  end
+  * a search that leaves the bands or does not converge fails the record
+  if done = 0
+    let fail_mhz = ft/1e6
+    echo selcnt_window: no band and VCTRL in 0.45 to 1.25 V give $&fail_mhz MHz
+    quit 1
   end
   if j = 0
     echo band_700 = $&bb

@@ -23,7 +23,7 @@ SOURCES = ["mdll_sync.sv", "mdll_reset_sync.sv", "mdll_wrap_counter.sv",
 TOP = "mdll_logic"
 CASE_NAMES = ("cold_lock_n7", "cold_lock_n14", "relock_n14", "search_fail_slow", "search_fail_fast",
               "vhi_stuck_high", "vlo_stuck_high", "loss_of_lock", "n_written_standby", "n_written_fll", "standby_in_search",
-              "reference_stop", "band_override")
+              "reference_stop", "band_override", "enable_gated_reference")
 
 
 class SimulationError(RuntimeError):

@@ -44,18 +44,51 @@ def now_s():
     return get_sim_time(unit="ps") * 1e-12
 
 
+class GatedReference:
+    """REFD as refrx gives it: the reference while EN is high, low otherwise."""
+
+    def __init__(self, refd, en, period_ns):
+        self.refd = refd
+        self.en = en
+        self.half_ps = period_ns * 500
+        self.task = None
+
+    def start(self):
+        if self.task is None:
+            self.refd.value = 0
+            self.task = cocotb.start_soon(self.run())
+
+    def stop(self):
+        if self.task is not None:
+            self.task.cancel()
+            self.task = None
+        self.refd.value = 0
+
+    async def run(self):
+        level = 0
+        while True:
+            await Timer(self.half_ps, "ps")
+            level ^= 1
+            enabled = str(self.en.value) == "1"
+            self.refd.value = level if enabled else 0
+
+
 #------------------------------------------------------------------------------
 # Bench
 #------------------------------------------------------------------------------
 class Bench:
-    def __init__(self, dut, params, frequency_scale=1.0):
+    def __init__(self, dut, params, frequency_scale=1.0, gated_reference=False):
         self.dut = dut
         self.params = params
         self.plant = Plant(params, frequency_scale)
         self.ports = {name: getattr(dut, name) for name in CONTROL_PORTS}
         self.state_signal = dut.sequencer.state
         self.band_signal = dut.sequencer.band
-        self.ref_clock = Clock(dut.REFD, REF_PERIOD_NS, unit="ns")
+        self.gated_reference = gated_reference
+        if gated_reference:
+            self.ref_clock = GatedReference(dut.REFD, dut.EN, REF_PERIOD_NS)
+        else:
+            self.ref_clock = Clock(dut.REFD, REF_PERIOD_NS, unit="ns")
         self.pclk = Clock(dut.PCLK, PCLK_PERIOD_PS, unit="ps")
         self.checks = []
         self.figures = {}
@@ -93,7 +126,10 @@ class Bench:
         dut.PRESETn.value = 1
         await Timer(100, "ns")
         cocotb.start_soon(self.plant_loop())
-        await self.cycles(4)
+        if self.gated_reference:
+            await Timer(4 * REF_PERIOD_NS, "ns")
+        else:
+            await self.cycles(4)
 
     # plant, one call a REF rising edge
     def read_controls(self):
@@ -345,6 +381,20 @@ async def case_cold_lock_n14(bench):
     await case_cold_lock(bench, 14)
 
 
+async def case_enable_gated_reference(bench):
+    bench.check("REFD low before the enable write", str(bench.dut.REFD.value) == "0")
+    start_s = await bench.write(CTRL, ctrl_word(n=14), "enable at N 14")
+    started = await First(RisingEdge(bench.dut.REFD), Timer(2, "us"))
+    bench.check("REFD runs within 2 us of the enable write", started is not None
+                and not isinstance(started, Timer))
+    if isinstance(started, Timer):
+        return
+    time_us = await bench.cold_lock(14, start_s=start_s)
+    if time_us is not None:
+        bench.figures["lock_time_us"] = round(time_us, 3)
+        await bench.check_settled("cold lock with REFD gated by EN")
+
+
 async def case_relock_n14(bench):
     if await bench.cold_lock(14) is None:
         return
@@ -560,7 +610,11 @@ CASES = {
     "standby_in_search": (case_standby_in_search, 1.0),
     "reference_stop": (case_reference_stop, 1.0),
     "band_override": (case_band_override, 1.0),
+    "enable_gated_reference": (case_enable_gated_reference, 1.0),
 }
+
+# refrx gives REFD only while EN is high
+GATED_REFERENCE_CASES = {"enable_gated_reference"}
 
 
 #------------------------------------------------------------------------------
@@ -573,7 +627,7 @@ async def logic_case(dut):
     params = load_params(os.environ["MDLL_PARAMS"])
     routine, frequency_scale = CASES[case]
 
-    bench = Bench(dut, params, frequency_scale)
+    bench = Bench(dut, params, frequency_scale, gated_reference=case in GATED_REFERENCE_CASES)
     await bench.start()
     await routine(bench)
     bench.finish()

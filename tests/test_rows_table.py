@@ -1,0 +1,105 @@
+#------------------------------------------------------------------------------
+# test_rows_table.py   datasheet table of rows
+#------------------------------------------------------------------------------
+
+import pytest
+
+from measure import rows_table
+
+CONFIG = """
+[[spec]]
+name = "lock"
+figure = "loop.lock_err_ps"
+max = 25
+unit = "ps"
+
+[[spec]]
+name = "bandwidth_n7"
+figure = "model.bw_n7_mhz"
+min = 0.8
+max = 4
+unit = "MHz"
+
+[[spec]]
+name = "power"
+figure = "loop.power_mw"
+max = 12
+corners = ["tt"]
+unit = "mW"
+"""
+
+VALUES = """row,where,value,unit,netlist
+lock,tt,1.5,ps,schematic
+lock,ss_hot,30,ps,schematic
+lock,ff_cold,0.09,ps,schematic
+bandwidth_n7,tt,2.21,MHz,schematic
+bandwidth_n7,ss_hot,0.5,MHz,schematic
+bandwidth_n7,ff_cold,4.5,MHz,schematic
+power,tt,4.07,mW,schematic
+"""
+
+
+@pytest.fixture
+def files(tmp_path):
+    config = tmp_path / "rows.toml"
+    config.write_text(CONFIG)
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES)
+    return config, values
+
+
+def test_cells_and_misses(files):
+    config, values = files
+    rows = rows_table.read_rows([config])
+    found = rows_table.read_values(values)
+    lock, band, power = rows
+    assert rows_table.cell(lock, found, "tt") == "1.5"
+    assert rows_table.cell(lock, found, "ss_hot") == "30 (missed)"
+    # below a min and above a max are both misses
+    assert rows_table.cell(band, found, "ss_hot") == "0.5 (missed)"
+    assert rows_table.cell(band, found, "ff_cold") == "4.5 (missed)"
+    assert rows_table.cell(power, found, "ss_hot") == "n/a"
+    assert rows_table.limit_text(band) == "at least 0.8 and at most 4"
+    assert rows_table.view(band, found) == "model, model"
+    assert rows_table.view(lock, found) == "schematic, loop"
+
+
+def test_row_without_value_reads_not_run(files):
+    config, values = files
+    rows = rows_table.read_rows([config])
+    found = rows_table.read_values(values)
+    del found[("lock", "tt")]
+    assert rows_table.cell(rows[0], found, "tt") == "not run"
+
+
+def test_table_writes_every_row(files, tmp_path):
+    config, values = files
+    out = tmp_path / "rows.rst"
+    assert rows_table.main([str(values), "--config", str(config), "--run", "a run",
+                            "--out", str(out)]) == 0
+    text = out.read_text()
+    assert text.count("   * - ") == 4
+    assert "from a run" in text
+
+
+@pytest.mark.parametrize("body", [
+    "",
+    "row,where,value\nlock,tt,1\n",
+    "row,where,value,unit,netlist\nlock,tt,fast,ps,schematic\n",
+    "row,where,value,unit,netlist\nlock,tt,nan,ps,schematic\n",
+])
+def test_garbled_values_fail(files, tmp_path, body):
+    path = tmp_path / "bad.csv"
+    path.write_text(body)
+    with pytest.raises(rows_table.TableError):
+        rows_table.read_values(path)
+
+
+def test_missing_inputs_fail(files, tmp_path):
+    config, _ = files
+    with pytest.raises(rows_table.TableError):
+        rows_table.read_values(tmp_path / "none.csv")
+    empty = tmp_path / "empty.toml"
+    empty.write_text("kind = 'models'\n")
+    with pytest.raises(rows_table.TableError):
+        rows_table.read_rows([empty])

@@ -12,6 +12,10 @@ carries a fixed part from that source and a part driven by VCTRL, so the ring's 
 every band. The pump current comes from a switched-capacitor reference clocked by the reference, so
 the loop gain depends on a capacitor ratio, the supply and the ring's gain.
 
+An integrator's description of the IP, with its ports, registers, modes, figures at every corner,
+power, area and plots, is in doc/datasheet.rst. This file covers the project: results by run,
+how to run it, and its files.
+
 ## 1. Block diagram
 
 The signal flow is shown below. REFM and FB are taken for the detector at the mux pins.
@@ -197,7 +201,8 @@ times depend on the machine (doc/failures/ci-runtime-extracted.md).
 
 ## 3. Getting started
 
-The project needs the sign-off command `signoff`, ngspice, xschem, Magic, netgen, KLayout (with
+The project needs the sign-off command `signoff`, OpenROAD with the stock OpenROAD flow under
+`$FLOW_HOME` (sky130hd), ngspice, xschem, Magic, netgen, KLayout (with
 the klayout module of `$PYTHON_EXE` for the layout picture), Icarus Verilog, Yosys and the
 SKY130 kit under `$PDK_ROOT` (sky130A), and from PyPI NumPy, SciPy 1.17.1, cocotb 2.1.0 and pytest. `signoff run` judges every row of the specification, and its last line is
 the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
@@ -223,8 +228,18 @@ times and the CPU time of the whole run at its end.
 ## 4. Ports
 
 The loop's top level, mdll_core in spice/mdll_core.spice, has the ports below, in SPICE order.
-Its control inputs come from the logic (logic/README.md gives its ports, states and registers);
-the transistor benches drive them with sources.
+Its control inputs come from the logic (logic/README.md gives its ports, states and registers).
+The loop, agree and standby benches drive them from logic/*.sv under Icarus through ngspice's
+d_cosim (benches/cosim/mdll_logic_cosim.sv, a testbench that starts the sequencer in ALIGN with
+the corner's band). The controls that stay sources are listed below with their reason.
+
+| control | source | reason |
+|---|---|---|
+| EN | held high from time 0 until the logic's own EN rises | the whole core turning on within one 100 ps bridge edge stops ngspice's transient (doc/failures/standby-enable-write-timestep.md) |
+| PCLK and the APB | driven by the testbench | the system's register writes |
+| VCTRL and the pump reference | held by a 1 ohm switch through the operating point and the first nanosecond | the preset that the frequency loop leaves, which the aligned start takes over |
+
+The block benches (benches/blocks/) drive their blocks' controls with sources.
 
 | port | direction | function |
 |---|---|---|
@@ -278,6 +293,9 @@ The sources are laid out as follows.
 | benches/behavioural/ | behavioural stand-ins with the leaf cells' ports, with which the loop was first closed |
 | measure/ | the loop bench's preset search, measurements of the bench waveforms, and the lock-transient plot |
 | logic/ | SystemVerilog control logic and its cocotb bench (logic/tb/) |
+| flow/ | the logic's settings, constraints and bench for the stock OpenROAD flow |
+| benches/cosim/ | the testbench that runs logic/ under d_cosim in the transistor decks |
+| benches/standby.sp, benches/source/ | standby and wake deck; ring fed by either bias source |
 | model/ | phase-domain model, its block decks and the model-against-loop comparison |
 | mk/ | make targets of the logic, the model and the layout |
 | tests/ | tests of the measurements, the plant and the model; parameter sets (tests/cases/) and planted faults (tests/faults/) |

@@ -55,6 +55,10 @@ lock is held until LOCKED is reached.
 | 8 | WAKE | HOLD released, pump on, ring still parked | 2 cycles (to ALIGN) |
 | 9 | SEARCH_FAIL | as BIAS | a register write that restarts |
 
+The core's EN pin is the OR of the sequencer's EN and CTRL.ENABLE itself. refrx gives no REFD while
+EN is low, so the enable write raises EN at once, on PCLK, and a disable lowers it only once the
+sequencer, still clocked, has taken it.
+
 The SAR keeps a trial bit when the 32-cycle count is at most 32, that is when the band at the preset
 point is not faster than N times the reference. Its last rejected trial is always the band above the
 one it keeps, and that trial's count is held for the first FLL gate (section 4). The first 3 cycles
@@ -79,6 +83,25 @@ less than two counts and moved it by less than two. A move of zero or of the wro
 half a count, which raises the ratio fast where the ring's gain is low, as near the top of a band.
 One pulse moves the ring by 0.06 to 0.48 counts over the bands and corners of the measured plant
 sets.
+
+The WRAP decode, the division and the product do not fit one REFD cycle at the slow corner, so the
+decision is taken over the cycles below, counted in rising edges of REFD from the edge that ends
+the gate. The ratio is rounded to the nearest quarter and held between 0.5 and 120 pulses a count,
+and the train is rounded to the nearest pulse, at least one. A restoring divider gives the ratio
+one quotient bit a cycle, MSB first, and the product is accumulated from the same bits as they
+come. Nine quotient bits give it exactly, because the quotient never exceeds 508 quarters.
+
+| edge | step |
+|---|---|
+| 0 | count error, VLO and VHI of the gate registered |
+| 1 | band step, band choice, preset or ALIGN taken, otherwise the divider loaded |
+| 2 to 10 | one quotient bit and one product step a cycle |
+| 11 | ratio clamped, train loaded |
+
+The first pulse request (ACQUP or ACQDN) rises on the falling edge that follows edge 11, 11.5
+cycles (230 ns) after the gate ends. A step, preset or ALIGN starts one cycle after the gate ends.
+The window flags are not watched during the decision, and a flag that sets then is acted on once
+the train starts.
 
 The first gate after the SAR can take the band above the SAR's choice. The count held from the SAR
 gives that band's error at the preset point, in steps of four gate counts. VCTRL is preset about
@@ -175,6 +198,7 @@ vwin_ready_s after EN rises. Every set must give vwin_ready_s, and a set without
 | standby_in_search | standby requested in SEARCH is taken after lock, and the wake relocks |
 | reference_stop | REFD stopped for 5 us while locked, LOCK falls once it returns and the loop locks again within 20 us |
 | band_override | lock with the band override, release of the override through RESET, force-search through SEARCH without RESET |
+| enable_gated_reference | REFD runs only while EN is high, as refrx gives it: REFD starts within 2 us of the enable write and the loop locks at N = 14 |
 
 The bench prints `failures` (failed checks counted), one line for each case with a failed check, and
 `reset_unknown_outputs`, the number of top-level outputs that hold X or Z
@@ -191,38 +215,46 @@ cycles from the wake write until the detector error stays within 20 ps of its se
 loss_of_lock prints `relock_expected` (1 when a band reaches the target after the loss, 0 when
 none does) and then `relock_us` or `search_fail_us`, both counted from the loss.
 
-The figures below are the per-case lines that `python3 -m logic.tb.bench` writes to standard error
-(model), with the parameter sets as committed. `make plant-cases` writes them from the model bench's
-block runs on the extracted line (python3 -m model.bench model at each corner), vwin_ready_s
+The figures below come from one run of `make logic-bench` (model) with the parameter sets as
+committed. They are the per-case lines that `python3 -m logic.tb.bench` writes to standard error,
+except the lock band and the locks after an N write, which are read from the transitions and checks
+in the result.json of the same run's cases. `make plant-cases` writes the sets from the model
+bench's block runs on the extracted line (python3 -m model.bench model at each corner), vwin_ready_s
 included. The bench counts no failed check. The lock band is the band in use when LOCK rises, after
 the band choice of section 4. At ss_hot no band reaches 700 MHz after the loss, so the case expects
 SEARCH_FAIL (doc/failures/logic-loss-relock-measured.md).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| cold lock at N = 7 (us) | 9.66 | 15.24 | 11.06 |
+| cold lock at N = 7 (us) | 9.90 | 12.84 | 14.00 |
 | band from SEARCH, lock band at N = 7 | 1, 1 | 1, 2 | 0, 1 |
-| cold lock at N = 14 (us) | 9.86 | 13.10 | 9.86 |
+| cold lock at N = 14 (us) | 9.90 | 13.56 | 9.90 |
 | band from SEARCH, lock band at N = 14 | 6, 7 | 7, 7 | 3, 4 |
-| lock at N = 7 after an N write in the FLL (us) | 9.66 | 15.24 | 11.06 |
-| lock at N = 7 after an N write in STANDBY (us) | 9.67 | 15.26 | 11.07 |
-| relock after 1 ms of standby at N = 14 (cycles) | 14 | 14 | 14 |
-| SEARCH_FAIL with VHI stuck high (us) | 9.76 | 6.32 | 47.36 |
-| SEARCH_FAIL with VLO stuck high (us) | 47.28 | 47.94 | 47.62 |
-| after the loss | lock, 9.40 us | SEARCH_FAIL, 3.16 us | lock, 12.20 us |
+| lock at N = 7 after an N write in the FLL (us) | 9.90 | 12.84 | 14.00 |
+| lock at N = 7 after an N write in STANDBY (us) | 9.92 | 12.86 | 14.02 |
+| relock after 1 ms of standby at N = 14 (cycles) | 14 | 13 | 14 |
+| SEARCH_FAIL with the bands scaled by 0.45 at N = 14 (us) | 7.96 | 7.82 | 8.14 |
+| SEARCH_FAIL with the bands scaled by 3 at N = 7 (us) | 8.40 | 7.86 | 12.00 |
+| SEARCH_FAIL with VHI stuck high (us) | 9.80 | 6.34 | 47.68 |
+| SEARCH_FAIL with VLO stuck high (us) | 47.60 | 48.18 | 47.94 |
+| after the loss | lock, 12.72 us | SEARCH_FAIL, 3.36 us | lock, 12.88 us |
 
 In a sweep of cold_lock_n7 and cold_lock_n14 with the three committed sets, each with its bands
-scaled by 0.96 to 1.04 (54 runs, model), every run that locked did so within 18.24 us, with a mean
-of 12.66 us. The two runs that did not lock are ss_hot at N = 14 with the bands scaled by 0.96 and
-0.97, where band 7 reaches only 690 and 697 MHz at VHI and the loop ends in SEARCH_FAIL. The
-stuck-flag, search-fail and loss cases gave the expected outcome with every one of those sets except
-the same two, whose loss case cannot lock before the loss (135 runs, model).
+scaled by 0.96 to 1.04 (54 runs, model), 52 runs locked, with a mean of 12.54 us, and 50 of them
+within 20 us. ff_cold at N = 7 with the bands scaled by 1.01 and 1.02 locked after 20.16 and
+20.04 us. In both, the band choice's burst leaves band 1 below the target, and three short trains
+of two to six pulses, each with its gate, follow before ALIGN
+(doc/failures/logic-fll-ratio-timing.md). The two runs that did not lock are ss_hot at N = 14 with
+the bands scaled by 0.96 and 0.97, where band 7 reaches only 690 and 697 MHz at VHI and the loop
+ends in SEARCH_FAIL. The stuck-flag, search-fail and loss cases gave the expected outcome with
+every one of those sets except the same two, whose loss case cannot lock before the loss (135 runs,
+model).
 
 With the SAR bit order reversed (tests/faults/sar_bit_order.patch, `make logic-fault`) the bench
-counts 13 failed checks against none. At tt the reversed search leaves band 3 instead of 6 at
-N = 14, and those cases lock after 23.37 us or more. At ff_cold the cases at N = 7 lock after 23.24
-to 25.96 us, because the last rejected trial is then not the band above and the band choice is not
-made.
+counts 15 failed checks against none. At tt the reversed search leaves band 3 instead of 6 at
+N = 14, and those cases lock after 26.26 us or more. At ff_cold the cases at N = 7 lock after
+24.32 us or not within 30 us, because the last rejected trial is then not the band above and the
+band choice is not made.
 
 ## 7. Known limits
 
@@ -241,4 +273,8 @@ The logic runs on REFD, so while the reference is missing it is frozen and LOCK 
 bench checks that LOCK falls within 20 cycles once the reference returns.
 
 `make logic-synth` reads the sources into Yosys with its built-in slang front end and runs a generic
-synthesis, which must finish with no error and no latch. The OpenROAD flow is not run on the logic.
+synthesis, which must finish with no error and no latch. The bench flow (`signoff sim
+signoff/hohmdll.toml flow`, flow/run.sh) places and routes the logic with the stock OpenROAD flow
+on sky130hd and times it with the ss_100C_1v60 and ff_n40C_1v95 Liberty and a 5 % derate. It
+measured a worst setup slack of 0.261 ns at the slow corner (an APB path, PADDR to PRDATA), 2.940 ns
+on REFD there, and 1.600 ns at the fast corner, and a worst hold slack of 0.179 and 0.100 ns.

@@ -7,6 +7,10 @@ of 2.8 fF, the comparisons at 0.5 V landed at -195.2 and +201.9 ps, and measure.
 run because they lie outside its tolerance (`make doc/benches/pdcp_charge.txt`, schematic). The
 record doc/benches/pdcp_charge.txt therefore still holds the figures of the old detector.
 
-Not fixed. The deck needs its source delays measured by an alignment run, as the pdcp bench and
-the model's detector deck do, in place of fixed values. The pump balance it measures is also
+Fixed in benches/blocks/pdcp_charge.sp. At each VCTRL point a fine run measures where the two
+200 ps comparisons land and, if either misses its mark, repeats with both source offsets moved by
+their misses, at most three runs in all. With the present detector one run was enough at every
+point: the sources lead by 214.4 ps and lag by 197.4 ps for 200 ps at the detector, and the
+record doc/benches/pdcp_charge.txt is written again (`make doc/benches/pdcp_charge.txt`,
+schematic, tt). The pump balance it measures is also
 shown by the pdcp bench's mismatch run (static_phase_error) in every sign-off run.
