@@ -47,7 +47,14 @@ Every bench ran to its end at every crossing (28 runs of ``make crossings``, non
 the delay-line bench ran again on the extracted line (section 2.1). After the detector, lf, vwin
 and sequencer changes, the benches of the changed blocks (pd_window, pd_flags, acq_step, cp_gain
 and vwin) ran again at every crossing with ``make doc/benches/NAME.CORNER.txt``, and none failed;
-io, dl and selcnt_window cover blocks that did not change. The
+io, dl and selcnt_window cover blocks that did not change. On the design of e0cfab1, whose
+analog blocks are those of the records above, dl, selcnt_window and vwin ran again at every
+crossing (12 runs, ``make -j2 doc/benches/NAME.CROSSING.txt``). dl and vwin gave the same
+figures. selcnt_window gave new ones, because its earlier records predated the detector's heavier
+inputs on FB, and at ff_highrc its band search left the bands at 350 MHz. The deck now fails such
+a search instead of printing the window of a band code below 0, so that crossing has no record
+(section 2.2). io, pd_window, pd_flags, acq_step and cp_gain were not run again, because their
+blocks have not changed since their records. The
 figures below are copied from those records, with tt from the block records of the same netlists
 for comparison. A figure outside its target is marked "missed"; each miss is listed in
 signoff/pending.
@@ -111,7 +118,12 @@ wire loads.
 
 SEL must rise 0.20 to 0.30 of a ring period before the framed FB edge and fall 0.20 to 0.30
 after it. The window is late at both slow crossings, as at ss_hot, because the gate delays of the
-window path do not scale with the ring's period. SEL came once per N periods in every run.
+window path do not scale with the ring's period. At ff_highrc the bench's search found band 2 for
+700 MHz, where SEL falls 0.197 of a period after the edge, and no band for 350 MHz on the
+schematic line: band 0 ran at 432 MHz at 0.9 V and 375 MHz at 0.55 V, and the next step left the
+window at its low end. The extracted line reaches 261.7 MHz there (section 2.1), so the bench's
+schematic line, with its estimated wire loads, is faster than the drawn one at this crossing. The
+ff_highrc figures below come from the log of that failed run, build/blocks/ff_highrc/selcnt_window.log.
 
 .. list-table::
    :header-rows: 1
@@ -124,16 +136,16 @@ window path do not scale with the ring's period. SEL came once per N periods in 
      - ff_highrc
    * - rise before, fall after, 700 MHz
      - 0.241, 0.259
-     - 0.184, 0.308 (missed)
-     - 0.256, 0.251
-     - 0.187, 0.325 (missed)
-     - 0.288, 0.201
+     - 0.175, 0.307 (missed)
+     - 0.258, 0.249
+     - 0.187, 0.323 (missed)
+     - 0.284, 0.197 (missed)
    * - rise before, fall after, 350 MHz
      - 0.225, 0.256
-     - 0.157, 0.304 (missed)
-     - 0.255, 0.252
-     - 0.197, 0.302 (missed)
-     - 0.259, 0.220
+     - 0.142, 0.303 (missed)
+     - 0.258, 0.249
+     - 0.197, 0.304 (missed)
+     - no band found (failed)
 
 2.3 Detector (pd_window, pd_flags, acq_step)
 --------------------------------------------

@@ -15,7 +15,8 @@ plan, and cases S1 to S6 from a second reading of the plan and the specification
 was simulated. Cases F1 to F8 come from a reading of the first transistor loop's netlists and of
 its loop bench waveforms at tt, when the loop settled with FB 152 ps ahead of REF, and F9 from the
 loop at three corners. Cases F10 to F14, C1 and C2 come from a reading of the loop at three
-corners on the drawn line, its netlists and its loop bench waveforms. The table gives
+corners on the drawn line, its netlists and its loop bench waveforms. Cases C3 and C4 come from
+running the shipped logic in the transistor loop and through the stock OpenROAD flow. The table gives
 the case, its severity, the fix and what covers it now. "Not covered yet" means that no test or
 run of the project exercises the case today.
 
@@ -66,8 +67,10 @@ The findings and their cover are listed below.
      - A WRAP pulse one ring period wide is caught by a 20 ns sampling clock about 7 % of the time.
      - blocks cold lock
      - WRAP clocks a Gray-coded counter in the logic instead of being sampled (see also S6).
-     - Logic bench (every frequency-loop gate counts WRAP through the Gray counter). The timing
-       of the crossing in the logic's flow is not covered yet (flow not built).
+     - Logic bench (every frequency-loop gate counts WRAP through the Gray counter), and the
+       flow bench in every sign-off run, which times WRAP as a clock at the top band's ff_cold
+       rate over 7 (5.94 ns) with only the synchronisers' first stages excepted (rows
+       setup_slack_slow to hold_slack_fast).
    * - R5
      - From the preset point a band reaches only part of its span, so the frequency loop can stall
        at a window edge while the next band would lock.
@@ -320,9 +323,11 @@ The findings and their cover are listed below.
        its charge. The hold bench gives a droop of +1.81 mV over 1 ms at ss_hot (was -6.78 mV on
        the same bench) and steps of -0.70 and -0.29 mV on entering and leaving HOLD (was 9.12 and
        -9.95 mV), schematic (doc/failures/lf-preset-leakage.md, lf-hold-charge.md).
-     - The hold bench at tt, ss_hot and ff_cold (``make doc/benches/hold.CORNER.txt``), outside
-       CI. The wake on transistors is not run yet (standby_characterisation in
-       signoff/pending).
+     - The hold transient of lf and cp at the lock VCTRL in the model bench at every corner of
+       every sign-off run (measure/holdrun.py), whose droop the model's relock row uses, and the
+       hold bench at tt, ss_hot and ff_cold (``make doc/benches/hold.CORNER.txt``). The standby
+       bench with the wake on transistors is built (measure/standbybench.py) but not yet in the
+       sign-off configuration (standby_characterisation in signoff/pending).
    * - C1
      - The faults pd_reset_delay and band_legs reran whole rows at every corner, so one clean
        clone's .ci/run took 132 min and signoff stopped pd_reset_delay at its time-out.
@@ -336,3 +341,20 @@ The findings and their cover are listed below.
      - misleads design
      - Not fixed yet.
      - Not covered yet.
+   * - C3
+     - With the shipped logic driving the transistor loop through d_cosim, the enable write never
+       reached the sequencer: refrx gives no REFD while EN is low, and EN came from the
+       sequencer, which runs on REFD (doc/failures/loop-cosim-refd-enable.md).
+     - blocks start-up
+     - EN is the OR of CTRL.ENABLE and the sequencer's EN, so the write raises it at once and a
+       disable lowers it once the sequencer has taken it.
+     - Logic bench case enable_gated_reference, whose REFD runs only while EN is high (one
+       failed check with the logic before the fix, none after).
+   * - C4
+     - The frequency loop's gate-end decision (WRAP decode, count error, division and product)
+       took 57.6 ns in one 20 ns REFD cycle at the slow corner, -38.107 ns of setup slack in the
+       first flow run (doc/failures/logic-fll-ratio-timing.md).
+     - misses a row
+     - The count error is registered at the gate's end, and a restoring divider and the product
+       take 11 cycles before the train starts, with the same arithmetic.
+     - The flow bench's setup_slack_slow row in every sign-off run, and the logic bench.
