@@ -464,8 +464,11 @@ def transistor_loop(corner, step_ps=200.0, step_cycle=25, cycles=45):
     os.makedirs(folder, exist_ok=True)
     try:
         band, vlock = loopbench.find_presets(folder)
+        # The step response is the loop's linear one, and the logic stays in
+        # LOCKED through the 200 ps step (a run at ff_cold), so the controls
+        # come from sources, which run in half the time of the logic's d_cosim.
         run_folder = loopbench.run_loop(folder, band, vlock, step_ps=step_ps,
-                                        step_cycle=step_cycle, cycles=cycles)
+                                        step_cycle=step_cycle, cycles=cycles, logic=False)
     except loopbench.BenchError as error:
         raise BenchError(f"transistor loop: {error}") from None
     return band, vlock, run_folder

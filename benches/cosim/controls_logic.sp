@@ -8,8 +8,8 @@
 
 * logic
 * logic/*.sv under Icarus, compiled into the run folder with the testbench
-* mdll_logic_cosim.sv. EN is held high until the logic's own EN rises,
-* because refrx stops REFD while EN is low
+* mdll_logic_cosim.sv. EN is held high from 0.4 ns until the logic's own EN
+* rises, so that REFD runs from the first reference edge
 * (doc/failures/loop-cosim-refd-enable.md). The configuration is written at
 * 10 ns, and ALIGN is entered at trestart - 4.25 tref with REFD low, so the
 * ring is released on the falling edge before the restart edge.

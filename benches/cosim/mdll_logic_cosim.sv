@@ -136,7 +136,7 @@ module mdll_logic_cosim (
     // refrx stops REFD while EN is low, so a logic that raises EN from REFD
     // alone cannot start the core (doc/failures/loop-cosim-refd-enable.md).
     // With +en_assist=1 the EN pin is held high from time 0 until the
-    // logic's own EN first rises.
+    // logic's own EN first rises, and REFD runs from the first REF edge.
     logic assist = 1'b0;
 
     always @(posedge en)

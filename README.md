@@ -229,7 +229,7 @@ times and the CPU time of the whole run at its end.
 
 The loop's top level, mdll_core in spice/mdll_core.spice, has the ports below, in SPICE order.
 Its control inputs come from the logic (logic/README.md gives its ports, states and registers).
-The loop, agree and standby benches drive them from logic/*.sv under Icarus through ngspice's
+The loop and standby benches drive them from logic/*.sv under Icarus through ngspice's
 d_cosim (benches/cosim/mdll_logic_cosim.sv, a testbench that starts the sequencer in ALIGN with
 the corner's band). The controls that stay sources are listed below with their reason.
 
@@ -237,6 +237,7 @@ the corner's band). The controls that stay sources are listed below with their r
 |---|---|---|
 | EN | held high from time 0 until the logic's own EN rises | the whole core turning on within one 100 ps bridge edge stops ngspice's transient (doc/failures/standby-enable-write-timestep.md) |
 | PCLK and the APB | driven by the testbench | the system's register writes |
+| every control pin, in the agree bench | sources with the levels of the aligned start (benches/cosim/controls_sources.sp) | the step response is the loop's linear one, the logic stayed in LOCKED through the 200 ps step in a run at ff_cold, and d_cosim doubles the deck's run time |
 | VCTRL and the pump reference | held by a 1 ohm switch through the operating point and the first nanosecond | the preset that the frequency loop leaves, which the aligned start takes over |
 
 The block benches (benches/blocks/) drive their blocks' controls with sources.

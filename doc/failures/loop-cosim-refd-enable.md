@@ -9,11 +9,10 @@ blocks schematic, `+en_assist=0`), REFD stayed below 0.5 mV, EN stayed low, and 
 testbench found the sequencer still in RESET with the enable not applied. The logic bench does not
 show it, because its plant drives REFD whatever EN is.
 
-The fix belongs to the logic or the core: either EN rises from the register write itself, on
-PCLK, or refrx keeps REFD running while EN is low and EN gates REF alone. Until one of them is in,
-the loop bench holds the EN pin high from time 0 until the logic's own EN rises (`+en_assist=1`),
-so the core is enabled about 0.4 ns into the run. Every other control pin is the logic's own. With
-a fix in the logic the assist changes nothing, because EN is then high from 0.4 ns either way.
+Until the fix below, the loop bench held the EN pin high from time 0 until the logic's own EN
+rose (`+en_assist=1`), so the core was enabled about 0.4 ns into the run. Every other control pin
+is the logic's own. With the fixed logic the assist moves the enable from the end of the write,
+about 35 ns, to 0.4 ns, and the loop runs gave the same figures with either logic at tt.
 
 Fixed in the logic. The core's EN is now the OR of CTRL.ENABLE, straight from the APB register,
 and the sequencer's EN (logic/mdll_logic.sv, mdll_apb.sv), so the enable write starts refrx and
