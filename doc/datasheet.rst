@@ -379,6 +379,8 @@ the present design had not finished when this was written, and each is named by 
 - C: `signoff sim signoff/hohmdll.toml model` at tt and at ss_hot, with the relock on the hold
   transient's droop (e0cfab1's model bench).
 - D: `signoff sim signoff/hohmdll.toml flow` on the logic of e0cfab1.
+- E: the loop bench of the sign-off run of .ci/run on a clean clone of e0cfab1, with the logic in
+  the loop at every corner (the run's other benches had not finished when this was written).
 
 .. list-table::
    :header-rows: 1
@@ -409,9 +411,9 @@ the present design had not finished when this was written, and each is named by 
      - extracted, dl bench, A
    * - deterministic_jitter (ps p-p)
      - at most 30
-     - 16.62 (B); 15.93 (A)
-     - 58.93 (missed, A)
-     - 23.54 (A)
+     - 16.62 (E)
+     - 60.38 (missed, E)
+     - 23.67 (E)
      - extracted line in the transistor loop
    * - static_phase_error, 16 samples (ps)
      - at most 25
@@ -457,15 +459,15 @@ the present design had not finished when this was written, and each is named by 
      - model
    * - power (mW)
      - at most 12 (tt)
-     - 4.071 (B)
+     - 4.071 (E)
      - n/a
      - n/a
      - transistor loop
    * - lock_typical and lock (ps)
      - at most 25
-     - 2.574 (B); 1.385 (A)
-     - 5.635 (A)
-     - 0.090 (A)
+     - 2.574 (E)
+     - 5.817 (E)
+     - 0.236 (E)
      - transistor loop
    * - model_agreement (%)
      - at most 20
@@ -498,7 +500,7 @@ the present design had not finished when this was written, and each is named by 
      - n/a
      - routed logic, ff_n40C_1v95 Liberty
 
-With the logic in the loop, LOCK rose at reference cycle 21 of the run at tt (B), and the last 10
+With the logic in the loop, LOCK rose at reference cycle 21 at every corner (E), and the last 10
 of 45 cycles are judged. measure/rows_table.py writes this table from a sign-off run's
 values.csv, and it will take the place of the one above once a sign-off run of the present design
 has finished.
