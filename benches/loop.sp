@@ -24,8 +24,8 @@
 .param trestart={tfirst + precycles*tref}
 .param tearly=200p
 * the loop has settled by cycle 20 at tt, ss_hot and ff_cold, LOCK rises
-* after 21 cycles at the earliest, and the last 10 of 45 cycles are judged
-.param cycles=45
+* after 21 cycles, and the last 10 of 35 cycles are judged, from cycle 25
+.param cycles=35
 .param tstop={trestart + cycles*tref + 2n}
 
 * reference phase step, none unless a run sets it: from edge step_cycle on,

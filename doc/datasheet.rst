@@ -381,6 +381,9 @@ the present design had not finished when this was written, and each is named by 
 - D: `signoff sim signoff/hohmdll.toml flow` on the logic of e0cfab1.
 - E: the loop bench of the sign-off run of .ci/run on a clean clone of e0cfab1, with the logic in
   the loop at every corner (the run's other benches had not finished when this was written).
+- F: `signoff sim signoff/hohmdll.toml loop --corner CORNER` at each corner, three side by side,
+  with the logic in the loop and the last 10 of 35 reference cycles judged (the present
+  benches/loop.sp; E ran 45 cycles).
 
 .. list-table::
    :header-rows: 1
@@ -411,9 +414,9 @@ the present design had not finished when this was written, and each is named by 
      - extracted, dl bench, A
    * - deterministic_jitter (ps p-p)
      - at most 30
-     - 16.62 (E)
-     - 60.38 (missed, E)
-     - 23.67 (E)
+     - 16.88 (F)
+     - 62.94 (missed, F)
+     - 24.49 (F)
      - extracted line in the transistor loop
    * - static_phase_error, 16 samples (ps)
      - at most 25
@@ -459,15 +462,15 @@ the present design had not finished when this was written, and each is named by 
      - model
    * - power (mW)
      - at most 12 (tt)
-     - 4.071 (E)
+     - 4.071 (F)
      - n/a
      - n/a
      - transistor loop
    * - lock_typical and lock (ps)
      - at most 25
-     - 2.574 (E)
-     - 5.817 (E)
-     - 0.236 (E)
+     - 3.304 (F)
+     - 4.180 (F)
+     - 1.196 (F)
      - transistor loop
    * - model_agreement (%)
      - at most 20
@@ -500,8 +503,8 @@ the present design had not finished when this was written, and each is named by 
      - n/a
      - routed logic, ff_n40C_1v95 Liberty
 
-With the logic in the loop, LOCK rose at reference cycle 21 at every corner (E), and the last 10
-of 45 cycles are judged. measure/rows_table.py writes this table from a sign-off run's
+With the logic in the loop, LOCK rose at reference cycle 21 at every corner (E and F), and the
+last 10 of 35 cycles are judged. measure/rows_table.py writes this table from a sign-off run's
 values.csv, and it will take the place of the one above once a sign-off run of the present design
 has finished.
 

@@ -363,7 +363,7 @@ def check_cosim(log, band):
         raise BenchError(f"the logic entered ALIGN as '{entries[0]}', not with band {band}")
 
 
-def run_loop(workdir, band, vctrl_lock, step_ps=0.0, step_cycle=1000, cycles=45, logic=True):
+def run_loop(workdir, band, vctrl_lock, step_ps=0.0, step_cycle=1000, cycles=35, logic=True):
     """Run the transistor loop; the folder then holds loop.dat, vctrl.dat,
     flags.dat and logic.dat."""
     deck = loop_deck(band, vctrl_lock, step_ps, step_cycle, cycles, logic)

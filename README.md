@@ -68,27 +68,30 @@ The loop bench first finds the corner's band and the VCTRL of 700 MHz on mdll_co
 free-running ring, the way the band search and the frequency loop would leave them, then starts
 mdll_core at N = 14 the way the aligned start does: the ring parked and restarted by a REF edge
 through the mux 200 ps early, with VCTRL and the pump reference held at their start values by a
-switch through the operating point and the first nanosecond. The figures below come from the
-loop and pdcp benches of the last sign-off run (section 2.6), with the extracted line, except
-the delay-line figures, which come from `make doc/benches/dl.CORNER.txt` on the same extracted
-netlist. The loop locks at every corner (doc/lock_transient.png, plotted by
+switch through the operating point and the first nanosecond. Its control pins come from the shipped
+logic under Icarus through d_cosim (section 4 lists the one that does not). The lock error, the TIE
+and the flag margin below come from `signoff sim signoff/hohmdll.toml loop --corner CORNER` at each
+corner, three side by side, with the last 10 of 35 reference cycles judged; the other figures come
+from the loop and pdcp benches of the last sign-off run (section 2.6), with the extracted line,
+except the delay-line figures, which come from `make doc/benches/dl.CORNER.txt` on the same
+extracted netlist. The loop locks at every corner (doc/lock_transient.png, plotted by
 measure/plot_lock.py from that run's loop benches; `make lock-plot` makes it again from `signoff
-sim`), and has settled by the 20th of its 40 reference cycles at each. At ff_cold the transient's
-operating point fails, and a pump reference set by `.ic` was dropped there, so the reference is
-held by switch (doc/failures/loop-pump-reference-dropped-ic.md). The logic samples EARLY and
-LATE on REFD's falling edge, and in every run each flag edge lies at least 9.6 ns from such an
-edge. The deterministic jitter misses at ss_hot, where the injected cycle is 58 ps short
-(doc/failures/loop-extracted-deterministic-jitter.md).
+sim`), and has settled by the 20th of its 35 reference cycles at each, where LOCK rises at cycle 21.
+At ff_cold the transient's operating point fails, and a pump reference set by `.ic` was dropped
+there, so the reference is held by switch (doc/failures/loop-pump-reference-dropped-ic.md). The
+logic samples EARLY and LATE on REFD's falling edge, and in every run each flag edge lies at least
+9.3 ns from such an edge. The deterministic jitter misses at ss_hot, where the injected cycle is 58
+ps short (doc/failures/loop-extracted-deterministic-jitter.md).
 
 | figure | tt | ss_hot | ff_cold | limit | view, bench |
 |---|---|---|---|---|---|
 | band and VCTRL found for 700 MHz | 5, 1.1026 V | 7, 1.1600 V | 3, 1.1147 V | none | extracted, loop |
-| lock error, last 10 of 40 cycles (ps) | 1.385 | 5.635 | 0.090 | at most 25 | extracted, loop |
-| CLKOUT TIE in lock, noiseless (ps p-p) | 15.93 | 58.93 (missed) | 23.54 | at most 30 | extracted, loop |
+| lock error, last 10 of 35 cycles (ps) | 3.304 | 4.180 | 1.196 | at most 25 | extracted, loop |
+| CLKOUT TIE in lock, noiseless (ps p-p) | 16.88 | 62.94 (missed) | 24.49 | at most 30 | extracted, loop |
 | supply power in lock, 0.5 pF load (mW) | 4.071 | 3.892 | 4.310 | at most 12 (tt) | extracted, loop |
 | REFM and FB edges at the detector, 20-80 % (ps) | 265.8 and 229.2 | 217.4 and 194.5 | 318.8 and 288.5 | within 15 % | extracted, loop |
 | VCTRL ripple at the ring's bias in lock (mV p-p) | 0.526 | 0.596 | 0.505 | none (target 3) | extracted, loop |
-| least time from a flag edge to REFD's falling edge (ns) | 9.715 | 9.648 | 9.816 | none | extracted, loop |
+| least time from a flag edge to REFD's falling edge (ns) | 9.711 | 9.632 | 9.399 | none | extracted, loop |
 | static phase error over 16 mismatch samples (ps) | 3.42 to 12.54 | not run | not run | at most 25 | extracted, pdcp |
 | lowest band edge (MHz) | 209.8 | 178.3 | 263.9 | at most 350 | extracted, dl |
 | highest band edge (MHz) | 934.3 | 780.6 | 1178 | at least 700 | extracted, dl |
