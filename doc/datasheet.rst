@@ -368,145 +368,22 @@ cannot reach the target ends in SEARCH_FAIL (STATUS.SEARCH_FAIL) and never start
 
 The table below gives every row of the specification at the three corners (tt at 1.8 V and
 27 C; ss_hot at 1.71 V and 125 C with high resistance and capacitance; ff_cold at 1.89 V and
--40 C with low). The delay line is the extracted one and the other analog blocks are schematics
-with junction areas and estimated wire loads. The runs differ by row, because the sign-off run of
-the present design had not finished when this was written, and each is named by a letter.
+-40 C with low). Every figure comes from one run, the sign-off run (`signoff run
+signoff/hohmdll.toml`) of .ci/run on a clean clone of 3f975b5, which ended in SIGNOFF OPEN with
+deterministic_jitter at ss_hot as its one miss. The delay line is the extracted one (Magic's
+extraction with the parallel fingers joined) and the other analog blocks are schematics with
+junction areas and estimated wire loads; the last column names the view and the bench. The
+static phase error comes from 16 mismatch samples at tt, and random jitter is an estimate from
+the model's .noise and impulse sensitivity runs. `make rows-table` (measure/rows_table.py) wrote
+the table, doc/rows_table.rst, from the run's values.csv; the file is generated and names its
+run in its first line.
 
-- A: the sign-off run of .ci/run at ec87650 (the same analog blocks, the loop's controls then from
-  sources, the model's relock from the filter's leakage sweep).
-- B: `signoff sim signoff/hohmdll.toml loop --corner tt` with the logic in the loop (e0cfab1's
-  loop bench).
-- C: `signoff sim signoff/hohmdll.toml model` at tt and at ss_hot, with the relock on the hold
-  transient's droop (e0cfab1's model bench).
-- D: `signoff sim signoff/hohmdll.toml flow` on the logic of e0cfab1.
-- E: the loop bench of the sign-off run of .ci/run on a clean clone of e0cfab1, with the logic in
-  the loop at every corner (the run's other benches had not finished when this was written).
-- F: `signoff sim signoff/hohmdll.toml loop --corner CORNER` at each corner, three side by side,
-  with the logic in the loop and the last 10 of 35 reference cycles judged (the present
-  benches/loop.sp; E ran 45 cycles).
+.. include:: rows_table.rst
 
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - limit
-     - tt
-     - ss_hot
-     - ff_cold
-     - view, run
-   * - range_low (MHz)
-     - at most 350
-     - 209.8
-     - 178.3
-     - 263.9
-     - extracted, dl bench, A
-   * - range_high (MHz)
-     - at least 700
-     - 934.3
-     - 780.6
-     - 1178
-     - extracted, dl bench, A
-   * - band_overlap (%)
-     - at least 10
-     - 32.79
-     - 41.39
-     - 25.49
-     - extracted, dl bench, A
-   * - deterministic_jitter (ps p-p)
-     - at most 30
-     - 16.88 (F)
-     - 62.94 (missed, F)
-     - 24.49 (F)
-     - extracted line in the transistor loop
-   * - static_phase_error, 16 samples (ps)
-     - at most 25
-     - 3.42 to 12.54
-     - n/a
-     - n/a
-     - pdcp bench, A
-   * - random_jitter (ps rms, estimate)
-     - at most 10
-     - 3.13 (C)
-     - 2.33 (C)
-     - 3.62 (A)
-     - model
-   * - bandwidth_n7 and n14 (MHz)
-     - 0.8 to 4
-     - 2.22 and 1.84 (C)
-     - 1.76 and 1.26 (C)
-     - 2.07 and 1.86 (A)
-     - model
-   * - peaking_n7 and n14 (dB)
-     - at most 1
-     - 0.69 and 0.65 (C)
-     - 0.57 and 0.47 (C)
-     - 0.66 and 0.65 (A)
-     - model
-   * - cold_lock (us)
-     - at most 20
-     - 9.90 (C)
-     - 13.56 (C)
-     - 13.74 (A)
-     - model and logic
-   * - relock and relock_fast (cycles)
-     - at most 40, and 15 (stretch)
-     - 14 (C)
-     - 13 (C)
-     - 14 (A)
-     - model and logic
-   * - reference_spur (dBc, stretch)
-     - at most -35
-     - -59.6 (C)
-     - -44.5 (C)
-     - -77.8 (A)
-     - model
-   * - power (mW)
-     - at most 12 (tt)
-     - 4.071 (F)
-     - n/a
-     - n/a
-     - transistor loop
-   * - lock_typical and lock (ps)
-     - at most 25
-     - 3.304 (F)
-     - 4.180 (F)
-     - 1.196 (F)
-     - transistor loop
-   * - model_agreement (%)
-     - at most 20
-     - 8.17 (A)
-     - 11.56 (A)
-     - 13.43 (A)
-     - model against the transistor loop
-   * - logic_bench and logic_reset
-     - 0 and 0
-     - 0 and 0
-     - n/a
-     - n/a
-     - logic bench (model plant at three corners)
-   * - flow_violations
-     - 0
-     - 0 (D)
-     - n/a
-     - n/a
-     - routed logic
-   * - setup and hold slack, slow (ns)
-     - at least 0
-     - 0.261 and 0.179 (D)
-     - n/a
-     - n/a
-     - routed logic, ss_100C_1v60 Liberty
-   * - setup and hold slack, fast (ns)
-     - at least 0
-     - 1.600 and 0.100 (D)
-     - n/a
-     - n/a
-     - routed logic, ff_n40C_1v95 Liberty
-
-With the logic in the loop, LOCK rose at reference cycle 21 at every corner (E and F), and the
-last 10 of 35 cycles are judged. measure/rows_table.py writes this table from a sign-off run's
-values.csv, and it will take the place of the one above once a sign-off run of the present design
-has finished.
+With the logic in the loop, LOCK rose at reference cycle 21 at every corner, and the last 10 of
+35 cycles are judged. The loop bench of the same run gave a supply power in lock of 4.071 mW at
+tt, 3.89 mW at ss_hot and 4.31 mW at ff_cold (0.5 pF on CLKOUT). The routed logic (bench flow)
+has 2549 cells.
 
 6. Power
 ========
@@ -553,13 +430,13 @@ yet (mdll_core feeds every block through its own 0 V source for that).
      - HOLD buffer on, in standby
      - cp_gain
 
-In standby the ring is parked with its bias on, the pump is off and the HOLD buffer drives the
-pump side to VCTRL. One run of the standby deck at tt (benches/standby.sp in plain ngspice with the
-sign-off header and cells of that corner, the extracted line and the other blocks schematic, the
-control pins from the logic) gave the standby power below, read from each block's own supply source
-in mdll_core over 5 reference cycles of STANDBY. It misses the 0.6 mW target by a factor of 3.3:
-the pump's switched-capacitor reference keeps running with PUMPEN low and its current goes to the
-dump node, and the line's bias alone takes 0.78 mW (doc/failures/standby-power.md). The standby
+In standby the ring is parked with its bias on, the pump is off and the HOLD buffer drives the pump
+side to VCTRL. The standby bench at tt (measure/standbybench.py, run by `signoff sim` from a scratch
+copy of the configuration with the bench added; the extracted line and the other blocks schematic,
+the control pins from the logic) gave the standby power below, read from each block's own supply
+source in mdll_core over 5 reference cycles of STANDBY. It misses the 0.6 mW target by a factor of
+3.3: the pump's switched-capacitor reference keeps running with PUMPEN low and its current goes to
+the dump node, and the line's bias alone takes 0.78 mW (doc/failures/standby-power.md). The standby
 bench is not yet in the sign-off configuration (section 10).
 
 .. list-table::

@@ -6,11 +6,27 @@
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
-MODEL_BENCHES = ("model",)
+
+# The view behind each bench's figures. signoff's netlist column says
+# "schematic" for a bench whose cells are not all extracted, and "configured"
+# for a command that simulates no corner, so the table names the view itself.
+VIEWS = {
+    "dl": "extracted line",
+    "loop": "extracted line in the transistor loop, other blocks schematic",
+    "pdcp": "extracted line, detector and pump schematic, mismatch samples",
+    "model": "model, from block benches with the extracted line",
+    "agree": "model against the transistor loop",
+    "logic": "logic under Icarus with the model plant",
+    "flow": "routed logic, OpenSTA",
+    "standby": "extracted line in the transistor loop, other blocks schematic",
+}
+
+SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
 
 
 class TableError(Exception):
@@ -77,24 +93,40 @@ def passes(row, value):
             and ("max" not in row or value <= row["max"]))
 
 
+def samples(row, values, corner):
+    """The row's mismatch-sample values at the corner, in sample order."""
+    found = []
+    for (name, where), (value, _) in values.items():
+        match = SAMPLE.match(where)
+        if name == row["name"] and match and match.group(1) == corner:
+            found.append((int(match.group(2)), value))
+    return [value for _, value in sorted(found)]
+
+
 def cell(row, values, corner):
     found = values.get((row["name"], corner))
-    if found is None:
+    drawn = samples(row, values, corner)
+    if found is None and not drawn:
         wanted = row.get("corners", CORNERS)
         return "not run" if corner in wanted else "n/a"
-    value, _ = found
-    text = f"{value:.4g}"
-    if not passes(row, value):
+    if found is not None:
+        value = found[0]
+        text = f"{value:.4g}"
+        missed = not passes(row, value)
+    else:
+        low, high = min(drawn), max(drawn)
+        text = f"{low:.4g} to {high:.4g} ({len(drawn)} sample{'' if len(drawn) == 1 else 's'})"
+        missed = not all(passes(row, value) for value in drawn)
+    if missed:
         text += " (missed)"
     return text
 
 
-def view(row, values):
+def view(row):
     bench = row["figure"].split(".")[0]
-    if bench in MODEL_BENCHES:
-        return f"model, {bench}"
-    views = sorted({found[1] for key, found in values.items() if key[0] == row["name"]})
-    return f"{'/'.join(views) or 'not run'}, {bench}"
+    if bench not in VIEWS:
+        raise TableError(f"row {row['name']} comes from bench {bench}, whose view is not known")
+    return f"{VIEWS[bench]}, {bench}"
 
 
 def table(rows, values, title):
@@ -107,7 +139,7 @@ def table(rows, values, title):
         lines.append(f"     - {limit_text(row)}")
         lines.append(f"     - {row.get('unit', '')}")
         lines += [f"     - {cell(row, values, corner)}" for corner in CORNERS]
-        lines.append(f"     - {view(row, values)}")
+        lines.append(f"     - {view(row)}")
     return "\n".join(lines) + "\n"
 
 

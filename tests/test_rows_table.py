@@ -60,8 +60,28 @@ def test_cells_and_misses(files):
     assert rows_table.cell(band, found, "ff_cold") == "4.5 (missed)"
     assert rows_table.cell(power, found, "ss_hot") == "n/a"
     assert rows_table.limit_text(band) == "at least 0.8 and at most 4"
-    assert rows_table.view(band, found) == "model, model"
-    assert rows_table.view(lock, found) == "schematic, loop"
+    assert rows_table.view(band).endswith(", model")
+    assert rows_table.view(lock).startswith("extracted line in the transistor loop")
+
+
+def test_unknown_bench_fails():
+    with pytest.raises(rows_table.TableError):
+        rows_table.view({"name": "x", "figure": "nobench.x"})
+
+
+@pytest.mark.parametrize("order", [(3.4, 30.2, 12.5), (30.2, 12.5, 3.4)])
+def test_samples_give_range_and_worst(order):
+    row = {"name": "static_phase_error", "figure": "pdcp.spe_ps", "max": 25}
+    values = {("static_phase_error", f"tt sample {k + 1}"): (v, "schematic")
+              for k, v in enumerate(order)}
+    values[("static_phase_error", "ss_hot sample 1")] = (1.0, "schematic")
+    # the range spans every sample at the corner whatever their order, and one
+    # sample over the limit misses the row; other corners are kept apart
+    assert rows_table.cell(row, values, "tt") == "3.4 to 30.2 (3 samples) (missed)"
+    assert rows_table.cell(row, values, "ss_hot") == "1 to 1 (1 sample)"
+    assert rows_table.cell(row, values, "ff_cold") == "not run"
+    under = {key: (value / 2, view) for key, (value, view) in values.items()}
+    assert rows_table.cell(row, under, "tt") == "1.7 to 15.1 (3 samples)"
 
 
 def test_row_without_value_reads_not_run(files):

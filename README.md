@@ -179,28 +179,30 @@ N = 7 lock points, so its edges are the loop's. The pdcp-charge record predates 
 
 ### 2.6 Sign-off run
 
-The last .ci/run on a clean clone (commit ec87650 cloned into a folder from mktemp -d, on 8
-cores, with an empty HOME and shared/ beside it) was green in 18 min 35 s of wall time and
-103 min 43 s of CPU time (user 103 min 24 s, system 19 s). The stage times that it printed are
-listed below.
+The last .ci/run on a clean clone (commit 3f975b5 cloned into a folder from mktemp -d, on 8
+cores, with an empty HOME and shared/ beside it) was green in 38 min 59 s of wall time and
+214 min 21 s of CPU time (user 212 min 36 s, system 1 min 45 s), while one scratch standby bench
+ran beside it for its first minutes. The stage times that it printed are listed below.
 
 | stage | wall time | result |
 |---|---|---|
-| install | 1 s | every package was already present |
-| build: netlists, layout and extraction | 2 s | |
-| tests: pytest | 10 s | 320 passed |
-| signoff run signoff/dline.toml | 27 s | SIGNOFF PASS |
-| signoff run signoff/hohmdll.toml | 1075 s | SIGNOFF OPEN: spec stage 657 s, faults stage 417 s |
+| install | 2 s | every package was already present |
+| build: netlists, layout and extraction | 4 s | |
+| tests: pytest | 35 s | 560 passed |
+| signoff run signoff/dline.toml | 53 s | SIGNOFF PASS |
+| signoff run signoff/hohmdll.toml | 2245 s | SIGNOFF OPEN: spec stage 1360 s, faults stage 884 s |
 
-In the spec stage the benches ran side by side. The model bench took 334 to 353 s a corner and
-the agree bench 356 to 372 s, with its transistor loop beside its block decks. Every row of the
-specification that is built was met at every corner except deterministic_jitter at ss_hot,
-which is listed in signoff/pending with the logic's flow rows. In the faults stage each fault's
-own check runs on a clean copy and on the patched one, and all three caught: the patched model
-gave bw_n7_mhz = 6.076 and peak_n7_db = 1.454 at tt (band_legs, extracted line), the patched
-detector 30.73 and 32.25 ps on mismatch samples 1 and 2 (pd_reset_delay, pdcp bench), and the
-logic bench counted 13 failed checks with the SAR's bit order reversed (sar_bit_order). The
-times depend on the machine (doc/failures/ci-runtime-extracted.md).
+In the spec stage the benches ran side by side, the loop bench with the logic in the loop through
+d_cosim and the flow bench among them. Every row of the specification that is built was met at
+every corner except deterministic_jitter at ss_hot, which is listed in signoff/pending;
+doc/datasheet.rst section 5 gives every row from this run. In the faults stage each fault's own
+check runs on a clean copy and on the patched one, and all three caught: the patched model gave
+bw_n7_mhz = 6.0886 at tt (band_legs, extracted line), the patched detector 30.73 and 32.25 ps on
+mismatch samples 1 and 2 (pd_reset_delay, pdcp bench), and the logic bench failed with the SAR's
+bit order reversed (sar_bit_order). The CI run of the commit before it, on another machine, took
+5967 s and 502 CPU-minutes with the dl and pdcp benches missing
+(doc/failures/ci-dl-pdcp-benches-dropped.md), so the times depend on the machine by about 2.4
+times (doc/failures/ci-runtime-extracted.md).
 
 ## 3. Getting started
 

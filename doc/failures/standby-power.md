@@ -30,3 +30,8 @@ bias that standby keeps on takes 0.78 mW by itself, already above the whole 0.6 
 Neither block has been changed. Meeting the row needs the pump to turn its cells and dump buffer
 off when disabled in standby, and the line's bias to stay on at a small fraction of its running
 current (the architecture keeps the bias on so that the wake needs no settling).
+
+A later run of the whole bench, `signoff sim` at tt of a scratch copy of signoff/hohmdll.toml with
+the bench added (build/scratch/standby_tt), gave the same split: 1.9669 mW in all, cp 1114.5 uW,
+dline 776.05 uW, with the hold transient's droop of 0.0002 mV as the VCTRL step, the wake in 18
+reference cycles and LOCK at cycle 21. It took 13 min 13 s with other benches running beside it.
