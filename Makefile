@@ -225,7 +225,10 @@ include $(wildcard mk/*.mk)
 
 # Tests
 # make test runs its stages in turn and adds the wall time of each to
-# build/stage_times.txt, which .ci/run prints at its end.
+# build/stage_times.txt, which .ci/run prints at its end. The flow runs once,
+# in the build stage, and the flow bench and the logic's power read its
+# results. A failed flow or power run is kept until the end, so the other rows
+# are still judged; whatever reads the missing results then fails on its own.
 STAGE_TIMES := build/stage_times.txt
 timed = (start=$$(date +%s); $(2); status=$$?; mkdir -p build; \
     printf '%-36s %6d s\n' '$(1)' $$(( $$(date +%s) - start )) >> $(STAGE_TIMES); \
@@ -235,8 +238,12 @@ timed = (start=$$(date +%s); $(2); status=$$?; mkdir -p build; \
 test:
 	@mkdir -p build && rm -f $(STAGE_TIMES)
 	@$(call timed,build,$(MAKE) --no-print-directory netlist layout extract)
-	@$(call timed,tests,$(MAKE) --no-print-directory unit)
-	@$(MAKE) --no-print-directory signoff
+	@flow=0; \
+	$(call timed,flow,$(MAKE) --no-print-directory flow) || flow=1; \
+	$(call timed,logic power,$(MAKE) --no-print-directory logic-power) || flow=1; \
+	$(call timed,tests,$(MAKE) --no-print-directory unit) || exit 1; \
+	$(MAKE) --no-print-directory signoff || exit 1; \
+	exit $$flow
 
 unit:
 	$(PYTHON) -m pytest -q tests

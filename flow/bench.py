@@ -5,6 +5,8 @@
 
     python3 -m flow.bench [--work DIR] [--skip-run]
 
+With --skip-run the bench reads the run that make flow left in DIR, and
+fails when a source of the flow is newer than that run's routed design.
 Prints route_violations, the worst setup and hold slack at the slow and fast
 corners in ns, the area figures and the count of check_setup warnings over
 both corners, as 'name = number' lines, and the worst path of each check on a
@@ -38,6 +40,24 @@ def run_flow(work):
     if status != 0:
         tail = log.read_text().splitlines()[-20:]
         raise ReportError(f"flow/run.sh exited with {status} (log {log}):\n" + "\n".join(tail))
+
+
+def flow_inputs():
+    """Files whose change calls for a new flow run."""
+    return sorted(ROOT.glob("logic/*.sv")) + [ROOT / "flow" / name for name in
+                                              ("config.mk", "constraint.sdc", "padding.tcl",
+                                               "post_cts.tcl", "sta.tcl", "run.sh")]
+
+
+def check_fresh(work, inputs=None):
+    """Raise unless the routed design in work is newer than every flow input."""
+    routed = work / "results" / "sky130hd" / "mdll_logic" / "base" / "6_final.odb"
+    if not routed.is_file():
+        raise ReportError(f"no routed design {routed}; make flow writes it")
+    newer = [str(path) for path in (flow_inputs() if inputs is None else inputs)
+             if path.stat().st_mtime > routed.stat().st_mtime]
+    if newer:
+        raise ReportError(f"{routed} is older than " + ", ".join(newer) + "; run make flow again")
 
 
 def measure(work):
@@ -77,7 +97,9 @@ def main(argv=None):
     work = Path(args.work).resolve()
 
     try:
-        if not args.skip_run:
+        if args.skip_run:
+            check_fresh(work)
+        else:
             run_flow(work)
         values, paths, (drc, antenna) = measure(work)
     except (OSError, ReportError) as error:

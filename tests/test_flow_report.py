@@ -1,9 +1,11 @@
 #------------------------------------------------------------------------------
 # test_flow_report.py   report reading of the flow bench
 #------------------------------------------------------------------------------
+import os
+
 import pytest
 
-from flow.bench import measure
+from flow.bench import check_fresh, measure
 from flow.report import (ReportError, antenna_violations, constraint_warnings, drc_violations,
                          figures, timing_paths, worst_path)
 
@@ -236,3 +238,34 @@ def test_bench_missing_corner_fails(tmp_path):
     (tmp_path / "sta" / "fast" / "hold.rpt").unlink()
     with pytest.raises(ReportError):
         measure(tmp_path)
+
+
+#------------------------------------------------------------------------------
+# Reading an earlier run
+#------------------------------------------------------------------------------
+def routed_run(tmp_path):
+    routed = tmp_path / "flow" / "results" / "sky130hd" / "mdll_logic" / "base" / "6_final.odb"
+    routed.parent.mkdir(parents=True)
+    routed.write_text("")
+    return tmp_path / "flow", routed
+
+
+def test_run_newer_than_its_sources_is_read(tmp_path):
+    source = tmp_path / "mdll_logic.sv"
+    source.write_text("")
+    work, routed = routed_run(tmp_path)
+    os.utime(source, (1000, 1000))
+    os.utime(routed, (2000, 2000))
+    check_fresh(work, [source])
+
+
+def test_run_older_than_a_source_or_missing_fails(tmp_path):
+    source = tmp_path / "mdll_logic.sv"
+    source.write_text("")
+    with pytest.raises(ReportError):
+        check_fresh(tmp_path / "flow", [source])
+    work, routed = routed_run(tmp_path)
+    os.utime(routed, (1000, 1000))
+    os.utime(source, (2000, 2000))
+    with pytest.raises(ReportError):
+        check_fresh(work, [source])
