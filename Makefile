@@ -240,7 +240,7 @@ test:
 	@$(call timed,build,$(MAKE) --no-print-directory netlist layout extract)
 	@flow=0; \
 	$(call timed,flow,$(MAKE) --no-print-directory flow) || flow=1; \
-	$(call timed,logic power,$(MAKE) --no-print-directory logic-power) || flow=1; \
+	$(call timed,logic-power,$(MAKE) --no-print-directory logic-power) || flow=1; \
 	$(call timed,tests,$(MAKE) --no-print-directory unit) || exit 1; \
 	$(MAKE) --no-print-directory signoff || exit 1; \
 	exit $$flow
