@@ -20,7 +20,10 @@
 * timing
 * The logic is asked for standby before lock and holds the request until
 * LOCKED, so STANDBY follows LOCK by one cycle. The droop step comes after
-* the power span and before the wake request, while HOLD is on.
+* the power span and before the wake request, while HOLD is on. The run
+* stops endcycles reference cycles after RINGEN rises again after the wake
+* request, and after cycles reference cycles from the restart at the latest;
+* measure.standbybench sets both from the wake it must judge.
 .param tref=20n
 .param tring={tref/14}
 .param tfirst=10n
@@ -28,8 +31,9 @@
 .param tearly=200p
 .param standby_ns=550
 .param tstep=837n
-.param wake_ns=870
-.param cycles=62
+.param wake_ns=840
+.param cycles=83
+.param endcycles=18
 .param tstop={trestart + cycles*tref + 2n}
 
 * supply
@@ -100,6 +104,13 @@ sdroop vtarget vctrl dctl 0 holdsw
 vsctl  sctl    0 pwl(0 1 {tstep} 1 {tstep + 10p} 0)
 vdctl  dctl    0 pwl(0 0 {tstep + 20p} 0 {tstep + 30p} 1 {tstep + 1n} 1 {tstep + 1.01n} 0)
 
+* run end
+* runend climbs 1 V in endcycles reference cycles of RINGEN high after the
+* wake request; it loads no node of the core.
+brun 0 runend i = (time > {wake_ns*1n} && v(ringen_i) > {vdd/2}) ? {1u/endcycles} : 0
+crun runend 0 {tref*1u}
+rrun runend 0 1e12
+
 .options klu abstol=1e-10 vntol=1e-5 itl1=500
 .tran 7p {tstop} 0 {tring/200}
 
@@ -111,17 +122,22 @@ set wr_vecnames
 option numdgt=12
 save v(xdut.refm) v(xdut.fb) v(clkout) i(vdd) v(vctrl) v(xdut.xcp.vg) v(xdut.xcp.vx)
 save v(en_i) v(ringen_i) v(lock) v(st3) v(st2) v(st1) v(st0) v(hold_i) v(pumpen_i)
-save v(outen_i) v(b2_i) v(b1_i) v(b0_i)
+save v(outen_i) v(b2_i) v(b1_i) v(b0_i) v(xdut.cko)
 save i(v.xdut.vsup_refrx) i(v.xdut.vsup_dline) i(v.xdut.vsup_selcnt) i(v.xdut.vsup_pd)
 save i(v.xdut.vsup_cp) i(v.xdut.vsup_lf) i(v.xdut.vsup_vwin) i(v.xdut.vsup_outbuf)
+save v(runend)
+stop when v(runend) > 1
 run
 * where the pump reference started, which a failed operating point drops
 meas tran vg_start find v(xdut.xcp.vg) at=0
 meas tran vx_start find v(xdut.xcp.vx) at=0
 echo pump_ref_start $&vg_start $&vx_start
+let stopped = time[length(time) - 1]
+echo run_end_s $&stopped
 wrdata standby.dat v(xdut.refm) v(xdut.fb) v(clkout) i(vdd)
 wrdata vctrl.dat v(vctrl)
 wrdata logic.dat v(en_i) v(ringen_i) v(lock) v(st3) v(st2) v(st1) v(st0) v(hold_i) v(pumpen_i) v(outen_i) v(b2_i) v(b1_i) v(b0_i)
+wrdata clock.dat v(xdut.cko) v(clkout) v(outen_i) v(ringen_i) v(lock)
 wrdata supply.dat i(vdd) i(v.xdut.vsup_refrx) i(v.xdut.vsup_dline) i(v.xdut.vsup_selcnt) i(v.xdut.vsup_pd) i(v.xdut.vsup_cp) i(v.xdut.vsup_lf) i(v.xdut.vsup_vwin) i(v.xdut.vsup_outbuf)
 .endc
 .end

@@ -3,6 +3,9 @@
 #------------------------------------------------------------------------------
 """Figures of the standby bench from its transistor waveforms.
 
+The clock-stop figures are given in ring periods, the mean CKO period over
+the locked cycles before the entry, and every edge is taken at VDD/2.
+
 The supply current is ngspice's i(vdd), the current into the source's
 positive terminal, so a supply that delivers power reads negative.  A wake
 is counted the way the logic bench counts relock_cycles: one entry for every
@@ -18,7 +21,7 @@ import sys
 import numpy as np
 
 from measure import hold
-from measure.loop import MeasureError, read_waveforms, rising_edges
+from measure.loop import MeasureError, falling_edges, read_waveforms, rising_edges
 
 # in-limit edges that must follow the count before it is judged settled
 MIN_JUDGED = 10
@@ -26,6 +29,7 @@ MIN_JUDGED = 10
 POWER_COLUMNS = ("time", "ivdd")
 VCTRL_COLUMNS = ("time", "vctrl")
 PHASE_COLUMNS = ("time", "ref", "fb")
+CLOCK_COLUMNS = ("time", "cko", "clkout", "outen", "ringen", "lock")
 
 
 #------------------------------------------------------------------------------
@@ -132,6 +136,149 @@ def cycle_errors_ps(times, ref, fb, vdd, ratio=14, fref=50e6):
 
 
 #------------------------------------------------------------------------------
+# Clock stop
+#------------------------------------------------------------------------------
+
+def _wave(times, values, what):
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or times.size < 3:
+        raise MeasureError(f"{what}: time and value lists of unequal length or too short")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"{what}: value that is not a number")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError(f"{what}: time does not increase")
+    return times, values
+
+
+def _finite(**values):
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name.replace('_', ' ')} {value} is not a number")
+
+
+def ring_period(times, cko, vdd, start, stop):
+    """Mean period of CKO's rising edges within [start, stop]."""
+    times, cko = _wave(times, cko, "CKO")
+    _finite(supply=vdd, start=start, stop=stop)
+    edges = rising_edges(times, cko, vdd / 2)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise MeasureError(f"CKO rises {edges.size} times from {start * 1e9:.3f} to "
+                           f"{stop * 1e9:.3f} ns, fewer than the 3 that give a period")
+    return float((edges[-1] - edges[0]) / (edges.size - 1))
+
+
+def clkout_standby_max_v(times, clkout, outen_fall, wake_time, period):
+    """CLKOUT's highest level from one ring period after OUTEN falls to the wake request."""
+    times, clkout = _wave(times, clkout, "CLKOUT")
+    _finite(OUTEN_fall=outen_fall, wake_time=wake_time, ring_period=period)
+    if period <= 0:
+        raise MeasureError(f"ring period {period} s is not positive")
+    start = outen_fall + period
+    if not times[0] <= start < wake_time <= times[-1]:
+        raise MeasureError(f"standby span {start * 1e9:.3f} to {wake_time * 1e9:.3f} ns is "
+                           f"empty or outside the waveform")
+    inside = (times > start) & (times < wake_time)
+    ends = np.interp([start, wake_time], times, clkout)
+    return float(max(ends.max(), clkout[inside].max(initial=-math.inf)))
+
+
+def clkout_stop_periods(times, clkout, vdd, outen_fall, wake_time, period):
+    """Ring periods from OUTEN's fall to CLKOUT's last fall before the wake request.
+
+    A CLKOUT still high at the wake request has not stopped, and the figure is
+    then the whole span to the request.  A negative figure says CLKOUT stopped
+    before OUTEN fell.
+    """
+    times, clkout = _wave(times, clkout, "CLKOUT")
+    _finite(supply=vdd, OUTEN_fall=outen_fall, wake_time=wake_time, ring_period=period)
+    if period <= 0:
+        raise MeasureError(f"ring period {period} s is not positive")
+    if not times[0] <= outen_fall < wake_time <= times[-1]:
+        raise MeasureError(f"OUTEN's fall at {outen_fall * 1e9:.3f} ns and the wake request "
+                           f"at {wake_time * 1e9:.3f} ns are out of order or outside the "
+                           "waveform")
+    if np.interp(wake_time, times, clkout) >= vdd / 2:
+        return float((wake_time - outen_fall) / period)
+    falls = falling_edges(times, clkout, vdd / 2)
+    falls = falls[falls <= wake_time]
+    if falls.size == 0:
+        raise MeasureError("CLKOUT never falls before the wake request")
+    return float((falls[-1] - outen_fall) / period)
+
+
+def clkout_min_phases(times, clkout, vdd, start, stop, period):
+    """(shortest high, shortest low) phase of CLKOUT within [start, stop], in ring periods.
+
+    Only phases that start and end inside the span count.
+    """
+    times, clkout = _wave(times, clkout, "CLKOUT")
+    _finite(supply=vdd, start=start, stop=stop, ring_period=period)
+    if period <= 0:
+        raise MeasureError(f"ring period {period} s is not positive")
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"span {start * 1e9:.3f} to {stop * 1e9:.3f} ns is empty or "
+                           "outside the waveform")
+    rises = rising_edges(times, clkout, vdd / 2)
+    falls = falling_edges(times, clkout, vdd / 2)
+    edges = sorted([(edge, True) for edge in rises if start <= edge <= stop]
+                   + [(edge, False) for edge in falls if start <= edge <= stop])
+    high, low = [], []
+    for (begin, rising), (end, _) in zip(edges, edges[1:]):
+        (high if rising else low).append((end - begin) / period)
+    if not high or not low:
+        raise MeasureError(f"CLKOUT has {len(high)} whole high and {len(low)} whole low "
+                           f"phases from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    return float(min(high)), float(min(low))
+
+
+def clock_figures(clock, vdd, entry, wake_time, tref):
+    """Clock-stop figures of a run from its CKO, CLKOUT, OUTEN, RINGEN and LOCK.
+
+    entry is the STANDBY entry.  The locked cycles run from LOCK's last rise
+    before the entry to the first fall of LOCK or RINGEN after it, and the
+    phases are judged from two reference cycles before the first of the
+    entry, OUTEN's fall and RINGEN's fall to the end of the run.
+    """
+    times = np.asarray(clock["time"], dtype=float)
+    _finite(supply=vdd, entry=entry, wake_time=wake_time, reference_period=tref)
+    if not (vdd > 0 and tref > 0):
+        raise MeasureError(f"supply {vdd} V or reference period {tref} s is not positive")
+    level = vdd / 2
+
+    lock_rises = rising_edges(times, clock["lock"], level)
+    lock_rises = lock_rises[lock_rises < entry]
+    if lock_rises.size == 0:
+        raise MeasureError(f"LOCK never rises before the entry at {entry * 1e9:.3f} ns")
+    locked = lock_rises[-1]
+    ends = []
+    for name in ("lock", "ringen", "outen"):
+        edges = falling_edges(times, clock[name], level)
+        edges = edges[(edges > locked) & (edges < wake_time)]
+        if edges.size == 0:
+            raise MeasureError(f"{name.upper()} does not fall between LOCK's rise at "
+                               f"{locked * 1e9:.3f} ns and the wake request")
+        ends.append(edges[0])
+    lock_fall, ringen_fall, outen_fall = ends
+
+    period = ring_period(times, clock["cko"], vdd, locked, min(lock_fall, ringen_fall))
+    start = min(entry, outen_fall, ringen_fall) - 2 * tref
+    high, low = clkout_min_phases(times, clock["clkout"], vdd, start, times[-1], period)
+    return {
+        "ring_period_ps": period * 1e12,
+        "outen_fall_ns": outen_fall * 1e9,
+        "ringen_fall_ns": ringen_fall * 1e9,
+        "clkout_standby_max_v": clkout_standby_max_v(times, clock["clkout"], outen_fall,
+                                                     wake_time, period),
+        "clkout_stop_periods": clkout_stop_periods(times, clock["clkout"], vdd, outen_fall,
+                                                   wake_time, period),
+        "clkout_min_high_periods": high,
+        "clkout_min_low_periods": low,
+    }
+
+
+#------------------------------------------------------------------------------
 # Command line
 #------------------------------------------------------------------------------
 
@@ -158,6 +305,15 @@ def main(argv=None):
     wake.add_argument("--limit-ps", type=float, default=20.0)
     wake.add_argument("--ratio", type=int, default=14)
     wake.add_argument("--fref", type=float, default=50e6)
+
+    stop = commands.add_parser("clock", help="clock-stop figures from CKO, CLKOUT, OUTEN, "
+                               "RINGEN and LOCK")
+    stop.add_argument("--data", required=True,
+                      help="wrdata file of time, CKO, CLKOUT, OUTEN, RINGEN and LOCK")
+    stop.add_argument("--vdd", type=float, required=True)
+    stop.add_argument("--entry", type=float, required=True, help="STANDBY entry in s")
+    stop.add_argument("--wake", type=float, required=True, help="wake request time in s")
+    stop.add_argument("--fref", type=float, default=50e6)
     args = parser.parse_args(argv)
 
     try:
@@ -169,6 +325,9 @@ def main(argv=None):
             waves = read_waveforms(args.data, VCTRL_COLUMNS)
             largest, signed = droop_mv(waves["time"], waves["vctrl"], args.start, args.stop)
             figures = {"droop_1ms_mv": largest, "droop_signed_mv": signed}
+        elif args.figure == "clock":
+            waves = read_waveforms(args.data, CLOCK_COLUMNS)
+            figures = clock_figures(waves, args.vdd, args.entry, args.wake, 1 / args.fref)
         else:
             waves = read_waveforms(args.data, PHASE_COLUMNS)
             edges, errors = cycle_errors_ps(waves["time"], waves["ref"], waves["fb"],

@@ -29,10 +29,25 @@ TREF = 1 / FREF
 RESTART = 10e-9 + 11 * TREF
 
 # deck timing, from the start of the run
+# The droop step is kept off the testbench's PCLK edges (every 5 ns): a run
+# with the step at 835 ns, on an edge, stopped there with a time step of
+# 1.8e-23 s.
 STANDBY_NS = 550
 STEP_NS = 837
-WAKE_NS = 870
-CYCLES = 62
+WAKE_NS = 840
+
+# run end
+# The run stops END_CYCLES reference cycles after the ring restarts from the
+# wake (RINGEN's rise), which leaves RESTART_SETTLE cycles for the phase to
+# settle and standby.MIN_JUDGED to judge it. The run is capped to a wake of
+# WAKE_ROOM cycles from the request, the most the specification allows.
+WAKE_ROOM = 40
+RESTART_SETTLE = 8
+SPARE_CYCLES = 2
+END_CYCLES = RESTART_SETTLE + standby.MIN_JUDGED
+CYCLES = (math.ceil((WAKE_NS * 1e-9 - RESTART) / TREF - 1e-9) + WAKE_ROOM
+          + standby.MIN_JUDGED + SPARE_CYCLES)
+RUN_END = re.compile(r"^run_end_s\s+(\S+)\s*$", re.MULTILINE)
 
 STANDBY = 7
 WAKE = 8
@@ -54,7 +69,9 @@ WAVE_COLUMNS = ("time", "ref", "fb", "clkout", "ivdd")
 SUPPLY_COLUMNS = ("time", "ivdd") + BLOCKS
 LOGIC_COLUMNS = ("time", "en", "ringen", "lock", "state3", "state2", "state1", "state0",
                  "hold", "pumpen", "outen", "b2", "b1", "b0")
-DATA_FILES = ("standby.dat", "vctrl.dat", "logic.dat", "supply.dat")
+DATA_FILES = ("standby.dat", "vctrl.dat", "logic.dat", "supply.dat", "clock.dat")
+# the locked ring runs at the reference times N within this share
+RING_TOLERANCE = 0.02
 
 DECK = os.path.join(loopbench.ROOT, "benches", "standby.sp")
 CONTROLS = os.path.join(loopbench.ROOT, "benches", "cosim", "controls_logic.sp")
@@ -140,7 +157,8 @@ def controls_text(text, band, standby_ns, wake_ns):
 
 
 def standby_deck(band, vctrl_lock, droop_mv, template=None, controls=None,
-                 standby_ns=STANDBY_NS, step_ns=STEP_NS, wake_ns=WAKE_NS, cycles=CYCLES):
+                 standby_ns=STANDBY_NS, step_ns=STEP_NS, wake_ns=WAKE_NS, cycles=CYCLES,
+                 end_cycles=END_CYCLES):
     """benches/standby.sp with the corner's presets, the droop step and the
     logic's control pins inlined."""
     if not standby_ns < step_ns < wake_ns:
@@ -168,6 +186,7 @@ def standby_deck(band, vctrl_lock, droop_mv, template=None, controls=None,
             (r"^\.param tstep=\S+$", f".param tstep={step_ns:g}n"),
             (r"^\.param wake_ns=\S+$", f".param wake_ns={wake_ns:g}"),
             (r"^\.param cycles=\S+$", f".param cycles={cycles}"),
+            (r"^\.param endcycles=\S+$", f".param endcycles={end_cycles}"),
             (r"^\.include spice/mdll_core\.spice$",
              f".include {loopbench.ROOT}/spice/mdll_core.spice")):
         text = _substitute(text, pattern, line, "benches/standby.sp")
@@ -199,17 +218,32 @@ def run_deck(workdir, band, vctrl_lock, droop_mv):
     return log
 
 
+def run_end(log):
+    """Time at which the standby run stopped, from its log."""
+    found = RUN_END.findall(log)
+    if len(found) != 1:
+        raise BenchError(f"the standby log gives the run's end {len(found)} times, not once")
+    try:
+        end = float(found[0])
+    except ValueError:
+        raise BenchError(f"the standby log gives the run's end as {found[0]}") from None
+    if not (math.isfinite(end) and end > WAKE_NS * 1e-9):
+        raise BenchError(f"the standby run ends at {end:.6g} s, before the wake request")
+    return end
+
+
 #------------------------------------------------------------------------------
 # Reduction
 #------------------------------------------------------------------------------
 
 def read_run(folder):
-    """The four waveform files of a standby run."""
+    """The waveform files of a standby run."""
     return {
         "wave": read_waveforms(os.path.join(folder, "standby.dat"), WAVE_COLUMNS),
         "vctrl": read_waveforms(os.path.join(folder, "vctrl.dat"), standby.VCTRL_COLUMNS),
         "logic": read_waveforms(os.path.join(folder, "logic.dat"), LOGIC_COLUMNS),
         "supply": read_waveforms(os.path.join(folder, "supply.dat"), SUPPLY_COLUMNS),
+        "clock": read_waveforms(os.path.join(folder, "clock.dat"), standby.CLOCK_COLUMNS),
     }
 
 
@@ -296,18 +330,20 @@ def run_figures(waves, vdd, band, droop_signed_mv, step_time, wake_time):
                                "or the output not disabled")
 
     # power, total and by block
+    # The core's supply alone for now; the logic's own power is not counted.
     figures = {"lock_cycle": float(lock_cycle)}
-    figures["standby_power_mw"] = standby.standby_power_mw(
+    figures["standby_power_core_mw"] = standby.standby_power_mw(
         supply["time"], supply["ivdd"], vdd, start, stop)
+    figures["standby_power_mw"] = figures["standby_power_core_mw"]
     total = 0.0
     for name in BLOCKS:
         # vsup carries the block's current from VDD into its own supply pin
         power = standby.standby_power_mw(supply["time"], -supply[name], vdd, start, stop)
         figures[f"standby_power_{name}_uw"] = power * 1e3
         total += power
-    if abs(total - figures["standby_power_mw"]) > SUM_TOLERANCE * figures["standby_power_mw"]:
-        raise MeasureError(f"the blocks take {total:.4f} mW and the supply gives "
-                           f"{figures['standby_power_mw']:.4f} mW")
+    core = figures["standby_power_core_mw"]
+    if abs(total - core) > SUM_TOLERANCE * core:
+        raise MeasureError(f"the blocks take {total:.4f} mW and the supply gives {core:.4f} mW")
 
     # droop step
     applied = (np.interp(step_time + STEP_READ, vctrl["time"], vctrl["vctrl"])
@@ -336,6 +372,14 @@ def run_figures(waves, vdd, band, droop_signed_mv, step_time, wake_time):
     figures["lock_err_before_ps"] = float(np.median(locked_before))
     figures["settled_phase_ps"] = settled
     figures["wake_cycles"] = float(standby.wake_cycles(ref_edges, errors, wake_time, settled))
+
+    # clock stop
+    clock = standby.clock_figures(waves["clock"], vdd, entry, wake_time, period)
+    ring = clock["ring_period_ps"] * 1e-12
+    if abs(ring * RATIO - period) > RING_TOLERANCE * period:
+        raise MeasureError(f"the locked ring period is {ring * 1e12:.2f} ps, not 1/{RATIO} of "
+                           f"the reference within {RING_TOLERANCE:.0%}")
+    figures.update(clock)
     return figures
 
 
@@ -353,16 +397,22 @@ def main(argv=None):
         workdir = args.workdir or _environment("SIGNOFF_DIR")
         vdd = float(_environment("SIGNOFF_VDD"))
         band, vctrl_lock = loopbench.find_presets(workdir)
+        _lap("preset search", started)
         print(f"preset_band = {band}")
         print(f"preset_vctrl_v = {vctrl_lock:.4f}")
         sys.stdout.flush()
 
+        lap = time.monotonic()
         held = run_hold(os.path.join(workdir, "hold"), vctrl_lock)
+        _lap("hold transient", lap)
         for name, value in held.items():
             print(f"{name} = {value:.6g}")
         sys.stdout.flush()
 
-        run_deck(workdir, band, vctrl_lock, held["droop_signed_mv"])
+        lap = time.monotonic()
+        log = run_deck(workdir, band, vctrl_lock, held["droop_signed_mv"])
+        _lap("standby deck", lap)
+        print(f"run_end_ns = {run_end(log) * 1e9:.6g}")
         figures = run_figures(read_run(workdir), vdd, band, held["droop_signed_mv"],
                               STEP_NS * 1e-9, WAKE_NS * 1e-9)
     except (BenchError, loopbench.BenchError, MeasureError, ValueError) as error:
@@ -376,6 +426,11 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     print(f"measure.standbybench: {time.monotonic() - started:.0f} s", file=sys.stderr)
     return 0
+
+
+def _lap(part, since):
+    print(f"measure.standbybench: {part} took {time.monotonic() - since:.0f} s",
+          file=sys.stderr, flush=True)
 
 
 def _read(path):

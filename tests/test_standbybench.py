@@ -7,7 +7,7 @@ import re
 import numpy as np
 import pytest
 
-from measure import standbybench
+from measure import standby, standbybench
 from measure.loop import MeasureError
 from measure.standbybench import BenchError
 
@@ -51,6 +51,7 @@ def test_deck_takes_the_presets_and_the_droop(signoff_env):
     assert f".param tstep={standbybench.STEP_NS}n" in lines
     assert f".param wake_ns={standbybench.WAKE_NS}" in lines
     assert f".param cycles={standbybench.CYCLES}" in lines
+    assert f".param endcycles={standbybench.END_CYCLES}" in lines
     assert not any(line.startswith(".include spice/") for line in lines)
     assert not any("controls_logic.sp" in line and line.startswith(".include") for line in lines)
 
@@ -73,7 +74,8 @@ def test_deck_with_times_out_of_order_is_refused(signoff_env, standby_ns, step_n
 
 
 @pytest.mark.parametrize("line", [".param droop=0", ".param vctrl_lock=1.1026",
-                                  ".param tstep=837n", ".param wake_ns=870",
+                                  ".param tstep=837n", ".param wake_ns=840",
+                                  ".param cycles=83", ".param endcycles=18",
                                   ".include benches/cosim/controls_logic.sp"])
 def test_deck_without_an_expected_line_is_refused(signoff_env, line):
     template = standbybench._read(standbybench.DECK)
@@ -158,15 +160,20 @@ ENTRY = 650.3 * NS
 WAKE_STATE = 910.3 * NS
 ALIGN_STATE = 950.3 * NS
 INJECT_STATE = 1030.3 * NS
-STEP = standbybench.STEP_NS * NS
-WAKE_REQUEST = standbybench.WAKE_NS * NS
-STOP = 230 * NS + standbybench.CYCLES * TREF + 2 * NS
+STEP = 837 * NS
+WAKE_REQUEST = 870 * NS
+STOP = 230 * NS + 62 * TREF + 2 * NS
 BLOCK_UA = dict(zip(standbybench.BLOCKS, (20, 100, 1, 2, 30, 15, 25, 0.5)))
 # phase errors of the first injected edges after the wake, settling to 5 ps
 WAKE_ERRORS_PS = (60, 45, 30, 26, 18, 10, 6)
 FIRST_INJECTED = 1050 * NS
 # REF reaches the detector this long after the source's edge
 REF_DELAY = 0.4 * NS
+# the ring runs from 230.5 ns and parks high 0.2 ns after RINGEN falls at
+# 660 ns, 0.29 of a period into a low phase
+RING = TREF / 14
+RING_START = 230.5 * NS
+PARK = 660.2 * NS
 
 
 def digital(rises, falls, start_high=False):
@@ -219,6 +226,13 @@ def synthetic_run(step_mv=DROOP_MV, lock=True, wake_errors=WAKE_ERRORS_PS,
         "outen": digital([ENTRY], [670.3 * NS]),
         "b2": digital([145 * NS], []), "b1": digital([], []), "b0": digital([145 * NS], []),
     }
+    cko_rises = [RING_START + k * RING for k in range(301)] + [PARK]
+    cko_falls = [RING_START + (k + 0.5) * RING for k in range(301)]
+    restart = [1020.5 * NS + k * RING for k in range(int((STOP - 1022 * NS) / RING))]
+    signals["cko"] = digital(cko_rises + restart, cko_falls + [t + RING / 2 for t in restart])
+    # OUTEN falls after the park, so CLKOUT stays high
+    signals["clock_clkout"] = digital(cko_rises, cko_falls)
+
     codes = [(0, 0.0), (4, 145 * NS), (5, 250.3 * NS), (6, 630.3 * NS), (7, ENTRY),
              (8, WAKE_STATE), (4, ALIGN_STATE), (5, INJECT_STATE)]
     for index, points in enumerate(state_bits(codes)):
@@ -240,7 +254,11 @@ def synthetic_run(step_mv=DROOP_MV, lock=True, wake_errors=WAKE_ERRORS_PS,
              for name, points in signals.items()}
     value["ivdd"] = -sum(value[name] for name in standbybench.BLOCKS)
     pick = lambda columns: {name: grid if name == "time" else value[name] for name in columns}
+    clock = pick(standby.CLOCK_COLUMNS[:1] + standby.CLOCK_COLUMNS[2:])
+    clock["cko"] = value["cko"]
+    clock["clkout"] = value["clock_clkout"]
     return {
+        "clock": {name: clock[name] for name in standby.CLOCK_COLUMNS},
         "wave": pick(standbybench.WAVE_COLUMNS),
         "vctrl": pick(("time", "vctrl")),
         "logic": pick(standbybench.LOGIC_COLUMNS),
@@ -265,6 +283,38 @@ def test_known_run_gives_its_figures():
     assert figures["settled_phase_ps"] == pytest.approx(5, abs=1e-3)
     # REF edges from 870.4 ns: 9 without an FB edge, then 60, 45, 30 and 26 ps off 5 ps
     assert figures["wake_cycles"] == 13
+    assert figures["standby_power_core_mw"] == figures["standby_power_mw"]
+    # the ring parks high before OUTEN falls at 670.3 ns
+    assert figures["ring_period_ps"] == pytest.approx(RING * 1e12, rel=1e-6)
+    assert figures["clkout_standby_max_v"] == pytest.approx(VDD, abs=1e-9)
+    assert figures["clkout_stop_periods"] == pytest.approx((WAKE_REQUEST - 670.3 * NS) / RING,
+                                                           rel=1e-6)
+    assert figures["clkout_min_low_periods"] == pytest.approx(0.29, abs=1e-6)
+    assert figures["clkout_min_high_periods"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_clock_stopped_low_within_a_period():
+    waves = synthetic_run()
+    times = waves["clock"]["time"]
+    # CLKOUT held low from the fall at 659.786 ns, OUTEN taken half a period earlier
+    fall = RING_START + 300.5 * RING
+    outen_fall = fall - 0.5 * RING
+    waves["clock"]["clkout"] = np.where(times > fall + EDGE / 2, 0.0,
+                                        waves["clock"]["clkout"])
+    waves["clock"]["outen"] = np.interp(times, *zip(*digital([ENTRY], [outen_fall])))
+    figures = figures_of(waves)
+    assert figures["clkout_stop_periods"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["clkout_standby_max_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["clkout_min_low_periods"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_ring_off_its_locked_period_fails():
+    waves = synthetic_run()
+    times = waves["clock"]["time"]
+    waves["clock"]["cko"] = np.interp(ENTRY + (times - ENTRY) * 1.05, times,
+                                      waves["clock"]["cko"])
+    with pytest.raises(MeasureError, match="ring period"):
+        figures_of(waves)
 
 
 def test_wake_count_follows_the_last_miss_on_either_side():
@@ -325,7 +375,7 @@ def test_wake_that_does_not_settle_fails():
 
 def write_run(folder, waves):
     names = {"wave": "standby.dat", "vctrl": "vctrl.dat", "logic": "logic.dat",
-             "supply": "supply.dat"}
+             "supply": "supply.dat", "clock": "clock.dat"}
     for key, name in names.items():
         columns = list(waves[key])
         data = np.column_stack([waves[key][column] for column in columns])
@@ -339,7 +389,8 @@ def test_run_read_from_files_gives_the_same_figures(tmp_path):
         pytest.approx(figures_of(waves), rel=1e-9, abs=1e-6)
 
 
-@pytest.mark.parametrize("name", ["standby.dat", "vctrl.dat", "logic.dat", "supply.dat"])
+@pytest.mark.parametrize("name", ["standby.dat", "vctrl.dat", "logic.dat", "supply.dat",
+                                  "clock.dat"])
 def test_missing_or_garbled_file_fails(tmp_path, name):
     write_run(tmp_path, synthetic_run())
     (tmp_path / name).unlink()
