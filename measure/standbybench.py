@@ -29,9 +29,6 @@ TREF = 1 / FREF
 RESTART = 10e-9 + 11 * TREF
 
 # deck timing, from the start of the run
-# The droop step is kept off the testbench's PCLK edges (every 5 ns): a run
-# with the step at 835 ns, on an edge, stopped there with a time step of
-# 1.8e-23 s.
 STANDBY_NS = 550
 STEP_NS = 837
 WAKE_NS = 840

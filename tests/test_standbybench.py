@@ -411,3 +411,27 @@ def test_file_with_a_column_missing_fails(tmp_path):
     write_run(tmp_path, waves)
     with pytest.raises(MeasureError):
         standbybench.read_run(str(tmp_path))
+
+
+#------------------------------------------------------------------------------
+# Run end
+#------------------------------------------------------------------------------
+
+def test_run_end_is_read_from_the_log():
+    log = "pump_ref_start 0.681 1.20705\nrun_end_s 1.46081E-06\nNo. of Data Rows : 5\n"
+    assert standbybench.run_end(log) == pytest.approx(1.46081e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("log", ["", "run_end_s x\n", "run_end_s 1e-6\nrun_end_s 2e-6\n",
+                                 "run_end_s 8.3e-07\n", "run_end_s nan\n"])
+def test_run_end_missing_garbled_or_before_the_wake_fails(log):
+    with pytest.raises(BenchError):
+        standbybench.run_end(log)
+
+
+def test_run_is_capped_to_the_longest_wake_and_its_judged_tail():
+    # the cap leaves WAKE_ROOM plus the judged cycles after the wake request
+    stop = standbybench.RESTART + standbybench.CYCLES * TREF
+    after = (stop - standbybench.WAKE_NS * NS) / TREF
+    assert after >= standbybench.WAKE_ROOM + standby.MIN_JUDGED
+    assert after < standbybench.WAKE_ROOM + standby.MIN_JUDGED + 3
