@@ -19,7 +19,12 @@ The table below gives the clock-stop figures of that run (ring period 1429.3 ps)
 | clkout_min_low_periods | 0.486 | at least 0.45 |
 
 CLKOUT was still high at the wake request (840 ns), so clkout_stop_periods is the span from
-OUTEN's fall to the request, a lower bound. At tt the park did not cut a phase of CLKOUT, but
+OUTEN's fall to the request, a lower bound. The same bench at ss_hot and ff_cold (`--out
+build/scratch/standby_ss_hot` and `standby_ff_cold`) held CLKOUT at 1.71 V and 1.89 V through
+standby, with clkout_stop_periods 104.25 and 104.46. At ss_hot CLKOUT gave one more pulse when
+the ring restarted after the wake, high for 0.450 of a ring period with OUTEN low, before the
+latch took OUTEN at 1112.66 ns; that pulse is the run's shortest high phase (0.4501, met by
+0.0001). At tt the park did not cut a phase of CLKOUT, but
 where the park lands against a TAPB edge moves with N, the corner and the logic's
 clock-to-output.
 
