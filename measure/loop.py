@@ -289,6 +289,8 @@ def main(argv=None):
     parser.add_argument("--fref", type=float, default=50e6, help="reference in Hz")
     parser.add_argument("--cycles", type=int, default=10, help="reference cycles judged")
     parser.add_argument("--errors", help="CSV of every cycle's phase error, written if given")
+    parser.add_argument("--logic-power", type=float,
+                        help="the logic's power in lock in mW, added to power_mw")
     args = parser.parse_args(argv)
 
     try:
@@ -300,6 +302,7 @@ def main(argv=None):
         vctrl = read_waveforms(
             args.vctrl or os.path.join(os.path.dirname(data), "vctrl.dat"), VCTRL_COLUMNS)
         figures, _ = loop_figures(waves, vdd, args.ratio, args.fref, args.cycles, vctrl)
+        figures.update(power_figures(figures.pop("power_mw"), args.logic_power))
         flags = read_waveforms(
             args.flags or os.path.join(os.path.dirname(data), "flags.dat"), FLAG_COLUMNS)
         edges = judged_edges(waves, vdd, args.ratio, args.fref, args.cycles)
@@ -326,6 +329,23 @@ def main(argv=None):
             return 1
         print(f"{name} = {value:.4g}")
     return 0
+
+
+def power_figures(core_mw, logic_mw):
+    """The core's supply power and the logic's, and their sum as power_mw.
+
+    Without the logic's figure only the core's is given, so that power_mw is
+    never printed without the logic in it.
+    """
+    figures = {"power_core_mw": core_mw}
+    if logic_mw is None:
+        print("measure.loop: no logic power given, so power_mw is not printed", file=sys.stderr)
+        return figures
+    if not (math.isfinite(logic_mw) and logic_mw >= 0):
+        raise MeasureError(f"logic power {logic_mw} mW is not a power")
+    figures["power_logic_mw"] = logic_mw
+    figures["power_mw"] = core_mw + logic_mw
+    return figures
 
 
 def _environment(name):

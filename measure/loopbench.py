@@ -27,6 +27,7 @@ import shutil
 import subprocess
 import sys
 
+from flow.power import PowerError, read_logic_power
 from measure import loop
 
 BANDS = 8
@@ -37,6 +38,11 @@ START_OFFSET = 0.010
 FREQUENCY_LINE = re.compile(r"^ring_f_b(\d)_v(\d+)_hz\s*=\s*(\S+)\s*$")
 ROOT = os.getcwd()
 COSIM_TOP = "mdll_logic_cosim"
+
+# The logic's power from make logic-power, with PCLK running and the bus idle,
+# the larger of its two lock figures.
+LOGIC_POWER = os.path.join(ROOT, "build", "logic_power", "power.txt")
+LOGIC_LOCK_MODE = "lock_pclk_on"
 COSIM_PREFIX = "mdll_logic_cosim:"
 
 
@@ -435,15 +441,17 @@ def main(argv=None):
 
     try:
         workdir = args.workdir or _environment("SIGNOFF_DIR")
+        logic_mw = read_logic_power(LOGIC_POWER, _environment("SIGNOFF_CORNER"), LOGIC_LOCK_MODE)
         band, vctrl = find_presets(workdir)
         print(f"preset_band = {band}")
         print(f"preset_vctrl_v = {vctrl:.4f}")
         sys.stdout.flush()
         run_loop(workdir, band, vctrl)
-    except BenchError as error:
+    except (BenchError, PowerError) as error:
         print(f"measure.loopbench: {error}", file=sys.stderr)
         return 1
-    return loop.main(["--data", os.path.join(workdir, "loop.dat")])
+    return loop.main(["--data", os.path.join(workdir, "loop.dat"),
+                      "--logic-power", f"{logic_mw:.6g}"])
 
 
 def _environment(name):

@@ -20,10 +20,15 @@ import time
 
 import numpy as np
 
+from flow.power import PowerError, read_logic_power
 from measure import hold, holdrun, loopbench, standby
 from measure.loop import MeasureError, read_waveforms, rising_edges, state_codes
 
 RATIO = 14
+
+# The logic's standby power from make logic-power, with PCLK running and the
+# bus idle, the larger of its two standby figures.
+LOGIC_STANDBY_MODE = "standby_pclk_on"
 FREF = 50e6
 TREF = 1 / FREF
 RESTART = 10e-9 + 11 * TREF
@@ -326,12 +331,10 @@ def run_figures(waves, vdd, band, droop_signed_mv, step_time, wake_time):
             raise MeasureError(f"{name.upper()} toggles in standby, so the ring is not parked "
                                "or the output not disabled")
 
-    # power, total and by block
-    # The core's supply alone for now; the logic's own power is not counted.
+    # power of the core, total and by block
     figures = {"lock_cycle": float(lock_cycle)}
     figures["standby_power_core_mw"] = standby.standby_power_mw(
         supply["time"], supply["ivdd"], vdd, start, stop)
-    figures["standby_power_mw"] = figures["standby_power_core_mw"]
     total = 0.0
     for name in BLOCKS:
         # vsup carries the block's current from VDD into its own supply pin
@@ -384,6 +387,18 @@ def run_figures(waves, vdd, band, droop_signed_mv, step_time, wake_time):
 # Command line
 #------------------------------------------------------------------------------
 
+def with_logic_power(figures, logic_mw):
+    """The figures with the logic's standby power and the sum of core and logic."""
+    if "standby_power_core_mw" not in figures:
+        raise MeasureError("no standby power of the core to add the logic to")
+    if not (math.isfinite(logic_mw) and logic_mw >= 0):
+        raise MeasureError(f"logic power {logic_mw} mW is not a power")
+    total = dict(figures)
+    total["standby_power_logic_mw"] = logic_mw
+    total["standby_power_mw"] = figures["standby_power_core_mw"] + logic_mw
+    return total
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--workdir", help="run folder (default $SIGNOFF_DIR)")
@@ -393,6 +408,8 @@ def main(argv=None):
     try:
         workdir = args.workdir or _environment("SIGNOFF_DIR")
         vdd = float(_environment("SIGNOFF_VDD"))
+        logic_mw = read_logic_power(loopbench.LOGIC_POWER, _environment("SIGNOFF_CORNER"),
+                                    LOGIC_STANDBY_MODE)
         band, vctrl_lock = loopbench.find_presets(workdir)
         _lap("preset search", started)
         print(f"preset_band = {band}")
@@ -410,9 +427,10 @@ def main(argv=None):
         log = run_deck(workdir, band, vctrl_lock, held["droop_signed_mv"])
         _lap("standby deck", lap)
         print(f"run_end_ns = {run_end(log) * 1e9:.6g}")
-        figures = run_figures(read_run(workdir), vdd, band, held["droop_signed_mv"],
-                              STEP_NS * 1e-9, WAKE_NS * 1e-9)
-    except (BenchError, loopbench.BenchError, MeasureError, ValueError) as error:
+        figures = with_logic_power(
+            run_figures(read_run(workdir), vdd, band, held["droop_signed_mv"],
+                        STEP_NS * 1e-9, WAKE_NS * 1e-9), logic_mw)
+    except (BenchError, loopbench.BenchError, MeasureError, PowerError, ValueError) as error:
         print(f"measure.standbybench: {error}", file=sys.stderr)
         return 1
 

@@ -496,3 +496,41 @@ def test_not_a_number_fails(tmp_path):
     lines[700] = "nan nan nan nan nan"
     path.write_text("\n".join(lines) + "\n")
     assert loop.main(["--data", str(path), "--vdd", "1.8"]) == 1
+
+
+#------------------------------------------------------------------------------
+# Power with the logic
+#------------------------------------------------------------------------------
+
+def test_power_adds_the_logic_to_the_core():
+    figures = loop.power_figures(4.0, 1.5)
+    assert figures == {"power_core_mw": 4.0, "power_logic_mw": 1.5, "power_mw": 5.5}
+
+
+def test_power_without_the_logic_gives_no_total(capsys):
+    assert loop.power_figures(4.0, None) == {"power_core_mw": 4.0}
+    assert "power_mw is not printed" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("logic_mw", [-0.1, float("nan"), float("inf")])
+def test_power_refuses_a_logic_figure_that_is_not_a_power(logic_mw):
+    with pytest.raises(loop.MeasureError):
+        loop.power_figures(4.0, logic_mw)
+
+
+def test_main_prints_the_sum_with_the_logic(tmp_path, capsys):
+    data = waves(cycles=40)
+    time = data["time"]
+    restart = 3 * TREF
+    path = tmp_path / "loop.dat"
+    write(path, data)
+    write_vctrl(tmp_path / "vctrl.dat", time, 2e-3)
+    write_flags(tmp_path / "flags.dat", flag_waves(time))
+    write_logic(tmp_path / "logic.dat",
+                logic_waves(time, restart - TREF / 2, restart + 12 * TREF + LOGIC_DELAY))
+    assert loop.main(["--data", str(path), "--vdd", "1.8", "--logic-power", "1.25"]) == 0
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["power_logic_mw"] == 1.25
+    assert printed["power_mw"] == pytest.approx(printed["power_core_mw"] + 1.25, abs=2e-3)
+    assert printed["power_mw"] > printed["power_core_mw"]

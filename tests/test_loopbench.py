@@ -357,3 +357,13 @@ def test_bench_refuses_bad_settings_or_a_late_align(cosim_bench, plusargs):
     out, events = run_bench(cosim_bench, *plusargs)
     assert "mdll_logic_cosim: error:" in out
     assert not any(name.startswith("ALIGN") for name in events)
+
+
+def test_main_fails_without_the_logic_power_before_any_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(lb, "LOGIC_POWER", str(tmp_path / "power.txt"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    ran = []
+    monkeypatch.setattr(lb, "find_presets", lambda folder: ran.append(folder))
+    assert lb.main(["--workdir", str(tmp_path)]) == 1
+    assert ran == []
+    assert "power.txt" in capsys.readouterr().err

@@ -273,7 +273,7 @@ def figures_of(waves, droop_mv=DROOP_MV):
 def test_known_run_gives_its_figures():
     figures = figures_of(synthetic_run())
     total_ua = sum(BLOCK_UA.values())
-    assert figures["standby_power_mw"] == pytest.approx(total_ua * 1e-3 * VDD, rel=1e-9)
+    assert figures["standby_power_core_mw"] == pytest.approx(total_ua * 1e-3 * VDD, rel=1e-9)
     for name, microamps in BLOCK_UA.items():
         assert figures[f"standby_power_{name}_uw"] == pytest.approx(microamps * VDD, rel=1e-9)
     assert figures["vctrl_step_mv"] == pytest.approx(DROOP_MV, abs=1e-9)
@@ -283,7 +283,7 @@ def test_known_run_gives_its_figures():
     assert figures["settled_phase_ps"] == pytest.approx(5, abs=1e-3)
     # REF edges from 870.4 ns: 9 without an FB edge, then 60, 45, 30 and 26 ps off 5 ps
     assert figures["wake_cycles"] == 13
-    assert figures["standby_power_core_mw"] == figures["standby_power_mw"]
+    assert "standby_power_mw" not in figures
     # the ring parks high before OUTEN falls at 670.3 ns
     assert figures["ring_period_ps"] == pytest.approx(RING * 1e12, rel=1e-6)
     assert figures["clkout_standby_max_v"] == pytest.approx(VDD, abs=1e-9)
@@ -335,8 +335,8 @@ def test_step_off_the_droop_fails():
 
 def test_power_tracks_a_doubled_current():
     figures = figures_of(synthetic_run(block_scale=2.0))
-    assert figures["standby_power_mw"] == pytest.approx(2 * sum(BLOCK_UA.values()) * 1e-3 * VDD,
-                                                        rel=1e-9)
+    assert figures["standby_power_core_mw"] == pytest.approx(
+        2 * sum(BLOCK_UA.values()) * 1e-3 * VDD, rel=1e-9)
 
 
 def test_blocks_that_do_not_add_up_to_the_supply_fail():
@@ -435,3 +435,36 @@ def test_run_is_capped_to_the_longest_wake_and_its_judged_tail():
     after = (stop - standbybench.WAKE_NS * NS) / TREF
     assert after >= standbybench.WAKE_ROOM + standby.MIN_JUDGED
     assert after < standbybench.WAKE_ROOM + standby.MIN_JUDGED + 3
+
+
+#------------------------------------------------------------------------------
+# Logic power
+#------------------------------------------------------------------------------
+
+def test_logic_power_is_added_to_the_core():
+    figures = standbybench.with_logic_power({"standby_power_core_mw": 0.40}, 0.15)
+    assert figures["standby_power_logic_mw"] == 0.15
+    assert figures["standby_power_mw"] == pytest.approx(0.55, rel=1e-12)
+    assert figures["standby_power_core_mw"] == 0.40
+
+
+@pytest.mark.parametrize("logic_mw", [-0.01, float("nan"), float("inf")])
+def test_logic_power_that_is_not_a_power_fails(logic_mw):
+    with pytest.raises(MeasureError):
+        standbybench.with_logic_power({"standby_power_core_mw": 0.40}, logic_mw)
+
+
+def test_logic_power_without_the_core_fails():
+    with pytest.raises(MeasureError):
+        standbybench.with_logic_power({"wake_cycles": 18.0}, 0.15)
+
+
+def test_main_fails_without_the_logic_power_before_any_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(standbybench.loopbench, "LOGIC_POWER", str(tmp_path / "power.txt"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    ran = []
+    monkeypatch.setattr(standbybench.loopbench, "find_presets", lambda folder: ran.append(folder))
+    assert standbybench.main(["--workdir", str(tmp_path)]) == 1
+    assert ran == []
+    assert "power.txt" in capsys.readouterr().err
