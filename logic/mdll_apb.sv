@@ -105,42 +105,75 @@ module mdll_apb (
             prdata = '0;
     end
 
-    always_ff @(posedge pclk or negedge presetn) begin
+    //--------------------------------------------------------------------------
+    // Registers, clocked only when they load
+    //--------------------------------------------------------------------------
+    logic ctrl_write;
+    logic cfg_write;
+    logic transfer;
+    logic pclk_ctrl;
+    logic pclk_cfg;
+    logic pclk_xfer;
+
+    assign ctrl_write = write_fire && paddr[7:2] == A_CTRL;
+    assign cfg_write  = write_fire && paddr[7:2] == A_CFG;
+    assign transfer   = pending && !busy;
+
+    mdll_clock_gate ctrl_gate (.clk(pclk), .enable(ctrl_write), .gclk(pclk_ctrl));
+    mdll_clock_gate cfg_gate  (.clk(pclk), .enable(cfg_write),  .gclk(pclk_cfg));
+    mdll_clock_gate xfer_gate (.clk(pclk), .enable(transfer),   .gclk(pclk_xfer));
+
+    always_ff @(posedge pclk_ctrl or negedge presetn) begin
         if (!presetn) begin
             {ctrl_enable, ctrl_n, ctrl_standby} <= {1'b0, 4'd14, 1'b0};
+        end else begin
+            ctrl_enable  <= pwdata[0];
+            ctrl_n       <= pwdata[7:4];
+            ctrl_standby <= pwdata[8];
+        end
+    end
+
+    always_ff @(posedge pclk_cfg or negedge presetn) begin
+        if (!presetn) begin
             cfg_lock_count_q <= 6'd16;
             cfg_loss_count_q <= 4'd4;
             cfg_override_q   <= 1'b0;
             cfg_band_q       <= 3'd0;
-            pending          <= 1'b0;
-            force_pending    <= 1'b0;
-            xfer_word        <= CONFIG_RESET;
-            xfer_req         <= 1'b0;
         end else begin
-            // Writes made while a transfer is crossing are sent together once it is
-            // acknowledged, and a force-search among them is kept.
-            if (pending && !busy) begin
-                xfer_req      <= !xfer_req;
-                xfer_word     <= {ctrl_enable, ctrl_n, ctrl_standby, force_pending,
-                                  cfg_lock_count_q, cfg_loss_count_q, cfg_override_q, cfg_band_q};
+            cfg_lock_count_q <= pwdata[5:0];
+            cfg_loss_count_q <= pwdata[11:8];
+            cfg_override_q   <= pwdata[19];
+            cfg_band_q       <= pwdata[18:16];
+        end
+    end
+
+    always_ff @(posedge pclk_xfer or negedge presetn) begin
+        if (!presetn) begin
+            xfer_word <= CONFIG_RESET;
+            xfer_req  <= 1'b0;
+        end else begin
+            xfer_req  <= !xfer_req;
+            xfer_word <= {ctrl_enable, ctrl_n, ctrl_standby, force_pending,
+                          cfg_lock_count_q, cfg_loss_count_q, cfg_override_q, cfg_band_q};
+        end
+    end
+
+    // Writes made while a transfer is crossing are sent together once it is
+    // acknowledged, and a force-search among them is kept.
+    always_ff @(posedge pclk or negedge presetn) begin
+        if (!presetn) begin
+            pending       <= 1'b0;
+            force_pending <= 1'b0;
+        end else begin
+            if (transfer) begin
                 pending       <= 1'b0;
                 force_pending <= 1'b0;
             end
 
             if (write_fire) begin
                 pending <= 1'b1;
-                if (paddr[7:2] == A_CTRL) begin
-                    ctrl_enable  <= pwdata[0];
-                    ctrl_n       <= pwdata[7:4];
-                    ctrl_standby <= pwdata[8];
-                    if (pwdata[9])
-                        force_pending <= 1'b1;
-                end else begin
-                    cfg_lock_count_q <= pwdata[5:0];
-                    cfg_loss_count_q <= pwdata[11:8];
-                    cfg_override_q   <= pwdata[19];
-                    cfg_band_q       <= pwdata[18:16];
-                end
+                if (ctrl_write && pwdata[9])
+                    force_pending <= 1'b1;
             end
         end
     end
@@ -150,25 +183,35 @@ module mdll_apb (
     //--------------------------------------------------------------------------
     // xfer_word is held until the acknowledge returns, so REFD takes it whole
     // once the request toggle has passed its synchroniser.
+    // The request synchroniser and config_load keep the free REFD: they
+    // carry the write that ends STANDBY.
     logic        req_refd;
     logic        ack_refd;
+    logic        config_arrived;
+    logic        refd_config;
     logic [20:0] config_word;
 
     mdll_sync req_sync (.clk(refd), .rst_n(refd_rst_n), .d(xfer_req), .q(req_refd));
     mdll_sync ack_sync (.clk(pclk), .rst_n(presetn),    .d(ack_refd), .q(xfer_ack));
 
+    assign config_arrived = req_refd != ack_refd;
+
+    mdll_clock_gate config_gate (.clk(refd), .enable(config_arrived), .gclk(refd_config));
+
     always_ff @(posedge refd or negedge refd_rst_n) begin
+        if (!refd_rst_n)
+            config_load <= 1'b0;
+        else
+            config_load <= config_arrived;
+    end
+
+    always_ff @(posedge refd_config or negedge refd_rst_n) begin
         if (!refd_rst_n) begin
             ack_refd    <= 1'b0;
-            config_load <= 1'b0;
             config_word <= CONFIG_RESET;
         end else begin
-            config_load <= 1'b0;
-            if (req_refd != ack_refd) begin
-                ack_refd    <= req_refd;
-                config_load <= 1'b1;
-                config_word <= xfer_word;
-            end
+            ack_refd    <= req_refd;
+            config_word <= xfer_word;
         end
     end
 
@@ -184,24 +227,35 @@ module mdll_apb (
     logic       status_ack_refd;
     logic [8:0] status_word;
 
+    logic       status_send;
+    logic       status_take;
+    logic       refd_status;
+    logic       pclk_status;
+
     mdll_sync status_req_sync (.clk(pclk), .rst_n(presetn),    .d(status_req), .q(status_req_pclk));
     mdll_sync status_ack_sync (.clk(refd), .rst_n(refd_rst_n), .d(status_ack), .q(status_ack_refd));
 
-    always_ff @(posedge refd or negedge refd_rst_n) begin
+    assign status_send = status_req == status_ack_refd;
+    assign status_take = status_req_pclk != status_ack;
+
+    mdll_clock_gate status_send_gate (.clk(refd), .enable(status_send), .gclk(refd_status));
+    mdll_clock_gate status_take_gate (.clk(pclk), .enable(status_take), .gclk(pclk_status));
+
+    always_ff @(posedge refd_status or negedge refd_rst_n) begin
         if (!refd_rst_n) begin
             status_req  <= 1'b0;
             status_word <= '0;
-        end else if (status_req == status_ack_refd) begin
+        end else begin
             status_req  <= !status_req;
             status_word <= {status_state, status_band, status_search_fail, status_locked};
         end
     end
 
-    always_ff @(posedge pclk or negedge presetn) begin
+    always_ff @(posedge pclk_status or negedge presetn) begin
         if (!presetn) begin
             status_ack <= 1'b0;
             status_q   <= '0;
-        end else if (status_req_pclk != status_ack) begin
+        end else begin
             status_ack <= status_req_pclk;
             status_q   <= status_word;
         end

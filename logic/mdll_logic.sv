@@ -69,6 +69,8 @@ module mdll_logic (
     logic [3:0] state;
     logic [2:0] band;
     logic       search_fail;
+    logic       sequencer_clock_enable;
+    logic       refd_sequencer;
 
     mdll_reset_sync refd_reset (
         .clk      (REFD),
@@ -109,6 +111,19 @@ module mdll_logic (
     );
 
     //--------------------------------------------------------------------------
+    // Sequencer clock
+    //--------------------------------------------------------------------------
+    // The sequencer and the core input synchronisers stop in STANDBY and
+    // SEARCH_FAIL once their outputs are settled. The configuration crossing
+    // keeps the free REFD, so the write that ends a parked state opens the
+    // gate for the cycle in which the sequencer takes it.
+    mdll_clock_gate sequencer_gate (
+        .clk    (REFD),
+        .enable (sequencer_clock_enable),
+        .gclk   (refd_sequencer)
+    );
+
+    //--------------------------------------------------------------------------
     // Core inputs
     //--------------------------------------------------------------------------
     mdll_wrap_counter wrap_counter (
@@ -118,7 +133,7 @@ module mdll_logic (
     );
 
     mdll_sync #(.WIDTH(10)) wrap_sync (
-        .clk   (REFD),
+        .clk   (refd_sequencer),
         .rst_n (refd_rst_n),
         .d     (wrap_gray),
         .q     (wrap_gray_refd)
@@ -134,14 +149,14 @@ module mdll_logic (
     // next window opens, just before the next edge, so they are first taken
     // on the falling edge of REFD, clear of both.
     mdll_sync #(.WIDTH(2), .FIRST_ON_FALL(1'b1)) detector_sync (
-        .clk   (REFD),
+        .clk   (refd_sequencer),
         .rst_n (refd_rst_n),
         .d     ({EARLY, LATE}),
         .q     (flags[3:2])
     );
 
     mdll_sync #(.WIDTH(2)) window_sync (
-        .clk   (REFD),
+        .clk   (refd_sequencer),
         .rst_n (refd_rst_n),
         .d     ({VLO, VHI}),
         .q     (flags[1:0])
@@ -151,7 +166,7 @@ module mdll_logic (
     // Sequencer
     //--------------------------------------------------------------------------
     mdll_sequencer sequencer (
-        .clk              (REFD),
+        .clk              (refd_sequencer),
         .rst_n            (refd_rst_n),
         .config_load      (config_load),
         .cfg_enable       (cfg_enable),
@@ -183,7 +198,8 @@ module mdll_logic (
         .lock             (LOCK),
         .state            (state),
         .band             (band),
-        .search_fail      (search_fail)
+        .search_fail      (search_fail),
+        .clock_enable     (sequencer_clock_enable)
     );
 
     // EN rises with the enable write and falls once the sequencer has seen

@@ -44,7 +44,10 @@ module mdll_sequencer (
     // status
     output logic [3:0] state,
     output logic [2:0] band,
-    output logic       search_fail
+    output logic       search_fail,
+
+    // enable of the gate that gives clk from REFD
+    output logic       clock_enable
 );
 
     //--------------------------------------------------------------------------
@@ -60,6 +63,12 @@ module mdll_sequencer (
     localparam logic [3:0] S_STANDBY     = 4'd7;
     localparam logic [3:0] S_WAKE        = 4'd8;
     localparam logic [3:0] S_SEARCH_FAIL = 4'd9;
+    localparam logic [3:0] S_LEAVE       = 4'd10;
+
+    localparam logic [1:0] T_FLL     = 2'd0;
+    localparam logic [1:0] T_SEARCH  = 2'd1;
+    localparam logic [1:0] T_STANDBY = 2'd2;
+    localparam logic [1:0] T_RESET   = 2'd3;
 
     localparam logic [1:0] P_SETTLE = 2'd0;
     localparam logic [1:0] P_COUNT  = 2'd1;
@@ -73,7 +82,9 @@ module mdll_sequencer (
     localparam int GATE_CYCLES    = 128;
     localparam int PULSE_SETTLE   = 4;
     localparam int INJECT_CYCLES  = 64;
-    localparam int WAKE_CYCLES    = 64;
+    localparam int WAKE_CYCLES    = 16;
+    localparam int WAKE_INJECT    = 64;
+    localparam int LEAVE_CYCLES   = 2;
     localparam int PARK_CYCLES    = 4;
     localparam int FLAG_BLANKING  = 3;
     localparam int PULSE_MAX      = 120;
@@ -166,9 +177,10 @@ module mdll_sequencer (
     logic       waking;
     logic [6:0] wake_timer;
     logic       n_pending;
+    logic [1:0] leave_target;
+    logic       idle;
 
     assign flag               = early | late;
-    assign clean              = !flag && !vlo && !vhi;
     assign count              = wrap_count - count_start;
     assign count_error        = $signed({1'b0, count}) - 11'sd128;
     assign error_magnitude    = gate_error[10] ? 10'(-gate_error) : gate_error[9:0];
@@ -179,6 +191,53 @@ module mdll_sequencer (
         for (int i = 0; i < 8; i++)
             flags_in_window = flags_in_window + 4'(flag_history[i]);
     end
+
+    // WRAP monitor. One WRAP is expected a reference cycle. A WRAP edge next
+    // to the sampling edge can move one count into the following cycle, so
+    // the balance of counts against cycles may drift by one either way. A
+    // balance of two is a missing or extra WRAP: the cycle is flagged and
+    // the balance pulled back to one. The result is registered, because the
+    // Gray decode already fills much of the cycle at the slow corner.
+    logic [9:0]        wrap_previous;
+    logic [9:0]        wrap_step;
+    logic signed [1:0] wrap_balance;
+    logic signed [11:0] wrap_sum;
+    logic              wrap_watch;
+    logic              wrap_slip;
+
+    assign wrap_step  = wrap_count - wrap_previous;
+    assign wrap_sum   = 12'(wrap_balance) + $signed({2'b00, wrap_step}) - 12'sd1;
+    assign wrap_watch = state == S_LOCKED
+                        || (state == S_INJECT && timer >= 8'(FLAG_BLANKING));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            wrap_previous <= '0;
+            wrap_balance  <= '0;
+            wrap_slip     <= 1'b0;
+        end else begin
+            wrap_previous <= wrap_count;
+            if (!wrap_watch) begin
+                wrap_balance <= '0;
+                wrap_slip    <= 1'b0;
+            end else if (wrap_sum >= 12'sd2) begin
+                wrap_balance <= 2'sd1;
+                wrap_slip    <= 1'b1;
+            end else if (wrap_sum <= -12'sd2) begin
+                wrap_balance <= -2'sd1;
+                wrap_slip    <= 1'b1;
+            end else begin
+                wrap_balance <= 2'(wrap_sum);
+                wrap_slip    <= 1'b0;
+            end
+        end
+    end
+
+    // A flagged cycle, toward loss of lock
+    logic flagged;
+
+    assign flagged = flag || vlo || vhi || wrap_slip;
+    assign clean   = !flagged;
 
     // FLL decision at the end of a gate, taken from the error and window flags
     // registered on its last cycle. The band is stepped only on a window flag:
@@ -361,6 +420,15 @@ module mdll_sequencer (
         timer <= '0;
     endtask
 
+    // Every exit from LOCKED lowers LOCK and OUTEN first and keeps the ring
+    // running and injected for LEAVE_CYCLES, because outbuf takes OUTEN into
+    // its latch only while CKO is low.
+    task automatic start_leave(input logic [1:0] target);
+        state        <= S_LEAVE;
+        timer        <= '0;
+        leave_target <= target;
+    endtask
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state           <= S_RESET;
@@ -397,6 +465,8 @@ module mdll_sequencer (
             waking          <= 1'b0;
             wake_timer      <= '0;
             n_pending       <= 1'b0;
+            leave_target    <= T_FLL;
+            idle            <= 1'b0;
         end else begin
             timer <= timer + 1'b1;
             if (waking && wake_timer != 7'h7f)
@@ -406,7 +476,42 @@ module mdll_sequencer (
             else if (en_age != 7'h7f)
                 en_age <= en_age + 1'b1;
 
-            if (!enable_q || (restart && state != S_RESET)) begin
+            // Nothing changes in a parked state until a register write
+            // arrives, so the clock is stopped there once the outputs have
+            // taken the state.
+            idle <= !config_load && (state == S_SEARCH_FAIL || (state == S_STANDBY && standby_q));
+
+            if (state == S_LEAVE) begin
+                if (!enable_q || restart || n_written)
+                    leave_target <= T_RESET;
+                else if (force_search && leave_target != T_RESET)
+                    leave_target <= T_SEARCH;
+
+                if (timer == 8'(LEAVE_CYCLES - 1)) begin
+                    case (leave_target)
+                        T_RESET: begin
+                            state     <= S_RESET;
+                            timer     <= '0;
+                            waking    <= 1'b0;
+                            n_pending <= 1'b0;
+                        end
+                        T_SEARCH: begin
+                            waking <= 1'b0;
+                            start_search();
+                        end
+                        T_STANDBY: begin
+                            state <= S_STANDBY;
+                            timer <= '0;
+                        end
+                        default:
+                            start_fll(1'b0, 1'b1);
+                    endcase
+                end
+            end else if (state == S_LOCKED && (!enable_q || restart || n_written)) begin
+                start_leave(T_RESET);
+            end else if (state == S_LOCKED && force_search) begin
+                start_leave(T_SEARCH);
+            end else if (!enable_q || (restart && state != S_RESET)) begin
                 state     <= S_RESET;
                 timer     <= '0;
                 waking    <= 1'b0;
@@ -607,7 +712,7 @@ module mdll_sequencer (
                             state        <= S_LOCKED;
                             flag_history <= '0;
                             waking       <= 1'b0;
-                        end else if (waking && wake_timer >= 7'(WAKE_CYCLES - 1)) begin
+                        end else if (waking && wake_timer >= 7'(WAKE_INJECT - 1)) begin
                             waking <= 1'b0;
                             start_search();
                         end else if (timer == 8'(INJECT_CYCLES - 1)) begin
@@ -616,11 +721,11 @@ module mdll_sequencer (
                     end
 
                     S_LOCKED: begin
-                        flag_history <= {flag_history[6:0], flag};
-                        if (flags_in_window + 4'(flag) >= loss_count_q)
-                            start_fll(1'b0, 1'b1);
+                        flag_history <= {flag_history[6:0], flagged};
+                        if (flags_in_window + 4'(flagged) >= loss_count_q)
+                            start_leave(T_FLL);
                         else if (standby_q)
-                            state <= S_STANDBY;
+                            start_leave(T_STANDBY);
                     end
 
                     S_STANDBY: begin
@@ -638,8 +743,10 @@ module mdll_sequencer (
                         end
                     end
 
+                    // The band pins return at the first edge of WAKE, and the
+                    // line's bias settles through its filter before ALIGN.
                     S_WAKE: begin
-                        if (timer == 8'd1)
+                        if (timer == 8'(WAKE_CYCLES - 1))
                             start_align();
                     end
 
@@ -659,9 +766,14 @@ module mdll_sequencer (
     //--------------------------------------------------------------------------
     logic en_d, ringen_d, cntrstn_d, pdrstn_d, injen_d, acqup_d, acqdn_d;
     logic pumpen_d, preset_d, hold_d, outen_d, lock_d;
+    logic [2:0] band_d;
+    logic parked;
+
+    // A standby request in SEARCH_FAIL parks the core as STANDBY does
+    assign parked = state == S_STANDBY || (state == S_SEARCH_FAIL && standby_q);
 
     always_comb begin
-        en_d      = enable_q;
+        en_d      = enable_q || state == S_LEAVE;
         ringen_d  = 1'b0;
         cntrstn_d = 1'b0;
         pdrstn_d  = 1'b0;
@@ -674,11 +786,22 @@ module mdll_sequencer (
         outen_d   = 1'b0;
         lock_d    = 1'b0;
 
+        // The band pins are low while parked, which leaves the line's bias
+        // with its base leg only. The band register keeps the code.
+        band_d    = parked ? 3'd0 : band;
+
         case (state)
-            S_BIAS, S_SEARCH, S_SEARCH_FAIL: begin
+            S_BIAS, S_SEARCH: begin
                 ringen_d  = 1'b1;
                 cntrstn_d = 1'b1;
                 preset_d  = 1'b1;
+            end
+
+            S_SEARCH_FAIL: begin
+                ringen_d  = !standby_q;
+                cntrstn_d = !standby_q;
+                injen_d   = standby_q;
+                hold_d    = standby_q;
             end
 
             S_FLL: begin
@@ -698,7 +821,7 @@ module mdll_sequencer (
                 pdrstn_d  = timer >= 8'(PARK_CYCLES + 1);
             end
 
-            S_INJECT, S_LOCKED: begin
+            S_INJECT, S_LOCKED, S_LEAVE: begin
                 ringen_d  = 1'b1;
                 cntrstn_d = 1'b1;
                 pdrstn_d  = 1'b1;
@@ -760,7 +883,7 @@ module mdll_sequencer (
             hold      <= hold_d;
             outen     <= outen_d;
             lock      <= lock_d;
-            band_code <= band;
+            band_code <= band_d;
         end
     end
 
@@ -783,5 +906,7 @@ module mdll_sequencer (
     end
 
     assign search_fail = state == S_SEARCH_FAIL;
+
+    assign clock_enable = !idle || config_load;
 
 endmodule

@@ -2,10 +2,15 @@
 # logic.mk   logic bench, synthesis check and planted fault
 #------------------------------------------------------------------------------
 
-LOGIC_SV    := $(wildcard logic/*.sv)
-LOGIC_TOP   := mdll_logic
-LOGIC_SYNTH := read_slang $(LOGIC_SV); synth -top $(LOGIC_TOP); check -assert; \
-               select -assert-none t:$$dlatch t:$$_DLATCH_*
+LOGIC_SV      := $(wildcard logic/*.sv)
+LOGIC_TOP     := mdll_logic
+LOGIC_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+# The kit's Liberty gives the clock-gate cell as a black box, as in the flow
+LOGIC_SYNTH   := read_liberty -lib $(LOGIC_LIBERTY); \
+                 read_slang -D SYNTHESIS $(LOGIC_SV); synth -top $(LOGIC_TOP); check -assert; \
+                 select -assert-none t:$$dlatch t:$$_DLATCH_*; \
+                 select -assert-min 1 t:sky130_fd_sc_hd__dlclkp_1
 
 .PHONY: logic-bench logic-synth logic-fault logic-test plant-cases
 
@@ -15,6 +20,7 @@ logic-bench:
 
 # Yosys with its built-in slang front end; any latch fails the target
 logic-synth:
+	@test -f $(LOGIC_LIBERTY) || { echo "logic-synth: no Liberty $(LOGIC_LIBERTY)" >&2; exit 1; }
 	@mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -p '$(LOGIC_SYNTH)'
 

@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from logic.tb.measure import (MeasureError, count_failures, format_figures, lock_time_us,
-                              parse_figures, relock_cycles, top_outputs, unknown_outputs)
+from logic.tb.measure import (MeasureError, count_failures, exit_margins_ns, fall_cycle,
+                              format_figures, lock_time_us, parse_figures, relock_cycles,
+                              top_outputs, unknown_outputs)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -126,6 +127,77 @@ def test_relock_cycles_unsettled_or_short_fails():
 
 
 #------------------------------------------------------------------------------
+# Exits from LOCKED
+#------------------------------------------------------------------------------
+def lock_span(rise, lock_fall, outen_fall, stops):
+    events = [(rise, "LOCK", 1), (rise, "OUTEN", 1), (lock_fall, "LOCK", 0),
+              (outen_fall, "OUTEN", 0)]
+    events += [(time, name, 0) for name, time in stops.items()]
+    return sorted(events, key=lambda event: event[0])
+
+
+def test_exit_margin_known_answer():
+    events = [(0.0, "EN", 1), (10.0, "RINGEN", 1), (10.0, "INJEN", 1)]
+    events += lock_span(100.0, 200.0, 200.0, {"RINGEN": 230.0})
+    assert exit_margins_ns(events) == [pytest.approx(30.0)]
+
+
+def test_exit_margin_takes_the_later_fall_in_both_orders():
+    outen_late = lock_span(100.0, 200.0, 210.0, {"RINGEN": 250.0})
+    lock_late = lock_span(100.0, 210.0, 200.0, {"RINGEN": 250.0})
+    assert exit_margins_ns(outen_late) == [pytest.approx(40.0)]
+    assert exit_margins_ns(lock_late) == [pytest.approx(40.0)]
+
+
+def test_exit_margin_takes_the_first_ring_stop_in_both_orders():
+    injen_first = lock_span(100.0, 200.0, 200.0, {"INJEN": 220.0, "RINGEN": 250.0})
+    ringen_first = lock_span(100.0, 200.0, 200.0, {"RINGEN": 220.0, "INJEN": 250.0})
+    assert exit_margins_ns(injen_first) == [pytest.approx(20.0)]
+    assert exit_margins_ns(ringen_first) == [pytest.approx(20.0)]
+
+
+def test_exit_margin_is_negative_when_the_ring_stops_first():
+    events = lock_span(100.0, 200.0, 200.0, {"RINGEN": 190.0})
+    assert exit_margins_ns(events) == [pytest.approx(-10.0)]
+
+
+def test_exit_margins_one_per_exit():
+    events = lock_span(100.0, 200.0, 200.0, {"INJEN": 230.0})
+    events += [(300.0, "INJEN", 1)] + lock_span(400.0, 500.0, 510.0, {"RINGEN": 525.0})
+    assert exit_margins_ns(events) == [pytest.approx(30.0), pytest.approx(15.0)]
+
+
+@pytest.mark.parametrize("events", [
+    [],
+    [(100.0, "LOCK", 1), (200.0, "LOCK", 0), (230.0, "RINGEN", 0)],
+    [(100.0, "LOCK", 1), (100.0, "OUTEN", 1), (200.0, "LOCK", 0), (200.0, "OUTEN", 0)],
+    [(200.0, "LOCK", 0), (200.0, "OUTEN", 0), (230.0, "RINGEN", 0)],
+    [(100.0, "LOCK", 1), (200.0, "LOCK", "x"), (200.0, "OUTEN", 0), (230.0, "RINGEN", 0)],
+    [(100.0, "LOCK", 1), (200.0, "LOCK", 0), (200.0, "OUTEN", 0), (230.0, "CKO", 0)],
+    [(100.0, "LOCK", 1), (200.0, "LOCK", 0), (190.0, "OUTEN", 0), (230.0, "RINGEN", 0)],
+    [(100.0, "LOCK", 1), (float("nan"), "LOCK", 0), (200.0, "OUTEN", 0), (230.0, "RINGEN", 0)],
+    [(100.0, "LOCK")],
+])
+def test_exit_margin_missing_or_garbled_fails(events):
+    with pytest.raises(MeasureError):
+        exit_margins_ns(events)
+
+
+def test_fall_cycle_known_answer():
+    assert fall_cycle([1, 1, 1, 1, 1, 1, 1, 0, 0, 0]) == 7
+    assert fall_cycle([1, 0]) == 1
+    # a rise after the fall does not move it
+    assert fall_cycle([1, 1, 1, 0, 1, 1]) == 3
+
+
+@pytest.mark.parametrize("levels", [[], [0, 0, 0], [1, 1, 1], [1, "x", 0], [1, None, 0],
+                                    [1, 2, 0], [True, False]])
+def test_fall_cycle_missing_or_garbled_fails(levels):
+    with pytest.raises(MeasureError):
+        fall_cycle(levels)
+
+
+#------------------------------------------------------------------------------
 # Planted fault
 #------------------------------------------------------------------------------
 def test_sar_fault_applies_to_a_copy(tmp_path):
@@ -150,4 +222,5 @@ def test_every_case_is_run_by_the_bench():
     from logic.tb.test_mdll import CASES
 
     assert set(CASE_NAMES) == set(CASES)
-    assert {"vhi_stuck_high", "vlo_stuck_high"} <= set(CASE_NAMES)
+    assert {"vhi_stuck_high", "vlo_stuck_high", "wrap_stop_locked", "vhi_locked",
+            "search_fail_standby", "disable_locked"} <= set(CASE_NAMES)

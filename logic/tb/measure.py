@@ -131,3 +131,79 @@ def relock_cycles(errors_s, tolerance_s=20e-12, settle_count=16):
     if last_miss >= len(errors_s) - settle_count:
         raise MeasureError("the error does not settle within the record")
     return last_miss + 1
+
+
+#------------------------------------------------------------------------------
+# Exits from LOCKED
+#------------------------------------------------------------------------------
+EXIT_SIGNALS = ("LOCK", "OUTEN")
+RING_SIGNALS = ("RINGEN", "INJEN", "EN")
+
+
+def _check_events(events):
+    if not events:
+        raise MeasureError("no output edges")
+    previous = None
+    for event in events:
+        if not isinstance(event, (tuple, list)) or len(event) != 3:
+            raise MeasureError(f"garbled edge record: {event!r}")
+        time, name, level = event
+        if isinstance(time, bool) or not isinstance(time, (int, float)) or not math.isfinite(time):
+            raise MeasureError(f"edge time is not a number: {event!r}")
+        if name not in EXIT_SIGNALS + RING_SIGNALS:
+            raise MeasureError(f"edge of an unknown signal: {event!r}")
+        if level not in (0, 1):
+            raise MeasureError(f"edge level {level!r} of {name} at {time}")
+        if previous is not None and time < previous:
+            raise MeasureError("edges are not in time order")
+        previous = time
+
+
+def exit_margins_ns(events):
+    """For each fall of LOCK, the time from the later of the LOCK and OUTEN falls to
+    the first fall of RINGEN, INJEN or EN after the LOCK rise before it.
+
+    events is a list of (time_ns, name, level) in time order, one per change of
+    LOCK, OUTEN, RINGEN, INJEN or EN. A negative margin is an exit in which the
+    ring stopped or lost its injection before LOCK and OUTEN were low.
+    """
+    _check_events(events)
+    margins = []
+    lock_rise = None
+    for time, name, level in events:
+        if name != "LOCK":
+            continue
+        if level == 1:
+            lock_rise = time
+            continue
+        if lock_rise is None:
+            raise MeasureError(f"LOCK falls at {time} without a rise before it")
+        outen_fall = next((t for t, n, v in events if n == "OUTEN" and v == 0 and t >= lock_rise),
+                          None)
+        if outen_fall is None:
+            raise MeasureError(f"OUTEN never falls after the LOCK rise at {lock_rise}")
+        stop = next((t for t, n, v in events if n in RING_SIGNALS and v == 0 and t > lock_rise),
+                    None)
+        if stop is None:
+            raise MeasureError(f"the ring is never stopped after the exit at {time}")
+        margins.append(stop - max(time, outen_fall))
+        lock_rise = None
+    return margins
+
+
+def fall_cycle(levels):
+    """Reference cycles from the first entry to the first low level of LOCK.
+
+    levels holds LOCK once a reference cycle, from the cycle of the fault on,
+    and must start high.
+    """
+    if not levels:
+        raise MeasureError("no LOCK levels")
+    for index, level in enumerate(levels):
+        if isinstance(level, bool) or level not in (0, 1):
+            raise MeasureError(f"LOCK level {level!r} at cycle {index}")
+    if levels[0] != 1:
+        raise MeasureError("LOCK is not high when the fault starts")
+    if 0 not in levels:
+        raise MeasureError("LOCK never falls")
+    return levels.index(0)

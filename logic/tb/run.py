@@ -18,12 +18,13 @@ from logic.tb.measure import MeasureError, count_failures, format_figures, unkno
 from model.plant import PlantError, load_params
 
 ROOT = Path(__file__).resolve().parents[2]
-SOURCES = ["mdll_sync.sv", "mdll_reset_sync.sv", "mdll_wrap_counter.sv",
+SOURCES = ["mdll_clock_gate.sv", "mdll_sync.sv", "mdll_reset_sync.sv", "mdll_wrap_counter.sv",
            "mdll_sequencer.sv", "mdll_apb.sv", "mdll_logic.sv"]
 TOP = "mdll_logic"
 CASE_NAMES = ("cold_lock_n7", "cold_lock_n14", "relock_n14", "search_fail_slow", "search_fail_fast",
               "vhi_stuck_high", "vlo_stuck_high", "loss_of_lock", "n_written_standby", "n_written_fll", "standby_in_search",
-              "reference_stop", "band_override", "enable_gated_reference")
+              "reference_stop", "band_override", "enable_gated_reference", "wrap_stop_locked",
+              "vhi_locked", "search_fail_standby", "disable_locked")
 
 
 class SimulationError(RuntimeError):

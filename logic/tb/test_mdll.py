@@ -6,10 +6,11 @@ import os
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import First, RisingEdge, Timer
+from cocotb.triggers import Edge, First, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from logic.tb.measure import MeasureError, lock_time_us, relock_cycles
+from logic.tb.measure import (EXIT_SIGNALS, RING_SIGNALS, MeasureError, exit_margins_ns,
+                               fall_cycle, lock_time_us, relock_cycles)
 from model.plant import CODE_N, N_CODES, Controls, Plant, load_params
 
 #------------------------------------------------------------------------------
@@ -19,7 +20,7 @@ CTRL = 0x0
 CFG = 0x4
 STATUS = 0x8
 
-RESET, BIAS, SEARCH, FLL, ALIGN, INJECT, LOCKED, STANDBY, WAKE, SEARCH_FAIL = range(10)
+RESET, BIAS, SEARCH, FLL, ALIGN, INJECT, LOCKED, STANDBY, WAKE, SEARCH_FAIL, LEAVE = range(11)
 
 REF_PERIOD_NS = 20
 PCLK_PERIOD_PS = 30300
@@ -27,6 +28,7 @@ COLD_LOCK_LIMIT_US = 20.0
 RELOCK_LIMIT_CYCLES = 40
 WAKE_LOCK_CYCLES = 64
 PHASE_LIMIT_S = 25e-12
+LOSS_LIMIT_CYCLES = 16
 
 CONTROL_PORTS = ("EN", "RINGEN", "CNTRSTN", "PDRSTN", "INJEN", "N3", "N2", "N1", "N0",
                  "B2", "B1", "B0", "ACQUP", "ACQDN", "PUMPEN", "PRESET", "HOLD", "OUTEN", "LOCK")
@@ -106,7 +108,10 @@ class Bench:
         self.code_slips = 0
         self.unknown_controls = 0
         self.bad_codes = 0
+        self.outen_without_lock = 0
         self.stuck = {}
+        self.wrap_dead = False
+        self.edges = []
 
     def check(self, name, passed, detail=""):
         self.checks.append({"name": name, "passed": bool(passed), "detail": str(detail)})
@@ -125,11 +130,21 @@ class Bench:
         await Timer(200, "ns")
         dut.PRESETn.value = 1
         await Timer(100, "ns")
+        for name in EXIT_SIGNALS + RING_SIGNALS:
+            cocotb.start_soon(self.record_edges(name))
         cocotb.start_soon(self.plant_loop())
         if self.gated_reference:
             await Timer(4 * REF_PERIOD_NS, "ns")
         else:
             await self.cycles(4)
+
+    async def record_edges(self, name):
+        signal = getattr(self.dut, name)
+        while True:
+            await Edge(signal)
+            value = str(signal.value)
+            level = int(value) if value in ("0", "1") else value
+            self.edges.append((get_sim_time(unit="ps") * 1e-3, name, level))
 
     # plant, one call a REF rising edge
     def read_controls(self):
@@ -170,6 +185,7 @@ class Bench:
             self.injen_seen |= bool(controls.injen)
             self.lock_seen |= bool(levels["LOCK"])
             self.outen_seen |= bool(levels["OUTEN"])
+            self.outen_without_lock += levels["OUTEN"] and not levels["LOCK"]
             self.lock_samples.append((now_s(), levels["LOCK"]))
 
             if controls.n_code not in CODE_N:
@@ -180,6 +196,10 @@ class Bench:
             self.errors.append(result.error_s)
             for name, level in self.stuck.items():
                 setattr(result, name, level)
+            # a stopped select counter gives no WRAP, hence no window and no flag
+            if self.wrap_dead:
+                result.wrap_times_s = []
+                result.early = result.late = 0
             if self.trace is not None:
                 self.trace.append(f"{self.cycle} {state} {controls.band} {self.plant.vctrl:.4f} "
                                   f"{controls.acqup} {controls.acqdn} {result.early} {result.late} "
@@ -320,11 +340,12 @@ class Bench:
         await self.cycles(3)
         self.check_standby_outputs()
 
-    def check_standby_outputs(self):
+    def check_standby_outputs(self, label="standby outputs"):
         levels = {name: str(port.value) for name, port in self.ports.items()}
-        expected = {"HOLD": "1", "RINGEN": "0", "PUMPEN": "0", "OUTEN": "0", "LOCK": "0", "EN": "1"}
+        expected = {"HOLD": "1", "RINGEN": "0", "PUMPEN": "0", "PRESET": "0", "OUTEN": "0",
+                    "LOCK": "0", "EN": "1", "B2": "0", "B1": "0", "B0": "0"}
         wrong = {name: levels[name] for name, value in expected.items() if levels[name] != value}
-        self.check("standby outputs", not wrong, wrong)
+        self.check(label, not wrong, wrong)
 
     async def wake(self, n):
         wake_s = await self.write(CTRL, ctrl_word(n=n), "wake request")
@@ -334,10 +355,31 @@ class Bench:
         self.check(f"LOCKED within {WAKE_LOCK_CYCLES} cycles of the wake", locked, cycles)
         return wake_cycle
 
+    def check_exits(self):
+        exits = sum(1 for before, after in zip(self.states, self.states[1:])
+                    if before == LOCKED and after != LOCKED)
+        if exits == 0 and not any(name == "LOCK" for _, name, _ in self.edges):
+            return
+        try:
+            margins = exit_margins_ns(self.edges)
+        except MeasureError as error:
+            self.check("OUTEN and LOCK fall before the ring stops at every exit", False, error)
+            return
+        self.check("one OUTEN and LOCK fall for every exit from LOCKED", len(margins) == exits,
+                   f"{len(margins)} falls, {exits} exits")
+        if margins:
+            worst = min(margins)
+            self.figures["exit_margin_ns"] = round(worst, 3)
+            self.check("OUTEN and LOCK fall a cycle before RINGEN, INJEN or EN at every exit",
+                       worst >= REF_PERIOD_NS, [round(m, 1) for m in margins])
+
     def finish(self):
         self.check("N code changed only while CNTRSTN was low", self.code_slips == 0, self.code_slips)
         self.check("no X or Z on the core controls", self.unknown_controls == 0, self.unknown_controls)
         self.check("N code always in the table", self.bad_codes == 0, self.bad_codes)
+        self.check("OUTEN never high without LOCK", self.outen_without_lock == 0,
+                   self.outen_without_lock)
+        self.check_exits()
 
 
 #------------------------------------------------------------------------------
@@ -403,10 +445,15 @@ async def case_relock_n14(bench):
     await bench.enter_standby(14)
     await Timer(1, "ms")
     bench.check("still in STANDBY after 1 ms", bench.states[-1] == STANDBY)
-    bench.check("band held in standby", bench.controls.band == band)
+    bench.check("band register held in standby", int(bench.band_signal.value) == band,
+                int(bench.band_signal.value))
     bench.check_standby_outputs()
 
+    mark = len(bench.states)
     wake_cycle = await bench.wake(14)
+    bench.check("band pins give the held code again at the wake", bench.controls.band == band,
+                bench.controls.band)
+    bench.check("wake goes through WAKE", WAKE in bench.states[mark:])
     await bench.cycles(150)
     try:
         cycles = relock_cycles(bench.errors[wake_cycle:])
@@ -428,6 +475,9 @@ async def search_fail(bench, n, limit_cycles=3000):
     bench.check("STATUS reads search_fail", status["search_fail"] == 1 and status["locked"] == 0, status)
     bench.check("injection never entered", not bench.injen_seen)
     bench.check("LOCK and OUTEN never high", not bench.lock_seen and not bench.outen_seen)
+    bench.check("PRESET low in SEARCH_FAIL", str(bench.dut.PRESET.value) == "0"
+                and bench.states[-1] == SEARCH_FAIL)
+    return waited is not None
 
 
 async def case_search_fail_slow(bench):
@@ -596,6 +646,77 @@ async def case_band_override(bench):
     await bench.check_settled("after force-search")
 
 
+# The select counter stops in LOCKED: no WRAP, no window and no flag
+async def case_wrap_stop_locked(bench):
+    if await bench.cold_lock(14) is None:
+        return
+    await bench.cycles(50)
+    bench.wrap_dead = True
+    await lock_fall(bench, "WRAP stopped")
+    fall = len(bench.lock_samples)
+    await bench.cycles(600)
+    bench.check("LOCK stays low while WRAP is stopped",
+                all(level == 0 for _, level in bench.lock_samples[fall:]))
+    bench.check("OUTEN low while WRAP is stopped", str(bench.dut.OUTEN.value) == "0")
+
+
+async def case_vhi_locked(bench):
+    if await bench.cold_lock(14) is None:
+        return
+    await bench.cycles(50)
+    bench.stuck["vhi"] = 1
+    await lock_fall(bench, "VHI set")
+    fall = len(bench.lock_samples)
+    await bench.cycles(600)
+    bench.check("LOCK stays low while VHI is set",
+                all(level == 0 for _, level in bench.lock_samples[fall:]))
+
+
+async def lock_fall(bench, label):
+    start = len(bench.lock_samples)
+    await bench.cycles(LOSS_LIMIT_CYCLES + 2)
+    try:
+        cycles = fall_cycle([level for _, level in bench.lock_samples[start:]])
+    except MeasureError as error:
+        bench.check(f"LOCK falls with {label}", False, error)
+        return
+    bench.figures["lock_fall_cycles"] = cycles
+    bench.check(f"LOCK falls within {LOSS_LIMIT_CYCLES} cycles with {label}",
+                cycles <= LOSS_LIMIT_CYCLES, cycles)
+
+
+# A standby request in SEARCH_FAIL parks the core, and its clear restores SEARCH_FAIL
+async def case_search_fail_standby(bench):
+    if not await search_fail(bench, 14):
+        return
+    await bench.write(CTRL, ctrl_word(n=14, standby=1), "standby request in SEARCH_FAIL")
+    await bench.cycles(12)
+    bench.check_standby_outputs("standby outputs in SEARCH_FAIL")
+    bench.check("SEARCH_FAIL kept in standby", bench.states[-1] == SEARCH_FAIL, bench.states[-1])
+    await bench.cycles(200)
+    bench.check_standby_outputs("standby outputs in SEARCH_FAIL after 200 cycles")
+    await bench.write(CTRL, ctrl_word(n=14), "standby cleared in SEARCH_FAIL")
+    await bench.cycles(12)
+    levels = {name: str(port.value) for name, port in bench.ports.items()}
+    expected = {"RINGEN": "1", "HOLD": "0", "PRESET": "0", "PUMPEN": "0", "OUTEN": "0"}
+    wrong = {name: levels[name] for name, value in expected.items() if levels[name] != value}
+    bench.check("SEARCH_FAIL outputs after the standby clear", not wrong, wrong)
+    status = await bench.status()
+    bench.check("STATUS reads search_fail after the standby clear",
+                status["search_fail"] == 1 and status["state"] == SEARCH_FAIL, status)
+
+
+# The disable write from LOCKED
+async def case_disable_locked(bench):
+    if await bench.cold_lock(14) is None:
+        return
+    await bench.cycles(20)
+    await bench.write(CTRL, ctrl_word(enable=0, n=14), "disable")
+    await bench.cycles(12)
+    bench.check("disable goes to RESET", bench.states[-1] == RESET, bench.states[-1])
+    bench.check("EN low after the disable", str(bench.dut.EN.value) == "0")
+
+
 CASES = {
     "cold_lock_n7": (case_cold_lock_n7, 1.0),
     "cold_lock_n14": (case_cold_lock_n14, 1.0),
@@ -611,6 +732,10 @@ CASES = {
     "reference_stop": (case_reference_stop, 1.0),
     "band_override": (case_band_override, 1.0),
     "enable_gated_reference": (case_enable_gated_reference, 1.0),
+    "wrap_stop_locked": (case_wrap_stop_locked, 1.0),
+    "vhi_locked": (case_vhi_locked, 1.0),
+    "search_fail_standby": (case_search_fail_standby, 0.45),
+    "disable_locked": (case_disable_locked, 1.0),
 }
 
 # refrx gives REFD only while EN is high
