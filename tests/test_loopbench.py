@@ -332,13 +332,21 @@ def test_bench_aligned_start(cosim_bench):
 
 
 def test_bench_standby_and_wake(cosim_bench):
-    out, events = run_bench(cosim_bench, *ALIGNED, "+standby_ns=800", "+wake_ns=1000")
+    out, events = run_bench(cosim_bench, *ALIGNED, "+standby_ns=800", "+wake_ns=1000",
+                            "+stop_ns=1500")
     assert "error" not in out
-    assert events["state 7"] == [930.0]
-    assert events["HOLD 1"] == [950.0]
+    # LEAVE lowers OUTEN and LOCK 1.5 cycles before the ring is parked
+    assert events["state 10"] == [930.0]
     assert events["OUTEN 0"][-1] == 950.0
+    assert events["LOCK 0"][-1] == 950.0
+    assert events["RINGEN 0"][-1] == 980.0
+    assert events["state 7"] == [970.0]
+    assert events["HOLD 1"] == [990.0]
+    assert events["B 0"][-1] == 990.0
+    # the band pins return at the first edge of WAKE, which lasts 16 cycles
     assert events["state 8"] == [1130.0]
-    assert events["state 4"][-1] == 1170.0
+    assert events["B 5"][-1] == 1150.0
+    assert events["state 4"][-1] == 1450.0
 
 
 def test_bench_without_the_assist_leaves_en_to_the_logic(cosim_bench):

@@ -4,11 +4,14 @@
 `timescale 1ns / 1ps
 
 // REF rises at 10 ns and every 20 ns after, and REFD follows it only while
-// the EN pin is high, as refrx does. WRAP, the flags and the window
-// comparators stay low, so every cycle in INJECT is clean.
+// the EN pin is high, as refrx does. The ring of an ideal core locks at
+// once: WRAP pulses for 1 ns at each falling edge of REF while RINGEN and
+// CNTRSTN are high, and the flags and the window comparators stay low, so
+// every cycle in INJECT is clean.
 module mdll_logic_cosim_tb;
 
     logic        ref_clock = 1'b0;
+    logic        wrap = 1'b0;
     logic [5:0]  core_in;
     logic [22:0] core_out;
     real         stop_ns;
@@ -18,7 +21,14 @@ module mdll_logic_cosim_tb;
         .core_out (core_out)
     );
 
-    assign core_in = {ref_clock & core_out[22], 5'b0};
+    assign core_in = {ref_clock & core_out[22], wrap, 4'b0};
+
+    always @(negedge ref_clock) begin
+        if (core_out[21] && core_out[20]) begin
+            wrap = 1'b1;
+            #1 wrap = 1'b0;
+        end
+    end
 
     initial begin
         if (!$value$plusargs("stop_ns=%f", stop_ns))

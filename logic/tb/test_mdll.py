@@ -244,6 +244,21 @@ class Bench:
         for _ in range(count):
             await RisingEdge(self.dut.REFD)
 
+    async def sequencer_clock_edges(self, cycles):
+        """Rising edges of the sequencer's gated clock over a number of REFD cycles."""
+        count = 0
+
+        async def counter():
+            nonlocal count
+            while True:
+                await RisingEdge(self.dut.refd_sequencer)
+                count += 1
+
+        task = cocotb.start_soon(counter())
+        await self.cycles(cycles)
+        task.cancel()
+        return count
+
     async def wait_state(self, state, limit_cycles):
         for waited in range(limit_cycles):
             await RisingEdge(self.dut.REFD)
@@ -448,6 +463,8 @@ async def case_relock_n14(bench):
     bench.check("band register held in standby", int(bench.band_signal.value) == band,
                 int(bench.band_signal.value))
     bench.check_standby_outputs()
+    edges = await bench.sequencer_clock_edges(100)
+    bench.check("sequencer clock stopped in standby", edges == 0, edges)
 
     mark = len(bench.states)
     wake_cycle = await bench.wake(14)
@@ -693,7 +710,8 @@ async def case_search_fail_standby(bench):
     await bench.cycles(12)
     bench.check_standby_outputs("standby outputs in SEARCH_FAIL")
     bench.check("SEARCH_FAIL kept in standby", bench.states[-1] == SEARCH_FAIL, bench.states[-1])
-    await bench.cycles(200)
+    edges = await bench.sequencer_clock_edges(200)
+    bench.check("sequencer clock stopped in SEARCH_FAIL with standby", edges == 0, edges)
     bench.check_standby_outputs("standby outputs in SEARCH_FAIL after 200 cycles")
     await bench.write(CTRL, ctrl_word(n=14), "standby cleared in SEARCH_FAIL")
     await bench.cycles(12)

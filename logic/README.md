@@ -15,6 +15,9 @@ clear of both, and the second on the rising edge. RINGEN, CNTRSTN, PDRSTN, ACQUP
 the falling edge of REFD and every other output on its rising edge. Every flop is reset
 asynchronously by PRESETn, which is released synchronously in each clock domain.
 
+Flops that only load on a condition get their clock through the kit's clock-gate cell
+(section 5), and the sequencer's clock stops while the core is parked.
+
 ## 2. Ports
 
 The ports of mdll_logic are listed below. The outputs toward the core are the control ports of
@@ -40,7 +43,16 @@ mdll_core (README.md, section 4).
 The sequencer steps through the states below. A change of N, enable or band override returns it to
 RESET from every state but RESET. In STANDBY a change of N is kept instead, and the wake then goes
 to RESET. Force-search starts SEARCH from every state but RESET. A standby request made before
-lock is held until LOCKED is reached.
+lock is held until LOCKED is reached, except in SEARCH_FAIL, where it is taken at once.
+
+Every exit from LOCKED (standby, loss of lock, a restart, a write of N and force-search) passes
+through LEAVE. LOCK and OUTEN fall at the first edge of LEAVE, while the ring still runs and is
+injected, and the exit's own state follows two cycles later. outbuf takes OUTEN into its retiming
+latch only while CKO is low, so OUTEN must fall while CKO toggles for the clock to stop low and
+whole. RINGEN then falls 1.5 cycles (30 ns) after OUTEN, and INJEN 2 cycles (40 ns) after it on a
+loss of lock. A write arriving during LEAVE changes where it goes (RESET before SEARCH before the
+original exit) but never shortens it. OUTEN and LOCK come from the same decode and register, so
+OUTEN rises only with LOCK.
 
 | code | state | outputs | leaves when |
 |---|---|---|---|
@@ -49,11 +61,70 @@ lock is held until LOCKED is reached.
 | 2 | SEARCH | as BIAS | SAR over 3 bits, each 8 cycles to settle and 32 counting WRAP |
 | 3 | FLL | PRESET released, PUMPEN, ACQUP or ACQDN pulses | zero count error over a 128-cycle gate (to ALIGN), a band step that is not possible or a gate beyond the 16th (to SEARCH_FAIL) |
 | 4 | ALIGN | INJEN, ring parked and select counter reset for 4 cycles, then both released on a falling edge, PDRSTN one falling edge later | first window (to INJECT) |
-| 5 | INJECT | PDRSTN, INJEN, PUMPEN | lock count of clean cycles, with EARLY, LATE, VLO and VHI all low (to LOCKED), 64 cycles (to FLL), 64 cycles from a wake (to SEARCH) |
-| 6 | LOCKED | as INJECT, with LOCK and OUTEN | loss count of flagged cycles in the last 8 (to FLL), standby (to STANDBY) |
-| 7 | STANDBY | HOLD, ring parked, pump off, bias and band held, OUTEN low | standby cleared (to WAKE, or RESET if N was changed) |
-| 8 | WAKE | HOLD released, pump on, ring still parked | 2 cycles (to ALIGN) |
-| 9 | SEARCH_FAIL | as BIAS | a register write that restarts |
+| 5 | INJECT | PDRSTN, INJEN, PUMPEN | lock count of clean cycles, with no flagged cycle (to LOCKED), 64 cycles (to FLL), 64 cycles from a wake (to SEARCH) |
+| 6 | LOCKED | as INJECT, with LOCK and OUTEN | loss count of flagged cycles in the last 8, or standby (to LEAVE) |
+| 7 | STANDBY | HOLD, ring parked, pump off, band pins low with the band held in the sequencer, OUTEN low | standby cleared (to WAKE, or RESET if N was changed) |
+| 8 | WAKE | HOLD released, pump on, band pins driven again, ring still parked | WAKE_CYCLES, 16 cycles (to ALIGN) |
+| 9 | SEARCH_FAIL | ring free, PRESET and pump off; with standby requested, as STANDBY | a register write that restarts |
+| 10 | LEAVE | as INJECT, LOCK and OUTEN low | 2 cycles (to FLL, STANDBY, RESET or SEARCH, as the exit) |
+
+A flagged cycle is one with EARLY, LATE, VLO or VHI set, or with a WRAP slip (section 3.1).
+
+### 3.1 WRAP monitor
+
+In INJECT after its blanking and in LOCKED the sequencer counts WRAP against REFD, one WRAP
+expected a reference cycle. The count is read through the Gray counter and its synchroniser, so a
+WRAP edge next to REFD's sampling edge can move one count into the next cycle. The monitor
+therefore keeps a balance of counts minus cycles. A balance of +2 or -2 is a slip: the cycle is
+flagged and the balance pulled back to +1 or -1. The balance is cleared on entering INJECT. A WRAP
+that stops, or a second WRAP a cycle, gives a slip every cycle after the first, while a count that
+moves by one between cycles never does. A single lost or extra WRAP leaves the balance at -1 or
++1, and the next one-count shift in the same direction is then flagged. The slip is registered, so
+it is acted on one cycle after the count that shows it.
+
+With WRAP stopped in LOCKED (the select counter stopped, so no window and no flag) LOCK falls
+10 cycles after the stop, and with VHI set 8 cycles after it, for every plant set (section 6).
+After such a loss the FLL, which then counts no WRAP or sees VHI, ends in SEARCH_FAIL or returns
+to INJECT, where no clean cycle is counted, so LOCK does not rise again.
+
+### 3.2 Standby
+
+On a standby request in LOCKED the outputs change at the REFD edges below, counted from the edge
+at which the sequencer takes the request (edge 0).
+
+| edge | state after it | outputs |
+|---|---|---|
+| 0 | LEAVE | unchanged |
+| 1 | LEAVE | LOCK and OUTEN low |
+| 2 | STANDBY | unchanged |
+| 2.5 (falling) | STANDBY | RINGEN, CNTRSTN and PDRSTN low (ring parked) |
+| 3 | STANDBY | B2 to B0 low, PUMPEN low, HOLD high (INJEN, EN stay high) |
+| 4 on | STANDBY | the sequencer's clock stopped |
+
+With the band pins low the line's bias keeps only its base leg (at tt, band 5 and 1.10 V, 782 uW
+against 258 uW with 000, scratch operating point of the extracted dl_bias). The ring is parked, so
+its frequency does not matter there. The wake is taken at the edge below, counted from the edge
+at which the write reaches the sequencer (edge 0, about 5.5 cycles after the APB write).
+
+| edge | state after it | outputs |
+|---|---|---|
+| 0 | STANDBY | clock running again |
+| 1 | WAKE | unchanged |
+| 2 | WAKE | the held band on B2 to B0, PUMPEN high, HOLD low |
+| 17 | ALIGN | ring still parked |
+| 21.5 (falling) | ALIGN | RINGEN and CNTRSTN high |
+| 22.5 (falling) | ALIGN | PDRSTN high |
+| 23 | INJECT | unchanged |
+
+WAKE lasts WAKE_CYCLES = 16 cycles (320 ns), 3.6 time constants of the RC filter of about 90 ns
+on the replica stages' bias, which leaves about 3 % of the bias step when the ring restarts. The
+restart has not been run on transistors with this length, and the plant model does not model the
+bias filter, so the relock figures of section 6 count the longer WAKE but not the settling.
+
+A standby request in SEARCH_FAIL parks the core as STANDBY does (ring parked, pump and PRESET
+off, HOLD high, band pins low) without leaving SEARCH_FAIL, and its clear restores the free ring.
+A search that failed is never resumed by the wake. PRESET is low in SEARCH_FAIL with or without
+standby, because lf's preset divider draws about 0.65 mW.
 
 The core's EN pin is the OR of the sequencer's EN and CTRL.ENABLE itself. refrx gives no REFD while
 EN is low, so the enable write raises EN at once, on PCLK, and a disable lowers it only once the
@@ -176,6 +247,30 @@ Status is copied to PCLK continuously by the same kind of handshake.
 | 0x8 | STATUS | BAND | 6:4 | RO | 0 | band in use |
 | 0x8 | STATUS | STATE | 11:8 | RO | 0 | state code of section 3 |
 
+### 5.1 Clock gating
+
+Each gate is an instance of mdll_clock_gate, which places sky130_fd_sc_hd__dlclkp_1 when SYNTHESIS
+is defined (the stock flow defines it, and `make logic-synth` passes it with the kit's tt Liberty
+read as black boxes). Simulators get a latch open while the clock is low and an AND, with
+blocking updates, so that the gated clock moves in the same time step as its source and before
+any flop's update. The cell's latch takes the enable only while its clock is low, so a gated
+clock carries no shortened pulse whatever the enable does. The gates are listed below.
+
+| gate | clock | flops | enable |
+|---|---|---|---|
+| sequencer_gate | REFD | sequencer, WRAP, flag and window synchronisers (267 in the flow's synthesis) | not parked, or config_load |
+| config_gate | REFD | configuration word and its acknowledge | a request toggle waiting |
+| status_send_gate | REFD | status word and its request | the last status acknowledged |
+| ctrl_gate, cfg_gate | PCLK | CTRL and CFG fields | a write to that register |
+| xfer_gate | PCLK | transfer word and its request | a write pending and no transfer crossing |
+| status_take_gate | PCLK | status copy and its acknowledge | a new status waiting |
+
+The sequencer's gate closes one cycle after its outputs have taken STANDBY or SEARCH_FAIL and
+the state has nowhere to go without a write. The reset synchroniser, the request synchroniser and
+config_load keep the free REFD, so the write that ends standby opens the gate for exactly the
+cycle in which the sequencer would have taken it without gating, and the sequence is the same
+cycle for cycle.
+
 ## 6. Bench
 
 The logic bench (`make logic-bench`, which runs `python3 -m logic.tb.bench`) simulates mdll_logic
@@ -199,6 +294,17 @@ vwin_ready_s after EN rises. Every set must give vwin_ready_s, and a set without
 | reference_stop | REFD stopped for 5 us while locked, LOCK falls once it returns and the loop locks again within 20 us |
 | band_override | lock with the band override, release of the override through RESET, force-search through SEARCH without RESET |
 | enable_gated_reference | REFD runs only while EN is high, as refrx gives it: REFD starts within 2 us of the enable write and the loop locks at N = 14 |
+| wrap_stop_locked | WRAP, EARLY and LATE stopped 50 cycles after lock at N = 14: LOCK falls within 16 cycles, and stays low for 600 cycles |
+| vhi_locked | VHI held high 50 cycles after lock at N = 14: LOCK falls within 16 cycles, and stays low for 600 cycles |
+| search_fail_standby | the bands scaled by 0.45 at N = 14, then standby requested in SEARCH_FAIL: STANDBY's outputs with the band pins low and the sequencer's clock stopped for 200 cycles, then the free ring again on the clear, STATUS |
+| disable_locked | a disable write in LOCKED goes to RESET and lowers EN |
+
+Every case also checks that OUTEN is never high without LOCK, and, on every exit from LOCKED, that
+LOCK and OUTEN fall at least one reference cycle before the first fall of RINGEN, INJEN or EN
+after it; it prints the smallest such interval as `exit_margin_ns`. The search-fail cases check that
+PRESET is low in SEARCH_FAIL, relock_n14 checks the band register held with the band pins low in
+STANDBY and that the sequencer's clock stops there, and STANDBY's outputs are checked with the band
+pins low.
 
 The bench prints `failures` (failed checks counted), one line for each case with a failed check, and
 `reset_unknown_outputs`, the number of top-level outputs that hold X or Z
