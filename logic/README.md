@@ -319,7 +319,9 @@ It prints `case_failures` and, for the cold-lock cases, `lock_time_us` and `band
 that end in SEARCH_FAIL `search_fail_us`, and for relock_n14 `relock_cycles`, counted in reference
 cycles from the wake write until the detector error stays within 20 ps of its settled value.
 loss_of_lock prints `relock_expected` (1 when a band reaches the target after the loss, 0 when
-none does) and then `relock_us` or `search_fail_us`, both counted from the loss.
+none does) and then `relock_us` or `search_fail_us`, both counted from the loss. wrap_stop_locked
+and vhi_locked print `lock_fall_cycles`, the reference cycles from the fault to the first cycle
+with LOCK low, and every case that leaves LOCKED prints `exit_margin_ns` (section 6).
 
 The figures below come from one run of `make logic-bench` (model) with the parameter sets as
 committed. They are the per-case lines that `python3 -m logic.tb.bench` writes to standard error,
@@ -337,13 +339,20 @@ SEARCH_FAIL (doc/failures/logic-loss-relock-measured.md).
 | cold lock at N = 14 (us) | 9.90 | 13.56 | 9.90 |
 | band from SEARCH, lock band at N = 14 | 6, 7 | 7, 7 | 3, 4 |
 | lock at N = 7 after an N write in the FLL (us) | 9.90 | 12.84 | 14.00 |
-| lock at N = 7 after an N write in STANDBY (us) | 9.92 | 12.86 | 14.02 |
-| relock after 1 ms of standby at N = 14 (cycles) | 14 | 13 | 14 |
+| lock at N = 7 after an N write in STANDBY (us) | 9.91 | 12.86 | 14.01 |
+| relock after 1 ms of standby at N = 14 (cycles) | 27 | 27 | 27 |
+| LOCK low after WRAP stops in LOCKED (cycles) | 10 | 10 | 10 |
+| LOCK low after VHI is set in LOCKED (cycles) | 8 | 8 | 8 |
+| smallest LOCK and OUTEN fall to ring stop, every exit (ns) | 30 | 30 | 30 |
 | SEARCH_FAIL with the bands scaled by 0.45 at N = 14 (us) | 7.96 | 7.82 | 8.14 |
 | SEARCH_FAIL with the bands scaled by 3 at N = 7 (us) | 8.40 | 7.86 | 12.00 |
 | SEARCH_FAIL with VHI stuck high (us) | 9.80 | 6.34 | 47.68 |
 | SEARCH_FAIL with VLO stuck high (us) | 47.60 | 48.18 | 47.94 |
-| after the loss | lock, 12.72 us | SEARCH_FAIL, 3.36 us | lock, 12.88 us |
+| after the loss | lock, 12.76 us | SEARCH_FAIL, 3.40 us | lock, 12.92 us |
+
+The relock rose from 14 cycles to 27 with WAKE_CYCLES raised from 2 to 16 (section 3.2). The loss
+of lock and the exits toward FLL give 40 ns from LOCK and OUTEN falling to INJEN falling, and
+those toward STANDBY and RESET 30 ns to RINGEN falling.
 
 In a sweep of cold_lock_n7 and cold_lock_n14 with the three committed sets, each with its bands
 scaled by 0.96 to 1.04 (54 runs, model), 52 runs locked, with a mean of 12.54 us, and 50 of them
@@ -354,11 +363,12 @@ of two to six pulses, each with its gate, follow before ALIGN
 the bands scaled by 0.96 and 0.97, where band 7 reaches only 690 and 697 MHz at VHI and the loop
 ends in SEARCH_FAIL. The stuck-flag, search-fail and loss cases gave the expected outcome with
 every one of those sets except the same two, whose loss case cannot lock before the loss (135 runs,
-model).
+model). The sweep was run on the sequencer before LEAVE and the WRAP monitor, and has not been
+repeated since.
 
 With the SAR bit order reversed (tests/faults/sar_bit_order.patch, `make logic-fault`) the bench
-counts 15 failed checks against none. At tt the reversed search leaves band 3 instead of 6 at
-N = 14, and those cases lock after 26.26 us or more. At ff_cold the cases at N = 7 lock after
+counts 18 failed checks against none. At tt the reversed search leaves band 3 instead of 6 at
+N = 14, and those cases lock after 23.41 us or more. At ff_cold the cases at N = 7 lock after
 24.32 us or not within 30 us, because the last rejected trial is then not the band above and the
 band choice is not made.
 
@@ -378,9 +388,13 @@ VLO.
 The logic runs on REFD, so while the reference is missing it is frozen and LOCK stays high. The
 bench checks that LOCK falls within 20 cycles once the reference returns.
 
-`make logic-synth` reads the sources into Yosys with its built-in slang front end and runs a generic
-synthesis, which must finish with no error and no latch. The bench flow (`signoff sim
+`make logic-synth` reads the sources into Yosys with its built-in slang front end and SYNTHESIS
+defined, with the kit's tt Liberty as black boxes, and runs a generic synthesis, which must finish
+with no error and no latch and place the clock-gate cell. The bench flow (`signoff sim
 signoff/hohmdll.toml flow`, flow/run.sh) places and routes the logic with the stock OpenROAD flow
-on sky130hd and times it with the ss_100C_1v60 and ff_n40C_1v95 Liberty and a 5 % derate. It
-measured a worst setup slack of 0.261 ns at the slow corner (an APB path, PADDR to PRDATA), 2.940 ns
-on REFD there, and 1.600 ns at the fast corner, and a worst hold slack of 0.179 and 0.100 ns.
+on sky130hd and times it with the ss_100C_1v60 and ff_n40C_1v95 Liberty and a 5 % derate. With
+the clock gates (`signoff sim signoff/hohmdll.toml flow --out build/scratch/flow`) it routed 2779
+cells (27 569 um2 of cells, die 81 083 um2) with no violation, and measured a worst setup slack of
+0.365 ns at the slow corner (the bound from PRESETn to REFD's reset synchroniser), 0.369 ns on
+PCLK (PADDR to PRDATA) and 4.305 ns on REFD there, and 1.619 ns at the fast corner, and a worst
+hold slack of 0.288 and 0.098 ns. The tree after the sequencer's gate has 267 sinks.
