@@ -84,8 +84,9 @@ it is acted on one cycle after the count that shows it.
 
 With WRAP stopped in LOCKED (the select counter stopped, so no window and no flag) LOCK falls
 10 cycles after the stop, and with VHI set 8 cycles after it, for every plant set (section 6).
-After such a loss the FLL, which then counts no WRAP or sees VHI, ends in SEARCH_FAIL or returns
-to INJECT, where no clean cycle is counted, so LOCK does not rise again.
+After such a loss the FLL counts no WRAP or sees VHI. In the bench it reached SEARCH_FAIL within
+230 cycles at tt and ss_hot and was still in the FLL after 600 cycles at ff_cold, and LOCK stayed
+low throughout. A return to INJECT would count no clean cycle either.
 
 ### 3.2 Standby
 
@@ -119,7 +120,11 @@ at which the write reaches the sequencer (edge 0, about 5.5 cycles after the APB
 WAKE lasts WAKE_CYCLES = 16 cycles (320 ns), 3.6 time constants of the RC filter of about 90 ns
 on the replica stages' bias, which leaves about 3 % of the bias step when the ring restarts. The
 restart has not been run on transistors with this length, and the plant model does not model the
-bias filter, so the relock figures of section 6 count the longer WAKE but not the settling.
+bias filter, so the relock figures of section 6 count the longer WAKE but not the settling. The
+model's relock rose from 14 to 27 reference cycles with it, within the 40 of the specification but
+past the stretch of 15 cycles. The ring restarts 19.5 cycles after the band pins return, so a
+WAKE short enough for 15 cycles would restart it with about a fifth of the bias step still to
+settle.
 
 A standby request in SEARCH_FAIL parks the core as STANDBY does (ring parked, pump and PRESET
 off, HOLD high, band pins low) without leaving SEARCH_FAIL, and its clear restores the free ring.
