@@ -16,7 +16,7 @@ the falling edge of REFD and every other output on its rising edge. Every flop i
 asynchronously by PRESETn, which is released synchronously in each clock domain.
 
 Flops that only load on a condition get their clock through the kit's clock-gate cell
-(section 5), and the sequencer's clock stops while the core is parked.
+(section 5.1), and the sequencer's clock stops while the core is parked.
 
 ## 2. Ports
 
@@ -119,10 +119,29 @@ at which the write reaches the sequencer (edge 0, about 5.5 cycles after the APB
 
 WAKE lasts WAKE_CYCLES = 16 cycles (320 ns), 3.6 time constants of the RC filter of about 90 ns
 on the replica stages' bias, which leaves about 3 % of the bias step when the ring restarts. The
-restart has not been run on transistors with this length, and the plant model does not model the
-bias filter, so the relock figures of section 6 count the longer WAKE but not the settling. The
-model's relock rose from 14 to 27 reference cycles with it, within the 40 of the specification but
-past the stretch of 15 cycles. The ring restarts 19.5 cycles after the band pins return, so a
+plant model does not model the bias filter, so the relock figures of section 6 count the longer
+WAKE but not the settling. The model's relock rose from 14 to 27 reference cycles with it, within
+the 40 of the specification but past the stretch of 15 cycles.
+
+One scratch run of the standby bench at tt (measure/standbybench.py under `signoff sim`, added to a
+scratch copy of signoff/hohmdll.toml, with its droop step moved to 877 ns, the wake request to
+910 ns and the run to 110 cycles; extracted line, the other blocks as schematics) gave the figures
+below. The bench as committed stops at its band-pin check, which expects the held code on the
+pins, and its timing does not fit LEAVE and the longer WAKE, so these were read from the run's
+waveforms.
+
+| figure | value |
+|---|---|
+| last CLKOUT edge after OUTEN falls | a fall, 0.40 ns later, then CLKOUT at 0 V |
+| shortest CLKOUT phase around the entry | 681.8 ps, 0.477 of the 1429 ps ring period |
+| OUTEN fall to RINGEN fall | 30.0 ns |
+| core supply power in STANDBY (line's bias with the band pins low) | 1.452 mW (263 uW) |
+| first phase errors after the restart | -42.3, +46.9, +35.9, +29.0 ps |
+| wake request to within 20 ps of the settled phase | 33 cycles |
+| wake request to LOCK | 48 cycles |
+
+The error after the restart decays by about 0.78 a cycle, close to the bias filter's time
+constant, so a shorter WAKE would start INJECT further from the target. The ring restarts 19.5 cycles after the band pins return, so a
 WAKE short enough for 15 cycles would restart it with about a fifth of the bias step still to
 settle.
 
