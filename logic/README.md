@@ -70,6 +70,19 @@ OUTEN rises only with LOCK.
 
 A flagged cycle is one with EARLY, LATE, VLO or VHI set, or with a WRAP slip (section 3.1).
 
+The core's EN pin is the OR of the sequencer's EN and CTRL.ENABLE itself. refrx gives no REFD while
+EN is low, so the enable write raises EN at once, on PCLK, and a disable lowers it only once the
+sequencer, still clocked, has taken it. EN is held high while LEAVE lasts, so that a disable
+parks the ring before the core is turned off.
+
+The SAR keeps a trial bit when the 32-cycle count is at most 32, that is when the band at the preset
+point is not faster than N times the reference. Its last rejected trial is always the band above the
+one it keeps, and that trial's count is held for the first FLL gate (section 4). The first 3 cycles
+of INJECT are blanked, because the flags of the first window take that long to pass their
+synchroniser. A window flag in INJECT also restarts the clean count, so that a ring aligned at the
+window edge whose target lies just beyond it returns to the FLL instead of declaring lock with VCTRL
+pinned outside the window.
+
 ### 3.1 WRAP monitor
 
 In INJECT after its blanking and in LOCKED the sequencer counts WRAP against REFD, one WRAP
@@ -141,26 +154,14 @@ waveforms.
 | wake request to LOCK | 48 cycles |
 
 The error after the restart decays by about 0.78 a cycle, close to the bias filter's time
-constant, so a shorter WAKE would start INJECT further from the target. The ring restarts 19.5 cycles after the band pins return, so a
-WAKE short enough for 15 cycles would restart it with about a fifth of the bias step still to
-settle.
+constant, so a shorter WAKE would start INJECT further from the target. The ring restarts 19.5
+cycles after the band pins return, and a WAKE short enough for a relock in 15 cycles would restart
+it with about a fifth of the bias step still to settle.
 
 A standby request in SEARCH_FAIL parks the core as STANDBY does (ring parked, pump and PRESET
 off, HOLD high, band pins low) without leaving SEARCH_FAIL, and its clear restores the free ring.
 A search that failed is never resumed by the wake. PRESET is low in SEARCH_FAIL with or without
 standby, because lf's preset divider draws about 0.65 mW.
-
-The core's EN pin is the OR of the sequencer's EN and CTRL.ENABLE itself. refrx gives no REFD while
-EN is low, so the enable write raises EN at once, on PCLK, and a disable lowers it only once the
-sequencer, still clocked, has taken it.
-
-The SAR keeps a trial bit when the 32-cycle count is at most 32, that is when the band at the preset
-point is not faster than N times the reference. Its last rejected trial is always the band above the
-one it keeps, and that trial's count is held for the first FLL gate (section 4). The first 3 cycles
-of INJECT are blanked, because the flags of the first window take that long to pass their
-synchroniser. A window flag in INJECT also restarts the clean count, so that a ring aligned at the
-window edge whose target lies just beyond it returns to the FLL instead of declaring lock with VCTRL
-pinned outside the window.
 
 ## 4. Frequency loop
 
