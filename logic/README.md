@@ -15,6 +15,9 @@ clear of both, and the second on the rising edge. RINGEN, CNTRSTN, PDRSTN, ACQUP
 the falling edge of REFD and every other output on its rising edge. Every flop is reset
 asynchronously by PRESETn, which is released synchronously in each clock domain.
 
+Flops that only load on a condition get their clock through the kit's clock-gate cell
+(section 5.1), and the sequencer's clock stops while the core is parked.
+
 ## 2. Ports
 
 The ports of mdll_logic are listed below. The outputs toward the core are the control ports of
@@ -40,7 +43,16 @@ mdll_core (README.md, section 4).
 The sequencer steps through the states below. A change of N, enable or band override returns it to
 RESET from every state but RESET. In STANDBY a change of N is kept instead, and the wake then goes
 to RESET. Force-search starts SEARCH from every state but RESET. A standby request made before
-lock is held until LOCKED is reached.
+lock is held until LOCKED is reached, except in SEARCH_FAIL, where it is taken at once.
+
+Every exit from LOCKED (standby, loss of lock, a restart, a write of N and force-search) passes
+through LEAVE. LOCK and OUTEN fall at the first edge of LEAVE, while the ring still runs and is
+injected, and the exit's own state follows two cycles later. outbuf takes OUTEN into its retiming
+latch only while CKO is low, so OUTEN must fall while CKO toggles for the clock to stop low and
+whole. RINGEN then falls 1.5 cycles (30 ns) after OUTEN, and INJEN 2 cycles (40 ns) after it on a
+loss of lock. A write arriving during LEAVE changes where it goes (RESET before SEARCH before the
+original exit) but never shortens it. OUTEN and LOCK come from the same decode and register, so
+OUTEN rises only with LOCK.
 
 | code | state | outputs | leaves when |
 |---|---|---|---|
@@ -49,15 +61,19 @@ lock is held until LOCKED is reached.
 | 2 | SEARCH | as BIAS | SAR over 3 bits, each 8 cycles to settle and 32 counting WRAP |
 | 3 | FLL | PRESET released, PUMPEN, ACQUP or ACQDN pulses | zero count error over a 128-cycle gate (to ALIGN), a band step that is not possible or a gate beyond the 16th (to SEARCH_FAIL) |
 | 4 | ALIGN | INJEN, ring parked and select counter reset for 4 cycles, then both released on a falling edge, PDRSTN one falling edge later | first window (to INJECT) |
-| 5 | INJECT | PDRSTN, INJEN, PUMPEN | lock count of clean cycles, with EARLY, LATE, VLO and VHI all low (to LOCKED), 64 cycles (to FLL), 64 cycles from a wake (to SEARCH) |
-| 6 | LOCKED | as INJECT, with LOCK and OUTEN | loss count of flagged cycles in the last 8 (to FLL), standby (to STANDBY) |
-| 7 | STANDBY | HOLD, ring parked, pump off, bias and band held, OUTEN low | standby cleared (to WAKE, or RESET if N was changed) |
-| 8 | WAKE | HOLD released, pump on, ring still parked | 2 cycles (to ALIGN) |
-| 9 | SEARCH_FAIL | as BIAS | a register write that restarts |
+| 5 | INJECT | PDRSTN, INJEN, PUMPEN | lock count of clean cycles, with no flagged cycle (to LOCKED), 64 cycles (to FLL), 64 cycles from a wake (to SEARCH) |
+| 6 | LOCKED | as INJECT, with LOCK and OUTEN | loss count of flagged cycles in the last 8, or standby (to LEAVE) |
+| 7 | STANDBY | HOLD, ring parked, pump off, band pins low with the band held in the sequencer, OUTEN low | standby cleared (to WAKE, or RESET if N was changed) |
+| 8 | WAKE | HOLD released, pump on, band pins driven again, ring still parked | WAKE_CYCLES, 16 cycles (to ALIGN) |
+| 9 | SEARCH_FAIL | ring free, PRESET and pump off; with standby requested, as STANDBY | a register write that restarts |
+| 10 | LEAVE | as INJECT, LOCK and OUTEN low | 2 cycles (to FLL, STANDBY, RESET or SEARCH, as the exit) |
+
+A flagged cycle is one with EARLY, LATE, VLO or VHI set, or with a WRAP slip (section 3.1).
 
 The core's EN pin is the OR of the sequencer's EN and CTRL.ENABLE itself. refrx gives no REFD while
 EN is low, so the enable write raises EN at once, on PCLK, and a disable lowers it only once the
-sequencer, still clocked, has taken it.
+sequencer, still clocked, has taken it. EN is held high while LEAVE lasts, so that a disable
+parks the ring before the core is turned off.
 
 The SAR keeps a trial bit when the 32-cycle count is at most 32, that is when the band at the preset
 point is not faster than N times the reference. Its last rejected trial is always the band above the
@@ -66,6 +82,86 @@ of INJECT are blanked, because the flags of the first window take that long to p
 synchroniser. A window flag in INJECT also restarts the clean count, so that a ring aligned at the
 window edge whose target lies just beyond it returns to the FLL instead of declaring lock with VCTRL
 pinned outside the window.
+
+### 3.1 WRAP monitor
+
+In INJECT after its blanking and in LOCKED the sequencer counts WRAP against REFD, one WRAP
+expected a reference cycle. The count is read through the Gray counter and its synchroniser, so a
+WRAP edge next to REFD's sampling edge can move one count into the next cycle. The monitor
+therefore keeps a balance of counts minus cycles. A balance of +2 or -2 is a slip: the cycle is
+flagged and the balance pulled back to +1 or -1. The balance is cleared on entering INJECT. A WRAP
+that stops, or a second WRAP a cycle, gives a slip every cycle after the first, while a count that
+moves by one between cycles never does. A single lost or extra WRAP leaves the balance at -1 or
++1, and the next one-count shift in the same direction is then flagged. The slip is registered, so
+it is acted on one cycle after the count that shows it.
+
+With WRAP stopped in LOCKED (the select counter stopped, so no window and no flag) LOCK falls
+10 cycles after the stop, and with VHI set 8 cycles after it, for every plant set (section 6).
+After such a loss the FLL counts no WRAP or sees VHI. In the bench it reached SEARCH_FAIL within
+230 cycles at tt and ss_hot and was still in the FLL after 600 cycles at ff_cold, and LOCK stayed
+low throughout. A return to INJECT would count no clean cycle either.
+
+### 3.2 Standby
+
+On a standby request in LOCKED the outputs change at the REFD edges below, counted from the edge
+at which the sequencer takes the request (edge 0).
+
+| edge | state after it | outputs |
+|---|---|---|
+| 0 | LEAVE | unchanged |
+| 1 | LEAVE | LOCK and OUTEN low |
+| 2 | STANDBY | unchanged |
+| 2.5 (falling) | STANDBY | RINGEN, CNTRSTN and PDRSTN low (ring parked) |
+| 3 | STANDBY | B2 to B0 low, PUMPEN low, HOLD high (INJEN, EN stay high) |
+| 4 on | STANDBY | the sequencer's clock stopped |
+
+With the band pins low the line's bias keeps only its base leg (at tt, band 5 and 1.10 V, 782 uW
+against 258 uW with 000, scratch operating point of the extracted dl_bias). The ring is parked, so
+its frequency does not matter there. The wake is taken at the edge below, counted from the edge
+at which the write reaches the sequencer (edge 0, about 5.5 cycles after the APB write).
+
+| edge | state after it | outputs |
+|---|---|---|
+| 0 | STANDBY | clock running again |
+| 1 | WAKE | unchanged |
+| 2 | WAKE | the held band on B2 to B0, PUMPEN high, HOLD low |
+| 17 | ALIGN | ring still parked |
+| 21.5 (falling) | ALIGN | RINGEN and CNTRSTN high |
+| 22.5 (falling) | ALIGN | PDRSTN high |
+| 23 | INJECT | unchanged |
+
+WAKE lasts WAKE_CYCLES = 16 cycles (320 ns), 3.6 time constants of the RC filter of about 90 ns
+on the replica stages' bias, which leaves about 3 % of the bias step when the ring restarts. The
+plant model does not model the bias filter, so the relock figures of section 6 count the longer
+WAKE but not the settling. The model's relock rose from 14 to 27 reference cycles with it, within
+the 40 of the specification but past the stretch of 15 cycles.
+
+One scratch run of the standby bench at tt (measure/standbybench.py under `signoff sim`, added to a
+scratch copy of signoff/hohmdll.toml, with its droop step moved to 877 ns, the wake request to
+910 ns and the run to 110 cycles; extracted line, the other blocks as schematics) gave the figures
+below. The bench as committed stops at its band-pin check, which expects the held code on the
+pins, and its timing does not fit LEAVE and the longer WAKE, so these were read from the run's
+waveforms.
+
+| figure | value |
+|---|---|
+| last CLKOUT edge after OUTEN falls | a fall, 0.40 ns later, then CLKOUT at 0 V |
+| shortest CLKOUT phase around the entry | 681.8 ps, 0.477 of the 1429 ps ring period |
+| OUTEN fall to RINGEN fall | 30.0 ns |
+| core supply power in STANDBY (line's bias with the band pins low) | 1.452 mW (263 uW) |
+| first phase errors after the restart | -42.3, +46.9, +35.9, +29.0 ps |
+| wake request to within 20 ps of the settled phase | 33 cycles |
+| wake request to LOCK | 48 cycles |
+
+The error after the restart decays by about 0.78 a cycle, close to the bias filter's time
+constant, so a shorter WAKE would start INJECT further from the target. The ring restarts 19.5
+cycles after the band pins return, and a WAKE short enough for a relock in 15 cycles would restart
+it with about a fifth of the bias step still to settle.
+
+A standby request in SEARCH_FAIL parks the core as STANDBY does (ring parked, pump and PRESET
+off, HOLD high, band pins low) without leaving SEARCH_FAIL, and its clear restores the free ring.
+A search that failed is never resumed by the wake. PRESET is low in SEARCH_FAIL with or without
+standby, because lf's preset divider draws about 0.65 mW.
 
 ## 4. Frequency loop
 
@@ -176,6 +272,30 @@ Status is copied to PCLK continuously by the same kind of handshake.
 | 0x8 | STATUS | BAND | 6:4 | RO | 0 | band in use |
 | 0x8 | STATUS | STATE | 11:8 | RO | 0 | state code of section 3 |
 
+### 5.1 Clock gating
+
+Each gate is an instance of mdll_clock_gate, which places sky130_fd_sc_hd__dlclkp_1 when SYNTHESIS
+is defined (the stock flow defines it, and `make logic-synth` passes it with the kit's tt Liberty
+read as black boxes). Simulators get a latch open while the clock is low and an AND, with
+blocking updates, so that the gated clock moves in the same time step as its source and before
+any flop's update. The cell's latch takes the enable only while its clock is low, so a gated
+clock carries no shortened pulse whatever the enable does. The gates are listed below.
+
+| gate | clock | flops | enable |
+|---|---|---|---|
+| sequencer_gate | REFD | sequencer, WRAP, flag and window synchronisers (267 in the flow's synthesis) | not parked, or config_load |
+| config_gate | REFD | configuration word and its acknowledge | a request toggle waiting |
+| status_send_gate | REFD | status word and its request | the last status acknowledged |
+| ctrl_gate, cfg_gate | PCLK | CTRL and CFG fields | a write to that register |
+| xfer_gate | PCLK | transfer word and its request | a write pending and no transfer crossing |
+| status_take_gate | PCLK | status copy and its acknowledge | a new status waiting |
+
+The sequencer's gate closes one cycle after its outputs have taken STANDBY or SEARCH_FAIL and
+the state has nowhere to go without a write. The reset synchroniser, the request synchroniser and
+config_load keep the free REFD, so the write that ends standby opens the gate for exactly the
+cycle in which the sequencer would have taken it without gating, and the sequence is the same
+cycle for cycle.
+
 ## 6. Bench
 
 The logic bench (`make logic-bench`, which runs `python3 -m logic.tb.bench`) simulates mdll_logic
@@ -199,6 +319,17 @@ vwin_ready_s after EN rises. Every set must give vwin_ready_s, and a set without
 | reference_stop | REFD stopped for 5 us while locked, LOCK falls once it returns and the loop locks again within 20 us |
 | band_override | lock with the band override, release of the override through RESET, force-search through SEARCH without RESET |
 | enable_gated_reference | REFD runs only while EN is high, as refrx gives it: REFD starts within 2 us of the enable write and the loop locks at N = 14 |
+| wrap_stop_locked | WRAP, EARLY and LATE stopped 50 cycles after lock at N = 14: LOCK falls within 16 cycles, and stays low for 600 cycles |
+| vhi_locked | VHI held high 50 cycles after lock at N = 14: LOCK falls within 16 cycles, and stays low for 600 cycles |
+| search_fail_standby | the bands scaled by 0.45 at N = 14, then standby requested in SEARCH_FAIL: STANDBY's outputs with the band pins low and the sequencer's clock stopped for 200 cycles, then the free ring again on the clear, STATUS |
+| disable_locked | a disable write in LOCKED goes to RESET and lowers EN |
+
+Every case also checks that OUTEN is never high without LOCK, and, on every exit from LOCKED, that
+LOCK and OUTEN fall at least one reference cycle before the first fall of RINGEN, INJEN or EN
+after it; it prints the smallest such interval as `exit_margin_ns`. The search-fail cases check that
+PRESET is low in SEARCH_FAIL, relock_n14 checks the band register held with the band pins low in
+STANDBY and that the sequencer's clock stops there, and STANDBY's outputs are checked with the band
+pins low.
 
 The bench prints `failures` (failed checks counted), one line for each case with a failed check, and
 `reset_unknown_outputs`, the number of top-level outputs that hold X or Z
@@ -213,7 +344,9 @@ It prints `case_failures` and, for the cold-lock cases, `lock_time_us` and `band
 that end in SEARCH_FAIL `search_fail_us`, and for relock_n14 `relock_cycles`, counted in reference
 cycles from the wake write until the detector error stays within 20 ps of its settled value.
 loss_of_lock prints `relock_expected` (1 when a band reaches the target after the loss, 0 when
-none does) and then `relock_us` or `search_fail_us`, both counted from the loss.
+none does) and then `relock_us` or `search_fail_us`, both counted from the loss. wrap_stop_locked
+and vhi_locked print `lock_fall_cycles`, the reference cycles from the fault to the first cycle
+with LOCK low, and every case that leaves LOCKED prints `exit_margin_ns` (section 6).
 
 The figures below come from one run of `make logic-bench` (model) with the parameter sets as
 committed. They are the per-case lines that `python3 -m logic.tb.bench` writes to standard error,
@@ -231,13 +364,20 @@ SEARCH_FAIL (doc/failures/logic-loss-relock-measured.md).
 | cold lock at N = 14 (us) | 9.90 | 13.56 | 9.90 |
 | band from SEARCH, lock band at N = 14 | 6, 7 | 7, 7 | 3, 4 |
 | lock at N = 7 after an N write in the FLL (us) | 9.90 | 12.84 | 14.00 |
-| lock at N = 7 after an N write in STANDBY (us) | 9.92 | 12.86 | 14.02 |
-| relock after 1 ms of standby at N = 14 (cycles) | 14 | 13 | 14 |
+| lock at N = 7 after an N write in STANDBY (us) | 9.91 | 12.86 | 14.01 |
+| relock after 1 ms of standby at N = 14 (cycles) | 27 | 27 | 27 |
+| LOCK low after WRAP stops in LOCKED (cycles) | 10 | 10 | 10 |
+| LOCK low after VHI is set in LOCKED (cycles) | 8 | 8 | 8 |
+| smallest LOCK and OUTEN fall to ring stop, every exit (ns) | 30 | 30 | 30 |
 | SEARCH_FAIL with the bands scaled by 0.45 at N = 14 (us) | 7.96 | 7.82 | 8.14 |
 | SEARCH_FAIL with the bands scaled by 3 at N = 7 (us) | 8.40 | 7.86 | 12.00 |
 | SEARCH_FAIL with VHI stuck high (us) | 9.80 | 6.34 | 47.68 |
 | SEARCH_FAIL with VLO stuck high (us) | 47.60 | 48.18 | 47.94 |
-| after the loss | lock, 12.72 us | SEARCH_FAIL, 3.36 us | lock, 12.88 us |
+| after the loss | lock, 12.76 us | SEARCH_FAIL, 3.40 us | lock, 12.92 us |
+
+The relock rose from 14 cycles to 27 with WAKE_CYCLES raised from 2 to 16 (section 3.2). The loss
+of lock and the exits toward FLL give 40 ns from LOCK and OUTEN falling to INJEN falling, and
+those toward STANDBY and RESET 30 ns to RINGEN falling.
 
 In a sweep of cold_lock_n7 and cold_lock_n14 with the three committed sets, each with its bands
 scaled by 0.96 to 1.04 (54 runs, model), 52 runs locked, with a mean of 12.54 us, and 50 of them
@@ -248,11 +388,12 @@ of two to six pulses, each with its gate, follow before ALIGN
 the bands scaled by 0.96 and 0.97, where band 7 reaches only 690 and 697 MHz at VHI and the loop
 ends in SEARCH_FAIL. The stuck-flag, search-fail and loss cases gave the expected outcome with
 every one of those sets except the same two, whose loss case cannot lock before the loss (135 runs,
-model).
+model). The sweep was run on the sequencer before LEAVE and the WRAP monitor, and has not been
+repeated since.
 
 With the SAR bit order reversed (tests/faults/sar_bit_order.patch, `make logic-fault`) the bench
-counts 15 failed checks against none. At tt the reversed search leaves band 3 instead of 6 at
-N = 14, and those cases lock after 26.26 us or more. At ff_cold the cases at N = 7 lock after
+counts 18 failed checks against none. At tt the reversed search leaves band 3 instead of 6 at
+N = 14, and those cases lock after 23.41 us or more. At ff_cold the cases at N = 7 lock after
 24.32 us or not within 30 us, because the last rejected trial is then not the band above and the
 band choice is not made.
 
@@ -272,9 +413,13 @@ VLO.
 The logic runs on REFD, so while the reference is missing it is frozen and LOCK stays high. The
 bench checks that LOCK falls within 20 cycles once the reference returns.
 
-`make logic-synth` reads the sources into Yosys with its built-in slang front end and runs a generic
-synthesis, which must finish with no error and no latch. The bench flow (`signoff sim
+`make logic-synth` reads the sources into Yosys with its built-in slang front end and SYNTHESIS
+defined, with the kit's tt Liberty as black boxes, and runs a generic synthesis, which must finish
+with no error and no latch and place the clock-gate cell. The bench flow (`signoff sim
 signoff/hohmdll.toml flow`, flow/run.sh) places and routes the logic with the stock OpenROAD flow
-on sky130hd and times it with the ss_100C_1v60 and ff_n40C_1v95 Liberty and a 5 % derate. It
-measured a worst setup slack of 0.261 ns at the slow corner (an APB path, PADDR to PRDATA), 2.940 ns
-on REFD there, and 1.600 ns at the fast corner, and a worst hold slack of 0.179 and 0.100 ns.
+on sky130hd and times it with the ss_100C_1v60 and ff_n40C_1v95 Liberty and a 5 % derate. With
+the clock gates (`signoff sim signoff/hohmdll.toml flow --out build/scratch/flow`) it routed 2779
+cells (27 569 um2 of cells, die 81 083 um2) with no violation, and measured a worst setup slack of
+0.365 ns at the slow corner (the bound from PRESETn to REFD's reset synchroniser), 0.369 ns on
+PCLK (PADDR to PRDATA) and 4.305 ns on REFD there, and 1.619 ns at the fast corner, and a worst
+hold slack of 0.288 and 0.098 ns. The tree after the sequencer's gate has 267 sinks.
