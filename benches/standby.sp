@@ -19,21 +19,22 @@
 
 * timing
 * The logic is asked for standby before lock and holds the request until
-* LOCKED, so STANDBY follows LOCK by one cycle. The droop step comes after
-* the power span and before the wake request, while HOLD is on. The run
-* stops endcycles reference cycles after RINGEN rises again after the wake
-* request, and after cycles reference cycles from the restart at the latest;
-* measure.standbybench sets both from the wake it must judge.
+* LOCKED, so LEAVE follows LOCK by one cycle and STANDBY two cycles later.
+* The droop step comes after the power span and before the wake request,
+* while HOLD is on. The run stops endcycles reference cycles after OUTEN
+* rises again after the wake request, so that the clock's restart is seen,
+* and after cycles reference cycles from the restart at the latest;
+* measure.standbybench sets both.
 .param tref=20n
 .param tring={tref/14}
 .param tfirst=10n
 .param trestart={tfirst + precycles*tref}
 .param tearly=200p
 .param standby_ns=550
-.param tstep=837n
-.param wake_ns=840
-.param cycles=83
-.param endcycles=18
+.param tstep=877n
+.param wake_ns=910
+.param cycles=106
+.param endcycles=2
 .param tstop={trestart + cycles*tref + 2n}
 
 * supply
@@ -105,9 +106,9 @@ vsctl  sctl    0 pwl(0 1 {tstep} 1 {tstep + 10p} 0)
 vdctl  dctl    0 pwl(0 0 {tstep + 20p} 0 {tstep + 30p} 1 {tstep + 1n} 1 {tstep + 1.01n} 0)
 
 * run end
-* runend climbs 1 V in endcycles reference cycles of RINGEN high after the
+* runend climbs 1 V in endcycles reference cycles of OUTEN high after the
 * wake request; it loads no node of the core.
-brun 0 runend i = (time > {wake_ns*1n} && v(ringen_i) > {vdd/2}) ? {1u/endcycles} : 0
+brun 0 runend i = (time > {wake_ns*1n} && v(outen_i) > {vdd/2}) ? {1u/endcycles} : 0
 crun runend 0 {tref*1u}
 rrun runend 0 1e12
 

@@ -82,7 +82,7 @@ module mdll_sequencer (
     localparam int GATE_CYCLES    = 128;
     localparam int PULSE_SETTLE   = 4;
     localparam int INJECT_CYCLES  = 64;
-    localparam int WAKE_CYCLES    = 16;
+    localparam int WAKE_CYCLES    = 2;
     localparam int WAKE_INJECT    = 64;
     localparam int LEAVE_CYCLES   = 2;
     localparam int PARK_CYCLES    = 4;

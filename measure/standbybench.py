@@ -34,22 +34,28 @@ TREF = 1 / FREF
 RESTART = 10e-9 + 11 * TREF
 
 # deck timing, from the start of the run
+# LEAVE puts STANDBY two cycles after the request is taken, about 710 ns at
+# every corner, and the power span ends seven cycles later.
 STANDBY_NS = 550
-STEP_NS = 837
-WAKE_NS = 840
+STEP_NS = 877
+WAKE_NS = 910
 
 # run end
-# The run stops END_CYCLES reference cycles after the ring restarts from the
-# wake (RINGEN's rise), which leaves RESTART_SETTLE cycles for the phase to
-# settle and standby.MIN_JUDGED to judge it. The run is capped to a wake of
-# WAKE_ROOM cycles from the request, the most the specification allows.
+# The run stops END_CYCLES reference cycles after OUTEN rises again after the
+# wake, so that the phases of CLKOUT's restart are judged; the wake itself is
+# settled by then, because LOCK (and with it OUTEN) needs LOCK_COUNT clean
+# cycles. The run is capped to a wake of WAKE_ROOM cycles from the request,
+# the most the specification allows, and the lock count after it.
 WAKE_ROOM = 40
-RESTART_SETTLE = 8
+LOCK_COUNT = 16
 SPARE_CYCLES = 2
-END_CYCLES = RESTART_SETTLE + standby.MIN_JUDGED
-CYCLES = (math.ceil((WAKE_NS * 1e-9 - RESTART) / TREF - 1e-9) + WAKE_ROOM
-          + standby.MIN_JUDGED + SPARE_CYCLES)
+END_CYCLES = 2
+CYCLES = (math.ceil((WAKE_NS * 1e-9 - RESTART) / TREF - 1e-9) + WAKE_ROOM + LOCK_COUNT
+          + SPARE_CYCLES + END_CYCLES)
 RUN_END = re.compile(r"^run_end_s\s+(\S+)\s*$", re.MULTILINE)
+
+# OUTEN and LOCK come from one register of the logic
+OUTEN_WITH_LOCK = 1e-9
 
 STANDBY = 7
 WAKE = 8
@@ -320,8 +326,9 @@ def run_figures(waves, vdd, band, droop_signed_mv, step_time, wake_time):
     if leave < wake_time:
         raise MeasureError(f"STANDBY ends at {leave * 1e9:.3f} ns, before the wake request")
     held_to = step_time + STEP_READ
+    # the band register holds the code while the pins park the bias at its base leg
     expected = {"hold": True, "en": True, "pumpen": False, "ringen": False, "outen": False,
-                "b2": bool(band & 4), "b1": bool(band & 2), "b0": bool(band & 1)}
+                "b2": False, "b1": False, "b0": False}
     for name, want in expected.items():
         if _level(logic, name, start, held_to, vdd) != want:
             raise MeasureError(f"{name.upper()} is {'low' if want else 'high'} in standby")
@@ -359,6 +366,17 @@ def run_figures(waves, vdd, band, droop_signed_mv, step_time, wake_time):
     if order != [WAKE, ALIGN, INJECT]:
         raise MeasureError(f"after STANDBY the logic goes through states {order}, "
                            "not WAKE, ALIGN and INJECT")
+    # the clock returns only with LOCK
+    relock = lock_rises[lock_rises > wake_time]
+    outen_rises = rising_edges(logic["time"], logic["outen"], vdd / 2)
+    outen_rises = outen_rises[outen_rises > wake_time]
+    if relock.size == 0 or outen_rises.size == 0:
+        raise MeasureError("LOCK or OUTEN does not rise again after the wake request")
+    if abs(outen_rises[0] - relock[0]) > OUTEN_WITH_LOCK:
+        raise MeasureError(f"OUTEN rises at {outen_rises[0] * 1e9:.3f} ns and LOCK at "
+                           f"{relock[0] * 1e9:.3f} ns after the wake, not together")
+    figures["wake_lock_cycles"] = float(math.ceil((relock[0] - wake_time) / period))
+
     after = ref_edges[ref_edges > wake_time]
     if after.size < 2 or np.max(np.diff(after)) > 1.5 * period or after[0] - wake_time > period:
         raise MeasureError("REF at the detector misses an edge after the wake request")

@@ -343,10 +343,10 @@ def test_bench_standby_and_wake(cosim_bench):
     assert events["state 7"] == [970.0]
     assert events["HOLD 1"] == [990.0]
     assert events["B 0"][-1] == 990.0
-    # the band pins return at the first edge of WAKE, which lasts 16 cycles
+    # the band pins return at the first edge of WAKE, which lasts 2 cycles
     assert events["state 8"] == [1130.0]
     assert events["B 5"][-1] == 1150.0
-    assert events["state 4"][-1] == 1450.0
+    assert events["state 4"][-1] == 1170.0
 
 
 def test_bench_without_the_assist_leaves_en_to_the_logic(cosim_bench):

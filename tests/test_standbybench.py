@@ -74,8 +74,8 @@ def test_deck_with_times_out_of_order_is_refused(signoff_env, standby_ns, step_n
 
 
 @pytest.mark.parametrize("line", [".param droop=0", ".param vctrl_lock=1.1026",
-                                  ".param tstep=837n", ".param wake_ns=840",
-                                  ".param cycles=83", ".param endcycles=18",
+                                  ".param tstep=877n", ".param wake_ns=910",
+                                  ".param cycles=106", ".param endcycles=2",
                                   ".include benches/cosim/controls_logic.sp"])
 def test_deck_without_an_expected_line_is_refused(signoff_env, line):
     template = standbybench._read(standbybench.DECK)
@@ -167,6 +167,8 @@ BLOCK_UA = dict(zip(standbybench.BLOCKS, (20, 100, 1, 2, 30, 15, 25, 0.5)))
 # phase errors of the first injected edges after the wake, settling to 5 ps
 WAKE_ERRORS_PS = (60, 45, 30, 26, 18, 10, 6)
 FIRST_INJECTED = 1050 * NS
+# LOCK and OUTEN rise again 16 clean cycles into INJECT
+RELOCK = INJECT_STATE + 17 * TREF
 # REF reaches the detector this long after the source's edge
 REF_DELAY = 0.4 * NS
 # the ring runs from 230.5 ns and parks high 0.2 ns after RINGEN falls at
@@ -207,7 +209,7 @@ def state_bits(spans):
 
 
 def synthetic_run(step_mv=DROOP_MV, lock=True, wake_errors=WAKE_ERRORS_PS,
-                  block_scale=1.0):
+                  block_scale=1.0, relock=RELOCK, outen_delay=0.0):
     """Waveform dicts of a standby run: lock, STANDBY at 650 ns, wake at 870 ns."""
     ref = [10 * NS + REF_DELAY + k * TREF for k in range(int((STOP - 12 * NS) / TREF) + 1)]
     running = [t for t in ref if 230 * NS <= t < ENTRY]
@@ -215,16 +217,18 @@ def synthetic_run(step_mv=DROOP_MV, lock=True, wake_errors=WAKE_ERRORS_PS,
     woken = [t for t in ref if t >= FIRST_INJECTED]
     errors += list(wake_errors) + [5.0] * (len(woken) - len(wake_errors))
     fb = [t + e * 1e-12 for t, e in zip(running + woken, errors)]
+    again = [] if relock is None else [relock]
 
     signals = {
         "ref": pulses(ref), "fb": pulses(fb, TREF / 28), "clkout": pulses(fb, TREF / 28),
         "en": digital([30 * NS], []),
         "ringen": digital([225 * NS, 1020 * NS], [660 * NS]),
-        "lock": digital([ENTRY], [670.3 * NS]) if lock else digital([], []),
+        "lock": digital([ENTRY] + again, [670.3 * NS]) if lock else digital([], []),
         "hold": digital([ENTRY], [WAKE_STATE]),
         "pumpen": digital([145 * NS, WAKE_STATE], [ENTRY]),
-        "outen": digital([ENTRY], [670.3 * NS]),
-        "b2": digital([145 * NS], []), "b1": digital([], []), "b0": digital([145 * NS], []),
+        "outen": digital([ENTRY] + [t + outen_delay for t in again], [670.3 * NS]),
+        "b2": digital([145 * NS, WAKE_STATE + TREF], [ENTRY + TREF]), "b1": digital([], []),
+        "b0": digital([145 * NS, WAKE_STATE + TREF], [ENTRY + TREF]),
     }
     cko_rises = [RING_START + k * RING for k in range(301)] + [PARK]
     cko_falls = [RING_START + (k + 0.5) * RING for k in range(301)]
@@ -283,6 +287,8 @@ def test_known_run_gives_its_figures():
     assert figures["settled_phase_ps"] == pytest.approx(5, abs=1e-3)
     # REF edges from 870.4 ns: 9 without an FB edge, then 60, 45, 30 and 26 ps off 5 ps
     assert figures["wake_cycles"] == 13
+    # LOCK again at 1370.3 ns, 25.015 cycles after the request
+    assert figures["wake_lock_cycles"] == 26
     assert "standby_power_mw" not in figures
     # the ring parks high before OUTEN falls at 670.3 ns
     assert figures["ring_period_ps"] == pytest.approx(RING * 1e12, rel=1e-6)
@@ -429,12 +435,12 @@ def test_run_end_missing_garbled_or_before_the_wake_fails(log):
         standbybench.run_end(log)
 
 
-def test_run_is_capped_to_the_longest_wake_and_its_judged_tail():
-    # the cap leaves WAKE_ROOM plus the judged cycles after the wake request
+def test_run_is_capped_to_the_longest_wake_and_its_lock():
+    # the cap leaves WAKE_ROOM plus the lock count and the cycles after OUTEN's rise
     stop = standbybench.RESTART + standbybench.CYCLES * TREF
     after = (stop - standbybench.WAKE_NS * NS) / TREF
-    assert after >= standbybench.WAKE_ROOM + standby.MIN_JUDGED
-    assert after < standbybench.WAKE_ROOM + standby.MIN_JUDGED + 3
+    least = standbybench.WAKE_ROOM + standbybench.LOCK_COUNT + standbybench.END_CYCLES
+    assert least <= after < least + 4
 
 
 #------------------------------------------------------------------------------
@@ -468,3 +474,19 @@ def test_main_fails_without_the_logic_power_before_any_run(tmp_path, monkeypatch
     assert standbybench.main(["--workdir", str(tmp_path)]) == 1
     assert ran == []
     assert "power.txt" in capsys.readouterr().err
+
+
+def test_clock_that_does_not_return_with_lock_fails():
+    with pytest.raises(MeasureError, match="together"):
+        figures_of(synthetic_run(outen_delay=2 * TREF))
+    with pytest.raises(MeasureError, match="together"):
+        figures_of(synthetic_run(outen_delay=-2 * TREF))
+    with pytest.raises(MeasureError, match="does not rise again"):
+        figures_of(synthetic_run(relock=None))
+
+
+def test_band_pins_left_on_in_standby_fail():
+    waves = synthetic_run()
+    waves["logic"]["b0"] = np.where(waves["logic"]["time"] > 145 * NS, VDD, 0.0)
+    with pytest.raises(MeasureError, match="B0 is high in standby"):
+        figures_of(waves)

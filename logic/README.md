@@ -64,7 +64,7 @@ OUTEN rises only with LOCK.
 | 5 | INJECT | PDRSTN, INJEN, PUMPEN | lock count of clean cycles, with no flagged cycle (to LOCKED), 64 cycles (to FLL), 64 cycles from a wake (to SEARCH) |
 | 6 | LOCKED | as INJECT, with LOCK and OUTEN | loss count of flagged cycles in the last 8, or standby (to LEAVE) |
 | 7 | STANDBY | HOLD, ring parked, pump off, band pins low with the band held in the sequencer, OUTEN low | standby cleared (to WAKE, or RESET if N was changed) |
-| 8 | WAKE | HOLD released, pump on, band pins driven again, ring still parked | WAKE_CYCLES, 16 cycles (to ALIGN) |
+| 8 | WAKE | HOLD released, pump on, band pins driven again, ring still parked | WAKE_CYCLES, 2 cycles (to ALIGN) |
 | 9 | SEARCH_FAIL | ring free, PRESET and pump off; with standby requested, as STANDBY | a register write that restarts |
 | 10 | LEAVE | as INJECT, LOCK and OUTEN low | 2 cycles (to FLL, STANDBY, RESET or SEARCH, as the exit) |
 
@@ -125,38 +125,16 @@ at which the write reaches the sequencer (edge 0, about 5.5 cycles after the APB
 | 0 | STANDBY | clock running again |
 | 1 | WAKE | unchanged |
 | 2 | WAKE | the held band on B2 to B0, PUMPEN high, HOLD low |
-| 17 | ALIGN | ring still parked |
-| 21.5 (falling) | ALIGN | RINGEN and CNTRSTN high |
-| 22.5 (falling) | ALIGN | PDRSTN high |
-| 23 | INJECT | unchanged |
+| 3 | ALIGN | ring still parked |
+| 7.5 (falling) | ALIGN | RINGEN and CNTRSTN high |
+| 8.5 (falling) | ALIGN | PDRSTN high |
+| 9 | INJECT | unchanged |
 
-WAKE lasts WAKE_CYCLES = 16 cycles (320 ns), 3.6 time constants of the RC filter of about 90 ns
-on the replica stages' bias, which leaves about 3 % of the bias step when the ring restarts. The
-plant model does not model the bias filter, so the relock figures of section 6 count the longer
-WAKE but not the settling. The model's relock rose from 14 to 27 reference cycles with it, within
-the 40 of the specification but past the stretch of 15 cycles.
-
-One scratch run of the standby bench at tt (measure/standbybench.py under `signoff sim`, added to a
-scratch copy of signoff/hohmdll.toml, with its droop step moved to 877 ns, the wake request to
-910 ns and the run to 110 cycles; extracted line, the other blocks as schematics) gave the figures
-below. The bench as committed stops at its band-pin check, which expects the held code on the
-pins, and its timing does not fit LEAVE and the longer WAKE, so these were read from the run's
-waveforms.
-
-| figure | value |
-|---|---|
-| last CLKOUT edge after OUTEN falls | a fall, 0.40 ns later, then CLKOUT at 0 V |
-| shortest CLKOUT phase around the entry | 681.8 ps, 0.477 of the 1429 ps ring period |
-| OUTEN fall to RINGEN fall | 30.0 ns |
-| core supply power in STANDBY (line's bias with the band pins low) | 1.452 mW (263 uW) |
-| first phase errors after the restart | -42.3, +46.9, +35.9, +29.0 ps |
-| wake request to within 20 ps of the settled phase | 33 cycles |
-| wake request to LOCK | 48 cycles |
-
-The error after the restart decays by about 0.78 a cycle, close to the bias filter's time
-constant, so a shorter WAKE would start INJECT further from the target. The ring restarts 19.5
-cycles after the band pins return, and a WAKE short enough for a relock in 15 cycles would restart
-it with about a fifth of the bias step still to settle.
+WAKE lasts WAKE_CYCLES = 2 cycles. The band pins return at its second edge, and the ring restarts
+5.5 cycles (110 ns) later. The replica stages' bias follows the line's bias through an RC filter
+of 17 ns (a scratch transient of its res_high_po and MIM capacitor at tt), so it has settled to
+well under 1 % of its step by then, and the pump's held reference needs no settling either (cp,
+doc/benches/cp_standby.txt). The standby bench gives the wake on transistors (README.md).
 
 A standby request in SEARCH_FAIL parks the core as STANDBY does (ring parked, pump and PRESET
 off, HOLD high, band pins low) without leaving SEARCH_FAIL, and its clear restores the free ring.
@@ -365,7 +343,7 @@ SEARCH_FAIL (doc/failures/logic-loss-relock-measured.md).
 | band from SEARCH, lock band at N = 14 | 6, 7 | 7, 7 | 3, 4 |
 | lock at N = 7 after an N write in the FLL (us) | 9.90 | 12.84 | 14.00 |
 | lock at N = 7 after an N write in STANDBY (us) | 9.91 | 12.86 | 14.01 |
-| relock after 1 ms of standby at N = 14 (cycles) | 27 | 27 | 27 |
+| relock after 1 ms of standby at N = 14 (cycles) | 13 | 13 | 13 |
 | LOCK low after WRAP stops in LOCKED (cycles) | 10 | 10 | 10 |
 | LOCK low after VHI is set in LOCKED (cycles) | 8 | 8 | 8 |
 | smallest LOCK and OUTEN fall to ring stop, every exit (ns) | 30 | 30 | 30 |
@@ -375,8 +353,7 @@ SEARCH_FAIL (doc/failures/logic-loss-relock-measured.md).
 | SEARCH_FAIL with VLO stuck high (us) | 47.60 | 48.18 | 47.94 |
 | after the loss | lock, 12.76 us | SEARCH_FAIL, 3.40 us | lock, 12.92 us |
 
-The relock rose from 14 cycles to 27 with WAKE_CYCLES raised from 2 to 16 (section 3.2). The loss
-of lock and the exits toward FLL give 40 ns from LOCK and OUTEN falling to INJEN falling, and
+The loss of lock and the exits toward FLL give 40 ns from LOCK and OUTEN falling to INJEN falling, and
 those toward STANDBY and RESET 30 ns to RINGEN falling.
 
 In a sweep of cold_lock_n7 and cold_lock_n14 with the three committed sets, each with its bands
