@@ -13,6 +13,7 @@ import argparse
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -43,6 +44,8 @@ MODES = {
 }
 
 WINDOW_CYCLES = 100
+# antenna diodes that the router inserts
+DIODE_PIN = re.compile(r"^ANTENNA_\d+/DIODE$")
 CLOCK_MODEL_MODE = "lock_pclk_on"
 CLOCK_MODEL_TOLERANCE = 0.01
 REF_PERIOD_PS = 20000
@@ -175,18 +178,34 @@ def check_clock_model(virtual, ports):
 def annotated_pins(text):
     """Pins annotated from the VCD, read from report_activity_annotation.
 
-    A pin left unannotated would be given an estimated activity, so any fails.
+    A pin left unannotated would be given an estimated activity, so any fails,
+    except the DIODE pin of an antenna diode that the router adds: the cell
+    has no output and no internal power, and its net's activity is annotated
+    at the net's driver.
     """
     counts = {}
+    unannotated = []
+    listing = False
     for line in text.splitlines():
         fields = line.split()
         if len(fields) == 2 and fields[0] in ("vcd", "unannotated") and fields[1].isdigit():
             counts[fields[0]] = int(fields[1])
+            listing = False
+        elif line.strip() == "Unannotated pins:":
+            listing = True
+        elif listing and len(fields) == 1:
+            unannotated.append(fields[0])
+        else:
+            listing = False
     if "vcd" not in counts or "unannotated" not in counts:
         raise FlowPowerError("report_activity_annotation has no vcd or unannotated count")
-    if counts["vcd"] == 0 or counts["unannotated"] != 0:
+    diodes = [pin for pin in unannotated if DIODE_PIN.match(pin)]
+    if (counts["vcd"] == 0 or len(unannotated) != counts["unannotated"]
+            or len(diodes) != counts["unannotated"]):
+        others = [pin for pin in unannotated if pin not in diodes]
         raise FlowPowerError(f"{counts['vcd']} pins annotated from the VCD and "
-                             f"{counts['unannotated']} left unannotated")
+                             f"{counts['unannotated']} left unannotated"
+                             + (f" ({', '.join(others[:5])})" if others else ""))
     return counts["vcd"]
 
 

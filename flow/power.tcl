@@ -17,5 +17,5 @@ source $::env(MDLL_SDC_FILE)
 
 # Activity of every pin from the window
 read_vcd -scope $::env(MDLL_VCD_SCOPE) $::env(MDLL_VCD)
-report_activity_annotation
+report_activity_annotation -report_unannotated
 report_power -digits 6

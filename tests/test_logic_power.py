@@ -76,6 +76,24 @@ def test_missing_or_partial_annotation_fails(text):
         annotated_pins(text)
 
 
+DIODES = REPORT.replace("unannotated     0",
+                        "unannotated     2\nUnannotated pins:\n ANTENNA_1/DIODE\n ANTENNA_12/DIODE")
+
+
+def test_antenna_diodes_alone_may_stay_unannotated():
+    assert annotated_pins(DIODES) == 9183
+
+
+@pytest.mark.parametrize("text", [
+    DIODES.replace("ANTENNA_12/DIODE", "_0412_/Q"),
+    DIODES.replace("unannotated     2", "unannotated     3"),
+    DIODES.replace(" ANTENNA_12/DIODE\n", "\n"),
+])
+def test_other_unannotated_pins_fail(text):
+    with pytest.raises(FlowPowerError):
+        annotated_pins(text)
+
+
 #------------------------------------------------------------------------------
 # VCD window
 #------------------------------------------------------------------------------
