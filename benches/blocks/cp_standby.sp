@@ -7,8 +7,9 @@ cp_standby: pump supply in standby, its current after a 1 ms standby and after a
 .include build/netlist/cp.spice
 .include build/netlist/lf.spice
 
-* gmin sits across every junction and would leak a pA from each held node
-.options method=trap klu gmin=1e-15
+* gmin sits across every junction and would leak a pA from each held node.
+* SPARSE, because with KLU the warm run had not ended after 15 minutes.
+.options method=trap gmin=1e-15
 
 .param tref   = 20n
 .param cold   = 0
@@ -151,6 +152,8 @@ echo icp_up_run_ua = $&icp_up
 echo icp_dn_run_ua = $&icp_dn
 let ref_up = step_up
 let ref_dn = step_dn
+set ref_up_text = "$&step_up"
+set ref_dn_text = "$&step_dn"
 
 * wake: each pulse against the running step, from the second cycle
 let nw = floor(twake/tref)
@@ -185,6 +188,10 @@ let settle = last + 1
 if last = 0
   let settle = 2
 end
+if worst = 0
+  echo cp_standby: no wake pulse was measured
+  quit 1
+end
 echo wake_worst_err_pct = $&worst
 echo wake_settle_cycles = $&settle
 
@@ -199,6 +206,9 @@ if time[length(time)-1] < tend - 1n
   echo cp_standby: cold transient stopped early
   quit 1
 end
+* the running steps of the warm run, which a new plot no longer shows
+let ref_up = $ref_up_text
+let ref_dn = $ref_dn_text
 let nw = floor(tcold/tref)
 let worst = 0
 let last = 0
@@ -224,6 +234,10 @@ end
 let settle = last + 1
 if last = 0
   let settle = 2
+end
+if worst = 0
+  echo cp_standby: no cold-start pulse was measured
+  quit 1
 end
 echo cold_worst_err_pct = $&worst
 echo cold_settle_cycles = $&settle
