@@ -118,9 +118,9 @@ loop-run: build/sim/tt.spice $(patsubst %,build/netlist/%.spice,$(sort $(SWAP) v
 # Each deck runs at tt on the schematic netlists, and its figures are kept in
 # doc/benches/ with the deck's name. The decks run from the project's root, so
 # ngspice reads .spiceinit there and simulates as the sign-off runs do.
-BLOCK_BENCHES := selcnt_sel pd_window pd_flags cp_gain pdcp_charge io dl_tune vwin hold cp_standby
+BLOCK_BENCHES := selcnt_sel pd_window pd_flags cp_gain pdcp_charge io dl_tune vwin hold
 
-.PHONY: block-benches selcnt-bench pd-bench pd-flags cp-bench pdcp-charge io-bench dl-tune vwin-bench hold-bench cp-standby
+.PHONY: block-benches selcnt-bench pd-bench pd-flags cp-bench pdcp-charge io-bench dl-tune vwin-bench hold-bench
 block-benches: $(BLOCK_BENCHES:%=doc/benches/%.txt)
 selcnt-bench: doc/benches/selcnt_sel.txt
 pd-bench: doc/benches/pd_window.txt
@@ -131,7 +131,6 @@ io-bench: doc/benches/io.txt
 dl-tune: doc/benches/dl_tune.txt
 vwin-bench: doc/benches/vwin.txt
 hold-bench: doc/benches/hold.txt
-cp-standby: doc/benches/cp_standby.txt $(patsubst %,doc/benches/cp_standby.%.txt,$(filter-out tt,$(CORNERS)))
 
 # Acquisition step and select window at every corner
 .PHONY: acq-step selcnt-window
@@ -145,7 +144,6 @@ VIEW_pd_flags := on the schematic netlists with REF and FB through the extracted
 doc/benches/pd_flags.txt: build/netlist/pd.spice build/netlist/cp.spice build/extracted/dline_joined.spice
 $(foreach corner,$(CORNERS) $(CROSSINGS),doc/benches/pd_flags.$(corner).txt): build/extracted/dline_joined.spice
 doc/benches/cp_gain.txt: build/netlist/cp.spice build/netlist/lf.spice
-doc/benches/cp_standby.txt: build/netlist/cp.spice build/netlist/lf.spice
 doc/benches/pdcp_charge.txt: build/netlist/pd.spice build/netlist/cp.spice build/netlist/lf.spice \
     build/netlist/dl_stage.spice build/netlist/dl_bias.spice build/netlist/dl_mux.spice
 doc/benches/io.txt: build/netlist/refrx.spice build/netlist/outbuf.spice

@@ -21,31 +21,31 @@ T {----- switched-capacitor reference -----} -100 -760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MREF W=30 L=0.5 nf=2 model=pfet_01v8}
 C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=VG}
-C {lab_pin.sym} 20 -570 0 0 {name=l3 lab=MRD}
+C {lab_pin.sym} 20 -570 0 0 {name=l3 lab=VX}
 C {lab_pin.sym} 20 -600 0 0 {name=l4 lab=VDD}
 T {50 uA into CS, MUP/4} 40 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 -600 0 0 {name=MS1 W=24 L=0.15 nf=4 model=pfet_01v8}
 C {lab_pin.sym} 270 -630 0 0 {name=l5 lab=VX}
-C {lab_pin.sym} 230 -600 0 0 {name=l6 lab=SG}
+C {lab_pin.sym} 230 -600 0 0 {name=l6 lab=REFD}
 C {lab_pin.sym} 270 -570 0 0 {name=l7 lab=CTOP}
 C {lab_pin.sym} 270 -600 0 0 {name=l8 lab=VDD}
 T {wide, CS settles each phase} 290 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -600 0 0 {name=MS2 W=3 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 520 -630 0 0 {name=l9 lab=CTOP}
-C {lab_pin.sym} 480 -600 0 0 {name=l10 lab=SG}
+C {lab_pin.sym} 480 -600 0 0 {name=l10 lab=REFD}
 C {lab_pin.sym} 520 -570 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 520 -600 0 0 {name=l12 lab=VSS}
 T {empties CS, REFD high} 540 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 -600 0 0 {name=CS W=20.11 L=20.11 MF=1 model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 -600 0 0 {name=CS W=20.21 L=20.21 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} 750 -630 0 0 {name=l13 lab=CTOP}
 C {lab_pin.sym} 750 -570 0 0 {name=l14 lab=VSS}
-T {0.82 pF, Icp scales with CS, 1 % below the first size for the standby switches on VX} 790 -660 0 0 0.2 0.2 {}
+T {0.83 pF, Icp scales with CS} 790 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -600 0 0 {name=CF W=38 L=38 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} 1000 -630 0 0 {name=l15 lab=VX}
 C {lab_pin.sym} 1000 -570 0 0 {name=l16 lab=VSS}
 T {2.9 pF, smooths VX} 1040 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1250 -600 0 0 {name=R1 W=0.35 L=65 model=res_high_po}
-C {lab_pin.sym} 1250 -630 0 0 {name=l17 lab=R1T}
+C {lab_pin.sym} 1250 -630 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 1250 -570 0 0 {name=l18 lab=VREF}
 C {lab_pin.sym} 1230 -600 0 0 {name=l19 lab=VSS}
 T {three equal units, 10 uA} 1290 -660 0 0 0.2 0.2 {}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 1500 -570 0 0 {name=l21 lab=VMID}
 C {lab_pin.sym} 1480 -600 0 0 {name=l22 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1750 -600 0 0 {name=R3 W=0.35 L=65 model=res_high_po}
 C {lab_pin.sym} 1750 -630 0 0 {name=l23 lab=VMID}
-C {lab_pin.sym} 1750 -570 0 0 {name=l24 lab=R3B}
+C {lab_pin.sym} 1750 -570 0 0 {name=l24 lab=VSS}
 C {lab_pin.sym} 1730 -600 0 0 {name=l25 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -600 0 0 {name=CVR W=20 L=20 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} 2000 -630 0 0 {name=l26 lab=VREF}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 1230 -300 0 0 {name=l49 lab=VCN}
 C {lab_pin.sym} 1270 -270 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 1270 -300 0 0 {name=l51 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1500 -300 0 0 {name=RD W=0.35 L=300 model=res_high_po}
-C {lab_pin.sym} 1500 -330 0 0 {name=l52 lab=RDM}
+C {lab_pin.sym} 1500 -330 0 0 {name=l52 lab=TAILA}
 C {lab_pin.sym} 1500 -270 0 0 {name=l53 lab=TAILB}
 C {lab_pin.sym} 1480 -300 0 0 {name=l54 lab=VSS}
 T {272 kohm, keeps OTA gm low} 1540 -360 0 0 0.2 0.2 {}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 1750 -330 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 1750 -270 0 0 {name=l56 lab=VG}
 T {5 pF, dominant loop pole} 1790 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 -300 0 0 {name=RF W=0.35 L=30 model=res_high_po}
-C {lab_pin.sym} 2000 -330 0 0 {name=l57 lab=RFM}
+C {lab_pin.sym} 2000 -330 0 0 {name=l57 lab=VG}
 C {lab_pin.sym} 2000 -270 0 0 {name=l58 lab=VGF}
 C {lab_pin.sym} 1980 -300 0 0 {name=l59 lab=VSS}
 T {ripple filter, 50 ns} 2040 -360 0 0 0.2 0.2 {}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 2250 -270 0 0 {name=l61 lab=VGF}
 
 T {----- cascode bias and DN mirror -----} -100 -160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RBN W=0.35 L=120 model=res_high_po}
-C {lab_pin.sym} 0 -30 0 0 {name=l62 lab=RBNT}
+C {lab_pin.sym} 0 -30 0 0 {name=l62 lab=VDD}
 C {lab_pin.sym} 0 30 0 0 {name=l63 lab=VCN}
 C {lab_pin.sym} -20 0 0 0 {name=l64 lab=VSS}
 T {starts without the reference} 40 -60 0 0 0.2 0.2 {}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 520 0 0 0 {name=l72 lab=VDD}
 T {VCP near 0.47 V} 540 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 750 0 0 0 {name=RBP W=0.35 L=120 model=res_high_po}
 C {lab_pin.sym} 750 -30 0 0 {name=l73 lab=VCP}
-C {lab_pin.sym} 750 30 0 0 {name=l74 lab=RBPB}
+C {lab_pin.sym} 750 30 0 0 {name=l74 lab=VSS}
 C {lab_pin.sym} 730 0 0 0 {name=l75 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MCP W=30 L=0.5 nf=2 model=pfet_01v8}
 C {lab_pin.sym} 1020 -30 0 0 {name=l76 lab=VDD}
@@ -178,6 +178,12 @@ C {lab_pin.sym} 230 300 0 0 {name=l99 lab=VCP}
 C {lab_pin.sym} 270 330 0 0 {name=l100 lab=CUP}
 C {lab_pin.sym} 270 300 0 0 {name=l101 lab=VDD}
 T {short L, less CUP load} 290 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 300 0 0 {name=MENU W=10 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 520 270 0 0 {name=l102 lab=SUP}
+C {lab_pin.sym} 480 300 0 0 {name=l103 lab=EN}
+C {lab_pin.sym} 520 330 0 0 {name=l104 lab=VSS}
+C {lab_pin.sym} 520 300 0 0 {name=l105 lab=VDD}
+T {EN low, UP current to VSS} 540 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 750 300 0 0 {name=MSUV W=10 L=0.15 nf=2 model=pfet_01v8}
 C {lab_pin.sym} 770 270 0 0 {name=l106 lab=CUP}
 C {lab_pin.sym} 730 300 0 0 {name=l107 lab=GUV}
@@ -201,6 +207,12 @@ C {lab_pin.sym} 1480 300 0 0 {name=l119 lab=VCN}
 C {lab_pin.sym} 1520 330 0 0 {name=l120 lab=SDN}
 C {lab_pin.sym} 1520 300 0 0 {name=l121 lab=VSS}
 T {DN cascode} 1540 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1750 300 0 0 {name=MEND W=10 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 1770 270 0 0 {name=l122 lab=VDD}
+C {lab_pin.sym} 1730 300 0 0 {name=l123 lab=EN}
+C {lab_pin.sym} 1770 330 0 0 {name=l124 lab=SDN}
+C {lab_pin.sym} 1770 300 0 0 {name=l125 lab=VDD}
+T {EN low, DN current from VDD} 1790 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=MSDV W=2 L=0.15 model=nfet_01v8_lvt}
 C {lab_pin.sym} 2020 270 0 0 {name=l126 lab=ICP}
 C {lab_pin.sym} 1980 300 0 0 {name=l127 lab=GDV}
@@ -256,7 +268,7 @@ C {lab_pin.sym} 1520 600 0 0 {name=l161 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1750 600 0 0 {name=MCT W=6 L=0.5 model=pfet_01v8}
 C {lab_pin.sym} 1770 570 0 0 {name=l162 lab=VDD}
 C {lab_pin.sym} 1730 600 0 0 {name=l163 lab=VGF}
-C {lab_pin.sym} 1770 630 0 0 {name=l164 lab=MCTD}
+C {lab_pin.sym} 1770 630 0 0 {name=l164 lab=BPTAIL}
 C {lab_pin.sym} 1770 600 0 0 {name=l165 lab=VDD}
 T {10 uA from VGF} 1790 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MCL1 W=1 L=0.5 model=nfet_01v8}
@@ -275,13 +287,13 @@ T {----- buffer output stage -----} -100 740 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MO W=6 L=0.5 model=nfet_01v8}
 C {lab_pin.sym} 20 870 0 0 {name=l174 lab=DUMP}
 C {lab_pin.sym} -20 900 0 0 {name=l175 lab=BOUT}
-C {lab_pin.sym} 20 930 0 0 {name=l176 lab=MOX}
+C {lab_pin.sym} 20 930 0 0 {name=l176 lab=VSS}
 C {lab_pin.sym} 20 900 0 0 {name=l177 lab=VSS}
 T {sinks UP-DN difference} 40 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 900 0 0 {name=MOS W=19 L=0.5 model=pfet_01v8}
 C {lab_pin.sym} 270 870 0 0 {name=l178 lab=VDD}
 C {lab_pin.sym} 230 900 0 0 {name=l179 lab=VGF}
-C {lab_pin.sym} 270 930 0 0 {name=l180 lab=MOSD}
+C {lab_pin.sym} 270 930 0 0 {name=l180 lab=DUMP}
 C {lab_pin.sym} 270 900 0 0 {name=l181 lab=VDD}
 T {30 uA standing current} 290 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 900 0 0 {name=RZ W=0.35 L=4 model=res_high_po}
@@ -442,208 +454,3 @@ C {lab_pin.sym} 300 1930 0 0 {name=l338 lab=VSS}
 C {capa.sym} 450 1900 0 0 {name=Cwire_gdd value=2f}
 C {lab_pin.sym} 450 1870 0 0 {name=l339 lab=GDD}
 C {lab_pin.sym} 450 1930 0 0 {name=l340 lab=VSS}
-
-T {----- standby: enable, bias and cells -----} -100 2040 0 0 0.25 0.25 {}
-T {EN low stops every branch. VG, VGF and VX float on their capacitors and VREF on CVR, so the current returns on wake without settling.} -100 2070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MEIP W=1 L=0.15 model=pfet_01v8}
-C {lab_pin.sym} 20 2170 0 0 {name=l401 lab=VDD}
-C {lab_pin.sym} -20 2200 0 0 {name=l402 lab=EN}
-C {lab_pin.sym} 20 2230 0 0 {name=l403 lab=ENB}
-C {lab_pin.sym} 20 2200 0 0 {name=l404 lab=VDD}
-T {enable complement} 40 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 2200 0 0 {name=MEIN W=0.5 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 270 2170 0 0 {name=l405 lab=ENB}
-C {lab_pin.sym} 230 2200 0 0 {name=l406 lab=EN}
-C {lab_pin.sym} 270 2230 0 0 {name=l407 lab=VSS}
-C {lab_pin.sym} 270 2200 0 0 {name=l408 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 500 2200 0 0 {name=MBNS W=1 L=0.15 model=pfet_01v8}
-C {lab_pin.sym} 520 2170 0 0 {name=l409 lab=VDD}
-C {lab_pin.sym} 480 2200 0 0 {name=l410 lab=ENB}
-C {lab_pin.sym} 520 2230 0 0 {name=l411 lab=RBNT}
-C {lab_pin.sym} 520 2200 0 0 {name=l412 lab=VDD}
-T {1 kohm beside RBN} 540 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 2200 0 0 {name=MBNO W=0.42 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 770 2170 0 0 {name=l413 lab=VCN}
-C {lab_pin.sym} 730 2200 0 0 {name=l414 lab=ENB}
-C {lab_pin.sym} 770 2230 0 0 {name=l415 lab=VSS}
-C {lab_pin.sym} 770 2200 0 0 {name=l416 lab=VSS}
-T {cascodes and OTA tails off} 790 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2200 0 0 {name=MBPS W=1 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 1020 2170 0 0 {name=l417 lab=RBPB}
-C {lab_pin.sym} 980 2200 0 0 {name=l418 lab=EN}
-C {lab_pin.sym} 1020 2230 0 0 {name=l419 lab=VSS}
-C {lab_pin.sym} 1020 2200 0 0 {name=l420 lab=VSS}
-T {1 kohm beside RBP} 1040 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 2200 0 0 {name=MBPO W=0.42 L=0.15 model=pfet_01v8}
-C {lab_pin.sym} 1270 2170 0 0 {name=l421 lab=VDD}
-C {lab_pin.sym} 1230 2200 0 0 {name=l422 lab=EN}
-C {lab_pin.sym} 1270 2230 0 0 {name=l423 lab=VCP}
-C {lab_pin.sym} 1270 2200 0 0 {name=l424 lab=VDD}
-T {UP cascodes off} 1290 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2200 0 0 {name=MVNO W=0.42 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 1520 2170 0 0 {name=l425 lab=VN}
-C {lab_pin.sym} 1480 2200 0 0 {name=l426 lab=ENB}
-C {lab_pin.sym} 1520 2230 0 0 {name=l427 lab=VSS}
-C {lab_pin.sym} 1520 2200 0 0 {name=l428 lab=VSS}
-T {DN mirror and MBT off} 1540 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2200 0 0 {name=CKN W=8 L=8 MF=1 model=cap_mim_m3_1}
-C {lab_pin.sym} 2000 2170 0 0 {name=l431 lab=VCN}
-C {lab_pin.sym} 2000 2230 0 0 {name=l432 lab=EN}
-T {0.13 pF, lifts VCN on wake} 2040 2140 0 0 0.2 0.2 {}
-T {----- standby: reference hold -----} -100 2380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2500 0 0 {name=MRS W=240 L=0.5 nf=8 model=pfet_01v8}
-C {lab_pin.sym} 20 2470 0 0 {name=l433 lab=MRD}
-C {lab_pin.sym} -20 2500 0 0 {name=l434 lab=ENR}
-C {lab_pin.sym} 20 2530 0 0 {name=l435 lab=VX}
-C {lab_pin.sym} 20 2500 0 0 {name=l436 lab=VDD}
-T {holds VX, 2 mV at 50 uA keeps MREF as MUP, long L for low leakage} 40 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 2500 0 0 {name=MR1S W=20 L=0.5 nf=2 model=pfet_01v8}
-C {lab_pin.sym} 270 2470 0 0 {name=l437 lab=VDD}
-C {lab_pin.sym} 230 2500 0 0 {name=l438 lab=ENB}
-C {lab_pin.sym} 270 2530 0 0 {name=l439 lab=R1T}
-C {lab_pin.sym} 270 2500 0 0 {name=l440 lab=VDD}
-T {about half of MR3S, VREF ratio kept} 290 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2500 0 0 {name=MR3S W=1 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 520 2470 0 0 {name=l441 lab=R3B}
-C {lab_pin.sym} 480 2500 0 0 {name=l442 lab=EN}
-C {lab_pin.sym} 520 2530 0 0 {name=l443 lab=VSS}
-C {lab_pin.sym} 520 2500 0 0 {name=l444 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 750 2500 0 0 {name=MOTO W=0.42 L=0.5 model=pfet_01v8}
-C {lab_pin.sym} 770 2470 0 0 {name=l445 lab=VDD}
-C {lab_pin.sym} 730 2500 0 0 {name=l446 lab=EN}
-C {lab_pin.sym} 770 2530 0 0 {name=l447 lab=OTAD}
-C {lab_pin.sym} 770 2500 0 0 {name=l448 lab=VDD}
-T {MLB off, no leakage into VG} 790 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2500 0 0 {name=MRDS W=0.42 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 1020 2470 0 0 {name=l449 lab=RDM}
-C {lab_pin.sym} 980 2500 0 0 {name=l450 lab=EN}
-C {lab_pin.sym} 1020 2530 0 0 {name=l451 lab=TAILA}
-C {lab_pin.sym} 1020 2500 0 0 {name=l452 lab=VSS}
-T {opens RD, MB carries no current} 1040 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 2500 0 0 {name=MRFS W=1 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 1270 2470 0 0 {name=l453 lab=RFM}
-C {lab_pin.sym} 1230 2500 0 0 {name=l454 lab=RFG}
-C {lab_pin.sym} 1270 2530 0 0 {name=l455 lab=VG}
-C {lab_pin.sym} 1270 2500 0 0 {name=l456 lab=VSS}
-T {VGF floats in standby} 1290 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2500 0 0 {name=MRIP W=1 L=0.15 model=pfet_01v8}
-C {lab_pin.sym} 1520 2470 0 0 {name=l457 lab=VDD}
-C {lab_pin.sym} 1480 2500 0 0 {name=l458 lab=REFD}
-C {lab_pin.sym} 1520 2530 0 0 {name=l459 lab=REFDB}
-C {lab_pin.sym} 1520 2500 0 0 {name=l460 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1750 2500 0 0 {name=MRIN W=0.5 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 1770 2470 0 0 {name=l461 lab=REFDB}
-C {lab_pin.sym} 1730 2500 0 0 {name=l462 lab=REFD}
-C {lab_pin.sym} 1770 2530 0 0 {name=l463 lab=VSS}
-C {lab_pin.sym} 1770 2500 0 0 {name=l464 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2800 0 0 {name=MGP1 W=2 L=0.15 model=pfet_01v8}
-C {lab_pin.sym} 20 2770 0 0 {name=l465 lab=VDD}
-C {lab_pin.sym} -20 2800 0 0 {name=l466 lab=EN}
-C {lab_pin.sym} 20 2830 0 0 {name=l467 lab=SG}
-C {lab_pin.sym} 20 2800 0 0 {name=l468 lab=VDD}
-T {SG follows REFD, high with EN low} 40 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 2800 0 0 {name=MGP2 W=2 L=0.15 model=pfet_01v8}
-C {lab_pin.sym} 270 2770 0 0 {name=l469 lab=VDD}
-C {lab_pin.sym} 230 2800 0 0 {name=l470 lab=REFDB}
-C {lab_pin.sym} 270 2830 0 0 {name=l471 lab=SG}
-C {lab_pin.sym} 270 2800 0 0 {name=l472 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2800 0 0 {name=MGN1 W=2 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 520 2770 0 0 {name=l473 lab=SG}
-C {lab_pin.sym} 480 2800 0 0 {name=l474 lab=EN}
-C {lab_pin.sym} 520 2830 0 0 {name=l475 lab=SGX}
-C {lab_pin.sym} 520 2800 0 0 {name=l476 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 750 2800 0 0 {name=MGN2 W=2 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 770 2770 0 0 {name=l477 lab=SGX}
-C {lab_pin.sym} 730 2800 0 0 {name=l478 lab=REFDB}
-C {lab_pin.sym} 770 2830 0 0 {name=l479 lab=VSS}
-C {lab_pin.sym} 770 2800 0 0 {name=l480 lab=VSS}
-T {----- standby: gate filter reconnection -----} -100 2980 0 0 0.25 0.25 {}
-T {RF closes about 2 us after EN rises. VGF keeps its value until then while the OTA settles VG after its restart step.} -100 3010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 3100 0 0 {name=RRD L=280 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 3070 0 0 {name=l481 lab=EN}
-C {lab_pin.sym} 0 3130 0 0 {name=l482 lab=RFD}
-C {lab_pin.sym} -20 3100 0 0 {name=l483 lab=VSS}
-T {1.6 Mohm} 40 3040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 3100 0 0 {name=CRD W=30 L=30 MF=1 model=cap_mim_m3_1}
-C {lab_pin.sym} 250 3070 0 0 {name=l484 lab=RFD}
-C {lab_pin.sym} 250 3130 0 0 {name=l485 lab=VSS}
-T {1.8 pF, 2.9 us with RRD} 290 3040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 3100 0 0 {name=MRDO W=1 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 520 3070 0 0 {name=l486 lab=RFD}
-C {lab_pin.sym} 480 3100 0 0 {name=l487 lab=ENB}
-C {lab_pin.sym} 520 3130 0 0 {name=l488 lab=VSS}
-C {lab_pin.sym} 520 3100 0 0 {name=l489 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 750 3100 0 0 {name=MFP1 W=1 L=0.15 model=pfet_01v8}
-C {lab_pin.sym} 770 3070 0 0 {name=l490 lab=VDD}
-C {lab_pin.sym} 730 3100 0 0 {name=l491 lab=EN}
-C {lab_pin.sym} 770 3130 0 0 {name=l492 lab=RFN}
-C {lab_pin.sym} 770 3100 0 0 {name=l493 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 3100 0 0 {name=MFP2 W=1 L=0.15 model=pfet_01v8}
-C {lab_pin.sym} 1020 3070 0 0 {name=l494 lab=VDD}
-C {lab_pin.sym} 980 3100 0 0 {name=l495 lab=RFD}
-C {lab_pin.sym} 1020 3130 0 0 {name=l496 lab=RFN}
-C {lab_pin.sym} 1020 3100 0 0 {name=l497 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 3100 0 0 {name=MFN1 W=1 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 1270 3070 0 0 {name=l498 lab=RFN}
-C {lab_pin.sym} 1230 3100 0 0 {name=l499 lab=EN}
-C {lab_pin.sym} 1270 3130 0 0 {name=l500 lab=RFX}
-C {lab_pin.sym} 1270 3100 0 0 {name=l501 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 3100 0 0 {name=MFN2 W=1 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 1520 3070 0 0 {name=l502 lab=RFX}
-C {lab_pin.sym} 1480 3100 0 0 {name=l503 lab=RFD}
-C {lab_pin.sym} 1520 3130 0 0 {name=l504 lab=VSS}
-C {lab_pin.sym} 1520 3100 0 0 {name=l505 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1750 3100 0 0 {name=MFIP W=1 L=0.15 model=pfet_01v8}
-C {lab_pin.sym} 1770 3070 0 0 {name=l506 lab=VDD}
-C {lab_pin.sym} 1730 3100 0 0 {name=l507 lab=RFN}
-C {lab_pin.sym} 1770 3130 0 0 {name=l508 lab=RFG}
-C {lab_pin.sym} 1770 3100 0 0 {name=l509 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 3100 0 0 {name=MFIN W=0.5 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 2020 3070 0 0 {name=l510 lab=RFG}
-C {lab_pin.sym} 1980 3100 0 0 {name=l511 lab=RFN}
-C {lab_pin.sym} 2020 3130 0 0 {name=l512 lab=VSS}
-C {lab_pin.sym} 2020 3100 0 0 {name=l513 lab=VSS}
-T {----- standby: dump buffer -----} -100 3280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3400 0 0 {name=MOSS W=10 L=0.5 model=pfet_01v8}
-C {lab_pin.sym} 20 3370 0 0 {name=l514 lab=MOSD}
-C {lab_pin.sym} -20 3400 0 0 {name=l515 lab=ENB}
-C {lab_pin.sym} 20 3430 0 0 {name=l516 lab=DUMP}
-C {lab_pin.sym} 20 3400 0 0 {name=l517 lab=VDD}
-T {in MOS drain, long L for low leakage} 40 3340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 3400 0 0 {name=MCTS W=4 L=0.5 model=pfet_01v8}
-C {lab_pin.sym} 270 3370 0 0 {name=l518 lab=MCTD}
-C {lab_pin.sym} 230 3400 0 0 {name=l519 lab=ENB}
-C {lab_pin.sym} 270 3430 0 0 {name=l520 lab=BPTAIL}
-C {lab_pin.sym} 270 3400 0 0 {name=l521 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 500 3400 0 0 {name=MOX W=4 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 520 3370 0 0 {name=l522 lab=MOX}
-C {lab_pin.sym} 480 3400 0 0 {name=l523 lab=EN}
-C {lab_pin.sym} 520 3430 0 0 {name=l524 lab=VSS}
-C {lab_pin.sym} 520 3400 0 0 {name=l525 lab=VSS}
-T {MO off, BOUT kept} 540 3340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 3400 0 0 {name=MDT W=0.42 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 770 3370 0 0 {name=l526 lab=DUMP}
-C {lab_pin.sym} 730 3400 0 0 {name=l527 lab=ENB}
-C {lab_pin.sym} 770 3430 0 0 {name=l528 lab=ICP}
-C {lab_pin.sym} 770 3400 0 0 {name=l529 lab=VSS}
-T {DUMP follows ICP in standby} 790 3340 0 0 0.2 0.2 {}
-C {capa.sym} 1000 3400 0 0 {name=Cwire_enb value=4f}
-C {lab_pin.sym} 1000 3370 0 0 {name=l530 lab=ENB}
-C {lab_pin.sym} 1000 3430 0 0 {name=l531 lab=VSS}
-C {capa.sym} 1150 3400 0 0 {name=Cwire_sg value=3f}
-C {lab_pin.sym} 1150 3370 0 0 {name=l532 lab=SG}
-C {lab_pin.sym} 1150 3430 0 0 {name=l533 lab=VSS}
-C {capa.sym} 1300 3400 0 0 {name=Cwire_mrd value=3f}
-C {lab_pin.sym} 1300 3370 0 0 {name=l534 lab=MRD}
-C {lab_pin.sym} 1300 3430 0 0 {name=l535 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2500 0 0 {name=MERP W=4 L=0.15 model=pfet_01v8}
-C {lab_pin.sym} 2020 2470 0 0 {name=l900 lab=VDD}
-C {lab_pin.sym} 1980 2500 0 0 {name=l901 lab=EN}
-C {lab_pin.sym} 2020 2530 0 0 {name=l902 lab=ENR}
-C {lab_pin.sym} 2020 2500 0 0 {name=l903 lab=VDD}
-T {own driver for MRS's 1 pF gate, keeps ENB fast} 2040 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2250 2500 0 0 {name=MERN W=2 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 2270 2470 0 0 {name=l904 lab=ENR}
-C {lab_pin.sym} 2230 2500 0 0 {name=l905 lab=EN}
-C {lab_pin.sym} 2270 2530 0 0 {name=l906 lab=VSS}
-C {lab_pin.sym} 2270 2500 0 0 {name=l907 lab=VSS}
