@@ -16,7 +16,10 @@ was simulated. Cases F1 to F8 come from a reading of the first transistor loop's
 its loop bench waveforms at tt, when the loop settled with FB 152 ps ahead of REF, and F9 from the
 loop at three corners. Cases F10 to F14, C1 and C2 come from a reading of the loop at three
 corners on the drawn line, its netlists and its loop bench waveforms. Cases C3 and C4 come from
-running the shipped logic in the transistor loop and through the stock OpenROAD flow. The table gives
+running the shipped logic in the transistor loop and through the stock OpenROAD flow, and F15, F16
+and F19 from a reading of standby, the flow and the datasheet with the logic in the loop. F17 and
+F18 of the same reading (the select window's close and the top band's headroom under VHI) are not
+in the table yet. The table gives
 the case, its severity, the fix and what covers it now. "Not covered yet" means that no test or
 run of the project exercises the case today.
 
@@ -358,3 +361,46 @@ The findings and their cover are listed below.
      - The count error is registered at the gate's end, and a restoring divider and the product
        take 11 cycles before the train starts, with the same arithmetic.
      - The flow bench's setup_slack_slow row in every sign-off run, and the logic bench.
+   * - F15
+     - The sequencer parked the ring half a cycle before OUTEN fell. A parked ring leaves CKO high
+       and outbuf takes OUTEN only while CKO is low, so CLKOUT stayed at VDD through standby
+       (1.80, 1.71 and 1.89 V at tt, ss_hot and ff_cold in the standby bench on a2f2767), and a
+       park near a TAPB edge could cut CLKOUT's last phase short while LOCK was high.
+     - glitches the cores' clock
+     - Fixed in mdll_sequencer: every exit from LOCKED passes through LEAVE, where LOCK and OUTEN
+       fall while the ring still runs and is injected, and the ring is parked 1.5 cycles later
+       (or injection stops 2 cycles later on a loss of lock). OUTEN and LOCK come from one
+       register, so the clock returns only with LOCK (logic/README.md, section 3;
+       doc/failures/standby-clock-stops-high.md).
+     - The standby bench at every corner in every sign-off run (rows clock_stop,
+       clock_phase_high, clock_phase_low and clock_standby_level, from two cycles before the
+       entry to two cycles after OUTEN's return), and the logic bench's check of OUTEN and LOCK
+       against RINGEN and INJEN on every exit from LOCKED (exit_margin_ns, 30 ns at least).
+   * - F16
+     - The logic's 365 flops had no clock gating and no figure counted the logic's power, which
+       alone takes about the standby budget; the pump and the line's bias took 1.97 mW of core
+       power in standby against 0.6 mW.
+     - misses a row
+     - The sequencer, the flag and WRAP synchronisers and the registers get their clocks through
+       seven sky130_fd_sc_hd__dlclkp gates, closed in STANDBY (logic/README.md, section 5.1), and
+       the band pins go to 000 in STANDBY while the band register keeps the code, so the line's
+       bias keeps only its base leg. The logic's power comes from OpenSTA's report_power on the
+       routed netlist with activity from a lock and a standby window on the plant
+       (``make logic-power``) and is added to the power and standby_power rows. A pump that turns
+       itself off with EN low was built and taken out again, because the loop's transient stopped
+       at ff_cold with it (doc/failures/cp-standby-power-down.md), so the pump still takes about
+       1.1 mW in standby and standby_power is open (signoff/pending).
+     - The standby bench's standby_power row at tt and the loop bench's power row, each with the
+       logic's part printed (standby_power_logic_mw, power_logic_mw), in every sign-off run.
+   * - F19
+     - In LOCKED the sequencer watched only EARLY and LATE, so with the select counter stopped
+       (no WRAP, no window, no flag) LOCK and OUTEN stayed high for 200 cycles while the ring ran
+       free.
+     - false lock indication
+     - A WRAP monitor in INJECT and LOCKED keeps a balance of WRAP counts against REFD cycles and
+       flags a cycle when it reaches two either way; a flagged cycle is one with EARLY, LATE, VLO,
+       VHI or such a slip. A standby request in SEARCH_FAIL parks the core, and PRESET is off in
+       SEARCH_FAIL (logic/README.md, sections 3 and 3.1).
+     - The logic bench's cases wrap_stop_locked (LOCK falls 10 cycles after WRAP stops and stays
+       low), vhi_locked (8 cycles) and search_fail_standby at tt, ss_hot and ff_cold, in every
+       sign-off run.

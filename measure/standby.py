@@ -169,13 +169,23 @@ def ring_period(times, cko, vdd, start, stop):
     return float((edges[-1] - edges[0]) / (edges.size - 1))
 
 
-def clkout_standby_max_v(times, clkout, outen_fall, wake_time, period):
-    """CLKOUT's highest level from one ring period after OUTEN falls to the wake request."""
+def clkout_standby_max_v(times, clkout, vdd, outen_fall, wake_time, period):
+    """CLKOUT's highest level through standby, up to the wake request.
+
+    The span starts one ring period after OUTEN falls, or a quarter period
+    after CLKOUT's last fall if that comes later, so that the last whole pulse
+    (clock_stop judges when it ends) is not read as a level.  A CLKOUT that
+    never falls after OUTEN is read from one period after OUTEN's fall.
+    """
     times, clkout = _wave(times, clkout, "CLKOUT")
-    _finite(OUTEN_fall=outen_fall, wake_time=wake_time, ring_period=period)
-    if period <= 0:
-        raise MeasureError(f"ring period {period} s is not positive")
+    _finite(supply=vdd, OUTEN_fall=outen_fall, wake_time=wake_time, ring_period=period)
+    if period <= 0 or vdd <= 0:
+        raise MeasureError(f"ring period {period} s or supply {vdd} V is not positive")
     start = outen_fall + period
+    falls = falling_edges(times, clkout, vdd / 2)
+    falls = falls[(falls > outen_fall) & (falls < wake_time)]
+    if falls.size:
+        start = max(start, falls[-1] + period / 4)
     if not times[0] <= start < wake_time <= times[-1]:
         raise MeasureError(f"standby span {start * 1e9:.3f} to {wake_time * 1e9:.3f} ns is "
                            f"empty or outside the waveform")
@@ -269,7 +279,7 @@ def clock_figures(clock, vdd, entry, wake_time, tref):
         "ring_period_ps": period * 1e12,
         "outen_fall_ns": outen_fall * 1e9,
         "ringen_fall_ns": ringen_fall * 1e9,
-        "clkout_standby_max_v": clkout_standby_max_v(times, clock["clkout"], outen_fall,
+        "clkout_standby_max_v": clkout_standby_max_v(times, clock["clkout"], vdd, outen_fall,
                                                      wake_time, period),
         "clkout_stop_periods": clkout_stop_periods(times, clock["clkout"], vdd, outen_fall,
                                                    wake_time, period),

@@ -337,16 +337,26 @@ def test_standby_level_of_a_clock_stopped_low_and_high():
     changes = square(1e-9, 5) + [(outen_fall + 0.1 * RING, VDD), (outen_fall + 0.6 * RING, 0.0),
                                  (30e-9, 0.5), (30.2e-9, 0.0)]
     times, clkout = levels(0.0, changes, 80e-9)
-    assert standby.clkout_standby_max_v(times, clkout, outen_fall, wake, RING) == \
+    assert standby.clkout_standby_max_v(times, clkout, VDD, outen_fall, wake, RING) == \
         pytest.approx(0.5, abs=1e-9)
     # the same bump after the wake request does not count
     changes[-2:] = [(61e-9, 0.5), (61.2e-9, 0.0)]
     times, clkout = levels(0.0, changes, 80e-9)
-    assert standby.clkout_standby_max_v(times, clkout, outen_fall, wake, RING) == \
+    assert standby.clkout_standby_max_v(times, clkout, VDD, outen_fall, wake, RING) == \
         pytest.approx(0.0, abs=1e-9)
+    # a last pulse that ends 1.3 ring periods after OUTEN is not a level
+    changes = square(1e-9, 5) + [(outen_fall + 0.8 * RING, VDD), (outen_fall + 1.3 * RING, 0.0)]
+    times, clkout = levels(0.0, changes, 80e-9)
+    assert standby.clkout_standby_max_v(times, clkout, VDD, outen_fall, wake, RING) == \
+        pytest.approx(0.0, abs=1e-9)
+    # a bump 2 periods after that last fall is
+    changes += [(outen_fall + 3.3 * RING, 0.4), (outen_fall + 3.5 * RING, 0.0)]
+    times, clkout = levels(0.0, changes, 80e-9)
+    assert standby.clkout_standby_max_v(times, clkout, VDD, outen_fall, wake, RING) == \
+        pytest.approx(0.4, abs=1e-9)
     # stopped high
     times, clkout = levels(0.0, square(1e-9, 5) + [(outen_fall - 0.3 * RING, VDD)], 80e-9)
-    assert standby.clkout_standby_max_v(times, clkout, outen_fall, wake, RING) == \
+    assert standby.clkout_standby_max_v(times, clkout, VDD, outen_fall, wake, RING) == \
         pytest.approx(VDD, abs=1e-9)
 
 
@@ -437,7 +447,7 @@ def test_clock_figures_with_garbled_input_fail(break_it):
     else:
         times, clkout = np.array([]), np.array([])
     for call in (lambda: standby.ring_period(times, clkout, VDD, 0.0, 30e-9),
-                 lambda: standby.clkout_standby_max_v(times, clkout, 5e-9, 20e-9, RING),
+                 lambda: standby.clkout_standby_max_v(times, clkout, VDD, 5e-9, 20e-9, RING),
                  lambda: standby.clkout_stop_periods(times, clkout, VDD, 5e-9, 20e-9, RING),
                  lambda: standby.clkout_min_phases(times, clkout, VDD, 0.0, 30e-9, RING)):
         with pytest.raises(MeasureError):
@@ -448,7 +458,7 @@ def test_clock_figures_with_garbled_input_fail(break_it):
 def test_clock_spans_out_of_order_or_outside_fail(outen_fall, wake):
     times, clkout = levels(0.0, square(1e-9, 10), 30e-9)
     with pytest.raises(MeasureError):
-        standby.clkout_standby_max_v(times, clkout, outen_fall, wake, RING)
+        standby.clkout_standby_max_v(times, clkout, VDD, outen_fall, wake, RING)
     with pytest.raises(MeasureError):
         standby.clkout_stop_periods(times, clkout, VDD, outen_fall, wake, RING)
 
