@@ -265,6 +265,7 @@ LOCKRUN := build/signoff/hohmdll.sim.loop/spec/loop
 .PHONY: lock-plot
 lock-plot: netlist layout extract
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	test -f build/logic_power/power.txt || $(MAKE) --no-print-directory flow logic-power
 	signoff sim signoff/hohmdll.toml loop; verdict=$$?; \
 	$(PYTHON) -m measure.plot_lock doc/lock_transient.png \
 	    $(foreach corner,$(CORNERS),--run $(corner) $(word 2,$(CORNER_$(corner))) $(LOCKRUN)/$(corner)) \

@@ -43,18 +43,14 @@ each record in doc/benches/ as BENCH.CROSSING.txt. The crossings are defined in 
      - -40
      - high
 
-Every bench ran to its end at every crossing (28 runs of ``make crossings``, none failed), and
-the delay-line bench ran again on the extracted line (section 2.1). After the detector, lf, vwin
-and sequencer changes, the benches of the changed blocks (pd_window, pd_flags, acq_step, cp_gain
-and vwin) ran again at every crossing with ``make doc/benches/NAME.CORNER.txt``, and none failed;
-io, dl and selcnt_window cover blocks that did not change. On the design of e0cfab1, whose
-analog blocks are those of the records above, dl, selcnt_window and vwin ran again at every
-crossing (12 runs, ``make -j2 doc/benches/NAME.CROSSING.txt``). dl and vwin gave the same
-figures. selcnt_window gave new ones, because its earlier records predated the detector's heavier
-inputs on FB, and at ff_highrc its band search left the bands at 350 MHz. The deck now fails such
-a search instead of printing the window of a band code below 0, so that crossing has no record
-(section 2.2). io, pd_window, pd_flags, acq_step and cp_gain were not run again, because their
-blocks have not changed since their records. The
+Every bench of ``make crossings`` ran again at every crossing on the design of this commit (32
+runs, ``make -j2`` and ``make -j1`` of the records by name), with the logic's standby changes in
+and the pump unchanged. 31 records were written and one run failed as before: at ff_highrc the
+selcnt_window bench's search finds no band for 350 MHz on the schematic line, so that crossing has
+no record (section 2.2). Every record but acq_step's came out as committed. acq_step's record at ss_cold moved in its
+fourth digit, and its earlier
+records at ff_hot, ss_lowrc and ff_highrc predated the detector's last sizes, and its new steps
+are at most 0.394 % (section 2.3). The
 figures below are copied from those records, with tt from the block records of the same netlists
 for comparison. A figure outside its target is marked "missed"; each miss is listed in
 signoff/pending.
@@ -192,10 +188,10 @@ acquisition pulse moves the ring by at most 0.5 % at every crossing.
      - 47.11, 94.35 (missed)
    * - ring step of one UP and one DN pulse (%)
      - 0.321, 0.308
-     - 0.233, 0.270
-     - 0.382, 0.341
-     - 0.310, 0.326
-     - 0.257, 0.235
+     - 0.242, 0.278
+     - 0.394, 0.353
+     - 0.322, 0.338
+     - 0.265, 0.242
 
 2.4 Pump (cp_gain)
 ------------------

@@ -350,14 +350,51 @@ corner (section 5).
        LOCK rises after 16 clean cycles (CFG.LOCK_COUNT); 4 flagged cycles of 8 return to the
        frequency loop
      - cold lock in 9.9 to 14.0 us (logic bench on the measured plant sets)
+   * - leave
+     - LEAVE
+     - on every exit from LOCKED, LOCK and OUTEN fall while the ring still runs and is injected,
+       so that outbuf stops CLKOUT low after a whole pulse; RINGEN falls 1.5 cycles later (STANDBY,
+       RESET) or INJEN 2 cycles later (loss of lock)
+     - 2 cycles
    * - standby
      - STANDBY
-     - pump frozen, HOLD on, ring parked, bias and band held, CLKOUT stopped low
+     - pump frozen, HOLD on, ring parked, band pins at 000 with the band held in the logic, the
+       logic's clocks gated, CLKOUT stopped low
      - as long as CTRL.STANDBY is set; VCTRL droops by at most 1.80 mV in 1 ms (ss_hot)
    * - wake
      - WAKE, then ALIGN
-     - HOLD released and the pump on for 2 cycles, then the aligned start with the held band
-     - relock in 13 to 14 reference cycles (model)
+     - HOLD released, the held band on the pins and the pump on for 2 cycles, then the aligned
+       start; OUTEN rises only with LOCK
+     - relock in 13 reference cycles (model); on transistors 19 cycles to within 20 ps and LOCK
+       and CLKOUT after 35 cycles (standby bench)
+
+The order of the outputs on entering STANDBY and on the wake is given below in rising edges of
+REFD, from the edge at which the sequencer takes the request (logic/README.md, section 3.2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - entering STANDBY
+     - wake
+   * - 1
+     - LOCK and OUTEN low
+     - state WAKE
+   * - 2
+     - state STANDBY
+     - band pins, PUMPEN high, HOLD low
+   * - 2.5 (falling)
+     - RINGEN, CNTRSTN and PDRSTN low
+     -
+   * - 3
+     - band pins 000, PUMPEN low, HOLD high
+     - state ALIGN, ring still parked
+   * - 7.5 (falling)
+     -
+     - RINGEN and CNTRSTN high
+   * - 9
+     -
+     - state INJECT; LOCK and OUTEN after 16 clean cycles
 
 A write of N, of ENABLE or of the band override returns the sequencer to RESET from every state,
 except that N written in STANDBY is taken at the wake, which then goes through RESET. A search that
@@ -383,7 +420,10 @@ run in its first line.
 With the logic in the loop, LOCK rose at reference cycle 21 at every corner, and the last 10 of
 35 cycles are judged. The loop bench of the same run gave a supply power in lock of 4.071 mW at
 tt, 3.89 mW at ss_hot and 4.31 mW at ff_cold (0.5 pF on CLKOUT). The routed logic (bench flow)
-has 2549 cells.
+has 2549 cells. In the sign-off run of .ci/run on a clean clone of 54a60d4, with the logic's
+LEAVE state, WRAP monitor and clock gates, the loop bench gave the same core figures and adds the
+routed logic's power in lock (section 6): 5.665 mW at tt (4.071 mW core, 1.593 mW logic), 5.163 mW
+at ss_hot and 6.163 mW at ff_cold.
 
 6. Power
 ========
@@ -430,38 +470,66 @@ yet (mdll_core feeds every block through its own 0 V source for that).
      - HOLD buffer on, in standby
      - cp_gain
 
-In standby the ring is parked with its bias on, the pump is off and the HOLD buffer drives the pump
-side to VCTRL. The standby bench at tt (measure/standbybench.py, run by `signoff sim` from a scratch
-copy of the configuration with the bench added; the extracted line and the other blocks schematic,
-the control pins from the logic) gave the standby power below, read from each block's own supply
-source in mdll_core over 5 reference cycles of STANDBY. It misses the 0.6 mW target by a factor of
-3.3: the pump's switched-capacitor reference keeps running with PUMPEN low and its current goes to
-the dump node, and the line's bias alone takes 0.78 mW (doc/failures/standby-power.md). The standby
-bench is not yet in the sign-off configuration (section 10).
+In standby the ring is parked, the band pins are at 000 so that the line's bias keeps its base leg,
+the pump is disabled, the HOLD buffer drives the pump side to VCTRL and the logic's clocks are
+gated. The standby bench (measure/standbybench.py, `signoff sim signoff/hohmdll.toml standby`;
+the extracted line and the other blocks schematic, the control pins from the logic under d_cosim)
+gives the core's power from each block's own supply source in mdll_core over 5 reference cycles
+of STANDBY, and adds the routed logic's power from OpenSTA's report_power with activity from a
+standby window on the plant (`make logic-power`, with PCLK running and the bus idle). It misses
+the 0.6 mW target at tt, because the pump still steers its cells' current to the dump node with
+PUMPEN low and keeps its switched-capacitor reference and dump buffer running; a pump that turns
+them off was taken out again (doc/failures/cp-standby-power-down.md, standby_power in section 10).
 
 .. list-table::
    :header-rows: 1
 
-   * - block
-     - standby power at tt (uW)
+   * - part
+     - tt (uW)
+     - ss_hot (uW)
+     - ff_cold (uW)
    * - cp
      - 1114.5
+     - 1097.0
+     - 1128.2
    * - dline
-     - 776.0
+     - 263.3
+     - 215.3
+     - 350.5
    * - vwin
-     - 38.0
+     - 37.8
+     - 29.3
+     - 45.6
    * - refrx
      - 24.6
+     - 22.1
+     - 28.5
    * - lf
      - 13.1
-   * - pd
-     - 0.69
-   * - selcnt
-     - 0.015
-   * - outbuf
-     - 0.002
-   * - all blocks
-     - 1967
+     - 9.6
+     - 17.9
+   * - pd, selcnt and outbuf
+     - 0.7
+     - 0.7
+     - 2.2
+   * - mdll_core
+     - 1454
+     - 1374
+     - 1573
+   * - logic, PCLK running (PCLK stopped)
+     - 285 (182)
+     - 246 (163)
+     - 330 (211)
+   * - all
+     - 1739
+     - 1620
+     - 1903
+
+The logic's Liberty at ss_hot and ff_cold is the kit's nearest, ss_100C_1v60 and ff_n40C_1v95.
+Before the band pins were parked the line's bias took 776 uW at tt, and before the logic's clocks
+were gated the logic took 1.47 mW in standby with PCLK running (doc/failures/standby-power.md,
+logic-standby-clock-power.md). In lock the routed logic takes 1.59 mW at tt with PCLK running
+(1.49 mW stopped), which the loop bench adds to the core's supply power for the power row.
 
 7. Area
 =======
@@ -483,8 +551,9 @@ by the ratio that the drawn line shows between its area and its own devices' foo
      - 7046.6
      - drawn (225.13 by 31.3 um)
    * - logic
-     - 25300 (cells), 74446 (core)
-     - stock OpenROAD flow on sky130hd at 30 % utilisation, 2549 cells (D in section 5)
+     - 27115 (cells), 77594 (core)
+     - stock OpenROAD flow on sky130hd at 30 % utilisation, 2674 cells with seven clock gates
+       (flow bench of the sign-off run of .ci/run at 54a60d4; die 79758 um2)
    * - cp
      - 13406
      - estimate, two MIM capacitors of the reference dominate
@@ -588,8 +657,10 @@ figures, and the sign-off run prints that list. Those that an integrator should 
 
 - The deterministic jitter misses at ss_hot on the extracted line (section 5). A make-before-break
   hand-back in the mux and a select window timed from the ring are the planned repair.
-- The standby power is 1.97 mW at tt against 0.6 mW (section 6), and the standby bench is not yet
-  part of the sign-off run.
+- The standby power is 1.74 mW at tt with the logic counted, against 0.6 mW (section 6), most of
+  it in the pump, which still runs its reference with PUMPEN low.
+- CLKOUT stops low and whole at every corner, but at ss_hot its last fall comes 1.29 ring periods
+  after OUTEN falls, against one period (section 4).
 - The select window is late at the slow corners and crossings, and the pump's up and down
   currents differ by up to 5.1 % at ss_hot.
 - The detector's EARLY and LATE thresholds are not balanced at N = 7, so loss of lock is judged

@@ -72,7 +72,7 @@ switch through the operating point and the first nanosecond. Its control pins co
 logic under Icarus through d_cosim (section 4 lists the one that does not). The lock error, the TIE
 and the flag margin below come from `signoff sim signoff/hohmdll.toml loop --corner CORNER` at each
 corner, three side by side, with the last 10 of 35 reference cycles judged; the other figures come
-from the loop and pdcp benches of the last sign-off run (section 2.6), with the extracted line,
+from the loop and pdcp benches of the last sign-off run (section 2.7), with the extracted line,
 except the delay-line figures, which come from `make doc/benches/dl.CORNER.txt` on the same
 extracted netlist. The loop locks at every corner (doc/lock_transient.png, plotted by
 measure/plot_lock.py from that run's loop benches; `make lock-plot` makes it again from `signoff
@@ -88,7 +88,7 @@ ps short (doc/failures/loop-extracted-deterministic-jitter.md).
 | band and VCTRL found for 700 MHz | 5, 1.1026 V | 7, 1.1600 V | 3, 1.1147 V | none | extracted, loop |
 | lock error, last 10 of 35 cycles (ps) | 3.304 | 4.180 | 1.196 | at most 25 | extracted, loop |
 | CLKOUT TIE in lock, noiseless (ps p-p) | 16.88 | 62.94 (missed) | 24.49 | at most 30 | extracted, loop |
-| supply power in lock, 0.5 pF load (mW) | 4.071 | 3.892 | 4.310 | at most 12 (tt) | extracted, loop |
+| power in lock, 0.5 pF load: core and routed logic (mW) | 4.071 + 1.593 | 3.890 + 1.273 | 4.310 + 1.853 | at most 12 (tt), 5.665 | extracted and routed, loop |
 | REFM and FB edges at the detector, 20-80 % (ps) | 265.8 and 229.2 | 217.4 and 194.5 | 318.8 and 288.5 | within 15 % | extracted, loop |
 | VCTRL ripple at the ring's bias in lock (mV p-p) | 0.526 | 0.596 | 0.505 | none (target 3) | extracted, loop |
 | least time from a flag edge to REFD's falling edge (ns) | 9.711 | 9.632 | 9.399 | none | extracted, loop |
@@ -113,7 +113,7 @@ tuning, .noise and the impulse sensitivity function, runs the per-edge loop and 
 and relock on the logic under Icarus with the measured parameters, the window comparator's
 start among them. The random jitter is an estimate from .noise and the impulse sensitivity
 function. The figures come from the model and agree benches of the last sign-off run
-(section 2.6), with the extracted line. Every figure is measured at every corner. The flag
+(section 2.7), with the extracted line. Every figure is measured at every corner. The flag
 thresholds come from the model's detector runs at the lock points of N = 14 and N = 7, where the
 edges are the loop's; N = 7 misses at every corner and N = 14 at ss_hot (pd_flag_threshold in
 signoff/pending).
@@ -139,17 +139,56 @@ model/plant.py with the plant sets of tests/cases/, which `make plant-cases` wri
 model bench's runs at tt, ss_hot and ff_cold on the extracted line: cold lock at N = 7 and 14,
 wake after 1 ms of standby, a calibration that cannot succeed both ways, VHI and VLO stuck high,
 loss of lock, N written in standby and in the frequency loop, standby during the search, the
-reference stopping and the band override. The frequency loop steps the band only on a window
-flag, sizes its pulse trains by a secant on the last two gates and ends in SEARCH_FAIL after
-16 gates (logic/README.md). A stuck window flag ends the search in SEARCH_FAIL at every set, and
-the loss of lock ends in SEARCH_FAIL at ss_hot, where a ring 10 % slower cannot reach 700 MHz in
-band 7 (670 MHz at most), and relocks elsewhere. In the sign-off run of .ci/run at ec87650 the
-bench counted 0 failed checks and the reset test 0 outputs unknown or floating after reset
-(model, with the plant sets of that commit), and with the SAR's bit order reversed
-(tests/faults/sar_bit_order.patch) the faults stage counted 13 failed checks. The logic synthesises with Yosys
-without latches (`make logic-synth`).
+reference stopping, the band override, WRAP stopped and VHI set in LOCKED, standby in
+SEARCH_FAIL and a disable in LOCKED. The frequency loop steps the band only on a window flag,
+sizes its pulse trains by a secant on the last two gates and ends in SEARCH_FAIL after 16 gates
+(logic/README.md). Every exit from LOCKED passes through LEAVE, where LOCK and OUTEN fall while
+the ring still runs, and the bench checks on every exit that RINGEN or INJEN falls at least 30 ns
+after them. In INJECT and LOCKED a WRAP monitor counts WRAP against REFD, so that LOCK falls 10
+cycles after WRAP stops and 8 cycles after VHI is set, at every plant set. In STANDBY the band
+pins go to 000 while the band register keeps the code, and seven sky130_fd_sc_hd__dlclkp gates
+stop the clocks of the sequencer and the registers. A run of the bench on the final logic counted
+0 failed checks over 18 cases at the three plant sets, and the reset test 0 outputs unknown or
+floating after reset (model); the relock after 1 ms of standby takes 13 cycles. With the SAR's
+bit order reversed (tests/faults/sar_bit_order.patch) the logic bench fails in the faults stage
+of the sign-off run (section 2.7). The logic synthesises with Yosys without latches (`make logic-synth`).
 
-### 2.5 Block benches
+The stock OpenROAD flow runs once in the build (`make flow`, build/flow) and the flow bench reads
+that run. `make logic-power` then simulates the routed netlist under Icarus with the kit's cell
+models around the plant, over a window of 100 REFD cycles in LOCKED and one in STANDBY, and has
+OpenSTA's report_power read each window's VCD with the routed parasitics, at tt_025C_1v80 for tt
+and the kit's nearest Liberty for the other corners (flow/README.md). The loop and standby benches
+add its figures, with PCLK running and the bus idle, to the core's supply power.
+
+| figure | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| logic power in lock, PCLK running (mW) | 1.593 | 1.273 | 1.853 | make logic-power, routed |
+| logic power in standby, PCLK running (mW) | 0.285 | 0.246 | 0.330 | make logic-power, routed |
+| logic power in standby, PCLK stopped (mW) | 0.182 | 0.163 | 0.211 | make logic-power, routed |
+
+### 2.5 Standby
+
+The standby bench (measure/standbybench.py, bench standby) finds the corner's band and lock VCTRL
+as the loop bench does, runs the 1 ms hold transient of lf and cp for the droop, and then runs
+mdll_core with the logic in the loop through lock, a standby request, the droop step and the wake,
+to two cycles after OUTEN rises again. Its figures below come from `signoff sim
+signoff/hohmdll.toml standby` at each corner on the design of this commit (extracted line, the
+other blocks schematic). CLKOUT stops low and whole at every corner, with its last fall 1.29 ring
+periods after OUTEN at ss_hot, and the standby power misses at tt because the pump keeps its
+reference running with PUMPEN low (signoff/pending).
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| standby power, core and logic (mW) | 1.739 | 1.620 | 1.903 | at most 0.6 (tt) |
+| of which the pump and the line's bias (uW) | 1114.5, 263.3 | 1097.0, 215.3 | 1128.2, 350.5 | none |
+| VCTRL droop over 1 ms of hold (mV) | 0.0002 | 1.799 | 0.0002 | at most 5 |
+| wake to within 20 ps of the settled phase (cycles) | 19 | 19 | 19 | at most 40 |
+| wake to LOCK and CLKOUT (cycles) | 35 | 35 | 35 | none |
+| CLKOUT's last fall after OUTEN (ring periods) | 0.280 | 1.289 | 0.223 | at most 1 |
+| CLKOUT's level through standby (mV) | 0.6 | 0.9 | 0.5 | at most 180 |
+| shortest CLKOUT high and low phase (ring periods) | 0.476, 0.514 | 0.453, 0.492 | 0.480, 0.505 | at least 0.45 |
+
+### 2.6 Block benches
 
 The block benches give the figures below on the schematic netlists. Each is kept in doc/benches/
 by the make target named, and doc/crossings.rst gives the same benches at the four crossings.
@@ -177,32 +216,32 @@ N = 7 lock points, so its edges are the loop's. The pdcp-charge record predates 
 | REF edges at the receiver, 20-80 % (ps) | 44.6 and 36.1 | 52.3 and 45.8 | 39.5 and 31.0 | at most 60 | io-bench, io.CORNER |
 | CLKOUT edges into 0.5 pF, 20-80 % (ps) | 124.6 and 118.8 | 148.1 and 150.3 (missed) | 104.6 and 95.7 | at most 150 | io-bench, io.CORNER |
 
-### 2.6 Sign-off run
+### 2.7 Sign-off run
 
-The last .ci/run on a clean clone (commit 3f975b5 cloned into a folder from mktemp -d, on 8
-cores, with an empty HOME and shared/ beside it) was green in 38 min 59 s of wall time and
-214 min 21 s of CPU time (user 212 min 36 s, system 1 min 45 s), while one scratch standby bench
-ran beside it for its first minutes. The stage times that it printed are listed below.
+The last .ci/run on a clean clone (commit 54a60d4 cloned into a folder of its own, on 8 cores,
+with HOME unset, CI=true and shared/ beside it) was green in 63 min 47 s of wall time and
+293 min 54 s of CPU time (user 291 min 18 s, system 2 min 37 s). The crossing runs of doc/crossings.rst
+(one ngspice at a time) ran beside its first 27 minutes. The stage times that it printed are
+listed below.
 
 | stage | wall time | result |
 |---|---|---|
-| install | 2 s | every package was already present |
-| build: netlists, layout and extraction | 4 s | |
-| tests: pytest | 35 s | 560 passed |
-| signoff run signoff/dline.toml | 53 s | SIGNOFF PASS |
-| signoff run signoff/hohmdll.toml | 2245 s | SIGNOFF OPEN: spec stage 1360 s, faults stage 884 s |
+| install | 4 s | every package was already present |
+| build: netlists, layout and extraction | 5 s | |
+| flow: the logic through the stock OpenROAD flow | 514 s | routed |
+| logic-power: the routed logic's power | 34 s | written |
+| tests: pytest | 45 s | 674 passed |
+| signoff run signoff/dline.toml | 61 s | SIGNOFF PASS |
+| signoff run signoff/hohmdll.toml | 3164 s | SIGNOFF OPEN: spec stage 2260 s, faults stage 904 s |
 
-In the spec stage the benches ran side by side, the loop bench with the logic in the loop through
-d_cosim and the flow bench among them. Every row of the specification that is built was met at
-every corner except deterministic_jitter at ss_hot, which is listed in signoff/pending;
-doc/datasheet.rst section 5 gives every row from this run. In the faults stage each fault's own
-check runs on a clean copy and on the patched one, and all three caught: the patched model gave
-bw_n7_mhz = 6.0886 at tt (band_legs, extracted line), the patched detector 30.73 and 32.25 ps on
-mismatch samples 1 and 2 (pd_reset_delay, pdcp bench), and the logic bench failed with the SAR's
-bit order reversed (sar_bit_order). The CI run of the commit before it, on another machine, took
-5967 s and 502 CPU-minutes with the dl and pdcp benches missing
-(doc/failures/ci-dl-pdcp-benches-dropped.md), so the times depend on the machine by about 2.4
-times (doc/failures/ci-runtime-extracted.md).
+In the spec stage the benches ran side by side, the loop and standby benches with the logic in
+the loop through d_cosim. 27 of the 30 rows were met at every corner; deterministic_jitter at
+ss_hot (62.94 ps), standby_power at tt (1.739 mW) and clock_stop at ss_hot (1.289 ring periods)
+were missed and are listed in signoff/pending. All three faults were caught. The run took 64
+minutes against the 50 that CI aims at: the flow now runs in the build, alone, for 8.6 minutes,
+and the standby bench adds three runs of about 13 minutes to the spec stage (ci_runtime in
+signoff/pending). The CI run of 336b5f8 on another machine took 5967 s and 502 CPU-minutes, so the
+times depend on the machine by about 2.4 times (doc/failures/ci-runtime-extracted.md).
 
 ## 3. Getting started
 
@@ -224,8 +263,11 @@ Other targets run one part: `make block-benches` (every block bench at tt), `mak
 at the four crossings, outside CI), `make logic-bench`, `make logic-synth` and `make model-sim`.
 
 `make layout` draws dline from layout/dline.tcl into build/layout/dline.gds, and `make extract`
-has signoff extract it and joins its parallel fingers. `make test` netlists every schematic, draws
-and extracts the line, runs the measurement tests and then `signoff run signoff/dline.toml` and
+has signoff extract it and joins its parallel fingers. `make flow` routes the logic into
+build/flow and `make logic-power` measures its power there; the loop and standby benches read
+that figure and fail without it, so `make lock-plot` makes it first when it is missing. `make
+test` netlists every schematic, draws and extracts the line, routes the logic and measures its
+power, runs the measurement tests and then `signoff run signoff/dline.toml` and
 `signoff run signoff/hohmdll.toml`, each whole, and writes the wall time of each stage to
 build/stage_times.txt. `bash .ci/run` installs what it needs, does the same and prints the stage
 times and the CPU time of the whole run at its end.
