@@ -472,8 +472,8 @@ yet (mdll_core feeds every block through its own 0 V source for that).
 
 In standby the ring is parked, the band pins are at 000 so that the line's bias keeps its base leg,
 the pump is disabled, the HOLD buffer drives the pump side to VCTRL and the logic's clocks are
-gated. The standby bench (measure/standbybench.py, `signoff sim signoff/hohmdll.toml standby`;
-the extracted line and the other blocks schematic, the control pins from the logic under d_cosim)
+gated. The standby bench (measure/standbybench.py) of the sign-off run of .ci/run at 54a60d4 (the
+extracted line and the other blocks schematic, the control pins from the logic under d_cosim)
 gives the core's power from each block's own supply source in mdll_core over 5 reference cycles
 of STANDBY, and adds the routed logic's power from OpenSTA's report_power with activity from a
 standby window on the plant (`make logic-power`, with PCLK running and the bus idle). It misses

@@ -18,8 +18,7 @@ loop at three corners. Cases F10 to F14, C1 and C2 come from a reading of the lo
 corners on the drawn line, its netlists and its loop bench waveforms. Cases C3 and C4 come from
 running the shipped logic in the transistor loop and through the stock OpenROAD flow, and F15, F16
 and F19 from a reading of standby, the flow and the datasheet with the logic in the loop. F17 and
-F18 of the same reading (the select window's close and the top band's headroom under VHI) are not
-in the table yet. The table gives
+F18 of the same reading are in the table and not fixed yet. The table gives
 the case, its severity, the fix and what covers it now. "Not covered yet" means that no test or
 run of the project exercises the case today.
 
@@ -392,6 +391,20 @@ The findings and their cover are listed below.
        1.1 mW in standby and standby_power is open (signoff/pending).
      - The standby bench's standby_power row at tt and the loop bench's power row, each with the
        logic's part printed (standby_power_logic_mw, power_logic_mw), in every sign-off run.
+   * - F17
+     - The make-before-break hand-back of F11 alone leaves most of the short injected cycle,
+       because the extracted line's window closes near 0.36 of a period, after FB's slow falling
+       edge has begun (62.94 ps p-p at ss_hot in the sign-off run of 54a60d4).
+     - misses a row
+     - Not fixed yet (deterministic_jitter and select_window_slow_corners in signoff/pending).
+     - Not covered yet by a hand-back bench. The loop bench's deterministic_jitter at ss_hot
+       shows the miss in every sign-off run.
+   * - F18
+     - At ss_hot the top band locks 700 MHz at 1.160 V, 87 mV below VHI, whose spread is about
+       36 mV sigma, so a part whose VHI falls below its lock point ends in SEARCH_FAIL.
+     - yield
+     - Not fixed yet (vwin_mismatch in signoff/pending).
+     - Not covered yet. No mismatch run of vwin is part of the project.
    * - F19
      - In LOCKED the sequencer watched only EARLY and LATE, so with the select counter stopped
        (no WRAP, no window, no flag) LOCK and OUTEN stayed high for 200 cycles while the ring ran

@@ -98,11 +98,11 @@ def test_other_unannotated_pins_fail(text):
 # VCD window
 #------------------------------------------------------------------------------
 def test_known_window():
-    assert vcd_span_ps(CASES / "power_window.vcd") == (20000, 60000)
+    assert vcd_span_ps(CASES / "power_window_vcd.txt") == (20000, 60000)
 
 
 def test_window_of_other_scale_or_empty_fails(tmp_path):
-    text = (CASES / "power_window.vcd").read_text()
+    text = (CASES / "power_window_vcd.txt").read_text()
     coarse = tmp_path / "coarse.vcd"
     coarse.write_text(text.replace("\t1ps", "\t1ns"))
     empty = tmp_path / "empty.vcd"

@@ -162,18 +162,18 @@ add its figures, with PCLK running and the bus idle, to the core's supply power.
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| logic power in lock, PCLK running (mW) | 1.593 | 1.273 | 1.853 | make logic-power, routed |
-| logic power in standby, PCLK running (mW) | 0.285 | 0.246 | 0.330 | make logic-power, routed |
-| logic power in standby, PCLK stopped (mW) | 0.182 | 0.163 | 0.211 | make logic-power, routed |
+| logic power in lock, PCLK running (mW) | 1.593 | 1.273 | 1.853 | make logic-power of the run of 54a60d4, routed |
+| logic power in standby, PCLK running (mW) | 0.285 | 0.246 | 0.330 | make logic-power of the run of 54a60d4, routed |
+| logic power in standby, PCLK stopped (mW) | 0.182 | 0.163 | 0.211 | make logic-power, routed, same logic |
 
 ### 2.5 Standby
 
 The standby bench (measure/standbybench.py, bench standby) finds the corner's band and lock VCTRL
 as the loop bench does, runs the 1 ms hold transient of lf and cp for the droop, and then runs
 mdll_core with the logic in the loop through lock, a standby request, the droop step and the wake,
-to two cycles after OUTEN rises again. Its figures below come from `signoff sim
-signoff/hohmdll.toml standby` at each corner on the design of this commit (extracted line, the
-other blocks schematic). CLKOUT stops low and whole at every corner, with its last fall 1.29 ring
+to two cycles after OUTEN rises again. Its figures below come from the standby bench of the sign-off
+run of .ci/run at 54a60d4 (section 2.7; extracted line, the other blocks schematic), which gave
+the same figures as `signoff sim signoff/hohmdll.toml standby` at each corner before it. CLKOUT stops low and whole at every corner, with its last fall 1.29 ring
 periods after OUTEN at ss_hot, and the standby power misses at tt because the pump keeps its
 reference running with PUMPEN low (signoff/pending).
 
