@@ -111,7 +111,7 @@ control inputs are driven by the logic.
      - select-counter reset, active low; the counter takes N while it is low
    * - PDRSTN
      - in
-     - detector reset, active low
+     - detector reset, active low; low also keeps ACQUP and ACQDN from the pump
    * - INJEN
      - in
      - injection enable; low keeps SEL low and passes the acquisition pulses
@@ -123,7 +123,7 @@ control inputs are driven by the logic.
      - band code
    * - ACQUP ACQDN
      - in
-     - frequency-loop pulse requests, used while INJEN is low
+     - frequency-loop pulse requests, used while INJEN is low and PDRSTN high
    * - PUMPEN
      - in
      - pump enable; low steers the pump current away from VCTRL

@@ -66,14 +66,15 @@ class Missed:
         print(f"model.bench: {name} not measured: {reason}", file=sys.stderr, flush=True)
 
 
-def measure(corner, missed, parallel=2, noise=True, flags_n7=False, hold_run=True):
+def measure(corner, missed, parallel=2, noise=True, flags_n7=False, hold_run=True, acq_run=True):
     """Run the block decks at the corner and reduce them.
 
     Without noise, the impulse sensitivity and .noise runs, which only
     random jitter needs, are left out. With flags_n7, a second detector run
     at the N = 7 lock point gives the flag thresholds there. With hold_run,
-    the hold transient at the N = 14 lock point gives the standby droop. The
-    tuning tables go to tuning.json in the corner's folder as soon as they
+    the hold transient at the N = 14 lock point gives the standby droop. With
+    acq_run, mdll_core at that point with the shipped logic in FLL gives the
+    acquisition steps (decks/acq.sp). The tuning tables go to tuning.json in the corner's folder as soon as they
     are known.
     """
     found = {}
@@ -100,6 +101,11 @@ def measure(corner, missed, parallel=2, noise=True, flags_n7=False, hold_run=Tru
                     isf_job = blocks.isf_job(corner, band, vlock, f_ring)
                     found["isf_job"] = isf_job
                     extra.append(isf_job)
+                if acq_run:
+                    job = missed.attempt("acquisition run", blocks.acq_job, corner, band, vlock)
+                    if job is not None:
+                        found["acq_job"] = job
+                        extra.append(job)
                 if hold_run:
                     job = missed.attempt("hold transient", hold_job, corner, vlock)
                     if job is not None:
@@ -123,7 +129,10 @@ def measure(corner, missed, parallel=2, noise=True, flags_n7=False, hold_run=Tru
             blocks.vwin_job(corner)]
     logs = spice.run_jobs(jobs, parallel=parallel, on_done=done)
 
-    result = {"curves": found["curves"], "hold": None}
+    result = {"curves": found["curves"], "hold": None, "acq": None}
+    if "acq" in logs:
+        result["acq"] = missed.attempt("acquisition steps", blocks.acq_run_figures,
+                                       found["acq_job"], logs["acq"], corner.vdd)
     if "hold_droop" in logs:
         result["hold"] = missed.attempt("hold transient", hold_figures, found["hold_job"],
                                         logs["hold_droop"])
@@ -202,7 +211,10 @@ def plant_parameters(corner, blocks_found):
 
     The pump currents are the charge per second of detector error near lock,
     from the detector run, which is what moves VCTRL each cycle. The currents
-    into a held node are printed beside them. The flag threshold is the mean
+    into a held node are printed beside them. The acquisition steps come from
+    the acquisition run, mdll_core with the shipped logic in FLL; without it
+    (the agree bench leaves it out) they are None and the logic cases cannot
+    run. The flag threshold is the mean
     of EARLY's and LATE's at N = 14, and vwin_ready_s the window
     comparator's start; without either, it is None and the logic cases
     cannot run. leak_a is the current that gives the hold transient's droop
@@ -212,6 +224,7 @@ def plant_parameters(corner, blocks_found):
     curves = blocks_found["curves"]
     filt = blocks_found["filter"]
     pdcp = blocks_found["pdcp"]
+    acq = blocks_found.get("acq")
     if filt is None or pdcp is None:
         return None
     flags = blocks_found["flags"]
@@ -233,8 +246,8 @@ def plant_parameters(corner, blocks_found):
         "icp_dn_a": float(pdcp["pulse_icp_dn_a"]),
         "c_f": float(filt["c_f"]),
         "leak_a": None if leak_a is None else float(leak_a),
-        "acq_dv_up_v": float(pdcp["acq_dv_up_v"]),
-        "acq_dv_dn_v": float(pdcp["acq_dv_dn_v"]),
+        "acq_dv_up_v": None if acq is None else float(acq["acq_step_up_mv"]) * 1e-3,
+        "acq_dv_dn_v": None if acq is None else float(acq["acq_step_dn_mv"]) * 1e-3,
         "pd_offset_s": float(pdcp["pd_offset_s"]),
         "flag_s": None if flag_s is None else float(flag_s),
         "preset_v": float(filt["preset_v"]),
@@ -555,9 +568,9 @@ def block_figures(found, plant):
             "icp_up_ua": plant["icp_up_a"] * 1e6,
             "icp_dn_ua": plant["icp_dn_a"] * 1e6,
             "pd_offset_ps": plant["pd_offset_s"] * 1e12,
-            "acq_up_mv": plant["acq_dv_up_v"] * 1e3,
-            "acq_dn_mv": plant["acq_dv_dn_v"] * 1e3,
         })
+    if found.get("acq") is not None:
+        figures.update(found["acq"])
     if found.get("vwin") is not None:
         figures["vwin_ready_us"] = found["vwin"]["vwin_ready_s"] * 1e6
     for key, value in sorted(found["flags"].items()):
@@ -581,7 +594,8 @@ def main(argv=None):
             # runs beside them, and the block decks run one at a time.
             with ThreadPoolExecutor(max_workers=1) as pool:
                 loop_future = pool.submit(transistor_loop, corner)
-                found = measure(corner, missed, parallel=1, noise=False, hold_run=False)
+                found = measure(corner, missed, parallel=1, noise=False, hold_run=False,
+                                acq_run=False)
                 try:
                     loop_run = loop_future.result()
                 except BenchError as error:
@@ -605,6 +619,8 @@ def main(argv=None):
             if plant["flag_s"] is None or plant["vwin_ready_s"] is None:
                 missed.note("cold lock and relock",
                             "no flag threshold at N = 14 or window comparator start for the plant")
+            elif plant["acq_dv_up_v"] is None:
+                missed.note("cold lock and relock", "no acquisition step for the plant")
             else:
                 plant_path, written, cases = logic_plant(corner, plant, missed)
                 with open(plant_path, "w") as handle:

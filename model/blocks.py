@@ -303,17 +303,16 @@ def flag_threshold(errors, flags):
 
 
 def pdcp_sweep(log):
-    """Sweep slots (error, VCTRL step, EARLY, LATE) and acquisition steps of a detector run."""
+    """Sweep slots (error, VCTRL step, EARLY, LATE) of a detector run."""
     slots = spice.tagged_rows(log, "pdcp_slot", 5)
-    acq = spice.tagged_rows(log, "pdcp_acq", 2)
     sweep = slots[2:]
-    if sweep.shape[0] != SWEEP_POINTS or acq.shape[0] != 6:
+    if sweep.shape[0] != SWEEP_POINTS:
         raise SpiceError("detector run gave too few slots")
-    return sweep[:, 1:], acq[:, 1]
+    return sweep[:, 1:]
 
 
 def pdcp_figures(log, c_f):
-    sweep, acq = pdcp_sweep(log)
+    sweep = pdcp_sweep(log)
     errors, steps = sweep[:, 0], sweep[:, 1]
     offset = zero_crossing(errors, steps)
 
@@ -329,23 +328,141 @@ def pdcp_figures(log, c_f):
     if slope_up <= 0 or slope_dn <= 0:
         raise ModelError("net charge falls as FB comes later")
     offset = 0.5 * (-cut_up / slope_up - cut_dn / slope_dn)
-
-    acq_up = acq[:3]
-    acq_dn = -acq[3:]
-    if np.any(acq_up <= 0) or np.any(acq_dn <= 0):
-        raise ModelError("acquisition pulse moved VCTRL the wrong way")
     return {
         "pd_offset_s": offset,
         "pulse_icp_up_a": slope_up * c_f,
         "pulse_icp_dn_a": slope_dn * c_f,
-        "acq_dv_up_v": float(np.mean(acq_up)),
-        "acq_dv_dn_v": float(np.mean(acq_dn)),
     }
+
+
+#------------------------------------------------------------------------------
+# Acquisition in the frequency loop
+#------------------------------------------------------------------------------
+
+ACQ_COLUMNS = ("time", "vctrl", "up", "dn", "acqup", "acqdn", "pdrstn", "injen", "pumpen",
+               "st3", "st2", "st1", "st0")
+FLL_STATE = 3
+# VCTRL is averaged over this span before a request pin rises and after it
+# falls; the pump pulse lies 10 ns inside the request.
+ACQ_AVERAGE = 2e-9
+ACQ_LINES = ("FLL with band", "ACQUP train of one", "ACQDN train of one")
+COSIM_PREFIX = "mdll_logic_cosim:"
+
+
+def acq_job(corner, band, vlock):
+    """mdll_core at the lock point with the shipped logic in FLL (decks/acq.sp).
+
+    The logic is compiled for d_cosim into the job's folder first.
+    """
+    from measure import loopbench
+
+    folder = os.path.join(corner.folder, "acq")
+    os.makedirs(folder, exist_ok=True)
+    try:
+        loopbench.compile_logic(folder)
+    except loopbench.BenchError as error:
+        raise SpiceError(f"acquisition run: {error}") from None
+    text = spice.deck_text("acq", corner.values(VLOCK=f"{vlock:.4f}", BAND=band))
+    job = KeptJob("acq", text, folder)
+    job.band = band
+    return job
+
+
+def acq_cosim(log, band):
+    """The logic must have entered FLL with the band and loaded both trains, once each."""
+    lines = [line.strip() for line in log.splitlines() if line.strip().startswith(COSIM_PREFIX)]
+    errors = [line for line in lines if line.startswith(f"{COSIM_PREFIX} error:")]
+    if errors:
+        raise ModelError(f"the logic testbench failed: {errors[0]}")
+    for text in ACQ_LINES:
+        found = [line for line in lines if line.startswith(f"{COSIM_PREFIX} {text}")]
+        if len(found) != 1:
+            raise ModelError(f"the acquisition log has '{text}' {len(found)} times, not once")
+    if not any(line.startswith(f"{COSIM_PREFIX} FLL with band {band} at ") for line in lines):
+        raise ModelError(f"the logic did not enter FLL with band {band}")
+
+
+def _span_edges(time, signal, vdd, name):
+    """(rise, fall) of a pin that is high once."""
+    rises = rising_edges(time, signal, vdd / 2)
+    falls = rising_edges(time, -signal, -vdd / 2)
+    if rises.size != 1 or falls.size != 1 or not falls[0] > rises[0]:
+        raise ModelError(f"{name} rises {rises.size} and falls {falls.size} times, "
+                         "not once each in that order")
+    return rises[0], falls[0]
+
+
+def _mean(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise ModelError(f"fewer than 2 points of VCTRL from {start * 1e9:.2f} to "
+                         f"{stop * 1e9:.2f} ns")
+    return float(np.mean(values[inside]))
+
+
+def acq_figures(data, vdd):
+    """Pump pulses and VCTRL steps of one ACQUP and one ACQDN request in FLL.
+
+    data maps ACQ_COLUMNS to arrays. A request counts the pump pulses (rising
+    edges of pd's UP and DN) from its pin's rise to its fall, and its step is
+    VCTRL's mean over ACQ_AVERAGE after the fall less that before the rise,
+    DN taken positive downwards. The idle pulses are those from the FLL
+    entry to the end of the run outside both requests.
+    """
+    time = np.asarray(data["time"], dtype=float)
+    bits = [np.asarray(data[f"st{index}"]) > vdd / 2 for index in range(4)]
+    states = sum(bit.astype(int) << index for index, bit in enumerate(bits))
+    inside = np.nonzero(states == FLL_STATE)[0]
+    if inside.size == 0:
+        raise ModelError("the logic never shows FLL")
+    entry = time[inside[0]]
+    if np.any(states[inside[0]:] != FLL_STATE):
+        raise ModelError("the logic leaves FLL during the acquisition run")
+
+    up = rising_edges(time, np.asarray(data["up"]), vdd / 2)
+    dn = rising_edges(time, np.asarray(data["dn"]), vdd / 2)
+    vctrl = np.asarray(data["vctrl"], dtype=float)
+    figures = {}
+    spans = []
+    for name, own, other, sign in (("up", up, dn, 1.0), ("dn", dn, up, -1.0)):
+        rise, fall = _span_edges(time, np.asarray(data[f"acq{name}"]), vdd, f"ACQ{name.upper()}")
+        if rise < entry:
+            raise ModelError(f"ACQ{name.upper()} rises before the FLL entry")
+        if fall + ACQ_AVERAGE > time[-1]:
+            raise ModelError(f"the run ends within {ACQ_AVERAGE * 1e9:.0f} ns of "
+                             f"ACQ{name.upper()}'s fall")
+        spans.append((rise, fall))
+        during = (own >= rise) & (own <= fall)
+        figures[f"acq_{name}_pulses"] = float(np.count_nonzero(during))
+        figures.setdefault("acq_wrong_pulses", 0.0)
+        figures["acq_wrong_pulses"] += float(np.count_nonzero((other >= rise) & (other <= fall)))
+        before = _mean(time, vctrl, rise - ACQ_AVERAGE, rise)
+        after = _mean(time, vctrl, fall, fall + ACQ_AVERAGE)
+        figures[f"acq_step_{name}_mv"] = sign * (after - before) * 1e3
+        figures[f"acq_pdrstn_{name}_v"] = float(np.interp(0.5 * (rise + fall), time,
+                                                          np.asarray(data["pdrstn"])))
+    idle = 0
+    for edges in (up, dn):
+        outside = edges >= entry
+        for rise, fall in spans:
+            outside &= ~((edges >= rise) & (edges <= fall))
+        idle += int(np.count_nonzero(outside))
+    figures["acq_idle_pulses"] = float(idle)
+    return figures
+
+
+def acq_run_figures(job, log, vdd):
+    """Figures of the acquisition job from its log and acq.dat."""
+    if job.error is not None:
+        raise job.error
+    acq_cosim(log, job.band)
+    columns = spice.read_columns(os.path.join(job.folder, "acq.dat"), len(ACQ_COLUMNS))
+    return acq_figures(dict(zip(ACQ_COLUMNS, columns.T)), vdd)
 
 
 def pdcp_flag(log, vdd, side):
     """Threshold of EARLY (set by a late FB) or LATE (by an early one), in s."""
-    errors, _, early, late = pdcp_sweep(log)[0].T
+    errors, _, early, late = pdcp_sweep(log).T
     if side == "early":
         return flag_threshold(errors[errors > 0], early[errors > 0] > vdd / 2)
     if side == "late":

@@ -217,7 +217,8 @@ class Plant:
             self.vctrl = p["preset_v"]
         elif c.hold:
             self.vctrl -= p["leak_a"] / p["c_f"] * self.t_ref
-        elif pump and not c.injen:
+        elif pump and not c.injen and c.pdrstn:
+            # pd arms its cells from PDRSTN, so a request fires only with it high
             if c.acqup:
                 self.vctrl += p["acq_dv_up_v"]
             if c.acqdn:

@@ -55,9 +55,9 @@ def plant_found(flags):
     grid = bench.blocks.VCTRL_GRID
     curves = [[(250e6 + 70e6 * band) * (1 + 0.5 * (v - 0.45)) for v in grid] for band in range(8)]
     filt = {"c_f": 10e-12, "preset_v": 0.9, "leak_v": grid, "leak_curve_a": [1e-14] * len(grid)}
-    pdcp = {"pulse_icp_up_a": 180e-6, "pulse_icp_dn_a": 150e-6, "acq_dv_up_v": 4e-3,
-            "acq_dv_dn_v": 4e-3, "pd_offset_s": -5e-12}
-    return {"curves": curves, "filter": filt, "pdcp": pdcp, "flags": flags}
+    pdcp = {"pulse_icp_up_a": 180e-6, "pulse_icp_dn_a": 150e-6, "pd_offset_s": -5e-12}
+    acq = {"acq_step_up_mv": 5.2, "acq_step_dn_mv": 4.1}
+    return {"curves": curves, "filter": filt, "pdcp": pdcp, "flags": flags, "acq": acq}
 
 
 class FakeCorner:
@@ -75,6 +75,19 @@ def test_plant_flag_is_the_mean_of_both_flags_at_n14():
 def test_plant_without_both_flags_has_no_threshold(flags):
     plant = bench.plant_parameters(FakeCorner(), plant_found(flags))
     assert plant["flag_s"] is None
+
+
+def test_plant_takes_unequal_acquisition_steps_from_the_acquisition_run():
+    plant = bench.plant_parameters(FakeCorner(), plant_found({}))
+    assert plant["acq_dv_up_v"] == pytest.approx(5.2e-3)
+    assert plant["acq_dv_dn_v"] == pytest.approx(4.1e-3)
+
+
+def test_plant_without_acquisition_run_has_no_step():
+    found = plant_found({})
+    found["acq"] = None
+    plant = bench.plant_parameters(FakeCorner(), found)
+    assert plant["acq_dv_up_v"] is None and plant["acq_dv_dn_v"] is None
 
 
 def test_plant_without_detector_transfer_is_none():

@@ -130,11 +130,6 @@ def pdcp_log(offset=6e-12, slope_up=18e6, slope_dn=15e6, early_at=100e-12, late_
         early = 1.8 if e > early_at else 0.0
         late = 1.8 if e < -late_at else 0.0
         lines.append(f"pdcp_slot {i + 2} {e:.6e} {dv:.6e} {early} {late}")
-    slot = blocks.SWEEP_POINTS + 2
-    for k in range(3):
-        lines.append(f"pdcp_acq {slot + k} 0.0052")
-    for k in range(3):
-        lines.append(f"pdcp_acq {slot + 3 + k} -0.0061")
     return "\n".join(lines) + "\n"
 
 
@@ -145,8 +140,6 @@ def test_pdcp_known_answer(reverse):
     assert figures["pd_offset_s"] == pytest.approx(6e-12, abs=0.1e-12)
     assert figures["pulse_icp_up_a"] == pytest.approx(18e6 * c_f, rel=1e-3)
     assert figures["pulse_icp_dn_a"] == pytest.approx(15e6 * c_f, rel=1e-3)
-    assert figures["acq_dv_up_v"] == pytest.approx(0.0052)
-    assert figures["acq_dv_dn_v"] == pytest.approx(0.0061)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -397,3 +390,108 @@ def test_vwin_missing_or_garbled_file_fails(tmp_path):
     (tmp_path / "vwin.dat").write_text("\n".join(lines) + "\n")
     with pytest.raises(SpiceError):
         blocks.vwin_figures(str(tmp_path), 1.8)
+
+
+#------------------------------------------------------------------------------
+# Acquisition in the frequency loop
+#------------------------------------------------------------------------------
+
+def acq_data(up_at=(270e-9,), dn_at=(390e-9,), step_up=5.2e-3, step_dn=4.1e-3, fll_from=146e-9,
+             vdd=1.8):
+    """Waveforms of an acquisition run: requests high 260.6-280.6 and 380.6-400.6 ns,
+    pump pulses of 0.5 ns at the given times, VCTRL stepping at each UP and DN pulse."""
+    time = np.arange(0, 440e-9, 0.05e-9)
+
+    def high(start, stop):
+        return np.where((time >= start) & (time < stop), vdd, 0.0)
+
+    up = sum((high(t, t + 0.5e-9) for t in up_at), np.zeros_like(time))
+    dn = sum((high(t, t + 0.5e-9) for t in dn_at), np.zeros_like(time))
+    vctrl = 1.1 + sum((step_up * (time > t + 0.5e-9) for t in up_at), np.zeros_like(time))
+    vctrl = vctrl - sum((step_dn * (time > t + 0.5e-9) for t in dn_at), np.zeros_like(time))
+    fll = time >= fll_from
+    # FLL is state 3: bits 0 and 1
+    return {"time": time, "vctrl": vctrl, "up": up, "dn": dn,
+            "acqup": high(260.6e-9, 280.6e-9), "acqdn": high(380.6e-9, 400.6e-9),
+            "pdrstn": np.where(fll, vdd, 0.0), "injen": np.zeros_like(time),
+            "pumpen": np.where(fll, vdd, 0.0), "st3": np.zeros_like(time),
+            "st2": np.zeros_like(time), "st1": np.where(fll, vdd, 0.0),
+            "st0": np.where(fll, vdd, 0.0)}
+
+
+def test_acquisition_known_answer():
+    figures = blocks.acq_figures(acq_data(), 1.8)
+    assert figures["acq_up_pulses"] == 1 and figures["acq_dn_pulses"] == 1
+    assert figures["acq_wrong_pulses"] == 0 and figures["acq_idle_pulses"] == 0
+    assert figures["acq_step_up_mv"] == pytest.approx(5.2, abs=1e-6)
+    assert figures["acq_step_dn_mv"] == pytest.approx(4.1, abs=1e-6)
+    assert figures["acq_pdrstn_up_v"] == pytest.approx(1.8)
+
+
+def test_acquisition_with_unequal_steps_the_other_way_round():
+    figures = blocks.acq_figures(acq_data(step_up=3.0e-3, step_dn=6.5e-3), 1.8)
+    assert figures["acq_step_up_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["acq_step_dn_mv"] == pytest.approx(6.5, abs=1e-6)
+
+
+def test_acquisition_with_no_pulse_reads_zero():
+    figures = blocks.acq_figures(acq_data(up_at=(), dn_at=()), 1.8)
+    assert figures["acq_up_pulses"] == 0 and figures["acq_dn_pulses"] == 0
+    assert figures["acq_step_up_mv"] == pytest.approx(0, abs=1e-9)
+    assert figures["acq_step_dn_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_acquisition_pulses_of_the_swapped_side_are_wrong():
+    # UP fires in the ACQDN request and DN in the ACQUP request
+    figures = blocks.acq_figures(acq_data(up_at=(390e-9,), dn_at=(270e-9,)), 1.8)
+    assert figures["acq_up_pulses"] == 0 and figures["acq_dn_pulses"] == 0
+    assert figures["acq_wrong_pulses"] == 2
+    assert figures["acq_step_up_mv"] < 0 and figures["acq_step_dn_mv"] < 0
+
+
+def test_acquisition_counts_idle_pulses_in_fll_only():
+    # one UP between the requests and one DN before the FLL entry
+    figures = blocks.acq_figures(acq_data(up_at=(270e-9, 330e-9), dn_at=(100e-9, 390e-9)), 1.8)
+    assert figures["acq_idle_pulses"] == 1
+    assert figures["acq_up_pulses"] == 1 and figures["acq_dn_pulses"] == 1
+
+
+def test_acquisition_refuses_a_run_without_fll_or_request():
+    data = acq_data(fll_from=1.0)
+    with pytest.raises(ModelError):
+        blocks.acq_figures(data, 1.8)
+    data = acq_data()
+    data["acqdn"] = np.zeros_like(data["time"])
+    with pytest.raises(ModelError):
+        blocks.acq_figures(data, 1.8)
+    data = acq_data()
+    data["st0"] = np.where(data["time"] > 300e-9, 0.0, data["st0"])
+    with pytest.raises(ModelError):
+        blocks.acq_figures(data, 1.8)
+
+
+def acq_log(band=5, extra=()):
+    lines = ["mdll_logic_cosim: start fll, band 5",
+             f"mdll_logic_cosim: FLL with band {band} at 145.000 ns",
+             "mdll_logic_cosim: ACQUP train of one at 255.000 ns",
+             "mdll_logic_cosim: ACQDN train of one at 375.000 ns", *extra]
+    return "\n".join(lines) + "\n"
+
+
+def test_acquisition_log_must_show_the_fll_entry_and_both_trains():
+    blocks.acq_cosim(acq_log(), 5)
+    with pytest.raises(ModelError):
+        blocks.acq_cosim(acq_log(), 4)
+    with pytest.raises(ModelError):
+        blocks.acq_cosim(acq_log(extra=["mdll_logic_cosim: error: REFD is not high"]), 5)
+    with pytest.raises(ModelError):
+        blocks.acq_cosim(acq_log().replace("ACQDN train", "ACQDN queue"), 5)
+
+
+def test_acquisition_data_file_garbled_or_missing(tmp_path):
+    path = tmp_path / "acq.dat"
+    with pytest.raises(SpiceError):
+        spice.read_columns(str(path), len(blocks.ACQ_COLUMNS))
+    path.write_text(" ".join(blocks.ACQ_COLUMNS) + "\n1 2 x\n")
+    with pytest.raises(SpiceError):
+        spice.read_columns(str(path), len(blocks.ACQ_COLUMNS))

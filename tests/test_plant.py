@@ -103,12 +103,20 @@ def test_wrap_count_follows_the_ring():
 
 def test_acquisition_pulses_step_vctrl_by_sign():
     plant = Plant(SYNTHETIC)
-    plant.edge(running(acqup=1, pumpen=1))
+    plant.edge(running(acqup=1, pumpen=1, pdrstn=1))
     assert plant.vctrl == pytest.approx(0.904)
-    plant.edge(running(acqdn=1, pumpen=1))
+    plant.edge(running(acqdn=1, pumpen=1, pdrstn=1))
     assert plant.vctrl == pytest.approx(0.898)
-    plant.edge(running(acqdn=1, pumpen=0))
+    plant.edge(running(acqdn=1, pumpen=0, pdrstn=1))
     assert plant.vctrl == pytest.approx(0.898)
+
+
+def test_acquisition_needs_the_detector_out_of_reset():
+    plant = Plant(SYNTHETIC)
+    plant.edge(running(acqup=1, pumpen=1, pdrstn=0))
+    assert plant.vctrl == pytest.approx(0.9)
+    plant.edge(running(acqdn=1, pumpen=1, pdrstn=0))
+    assert plant.vctrl == pytest.approx(0.9)
 
 
 def test_preset_and_hold():

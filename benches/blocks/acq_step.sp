@@ -52,7 +52,8 @@ Vacqdn  acqdn   0       PWL(0 0 {tbegin + 4.75*tref} 0 {tbegin + 4.75*tref + 0.1
 *------------------------------------------------------------------------------
 * Detector, pump and filter
 *------------------------------------------------------------------------------
-* INJEN low, and SEL low as selcnt holds it then.
+* INJEN low, SEL low as selcnt holds it then, and RSTN high as the sequencer
+* holds PDRSTN in FLL.
 Xpd     ref fb lo lo acqup acqdn hi up upb dn dnb early late vdd 0 pd
 Xcp     up upb dn dnb hi refd icp vdd 0 cp
 Xlf     icp vctrl lo lo vdd 0 lf

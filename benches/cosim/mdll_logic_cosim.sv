@@ -14,7 +14,11 @@ module mdll_logic_cosim (
     localparam logic [7:0] A_CTRL = 8'h00;
 
     localparam logic [3:0] S_RESET = 4'd0;
+    localparam logic [3:0] S_FLL   = 4'd3;
     localparam logic [3:0] S_ALIGN = 4'd4;
+
+    localparam logic [1:0] P_COUNT = 2'd1;
+    localparam logic [1:0] P_PULSE = 2'd2;
 
     //--------------------------------------------------------------------------
     // Run settings
@@ -29,12 +33,15 @@ module mdll_logic_cosim (
     real   align_ns;
     real   standby_ns;
     real   wake_ns;
+    real   fll_ns;
+    real   acqup_ns;
+    real   acqdn_ns;
     bit    settings_ok = 1'b1;
 
     task automatic read_settings();
         // ngspice's HSPICE mode reads name=word in sim_args as a parameter,
         // so the start mode is a flag and every other setting a number
-        start_mode = $test$plusargs("cold") ? "cold" : "align";
+        start_mode = $test$plusargs("cold") ? "cold" : $test$plusargs("fll") ? "fll" : "align";
         if (!$value$plusargs("band=%d", band))              band       = -1;
         if (!$value$plusargs("n=%d", ratio))                ratio      = 14;
         if (!$value$plusargs("en_assist=%d", en_assist))    en_assist  = 0;
@@ -44,11 +51,24 @@ module mdll_logic_cosim (
         if (!$value$plusargs("align_ns=%f", align_ns))      align_ns   = -1.0;
         if (!$value$plusargs("standby_ns=%f", standby_ns))  standby_ns = -1.0;
         if (!$value$plusargs("wake_ns=%f", wake_ns))        wake_ns    = -1.0;
+        if (!$value$plusargs("fll_ns=%f", fll_ns))          fll_ns     = -1.0;
+        if (!$value$plusargs("acqup_ns=%f", acqup_ns))      acqup_ns   = -1.0;
+        if (!$value$plusargs("acqdn_ns=%f", acqdn_ns))      acqdn_ns   = -1.0;
 
         if (start_mode == "align" && (band < 0 || band > 7))
             fail($sformatf("start align needs +band=0..7, has %0d", band));
         if (start_mode == "align" && align_ns <= config_ns)
             fail("start align needs +align_ns after +config_ns");
+        if (start_mode == "fll" && (band < 0 || band > 7))
+            fail($sformatf("start fll needs +band=0..7, has %0d", band));
+        if (start_mode == "fll" && fll_ns <= config_ns)
+            fail("start fll needs +fll_ns after +config_ns");
+        if (start_mode != "fll" && (acqup_ns >= 0 || acqdn_ns >= 0))
+            fail("+acqup_ns and +acqdn_ns need start fll");
+        if (acqup_ns >= 0 && acqup_ns <= fll_ns)
+            fail("+acqup_ns must come after +fll_ns");
+        if (acqdn_ns >= 0 && acqdn_ns <= fll_ns)
+            fail("+acqdn_ns must come after +fll_ns");
         if (ratio < 7 || ratio > 14)
             fail($sformatf("N = %0d is outside 7 to 14", ratio));
         if (pclk_ns <= 0)
@@ -60,9 +80,9 @@ module mdll_logic_cosim (
         if (wake_ns >= 0 && wake_ns <= standby_ns)
             fail("+wake_ns must come after +standby_ns");
 
-        $display("mdll_logic_cosim: start %s, band %0d, N %0d, EN assist %0d, PCLK %.3f ns, config %.3f ns, align %.3f ns, standby %.3f ns, wake %.3f ns",
+        $display("mdll_logic_cosim: start %s, band %0d, N %0d, EN assist %0d, PCLK %.3f ns, config %.3f ns, align %.3f ns, standby %.3f ns, wake %.3f ns, fll %.3f ns, ACQUP %.3f ns, ACQDN %.3f ns",
                  start_mode, band, ratio, en_assist, pclk_ns, config_ns, align_ns, standby_ns,
-                 wake_ns);
+                 wake_ns, fll_ns, acqup_ns, acqdn_ns);
     endtask
 
     // A failed setting or check is reported in the log and stops the scripted
@@ -197,6 +217,59 @@ module mdll_logic_cosim (
     endtask
 
     //--------------------------------------------------------------------------
+    // Frequency-loop start
+    //--------------------------------------------------------------------------
+    // The sequencer is placed in FLL as a band search leaves it once its
+    // preset has settled: band set, first gate counting from zero, the enable
+    // age past the window comparator's start, no preset, no earlier gate.
+    // The entry needs the same RESET and REFD low as the aligned start. Every
+    // output then comes from the sequencer's own decode and registers.
+    task automatic enter_fll();
+        if (dut.sequencer.state != S_RESET || !dut.sequencer.enable_q) begin
+            fail($sformatf("at %.3f ns the sequencer is in state %0d with enable %b, not in RESET enabled",
+                           $realtime, dut.sequencer.state, dut.sequencer.enable_q));
+        end else if (refd !== 1'b0) begin
+            fail($sformatf("REFD is not low at %.3f ns", $realtime));
+        end else begin
+            dut.sequencer.state         = S_FLL;
+            dut.sequencer.phase         = P_COUNT;
+            dut.sequencer.timer         = '0;
+            dut.sequencer.band          = 3'(band);
+            dut.sequencer.en_age        = '1;
+            dut.sequencer.preset_q      = 1'b0;
+            dut.sequencer.waking        = 1'b0;
+            dut.sequencer.have_previous = 1'b0;
+            dut.sequencer.placing       = 1'b0;
+            dut.sequencer.edge_check    = 1'b0;
+            dut.sequencer.band_choice   = 1'b0;
+            dut.sequencer.pulse_count   = '0;
+            dut.sequencer.gate_count    = 5'd1;
+            dut.sequencer.count_start   = dut.sequencer.wrap_count;
+            $display("mdll_logic_cosim: FLL with band %0d at %.3f ns", band, $realtime);
+        end
+    endtask
+
+    // A train of one request, as the decision loads it on a rising edge of
+    // REFD: the request pin rises on the falling edge that follows and falls
+    // one cycle later. The gate must be counting, with REFD high.
+    task automatic request(input logic down);
+        if (dut.sequencer.state != S_FLL || dut.sequencer.phase != P_COUNT) begin
+            fail($sformatf("at %.3f ns the sequencer is in state %0d, phase %0d, not counting a gate in FLL",
+                           $realtime, dut.sequencer.state, dut.sequencer.phase));
+        end else if (refd !== 1'b1) begin
+            fail($sformatf("REFD is not high at %.3f ns", $realtime));
+        end else begin
+            dut.sequencer.phase           = P_PULSE;
+            dut.sequencer.timer           = '0;
+            dut.sequencer.pulse_count     = 7'd1;
+            dut.sequencer.previous_pulses = 7'd1;
+            dut.sequencer.pulse_down      = down;
+            $display("mdll_logic_cosim: %s train of one at %.3f ns", down ? "ACQDN" : "ACQUP",
+                     $realtime);
+        end
+    endtask
+
+    //--------------------------------------------------------------------------
     // Scripted steps
     //--------------------------------------------------------------------------
     initial begin
@@ -224,6 +297,24 @@ module mdll_logic_cosim (
                 #(align_ns);
                 if (settings_ok)
                     enter_align();
+            end
+
+            if (start_mode == "fll") begin
+                #(fll_ns);
+                if (settings_ok)
+                    enter_fll();
+            end
+
+            if (acqup_ns >= 0) begin
+                #(acqup_ns);
+                if (settings_ok)
+                    request(1'b0);
+            end
+
+            if (acqdn_ns >= 0) begin
+                #(acqdn_ns);
+                if (settings_ok)
+                    request(1'b1);
             end
 
             if (standby_ns >= 0) begin

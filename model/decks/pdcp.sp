@@ -1,4 +1,4 @@
-* hohmdll model bench: detector and pump offset, flags and acquisition steps
+* hohmdll model bench: detector and pump offset and flags
 *------------------------------------------------------------------------------
 * pdcp.sp   detector and pump transfer at the lock point
 *------------------------------------------------------------------------------
@@ -30,9 +30,7 @@ Cwire_out out VSS 2f
 .param nsweep   = @NSWEEP@
 .param skew0    = @SKEW0@
 .param skewstep = @SKEWSTEP@
-.param nacq     = 3
-.param nslots   = {nwarm + nsweep + 2*nacq}
-.param tacq     = {tbegin - 5n + (nwarm + nsweep)*tref}
+.param nslots   = {nwarm + nsweep}
 
 * settled pump reference, refreshed by the coarse run
 .param ic_vx  = 1.2
@@ -46,10 +44,10 @@ Cwire_out out VSS 2f
 * comparison schedule
 *------------------------------------------------------------------------------
 * Slot k holds one framed FB edge at tbegin + k*tref. REF is moved by
-* fskew(k): warm-up slots at zero, then one slot a sweep point. The last
-* 2*nacq slots run with INJEN low, nacq with ACQUP and nacq with ACQDN, and
-* keep SEL low. SEL opens 350 ps before the earlier edge at the pins and
-* closes 350 ps after the later one.
+* fskew(k): warm-up slots at zero, then one slot a sweep point. SEL opens
+* 350 ps before the earlier edge at the pins and closes 350 ps after the
+* later one. The acquisition steps come from decks/acq.sp, with the pins
+* that the logic drives in FLL.
 .func fslot(t)  {floor((t - tbegin + 5n)/tref)}
 .func fskew(k)  {k < nwarm ? 0 : (k < nwarm + nsweep ? skew0 + skewstep*(k - nwarm) : 0)}
 .func framp(x)  {min(1, max(0, x))}
@@ -70,9 +68,9 @@ Eb0     b0      0       vdd 0 @B0@
 Vrefd   refdsrc 0       PULSE(0 {vdd} 0 0.5n 0.5n 9.5n {tref})
 Rrefd   refdsrc refd    100
 Vrst    rstn    0       PWL(0 0 {tbegin - 8n} 0 {tbegin - 7.9n} {vdd})
-Vinj    injen   0       PWL(0 {vdd} {tacq} {vdd} {tacq + 0.1n} 0)
-Vacqu   acqup   0       PWL(0 0 {tacq} 0 {tacq + 0.1n} {vdd} {tacq + nacq*tref} {vdd} {tacq + nacq*tref + 0.1n} 0)
-Vacqd   acqdn   0       PWL(0 0 {tacq + nacq*tref} 0 {tacq + nacq*tref + 0.1n} {vdd} {tacq + 2*nacq*tref} {vdd} {tacq + 2*nacq*tref + 0.1n} 0)
+Vinj    injen   0       {vdd}
+Vacqu   acqup   0       0
+Vacqd   acqdn   0       0
 Bsel    selsrc  0       V = {vdd}*fsel(time)
 Rsel    selsrc  sel     100
 
@@ -148,7 +146,7 @@ let tref   = 20n
 let tring  = tref/@RATIO@
 let nwarm  = 2
 let nsweep = @NSWEEP@
-let nslots = nwarm + nsweep + 6
+let nslots = nwarm + nsweep
 let tfine  = 100.25n
 let tstop  = tfine + nslots*tref
 
@@ -219,14 +217,10 @@ while k < nslots
   meas tran _ea find v(early) at=$&tg
   meas tran _la find v(late) at=$&tg
   let _dv = _vb - _va
-  if k < nwarm + nsweep
-    meas tran _tr when v(refm)=@VMID@ rise=1 td=$&tr
-    meas tran _tf when v(fb)=@VMID@ rise=1 td=$&tf
-    let _e = _tf - _tr
-    echo pdcp_slot $&k $&_e $&_dv $&_ea $&_la
-  else
-    echo pdcp_acq $&k $&_dv
-  end
+  meas tran _tr when v(refm)=@VMID@ rise=1 td=$&tr
+  meas tran _tf when v(fb)=@VMID@ rise=1 td=$&tf
+  let _e = _tf - _tr
+  echo pdcp_slot $&k $&_e $&_dv $&_ea $&_la
   let k = k + 1
 end
 .endc

@@ -295,11 +295,11 @@ The block benches (benches/blocks/) drive their blocks' controls with sources.
 | EN | in | core enable; low stops the receiver's outputs and all bias current (disable) |
 | RINGEN | in | ring enable; low parks the mux output low (standby, aligned start) |
 | CNTRSTN | in | select-counter reset, active low; holds the terminal count and takes N |
-| PDRSTN | in | detector reset, active low |
+| PDRSTN | in | detector reset, active low; low also keeps ACQUP and ACQDN from the pump |
 | INJEN | in | injection enable; low keeps SEL low and gives the detector's ACQ pulses |
 | N3 N2 N1 N0 | in | start code of the select counter for N (table below) |
 | B2 B1 B0 | in | band code |
-| ACQUP ACQDN | in | frequency-loop pulse requests, used while INJEN is low |
+| ACQUP ACQDN | in | frequency-loop pulse requests, used while INJEN is low and PDRSTN high |
 | PUMPEN | in | pump enable; low steers the pump current away from VCTRL |
 | PRESET | in | ties VCTRL to the mid-supply divider |
 | HOLD | in | isolates the pump from the loop capacitor and drives the pump side to VCTRL |
