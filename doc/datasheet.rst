@@ -349,7 +349,7 @@ corner (section 5).
      - the ring is parked, then restarted by a REF edge through the mux; the detector runs and
        LOCK rises after 16 clean cycles (CFG.LOCK_COUNT); 4 flagged cycles of 8 return to the
        frequency loop
-     - cold lock in 9.9 to 14.0 us (logic bench on the measured plant sets)
+     - cold lock in 9.9 to 16.6 us (logic bench on the measured plant sets)
    * - leave
      - LEAVE
      - on every exit from LOCKED, LOCK and OUTEN fall while the ring still runs and is injected,

@@ -18,7 +18,8 @@ loop at three corners. Cases F10 to F14, C1 and C2 come from a reading of the lo
 corners on the drawn line, its netlists and its loop bench waveforms. Cases C3 and C4 come from
 running the shipped logic in the transistor loop and through the stock OpenROAD flow, and F15, F16
 and F19 from a reading of standby, the flow and the datasheet with the logic in the loop. F17 and
-F18 of the same reading are in the table and not fixed yet. The table gives
+F18 of the same reading are in the table and not fixed yet. F20 comes from driving the transistor
+detector with the pins that the sequencer gives it in FLL. The table gives
 the case, its severity, the fix and what covers it now. "Not covered yet" means that no test or
 run of the project exercises the case today.
 
@@ -417,3 +418,8 @@ The findings and their cover are listed below.
      - The logic bench's cases wrap_stop_locked (LOCK falls 10 cycles after WRAP stops and stays
        low), vhi_locked (8 cycles) and search_fail_standby at tt, ss_hot and ff_cold, in every
        sign-off run.
+   * - F20
+     - The sequencer held PDRSTN low in FLL, so ACQUP and ACQDN moved no charge.
+     - no lock
+     - PDRSTN high in FLL.
+     - The model bench's acquisition run (acq_* rows), every corner.

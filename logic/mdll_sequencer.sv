@@ -95,7 +95,7 @@ module mdll_sequencer (
     localparam int GATE_LIMIT     = 16;
     localparam int EDGE_COUNTS    = 1;
     localparam int CHOICE_WEIGHT  = 2;
-    localparam int CHOICE_PULSES  = 3;
+    localparam int CHOICE_PULSES  = 2;
     localparam int VWIN_READY     = 100;
     localparam int RATIO_BITS     = 9;
 
@@ -349,7 +349,7 @@ module mdll_sequencer (
     // below the target, and its last rejected trial was the band above. A
     // band reaches about twice as many counts down from the preset as up, so
     // the band above is taken when the slow error is more than half of its
-    // SAR error, and is placed by three pulses a count of that error.
+    // SAR error, and is placed by two pulses a count of that error.
     logic [11:0] above_error;
     logic        choose_above;
     logic [6:0]  above_pulses;
@@ -804,9 +804,12 @@ module mdll_sequencer (
                 hold_d    = standby_q;
             end
 
+            // pd charges its arming nodes from PDRSTN, so the detector must be
+            // out of reset for an acquisition request to reach the pump
             S_FLL: begin
                 ringen_d  = 1'b1;
                 cntrstn_d = 1'b1;
+                pdrstn_d  = 1'b1;
                 pumpen_d  = 1'b1;
                 preset_d  = preset_q;
                 acqup_d   = phase == P_PULSE && pulse_count != 0 && !pulse_down;

@@ -194,18 +194,27 @@ module mdll_logic_cosim (
     //--------------------------------------------------------------------------
     // Aligned start
     //--------------------------------------------------------------------------
-    // The sequencer is placed in ALIGN as the frequency loop leaves it: band
-    // set, timer at zero, the enable age past the window comparator's start,
-    // no preset pending. It must still be in RESET with the enable applied,
-    // which lasts three REFD cycles, and REFD must be low, so that no flop
-    // is clocked while the registers are written.
-    task automatic enter_align();
-        if (dut.sequencer.state != S_RESET || !dut.sequencer.enable_q) begin
+    // The sequencer can be placed in a state only while it is still in RESET
+    // with the enable applied, which lasts three REFD cycles, and with REFD
+    // low, so that no flop is clocked while the registers are written.
+    task automatic check_placing(output bit ok);
+        ok = 1'b0;
+        if (dut.sequencer.state != S_RESET || !dut.sequencer.enable_q)
             fail($sformatf("at %.3f ns the sequencer is in state %0d with enable %b, not in RESET enabled",
                            $realtime, dut.sequencer.state, dut.sequencer.enable_q));
-        end else if (refd !== 1'b0) begin
+        else if (refd !== 1'b0)
             fail($sformatf("REFD is not low at %.3f ns", $realtime));
-        end else begin
+        else
+            ok = 1'b1;
+    endtask
+
+    // The sequencer is placed in ALIGN as the frequency loop leaves it: band
+    // set, timer at zero, the enable age past the window comparator's start,
+    // no preset pending.
+    task automatic enter_align();
+        bit ok;
+        check_placing(ok);
+        if (ok) begin
             dut.sequencer.state    = S_ALIGN;
             dut.sequencer.timer    = '0;
             dut.sequencer.band     = 3'(band);
@@ -222,15 +231,11 @@ module mdll_logic_cosim (
     // The sequencer is placed in FLL as a band search leaves it once its
     // preset has settled: band set, first gate counting from zero, the enable
     // age past the window comparator's start, no preset, no earlier gate.
-    // The entry needs the same RESET and REFD low as the aligned start. Every
-    // output then comes from the sequencer's own decode and registers.
+    // Every output then comes from the sequencer's own decode and registers.
     task automatic enter_fll();
-        if (dut.sequencer.state != S_RESET || !dut.sequencer.enable_q) begin
-            fail($sformatf("at %.3f ns the sequencer is in state %0d with enable %b, not in RESET enabled",
-                           $realtime, dut.sequencer.state, dut.sequencer.enable_q));
-        end else if (refd !== 1'b0) begin
-            fail($sformatf("REFD is not low at %.3f ns", $realtime));
-        end else begin
+        bit ok;
+        check_placing(ok);
+        if (ok) begin
             dut.sequencer.state         = S_FLL;
             dut.sequencer.phase         = P_COUNT;
             dut.sequencer.timer         = '0;

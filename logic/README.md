@@ -59,7 +59,7 @@ OUTEN rises only with LOCK.
 | 0 | RESET | EN follows enable, all else low, N code loaded while CNTRSTN is low | enabled, after 3 cycles |
 | 1 | BIAS | ring free (INJEN low), PRESET, pump off, band 4 | 50 cycles (1 us) |
 | 2 | SEARCH | as BIAS | SAR over 3 bits, each 8 cycles to settle and 32 counting WRAP |
-| 3 | FLL | PRESET released, PUMPEN, ACQUP or ACQDN pulses | zero count error over a 128-cycle gate (to ALIGN), a band step that is not possible or a gate beyond the 16th (to SEARCH_FAIL) |
+| 3 | FLL | PRESET released, PDRSTN, PUMPEN, ACQUP or ACQDN pulses | zero count error over a 128-cycle gate (to ALIGN), a band step that is not possible or a gate beyond the 16th (to SEARCH_FAIL) |
 | 4 | ALIGN | INJEN, ring parked and select counter reset for 4 cycles, then both released on a falling edge, PDRSTN one falling edge later | first window (to INJECT) |
 | 5 | INJECT | PDRSTN, INJEN, PUMPEN | lock count of clean cycles, with no flagged cycle (to LOCKED), 64 cycles (to FLL), 64 cycles from a wake (to SEARCH) |
 | 6 | LOCKED | as INJECT, with LOCK and OUTEN | loss count of flagged cycles in the last 8, or standby (to LEAVE) |
@@ -182,9 +182,10 @@ gives that band's error at the preset point, in steps of four gate counts. VCTRL
 0.3 V below VHI and 0.5 V above VLO, and with the measured plant sets a band reaches 1.3 to
 2.1 times as many counts down from the preset as up. The band above is therefore taken when the
 first gate reads the ring slow by more than half of that band's error. It is preset and then pulsed
-down by three pulses for every count of its error, at most 120, and the burst stops and backs off at
-VLO like the placing burst below. Three pulses a count gave a lower mean and worst lock time than
-two in the sweep of section 6 (doc/failures/logic-fll-band-choice.md).
+down by two pulses for every count of its error, at most 120, and the burst stops and backs off at
+VLO like the placing burst below. With the acquisition steps measured with the logic's own FLL
+pins, two pulses a count gave a lower mean and worst lock time than three and two and a half in the
+sweep of section 6 (doc/failures/logic-fll-detector-reset.md).
 
 At ff_cold and N = 7, band 0 tops out at 349.0 MHz, 0.27 % below the target, while band 1 holds
 350 MHz at about 0.68 V. The first gate reads band 0 about 19 counts slow against 24 counts fast for
@@ -326,8 +327,8 @@ none does) and then `relock_us` or `search_fail_us`, both counted from the loss.
 and vhi_locked print `lock_fall_cycles`, the reference cycles from the fault to the first cycle
 with LOCK low, and every case that leaves LOCKED prints `exit_margin_ns` (section 6).
 
-The figures below come from one run of `make logic-bench` (model) with the parameter sets as
-committed. They are the per-case lines that `python3 -m logic.tb.bench` writes to standard error,
+The figures below come from one run of `python3 -m logic.tb.bench` (model) with the parameter sets
+as committed. They are the per-case lines that `python3 -m logic.tb.bench` writes to standard error,
 except the lock band and the locks after an N write, which are read from the transitions and checks
 in the result.json of the same run's cases. `make plant-cases` writes the sets from the model
 bench's block runs on the extracted line (python3 -m model.bench model at each corner), vwin_ready_s
@@ -337,42 +338,39 @@ SEARCH_FAIL (doc/failures/logic-loss-relock-measured.md).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| cold lock at N = 7 (us) | 9.90 | 12.84 | 14.00 |
+| cold lock at N = 7 (us) | 9.90 | 12.72 | 16.56 |
 | band from SEARCH, lock band at N = 7 | 1, 1 | 1, 2 | 0, 1 |
-| cold lock at N = 14 (us) | 9.90 | 13.56 | 9.90 |
+| cold lock at N = 14 (us) | 12.72 | 13.38 | 12.72 |
 | band from SEARCH, lock band at N = 14 | 6, 7 | 7, 7 | 3, 4 |
-| lock at N = 7 after an N write in the FLL (us) | 9.90 | 12.84 | 14.00 |
-| lock at N = 7 after an N write in STANDBY (us) | 9.91 | 12.86 | 14.01 |
+| lock at N = 7 after an N write in the FLL (us) | 9.90 | 12.72 | 16.56 |
+| lock at N = 7 after an N write in STANDBY (us) | 9.91 | 9.84 | 16.57 |
 | relock after 1 ms of standby at N = 14 (cycles) | 13 | 13 | 13 |
 | LOCK low after WRAP stops in LOCKED (cycles) | 10 | 10 | 10 |
 | LOCK low after VHI is set in LOCKED (cycles) | 8 | 8 | 8 |
 | smallest LOCK and OUTEN fall to ring stop, every exit (ns) | 30 | 30 | 30 |
-| SEARCH_FAIL with the bands scaled by 0.45 at N = 14 (us) | 7.96 | 7.82 | 8.14 |
-| SEARCH_FAIL with the bands scaled by 3 at N = 7 (us) | 8.40 | 7.86 | 12.00 |
+| SEARCH_FAIL with the bands scaled by 0.45 at N = 14 (us) | 7.98 | 7.64 | 8.10 |
+| SEARCH_FAIL with the bands scaled by 3 at N = 7 (us) | 8.40 | 7.66 | 8.72 |
 | SEARCH_FAIL with VHI stuck high (us) | 9.80 | 6.34 | 47.68 |
 | SEARCH_FAIL with VLO stuck high (us) | 47.60 | 48.18 | 47.94 |
-| after the loss | lock, 12.76 us | SEARCH_FAIL, 3.40 us | lock, 12.92 us |
+| after the loss | lock, 12.76 us | SEARCH_FAIL, 3.38 us | lock, 9.98 us |
 
 The loss of lock and the exits toward FLL give 40 ns from LOCK and OUTEN falling to INJEN falling, and
 those toward STANDBY and RESET 30 ns to RINGEN falling.
 
 In a sweep of cold_lock_n7 and cold_lock_n14 with the three committed sets, each with its bands
-scaled by 0.96 to 1.04 (54 runs, model), 52 runs locked, with a mean of 12.54 us, and 50 of them
-within 20 us. ff_cold at N = 7 with the bands scaled by 1.01 and 1.02 locked after 20.16 and
-20.04 us. In both, the band choice's burst leaves band 1 below the target, and three short trains
-of two to six pulses, each with its gate, follow before ALIGN
-(doc/failures/logic-fll-ratio-timing.md). The two runs that did not lock are ss_hot at N = 14 with
-the bands scaled by 0.96 and 0.97, where band 7 reaches only 690 and 697 MHz at VHI and the loop
-ends in SEARCH_FAIL. The stuck-flag, search-fail and loss cases gave the expected outcome with
-every one of those sets except the same two, whose loss case cannot lock before the loss (135 runs,
-model). The sweep was run on the sequencer before LEAVE and the WRAP monitor, and has not been
-repeated since.
+scaled by 0.96 to 1.04 (54 runs, model, a scratch script around logic.tb.run), 52 runs locked, all
+within 20 us, with a mean of 12.65 us and a worst of 16.68 us. The two runs that did not lock are
+ss_hot at N = 14 with the bands scaled by 0.96 and 0.97, where band 7 reaches only 690 and
+697 MHz at VHI and the loop ends in SEARCH_FAIL. An earlier sweep of the stuck-flag, search-fail
+and loss cases with such scaled sets (135 runs, model), on the sequencer before LEAVE, the WRAP
+monitor and PDRSTN in FLL, gave the expected outcome with every set except the same two, whose
+loss case cannot lock before the loss; it has not been repeated.
 
 With the SAR bit order reversed (tests/faults/sar_bit_order.patch, `make logic-fault`) the bench
-counts 18 failed checks against none. At tt the reversed search leaves band 3 instead of 6 at
-N = 14, and those cases lock after 23.41 us or more. At ff_cold the cases at N = 7 lock after
-24.32 us or not within 30 us, because the last rejected trial is then not the band above and the
-band choice is not made.
+counts 19 failed checks against none. At tt the reversed search leaves band 3 instead of 6 at
+N = 14, and the cases lock there after 27.18 us from cold (20.64 us after the loss). At ff_cold the cases at N = 7 lock after 21.16 to
+27.04 us, because the last rejected trial is then not the band above and the band choice is not
+made.
 
 ## 7. Known limits
 
