@@ -368,9 +368,9 @@ loss case cannot lock before the loss; it has not been repeated.
 
 With the SAR bit order reversed (tests/faults/sar_bit_order.patch, `make logic-fault`) the bench
 counts 19 failed checks against none. At tt the reversed search leaves band 3 instead of 6 at
-N = 14, and the cases lock there after 27.18 us from cold (20.64 us after the loss). At ff_cold the cases at N = 7 lock after 21.16 to
-27.04 us, because the last rejected trial is then not the band above and the band choice is not
-made.
+N = 14, and the cases lock there after 27.18 us from cold (20.64 us after the loss). At ff_cold
+the cases at N = 7 lock after 21.16 to 27.04 us, because the last rejected trial is then not the
+band above and the band choice is not made.
 
 ## 7. Known limits
 
