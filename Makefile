@@ -224,11 +224,14 @@ crossings: netlist
 include $(wildcard mk/*.mk)
 
 # Tests
-# make test runs its stages in turn and adds the wall time of each to
+# make test runs its stages and adds the wall time of each to
 # build/stage_times.txt, which .ci/run prints at its end. The flow runs once,
 # in the build stage, and the flow bench and the logic's power read its
-# results. A failed flow or power run is kept until the end, so the other rows
-# are still judged; whatever reads the missing results then fails on its own.
+# results. The flow takes two cores (flow/config.mk), so the unit tests and
+# dline's sign-off, which need nothing of it, run beside it, each into a log
+# of its own that is printed when it ends. A failed flow or power run is kept
+# until the end, so the other rows are still judged; whatever reads the
+# missing results then fails on its own.
 STAGE_TIMES := build/stage_times.txt
 timed = (start=$$(date +%s); $(2); status=$$?; mkdir -p build; \
     printf '%-36s %6d s\n' '$(1)' $$(( $$(date +%s) - start )) >> $(STAGE_TIMES); \
@@ -239,10 +242,16 @@ test:
 	@mkdir -p build && rm -f $(STAGE_TIMES)
 	@$(call timed,build,$(MAKE) --no-print-directory netlist layout extract)
 	@flow=0; \
+	$(call timed,tests,$(MAKE) --no-print-directory unit) > build/unit.log 2>&1 & unit=$$!; \
+	$(call timed,signoff run signoff/dline.toml,signoff run signoff/dline.toml) \
+	    > build/signoff_dline.log 2>&1 & dline=$$!; \
 	$(call timed,flow,$(MAKE) --no-print-directory flow) || flow=1; \
 	$(call timed,logic-power,$(MAKE) --no-print-directory logic-power) || flow=1; \
-	$(call timed,tests,$(MAKE) --no-print-directory unit) || exit 1; \
-	$(MAKE) --no-print-directory signoff || exit 1; \
+	unit_status=0; wait $$unit || unit_status=1; cat build/unit.log; \
+	dline_status=0; wait $$dline || dline_status=1; cat build/signoff_dline.log; \
+	[ $$unit_status = 0 ] || exit 1; \
+	$(call timed,signoff run signoff/hohmdll.toml,signoff run signoff/hohmdll.toml) || exit 1; \
+	[ $$dline_status = 0 ] || exit 1; \
 	exit $$flow
 
 unit:

@@ -66,12 +66,14 @@ class Missed:
         print(f"model.bench: {name} not measured: {reason}", file=sys.stderr, flush=True)
 
 
-def measure(corner, missed, parallel=2, noise=True, flags_n7=False, hold_run=True, acq_run=True):
+def measure(corner, missed, parallel=2, noise=True, hold_run=True, acq_run=True,
+            sweep=blocks.SWEEP_FULL):
     """Run the block decks at the corner and reduce them.
 
     Without noise, the impulse sensitivity and .noise runs, which only
-    random jitter needs, are left out. With flags_n7, a second detector run
-    at the N = 7 lock point gives the flag thresholds there. With hold_run,
+    random jitter needs, are left out. The detector run sweeps the skews of
+    sweep; blocks.SWEEP_FULL reaches both flags at N = 14, and
+    blocks.SWEEP_TRANSFER only the transfer's lines either side of zero. With hold_run,
     the hold transient at the N = 14 lock point gives the standby droop. With
     acq_run, mdll_core at that point with the shipped logic in FLL gives the
     acquisition steps (decks/acq.sp). The tuning tables go to tuning.json in the corner's folder as soon as they
@@ -91,12 +93,7 @@ def measure(corner, missed, parallel=2, noise=True, flags_n7=False, hold_run=Tru
                 found["curves"] = curves
                 found["lock14"] = (band, vlock)
                 f_ring = Ring(blocks.VCTRL_GRID, curves[band]).frequency(vlock) / ratios[band]
-                extra.append(blocks.pdcp_job(corner, band, vlock))
-                if flags_n7:
-                    point = missed.attempt("lock point at N = 7", blocks.lock_point,
-                                           curves, 7, preset_v=corner.vdd / 2)
-                    if point is not None:
-                        extra.append(blocks.pdcp_job(corner, *point, ratio=7, name="pdcp_n7"))
+                extra.append(blocks.pdcp_job(corner, band, vlock, sweep=sweep))
                 if noise:
                     isf_job = blocks.isf_job(corner, band, vlock, f_ring)
                     found["isf_job"] = isf_job
@@ -140,18 +137,17 @@ def measure(corner, missed, parallel=2, noise=True, flags_n7=False, hold_run=Tru
                                       logs["filter"] + logs["hold"])
     if result["filter"] is not None:
         result["pdcp"] = missed.attempt("detector transfer", blocks.pdcp_figures,
-                                        logs["pdcp"], result["filter"]["c_f"])
+                                        logs["pdcp"], result["filter"]["c_f"], sweep)
     else:
         result["pdcp"] = None
+    # the flags lie outside the transfer's sweep
     flags = {}
-    for ratio, name in ((14, "pdcp"), (7, "pdcp_n7")):
-        if name not in logs:
-            continue
+    if sweep == blocks.SWEEP_FULL and "pdcp" in logs:
         for side in ("early", "late"):
-            value = missed.attempt(f"{side.upper()} threshold at N = {ratio}", blocks.pdcp_flag,
-                                   logs[name], corner.vdd, side)
+            value = missed.attempt(f"{side.upper()} threshold at N = 14", blocks.pdcp_flag,
+                                   logs["pdcp"], corner.vdd, side)
             if value is not None:
-                flags[f"{side}_n{ratio}"] = value
+                flags[f"{side}_n14"] = value
     result["flags"] = flags
     result["vwin"] = missed.attempt("window comparator start", blocks.vwin_figures,
                                     os.path.join(corner.folder, "vwin"), corner.vdd)
@@ -595,7 +591,7 @@ def main(argv=None):
             with ThreadPoolExecutor(max_workers=1) as pool:
                 loop_future = pool.submit(transistor_loop, corner)
                 found = measure(corner, missed, parallel=1, noise=False, hold_run=False,
-                                acq_run=False)
+                                acq_run=False, sweep=blocks.SWEEP_TRANSFER)
                 try:
                     loop_run = loop_future.result()
                 except BenchError as error:
@@ -603,7 +599,7 @@ def main(argv=None):
                     missed.run_failed = True
                     missed.note("transistor loop", error)
         else:
-            found = measure(corner, missed, parallel=args.parallel, flags_n7=True)
+            found = measure(corner, missed, parallel=args.parallel)
         plant = missed.attempt("plant parameters", plant_parameters, corner, found)
         print_figures(block_figures(found, plant), missed)
         if plant is None:

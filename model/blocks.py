@@ -2,6 +2,7 @@
 # blocks.py   block runs at the corner and their reduction
 #------------------------------------------------------------------------------
 
+import collections
 import os
 
 import numpy as np
@@ -28,11 +29,13 @@ KICK_SPACING = 3
 NOISE_POINTS = 24
 BIAS_SHARE_MAX = 1.05
 
-# sweep of the detector run, FB minus REF from -240 to +240 ps, past the
-# flags' highest threshold of 160 ps
-SWEEP_POINTS = 25
-SWEEP_START = -240e-12
-SWEEP_STEP = 20e-12
+# sweeps of the detector run, FB minus REF from start in points steps
+Sweep = collections.namedtuple("Sweep", "start step points")
+# -240 to +240 ps, past the flags' highest threshold of 160 ps
+SWEEP_FULL = Sweep(-240e-12, 20e-12, 25)
+# -120 to +120 ps, which holds the lines that pdcp_figures fits from 15 to
+# 100 ps either side of an offset of up to 20 ps, and neither flag
+SWEEP_TRANSFER = Sweep(-120e-12, 20e-12, 13)
 
 
 #------------------------------------------------------------------------------
@@ -264,12 +267,12 @@ def vwin_figures(folder, vdd):
 # Detector and pump
 #------------------------------------------------------------------------------
 
-def pdcp_job(corner, band, vlock, ratio=14, name="pdcp"):
+def pdcp_job(corner, band, vlock, ratio=14, name="pdcp", sweep=SWEEP_FULL):
     # the deck moves REF, so its skew is REF minus FB
     values = corner.values(
-        VLOCK=f"{vlock:.4f}", NSWEEP=SWEEP_POINTS, RATIO=ratio,
-        SKEW0=f"{-(SWEEP_START + SWEEP_STEP * (SWEEP_POINTS - 1)):.4g}",
-        SKEWSTEP=f"{SWEEP_STEP:.4g}", **band_bits(band))
+        VLOCK=f"{vlock:.4f}", NSWEEP=sweep.points, RATIO=ratio,
+        SKEW0=f"{-(sweep.start + sweep.step * (sweep.points - 1)):.4g}",
+        SKEWSTEP=f"{sweep.step:.4g}", **band_bits(band))
     text = spice.deck_text("pdcp", values)
     return spice.Job(name, text, os.path.join(corner.folder, name))
 
@@ -302,18 +305,17 @@ def flag_threshold(errors, flags):
     return 0.5 * abs(errors[i] + errors[i + 1])
 
 
-def pdcp_sweep(log):
+def pdcp_sweep(log, sweep=SWEEP_FULL):
     """Sweep slots (error, VCTRL step, EARLY, LATE) of a detector run."""
-    slots = spice.tagged_rows(log, "pdcp_slot", 5)
-    sweep = slots[2:]
-    if sweep.shape[0] != SWEEP_POINTS:
-        raise SpiceError("detector run gave too few slots")
-    return sweep[:, 1:]
+    slots = spice.tagged_rows(log, "pdcp_slot", 5)[2:]
+    if slots.shape[0] != sweep.points:
+        raise SpiceError(f"detector run gave {slots.shape[0]} sweep slots, not {sweep.points}")
+    return slots[:, 1:]
 
 
-def pdcp_figures(log, c_f):
-    sweep = pdcp_sweep(log)
-    errors, steps = sweep[:, 0], sweep[:, 1]
+def pdcp_figures(log, c_f, sweep=SWEEP_FULL):
+    rows = pdcp_sweep(log, sweep)
+    errors, steps = rows[:, 0], rows[:, 1]
     offset = zero_crossing(errors, steps)
 
     # Lines either side of the crossing, within the flags. The detector's

@@ -120,9 +120,9 @@ def test_tuning_that_falls_with_vctrl_fails():
 #------------------------------------------------------------------------------
 
 def pdcp_log(offset=6e-12, slope_up=18e6, slope_dn=15e6, early_at=100e-12, late_at=100e-12,
-             reverse=False):
+             reverse=False, sweep=blocks.SWEEP_FULL):
     lines = ["pdcp_slot 0 0 0 0 0", "pdcp_slot 1 0 0 0 0"]
-    errors = [blocks.SWEEP_START + blocks.SWEEP_STEP * i for i in range(blocks.SWEEP_POINTS)]
+    errors = [sweep.start + sweep.step * i for i in range(sweep.points)]
     if reverse:
         errors = errors[::-1]
     for i, e in enumerate(errors):
@@ -140,6 +140,46 @@ def test_pdcp_known_answer(reverse):
     assert figures["pd_offset_s"] == pytest.approx(6e-12, abs=0.1e-12)
     assert figures["pulse_icp_up_a"] == pytest.approx(18e6 * c_f, rel=1e-3)
     assert figures["pulse_icp_dn_a"] == pytest.approx(15e6 * c_f, rel=1e-3)
+
+
+@pytest.mark.parametrize("offset", [-20e-12, 20e-12])
+def test_pdcp_transfer_sweep_known_answer(offset):
+    # the short sweep of the agree bench holds the fitted lines at either
+    # end of the offsets that it is meant for
+    c_f = 10e-12
+    log = pdcp_log(offset=offset, sweep=blocks.SWEEP_TRANSFER)
+    figures = blocks.pdcp_figures(log, c_f, blocks.SWEEP_TRANSFER)
+    assert figures["pd_offset_s"] == pytest.approx(offset, abs=0.1e-12)
+    assert figures["pulse_icp_up_a"] == pytest.approx(18e6 * c_f, rel=1e-3)
+    assert figures["pulse_icp_dn_a"] == pytest.approx(15e6 * c_f, rel=1e-3)
+
+
+class DeckCorner:
+    name = "tt"
+    header = "/signoff/tt/header.spice"
+    netlist = "/signoff/tt/cells.spice"
+    vdd = 1.8
+    values = blocks.Corner.values
+
+    def __init__(self, folder):
+        self.folder = folder
+
+
+@pytest.mark.parametrize("sweep, skew0, points", [(blocks.SWEEP_FULL, "-2.4e-10", "25"),
+                                                  (blocks.SWEEP_TRANSFER, "-1.2e-10", "13")])
+def test_pdcp_job_sweeps_from_its_first_skew(tmp_path, sweep, skew0, points):
+    # the deck takes REF minus FB, so the first skew is minus the last error
+    lines = blocks.pdcp_job(DeckCorner(str(tmp_path)), 5, 1.1, sweep=sweep).text.splitlines()
+    assert f".param nsweep   = {points}" in lines
+    assert f".param skew0    = {skew0}" in lines
+    assert ".param skewstep = 2e-11" in lines
+
+
+def test_pdcp_sweep_of_the_other_length_fails():
+    with pytest.raises(SpiceError):
+        blocks.pdcp_figures(pdcp_log(sweep=blocks.SWEEP_TRANSFER), 10e-12)
+    with pytest.raises(SpiceError):
+        blocks.pdcp_figures(pdcp_log(), 10e-12, blocks.SWEEP_TRANSFER)
 
 
 @pytest.mark.parametrize("reverse", [False, True])

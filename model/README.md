@@ -20,7 +20,7 @@ because ngspice's devices are silent in a transient.
 
 The bench runs the decks below, two at a time, in the run folder, with ngspice's KLU solver except
 the .noise deck, which KLU breaks. The agree bench runs the same decks but isf.sp, noise.sp and acq.sp,
-one at a time, beside its transistor loop (benches/loop.sp with a 200 ps reference step at cycle
+one at a time, with the detector run's short sweep, beside its transistor loop (benches/loop.sp with a 200 ps reference step at cycle
 25 of 45), which needs nothing from them. Every deck takes the delay
 line whole, as the dline subcircuit of $SIGNOFF_NETLIST, and probes only its ports, so the same
 decks serve the schematic and the flat extracted netlist.
@@ -31,7 +31,7 @@ decks serve the schematic and the flat extracted netlist.
 | decks/tune_load.sp | mdll_core, INJEN low, VCTRL held at 0.85 V, every band | the loop's load on the ring, which scales each curve |
 | decks/filter.sp | cp into a held node, lf with a parked dline on VCTRL | held-node Icp over VCTRL, C from an ideal 1 pC charge |
 | decks/hold.sp | lf in HOLD and lf in PRESET, each with a disabled cp and a parked dline on VCTRL, operating points only | HOLD leakage over VCTRL, preset voltage |
-| decks/pdcp.sp | REF through the replica stages of a dline on the loop's VCTRL whose ring takes REFM in every window, FB through an open dline at the lock bias, pd, cp, lf; run at the lock points of N = 14 and N = 7 | net charge against FB − REF from −240 to +240 ps, EARLY and LATE thresholds |
+| decks/pdcp.sp | REF through the replica stages of a dline on the loop's VCTRL whose ring takes REFM in every window, FB through an open dline at the lock bias, pd, cp, lf; run at the lock point of N = 14 | net charge against FB − REF from −240 to +240 ps in 20 ps steps, EARLY and LATE thresholds; the agree bench sweeps −120 to +120 ps, which holds the transfer's fitted lines and neither flag |
 | decks/acq.sp | mdll_core at the N = 14 lock point, every control pin from the shipped logic under d_cosim, placed in FLL with its first gate counting; one train of one ACQUP request, then one of one ACQDN request | pump pulses of each request and outside both, VCTRL step of each request (the plant's acquisition steps) |
 | decks/vwin.sp | two vwin, VCTRL 150 mV below and above the window, EN rising at 1 µs | time from EN to the right window flag |
 | decks/isf.sp | two free-running dline at the lock point, 30 kicks of 1 fC into TAP of one | ISF of a ring node |
@@ -69,7 +69,7 @@ cannot run.
 | cold_lock_us | longer of the logic bench's cold locks at N = 7 and 14 |
 | relock_cycles | the logic bench's relock after 1 ms of standby at N = 14 |
 | ref_spur_dbc | sideband at f_ref of the locked TIE pattern, N = 14 |
-| flag_early_n14_ps, flag_late_n14_ps, flag_early_n7_ps, flag_late_n7_ps | least FB − REF (EARLY) and REF − FB (LATE) that sets the flag, midpoint of the 20 ps sweep points either side |
+| flag_early_n14_ps, flag_late_n14_ps | least FB − REF (EARLY) and REF − FB (LATE) that sets the flag, midpoint of the 20 ps sweep points either side |
 | vwin_ready_us | time from EN to valid VLO and VHI, the later of the two; the plant holds both flags low for that long |
 | step_err_pct | agree bench, change of N·T_ring after a 200 ps reference step, transistor loop against model, over the peak of the change |
 
