@@ -406,8 +406,10 @@ cannot reach the target ends in SEARCH_FAIL (STATUS.SEARCH_FAIL) and never start
 The table below gives every row of the specification at the three corners (tt at 1.8 V and
 27 C; ss_hot at 1.71 V and 125 C with high resistance and capacitance; ff_cold at 1.89 V and
 -40 C with low). Every figure comes from one run, the sign-off run (`signoff run
-signoff/hohmdll.toml`) of .ci/run on a clean clone of 3f975b5, which ended in SIGNOFF OPEN with
-deterministic_jitter at ss_hot as its one miss. The delay line is the extracted one (Magic's
+signoff/hohmdll.toml`) of .ci/run on a clean clone of af75b70, which ended in SIGNOFF OPEN with
+three misses, all in signoff/pending: deterministic_jitter at ss_hot, standby_power at tt and
+clock_stop at ss_hot. The table holds the project's standby and acquisition rows after the
+specification's. The delay line is the extracted one (Magic's
 extraction with the parallel fingers joined) and the other analog blocks are schematics with
 junction areas and estimated wire loads; the last column names the view and the bench. The
 static phase error comes from 16 mismatch samples at tt, and random jitter is an estimate from
@@ -419,11 +421,9 @@ run in its first line.
 
 With the logic in the loop, LOCK rose at reference cycle 21 at every corner, and the last 10 of
 35 cycles are judged. The loop bench of the same run gave a supply power in lock of 4.071 mW at
-tt, 3.89 mW at ss_hot and 4.31 mW at ff_cold (0.5 pF on CLKOUT). The routed logic (bench flow)
-has 2549 cells. In the sign-off run of .ci/run on a clean clone of 54a60d4, with the logic's
-LEAVE state, WRAP monitor and clock gates, the loop bench gave the same core figures and adds the
-routed logic's power in lock (section 6): 5.665 mW at tt (4.071 mW core, 1.593 mW logic), 5.163 mW
-at ss_hot and 6.163 mW at ff_cold.
+tt, 3.89 mW at ss_hot and 4.31 mW at ff_cold (0.5 pF on CLKOUT), to which it adds the routed
+logic's power in lock (section 6): 5.685 mW at tt (1.613 mW logic), 5.178 mW at ss_hot and
+6.185 mW at ff_cold. The routed logic (bench flow) has 2760 cells.
 
 6. Power
 ========
@@ -472,7 +472,7 @@ yet (mdll_core feeds every block through its own 0 V source for that).
 
 In standby the ring is parked, the band pins are at 000 so that the line's bias keeps its base leg,
 the pump is disabled, the HOLD buffer drives the pump side to VCTRL and the logic's clocks are
-gated. The standby bench (measure/standbybench.py) of the sign-off run of .ci/run at 54a60d4 (the
+gated. The standby bench (measure/standbybench.py) of the sign-off run of .ci/run at af75b70 (the
 extracted line and the other blocks schematic, the control pins from the logic under d_cosim)
 gives the core's power from each block's own supply source in mdll_core over 5 reference cycles
 of STANDBY, and adds the routed logic's power from OpenSTA's report_power with activity from a
@@ -517,13 +517,13 @@ them off was taken out again (doc/failures/cp-standby-power-down.md, standby_pow
      - 1374
      - 1573
    * - logic, PCLK running (PCLK stopped)
-     - 285 (182)
-     - 246 (163)
-     - 330 (211)
+     - 297 (193)
+     - 256 (172)
+     - 344 (223)
    * - all
-     - 1739
-     - 1620
-     - 1903
+     - 1751
+     - 1629
+     - 1917
 
 The logic's Liberty at ss_hot and ff_cold is the kit's nearest, ss_100C_1v60 and ff_n40C_1v95.
 Before the band pins were parked the line's bias took 776 uW at tt, and before the logic's clocks
@@ -551,9 +551,9 @@ by the ratio that the drawn line shows between its area and its own devices' foo
      - 7046.6
      - drawn (225.13 by 31.3 um)
    * - logic
-     - 27115 (cells), 77594 (core)
-     - stock OpenROAD flow on sky130hd at 30 % utilisation, 2674 cells with seven clock gates
-       (flow bench of the sign-off run of .ci/run at 54a60d4; die 79758 um2)
+     - 27194 (cells), 77594 (core)
+     - stock OpenROAD flow on sky130hd at 30 % utilisation, 2760 cells with seven clock gates
+       (flow bench of the sign-off run of .ci/run at af75b70; die 79603 um2)
    * - cp
      - 13406
      - estimate, two MIM capacitors of the reference dominate

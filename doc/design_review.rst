@@ -335,9 +335,8 @@ The findings and their cover are listed below.
      - The faults pd_reset_delay and band_legs reran whole rows at every corner, so one clean
        clone's .ci/run took 132 min and signoff stopped pd_reset_delay at its time-out.
      - stops CI
-     - pd_reset_delay runs the pdcp bench at tt on two mismatch samples; band_legs reruns
-       bandwidth_n7, whose three model runs go side by side in the time of one
-       (doc/failures/ci-runtime-extracted.md, ci-runtime-detector-runs.md).
+     - Each runs a short check of its own: the pdcp bench at tt on two mismatch samples, and the
+       model bench at tt (doc/failures/ci-runtime-extracted.md, ci-runtime-detector-runs.md).
      - The faults stage of ``signoff run signoff/hohmdll.toml`` in every .ci/run.
    * - C2
      - The dl bench loads the line's taps with minimum inverters, so range_high's margin at

@@ -29,7 +29,7 @@ KICK_SPACING = 3
 NOISE_POINTS = 24
 BIAS_SHARE_MAX = 1.05
 
-# sweeps of the detector run, FB minus REF from start in points steps
+# sweeps of the detector run: FB minus REF from start upward, points values step apart
 Sweep = collections.namedtuple("Sweep", "start step points")
 # -240 to +240 ps, past the flags' highest threshold of 160 ps
 SWEEP_FULL = Sweep(-240e-12, 20e-12, 25)

@@ -88,7 +88,7 @@ ps short (doc/failures/loop-extracted-deterministic-jitter.md).
 | band and VCTRL found for 700 MHz | 5, 1.1026 V | 7, 1.1600 V | 3, 1.1147 V | none | extracted, loop |
 | lock error, last 10 of 35 cycles (ps) | 3.304 | 4.180 | 1.196 | at most 25 | extracted, loop |
 | CLKOUT TIE in lock, noiseless (ps p-p) | 16.88 | 62.94 (missed) | 24.49 | at most 30 | extracted, loop |
-| power in lock, 0.5 pF load: core and routed logic (mW) | 4.071 + 1.593 | 3.890 + 1.273 | 4.310 + 1.853 | at most 12 (tt), 5.665 | extracted and routed, loop |
+| power in lock, 0.5 pF load: core and routed logic (mW) | 4.071 + 1.613 | 3.890 + 1.288 | 4.310 + 1.875 | at most 12 (tt), 5.685 | extracted and routed, loop |
 | REFM and FB edges at the detector, 20-80 % (ps) | 265.8 and 229.2 | 217.4 and 194.5 | 318.8 and 288.5 | within 15 % | extracted, loop |
 | VCTRL ripple at the ring's bias in lock (mV p-p) | 0.526 | 0.596 | 0.505 | none (target 3) | extracted, loop |
 | least time from a flag edge to REFD's falling edge (ns) | 9.711 | 9.632 | 9.399 | none | extracted, loop |
@@ -114,22 +114,24 @@ and relock on the logic under Icarus with the measured parameters, the window co
 start among them. The random jitter is an estimate from .noise and the impulse sensitivity
 function. The figures come from the model and agree benches of the last sign-off run
 (section 2.7), with the extracted line. Every figure is measured at every corner. The flag
-thresholds come from the model's detector runs at the lock points of N = 14 and N = 7, where the
-edges are the loop's; N = 7 misses at every corner and N = 14 at ss_hot (pd_flag_threshold in
+thresholds at N = 14 come from the model's detector run at its lock point, where the edges are the
+loop's, and miss at ss_hot. Those at N = 7 come from the same run at the N = 7 lock point in the
+sign-off run of 3ac68d0, which the model bench no longer makes (doc/failures/ci-runtime-detector-runs.md;
+`make pd-flags` measures them on the block bench), and miss at every corner (pd_flag_threshold in
 signoff/pending).
 
 | figure | tt | ss_hot | ff_cold | limit | view, bench |
 |---|---|---|---|---|---|
-| loop bandwidth at N = 7 and 14 (MHz) | 2.21 and 1.84 | 1.76 and 1.26 | 2.07 and 1.86 | 0.8 to 4 | model |
+| loop bandwidth at N = 7 and 14 (MHz) | 2.22 and 1.84 | 1.76 and 1.26 | 2.07 and 1.85 | 0.8 to 4 | model |
 | jitter-transfer peaking at N = 7 and 14 (dB) | 0.69 and 0.65 | 0.57 and 0.47 | 0.66 and 0.65 | at most 1 | model |
-| random jitter, 10 kHz to 25 MHz (ps rms, estimate) | 3.13 | 2.33 | 3.62 | at most 10 | model |
-| cold lock including band search (us) | 12.36 | 13.10 | 13.74 | at most 20 | model and logic |
-| relock after 1 ms standby (reference cycles) | 14 | 14 | 14 | at most 40 | model and logic |
-| reference spur (dBc) | -59.6 | -44.5 | -77.8 | at most -35 (stretch) | model |
-| step response against the transistor loop (%) | 8.17 | 11.56 | 13.43 | at most 20 | model and extracted, agree |
-| EARLY and LATE thresholds at N = 14 (ps) | 93.75 and 106.1 | 90.5 and 149 (missed) | 74.1 and 85.75 | 50 to 160, within 30 | model and extracted, model |
-| EARLY and LATE thresholds at N = 7 (ps) | 75.25 and 119.2 (missed) | 38.5 and 134.2 (missed) | 49.4 and 88.25 (missed) | 50 to 160, within 30 | model and extracted, model |
-| detector offset at N = 14 (ps) | 1.48 | -8.39 | 0.18 | none | model and extracted, model |
+| random jitter, 10 kHz to 25 MHz (ps rms, estimate) | 3.13 | 2.33 | 3.63 | at most 10 | model |
+| cold lock including band search (us) | 12.72 | 13.38 | 16.56 | at most 20 | model and logic |
+| relock after 1 ms standby (reference cycles) | 13 | 13 | 13 | at most 40 | model and logic |
+| reference spur (dBc) | -59.6 | -44.5 | -75.7 | at most -35 (stretch) | model |
+| step response against the transistor loop (%) | 8.59 | 11.93 | 13.43 | at most 20 | model and extracted, agree |
+| EARLY and LATE thresholds at N = 14 (ps) | 93.75 and 106.1 | 90.5 and 149 (missed) | 74.1 and 85.8 | 50 to 160, within 30 | model and extracted, model |
+| EARLY and LATE thresholds at N = 7 (ps) | 75.25 and 119.2 (missed) | 38.45 and 134.2 (missed) | 49.55 and 88 (missed) | 50 to 160, within 30 | model and extracted, model bench of 3ac68d0 |
+| detector offset at N = 14 (ps) | 1.48 | -8.39 | 0.23 | none | model and extracted, model |
 | VLO and VHI valid after EN (us) | 1.37 | 1.66 | 1.14 | at most 2 | schematic vwin, model |
 
 ### 2.4 Logic
@@ -162,9 +164,9 @@ add its figures, with PCLK running and the bus idle, to the core's supply power.
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| logic power in lock, PCLK running (mW) | 1.593 | 1.273 | 1.853 | make logic-power of the run of 54a60d4, routed |
-| logic power in standby, PCLK running (mW) | 0.285 | 0.246 | 0.330 | make logic-power of the run of 54a60d4, routed |
-| logic power in standby, PCLK stopped (mW) | 0.182 | 0.163 | 0.211 | make logic-power, routed, same logic |
+| logic power in lock, PCLK running (mW) | 1.613 | 1.288 | 1.875 | make logic-power in the run of af75b70, routed |
+| logic power in standby, PCLK running (mW) | 0.297 | 0.256 | 0.344 | make logic-power in the run of af75b70, routed |
+| logic power in standby, PCLK stopped (mW) | 0.193 | 0.172 | 0.223 | make logic-power in the run of af75b70, routed |
 
 ### 2.5 Standby
 
@@ -172,14 +174,14 @@ The standby bench (measure/standbybench.py, bench standby) finds the corner's ba
 as the loop bench does, runs the 1 ms hold transient of lf and cp for the droop, and then runs
 mdll_core with the logic in the loop through lock, a standby request, the droop step and the wake,
 to two cycles after OUTEN rises again. Its figures below come from the standby bench of the sign-off
-run of .ci/run at 54a60d4 (section 2.7; extracted line, the other blocks schematic), which gave
-the same figures as `signoff sim signoff/hohmdll.toml standby` at each corner before it. CLKOUT stops low and whole at every corner, with its last fall 1.29 ring
+run of .ci/run at af75b70 (section 2.7; extracted line, the other blocks schematic). The core's
+figures equal those of the run of 54a60d4; the logic's share follows the logic of 3ac68d0. CLKOUT stops low and whole at every corner, with its last fall 1.29 ring
 periods after OUTEN at ss_hot, and the standby power misses at tt because the pump keeps its
 reference running with PUMPEN low (signoff/pending).
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| standby power, core and logic (mW) | 1.739 | 1.620 | 1.903 | at most 0.6 (tt) |
+| standby power, core and logic (mW) | 1.751 | 1.629 | 1.917 | at most 0.6 (tt) |
 | of which the pump and the line's bias (uW) | 1114.5, 263.3 | 1097.0, 215.3 | 1128.2, 350.5 | none |
 | VCTRL droop over 1 ms of hold (mV) | 0.0002 | 1.799 | 0.0002 | at most 5 |
 | wake to within 20 ps of the settled phase (cycles) | 19 | 19 | 19 | at most 40 |
@@ -218,30 +220,29 @@ N = 7 lock points, so its edges are the loop's. The pdcp-charge record predates 
 
 ### 2.7 Sign-off run
 
-The last .ci/run on a clean clone (commit 54a60d4 cloned into a folder of its own, on 8 cores,
-with HOME unset, CI=true and shared/ beside it) was green in 63 min 47 s of wall time and
-293 min 54 s of CPU time (user 291 min 18 s, system 2 min 37 s). The crossing runs of doc/crossings.rst
-(one ngspice at a time) ran beside its first 27 minutes. The stage times that it printed are
-listed below.
+The last .ci/run on a clean clone (commit af75b70 cloned into a fresh folder from mktemp -d, with
+nothing beside it, on 8 cores, HOME unset and CI=true) exited 0 in 2 h 8 min (7691 s) of wall time
+and 658 min of CPU time. The stage times that it printed are listed below; pytest and dline's
+sign-off ran beside the flow.
 
 | stage | wall time | result |
 |---|---|---|
-| install | 4 s | every package was already present |
-| build: netlists, layout and extraction | 5 s | |
-| flow: the logic through the stock OpenROAD flow | 514 s | routed |
-| logic-power: the routed logic's power | 34 s | written |
-| tests: pytest | 45 s | 674 passed |
-| signoff run signoff/dline.toml | 61 s | SIGNOFF PASS |
-| signoff run signoff/hohmdll.toml | 3164 s | SIGNOFF OPEN: spec stage 2260 s, faults stage 904 s |
+| install | 2 s | every package was already present |
+| build: netlists, layout and extraction | 8 s | |
+| flow: the logic through the stock OpenROAD flow | 967 s | routed |
+| logic-power: the routed logic's power | 76 s | written |
+| tests: pytest | 100 s | 691 passed |
+| signoff run signoff/dline.toml | 114 s | SIGNOFF PASS |
+| signoff run signoff/hohmdll.toml | 6638 s | SIGNOFF OPEN: spec stage 4642 s, faults stage 1995 s |
 
 In the spec stage the benches ran side by side, the loop and standby benches with the logic in
-the loop through d_cosim. 27 of the 30 rows were met at every corner; deterministic_jitter at
-ss_hot (62.94 ps), standby_power at tt (1.739 mW) and clock_stop at ss_hot (1.289 ring periods)
-were missed and are listed in signoff/pending. All three faults were caught. The run took 64
-minutes against the 50 that CI aims at: the flow now runs in the build, alone, for 8.6 minutes,
-and the standby bench adds three runs of about 13 minutes to the spec stage (ci_runtime in
-signoff/pending). The CI run of 336b5f8 on another machine took 5967 s and 502 CPU-minutes, so the
-times depend on the machine by about 2.4 times (doc/failures/ci-runtime-extracted.md).
+the loop through d_cosim. 33 of the 36 rows were met at every corner; deterministic_jitter at
+ss_hot (62.94 ps), standby_power at tt (1.751 mW) and clock_stop at ss_hot (1.289 ring periods)
+were missed and are listed in signoff/pending. All three faults were caught. The run is past
+the 2-hour limit at which CI stops, and far past the 50 minutes that CI aims at: the spec stage
+is bound by CPU, and the standby bench starts last in it and runs about 40 minutes (ci_runtime
+in signoff/pending, doc/failures/ci-runtime-detector-runs.md). The same machine ran the flow in
+514 s for 54a60d4, so its speed varies by about two times between runs.
 
 ## 3. Getting started
 
