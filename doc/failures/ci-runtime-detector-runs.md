@@ -71,4 +71,8 @@ minutes; from 17:02 to 17:19 only the three standby decks ran.
 - The spec stage is bound by CPU: about 460 CPU-minutes at tt-run rates (pdcp 16 samples about
   100, agree 3 x 37, model 3 x 30, standby 3 x 32, loop 3 x 20). A step limit of a hundredth of a
   ring period ran the pdcp deck 21 % faster but moved a sample's static phase error by 0.2 ps
-  (doc/failures/ci-runtime-extracted.md).
+  (doc/failures/ci-runtime-extracted.md). The loop deck with that limit (a scratch copy of
+  benches/loop.sp, `signoff sim signoff/hohmdll.toml loop --corner tt`, alone on the machine) ran
+  in 12.7 min and 12.6 CPU-minutes and gave dj_pp_ps 17.12 and lock_err_ps 3.192, against 16.88
+  and 3.304 with a two-hundredth in the run of af75b70; its time was not compared with a
+  two-hundredth run under the same load, and the limit was not changed.
