@@ -267,14 +267,14 @@ def vwin_figures(folder, vdd):
 # Detector and pump
 #------------------------------------------------------------------------------
 
-def pdcp_job(corner, band, vlock, ratio=14, name="pdcp", sweep=SWEEP_FULL):
+def pdcp_job(corner, band, vlock, sweep=SWEEP_FULL):
     # the deck moves REF, so its skew is REF minus FB
     values = corner.values(
-        VLOCK=f"{vlock:.4f}", NSWEEP=sweep.points, RATIO=ratio,
+        VLOCK=f"{vlock:.4f}", NSWEEP=sweep.points, RATIO=14,
         SKEW0=f"{-(sweep.start + sweep.step * (sweep.points - 1)):.4g}",
         SKEWSTEP=f"{sweep.step:.4g}", **band_bits(band))
     text = spice.deck_text("pdcp", values)
-    return spice.Job(name, text, os.path.join(corner.folder, name))
+    return spice.Job("pdcp", text, os.path.join(corner.folder, "pdcp"))
 
 
 def zero_crossing(errors, steps):

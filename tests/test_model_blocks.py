@@ -119,6 +119,17 @@ def test_tuning_that_falls_with_vctrl_fails():
 # Detector and pump
 #------------------------------------------------------------------------------
 
+class BenchCorner:
+    name = "ss_hot"
+    header = "/signoff/ss_hot/header.spice"
+    netlist = "/signoff/ss_hot/cells.spice"
+    vdd = 1.71
+    values = blocks.Corner.values
+
+    def __init__(self, folder):
+        self.folder = folder
+
+
 def pdcp_log(offset=6e-12, slope_up=18e6, slope_dn=15e6, early_at=100e-12, late_at=100e-12,
              reverse=False, sweep=blocks.SWEEP_FULL):
     lines = ["pdcp_slot 0 0 0 0 0", "pdcp_slot 1 0 0 0 0"]
@@ -154,22 +165,11 @@ def test_pdcp_transfer_sweep_known_answer(offset):
     assert figures["pulse_icp_dn_a"] == pytest.approx(15e6 * c_f, rel=1e-3)
 
 
-class DeckCorner:
-    name = "tt"
-    header = "/signoff/tt/header.spice"
-    netlist = "/signoff/tt/cells.spice"
-    vdd = 1.8
-    values = blocks.Corner.values
-
-    def __init__(self, folder):
-        self.folder = folder
-
-
 @pytest.mark.parametrize("sweep, skew0, points", [(blocks.SWEEP_FULL, "-2.4e-10", "25"),
                                                   (blocks.SWEEP_TRANSFER, "-1.2e-10", "13")])
 def test_pdcp_job_sweeps_from_its_first_skew(tmp_path, sweep, skew0, points):
     # the deck takes REF minus FB, so the first skew is minus the last error
-    lines = blocks.pdcp_job(DeckCorner(str(tmp_path)), 5, 1.1, sweep=sweep).text.splitlines()
+    lines = blocks.pdcp_job(BenchCorner(str(tmp_path)), 5, 1.1, sweep=sweep).text.splitlines()
     assert f".param nsweep   = {points}" in lines
     assert f".param skew0    = {skew0}" in lines
     assert ".param skewstep = 2e-11" in lines
@@ -255,21 +255,12 @@ def test_filter_known_answer_and_missing_lines():
 # Hold transient
 #------------------------------------------------------------------------------
 
-class HoldCorner:
-    name = "ss_hot"
-    header = "/signoff/ss_hot/header.spice"
-    netlist = "/signoff/ss_hot/cells.spice"
-
-    def __init__(self, folder):
-        self.folder = folder
-
-
 def test_hold_transient_job_starts_from_the_lock_point(tmp_path):
-    job = blocks.hold_droop_job(HoldCorner(str(tmp_path)), 1.1603)
+    job = blocks.hold_droop_job(BenchCorner(str(tmp_path)), 1.1603)
     assert job.folder == str(tmp_path / "hold_droop")
     assert job.vstart == 1.1603
     assert ".param vstart = 1.1603" in job.text.splitlines()
-    assert f".include {HoldCorner.netlist}" in job.text.splitlines()
+    assert f".include {BenchCorner.netlist}" in job.text.splitlines()
 
 
 @pytest.mark.parametrize("status, log", [(1, "hold_data hold.dat\n"),
