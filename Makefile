@@ -227,7 +227,7 @@ include $(wildcard mk/*.mk)
 # make test runs its stages and adds the wall time of each to
 # build/stage_times.txt, which .ci/run prints at its end. The flow runs once,
 # in the build stage, and the flow bench and the logic's power read its
-# results. The flow takes two cores (flow/config.mk), so the unit tests and
+# results. The flow takes six cores (flow/config.mk), so the unit tests and
 # dline's sign-off, which need nothing of it, run beside it, each into a log
 # of its own that is printed when it ends. A failed flow or power run is kept
 # until the end, so the other rows are still judged; whatever reads the

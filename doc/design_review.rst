@@ -328,15 +328,17 @@ The findings and their cover are listed below.
        -9.95 mV), schematic (doc/failures/lf-preset-leakage.md, lf-hold-charge.md).
      - The hold transient of lf and cp at the lock VCTRL in the model bench at every corner of
        every sign-off run (measure/holdrun.py), whose droop the model's relock row uses, and the
-       hold bench at tt, ss_hot and ff_cold (``make doc/benches/hold.CORNER.txt``). The standby
-       bench with the wake on transistors is built (measure/standbybench.py) but not yet in the
-       sign-off configuration (standby_characterisation in signoff/pending).
+       hold bench at tt, ss_hot and ff_cold (``make doc/benches/hold.CORNER.txt``), and the
+       standby run with the wake on transistors in the loop bench (measure/standbybench.py, row
+       standby_droop), every corner of every sign-off run.
    * - C1
      - The faults pd_reset_delay and band_legs reran whole rows at every corner, so one clean
        clone's .ci/run took 132 min and signoff stopped pd_reset_delay at its time-out.
      - stops CI
-     - Each runs a short check of its own: the pdcp bench at tt on two mismatch samples, and the
-       model bench at tt (doc/failures/ci-runtime-extracted.md, ci-runtime-detector-runs.md).
+     - pd_reset_delay runs a short check of its own, the pdcp bench at tt on two mismatch
+       samples. band_legs ran the model bench at tt twice (17 min a run); it now reruns the dl
+       bench's kn_band_spread row, under a minute at three corners
+       (doc/failures/ci-runtime-extracted.md, ci-runtime-detector-runs.md).
      - The faults stage of ``signoff run signoff/hohmdll.toml`` in every .ci/run.
    * - C2
      - The dl bench loads the line's taps with minimum inverters, so range_high's margin at
@@ -372,7 +374,7 @@ The findings and their cover are listed below.
        (or injection stops 2 cycles later on a loss of lock). OUTEN and LOCK come from one
        register, so the clock returns only with LOCK (logic/README.md, section 3;
        doc/failures/standby-clock-stops-high.md).
-     - The standby bench at every corner in every sign-off run (rows clock_stop,
+     - The loop bench's standby run at every corner in every sign-off run (rows clock_stop,
        clock_phase_high, clock_phase_low and clock_standby_level, from two cycles before the
        entry to two cycles after OUTEN's return), and the logic bench's check of OUTEN and LOCK
        against RINGEN and INJEN on every exit from LOCKED (exit_margin_ns, 30 ns at least).
@@ -390,7 +392,7 @@ The findings and their cover are listed below.
        itself off with EN low was built and taken out again, because the loop's transient stopped
        at ff_cold with it (doc/failures/cp-standby-power-down.md), so the pump still takes about
        1.1 mW in standby and standby_power is open (signoff/pending).
-     - The standby bench's standby_power row at tt and the loop bench's power row, each with the
+     - The standby run's standby_power row at tt and the loop bench's power row, each with the
        logic's part printed (standby_power_logic_mw, power_logic_mw), in every sign-off run.
    * - F17
      - The make-before-break hand-back of F11 alone leaves most of the short injected cycle,
@@ -423,3 +425,23 @@ The findings and their cover are listed below.
      - no lock
      - PDRSTN high in FLL.
      - The model bench's acquisition run (acq_* rows), every corner.
+   * - C5
+     - The clean-clone .ci/run of af75b70 took 2 h 8 min here and was stopped at 2 h on CI:
+       the standby bench, the longest deck, started 31 to 40 minutes into the spec stage
+       because signoff starts benches in the order of their rows; band_legs ran two model
+       benches of 17 minutes; the flow took two cores while six stood idle.
+     - stops CI
+     - The loop bench runs the standby run beside its lock transient from one preset search
+       (measure/loopstandby.py); band_legs reruns kn_band_spread on the dl bench; the flow
+       takes six cores, with the same routed result as at two
+       (doc/failures/ci-runtime-detector-runs.md).
+     - The stage times that every .ci/run prints, and ci_runtime in signoff/pending while the
+       run is past 50 minutes.
+   * - C6
+     - The ring gain Kn of each band had no row, so a bias leg whose VCTRL part is wrong in one
+       band showed only through the model's bandwidth rows, two benches later.
+     - misleads design
+     - Row kn_band_spread: the largest band's Kn over the smallest's, from the dl bench's band
+       edges, at most 1.439 from the architecture's ±18 % (measure/dl.py).
+     - The dl bench at every corner of every sign-off run, and the band_legs fault
+       (tests/faults/band_legs.patch), which it catches at every corner.

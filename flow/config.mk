@@ -45,5 +45,8 @@ export PRE_CTS_TCL          = $(MDLL_PADDING_TCL)
 export PRE_GLOBAL_ROUTE_TCL = $(MDLL_PADDING_TCL)
 
 # Run
+# Six cores leave two for the unit tests and dline's sign-off beside the
+# flow in make test. At 6 cores the flow gave the same 6_final.def and
+# 6_final.v, byte for byte, as at 2, in 256 s against 462 s alone.
 export OR_SEED   = 1
-export NUM_CORES = 2
+export NUM_CORES = 6

@@ -1,11 +1,16 @@
 #------------------------------------------------------------------------------
 # dl.py   range and band overlap of the delay-line bench
 #------------------------------------------------------------------------------
-"""Range and band overlap from the band-edge frequencies of the dl deck.
+"""Range, band overlap and gain spread from the band-edge frequencies of the dl deck.
 
 The deck prints dl_f_b<band>_v<edge>_mhz for bands 0 to 7, edge 0 at VCTRL
 0.45 V and edge 1 at 1.25 V.  The overlap of two adjacent bands is the part of
 the window they share, as a share of the narrower band's own span.
+
+A band's ring gain Kn = (1/f)·df/dVCTRL, averaged over the window, is
+ln(f_high/f_low) / (1.25 V - 0.45 V).  Every leg of dl_bias carries a fixed
+part and a VCTRL part in one ratio, so Kn is the same in every band; the gain
+spread is the largest band's Kn over the smallest's.
 """
 
 import argparse
@@ -15,6 +20,8 @@ import re
 import sys
 
 BANDS = 8
+# VCTRL at the deck's two band edges, in V
+WINDOW_V = (0.45, 1.25)
 LINE = re.compile(r"^dl_f_b(\d)_v([01])_mhz\s*=\s*(\S+)\s*$")
 
 
@@ -68,11 +75,21 @@ def dl_figures(table):
         low_b, high_b = table[band + 1]
         narrower = min(high_a - low_a, high_b - low_b)
         overlaps.append(100 * (high_a - low_b) / narrower)
+    gains = band_gains(table)
     return {
         "fmin_mhz": min(low for low, _ in table),
         "fmax_mhz": max(high for _, high in table),
         "overlap_min_pct": min(overlaps),
+        "kn_min_per_v": min(gains),
+        "kn_max_per_v": max(gains),
+        "kn_spread": max(gains) / min(gains),
     }
+
+
+def band_gains(table):
+    """Each band's Kn = (1/f)·df/dVCTRL averaged over the window, in 1/V."""
+    span = WINDOW_V[1] - WINDOW_V[0]
+    return [math.log(high / low) / span for low, high in table]
 
 
 def main(argv=None):

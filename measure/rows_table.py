@@ -23,7 +23,6 @@ VIEWS = {
     "agree": "model against the transistor loop",
     "logic": "logic under Icarus with the model plant",
     "flow": "routed logic, OpenSTA",
-    "standby": "extracted line in the transistor loop, other blocks schematic",
 }
 
 SAMPLE = re.compile(r"^(\S+) sample (\d+)$")

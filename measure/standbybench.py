@@ -339,7 +339,7 @@ def run_figures(waves, vdd, band, droop_signed_mv, step_time, wake_time):
                                "or the output not disabled")
 
     # power of the core, total and by block
-    figures = {"lock_cycle": float(lock_cycle)}
+    figures = {"entry_lock_cycle": float(lock_cycle)}
     figures["standby_power_core_mw"] = standby.standby_power_mw(
         supply["time"], supply["ivdd"], vdd, start, stop)
     total = 0.0
@@ -417,6 +417,39 @@ def with_logic_power(figures, logic_mw):
     return total
 
 
+def standby_run(workdir, vdd, logic_mw, band, vctrl_lock):
+    """The hold transient, then the standby deck at the presets, in workdir.
+
+    Returns the figures in the order printed: the hold figures, run_end_ns,
+    then the figures of the run with the logic's standby power added.
+    """
+    lap = time.monotonic()
+    held = run_hold(os.path.join(workdir, "hold"), vctrl_lock)
+    _lap("hold transient", lap)
+
+    lap = time.monotonic()
+    log = run_deck(workdir, band, vctrl_lock, held["droop_signed_mv"])
+    _lap("standby deck", lap)
+    figures = dict(held)
+    figures["run_end_ns"] = run_end(log) * 1e9
+    figures.update(with_logic_power(
+        run_figures(read_run(workdir), vdd, band, held["droop_signed_mv"],
+                    STEP_NS * 1e-9, WAKE_NS * 1e-9), logic_mw))
+    return figures
+
+
+def print_figures(figures, stream=None):
+    """Print the figures as name = value; False if one is not a number."""
+    stream = stream or sys.stdout
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"measure.standbybench: {name} is not a number", file=sys.stderr)
+            return False
+        print(f"{name} = {value:.6g}", file=stream)
+    stream.flush()
+    return True
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--workdir", help="run folder (default $SIGNOFF_DIR)")
@@ -433,30 +466,12 @@ def main(argv=None):
         print(f"preset_band = {band}")
         print(f"preset_vctrl_v = {vctrl_lock:.4f}")
         sys.stdout.flush()
-
-        lap = time.monotonic()
-        held = run_hold(os.path.join(workdir, "hold"), vctrl_lock)
-        _lap("hold transient", lap)
-        for name, value in held.items():
-            print(f"{name} = {value:.6g}")
-        sys.stdout.flush()
-
-        lap = time.monotonic()
-        log = run_deck(workdir, band, vctrl_lock, held["droop_signed_mv"])
-        _lap("standby deck", lap)
-        print(f"run_end_ns = {run_end(log) * 1e9:.6g}")
-        figures = with_logic_power(
-            run_figures(read_run(workdir), vdd, band, held["droop_signed_mv"],
-                        STEP_NS * 1e-9, WAKE_NS * 1e-9), logic_mw)
+        figures = standby_run(workdir, vdd, logic_mw, band, vctrl_lock)
     except (BenchError, loopbench.BenchError, MeasureError, PowerError, ValueError) as error:
         print(f"measure.standbybench: {error}", file=sys.stderr)
         return 1
-
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"measure.standbybench: {name} is not a number", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
+    if not print_figures(figures):
+        return 1
     print(f"measure.standbybench: {time.monotonic() - started:.0f} s", file=sys.stderr)
     return 0
 

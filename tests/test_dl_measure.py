@@ -2,6 +2,8 @@
 # test_dl_measure.py   known answers for the delay-line figures
 #------------------------------------------------------------------------------
 
+import math
+
 import pytest
 
 from measure import dl
@@ -83,3 +85,33 @@ def test_garbled_value_fails(tmp_path):
 
 def test_missing_log_fails(tmp_path):
     assert dl.main(["--log", str(tmp_path / "none.log")]) == 1
+
+
+def test_gain_of_a_known_band():
+    # span 1.5:1 over the 0.8 V window: Kn = ln(1.5)/0.8 = 0.50683 /V in every band
+    result = dl.dl_figures(ladder())
+    assert result["kn_min_per_v"] == pytest.approx(0.506831, rel=1e-5)
+    assert result["kn_max_per_v"] == pytest.approx(0.506831, rel=1e-5)
+    assert result["kn_spread"] == pytest.approx(1.0)
+
+
+def test_gain_spread_of_a_doubled_band_in_both_orders():
+    # a span of 2.25:1 has twice the Kn of 1.5:1, at either end of the ladder
+    low_first = ladder()
+    low_first[0] = (300.0, 300.0 * 2.25)
+    high_first = ladder()
+    high_first[7] = (1000.0, 1000.0 * 2.25)
+    for table in (low_first, high_first):
+        result = dl.dl_figures(table)
+        assert result["kn_spread"] == pytest.approx(2.0)
+        assert result["kn_max_per_v"] == pytest.approx(2 * 0.506831, rel=1e-5)
+        assert result["kn_min_per_v"] == pytest.approx(0.506831, rel=1e-5)
+
+
+def test_gain_spread_is_largest_over_smallest():
+    # one band at 1.2:1 and one at 1.8:1: the spread is ln 1.8 / ln 1.2, not its inverse
+    table = ladder()
+    table[2] = (500.0, 600.0)
+    table[5] = (800.0, 1440.0)
+    assert dl.dl_figures(table)["kn_spread"] == pytest.approx(
+        math.log(1.8) / math.log(1.2))

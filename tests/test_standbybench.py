@@ -282,7 +282,7 @@ def test_known_run_gives_its_figures():
         assert figures[f"standby_power_{name}_uw"] == pytest.approx(microamps * VDD, rel=1e-9)
     assert figures["vctrl_step_mv"] == pytest.approx(DROOP_MV, abs=1e-9)
     # restart at 230 ns, LOCK at 650.3 ns
-    assert figures["lock_cycle"] == 21
+    assert figures["entry_lock_cycle"] == 21
     assert figures["lock_err_before_ps"] == pytest.approx(5, abs=1e-3)
     assert figures["settled_phase_ps"] == pytest.approx(5, abs=1e-3)
     # REF edges from 870.4 ns: 9 without an FB edge, then 60, 45, 30 and 26 ps off 5 ps

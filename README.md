@@ -58,6 +58,14 @@ range_high met on Magic's extraction.
 | area of dline (um2) | 7046.6 | | | none | signoff run signoff/dline.toml |
 | wiring capacitance extracted (fF) | 779.1 | | | none | same |
 | highest band edge (MHz) | 934.3 | 780.6 | 1178 | at least 700 | same, extracted |
+| ring gain Kn over the window, smallest to largest band (/V) | 0.520 to 0.595 | 0.508 to 0.641 | 0.458 to 0.567 | none | signoff sim signoff/hohmdll.toml dl, extracted, when kn_band_spread was added |
+| Kn spread, largest band over smallest | 1.144 | 1.261 | 1.238 | at most 1.439 | same |
+
+Kn = (1/f)·df/dVCTRL, averaged over a band's 0.45 to 1.25 V window, is ln(f_high/f_low)/0.8 V from
+the dl bench's two band edges. Every leg of dl_bias carries a fixed and a VCTRL part in one ratio,
+so Kn is nearly the same in every band; the row kn_band_spread holds the spread within the
+architecture's ±18 % (1.18/0.82). The band-leg fault (tests/faults/band_legs.patch) gives 1.89 to
+2.07 there.
 
 The extracted line's top band runs at 0.82 to 0.84 of the schematic line's with the estimated
 wire loads it had before. doc/failures/dline-layout-*.md record the layouts that were tried.
@@ -159,7 +167,7 @@ The stock OpenROAD flow runs once in the build (`make flow`, build/flow) and the
 that run. `make logic-power` then simulates the routed netlist under Icarus with the kit's cell
 models around the plant, over a window of 100 REFD cycles in LOCKED and one in STANDBY, and has
 OpenSTA's report_power read each window's VCD with the routed parasitics, at tt_025C_1v80 for tt
-and the kit's nearest Liberty for the other corners (flow/README.md). The loop and standby benches
+and the kit's nearest Liberty for the other corners (flow/README.md). The loop bench and its standby run
 add its figures, with PCLK running and the bus idle, to the core's supply power.
 
 | figure | tt | ss_hot | ff_cold | run |
@@ -170,10 +178,12 @@ add its figures, with PCLK running and the bus idle, to the core's supply power.
 
 ### 2.5 Standby
 
-The standby bench (measure/standbybench.py, bench standby) finds the corner's band and lock VCTRL
-as the loop bench does, runs the 1 ms hold transient of lf and cp for the droop, and then runs
-mdll_core with the logic in the loop through lock, a standby request, the droop step and the wake,
-to two cycles after OUTEN rises again. Its figures below come from the standby bench of the sign-off
+The standby run (measure/standbybench.py) runs the 1 ms hold transient of lf and cp for the droop,
+and then mdll_core with the logic in the loop through lock, a standby request, the droop step and
+the wake, to two cycles after OUTEN rises again. It was the standby bench of its own until af75b70;
+since then the loop bench (measure/loopstandby.py) finds the corner's band and lock VCTRL once and
+runs the standby run beside its lock transient, so that the longest deck of the sign-off starts
+with the first benches. The figures below come from the standby bench of the sign-off
 run of .ci/run at af75b70 (section 2.7; extracted line, the other blocks schematic). The core's
 figures equal those of the run of 54a60d4; the logic's share follows the logic of 3ac68d0. CLKOUT stops low and whole at every corner, with its last fall 1.29 ring
 periods after OUTEN at ss_hot, and the standby power misses at tt because the pump keeps its
@@ -265,7 +275,7 @@ at the four crossings, outside CI), `make logic-bench`, `make logic-synth` and `
 
 `make layout` draws dline from layout/dline.tcl into build/layout/dline.gds, and `make extract`
 has signoff extract it and joins its parallel fingers. `make flow` routes the logic into
-build/flow and `make logic-power` measures its power there; the loop and standby benches read
+build/flow and `make logic-power` measures its power there; the loop bench and its standby run read
 that figure and fail without it, so `make lock-plot` makes it first when it is missing. `make
 test` netlists every schematic, draws and extracts the line, routes the logic and measures its
 power, runs the measurement tests and then `signoff run signoff/dline.toml` and
@@ -277,7 +287,7 @@ times and the CPU time of the whole run at its end.
 
 The loop's top level, mdll_core in spice/mdll_core.spice, has the ports below, in SPICE order.
 Its control inputs come from the logic (logic/README.md gives its ports, states and registers).
-The loop and standby benches drive them from logic/*.sv under Icarus through ngspice's
+The loop bench and its standby run drive them from logic/*.sv under Icarus through ngspice's
 d_cosim (benches/cosim/mdll_logic_cosim.sv, a testbench that starts the sequencer in ALIGN with
 the corner's band). The controls that stay sources are listed below with their reason.
 

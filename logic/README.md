@@ -134,7 +134,7 @@ WAKE lasts WAKE_CYCLES = 2 cycles. The band pins return at its second edge, and 
 5.5 cycles (110 ns) later. The replica stages' bias follows the line's bias through an RC filter
 of 17 ns (a scratch transient of its res_high_po and MIM capacitor at tt), so it has settled to
 well under 1 % of its step by then, and the pump's held reference needs no settling either (cp,
-doc/benches/cp_standby.txt). The standby bench gives the wake on transistors (README.md).
+doc/benches/cp_standby.txt). The loop bench's standby run gives the wake on transistors (README.md).
 
 A standby request in SEARCH_FAIL parks the core as STANDBY does (ring parked, pump and PRESET
 off, HOLD high, band pins low) without leaving SEARCH_FAIL, and its clear restores the free ring.

@@ -76,3 +76,31 @@ minutes; from 17:02 to 17:19 only the three standby decks ran.
   in 12.7 min and 12.6 CPU-minutes and gave dj_pp_ps 17.12 and lock_err_ps 3.192, against 16.88
   and 3.304 with a two-hundredth in the run of af75b70; its time was not compared with a
   two-hundredth run under the same load, and the limit was not changed.
+
+## CI stopped the run of af75b70's successors at 2 hours
+
+CI ran the commits up to 1d19e9a and stopped `make test` at its 2-hour limit, in hohmdll's
+sign-off, as the local run of af75b70 (7691 s) foretold. Three causes of that run's length were
+not in the transistor decks' CPU time:
+
+1. The standby bench started 31 to 40 minutes into the spec stage. signoff submits a bench's
+   runs in the order of the rows that use it, locked rows first, so the standby rows, which are
+   the project's, came last, and their deck, the longest of the sign-off, set the stage's end.
+2. band_legs ran the model bench at tt on the clean copy and again on the patched one, 17
+   minutes each, one after the other, while the other two faults were long done.
+3. The flow ran on two cores for 16 minutes while the unit tests and dline's sign-off, about
+   two minutes of two cores, were all that ran beside it.
+
+Changes:
+
+1. The loop bench (measure/loopstandby.py) finds the corner's presets once and runs the lock
+   transient in its folder and the hold transient and standby deck beside it in standby/. The
+   standby rows read loop.* figures, and the standby bench is gone. The loop rows are the
+   second of the locked rows, so the standby deck now starts with the first runs, and the
+   preset search of 2 minutes a corner runs once instead of twice.
+2. The row kn_band_spread (the largest band's Kn over the smallest's, from the dl bench) catches
+   band_legs at every corner: 1.89 to 2.07 against 1.14 to 1.26 clean, at most 1.439 (signoff sim
+   dl on a patched copy and on a clean one). The fault reruns that row, under a minute.
+3. The flow takes six cores: 256 s against 462 s at two, each alone on the machine, with the
+   same 6_final.def and 6_final.v byte for byte.
+
