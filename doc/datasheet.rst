@@ -406,10 +406,10 @@ cannot reach the target ends in SEARCH_FAIL (STATUS.SEARCH_FAIL) and never start
 The table below gives every row of the specification at the three corners (tt at 1.8 V and
 27 C; ss_hot at 1.71 V and 125 C with high resistance and capacitance; ff_cold at 1.89 V and
 -40 C with low). Every figure comes from one run, the sign-off run (`signoff run
-signoff/hohmdll.toml`) of .ci/run on a clean clone of af75b70, which ended in SIGNOFF OPEN with
+signoff/hohmdll.toml`) of .ci/run on a clean clone of c6842d7, which ended in SIGNOFF OPEN with
 three misses, all in signoff/pending: deterministic_jitter at ss_hot, standby_power at tt and
-clock_stop at ss_hot. The table holds the project's standby and acquisition rows after the
-specification's. The delay line is the extracted one (Magic's
+clock_stop at ss_hot. The table holds the project's tuning, standby and acquisition rows after
+the specification's; every row that the run of af75b70 had gave the same figure again. The delay line is the extracted one (Magic's
 extraction with the parallel fingers joined) and the other analog blocks are schematics with
 junction areas and estimated wire loads; the last column names the view and the bench. The
 static phase error comes from 16 mismatch samples at tt, and random jitter is an estimate from

@@ -435,8 +435,8 @@ The findings and their cover are listed below.
        (measure/loopstandby.py); band_legs reruns kn_band_spread on the dl bench; the flow
        takes six cores, with the same routed result as at two
        (doc/failures/ci-runtime-detector-runs.md).
-     - The stage times that every .ci/run prints, and ci_runtime in signoff/pending while the
-       run is past 50 minutes.
+     - The stage times that every .ci/run prints: 2625 s in the clean-clone run of c6842d7,
+       spec stage 2180 s, faults stage 122 s.
    * - C6
      - The ring gain Kn of each band had no row, so a bias leg whose VCTRL part is wrong in one
        band showed only through the model's bandwidth rows, two benches later.

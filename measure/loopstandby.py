@@ -62,9 +62,9 @@ def main(argv=None):
 
     started = time.monotonic()
     try:
-        workdir = args.workdir or _environment("SIGNOFF_DIR")
-        corner = _environment("SIGNOFF_CORNER")
-        vdd = float(_environment("SIGNOFF_VDD"))
+        workdir = args.workdir or loopbench._environment("SIGNOFF_DIR")
+        corner = loopbench._environment("SIGNOFF_CORNER")
+        vdd = float(loopbench._environment("SIGNOFF_VDD"))
         lock_mw = read_logic_power(loopbench.LOGIC_POWER, corner, loopbench.LOGIC_LOCK_MODE)
         standby_mw = read_logic_power(loopbench.LOGIC_POWER, corner,
                                       standbybench.LOGIC_STANDBY_MODE)
@@ -98,13 +98,6 @@ def main(argv=None):
         return 1
     print(f"measure.loopstandby: {time.monotonic() - started:.0f} s", file=sys.stderr)
     return 0
-
-
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 if __name__ == "__main__":

@@ -58,7 +58,7 @@ range_high met on Magic's extraction.
 | area of dline (um2) | 7046.6 | | | none | signoff run signoff/dline.toml |
 | wiring capacitance extracted (fF) | 779.1 | | | none | same |
 | highest band edge (MHz) | 934.3 | 780.6 | 1178 | at least 700 | same, extracted |
-| ring gain Kn over the window, smallest to largest band (/V) | 0.520 to 0.595 | 0.508 to 0.641 | 0.458 to 0.567 | none | signoff sim signoff/hohmdll.toml dl, extracted, when kn_band_spread was added |
+| ring gain Kn over the window, smallest to largest band (/V) | 0.520 to 0.595 | 0.508 to 0.641 | 0.458 to 0.567 | none | dl bench in the sign-off run of c6842d7 (section 2.7), extracted |
 | Kn spread, largest band over smallest | 1.144 | 1.261 | 1.238 | at most 1.439 | same |
 
 Kn = (1/f)·df/dVCTRL, averaged over a band's 0.45 to 1.25 V window, is ln(f_high/f_low)/0.8 V from
@@ -230,29 +230,33 @@ N = 7 lock points, so its edges are the loop's. The pdcp-charge record predates 
 
 ### 2.7 Sign-off run
 
-The last .ci/run on a clean clone (commit af75b70 cloned into a fresh folder from mktemp -d, with
-nothing beside it, on 8 cores, HOME unset and CI=true) exited 0 in 2 h 8 min (7691 s) of wall time
-and 658 min of CPU time. The stage times that it printed are listed below; pytest and dline's
-sign-off ran beside the flow.
+The last .ci/run on a clean clone (commit c6842d7 cloned into a fresh folder from mktemp -d, with
+nothing beside it, on 8 cores, HOME unset and CI=true) exited 0 in 43 min 44 s (2625 s) of wall
+time and 279 min of CPU time. The stage times that it printed are listed below; pytest and
+dline's sign-off ran beside the flow.
 
 | stage | wall time | result |
 |---|---|---|
 | install | 2 s | every package was already present |
-| build: netlists, layout and extraction | 8 s | |
-| flow: the logic through the stock OpenROAD flow | 967 s | routed |
-| logic-power: the routed logic's power | 76 s | written |
-| tests: pytest | 100 s | 691 passed |
-| signoff run signoff/dline.toml | 114 s | SIGNOFF PASS |
-| signoff run signoff/hohmdll.toml | 6638 s | SIGNOFF OPEN: spec stage 4642 s, faults stage 1995 s |
+| build: netlists, layout and extraction | 4 s | |
+| flow: the logic through the stock OpenROAD flow, six cores | 288 s | routed |
+| logic-power: the routed logic's power | 28 s | written |
+| tests: pytest | 52 s | 702 passed |
+| signoff run signoff/dline.toml | 55 s | SIGNOFF PASS |
+| signoff run signoff/hohmdll.toml | 2303 s | SIGNOFF OPEN: spec stage 2180 s, faults stage 122 s |
 
-In the spec stage the benches ran side by side, the loop and standby benches with the logic in
-the loop through d_cosim. 33 of the 36 rows were met at every corner; deterministic_jitter at
-ss_hot (62.94 ps), standby_power at tt (1.751 mW) and clock_stop at ss_hot (1.289 ring periods)
-were missed and are listed in signoff/pending. All three faults were caught. The run is past
-the 2-hour limit at which CI stops, and far past the 50 minutes that CI aims at: the spec stage
-is bound by CPU, and the standby bench starts last in it and runs about 40 minutes (ci_runtime
-in signoff/pending, doc/failures/ci-runtime-detector-runs.md). The same machine ran the flow in
-514 s for 54a60d4, so its speed varies by about two times between runs.
+In the spec stage the benches ran side by side, the loop bench's lock transient and standby run
+with the logic in the loop through d_cosim. 34 of the 37 rows were met at every corner;
+deterministic_jitter at ss_hot (62.94 ps), standby_power at tt (1.751 mW) and clock_stop at
+ss_hot (1.289 ring periods) were missed and are listed in signoff/pending. Every figure equals
+that of the run of af75b70 (7691 s, past the 2-hour limit at which CI stops), whose standby
+bench started 31 to 40 minutes into the spec stage; the loop bench now runs the standby deck from
+the start, band_legs reruns kn_band_spread on the dl bench in place of two model runs, and the flow
+takes six cores (doc/failures/ci-runtime-detector-runs.md). All three faults were caught. The
+loop benches took 28 minutes each (1652 to 1690 s), and the last bench to end was agree at
+ff_cold, alone on the machine for its last 4 minutes. The
+same machine ran the flow of af75b70 on two cores in 967 s and that of 54a60d4 in 514 s, so its
+speed varies by up to two times between runs, and a slower machine may take near 90 minutes.
 
 ## 3. Getting started
 

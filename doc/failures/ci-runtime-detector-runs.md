@@ -104,3 +104,15 @@ Changes:
 3. The flow takes six cores: 256 s against 462 s at two, each alone on the machine, with the
    same 6_final.def and 6_final.v byte for byte.
 
+The clean-clone .ci/run of c6842d7 (fresh mktemp -d folder, nothing beside it, HOME unset,
+CI=true, 8 cores) exited 0 in 2625 s (43 min 44 s) and 279 CPU-minutes: build 4 s, flow 288 s
+with pytest (52 s, 702 passed) and dline's sign-off (55 s, SIGNOFF PASS) beside it, logic-power
+28 s, hohmdll's sign-off 2303 s (spec stage 2180 s, 34 of 37 rows met and the three misses
+pending, every figure as in the run of af75b70; faults stage 122 s, three of three caught). The
+loop benches took 1652 to 1690 s (standby decks 1507 to 1536 s) and ended 28 minutes into the
+spec stage. The last bench was agree at ff_cold (733 s), which signoff submits last among the
+transistor benches; it ran alone for its last 4 minutes. The run took 279 CPU-minutes against 658 for af75b70;
+the two model runs of band_legs and the second preset search account for about 70 of them, and
+the flow's 967 s against 514 s for 54a60d4 at the same settings suggests that the machine ran
+slower in the run of af75b70 for the rest.
+
