@@ -9,6 +9,9 @@ transient of lf and cp (measure.holdrun) at that VCTRL gives the droop of
 from the logic: the logic locks, takes the standby request, and the deck moves
 VCTRL by the measured droop while HOLD is on before the wake request.
 measure.standby reduces the waveforms.
+
+The sign-off's loop bench (measure.loopstandby) calls standby_run beside its
+lock transient; main runs it alone, with its own preset search.
 """
 
 import argparse

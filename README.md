@@ -64,8 +64,9 @@ range_high met on Magic's extraction.
 Kn = (1/f)·df/dVCTRL, averaged over a band's 0.45 to 1.25 V window, is ln(f_high/f_low)/0.8 V from
 the dl bench's two band edges. Every leg of dl_bias carries a fixed and a VCTRL part in one ratio,
 so Kn is nearly the same in every band; the row kn_band_spread holds the spread within the
-architecture's ±18 % (1.18/0.82). The band-leg fault (tests/faults/band_legs.patch) gives 1.89 to
-2.07 there.
+architecture's ±18 % (1.18/0.82). The band-leg fault (tests/faults/band_legs.patch) gives 1.892 to
+2.067 there (signoff sim signoff/hohmdll.toml dl on a patched scratch copy, extracted, before
+c6842d7 was committed; the same fault was caught again in that run's faults stage).
 
 The extracted line's top band runs at 0.82 to 0.84 of the schematic line's with the estimated
 wire loads it had before. doc/failures/dline-layout-*.md record the layouts that were tried.
