@@ -57,9 +57,13 @@ CORNER_ss_cold   := ss  1.71  -40   typical  typical
 CORNER_ff_hot    := ff  1.71  125   typical  typical
 CORNER_ss_lowrc  := ss  1.71  125   low      low
 CORNER_ff_highrc := ff  1.89  -40   high     high
+CORNER_ss_cold_highrc := ss  1.71  -40   high  high
 
 CORNERS   := tt ss_hot ff_cold
 CROSSINGS := ss_cold ff_hot ss_lowrc ff_highrc
+
+# ss_cold_highrc is the case of the range rows at -40 C in
+# signoff/hohmdll.toml, and only the delay-line record is kept for it.
 
 build/sim/%.spice:
 	@test -n "$(CORNER_$*)" || { echo "no corner $*" >&2; exit 1; }
@@ -192,15 +196,20 @@ $(foreach corner,$(CORNERS) $(CROSSINGS),$(eval $(call corner_bench,$(corner))))
 
 # Delay-line bench at a corner
 # benches/dl.sp is a sign-off deck, which takes its models and cells from
-# signoff. Here the corner header and dline's extracted netlist, as the loop
-# runs take it, are put in front of it.
-doc/benches/dl.%.txt: benches/dl.sp build/sim/%.spice build/extracted/dline_joined.spice measure/dl.py
+# signoff. Here the corner header, dline's extracted netlist, as the loop
+# runs take it, and the schematics of its loads are put in front of it.
+DL_LOADS := selcnt pd outbuf
+
+doc/benches/dl.%.txt: benches/dl.sp build/sim/%.spice build/extracted/dline_joined.spice \
+    $(DL_LOADS:%=build/netlist/%.spice) measure/dl.py
 	@mkdir -p build/blocks/$* doc/benches
 	{ sed -n 1p $<; echo ".include $(CURDIR)/build/sim/$*.spice"; \
-	  echo ".include $(CURDIR)/build/extracted/dline_joined.spice"; sed 1d $<; } > build/blocks/$*/dl.sp
+	  echo ".include $(CURDIR)/build/extracted/dline_joined.spice"; \
+	  for cell in $(DL_LOADS); do echo ".include $(CURDIR)/build/netlist/$$cell.spice"; done; \
+	  sed 1d $<; } > build/blocks/$*/dl.sp
 	cd build/blocks/$* && cp $(CURDIR)/.spiceinit . && ngspice -b dl.sp > dl.log 2>&1 || \
 	    { tail -20 dl.log; exit 1; }
-	{ echo "# $< at $* ($(word 1,$(CORNER_$*)), $(word 2,$(CORNER_$*)) V, $(word 3,$(CORNER_$*)) C, res and cap $(word 4,$(CORNER_$*))) on the extracted dline, written by make $@"; \
+	{ echo "# $< at $* ($(word 1,$(CORNER_$*)), $(word 2,$(CORNER_$*)) V, $(word 3,$(CORNER_$*)) C, res and cap $(word 4,$(CORNER_$*))) on the extracted dline loaded by the schematic $(DL_LOADS), written by make $@"; \
 	  $(PYTHON) -m measure.dl --log build/blocks/$*/dl.log; } > $@.tmp || { rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@
 

@@ -3,20 +3,12 @@
 * dl.sp   lowest and highest frequency of every band
 *------------------------------------------------------------------------------
 
-* tap input of selcnt, outbuf and pd
-.subckt dl_tap_load IN VDD VSS
-XMp out IN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436
-+ pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 mult=1 m=1
-XMn out IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218
-+ pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
-Cwire_out out VSS 2f
-.ends dl_tap_load
-
 * supply, window and codes
+* selcnt counts at N = 14 with INJEN low, so SEL stays low and the ring runs
+* free, and pd is held in reset.
 vdd   vdd   0 {vdd}
-vload vdl   0 {vdd}
 vref  ref   0 0
-vsel  sel   0 0
+vlow  low   0 0
 ven   ens   0 pwl(0 0 0.2n 0 0.25n {vdd})
 ren   ens   en 100
 eb2   b2    0 vdd 0 0
@@ -25,14 +17,24 @@ eb0   b0    0 vdd 0 0
 vctrl vctrl 0 0.45
 
 xdl   ref sel en vdd b2 b1 b0 vctrl refm fb tap tapb cko vdd 0 dline
-xtap  tap  vdl 0 dl_tap_load
-* selcnt's window tap on TAPB is 2.5/1.2 um, three of these loads
-xtapb  tapb vdl 0 dl_tap_load
-xtapb2 tapb vdl 0 dl_tap_load
-xtapb3 tapb vdl 0 dl_tap_load
-xcko  cko  vdl 0 dl_tap_load
-xfb   fb   vdl 0 dl_tap_load
-xrefm refm vdl 0 dl_tap_load
+
+* the line's loads in mdll_core
+xselcnt tap tapb vdd vdd vdd low vdd low sel wrap vdd 0 selcnt
+xpd     refm fb sel low low low low up upb dn dnb early late vdd 0 pd
+xoutbuf cko vdd clkout vdd 0 outbuf
+cclk    clkout 0 0.5p
+
+* wire loads of mdll_core
+cwire_refm  refm  0 6f
+cwire_fb    fb    0 6f
+cwire_sel   sel   0 6f
+cwire_up    up    0 4f
+cwire_upb   upb   0 4f
+cwire_dn    dn    0 4f
+cwire_dnb   dnb   0 4f
+cwire_wrap  wrap  0 10f
+cwire_early early 0 5f
+cwire_late  late  0 5f
 
 * KLU solves the same matrix as SPARSE, faster on the extracted line
 .options method=trap klu

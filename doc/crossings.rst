@@ -42,6 +42,15 @@ each record in doc/benches/ as BENCH.CROSSING.txt. The crossings are defined in 
      - 1.89
      - -40
      - high
+   * - ss_cold_highrc
+     - ss
+     - 1.71
+     - -40
+     - high
+
+The delay-line bench also runs at ss_cold_highrc, the case that the rows range_low_ss_cold,
+range_high_ss_cold and band_overlap_ss_cold of signoff/hohmdll.toml judge in CI. No other bench
+runs there.
 
 Every bench of ``make crossings`` ran again at every crossing on the design of this commit (32
 runs, ``make -j2`` and ``make -j1`` of the records by name), with the logic's standby changes in
@@ -61,13 +70,13 @@ signoff/pending.
 2.1 Delay line (dl, every band over VCTRL 0.45 to 1.25 V)
 ----------------------------------------------------------
 
-The delay-line bench was rerun on the extracted dline (layout/dline.tcl, Magic's extraction with
-the parallel fingers joined, as the loop runs take it) at the three corners and the four
-crossings with ``make doc/benches/dl.CORNER.txt``, last with the KLU solver in the deck. The range
-holds everywhere. At ff_highrc the lowest two bands overlap by 7.46 % only (band 0 reaches
-354.2 MHz and band 1 starts at 347.3 MHz), below the 10 % of the band_overlap row, so that crossing is missed and listed in
-signoff/pending. The extracted line's top band reaches 0.82 to 0.84 of the schematic line's with its old
-wire loads.
+The delay-line bench loads the line as mdll_core does: selcnt counting at N = 14, pd held in
+reset, outbuf driving 0.5 pF, and mdll_core's wire loads, with those three blocks as schematic
+netlists. It was run on the extracted dline (layout/dline.tcl, Magic's extraction with the
+parallel fingers joined, as the loop runs take it) at the three corners, the four crossings and
+ss_cold_highrc with ``make doc/benches/dl.CORNER.txt``. Every figure holds its row. The top band is
+lowest with slow transistors at -40 C and 1.71 V, where high res and cap take it from 834.3 to
+790.8 MHz, and the overlap is least at ss_cold and ff_highrc, where the lowest two bands meet.
 
 .. list-table::
    :header-rows: 1
@@ -77,37 +86,51 @@ wire loads.
      - ss_hot
      - ff_cold
      - ss_cold
+     - ss_cold_highrc
      - ff_hot
      - ss_lowrc
      - ff_highrc
      - limit
    * - lowest band edge (MHz)
-     - 209.8
-     - 178.3
-     - 263.9
-     - 209.3
-     - 163.5
-     - 216.8
-     - 261.7
+     - 254.5
+     - 227.4
+     - 298.3
+     - 275.3
+     - 240.4
+     - 209.2
+     - 287.6
+     - 295.6
      - at most 350
    * - highest band edge (MHz)
-     - 934.3
-     - 780.6
-     - 1178
-     - 754.3
-     - 995.5
-     - 856.6
-     - 1102
+     - 1003
+     - 834.2
+     - 1253
+     - 834.3
+     - 790.8
+     - 1067
+     - 906.3
+     - 1174
      - at least 700
    * - least band overlap (%)
-     - 32.79
-     - 41.39
-     - 25.49
-     - 24.44
-     - 37.2
-     - 41.48
-     - 7.46 (missed)
+     - 35.12
+     - 37.65
+     - 29.94
+     - 14.51
+     - 18.9
+     - 38.99
+     - 36.72
+     - 12.57
      - at least 10
+   * - Kn spread, largest band over smallest
+     - 1.151
+     - 1.251
+     - 1.17
+     - 1.295
+     - 1.297
+     - 1.389
+     - 1.356
+     - 1.211
+     - at most 1.439
 
 2.2 Select window (selcnt_window, shares of a ring period)
 -----------------------------------------------------------

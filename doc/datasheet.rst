@@ -16,8 +16,9 @@ the ring is replaced by the reference edge through an injection multiplexer, so 
 error never accumulates beyond one reference period. The starving current comes from the
 addition-based current source of X. Zhang, *Robust Design with Increasing Device Variability in
 Sub-Micron CMOS and Beyond*, section 3.3, in which two matched NFETs are summed and the second
-is biased through a res_high_po resistor, so that a threshold shift common to both cancels to
-first order. Three band bits set the ring's range, and a charge pump on a 10 pF MIM capacitor
+is biased through a res_high_po resistor, so that a threshold shift common to both cancels. The
+second is weighted beyond first-order cancellation, so the slow corners, where the ring itself is
+slowest, get more current. Three band bits set the ring's range, and a charge pump on a 10 pF MIM capacitor
 sets VCTRL within a band. A standby state parks the ring and holds the band and VCTRL, so that a
 wake relocks within 40 reference cycles with no band search.
 

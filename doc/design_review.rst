@@ -113,9 +113,8 @@ The findings and their cover are listed below.
        and a base leg of 2.5 to 3 units.
      - range_low, range_high and band_overlap rows of the dl bench (benches/dl.sp) at tt, ss_hot
        and ff_cold on the extracted line, in signoff/hohmdll.toml and, for range_high, in
-       signoff/dline.toml on Magic's own extraction (780.6 MHz at ss_hot against the plan's
-       760 MHz), and the dl bench at the crossings on the extracted line (doc/crossings.rst), where
-       ff_highrc misses the band overlap (7.46 %, signoff/pending).
+       signoff/dline.toml on Magic's own extraction (835.4 MHz at ss_hot against the plan's
+       760 MHz), and the dl bench at the crossings on the extracted line (doc/crossings.rst).
    * - S1
      - EARLY and LATE defined as "still high 100 ps after the reset" are either never set or set
        every cycle, so lock detection cannot work.
@@ -445,3 +444,9 @@ The findings and their cover are listed below.
        edges, at most 1.439 from the architecture's ±18 % (measure/dl.py).
      - The dl bench at every corner of every sign-off run, and the band_legs fault
        (tests/faults/band_legs.patch), which it catches at every corner.
+   * - C7
+     - Light tap loads put the dl bench's band 7 8 % high; in mdll_core it reached 654.1 MHz
+       slow and cold.
+     - no lock
+     - mdll_core's loads in the bench; stronger threshold compensation; 1:1.4 mirrors.
+     - Rows range_high_ss_cold and band_overlap_ss_cold.

@@ -349,19 +349,19 @@ foreach k {1 2}     { n_dev ms1$k  nfet_01v8 4     0.15 1 s1   B0   tail }
 foreach k {1 2}     { n_dev ms2$k  nfet_01v8 8     0.15 1 s2   B1   tail }
 foreach k {1 2 3 4} { n_dev ms3$k  nfet_01v8 8     0.15 1 s3   B2   tail }
 n_dev m3    nfet_01v8 2.2   2.5  1 x    vg   tail
-n_dev mb1   nfet_01v8 5.5   2.5  1 VBP  vg   tail
-n_dev mb2   nfet_01v8 1.375 2.5  1 VBP  x    tail
-n_dev m11   nfet_01v8 2.2   2.5  1 VBP  vg   s1
-n_dev m12   nfet_01v8 0.55  2.5  1 VBP  x    s1
+n_dev mb1   nfet_01v8 5     2.5  1 VBP  vg   tail
+n_dev mb2   nfet_01v8 1.925 2.5  1 VBP  x    tail
+n_dev m11   nfet_01v8 2     2.5  1 VBP  vg   s1
+n_dev m12   nfet_01v8 0.77  2.5  1 VBP  x    s1
 n_dev m1v   nfet_01v8 7     0.15 1 VBP  VCTRL v1
 n_dev mbv   nfet_01v8 7.875 0.15 1 VBP  VCTRL v0
-n_dev m21   nfet_01v8 4.4   2.5  1 VBP  vg   s2
-n_dev m22   nfet_01v8 1.1   2.5  1 VBP  x    s2
+n_dev m21   nfet_01v8 4     2.5  1 VBP  vg   s2
+n_dev m22   nfet_01v8 1.54  2.5  1 VBP  x    s2
 foreach k {1 2}     { n_dev m2v$k  nfet_01v8 7     0.15 1 VBP  VCTRL v2 }
-n_dev m41   nfet_01v8 4.4   2.5  2 VBP  vg   s3
-n_dev m42   nfet_01v8 2.2   2.5  1 VBP  x    s3
+n_dev m41   nfet_01v8 4     2.5  2 VBP  vg   s3
+n_dev m42   nfet_01v8 3.08  2.5  1 VBP  x    s3
 foreach k {1 2 3 4} { n_dev m4v$k  nfet_01v8 7     0.15 1 VBP  VCTRL v3 }
-n_dev mnd   nfet_01v8 9     0.3  2 VBN  VBN  VSS 1
+n_dev mnd   nfet_01v8 6.43  0.3  2 VBN  VBN  VSS 1
 n_dev mpl   nfet_01v8 1     0.15 1 VBN  enb  VSS
 n_dev min   nfet_01v8 0.42  0.15 1 enb  BEN  VSS
 set x_nend $x
@@ -372,8 +372,8 @@ proc p_dev {name model w l nf d g s {diode 0}} {
     global x
     set x [dev $name $model p $x $w $l $nf $d $g $s $diode]
 }
-p_dev mpd   pfet_01v8 9    0.3  4 VBP  VBP  VDD 1
-p_dev mpm   pfet_01v8 9    0.3  4 VBN  VBP  VDD
+p_dev mpd   pfet_01v8 6.43 0.3  4 VBP  VBP  VDD 1
+p_dev mpm   pfet_01v8 6.43 0.3  4 VBN  VBP  VDD
 p_dev mpu   pfet_01v8 1    0.15 1 VBP  BEN  VDD
 p_dev mip   pfet_01v8 0.84 0.15 1 enb  BEN  VDD
 set x [expr {max($x, $x_nend)}]
@@ -408,7 +408,9 @@ proc stage {name x in out vbn vbp {dummy ""}} {
 }
 
 # replica stages shape REF into REFM on their own filtered bias
-tracks g REF 9 refb 9 REFM 9
+# REFM keeps off the tracks beside VBP and FB: 3.9 fF to VBP let REFM's
+# fall shorten the ring's period by 25 ps at ff_cold once per reference
+tracks g REF 9 refb 9 REFM 7
 stage r1 $x_rep                              REF  refb vbn_replica vbp_replica
 stage r2 [expr {$x_rep + $stage_pitch}]      refb REFM vbn_replica vbp_replica
 set x_mux [expr {$x_rep + 2 * $stage_pitch}]
@@ -419,7 +421,9 @@ set x_mux [expr {$x_rep + 2 * $stage_pitch}]
 # TAPB = NAND(na, nb); na passes REFM while SEL is high, nb passes FB while
 # SEL is low, and EN low pulls both high so the ring stops with TAPB low.
 tracks n na 0 a1 1 a2 2 nb 3 b1 4 b2 5 o1 6 TAPB 7 selb 8
-tracks g FB 3 SEL 4 EN 5 selb 6 na 7 nb 8 TAPB 11
+# EN, static in lock, takes the track beside VBP, so no node that switches
+# at the injection kicks the ring's bias
+tracks g FB 3 SEL 4 na 5 selb 6 nb 8 EN 9 TAPB 11
 tracks p na 0 nb 1 TAPB 2 selb 3
 
 # Groups along the row: REFM half, output pair, FB half, select inverter.

@@ -28,25 +28,25 @@ C {lab_pin.sym} 0 -230 0 0 {name=l4 lab=vg}
 C {lab_pin.sym} 0 -170 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 200 -400 0 0 {name=RR W=0.35 L=74.5 model=res_high_po}
-T {R = (1 + k2/k1)/gm2, 75k} 240 -420 0 0 0.2 0.2 {}
+T {x = VDD - R*I(M3), 75k} 240 -420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 -430 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 200 -370 0 0 {name=l8 lab=x}
 C {lab_pin.sym} 180 -400 0 0 {name=l9 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M3 W=2.2 L=2.5 nf=1 model=nfet_01v8}
-T {matched to unit M1} 260 -220 0 0 0.2 0.2 {}
+T {reference branch of x} 260 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -230 0 0 {name=l10 lab=x}
 C {lab_pin.sym} 180 -200 0 0 {name=l11 lab=vg}
 C {lab_pin.sym} 220 -170 0 0 {name=l12 lab=tail}
 C {lab_pin.sym} 220 -200 0 0 {name=l13 lab=VSS}
 T {base leg, 2.5 units} 400 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MB1 W=5.5 L=2.5 nf=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MB1 W=5 L=2.5 nf=1 model=nfet_01v8}
 T {2.5x unit M1} 460 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -230 0 0 {name=l14 lab=VBP}
 C {lab_pin.sym} 380 -200 0 0 {name=l15 lab=vg}
 C {lab_pin.sym} 420 -170 0 0 {name=l16 lab=tail}
 C {lab_pin.sym} 420 -200 0 0 {name=l17 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MB2 W=1.375 L=2.5 nf=1 model=nfet_01v8}
-T {M2 = M1/4, from k2/k1} 660 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MB2 W=1.925 L=2.5 nf=1 model=nfet_01v8}
+T {2.5x unit M2} 660 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -230 0 0 {name=l18 lab=VBP}
 C {lab_pin.sym} 580 -200 0 0 {name=l19 lab=x}
 C {lab_pin.sym} 620 -170 0 0 {name=l20 lab=tail}
@@ -63,14 +63,14 @@ C {lab_pin.sym} 800 -30 0 0 {name=l26 lab=v0}
 C {lab_pin.sym} 800 30 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 780 0 0 0 {name=l28 lab=VSS}
 T {x1 leg, B0} 1000 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=M11 W=2.2 L=2.5 nf=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=M11 W=2 L=2.5 nf=1 model=nfet_01v8}
 T {unit M1} 1060 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 -230 0 0 {name=l29 lab=VBP}
 C {lab_pin.sym} 980 -200 0 0 {name=l30 lab=vg}
 C {lab_pin.sym} 1020 -170 0 0 {name=l31 lab=s1}
 C {lab_pin.sym} 1020 -200 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=M12 W=0.55 L=2.5 nf=1 model=nfet_01v8}
-T {unit M2} 1260 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=M12 W=0.77 L=2.5 nf=1 model=nfet_01v8}
+T {unit M2, 0.385 of M1, lifts ss} 1260 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -230 0 0 {name=l33 lab=VBP}
 C {lab_pin.sym} 1180 -200 0 0 {name=l34 lab=x}
 C {lab_pin.sym} 1220 -170 0 0 {name=l35 lab=s1}
@@ -93,13 +93,13 @@ C {lab_pin.sym} 1380 200 0 0 {name=l45 lab=B0}
 C {lab_pin.sym} 1420 230 0 0 {name=l46 lab=tail}
 C {lab_pin.sym} 1420 200 0 0 {name=l47 lab=VSS}
 T {x2 leg, B1} 1600 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=M21 W=4.4 L=2.5 nf=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=M21 W=4 L=2.5 nf=1 model=nfet_01v8}
 T {2x unit} 1660 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -230 0 0 {name=l48 lab=VBP}
 C {lab_pin.sym} 1580 -200 0 0 {name=l49 lab=vg}
 C {lab_pin.sym} 1620 -170 0 0 {name=l50 lab=s2}
 C {lab_pin.sym} 1620 -200 0 0 {name=l51 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=M22 W=1.1 L=2.5 nf=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=M22 W=1.54 L=2.5 nf=1 model=nfet_01v8}
 T {2x unit} 1860 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 -230 0 0 {name=l52 lab=VBP}
 C {lab_pin.sym} 1780 -200 0 0 {name=l53 lab=x}
@@ -128,13 +128,13 @@ C {lab_pin.sym} 1980 200 0 0 {name=l64 lab=B1}
 C {lab_pin.sym} 2020 230 0 0 {name=l65 lab=tail}
 C {lab_pin.sym} 2020 200 0 0 {name=l66 lab=VSS}
 T {x4 leg, B2} 2200 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -200 0 0 {name=M41 W=8.8 L=2.5 nf=2 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -200 0 0 {name=M41 W=8 L=2.5 nf=2 model=nfet_01v8}
 T {4x unit} 2260 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 -230 0 0 {name=l67 lab=VBP}
 C {lab_pin.sym} 2180 -200 0 0 {name=l68 lab=vg}
 C {lab_pin.sym} 2220 -170 0 0 {name=l69 lab=s3}
 C {lab_pin.sym} 2220 -200 0 0 {name=l70 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -200 0 0 {name=M42 W=2.2 L=2.5 nf=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -200 0 0 {name=M42 W=3.08 L=2.5 nf=1 model=nfet_01v8}
 T {4x unit} 2460 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 -230 0 0 {name=l71 lab=VBP}
 C {lab_pin.sym} 2380 -200 0 0 {name=l72 lab=x}
@@ -179,20 +179,20 @@ C {lab_pin.sym} 1020 170 0 0 {name=l86 lab=tail}
 C {lab_pin.sym} 980 200 0 0 {name=l87 lab=EN}
 C {lab_pin.sym} 1020 230 0 0 {name=l88 lab=VSS}
 C {lab_pin.sym} 1020 200 0 0 {name=l89 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=MPD W=36 L=0.3 nf=4 model=pfet_01v8}
-T {1:1 with stage PMOS} 1060 -430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=MPD W=25.72 L=0.3 nf=4 model=pfet_01v8}
+T {1:1.4 to stage PMOS} 1060 -430 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 -430 0 0 {name=l90 lab=VDD}
 C {lab_pin.sym} 980 -400 0 0 {name=l91 lab=VBP}
 C {lab_pin.sym} 1020 -370 0 0 {name=l92 lab=VBP}
 C {lab_pin.sym} 1020 -400 0 0 {name=l93 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MPM W=36 L=0.3 nf=4 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MPM W=25.72 L=0.3 nf=4 model=pfet_01v8}
 T {copies leg sum} 1460 -430 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 -430 0 0 {name=l94 lab=VDD}
 C {lab_pin.sym} 1380 -400 0 0 {name=l95 lab=VBP}
 C {lab_pin.sym} 1420 -370 0 0 {name=l96 lab=VBN}
 C {lab_pin.sym} 1420 -400 0 0 {name=l97 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MND W=18 L=0.3 nf=2 model=nfet_01v8}
-T {1:1 with stage NMOS} 260 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MND W=12.86 L=0.3 nf=2 model=nfet_01v8}
+T {1:1.4 to stage NMOS} 260 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 170 0 0 {name=l98 lab=VBN}
 C {lab_pin.sym} 180 200 0 0 {name=l99 lab=VBN}
 C {lab_pin.sym} 220 230 0 0 {name=l100 lab=VSS}

@@ -7,10 +7,12 @@ reference, and every Nth rising edge of the ring is replaced by the reference ed
 phase error never accumulates beyond one reference period. The starving current comes from the
 addition-based current source of X. Zhang, *Robust Design with Increasing Device Variability in
 Sub-Micron CMOS and Beyond*, section 3.3, in which two matched NFETs are summed and the second is
-biased through a res_high_po resistor, so threshold spread cancels to first order. Every band leg
-carries a fixed part from that source and a part driven by VCTRL, so the ring's gain is the same in
-every band. The pump current comes from a switched-capacitor reference clocked by the reference, so
-the loop gain depends on a capacitor ratio, the supply and the ring's gain.
+biased through a res_high_po resistor, so threshold spread cancels. The second is weighted beyond
+first-order cancellation here, so the slow corners, where the ring itself is slowest, get more
+current. Every band leg carries a fixed part from that source and a part driven by VCTRL, so the
+ring's gain is the same in every band. The pump current comes from a switched-capacitor reference
+clocked by the reference, so the loop gain depends on a capacitor ratio, the supply and the ring's
+gain.
 
 An integrator's description of the IP, with its ports, registers, modes, figures at every corner,
 power, area and plots, is in doc/datasheet.rst. This file covers the project: results by run,
@@ -49,27 +51,33 @@ signoff/pending.
 The line is one row of NMOS and one of PMOS with a gate channel between them, the MIM filters and
 the resistor bank of the bias at its left and the five ring stages drawn alike on a 7.4 um pitch
 at its right (doc/dline_layout.png, `make doc/dline_layout.png`). `signoff run
-signoff/dline.toml` passes whole: no DRC error in Magic or in the kit's KLayout deck, an LVS match
-of 89 devices and 15 ports, the missing-via fault (tests/faults/stage_via.patch) caught by LVS, and
-range_high met on Magic's extraction.
+signoff/dline.toml` finds no DRC error in Magic or in the kit's KLayout deck, an LVS match of 89
+devices and 15 ports, and the missing-via fault (tests/faults/stage_via.patch) caught by LVS. Its
+one row, range_high, is met on Magic's extraction. The delay-line bench loads the line with
+selcnt, pd and outbuf as mdll_core does, and those blocks are not drawn yet, so signoff does not
+sign the row off on their schematics. The run therefore ends in SIGNOFF OPEN with that row in
+signoff/pending, while signoff/hohmdll.toml judges the same bench's rows in every run.
 
 | figure | tt | ss_hot | ff_cold | limit | run |
 |---|---|---|---|---|---|
 | area of dline (um2) | 7046.6 | | | none | signoff run signoff/dline.toml |
-| wiring capacitance extracted (fF) | 779.1 | | | none | same |
-| highest band edge (MHz) | 934.3 | 780.6 | 1178 | at least 700 | same, extracted |
-| ring gain Kn over the window, smallest to largest band (/V) | 0.520 to 0.595 | 0.508 to 0.641 | 0.458 to 0.567 | none | dl bench in the sign-off run of c6842d7 (section 2.7), extracted |
-| Kn spread, largest band over smallest | 1.144 | 1.261 | 1.238 | at most 1.439 | same |
+| wiring capacitance extracted (fF) | 774.3 | | | none | same |
+| highest band edge (MHz) | 1003 | 834.2 | 1253 | at least 700 | make doc/benches/dl.CORNER.txt, extracted line, schematic loads |
+| ring gain Kn over the window, smallest to largest band (/V) | 0.485 to 0.559 | 0.442 to 0.553 | 0.482 to 0.564 | none | same |
+| Kn spread, largest band over smallest | 1.151 | 1.251 | 1.17 | at most 1.439 | same |
 
 Kn = (1/f)·df/dVCTRL, averaged over a band's 0.45 to 1.25 V window, is ln(f_high/f_low)/0.8 V from
 the dl bench's two band edges. Every leg of dl_bias carries a fixed and a VCTRL part in one ratio,
 so Kn is nearly the same in every band; the row kn_band_spread holds the spread within the
-architecture's ±18 % (1.18/0.82). The band-leg fault (tests/faults/band_legs.patch) gives 1.892 to
-2.067 there (signoff sim signoff/hohmdll.toml dl on a patched scratch copy, extracted, before
-c6842d7 was committed; the same fault was caught again in that run's faults stage).
+architecture's ±18 % (1.18/0.82). The band-leg fault (tests/faults/band_legs.patch) gives 1.949,
+2.136 and 1.954 there (signoff sim signoff/hohmdll.toml dl on a patched scratch copy, extracted
+line).
 
-The extracted line's top band runs at 0.82 to 0.84 of the schematic line's with the estimated
-wire loads it had before. doc/failures/dline-layout-*.md record the layouts that were tried.
+The stages draw 1.4 times their bias leg's current, and the source's x-driven devices are 0.385 of
+its vg-driven ones, so the slow corners get more current than threshold cancellation alone would
+give them. Band 7 then reaches 790.8 MHz at ss, 1.71 V, -40 C with high res and cap, the slowest
+case of the crossings (doc/crossings.rst, doc/failures/dline-top-band-slow-cold.md).
+doc/failures/dline-layout-*.md record the layouts that were tried.
 
 ### 2.2 Transistor loop
 
