@@ -147,6 +147,10 @@ doc/benches/pd_window.txt: build/netlist/pd.spice build/netlist/cp.spice
 VIEW_pd_flags := on the schematic netlists with REF and FB through the extracted dline
 doc/benches/pd_flags.txt: build/netlist/pd.spice build/netlist/cp.spice build/extracted/dline_joined.spice
 $(foreach corner,$(CORNERS) $(CROSSINGS),doc/benches/pd_flags.$(corner).txt): build/extracted/dline_joined.spice
+# selcnt_window runs the extracted dline too: the schematic line, without
+# wiring, runs band 0 above 350 MHz at tt
+VIEW_selcnt_window := on the schematic netlists with the extracted dline
+$(foreach corner,$(CORNERS) $(CROSSINGS),doc/benches/selcnt_window.$(corner).txt): build/extracted/dline_joined.spice
 doc/benches/cp_gain.txt: build/netlist/cp.spice build/netlist/lf.spice
 doc/benches/pdcp_charge.txt: build/netlist/pd.spice build/netlist/cp.spice build/netlist/lf.spice \
     build/netlist/dl_stage.spice build/netlist/dl_bias.spice build/netlist/dl_mux.spice

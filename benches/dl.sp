@@ -39,7 +39,7 @@ cwire_late  late  0 5f
 * KLU solves the same matrix as SPARSE, faster on the extracted line
 .options method=trap klu
 
-* Each point settles 10 ns and averages 20 periods of FB, with about 50 time
+* Each point settles 10 ns and averages 10 periods of FB, with about 50 time
 * steps a period from the last frequency measured.
 .control
 set num_threads=1
@@ -55,12 +55,12 @@ foreach b 0 1 2 3 4 5 6 7
     alter vctrl dc = 0.45 + 0.8*kk
     let fguess = fest*(1 + 0.7*kk)
     let tmax = 1/(50*fguess)
-    let tstop = 10e-9 + 23/fest
+    let tstop = 10e-9 + 13/fest
     set fstr = "0"
     tran $&tmax $&tstop 0 $&tmax
     meas tran t1 when v(fb)=0.9 rise=1 td=10n
-    meas tran t2 when v(fb)=0.9 rise=21 td=10n
-    let fmeas = 20/(t2 - t1)
+    meas tran t2 when v(fb)=0.9 rise=11 td=10n
+    let fmeas = 10/(t2 - t1)
     set fstr = "$&fmeas"
     setplot const
     let f = $fstr

@@ -52,16 +52,14 @@ The delay-line bench also runs at ss_cold_highrc, the case that the rows range_l
 range_high_ss_cold and band_overlap_ss_cold of signoff/hohmdll.toml judge in CI. No other bench
 runs there.
 
-Every bench of ``make crossings`` ran again at every crossing on the design of this commit (32
-runs, ``make -j2`` and ``make -j1`` of the records by name), with the logic's standby changes in
-and the pump unchanged. 31 records were written and one run failed as before: at ff_highrc the
-selcnt_window bench's search finds no band for 350 MHz on the schematic line, so that crossing has
-no record (section 2.2). Every record but acq_step's came out as committed. acq_step's record at ss_cold moved in its
-fourth digit, and its earlier
-records at ff_hot, ss_lowrc and ff_highrc predated the detector's last sizes, and its new steps
-are at most 0.394 % (section 2.3). The
-figures below are copied from those records, with tt from the block records of the same netlists
-for comparison. A figure outside its target is marked "missed"; each miss is listed in
+The benches that hold no part of the delay line (io, pd_window, cp_gain and vwin) come from the
+last full set of crossing runs, 32 runs of ``make crossings`` made with the logic's standby
+changes in and the pump unchanged, in which every record of those benches came out as committed.
+The benches that hold the line (dl, selcnt_window, pd_flags and acq_step) were run again at the
+three corners and every crossing on the drawn line with the source's present weights and its
+1:1.4 mirror, ``make -j8`` of the records by name, and every run wrote its record. The figures
+below are copied from those records, with tt from the block records of the same netlists for
+comparison. A figure outside its target is marked "missed"; each miss is listed in
 signoff/pending.
 
 2. Results
@@ -74,9 +72,11 @@ The delay-line bench loads the line as mdll_core does: selcnt counting at N = 14
 reset, outbuf driving 0.5 pF, and mdll_core's wire loads, with those three blocks as schematic
 netlists. It was run on the extracted dline (layout/dline.tcl, Magic's extraction with the
 parallel fingers joined, as the loop runs take it) at the three corners, the four crossings and
-ss_cold_highrc with ``make doc/benches/dl.CORNER.txt``. Every figure holds its row. The top band is
+ss_cold_highrc with ``make doc/benches/dl.CORNER.txt``, averaging 10 ring periods a point; the
+sign-off run of .ci/run at fd5b88c, with 20 periods, gave band edges within 0.43 % of these and
+overlaps and Kn spreads within 1.5 % of them, at the three corners and at ss_cold_highrc. Every figure holds its row. The top band is
 lowest with slow transistors at -40 C and 1.71 V, where high res and cap take it from 834.3 to
-790.8 MHz, and the overlap is least at ss_cold and ff_highrc, where the lowest two bands meet.
+790.7 MHz, and the overlap is least at ss_cold and ff_highrc, where the lowest two bands meet.
 
 .. list-table::
    :header-rows: 1
@@ -92,57 +92,54 @@ lowest with slow transistors at -40 C and 1.71 V, where high res and cap take it
      - ff_highrc
      - limit
    * - lowest band edge (MHz)
-     - 254.5
-     - 227.4
-     - 298.3
-     - 275.3
+     - 253.4
+     - 227.6
+     - 297.5
+     - 275.1
      - 240.4
-     - 209.2
+     - 209.1
      - 287.6
-     - 295.6
+     - 295.3
      - at most 350
    * - highest band edge (MHz)
      - 1003
      - 834.2
      - 1253
      - 834.3
-     - 790.8
+     - 790.7
      - 1067
      - 906.3
      - 1174
      - at least 700
    * - least band overlap (%)
-     - 35.12
-     - 37.65
-     - 29.94
-     - 14.51
-     - 18.9
-     - 38.99
-     - 36.72
-     - 12.57
+     - 35.37
+     - 37.09
+     - 29.55
+     - 14.72
+     - 19.06
+     - 38.3
+     - 36.93
+     - 13.36
      - at least 10
    * - Kn spread, largest band over smallest
-     - 1.151
-     - 1.251
-     - 1.17
-     - 1.295
-     - 1.297
-     - 1.389
-     - 1.356
-     - 1.211
+     - 1.154
+     - 1.244
+     - 1.157
+     - 1.293
+     - 1.313
+     - 1.383
+     - 1.358
+     - 1.21
      - at most 1.439
 
 2.2 Select window (selcnt_window, shares of a ring period)
 -----------------------------------------------------------
 
 SEL must rise 0.20 to 0.30 of a ring period before the framed FB edge and fall 0.20 to 0.30
-after it. The window is late at both slow crossings, as at ss_hot, because the gate delays of the
-window path do not scale with the ring's period. At ff_highrc the bench's search found band 2 for
-700 MHz, where SEL falls 0.197 of a period after the edge, and no band for 350 MHz on the
-schematic line: band 0 ran at 432 MHz at 0.9 V and 375 MHz at 0.55 V, and the next step left the
-window at its low end. The extracted line reaches 261.7 MHz there (section 2.1), so the bench's
-schematic line, with its estimated wire loads, is faster than the drawn one at this crossing. The
-ff_highrc figures below come from the log of that failed run, build/blocks/ff_highrc/selcnt_window.log.
+after it. The bench runs the extracted dline, because the schematic line, with no wiring, runs
+band 0 above 350 MHz at tt. The window is late at both slow crossings, as at ss_hot, because the
+gate delays of the window path do not scale with the ring's period, and it holds at the fast
+ones.
 
 .. list-table::
    :header-rows: 1
@@ -154,17 +151,17 @@ ff_highrc figures below come from the log of that failed run, build/blocks/ff_hi
      - ss_lowrc
      - ff_highrc
    * - rise before, fall after, 700 MHz
-     - 0.241, 0.259
-     - 0.175, 0.307 (missed)
-     - 0.258, 0.249
-     - 0.187, 0.323 (missed)
-     - 0.284, 0.197 (missed)
+     - 0.217, 0.278
+     - 0.164, 0.331 (missed)
+     - 0.234, 0.271
+     - 0.167, 0.346 (missed)
+     - 0.268, 0.214
    * - rise before, fall after, 350 MHz
-     - 0.225, 0.256
-     - 0.142, 0.303 (missed)
-     - 0.258, 0.249
-     - 0.197, 0.304 (missed)
-     - no band found (failed)
+     - 0.205, 0.267
+     - 0.129, 0.317 (missed)
+     - 0.238, 0.264
+     - 0.171, 0.319 (missed)
+     - 0.240, 0.227
 
 2.3 Detector (pd_window, pd_flags, acq_step)
 --------------------------------------------
@@ -172,8 +169,8 @@ ff_highrc figures below come from the log of that failed run, build/blocks/ff_hi
 UP and UPB, DN and DNB must cross within 5 ps. At ss_cold they are 8.2 and 5.0 ps apart on the
 rising edge and 9.0 and 12.5 ps on the falling edge, and at ff_hot 6.4 and 5.4 ps on the falling
 edge. The flag thresholds must lie between 50 and 160 ps and within 30 ps of each other. With the
-loop's edges at N = 14 they do at every crossing, and at N = 7 only at ss_cold, because the
-DN delay that C6 adds grows with the slower edges (doc/failures/pd-flag-n7-offset.md). Each
+loop's edges at N = 14 they do at every crossing, and at N = 7 at none, because the DN delay that
+C6 adds grows with the slower edges (doc/failures/pd-flag-n7-offset.md). Each
 acquisition pulse moves the ring by at most 0.5 % at every crossing.
 
 .. list-table::
@@ -198,23 +195,23 @@ acquisition pulse moves the ring by at most 0.5 % at every crossing.
      - -2.2, -1.4
      - 1.5, 3.6
    * - EARLY and LATE thresholds, N = 14 (ps)
-     - 84.1, 94.25
-     - 113.9, 115
-     - 74.9, 93.8
-     - 113.1, 84.7
-     - 56.16, 83.35
+     - 83.05, 95.05
+     - 102.65, 115.8
+     - 74.3, 94.35
+     - 111.75, 85.25
+     - 56.13, 84.15
    * - EARLY and LATE thresholds, N = 7 (ps)
-     - 79.05, 112.05 (missed)
-     - 112.5, 141.1
-     - 71.5, 118.85 (missed)
-     - 120.35, 150.75 (missed)
-     - 47.11, 94.35 (missed)
+     - 75.85, 113.2 (missed)
+     - 108.65, 143.9 (missed)
+     - 71.25, 120.85 (missed)
+     - 116.75, 151.75 (missed)
+     - 41.91, 98.8 (missed)
    * - ring step of one UP and one DN pulse (%)
-     - 0.321, 0.308
-     - 0.242, 0.278
-     - 0.394, 0.353
-     - 0.322, 0.338
-     - 0.265, 0.242
+     - 0.287, 0.276
+     - 0.180, 0.207
+     - 0.313, 0.281
+     - 0.247, 0.259
+     - 0.270, 0.246
 
 2.4 Pump (cp_gain)
 ------------------

@@ -407,10 +407,11 @@ cannot reach the target ends in SEARCH_FAIL (STATUS.SEARCH_FAIL) and never start
 The table below gives every row of the specification at the three corners (tt at 1.8 V and
 27 C; ss_hot at 1.71 V and 125 C with high resistance and capacitance; ff_cold at 1.89 V and
 -40 C with low). Every figure comes from one run, the sign-off run (`signoff run
-signoff/hohmdll.toml`) of .ci/run on a clean clone of c6842d7, which ended in SIGNOFF OPEN with
+signoff/hohmdll.toml`) of .ci/run on a clean clone of fd5b88c, which ended in SIGNOFF OPEN with
 three misses, all in signoff/pending: deterministic_jitter at ss_hot, standby_power at tt and
-clock_stop at ss_hot. The table holds the project's tuning, standby and acquisition rows after
-the specification's; every row that the run of af75b70 had gave the same figure again. The delay line is the extracted one (Magic's
+clock_stop at ss_hot. The table holds the project's tuning, range, standby and acquisition rows
+after the specification's. Its delay-line rows averaged 20 ring periods a point; the bench now
+averages 10, with band edges within 0.43 % of them (doc/crossings.rst). The delay line is the extracted one (Magic's
 extraction with the parallel fingers joined) and the other analog blocks are schematics with
 junction areas and estimated wire loads; the last column names the view and the bench. The
 static phase error comes from 16 mismatch samples at tt, and random jitter is an estimate from
@@ -421,10 +422,10 @@ run in its first line.
 .. include:: rows_table.rst
 
 With the logic in the loop, LOCK rose at reference cycle 21 at every corner, and the last 10 of
-35 cycles are judged. The loop bench of the same run gave a supply power in lock of 4.071 mW at
-tt, 3.89 mW at ss_hot and 4.31 mW at ff_cold (0.5 pF on CLKOUT), to which it adds the routed
-logic's power in lock (section 6): 5.685 mW at tt (1.613 mW logic), 5.178 mW at ss_hot and
-6.185 mW at ff_cold. The routed logic (bench flow) has 2760 cells.
+35 cycles are judged. The loop bench of the same run gave a supply power in lock of 3.865 mW at
+tt, 3.663 mW at ss_hot and 4.12 mW at ff_cold (0.5 pF on CLKOUT), to which it adds the routed
+logic's power in lock (section 6): 5.478 mW at tt (1.613 mW logic), 4.951 mW at ss_hot and
+5.995 mW at ff_cold. The routed logic (bench flow) has 2760 cells.
 
 6. Power
 ========
@@ -473,7 +474,7 @@ yet (mdll_core feeds every block through its own 0 V source for that).
 
 In standby the ring is parked, the band pins are at 000 so that the line's bias keeps its base leg,
 the pump is disabled, the HOLD buffer drives the pump side to VCTRL and the logic's clocks are
-gated. The standby bench (measure/standbybench.py) of the sign-off run of .ci/run at af75b70 (the
+gated. The loop bench's standby run (measure/standbybench.py) of the sign-off run of .ci/run at fd5b88c (the
 extracted line and the other blocks schematic, the control pins from the logic under d_cosim)
 gives the core's power from each block's own supply source in mdll_core over 5 reference cycles
 of STANDBY, and adds the routed logic's power from OpenSTA's report_power with activity from a
@@ -490,41 +491,41 @@ them off was taken out again (doc/failures/cp-standby-power-down.md, standby_pow
      - ss_hot (uW)
      - ff_cold (uW)
    * - cp
-     - 1114.5
-     - 1097.0
+     - 1114.2
+     - 1100.0
      - 1128.2
    * - dline
-     - 263.3
-     - 215.3
-     - 350.5
+     - 258.7
+     - 202.2
+     - 320.1
    * - vwin
-     - 37.8
-     - 29.3
-     - 45.6
+     - 38.8
+     - 28.2
+     - 45.4
    * - refrx
      - 24.6
      - 22.1
      - 28.5
    * - lf
-     - 13.1
-     - 9.6
-     - 17.9
+     - 12.1
+     - 12.1
+     - 20.2
    * - pd, selcnt and outbuf
      - 0.7
      - 0.7
      - 2.2
    * - mdll_core
-     - 1454
-     - 1374
-     - 1573
+     - 1449
+     - 1365
+     - 1545
    * - logic, PCLK running (PCLK stopped)
      - 297 (193)
      - 256 (172)
      - 344 (223)
    * - all
-     - 1751
-     - 1629
-     - 1917
+     - 1746
+     - 1621
+     - 1888
 
 The logic's Liberty at ss_hot and ff_cold is the kit's nearest, ss_100C_1v60 and ff_n40C_1v95.
 Before the band pins were parked the line's bias took 776 uW at tt, and before the logic's clocks
@@ -584,19 +585,19 @@ by the ratio that the drawn line shows between its area and its own devices' foo
 ========
 
 The tuning curves of the eight bands at the three corners (doc/tuning_curves.png) come from the
-model bench's ring runs on the extracted line, with the loop's loads on the ring. At ss_hot only
-band 7 reaches 700 MHz, with 2.7 % of headroom at VHI, and at ff_cold 350 MHz lies in band 1 alone
-(band 0 tops out at 349.2 MHz).
+model bench's ring runs on the extracted line, with the loop's loads on the ring, in the sign-off
+run of .ci/run at fd5b88c. At ss_hot bands 5 to 7 reach 700 MHz, band 7 with 18 % of headroom at
+VHI (827.2 MHz), and at ff_cold 350 MHz lies in band 0 alone (band 1 starts at 393.8 MHz).
 
 .. image:: tuning_curves.png
 
 The output phase noise at 700 MHz (N = 14) at tt, by source (doc/phase_noise.png), is an estimate
 from .noise and the impulse sensitivity function (model, model/phase_noise.py): the loop's linear
-response to the ring's white and flicker noise and to the bias noise through VCTRL. The bias noise
-dominates above about 150 kHz. Over 10 kHz to 25 MHz the sources give 1.56 ps (ring white),
-0.64 ps (ring flicker) and 2.65 ps (bias), 3.13 ps rms together, which agrees with the model
-bench's rj_ps to 0.1 %. Both plots come from `signoff sim signoff/hohmdll.toml model` runs whose
-run folders are named in their titles, and `make model-plots` draws them again.
+response to the ring's white and flicker noise and to the bias noise through VCTRL. Over 10 kHz
+to 25 MHz the sources give 1.56 ps (ring white), 0.64 ps (ring flicker) and 3.53 ps (bias),
+3.92 ps rms together, which agrees with the model bench's rj_ps (3.91 ps) to 0.1 %. Both plots
+come from the model bench of the sign-off run of .ci/run at fd5b88c, named in their titles, and
+`make model-plots` draws them again from a `signoff sim` run.
 
 .. image:: phase_noise.png
 
@@ -619,6 +620,9 @@ current at tt, measured side by side in one run of `make source-compare` (doc/be
 The ring is the extracted line at band 5 and VCTRL 1.1026 V, the loop's 700 MHz point at tt, with
 its bias replaced by either source as a schematic (dl_bias, or benches/source/dl_bias_single.spice,
 one NFET a leg sized for the same current at tt). The mismatch samples use seeds 1 to 16 for both.
+The comparison predates the present weights of the source and its 1:1.4 mirror: it was run with M2
+at a quarter of M1 and a 1:1 mirror, against which dl_bias_single.spice is sized, and has not been
+run again.
 
 .. list-table::
    :header-rows: 1
@@ -658,9 +662,9 @@ figures, and the sign-off run prints that list. Those that an integrator should 
 
 - The deterministic jitter misses at ss_hot on the extracted line (section 5). A make-before-break
   hand-back in the mux and a select window timed from the ring are the planned repair.
-- The standby power is 1.74 mW at tt with the logic counted, against 0.6 mW (section 6), most of
+- The standby power is 1.75 mW at tt with the logic counted, against 0.6 mW (section 6), most of
   it in the pump, which still runs its reference with PUMPEN low.
-- CLKOUT stops low and whole at every corner, but at ss_hot its last fall comes 1.29 ring periods
+- CLKOUT stops low and whole at every corner, but at ss_hot its last fall comes 1.27 ring periods
   after OUTEN falls, against one period (section 4).
 - The select window is late at the slow corners and crossings, and the pump's up and down
   currents differ by up to 5.1 % at ss_hot.

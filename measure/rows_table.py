@@ -102,8 +102,20 @@ def samples(row, values, corner):
     return [value for _, value in sorted(found)]
 
 
+def at_text(row):
+    """signoff's suffix of a row's "where" for its at conditions, such as "temp=-40"."""
+    at = row.get("at", {})
+    for name, value in at.items():
+        if isinstance(value, (list, dict)):
+            raise TableError(f"row {row['name']} sweeps {name}, which the table cannot show")
+    return " ".join(f"{name}={value:g}" if isinstance(value, (int, float)) else f"{name}={value}"
+                    for name, value in at.items())
+
+
 def cell(row, values, corner):
-    found = values.get((row["name"], corner))
+    suffix = at_text(row)
+    where = f"{corner} {suffix}" if suffix else corner
+    found = values.get((row["name"], where))
     drawn = samples(row, values, corner)
     if found is None and not drawn:
         wanted = row.get("corners", CORNERS)
@@ -116,6 +128,8 @@ def cell(row, values, corner):
         low, high = min(drawn), max(drawn)
         text = f"{low:.4g} to {high:.4g} ({len(drawn)} sample{'' if len(drawn) == 1 else 's'})"
         missed = not all(passes(row, value) for value in drawn)
+    if suffix:
+        text += f" at {suffix}"
     if missed:
         text += " (missed)"
     return text

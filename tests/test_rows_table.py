@@ -84,6 +84,27 @@ def test_samples_give_range_and_worst(order):
     assert rows_table.cell(row, under, "tt") == "1.7 to 15.1 (3 samples)"
 
 
+@pytest.mark.parametrize("order", [(240.4, 841.9), (841.9, 240.4)])
+def test_row_at_a_temperature_reads_its_own_value(order):
+    row = {"name": "range_high_ss_cold", "figure": "dl.fmax_mhz", "min": 700,
+           "corners": ["ss_hot"], "at": {"temp": -40}}
+    cold, hot = order
+    values = {("range_high_ss_cold", "ss_hot temp=-40"): (cold, "schematic"),
+              ("range_high_ss_cold", "ss_hot"): (hot, "schematic")}
+    # the value at -40 C is the row's, never the one at the corner's own temperature
+    text = f"{cold:.4g} at temp=-40" + (" (missed)" if cold < 700 else "")
+    assert rows_table.cell(row, values, "ss_hot") == text
+    assert rows_table.cell(row, values, "tt") == "n/a"
+    del values[("range_high_ss_cold", "ss_hot temp=-40")]
+    assert rows_table.cell(row, values, "ss_hot") == "not run"
+
+
+def test_row_sweeping_a_condition_fails():
+    row = {"name": "range_high", "figure": "dl.fmax_mhz", "at": {"temp": [-40, 125]}}
+    with pytest.raises(rows_table.TableError):
+        rows_table.cell(row, {}, "tt")
+
+
 def test_row_without_value_reads_not_run(files):
     config, values = files
     rows = rows_table.read_rows([config])

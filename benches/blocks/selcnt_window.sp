@@ -8,12 +8,10 @@ selcnt_window select window on a free-running dline with the loop's SEL load
 * short runs, and the band steps when VCTRL would leave 0.45 to 1.25 V.
 
 .include build/sim/tt.spice
-.include build/netlist/dl_stage.spice
+.include build/extracted/dline_joined.spice
 .include build/netlist/dl_mux.spice
-.include build/netlist/dl_bias.spice
 .include build/netlist/pd.spice
 .include build/netlist/selcnt.spice
-.include spice/dline.spice
 
 * tap input of outbuf on CKO
 .subckt tap_load IN VDD VSS

@@ -63,8 +63,8 @@ signoff/pending, while signoff/hohmdll.toml judges the same bench's rows in ever
 | area of dline (um2) | 7046.6 | | | none | signoff run signoff/dline.toml |
 | wiring capacitance extracted (fF) | 774.3 | | | none | same |
 | highest band edge (MHz) | 1003 | 834.2 | 1253 | at least 700 | make doc/benches/dl.CORNER.txt, extracted line, schematic loads |
-| ring gain Kn over the window, smallest to largest band (/V) | 0.485 to 0.559 | 0.442 to 0.553 | 0.482 to 0.564 | none | same |
-| Kn spread, largest band over smallest | 1.151 | 1.251 | 1.17 | at most 1.439 | same |
+| ring gain Kn over the window, smallest to largest band (/V) | 0.485 to 0.560 | 0.442 to 0.549 | 0.488 to 0.564 | none | same |
+| Kn spread, largest band over smallest | 1.154 | 1.244 | 1.157 | at most 1.439 | same |
 
 Kn = (1/f)·df/dVCTRL, averaged over a band's 0.45 to 1.25 V window, is ln(f_high/f_low)/0.8 V from
 the dl bench's two band edges. Every leg of dl_bias carries a fixed and a VCTRL part in one ratio,
@@ -75,7 +75,7 @@ line).
 
 The stages draw 1.4 times their bias leg's current, and the source's x-driven devices are 0.385 of
 its vg-driven ones, so the slow corners get more current than threshold cancellation alone would
-give them. Band 7 then reaches 790.8 MHz at ss, 1.71 V, -40 C with high res and cap, the slowest
+give them. Band 7 then reaches 790.7 MHz at ss, 1.71 V, -40 C with high res and cap, the slowest
 case of the crossings (doc/crossings.rst, doc/failures/dline-top-band-slow-cold.md).
 doc/failures/dline-layout-*.md record the layouts that were tried.
 
@@ -86,39 +86,38 @@ free-running ring, the way the band search and the frequency loop would leave th
 mdll_core at N = 14 the way the aligned start does: the ring parked and restarted by a REF edge
 through the mux 200 ps early, with VCTRL and the pump reference held at their start values by a
 switch through the operating point and the first nanosecond. Its control pins come from the shipped
-logic under Icarus through d_cosim (section 4 lists the one that does not). The lock error, the TIE
-and the flag margin below come from `signoff sim signoff/hohmdll.toml loop --corner CORNER` at each
-corner, three side by side, with the last 10 of 35 reference cycles judged; the other figures come
-from the loop and pdcp benches of the last sign-off run (section 2.7), with the extracted line,
-except the delay-line figures, which come from `make doc/benches/dl.CORNER.txt` on the same
-extracted netlist. The loop locks at every corner (doc/lock_transient.png, plotted by
-measure/plot_lock.py from that run's loop benches; `make lock-plot` makes it again from `signoff
-sim`), and has settled by the 20th of its 35 reference cycles at each, where LOCK rises at cycle 21.
-At ff_cold the transient's operating point fails, and a pump reference set by `.ic` was dropped
-there, so the reference is held by switch (doc/failures/loop-pump-reference-dropped-ic.md). The
-logic samples EARLY and LATE on REFD's falling edge, and in every run each flag edge lies at least
-9.3 ns from such an edge. The deterministic jitter misses at ss_hot, where the injected cycle is 58
-ps short (doc/failures/loop-extracted-deterministic-jitter.md).
+logic under Icarus through d_cosim (section 4 lists the one that does not). The figures below
+come from the loop and pdcp benches of the sign-off run of .ci/run at fd5b88c (section 2.7), with
+the extracted line and the last 10 of 35 reference cycles judged, except the delay-line figures,
+which come from `make doc/benches/dl.CORNER.txt` on the same extracted netlist. The loop locks at
+every corner (doc/lock_transient.png, plotted by measure/plot_lock.py from that run's loop
+benches; `make lock-plot` makes it again from `signoff sim`), and has settled by the 20th of its
+35 reference cycles at each, where LOCK rises at cycle 21. At ff_cold the transient's operating
+point fails, and a pump reference set by `.ic` was dropped there, so the reference is held by
+switch (doc/failures/loop-pump-reference-dropped-ic.md). The logic samples EARLY and LATE on
+REFD's falling edge, and in every run each flag edge lies at least 9.6 ns from such an edge. The
+deterministic jitter misses at ss_hot, where the cycle after each injection is 79 ps short
+(doc/failures/loop-extracted-deterministic-jitter.md, dline-top-band-slow-cold.md).
 
 | figure | tt | ss_hot | ff_cold | limit | view, bench |
 |---|---|---|---|---|---|
-| band and VCTRL found for 700 MHz | 5, 1.1026 V | 7, 1.1600 V | 3, 1.1147 V | none | extracted, loop |
-| lock error, last 10 of 35 cycles (ps) | 3.304 | 4.180 | 1.196 | at most 25 | extracted, loop |
-| CLKOUT TIE in lock, noiseless (ps p-p) | 16.88 | 62.94 (missed) | 24.49 | at most 30 | extracted, loop |
-| power in lock, 0.5 pF load: core and routed logic (mW) | 4.071 + 1.613 | 3.890 + 1.288 | 4.310 + 1.875 | at most 12 (tt), 5.685 | extracted and routed, loop |
-| REFM and FB edges at the detector, 20-80 % (ps) | 265.8 and 229.2 | 217.4 and 194.5 | 318.8 and 288.5 | within 15 % | extracted, loop |
-| VCTRL ripple at the ring's bias in lock (mV p-p) | 0.526 | 0.596 | 0.505 | none (target 3) | extracted, loop |
-| least time from a flag edge to REFD's falling edge (ns) | 9.711 | 9.632 | 9.399 | none | extracted, loop |
-| static phase error over 16 mismatch samples (ps) | 3.42 to 12.54 | not run | not run | at most 25 | extracted, pdcp |
-| lowest band edge (MHz) | 209.8 | 178.3 | 263.9 | at most 350 | extracted, dl |
-| highest band edge (MHz) | 934.3 | 780.6 | 1178 | at least 700 | extracted, dl |
-| least adjacent band overlap (%) | 32.79 | 41.39 | 25.49 | at least 10 | extracted, dl |
+| band and VCTRL found for 700 MHz | 3, 1.1382 V | 5, 1.0572 V | 2, 1.0521 V | none | extracted, loop |
+| lock error, last 10 of 35 cycles (ps) | 3.270 | 5.469 | 1.382 | at most 25 | extracted, loop |
+| CLKOUT TIE in lock, noiseless (ps p-p) | 16.02 | 82.33 (missed) | 7.535 | at most 30 | extracted, loop |
+| power in lock, 0.5 pF load: core and routed logic (mW) | 3.865 + 1.613 | 3.663 + 1.288 | 4.120 + 1.875 | at most 12 (tt), 5.478 | extracted and routed, loop |
+| REFM and FB edges at the detector, 20-80 % (ps) | 262.3 and 227.6 | 213.8 and 194.2 | 314.6 and 284.9 | within 15 % | extracted, loop |
+| VCTRL ripple at the ring's bias in lock (mV p-p) | 0.753 | 0.632 | 0.577 | none (target 3) | extracted, loop |
+| least time from a flag edge to REFD's falling edge (ns) | 9.737 | 9.667 | 9.869 | none | extracted, loop |
+| static phase error over 16 mismatch samples (ps) | 3.76 to 15.83 | not run | not run | at most 25 | extracted, pdcp |
+| lowest band edge (MHz) | 253.4 | 227.6 | 297.5 | at most 350 | extracted, dl |
+| highest band edge (MHz) | 1003 | 834.2 | 1253 | at least 700 | extracted, dl |
+| least adjacent band overlap (%) | 35.37 | 37.09 | 29.55 | at least 10 | extracted, dl |
 
 The pdcp bench (measure/pdcpbench.py) runs benches/pdcp.sp once for each VCTRL point, the three
 side by side where cores are free. Each run compares REF with FB at offsets of 0, -8, 8, -30, 30,
 -150 and 150 ps, in that order, and stops after the first pair whose two comparisons charge
 VCTRL either way, so that the zero of net charge is interpolated between them. Its 16 mismatch
-samples at tt (extracted line, the other blocks schematic) gave 3.42 to 12.54 ps, worst at sample
+samples at tt (extracted line, the other blocks schematic) gave 3.76 to 15.83 ps, worst at sample
 15, with the detector's inputs and output stages sized by the mismatch budget
 (doc/failures/pdcp-nfet-geometry-mismatch.md). The heavier inputs load FB, a ring node, with
 7.7 fF in place of 2.8 fF, so the ring is slower and the found VCTRL higher than before.
@@ -129,8 +128,11 @@ The model (model/README.md) measures the blocks at the corner, with the extracte
 tuning, .noise and the impulse sensitivity function, runs the per-edge loop and times cold lock
 and relock on the logic under Icarus with the measured parameters, the window comparator's
 start among them. The random jitter is an estimate from .noise and the impulse sensitivity
-function. The figures come from the model and agree benches of the last sign-off run
-(section 2.7), with the extracted line. Every figure is measured at every corner. The flag
+function. The figures come from the model and agree benches of the sign-off run of .ci/run at
+fd5b88c (section 2.7), with the extracted line. Every figure is measured at every corner. Cold
+lock at tt takes 19.18 us, within the 20 us of the row but over the architecture's 12 us budget.
+The loop at tt now locks in band 3 at 1.138 V, where it locked in band 5 at 1.1026 V with the
+earlier bias, and what lengthens the cold lock was not looked into. The flag
 thresholds at N = 14 come from the model's detector run at its lock point, where the edges are the
 loop's, and miss at ss_hot. Those at N = 7 come from the same run at the N = 7 lock point in the
 sign-off run of 3ac68d0, which the model bench no longer makes (doc/failures/ci-runtime-detector-runs.md;
@@ -139,16 +141,16 @@ signoff/pending).
 
 | figure | tt | ss_hot | ff_cold | limit | view, bench |
 |---|---|---|---|---|---|
-| loop bandwidth at N = 7 and 14 (MHz) | 2.22 and 1.84 | 1.76 and 1.26 | 2.07 and 1.85 | 0.8 to 4 | model |
-| jitter-transfer peaking at N = 7 and 14 (dB) | 0.69 and 0.65 | 0.57 and 0.47 | 0.66 and 0.65 | at most 1 | model |
-| random jitter, 10 kHz to 25 MHz (ps rms, estimate) | 3.13 | 2.33 | 3.63 | at most 10 | model |
-| cold lock including band search (us) | 12.72 | 13.38 | 16.56 | at most 20 | model and logic |
-| relock after 1 ms standby (reference cycles) | 13 | 13 | 13 | at most 40 | model and logic |
-| reference spur (dBc) | -59.6 | -44.5 | -75.7 | at most -35 (stretch) | model |
-| step response against the transistor loop (%) | 8.59 | 11.93 | 13.43 | at most 20 | model and extracted, agree |
-| EARLY and LATE thresholds at N = 14 (ps) | 93.75 and 106.1 | 90.5 and 149 (missed) | 74.1 and 85.8 | 50 to 160, within 30 | model and extracted, model |
+| loop bandwidth at N = 7 and 14 (MHz) | 1.67 and 1.88 | 2.26 and 1.57 | 1.90 and 2.01 | 0.8 to 4 | model |
+| jitter-transfer peaking at N = 7 and 14 (dB) | 0.55 and 0.66 | 0.70 and 0.57 | 0.61 and 0.70 | at most 1 | model |
+| random jitter, 10 kHz to 25 MHz (ps rms, estimate) | 3.91 | 3.10 | 4.06 | at most 10 | model |
+| cold lock including band search (us) | 19.18 | 9.98 | 15.98 | at most 20 | model and logic |
+| relock after 1 ms standby (reference cycles) | 13 | 14 | 13 | at most 40 | model and logic |
+| reference spur (dBc) | -81.4 | -41.7 | -63.7 | at most -35 (stretch) | model |
+| step response against the transistor loop (%) | 12.08 | 11.61 | 15.54 | at most 20 | model and extracted, agree |
+| EARLY and LATE thresholds at N = 14 (ps) | 92.85 and 106.85 | 89.1 and 150.05 (missed) | 73.55 and 86.35 | 50 to 160, within 30 | model and extracted, model |
 | EARLY and LATE thresholds at N = 7 (ps) | 75.25 and 119.2 (missed) | 38.45 and 134.2 (missed) | 49.55 and 88 (missed) | 50 to 160, within 30 | model and extracted, model bench of 3ac68d0 |
-| detector offset at N = 14 (ps) | 1.48 | -8.39 | 0.23 | none | model and extracted, model |
+| detector offset at N = 14 (ps) | -0.12 | -11.63 | -0.92 | none | model and extracted, model |
 | VLO and VHI valid after EN (us) | 1.37 | 1.66 | 1.14 | at most 2 | schematic vwin, model |
 
 ### 2.4 Logic
@@ -192,44 +194,45 @@ and then mdll_core with the logic in the loop through lock, a standby request, t
 the wake, to two cycles after OUTEN rises again. It was the standby bench of its own until af75b70;
 since then the loop bench (measure/loopstandby.py) finds the corner's band and lock VCTRL once and
 runs the standby run beside its lock transient, so that the longest deck of the sign-off starts
-with the first benches. The figures below come from the standby bench of the sign-off
-run of .ci/run at af75b70 (section 2.7; extracted line, the other blocks schematic). The core's
-figures equal those of the run of 54a60d4; the logic's share follows the logic of 3ac68d0. CLKOUT stops low and whole at every corner, with its last fall 1.29 ring
-periods after OUTEN at ss_hot, and the standby power misses at tt because the pump keeps its
-reference running with PUMPEN low (signoff/pending).
+with the first benches. The figures below come from the loop bench of the sign-off run of .ci/run
+at fd5b88c (section 2.7; extracted line, the other blocks schematic). CLKOUT stops low and whole
+at every corner, with its last fall 1.27 ring periods after OUTEN at ss_hot, and the standby power
+misses at tt because the pump keeps its reference running with PUMPEN low (signoff/pending).
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| standby power, core and logic (mW) | 1.751 | 1.629 | 1.917 | at most 0.6 (tt) |
-| of which the pump and the line's bias (uW) | 1114.5, 263.3 | 1097.0, 215.3 | 1128.2, 350.5 | none |
-| VCTRL droop over 1 ms of hold (mV) | 0.0002 | 1.799 | 0.0002 | at most 5 |
-| wake to within 20 ps of the settled phase (cycles) | 19 | 19 | 19 | at most 40 |
+| standby power, core and logic (mW) | 1.746 | 1.621 | 1.888 | at most 0.6 (tt) |
+| of which the pump and the line's bias (uW) | 1114.2, 258.7 | 1100.0, 202.2 | 1128.2, 320.1 | none |
+| VCTRL droop over 1 ms of hold (mV) | 0.0002 | 1.804 | 0.0002 | at most 5 |
+| wake to within 20 ps of the settled phase (cycles) | 19 | 18 | 19 | at most 40 |
 | wake to LOCK and CLKOUT (cycles) | 35 | 35 | 35 | none |
-| CLKOUT's last fall after OUTEN (ring periods) | 0.280 | 1.289 | 0.223 | at most 1 |
+| CLKOUT's last fall after OUTEN (ring periods) | 0.272 | 1.270 | 0.215 | at most 1 |
 | CLKOUT's level through standby (mV) | 0.6 | 0.9 | 0.5 | at most 180 |
-| shortest CLKOUT high and low phase (ring periods) | 0.476, 0.514 | 0.453, 0.492 | 0.480, 0.505 | at least 0.45 |
+| shortest CLKOUT high and low phase (ring periods) | 0.475, 0.511 | 0.454, 0.480 | 0.480, 0.513 | at least 0.45 |
 
 ### 2.6 Block benches
 
 The block benches give the figures below on the schematic netlists. Each is kept in doc/benches/
 by the make target named, and doc/crossings.rst gives the same benches at the four crossings.
 The flag bench (pd_flags) takes REF and FB through the extracted dline at its own N = 14 and
-N = 7 lock points, so its edges are the loop's. The pdcp-charge record predates the detector of
+N = 7 lock points, so its edges are the loop's, and the select-window bench (selcnt_window) runs
+the extracted dline too, because the schematic line, with no wiring, runs band 0 above 350 MHz
+at tt. The pdcp-charge record predates the detector of
 892f1de, because the bench's fixed comparison delays no longer meet the new detector's edges
 (pdcp_charge_bench in signoff/pending).
 
 | figure | tt | ss_hot | ff_cold | target of the plan | make target |
 |---|---|---|---|---|---|
-| ring gain Kn in band 3 near 0.8 V (/V) | 0.642 | 0.599 | 0.680 | 0.45 | acq-step |
+| ring gain Kn in band 3 near 0.8 V (/V) | 0.556 | 0.488 | 0.634 | 0.45 | acq-step |
 | mux skew, REFM against FB with the loop's edges (ps) | +0.78 | not run | not run | at most 5 | dl-tune |
 | pump current up and down at 0.9 V (uA) | 176.5, 176.6 | 168.8, 170.5 | 182.9, 181.4 | 190 | cp-bench, cp_gain.CORNER |
 | pump mismatch, 0.5 to 1.2 V (%) | +1.6 to -1.6 | +5.1 to -4.0 (missed) | +1.6 to -0.5 | at most 3 | cp-bench, cp_gain.CORNER |
 | UP and UPB, DN and DNB rising skew (ps) | -1.2 and -2.3 | -1.1 and -0.3 | -3.3 and -4.8 | at most 5 | pd-bench, pd_window.CORNER |
-| EARLY and LATE thresholds at N = 14 (ps) | 84.1 and 94.25 | 93.4 and 94.8 | 65.9 and 73.05 | 50 to 160, within 30 | pd-flags, pd_flags.CORNER |
-| EARLY and LATE thresholds at N = 7 (ps) | 79.05 and 112.05 (missed) | 108.95 and not set at 175 (missed) | 57.1 and 83.4 | 50 to 160, within 30 | pd-flags, pd_flags.CORNER |
-| ring step of one acquisition pulse, UP and DN (%) | 0.321 and 0.308 | 0.385 and 0.368 | 0.237 and 0.252 | at most 0.5 | acq-step |
-| select window from the framed FB edge, 700 MHz (period) | 0.241 and 0.259 | 0.187 and 0.325 (missed) | 0.288 and 0.201 | 0.20 to 0.30 | selcnt-window |
-| select window from the framed FB edge, 350 MHz (period) | 0.225 and 0.256 | 0.175 and 0.311 (missed) | 0.281 and 0.202 | 0.20 to 0.30 | selcnt-window |
+| EARLY and LATE thresholds at N = 14 (ps) | 83.05 and 95.05 | 92.15 and 95.6 | 64.45 and 83.9 | 50 to 160, within 30 | pd-flags, pd_flags.CORNER |
+| EARLY and LATE thresholds at N = 7 (ps) | 75.85 and 113.2 (missed) | 105.35 and not set at 175 (missed) | 53.85 and 86.2 (missed) | 50 to 160, within 30 | pd-flags, pd_flags.CORNER |
+| ring step of one acquisition pulse, UP and DN (%) | 0.287 and 0.276 | 0.324 and 0.310 | 0.229 and 0.243 | at most 0.5 | acq-step |
+| select window from the framed FB edge, 700 MHz (period) | 0.217 and 0.278 | 0.166 and 0.347 (missed) | 0.268 and 0.214 | 0.20 to 0.30 | selcnt-window |
+| select window from the framed FB edge, 350 MHz (period) | 0.205 and 0.267 | 0.151 and 0.326 (missed) | 0.262 and 0.210 | 0.20 to 0.30 | selcnt-window |
 | VLO and VHI thresholds (V) | 0.4533 and 1.255 | 0.4507 and 1.247 | 0.4514 and 1.250 | 0.45 and 1.25 within 0.03 | vwin-bench, vwin.CORNER |
 | VLO and VHI valid after EN (us) | 1.416 | 1.692 | 1.160 | at most 2 | vwin-bench, vwin.CORNER |
 | VCTRL droop over 1 ms in HOLD (mV) | +0.0003 | +1.81 | +0.0004 | at most 5 | hold-bench, hold.CORNER |
@@ -239,33 +242,34 @@ N = 7 lock points, so its edges are the loop's. The pdcp-charge record predates 
 
 ### 2.7 Sign-off run
 
-The last .ci/run on a clean clone (commit c6842d7 cloned into a fresh folder from mktemp -d, with
-nothing beside it, on 8 cores, HOME unset and CI=true) exited 0 in 43 min 44 s (2625 s) of wall
-time and 279 min of CPU time. The stage times that it printed are listed below; pytest and
-dline's sign-off ran beside the flow.
+The last .ci/run on a clean clone (commit fd5b88c cloned into a fresh folder from mktemp -d, with
+nothing beside it, on 8 cores, HOME unset and CI=true) exited 0 in 54 min 33 s (3273 s) of wall
+time and 327 min of CPU time, over the project's 50 minutes. Two block-bench runs of ngspice
+(make doc/benches/*.txt, at nice 10) shared the machine with it for the whole run. The stage times
+that it printed are listed below; pytest and dline's sign-off ran beside the flow.
 
 | stage | wall time | result |
 |---|---|---|
-| install | 2 s | every package was already present |
-| build: netlists, layout and extraction | 4 s | |
-| flow: the logic through the stock OpenROAD flow, six cores | 288 s | routed |
-| logic-power: the routed logic's power | 28 s | written |
-| tests: pytest | 52 s | 702 passed |
-| signoff run signoff/dline.toml | 55 s | SIGNOFF PASS |
-| signoff run signoff/hohmdll.toml | 2303 s | SIGNOFF OPEN: spec stage 2180 s, faults stage 122 s |
+| install | 1 s | every package was already present |
+| build: netlists, layout and extraction | 5 s | |
+| flow: the logic through the stock OpenROAD flow, six cores | 382 s | routed |
+| logic-power: the routed logic's power | 31 s | written |
+| tests: pytest | 67 s | 702 passed |
+| signoff run signoff/dline.toml | 239 s | SIGNOFF OPEN: range_high met with loads not drawn |
+| signoff run signoff/hohmdll.toml | 2854 s | SIGNOFF OPEN: spec stage 2461 s, faults stage 393 s |
 
 In the spec stage the benches ran side by side, the loop bench's lock transient and standby run
-with the logic in the loop through d_cosim. 34 of the 37 rows were met at every corner;
-deterministic_jitter at ss_hot (62.94 ps), standby_power at tt (1.751 mW) and clock_stop at
-ss_hot (1.289 ring periods) were missed and are listed in signoff/pending. Every figure equals
-that of the run of af75b70 (7691 s, past the 2-hour limit at which CI stops), whose standby
-bench started 31 to 40 minutes into the spec stage; the loop bench now runs the standby deck from
-the start, band_legs reruns kn_band_spread on the dl bench in place of two model runs, and the flow
-takes six cores (doc/failures/ci-runtime-detector-runs.md). All three faults were caught. The
-loop benches took 28 minutes each (1652 to 1690 s), and the last bench to end was agree at
-ff_cold, alone on the machine for its last 4 minutes. The
-same machine ran the flow of af75b70 on two cores in 967 s and that of 54a60d4 in 514 s, so its
-speed varies by up to two times between runs, and a slower machine may take near 90 minutes.
+with the logic in the loop through d_cosim. 37 of the 40 rows were met at every corner;
+deterministic_jitter at ss_hot (82.33 ps), standby_power at tt (1.746 mW) and clock_stop at
+ss_hot (1.270 ring periods) were missed and are listed in signoff/pending. All three faults were
+caught. The loop benches took 29 to 31 minutes each, and the last bench to end was agree at
+ff_cold, which started when the loop benches ended. Against the run of c6842d7 (2625 s) the
+delay-line bench, now with selcnt, pd and outbuf as loads, took 3 to 4 minutes a corner in place
+of under one, in the spec stage, in dline's sign-off beside the flow and in the band-leg fault.
+After that run the bench was cut from 20 to 10 ring periods a point, which moved its band edges by
+at most 0.43 % and its overlaps and Kn spreads by at most 1.5 % (doc/benches/dl.CORNER.txt gives
+them as they are now; the dl rows of doc/rows_table.rst are those of the run above). The same machine ran the flow of af75b70 on two
+cores in 967 s and that of 54a60d4 in 514 s, so its speed varies by up to two times between runs.
 
 ## 3. Getting started
 

@@ -9,7 +9,7 @@ and at 654.1 MHz in the whole mdll_core, so 700 MHz (N = 14) lay in no band ther
 
 benches/dl.sp now instantiates selcnt, pd and outbuf as mdll_core does, with its wire loads and
 0.5 pF on CLKOUT, selcnt counting at N = 14 with INJEN low and pd held in reset. On the line as it
-was, that bench gave 652.1 MHz at ss, 1.71 V, -40 C, high res and cap (`signoff sim
+was, that bench, then averaging 20 ring periods a point, gave 652.1 MHz at ss, 1.71 V, -40 C, high res and cap (`signoff sim
 signoff/hohmdll.toml dl --corner ss_hot --at temp=-40`) and 860.6 MHz at tt (`signoff sim
 signoff/dline.toml dl --corner tt`), against 934.3 MHz at tt on the light bench.
 
@@ -38,10 +38,11 @@ Three changes were tried, each on the extracted line with scratch edits and the 
    at its preset point 8 % below 700 MHz and locked at VCTRL 1.2256 V, 21 mV under VHI, so a part
    with a low VHI would step the band. The ratio is now 1.4 (25.72, 25.72 and 12.86 um).
 
-On the extracted line with the loaded bench (make doc/benches/dl.CORNER.txt), band 7 at 1.25 V
-reaches 790.8 MHz at ss, 1.71 V, -40 C, high res and cap, and 834.3 MHz with typical res and cap.
-The lowest band edge is 298.3 MHz at ff_cold and 295.6 MHz at ff_highrc, and the least overlap is
-14.51 % at ss_cold and 12.57 % at ff_highrc, which the light bench had at 7.46 %. Kn falls to
+On the extracted line with the loaded bench (make doc/benches/dl.CORNER.txt, 10 ring periods a
+point), band 7 at 1.25 V reaches 790.7 MHz at ss, 1.71 V, -40 C, high res and cap, and 834.3 MHz
+with typical res and cap. The lowest band edge is 297.5 MHz at ff_cold and 295.3 MHz at ff_highrc,
+and the least overlap is 14.72 % at ss_cold and 13.36 % at ff_highrc, which the light bench had at
+7.46 %. Kn falls to
 0.30 to 0.39 /V at ss_cold, since the VCTRL part of each leg is not compensated. The rows
 range_low_ss_cold, range_high_ss_cold and band_overlap_ss_cold of signoff/hohmdll.toml judge the
 high-res case in every sign-off run.
